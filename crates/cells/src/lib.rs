@@ -1,0 +1,115 @@
+//! lucil-cells: the row template of the Lucil specification (section 3) and one generator per
+//! cell family. Every dimension comes from the rule table (`rules/sky130_rules.txt`), the
+//! template's values (`spec/lucil-spec.toml`) or a cell's device sizes (`spec/lucil-project.toml`);
+//! a generator asserts each rule it leans on.
+
+pub mod arrays;
+pub mod template;
+mod inv;
+mod tap;
+
+use anyhow::{bail, Context, Result};
+use lucil_geom::{gds, lef, mag, Cell, RuleTable};
+use std::path::{Path, PathBuf};
+pub use template::Template;
+
+/// The cells of the spine, in build order.
+pub const CELLS: [&str; 3] = ["tap", "inv_x1", "fill1"];
+
+/// Build one cell by name with the given rule table and template.
+pub fn build_with(name: &str, rules: &RuleTable, t: &Template) -> Result<Cell> {
+    let c = match name {
+        "tap" => tap::tap(rules, t),
+        "fill1" => tap::fill(rules, t, 1, "fill1"),
+        "inv_x1" => inv::inv(rules, t, "inv_x1")?,
+        other => bail!("no generator for cell '{other}' (cells: {})", CELLS.join(", ")),
+    };
+    c.validate()?;
+    Ok(c)
+}
+
+/// Build one cell with the built-in rule table and template.
+pub fn build(name: &str) -> Result<Cell> {
+    build_with(name, &RuleTable::builtin(), &Template::builtin()?)
+}
+
+/// Write CELL.gds, CELL.mag and CELL.lef (the site included) into `out`.
+pub fn write_views(c: &Cell, t: &Template, out: &Path) -> Result<()> {
+    std::fs::create_dir_all(out).with_context(|| format!("creating {}", out.display()))?;
+    gds::write_cell(c, &out.join(format!("{}.gds", c.name)))?;
+    mag::write_mag(c, &out.join(format!("{}.mag", c.name)))?;
+    std::fs::write(out.join(format!("{}.lef", c.name)), lef_text(&[c], t, false)?)?;
+    Ok(())
+}
+
+/// LEF text for cells, optionally with the site definition.
+pub fn lef_text(cells: &[&Cell], t: &Template, with_site: bool) -> Result<String> {
+    lef::to_lef(cells, &t.site_name, t.site_w, t.row_h, with_site)
+}
+
+/// `lucil build [CELL...] --out DIR [--rules FILE]`
+pub fn cli(args: &[String]) -> Result<i32> {
+    let mut names = Vec::new();
+    let mut out: Option<PathBuf> = None;
+    let mut rules_path: Option<PathBuf> = None;
+    let mut site_lef: Option<PathBuf> = None;
+    let mut it = args.iter().skip(1);
+    while let Some(a) = it.next() {
+        match a.as_str() {
+            "--out" => out = Some(PathBuf::from(it.next().context("--out needs a folder")?)),
+            "--rules" => rules_path = Some(PathBuf::from(it.next().context("--rules needs a file")?)),
+            "--site-lef" => site_lef = Some(PathBuf::from(it.next().context("--site-lef needs a file")?)),
+            s if s.starts_with('-') => bail!("unknown option {s}"),
+            s => names.push(s.to_string()),
+        }
+    }
+    let out = out.context("usage: lucil build [CELL...] --out DIR")?;
+    if names.is_empty() {
+        names = CELLS.iter().map(|s| s.to_string()).collect();
+    }
+    let rules = match rules_path {
+        Some(p) => RuleTable::load(&p)?,
+        None => RuleTable::builtin(),
+    };
+    let t = Template::builtin()?;
+    for n in &names {
+        let c = build_with(n, &rules, &t)?;
+        write_views(&c, &t, &out)?;
+        println!("built {n}: {} x {} um -> {}", lucil_geom::um(c.width), lucil_geom::um(c.height), out.display());
+    }
+    if let Some(p) = site_lef {
+        std::fs::write(&p, lef_text(&[], &t, true)?)?;
+    }
+    Ok(0)
+}
+
+/// `lucil array between_taps CELL --out DIR` or `lucil array abut --out DIR`: write the test
+/// array's GDS (top cell named in the output line) with its cells.
+pub fn cli_array(args: &[String]) -> Result<i32> {
+    let mut out: Option<PathBuf> = None;
+    let mut pos = Vec::new();
+    let mut it = args.iter().skip(1);
+    while let Some(a) = it.next() {
+        match a.as_str() {
+            "--out" => out = Some(PathBuf::from(it.next().context("--out needs a folder")?)),
+            s => pos.push(s.to_string()),
+        }
+    }
+    let out = out.context("usage: lucil array (between_taps CELL | abut) --out DIR")?;
+    std::fs::create_dir_all(&out)?;
+    let rules = RuleTable::builtin();
+    let t = Template::builtin()?;
+    let lib = match pos.first().map(String::as_str) {
+        Some("between_taps") => {
+            let n = pos.get(1).context("between_taps needs a cell")?;
+            arrays::between_taps(&build_with(n, &rules, &t)?, &rules, &t)?
+        }
+        Some("abut") => arrays::abutment(&rules, &t)?,
+        _ => bail!("usage: lucil array (between_taps CELL | abut) --out DIR"),
+    };
+    let top = lib.cells.last().unwrap().name.clone();
+    let p = out.join(format!("{top}.gds"));
+    gds::write_library(&lib, &p)?;
+    println!("{top} {}", p.display());
+    Ok(0)
+}
