@@ -4,6 +4,7 @@
 //! a generator asserts each rule it leans on.
 
 pub mod arrays;
+pub mod lefcheck;
 pub mod template;
 mod inv;
 mod tap;
@@ -112,4 +113,48 @@ pub fn cli_array(args: &[String]) -> Result<i32> {
     gds::write_library(&lib, &p)?;
     println!("{top} {}", p.display());
     Ok(0)
+}
+
+/// The library LEF that Lucil commits: the site and every spine cell.
+pub fn library_lef() -> Result<String> {
+    let t = Template::builtin()?;
+    let cells: Vec<Cell> = CELLS.iter().map(|n| build(n)).collect::<Result<_>>()?;
+    let refs: Vec<&Cell> = cells.iter().collect();
+    lef_text(&refs, &t, true)
+}
+
+/// Where the committed library LEF lives, from the repository root.
+pub const COMMITTED_LEF: &str = "views/lef/lucil.lef";
+
+/// `lucil lef --out FILE` writes the library LEF; `lucil lef --check FILE` compares FILE with
+/// a fresh one and fails on any difference.
+pub fn cli_lef(args: &[String]) -> Result<i32> {
+    let text = library_lef()?;
+    match (args.get(1).map(String::as_str), args.get(2)) {
+        (Some("--out"), Some(p)) => {
+            std::fs::write(p, &text)?;
+            println!("wrote {p}");
+            Ok(0)
+        }
+        (Some("--check"), Some(p)) => {
+            let old = std::fs::read_to_string(p).with_context(|| format!("reading {p}"))?;
+            if old == text {
+                println!("lef: {p} equals the regenerated LEF");
+                Ok(0)
+            } else {
+                for (i, (a, b)) in old.lines().zip(text.lines()).enumerate() {
+                    if a != b {
+                        println!("lef: {p} line {}: committed '{a}' regenerated '{b}'", i + 1);
+                        break;
+                    }
+                }
+                if old.lines().count() != text.lines().count() {
+                    println!("lef: {p} has {} lines, regenerated {}", old.lines().count(), text.lines().count());
+                }
+                println!("lef: {p} differs from the regenerated LEF");
+                Ok(1)
+            }
+        }
+        _ => bail!("usage: lucil lef (--out FILE | --check FILE)"),
+    }
 }

@@ -14,6 +14,8 @@ fn main() {
     let result = match sub {
         "build" | "cells" => lucil_cells::cli(&args),
         "array" => lucil_cells::cli_array(&args),
+        "lefcheck" => lucil_cells::lefcheck::cli(&args),
+        "lef" => lucil_cells::cli_lef(&args),
         "drc" | "lvs" | "extract" | "sim" | "signoff" => lucil_signoff::cli(&args),
         "char" | "liberty" | "verilog" | "resim" | "vs-kit" | "libcheck" => lucil_char::cli(&args),
         "block" => lucil_block::cli(&args),
