@@ -19,7 +19,7 @@ fn main() {
         "drc" | "lvs" | "extract" | "sim" | "signoff" => lucil_signoff::cli(&args),
         "char" | "liberty" | "verilog" | "resim" | "vs-kit" | "libcheck" => lucil_char::cli(&args),
         "block" => lucil_block::cli(&args),
-        "grade" | "unmet" => lucil_grade::cli(&args),
+        "grade" | "unmet" | "kitxor" => lucil_grade::cli(&args),
         "" | "-h" | "--help" | "help" => {
             println!("{USAGE}");
             Ok(if sub.is_empty() { 2 } else { 0 })
