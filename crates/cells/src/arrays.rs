@@ -19,6 +19,12 @@ pub fn rows(top: &str, rows: &[Vec<&str>], flip_x: &[bool], rules: &RuleTable, t
             lib.cells.push(build_with(n, rules, t)?);
         }
     }
+    // Subcells of the extra cells come along.
+    for c in extra {
+        if lib.cell(&c.name).is_none() {
+            lib.cells.push(c.clone());
+        }
+    }
     let mut topc = Cell::new(top, 0, t.row_h * rows.len() as i64);
     let mut width = 0;
     for (k, row) in rows.iter().enumerate() {

@@ -69,6 +69,49 @@ pub struct Polygon {
     pub pts: Vec<(i64, i64)>,
 }
 
+impl Polygon {
+    /// Whether the point lies inside (even-odd rule; points on edges are not asked for here).
+    fn contains2(&self, x2: i64, y2: i64) -> bool {
+        // Coordinates doubled so that tile centres are integers.
+        let n = self.pts.len();
+        let mut inside = false;
+        for i in 0..n {
+            let (ax, ay) = (self.pts[i].0 * 2, self.pts[i].1 * 2);
+            let (bx, by) = (self.pts[(i + 1) % n].0 * 2, self.pts[(i + 1) % n].1 * 2);
+            if (ay > y2) != (by > y2) {
+                let xi = ax as f64 + (y2 - ay) as f64 * (bx - ax) as f64 / (by - ay) as f64;
+                if (x2 as f64) < xi {
+                    inside = !inside;
+                }
+            }
+        }
+        inside
+    }
+
+    /// The polygon cut into rectangles on the grid of its own vertex coordinates (exact for
+    /// Manhattan polygons; a slanted edge is approximated by its tiles' centres).
+    pub fn to_rects(&self) -> Vec<Rect> {
+        let mut xs: Vec<i64> = self.pts.iter().map(|p| p.0).collect();
+        let mut ys: Vec<i64> = self.pts.iter().map(|p| p.1).collect();
+        xs.sort_unstable();
+        xs.dedup();
+        ys.sort_unstable();
+        ys.dedup();
+        let mut items = Vec::new();
+        for j in 0..ys.len().saturating_sub(1) {
+            for i in 0..xs.len().saturating_sub(1) {
+                if self.contains2(xs[i] + xs[i + 1], ys[j] + ys[j + 1]) {
+                    items.push((0usize, Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1])));
+                }
+            }
+        }
+        if items.is_empty() {
+            return vec![];
+        }
+        region::Grid::new(&items).rects_where(|m| m != 0)
+    }
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Geom {
     Rect(Rect),
@@ -198,16 +241,16 @@ impl Cell {
     pub fn label(&mut self, layer: Layer, text: &str, x: i64, y: i64) {
         self.labels.push(Label { layer, text: text.to_string(), x, y });
     }
-    /// Rectangles of one layer (polygons are not returned).
+    /// Rectangles of one layer; Manhattan polygons are cut into rectangles.
     pub fn rects(&self, layer: Layer) -> Vec<Rect> {
-        self.shapes
-            .iter()
-            .filter(|s| s.layer == layer)
-            .filter_map(|s| match &s.geom {
-                Geom::Rect(r) => Some(*r),
-                Geom::Polygon(_) => None,
-            })
-            .collect()
+        let mut out = Vec::new();
+        for s in self.shapes.iter().filter(|s| s.layer == layer) {
+            match &s.geom {
+                Geom::Rect(r) => out.push(*r),
+                Geom::Polygon(p) => out.extend(p.to_rects()),
+            }
+        }
+        out
     }
     pub fn pin(&self, name: &str) -> Option<&Pin> {
         self.pins.iter().find(|p| p.name == name)

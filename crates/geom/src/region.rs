@@ -99,4 +99,10 @@ mod tests {
         let both = g.rects_where(|m| m == 3);
         assert_eq!(both, vec![Rect::new(5, 5, 10, 10)]);
     }
+    #[test]
+    fn an_l_shaped_polygon_becomes_rectangles_of_its_area() {
+        let p = crate::Polygon { pts: vec![(0, 0), (500, 0), (500, 200), (200, 200), (200, 400), (0, 400)] };
+        let rs = p.to_rects();
+        assert_eq!(rs.iter().map(|r| r.area()).sum::<i64>(), 500 * 200 + 200 * 200);
+    }
 }

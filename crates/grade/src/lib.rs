@@ -2,6 +2,8 @@
 //! XOR against the kit's cells.
 
 pub mod kitxor;
+pub mod lab;
+pub mod template;
 pub mod unmet;
 
 use anyhow::{bail, Result};
@@ -23,7 +25,7 @@ pub fn cli(args: &[String]) -> Result<i32> {
     match args.first().map(String::as_str) {
         Some("unmet") => unmet::cli(&root()?),
         Some("kitxor") => kitxor::cli(&root()?, args),
-        Some("grade") => bail!("lucil grade: not built yet"),
+        Some("grade") => lab::cli(&root()?, args),
         _ => bail!("lucil-grade: unknown subcommand"),
     }
 }
