@@ -27,7 +27,7 @@ all: cells
 # list of unmet figures. Each gate target lives in its flow/*.mk fragment.
 TEST_GATES ?= kitxor lef-check
 test: lucil
-	cargo test --release --workspace --locked -- --test-threads=4
+	LUCIL_EXE=$(LUCIL) cargo test --release --workspace --locked -- --test-threads=4
 	$(MAKE) $(TEST_GATES)
 	$(LUCIL) unmet
 
