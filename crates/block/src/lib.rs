@@ -1,6 +1,203 @@
-//! lucil-block: see the README for what this crate does.
+//! lucil-block: the checks of the OpenROAD block (issue 2, item 7). The flow itself is in
+//! flow/block/ (OpenROAD, OpenSTA, Magic, KLayout, netgen) and flow/block.mk; this crate reads
+//! what those tools write and judges it.
+//!
+//! `lucil block taps DEF --cells DIR [--project FILE]`   tap spacing and row closure
+//! `lucil block sta REPORT [--spec FILE]`                timing at both corners
+//! `lucil block drc --magic RPT --klayout LYRDB --klayout-log LOG`
+//! `lucil block netlist VERILOG --cell-spice FILE... --out FILE`   reference SPICE for LVS
+//! `lucil block lvs NETGEN_OUT [--top NAME]`
+//! `lucil block constraints [--sta-tcl FILE] [--spec FILE]`       flow SDC etc. against the spec
+//! Each prints its findings and ends with `<check>: PASS` (exit 0) or `<check>: FAIL` (exit 1).
+
+pub mod constraints;
+pub mod def;
+pub mod drc;
+pub mod lvs;
+pub mod netlist;
+pub mod sta;
+pub mod taps;
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+const USAGE: &str = "usage: lucil block taps DEF --cells DIR [--project FILE]
+       lucil block sta REPORT [--spec FILE]
+       lucil block drc --magic RPT --klayout LYRDB --klayout-log LOG
+       lucil block netlist VERILOG --cell-spice FILE [--cell-spice FILE...] --out FILE
+       lucil block lvs NETGEN_OUT [--top NAME]
+       lucil block constraints [--sta-tcl FILE] [--spec FILE]";
+
+struct Args {
+    pos: Vec<String>,
+    opts: BTreeMap<String, Vec<String>>,
+}
+
+fn args(a: &[String]) -> Result<Args> {
+    let mut pos = Vec::new();
+    let mut opts: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    let mut i = 0;
+    while i < a.len() {
+        if let Some(k) = a[i].strip_prefix("--") {
+            let v = a.get(i + 1).ok_or_else(|| anyhow!("--{k} needs a value"))?;
+            opts.entry(k.to_string()).or_default().push(v.clone());
+            i += 2;
+        } else {
+            pos.push(a[i].clone());
+            i += 1;
+        }
+    }
+    Ok(Args { pos, opts })
+}
+
+impl Args {
+    fn one(&self, k: &str) -> Result<&str> {
+        match self.opts.get(k).map(|v| v.as_slice()) {
+            Some([v]) => Ok(v),
+            Some(_) => bail!("--{k} given more than once"),
+            None => bail!("--{k} is required\n{USAGE}"),
+        }
+    }
+    fn or(&self, k: &str, d: &str) -> Result<String> {
+        if self.opts.contains_key(k) {
+            Ok(self.one(k)?.to_string())
+        } else {
+            Ok(d.to_string())
+        }
+    }
+    fn check(&self, allowed: &[&str], npos: usize) -> Result<()> {
+        for k in self.opts.keys() {
+            if !allowed.contains(&k.as_str()) {
+                bail!("unknown option --{k}\n{USAGE}");
+            }
+        }
+        if self.pos.len() != npos {
+            bail!(
+                "expected {npos} file argument(s), got {}\n{USAGE}",
+                self.pos.len()
+            );
+        }
+        Ok(())
+    }
+}
+
+fn read(p: &str) -> Result<String> {
+    std::fs::read_to_string(p).with_context(|| format!("reading {p}"))
+}
+
+fn verdict(text: String, pass: bool) -> Result<i32> {
+    print!("{text}");
+    Ok(if pass { 0 } else { 1 })
+}
+
+/// Widths of the masters, from every `*.lef` in `dir`.
+pub fn lef_widths(dir: &Path) -> Result<BTreeMap<String, f64>> {
+    let mut w = BTreeMap::new();
+    for e in std::fs::read_dir(dir).with_context(|| format!("reading {}", dir.display()))? {
+        let p: PathBuf = e?.path();
+        if p.extension().and_then(|x| x.to_str()) == Some("lef") {
+            for (n, x, _) in def::lef_sizes(&std::fs::read_to_string(&p)?)
+                .with_context(|| format!("reading {}", p.display()))?
+            {
+                w.insert(n, x);
+            }
+        }
+    }
+    Ok(w)
+}
 
 /// Entry point for the `lucil` subcommands that this crate serves; `args[0]` is the subcommand.
-pub fn cli(args: &[String]) -> anyhow::Result<i32> {
-    anyhow::bail!("lucil {}: not built yet", args.first().map(String::as_str).unwrap_or(""))
+pub fn cli(a: &[String]) -> Result<i32> {
+    let sub = a.get(1).map(String::as_str).unwrap_or("");
+    let rest = if a.len() > 2 { &a[2..] } else { &[] };
+    let x = args(rest)?;
+    match sub {
+        "taps" => {
+            x.check(&["cells", "project"], 1)?;
+            let d =
+                def::parse(&read(&x.pos[0])?).with_context(|| format!("parsing {}", x.pos[0]))?;
+            let lim = taps::Limits::from_project_toml(&read(
+                &x.or("project", "spec/lucil-project.toml")?,
+            )?)?;
+            let w = lef_widths(Path::new(x.one("cells")?))?;
+            let r = taps::check(&d, &w, &lim)?;
+            verdict(r.text(&lim), r.faults.is_empty())
+        }
+        "sta" => {
+            x.check(&["spec"], 1)?;
+            let lim =
+                sta::SpecLimits::from_spec_toml(&read(&x.or("spec", "spec/lucil-spec.toml")?)?)?;
+            let c =
+                sta::parse(&read(&x.pos[0])?).with_context(|| format!("parsing {}", x.pos[0]))?;
+            let f = sta::judge(&c, &lim);
+            verdict(sta::summary(&c, &f), f.is_empty())
+        }
+        "drc" => {
+            x.check(&["magic", "klayout", "klayout-log"], 0)?;
+            let m = drc::magic_errors(&read(x.one("magic")?)?)?;
+            let k = drc::klayout_errors(&read(x.one("klayout")?)?, &read(x.one("klayout-log")?)?)?;
+            let pass = m == 0 && k == 0;
+            verdict(
+                format!(
+                    "magic_drc_errors {m}\nklayout_drc_errors {k}\ndrc: {}\n",
+                    if pass { "PASS" } else { "FAIL" }
+                ),
+                pass,
+            )
+        }
+        "netlist" => {
+            x.check(&["cell-spice", "out"], 1)?;
+            let m = netlist::parse_verilog(&read(&x.pos[0])?)
+                .with_context(|| format!("parsing {}", x.pos[0]))?;
+            let cells: Vec<(String, String)> = x
+                .opts
+                .get("cell-spice")
+                .ok_or_else(|| anyhow!("--cell-spice is required"))?
+                .iter()
+                .map(|p| Ok((p.clone(), read(p)?)))
+                .collect::<Result<_>>()?;
+            let s = netlist::to_spice(&m, &cells)?;
+            std::fs::write(x.one("out")?, s)?;
+            println!(
+                "netlist: wrote {} ({} instances)",
+                x.one("out")?,
+                m.instances.len()
+            );
+            Ok(0)
+        }
+        "lvs" => {
+            x.check(&["top"], 1)?;
+            let top = x.or("top", "lucil_block")?;
+            match lvs::judge(&read(&x.pos[0])?, &top) {
+                Ok(n) => verdict(
+                    format!("lvs: {top} matches, {n} devices\nlvs: PASS\n"),
+                    true,
+                ),
+                Err(e) => verdict(format!("FAULT {e:#}\nlvs: FAIL\n"), false),
+            }
+        }
+        "constraints" => {
+            x.check(&["sta-tcl", "spec"], 0)?;
+            let f = constraints::read_flow(Path::new(&x.or("sta-tcl", "flow/block/sta.tcl")?))?;
+            let d = constraints::compare(&f, &read(&x.or("spec", "spec/lucil-spec.toml")?)?)?;
+            let mut s = String::new();
+            for (n, rc) in &f.corners {
+                s.push_str(&format!("corner {n} rc {rc}\n"));
+            }
+            for e in &d {
+                s.push_str(&format!("DIFF {e}\n"));
+            }
+            s.push_str(if d.is_empty() {
+                "constraints: PASS\n"
+            } else {
+                "constraints: FAIL\n"
+            });
+            verdict(s, d.is_empty())
+        }
+        _ => {
+            eprintln!("{USAGE}");
+            Ok(2)
+        }
+    }
 }

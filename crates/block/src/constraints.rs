@@ -1,0 +1,369 @@
+//! What the block's timing flow uses, read from the flow's own files, compared with the Lucil
+//! specification (lucil-spec.toml: block_sdc, block_derates, block_limits, [[corner]]).
+//!
+//! The flow's STA script (flow/block/sta.tcl) names its SDC (`read_sdc $here/FILE`) and its
+//! corner list (`source $here/FILE`); those files are parsed, not a copy of them. Every value
+//! must equal the specification's (exactly, to 1e-9): a moved value, a missing command, a
+//! command this reader does not know, or a corner whose RC corner differs, fails.
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Flow {
+    pub clock_name: Option<String>,
+    pub clock_period: Option<f64>,
+    pub clock_is_virtual: bool,
+    pub input_delay: Option<(f64, String)>,
+    pub output_delay: Option<(f64, String)>,
+    pub input_transition: Option<f64>,
+    pub output_load: Option<f64>,
+    pub derate_early: Option<f64>,
+    pub derate_late: Option<f64>,
+    pub max_transition: Option<f64>,
+    pub max_fanout: Option<f64>,
+    /// (corner, RC corner) in the flow's order.
+    pub corners: Vec<(String, String)>,
+    /// The RC rule file pattern of block_rc_rules (with `$rc` in it).
+    pub rc_rules: Option<String>,
+}
+
+/// Split Tcl/SDC text into commands: `\` newline joins lines, `#` starts a comment at the start
+/// of a command, `;` and newline end one. Braces spanning lines are kept together.
+pub fn commands(text: &str) -> Vec<String> {
+    let joined = text.replace("\\\r\n", " ").replace("\\\n", " ");
+    let mut out = Vec::new();
+    let mut cur = String::new();
+    let mut depth = 0i32;
+    for line in joined.lines() {
+        let t = line.trim();
+        if depth == 0 && (t.starts_with('#') || t.is_empty()) {
+            continue;
+        }
+        for ch in t.chars() {
+            match ch {
+                '{' => depth += 1,
+                '}' => depth -= 1,
+                _ => {}
+            }
+            if ch == ';' && depth == 0 {
+                if !cur.trim().is_empty() {
+                    out.push(cur.trim().to_string());
+                }
+                cur.clear();
+            } else {
+                cur.push(ch);
+            }
+        }
+        if depth == 0 {
+            if !cur.trim().is_empty() {
+                out.push(cur.trim().to_string());
+            }
+            cur.clear();
+        } else {
+            cur.push('\n');
+        }
+    }
+    if !cur.trim().is_empty() {
+        out.push(cur.trim().to_string());
+    }
+    out
+}
+
+fn num(s: &str, what: &str) -> Result<f64> {
+    s.parse::<f64>()
+        .with_context(|| format!("{what}: '{s}' is not a number"))
+}
+
+fn set_once<T: Clone>(slot: &mut Option<T>, v: T, what: &str) -> Result<()> {
+    if slot.is_some() {
+        bail!("SDC sets {what} twice");
+    }
+    *slot = Some(v);
+    Ok(())
+}
+
+/// Parse the SDC that the flow reads.
+pub fn parse_sdc(text: &str, f: &mut Flow) -> Result<()> {
+    for c in commands(text) {
+        let w: Vec<&str> = c.split_whitespace().collect();
+        let rest = &w[1..];
+        let opt = |name: &str| -> Option<&str> {
+            rest.iter()
+                .position(|x| *x == name)
+                .and_then(|i| rest.get(i + 1).copied())
+        };
+        match w[0] {
+            "create_clock" => {
+                let n = opt("-name").ok_or_else(|| anyhow!("create_clock without -name"))?;
+                let p = num(
+                    opt("-period").ok_or_else(|| anyhow!("create_clock without -period"))?,
+                    "create_clock -period",
+                )?;
+                // a virtual clock has no source objects: every word is an option or its value
+                let mut k = 0;
+                let mut sources = 0;
+                while k < rest.len() {
+                    if rest[k] == "-name" || rest[k] == "-period" || rest[k] == "-waveform" {
+                        k += 2;
+                    } else {
+                        sources += 1;
+                        k += 1;
+                    }
+                }
+                set_once(&mut f.clock_name, n.to_string(), "the clock")?;
+                f.clock_period = Some(p);
+                f.clock_is_virtual = sources == 0;
+            }
+            "set_input_delay" | "set_output_delay" => {
+                let clk = opt("-clock").ok_or_else(|| anyhow!("{} without -clock", w[0]))?;
+                let v = num(
+                    rest.first()
+                        .ok_or_else(|| anyhow!("{} without a value", w[0]))?,
+                    w[0],
+                )?;
+                let want = if w[0] == "set_input_delay" {
+                    "[all_inputs]"
+                } else {
+                    "[all_outputs]"
+                };
+                if !c.ends_with(want) {
+                    bail!("{} is not applied to {want}", w[0]);
+                }
+                let slot = if w[0] == "set_input_delay" {
+                    &mut f.input_delay
+                } else {
+                    &mut f.output_delay
+                };
+                set_once(slot, (v, clk.to_string()), w[0])?;
+            }
+            "set_input_transition" => {
+                if !c.ends_with("[all_inputs]") {
+                    bail!("set_input_transition is not applied to [all_inputs]");
+                }
+                set_once(
+                    &mut f.input_transition,
+                    num(rest.first().unwrap_or(&""), w[0])?,
+                    w[0],
+                )?;
+            }
+            "set_load" => {
+                if !c.ends_with("[all_outputs]") {
+                    bail!("set_load is not applied to [all_outputs]");
+                }
+                set_once(
+                    &mut f.output_load,
+                    num(rest.first().unwrap_or(&""), w[0])?,
+                    w[0],
+                )?;
+            }
+            "set_timing_derate" => {
+                if rest.len() != 2 {
+                    bail!("set_timing_derate '{c}': expected -early|-late VALUE only");
+                }
+                let v = num(rest[1], "set_timing_derate")?;
+                match rest[0] {
+                    "-early" => set_once(&mut f.derate_early, v, "the early derate")?,
+                    "-late" => set_once(&mut f.derate_late, v, "the late derate")?,
+                    o => bail!("set_timing_derate {o}: expected -early or -late"),
+                }
+            }
+            "set_max_transition" | "set_max_fanout" => {
+                if !c.ends_with("[current_design]") {
+                    bail!("{} is not applied to [current_design]", w[0]);
+                }
+                let v = num(rest.first().unwrap_or(&""), w[0])?;
+                let slot = if w[0] == "set_max_transition" {
+                    &mut f.max_transition
+                } else {
+                    &mut f.max_fanout
+                };
+                set_once(slot, v, w[0])?;
+            }
+            other => bail!("SDC: command '{other}' is not understood by this check"),
+        }
+    }
+    Ok(())
+}
+
+/// Parse the flow's corner file (`set block_corners {{name rc} ...}` and `proc block_rc_rules`).
+pub fn parse_corners(text: &str, f: &mut Flow) -> Result<()> {
+    let mut seen = false;
+    for c in commands(text) {
+        if let Some(body) = c.strip_prefix("set block_corners") {
+            let b = body
+                .trim()
+                .strip_prefix('{')
+                .and_then(|x| x.strip_suffix('}'))
+                .ok_or_else(|| anyhow!("block_corners is not a braced list"))?;
+            for item in b.split('}') {
+                let item = item.trim();
+                if item.is_empty() {
+                    continue;
+                }
+                let item = item
+                    .strip_prefix('{')
+                    .ok_or_else(|| anyhow!("block_corners item '{item}' is not braced"))?;
+                let w: Vec<&str> = item.split_whitespace().collect();
+                if w.len() != 2 {
+                    bail!("block_corners item '{item}': expected 'name rc'");
+                }
+                f.corners.push((w[0].to_string(), w[1].to_string()));
+            }
+            seen = true;
+        } else if c.starts_with("proc block_rc_rules") {
+            let p = c
+                .find("rules.openrcx")
+                .ok_or_else(|| anyhow!("block_rc_rules names no OpenRCX rules file"))?;
+            let end = c[p..]
+                .find('"')
+                .map(|e| p + e)
+                .ok_or_else(|| anyhow!("block_rc_rules: unterminated path"))?;
+            f.rc_rules = Some(c[p..end].to_string());
+        }
+    }
+    if !seen || f.corners.is_empty() {
+        bail!("corner file: no block_corners list");
+    }
+    if f.rc_rules.is_none() {
+        bail!("corner file: no block_rc_rules proc");
+    }
+    Ok(())
+}
+
+/// The SDC and corner files that flow/block/sta.tcl reads, resolved beside it.
+pub fn flow_files(sta_tcl: &Path) -> Result<(PathBuf, PathBuf)> {
+    let text = std::fs::read_to_string(sta_tcl)
+        .with_context(|| format!("reading {}", sta_tcl.display()))?;
+    let dir = sta_tcl.parent().unwrap_or(Path::new("."));
+    let mut sdc = None;
+    let mut corners = None;
+    for c in commands(&text) {
+        let w: Vec<&str> = c.split_whitespace().collect();
+        let file = |k: usize| -> Option<PathBuf> {
+            w.get(k)
+                .and_then(|a| a.strip_prefix("$here/"))
+                .map(|n| dir.join(n))
+        };
+        match w.first().copied() {
+            Some("read_sdc") => sdc = file(1),
+            Some("source") => corners = file(1),
+            _ => {}
+        }
+    }
+    Ok((
+        sdc.ok_or_else(|| anyhow!("{}: no 'read_sdc $here/FILE'", sta_tcl.display()))?,
+        corners.ok_or_else(|| anyhow!("{}: no 'source $here/FILE'", sta_tcl.display()))?,
+    ))
+}
+
+pub fn read_flow(sta_tcl: &Path) -> Result<Flow> {
+    let (sdc, corners) = flow_files(sta_tcl)?;
+    let mut f = Flow::default();
+    parse_sdc(
+        &std::fs::read_to_string(&sdc).with_context(|| format!("reading {}", sdc.display()))?,
+        &mut f,
+    )
+    .with_context(|| format!("parsing {}", sdc.display()))?;
+    parse_corners(
+        &std::fs::read_to_string(&corners)
+            .with_context(|| format!("reading {}", corners.display()))?,
+        &mut f,
+    )
+    .with_context(|| format!("parsing {}", corners.display()))?;
+    Ok(f)
+}
+
+/// Compare the flow with the specification; the list of differences (empty when they agree).
+pub fn compare(f: &Flow, spec_toml: &str) -> Result<Vec<String>> {
+    let s: toml::Value = toml::from_str(spec_toml).context("parsing lucil-spec.toml")?;
+    let g = |t: &str, k: &str| -> Result<f64> {
+        let v = s
+            .get(t)
+            .and_then(|x| x.get(k))
+            .ok_or_else(|| anyhow!("spec has no {t}.{k}"))?;
+        v.as_float()
+            .or_else(|| v.as_integer().map(|i| i as f64))
+            .ok_or_else(|| anyhow!("spec {t}.{k} is not a number"))
+    };
+    let mut d = Vec::new();
+    let mut eq = |what: &str, got: Option<f64>, want: f64| match got {
+        None => d.push(format!("{what}: not set by the flow (spec {want})")),
+        Some(v) if (v - want).abs() > 1e-9 => d.push(format!("{what}: flow {v}, spec {want}")),
+        _ => {}
+    };
+    eq(
+        "clock period",
+        f.clock_period,
+        g("block_sdc", "clock_period")?,
+    );
+    eq(
+        "input delay",
+        f.input_delay.as_ref().map(|x| x.0),
+        g("block_sdc", "input_delay")?,
+    );
+    eq(
+        "output delay",
+        f.output_delay.as_ref().map(|x| x.0),
+        g("block_sdc", "output_delay")?,
+    );
+    eq(
+        "input transition",
+        f.input_transition,
+        g("block_sdc", "input_transition")?,
+    );
+    eq("output load", f.output_load, g("block_sdc", "output_load")?);
+    eq("early derate", f.derate_early, g("block_derates", "early")?);
+    eq("late derate", f.derate_late, g("block_derates", "late")?);
+    eq(
+        "max transition",
+        f.max_transition,
+        g("block_limits", "max_transition")?,
+    );
+    eq("max fanout", f.max_fanout, g("block_limits", "max_fanout")?);
+    let clk = s
+        .get("block_sdc")
+        .and_then(|x| x.get("clock_name"))
+        .and_then(|x| x.as_str())
+        .ok_or_else(|| anyhow!("spec has no block_sdc.clock_name"))?;
+    if f.clock_name.as_deref() != Some(clk) {
+        d.push(format!("clock name: flow {:?}, spec {clk}", f.clock_name));
+    }
+    if !f.clock_is_virtual {
+        d.push("the clock is not virtual (it has source objects)".into());
+    }
+    for (what, x) in [
+        ("input delay", &f.input_delay),
+        ("output delay", &f.output_delay),
+    ] {
+        if let Some((_, c)) = x {
+            if c != clk {
+                d.push(format!("{what} is relative to clock {c}, spec {clk}"));
+            }
+        }
+    }
+    let spec_corners = s
+        .get("corner")
+        .and_then(|x| x.as_array())
+        .ok_or_else(|| anyhow!("spec has no [[corner]]"))?;
+    for want in crate::sta::TIMING_CORNERS {
+        if !f.corners.iter().any(|(n, _)| n == want) {
+            d.push(format!("corner {want}: not in the flow"));
+        }
+    }
+    for (name, rc) in &f.corners {
+        let sc = spec_corners
+            .iter()
+            .find(|c| c.get("name").and_then(|n| n.as_str()) == Some(name.as_str()));
+        match sc.and_then(|c| c.get("rc_corner")).and_then(|r| r.as_str()) {
+            None => d.push(format!("corner {name}: not a corner of the specification")),
+            Some(r) if r != rc => d.push(format!("corner {name}: flow RC corner {rc}, spec {r}")),
+            _ => {}
+        }
+    }
+    match &f.rc_rules {
+        Some(p) if p == "rules.openrcx.sky130A.$rc.calibre" => {}
+        other => d.push(format!("RC rules: flow {other:?}, expected rules.openrcx.sky130A.$rc.calibre (one file per RC corner)")),
+    }
+    Ok(d)
+}

@@ -1,0 +1,385 @@
+//! The timing gate: reads the report that flow/block/sta.tcl writes with OpenSTA and judges it.
+//!
+//! The report holds, for each corner, the sections `setup` (report_checks -path_delay max),
+//! `hold` (-path_delay min), `limits` (report_check_types -verbose for max slew, capacitance
+//! and fanout) and `violators` (the same with -violators). Timing is met at a corner when the
+//! setup and hold slacks are >= 0, every limit check's slack is >= 0, no pin is listed as a
+//! violator, and the limits in force are the specification's (block_limits). A corner that the
+//! specification's block timing needs and the report lacks, a section that is missing or a line
+//! that is not understood fails the gate.
+
+use anyhow::{anyhow, bail, Context, Result};
+
+/// Corners at which the block's timing is judged (the Lucil specification, section 5: the
+/// corners whose "used for" column names block timing).
+pub const TIMING_CORNERS: [&str; 2] = ["tt_027C_1v80", "ss_125C_1v60"];
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct LimitCheck {
+    pub kind: String,
+    pub limit: f64,
+    pub slack: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub rc: String,
+    pub setup_slack: f64,
+    pub hold_slack: f64,
+    pub arrival_max: f64,
+    pub limits: Vec<LimitCheck>,
+    pub violators: usize,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SpecLimits {
+    pub max_transition: f64,
+    pub max_fanout: f64,
+}
+
+impl SpecLimits {
+    pub fn from_spec_toml(text: &str) -> Result<SpecLimits> {
+        let v: toml::Value = toml::from_str(text)?;
+        let g = |k: &str| -> Result<f64> {
+            let x = v
+                .get("block_limits")
+                .and_then(|t| t.get(k))
+                .ok_or_else(|| anyhow!("spec has no block_limits.{k}"))?;
+            x.as_float()
+                .or_else(|| x.as_integer().map(|i| i as f64))
+                .ok_or_else(|| anyhow!("block_limits.{k} is not a number"))
+        };
+        Ok(SpecLimits {
+            max_transition: g("max_transition")?,
+            max_fanout: g("max_fanout")?,
+        })
+    }
+}
+
+fn slack_line(l: &str) -> Option<Result<(f64, bool)>> {
+    let t = l.trim();
+    let (num, met) = if let Some(n) = t.strip_suffix("slack (MET)") {
+        (n, true)
+    } else if let Some(n) = t.strip_suffix("slack (VIOLATED)") {
+        (n, false)
+    } else {
+        return None;
+    };
+    Some(
+        num.trim()
+            .parse::<f64>()
+            .map(|v| (v, met))
+            .with_context(|| format!("slack line '{t}'")),
+    )
+}
+
+fn path_section(lines: &[&str], corner: &str, kind: &str) -> Result<(f64, f64)> {
+    let want_type = if kind == "setup" {
+        "Path Type: max"
+    } else {
+        "Path Type: min"
+    };
+    if lines.iter().any(|l| l.contains("No paths found")) {
+        bail!("corner {corner} {kind}: no constrained path (No paths found)");
+    }
+    if !lines.iter().any(|l| l.trim() == want_type) {
+        bail!("corner {corner} {kind}: no '{want_type}' line");
+    }
+    if !lines
+        .iter()
+        .any(|l| l.trim() == format!("Corner: {corner}"))
+    {
+        bail!("corner {corner} {kind}: the path is not reported at corner {corner}");
+    }
+    let slacks: Vec<(f64, bool)> = lines
+        .iter()
+        .filter_map(|l| slack_line(l))
+        .collect::<Result<_>>()?;
+    if slacks.len() != 1 {
+        bail!(
+            "corner {corner} {kind}: {} slack lines, expected 1",
+            slacks.len()
+        );
+    }
+    let (s, met) = slacks[0];
+    if met != (s >= 0.0) {
+        bail!(
+            "corner {corner} {kind}: slack {s} marked {}",
+            if met { "MET" } else { "VIOLATED" }
+        );
+    }
+    let arrival = lines
+        .iter()
+        .filter(|l| l.trim_end().ends_with("data arrival time"))
+        .filter_map(|l| {
+            l.split_whitespace()
+                .rev()
+                .nth(3)
+                .and_then(|x| x.parse::<f64>().ok())
+        })
+        .next()
+        .ok_or_else(|| anyhow!("corner {corner} {kind}: no data arrival time"))?;
+    Ok((s, arrival.abs()))
+}
+
+fn limits_section(lines: &[&str], corner: &str) -> Result<Vec<LimitCheck>> {
+    let kinds = ["max slew", "max capacitance", "max fanout"];
+    let mut out = Vec::new();
+    let mut cur: Option<(String, Option<f64>)> = None;
+    for l in lines {
+        let t = l.trim();
+        if kinds.contains(&t) {
+            if let Some((k, _)) = &cur {
+                bail!("corner {corner} limits: '{k}' has no Slack line");
+            }
+            cur = Some((t.to_string(), None));
+            continue;
+        }
+        if t.is_empty() || t.starts_with("Pin ") || t.chars().all(|c| c == '-') {
+            continue;
+        }
+        let (k, lim) = match &mut cur {
+            Some(c) => c,
+            None => bail!("corner {corner} limits: unparsed line '{t}'"),
+        };
+        if let Some(rest) = t.strip_prefix(k.as_str()) {
+            *lim = Some(
+                rest.trim()
+                    .parse()
+                    .with_context(|| format!("corner {corner}: limit line '{t}'"))?,
+            );
+        } else if let Some(rest) = t.strip_prefix("Slack") {
+            let mut w = rest.split_whitespace();
+            let v: f64 = w
+                .next()
+                .ok_or_else(|| anyhow!("corner {corner}: empty Slack line"))?
+                .parse()
+                .with_context(|| format!("corner {corner}: Slack line '{t}'"))?;
+            let mark = w.next().unwrap_or("");
+            if (mark == "(MET)") != (v >= 0.0) || !(mark == "(MET)" || mark == "(VIOLATED)") {
+                bail!("corner {corner} limits: Slack line '{t}' is inconsistent");
+            }
+            let limit =
+                lim.ok_or_else(|| anyhow!("corner {corner} limits: '{k}' has no limit line"))?;
+            out.push(LimitCheck {
+                kind: k.clone(),
+                limit,
+                slack: v,
+            });
+            cur = None;
+        } else if ["slew", "capacitance", "fanout"]
+            .iter()
+            .any(|p| t.starts_with(p))
+        {
+            // the actual value: kept in the report, judged through the slack
+        } else {
+            bail!("corner {corner} limits: unparsed line '{t}'");
+        }
+    }
+    if let Some((k, _)) = cur {
+        bail!("corner {corner} limits: '{k}' has no Slack line");
+    }
+    for k in kinds {
+        if !out.iter().any(|c| c.kind == k) {
+            bail!("corner {corner} limits: no '{k}' check reported");
+        }
+    }
+    Ok(out)
+}
+
+fn violators_section(lines: &[&str], corner: &str) -> Result<usize> {
+    let mut n = 0;
+    for l in lines {
+        let t = l.trim();
+        if t.is_empty()
+            || ["max slew", "max capacitance", "max fanout"].contains(&t)
+            || t.starts_with("Pin ")
+            || t.chars().all(|c| c == '-')
+        {
+            continue;
+        }
+        if t.ends_with("(VIOLATED)") {
+            n += 1;
+        } else {
+            bail!("corner {corner} violators: unparsed line '{t}'");
+        }
+    }
+    Ok(n)
+}
+
+/// Parse the whole report.
+pub fn parse(text: &str) -> Result<Vec<Corner>> {
+    let lines: Vec<&str> = text.lines().collect();
+    if lines.first().map(|l| l.trim()) != Some("# lucil-block sta report") {
+        bail!("not a lucil-block sta report (first line)");
+    }
+    let mut corners = Vec::new();
+    let mut i = 1;
+    while i < lines.len() {
+        let t = lines[i].trim();
+        if t.is_empty() {
+            i += 1;
+            continue;
+        }
+        let w: Vec<&str> = t.split_whitespace().collect();
+        if w.len() < 4 || w[0] != "corner" || w[2] != "rc" {
+            bail!(
+                "line {}: expected 'corner NAME rc RC ...', found '{t}'",
+                i + 1
+            );
+        }
+        let name = w[1].to_string();
+        let rc = w[3].to_string();
+        let end = lines[i..]
+            .iter()
+            .position(|l| l.trim() == format!("end corner {name}"))
+            .map(|p| p + i)
+            .ok_or_else(|| {
+                anyhow!("corner {name}: no 'end corner {name}' line (report cut short?)")
+            })?;
+        let body = &lines[i + 1..end];
+        let order = ["setup", "hold", "limits", "violators"];
+        let mut idx = Vec::new();
+        for s in order {
+            let p = body
+                .iter()
+                .position(|l| l.trim() == format!("section {s}"))
+                .ok_or_else(|| anyhow!("corner {name}: no section {s}"))?;
+            idx.push(p);
+        }
+        if idx.windows(2).any(|w| w[0] >= w[1]) || idx[0] != 0 {
+            bail!("corner {name}: sections out of order");
+        }
+        let sec = |k: usize| -> &[&str] {
+            &body[idx[k] + 1..if k + 1 < idx.len() {
+                idx[k + 1]
+            } else {
+                body.len()
+            }]
+        };
+        let (setup_slack, arrival_max) = path_section(sec(0), &name, "setup")?;
+        let (hold_slack, _) = path_section(sec(1), &name, "hold")?;
+        let limits = limits_section(sec(2), &name)?;
+        let violators = violators_section(sec(3), &name)?;
+        if corners.iter().any(|c: &Corner| c.name == name) {
+            bail!("corner {name} reported twice");
+        }
+        corners.push(Corner {
+            name,
+            rc,
+            setup_slack,
+            hold_slack,
+            arrival_max,
+            limits,
+            violators,
+        });
+        i = end + 1;
+    }
+    Ok(corners)
+}
+
+/// The corner with the least setup slack (first on ties).
+pub fn worst_setup(c: &[Corner]) -> Option<&Corner> {
+    c.iter().fold(None, |b: Option<&Corner>, x| match b {
+        Some(b) if b.setup_slack <= x.setup_slack => Some(b),
+        _ => Some(x),
+    })
+}
+
+/// The corner with the least hold slack (first on ties).
+pub fn worst_hold(c: &[Corner]) -> Option<&Corner> {
+    c.iter().fold(None, |b: Option<&Corner>, x| match b {
+        Some(b) if b.hold_slack <= x.hold_slack => Some(b),
+        _ => Some(x),
+    })
+}
+
+/// Judge the parsed report: the list of faults (empty when timing is met at every corner).
+pub fn judge(corners: &[Corner], lim: &SpecLimits) -> Vec<String> {
+    let mut f = Vec::new();
+    for want in TIMING_CORNERS {
+        if !corners.iter().any(|c| c.name == want) {
+            f.push(format!("corner {want} is not in the report"));
+        }
+    }
+    for c in corners {
+        if c.setup_slack < 0.0 {
+            f.push(format!(
+                "corner {}: setup slack {:.4} < 0",
+                c.name, c.setup_slack
+            ));
+        }
+        if c.hold_slack < 0.0 {
+            f.push(format!(
+                "corner {}: hold slack {:.4} < 0",
+                c.name, c.hold_slack
+            ));
+        }
+        for l in &c.limits {
+            if l.slack < 0.0 {
+                f.push(format!(
+                    "corner {}: {} slack {:.4} < 0",
+                    c.name, l.kind, l.slack
+                ));
+            }
+            let want = match l.kind.as_str() {
+                "max slew" => Some(lim.max_transition),
+                "max fanout" => Some(lim.max_fanout),
+                _ => None,
+            };
+            if let Some(w) = want {
+                if (l.limit - w).abs() > 1e-9 {
+                    f.push(format!(
+                        "corner {}: {} limit in force is {} but the specification says {}",
+                        c.name, l.kind, l.limit, w
+                    ));
+                }
+            }
+        }
+        if c.violators > 0 {
+            f.push(format!(
+                "corner {}: {} pins violate a limit",
+                c.name, c.violators
+            ));
+        }
+    }
+    f
+}
+
+pub fn summary(corners: &[Corner], faults: &[String]) -> String {
+    let mut s = String::new();
+    for c in corners {
+        s.push_str(&format!(
+            "corner {} rc {} setup_slack_ns {:.4} hold_slack_ns {:.4} arrival_ns {:.4} limit_violators {}\n",
+            c.name, c.rc, c.setup_slack, c.hold_slack, c.arrival_max, c.violators
+        ));
+        for l in &c.limits {
+            s.push_str(&format!(
+                "  {} limit {} slack {:.4}\n",
+                l.kind, l.limit, l.slack
+            ));
+        }
+    }
+    if let Some(w) = worst_setup(corners) {
+        s.push_str(&format!(
+            "worst_setup_slack_ns {:.4} corner {}\n",
+            w.setup_slack, w.name
+        ));
+    }
+    if let Some(w) = worst_hold(corners) {
+        s.push_str(&format!(
+            "worst_hold_slack_ns {:.4} corner {}\n",
+            w.hold_slack, w.name
+        ));
+    }
+    for f in faults {
+        s.push_str(&format!("FAULT {f}\n"));
+    }
+    s.push_str(if faults.is_empty() {
+        "sta: PASS\n"
+    } else {
+        "sta: FAIL\n"
+    });
+    s
+}

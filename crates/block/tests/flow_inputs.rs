@@ -1,0 +1,147 @@
+//! The block flow's scripts and the `lucil block` gates stop when an input is missing: each case
+//! runs the tool (OpenROAD, OpenSTA, Magic) or the gate on an empty run folder and must fail.
+//! The tools are required here: a tool that cannot be started fails the test.
+
+use std::path::PathBuf;
+use std::process::Command;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn empty_dir(tag: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("lucil-block-inputs-{}-{tag}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+fn run(cmd: &mut Command) -> (bool, String) {
+    let o = cmd
+        .output()
+        .unwrap_or_else(|e| panic!("cannot start {cmd:?}: {e}"));
+    (
+        o.status.success(),
+        format!(
+            "{}{}",
+            String::from_utf8_lossy(&o.stdout),
+            String::from_utf8_lossy(&o.stderr)
+        ),
+    )
+}
+
+fn pdk_root() -> String {
+    std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the sky130A kit")
+}
+
+#[test]
+fn sta_stops_without_liberty() {
+    let d = empty_dir("sta");
+    let (ok, out) = run(Command::new("sta")
+        .args(["-no_init", "-exit"])
+        .arg(root().join("flow/block/sta.tcl"))
+        .env("BLOCK_LIB_DIR", &d)
+        .env("BLOCK_RUN", &d)
+        .stdin(std::process::Stdio::null()));
+    assert!(!ok, "{out}");
+    assert!(out.contains("Liberty") && out.contains("missing"), "{out}");
+    assert!(!d.join("sta.rpt").exists());
+}
+
+#[test]
+fn place_and_route_stops_without_the_cells() {
+    let d = empty_dir("pnr");
+    let (ok, out) = run(Command::new("openroad")
+        .args(["-exit", "-no_init", "-threads", "1"])
+        .arg(root().join("flow/block/pnr.tcl"))
+        .env("BLOCK_CELLS", d.join("no-cells"))
+        .env("BLOCK_RUN", &d)
+        .env("PDK_ROOT", pdk_root())
+        .stdin(std::process::Stdio::null()));
+    assert!(!ok, "{out}");
+    assert!(!d.join("lucil_block.def").exists() && !d.join("lucil_block.odb").exists());
+}
+
+#[test]
+fn merge_stops_without_the_def() {
+    let d = empty_dir("merge");
+    let rc = format!("{}/sky130A/libs.tech/magic/sky130A.magicrc", pdk_root());
+    let (ok, out) = run(Command::new("magic")
+        .args(["-dnull", "-noconsole", "-rcfile", &rc])
+        .arg(root().join("flow/block/merge.tcl"))
+        .env("BLOCK_CELLS", &d)
+        .env("BLOCK_RUN", &d)
+        .stdin(std::process::Stdio::null()));
+    assert!(!ok, "{out}");
+    assert!(out.contains("lucil_block.def missing"), "{out}");
+    assert!(!d.join("lucil_block.gds").exists());
+}
+
+#[test]
+fn drc_and_extraction_stop_without_the_gds() {
+    let d = empty_dir("drc");
+    let rc = format!("{}/sky130A/libs.tech/magic/sky130A.magicrc", pdk_root());
+    for script in ["drc_magic.tcl", "extract.tcl"] {
+        let (ok, out) = run(Command::new("magic")
+            .args(["-dnull", "-noconsole", "-rcfile", &rc])
+            .arg(root().join("flow/block").join(script))
+            .env("BLOCK_RUN", &d)
+            .stdin(std::process::Stdio::null()));
+        assert!(!ok, "{script}: {out}");
+        assert!(out.contains("lucil_block.gds missing"), "{script}: {out}");
+    }
+}
+
+#[test]
+fn the_gates_fail_on_missing_reports() {
+    let d = empty_dir("gates");
+    let s = |x: &str| x.to_string();
+    let p = |n: &str| d.join(n).display().to_string();
+    let spec = root().join("spec/lucil-spec.toml").display().to_string();
+    let project = root().join("spec/lucil-project.toml").display().to_string();
+    for args in [
+        vec![
+            s("block"),
+            s("taps"),
+            p("lucil_block.def"),
+            s("--cells"),
+            p(""),
+            s("--project"),
+            project.clone(),
+        ],
+        vec![
+            s("block"),
+            s("sta"),
+            p("sta.rpt"),
+            s("--spec"),
+            spec.clone(),
+        ],
+        vec![
+            s("block"),
+            s("drc"),
+            s("--magic"),
+            p("m.rpt"),
+            s("--klayout"),
+            p("k.lyrdb"),
+            s("--klayout-log"),
+            p("k.log"),
+        ],
+        vec![s("block"), s("lvs"), p("lvs.out")],
+    ] {
+        let r = lucil_block::cli(&args);
+        assert!(matches!(r, Err(_) | Ok(1)), "{args:?} gave {r:?}");
+    }
+    // a DEF that is there but cut short (no END COMPONENTS, no END DESIGN)
+    let def = d.join("cut.def");
+    std::fs::write(&def, "DESIGN lucil_block ;\nUNITS DISTANCE MICRONS 1000 ;\nROW ROW_0 lucil7t 4600 4760 N DO 150 BY 1 STEP 460 0 ;\nCOMPONENTS 2 ;\n - u0 inv_x1 + PLACED ( 4600 4760 ) N ;\n").unwrap();
+    let r = lucil_block::cli(&[
+        s("block"),
+        s("taps"),
+        def.display().to_string(),
+        s("--cells"),
+        p(""),
+        s("--project"),
+        project,
+    ]);
+    assert!(r.is_err(), "{r:?}");
+}

@@ -1,0 +1,237 @@
+//! The flow's SDC, derates, limits and corner-RC pairs against spec/lucil-spec.toml.
+//! The files are the ones flow/block/sta.tcl reads (its `read_sdc` and `source` lines), parsed
+//! as they are; the failing cases change one value in a copy of those files.
+
+use lucil_block::constraints::{compare, read_flow};
+use std::path::PathBuf;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn spec() -> String {
+    std::fs::read_to_string(root().join("spec/lucil-spec.toml")).unwrap()
+}
+
+/// Copy flow/block's sta.tcl, SDC and corner file into a fresh folder, apply `edit` to the file
+/// named `file` (the replaced text must occur once), and compare.
+fn diffs_after(tag: &str, file: &str, from: &str, to: &str) -> anyhow::Result<Vec<String>> {
+    let dir = std::env::temp_dir().join(format!("lucil-block-spec-{}-{tag}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    for f in ["sta.tcl", "lucil_block.sdc", "corners.tcl"] {
+        std::fs::copy(root().join("flow/block").join(f), dir.join(f)).unwrap();
+    }
+    if !file.is_empty() {
+        let p = dir.join(file);
+        let t = std::fs::read_to_string(&p).unwrap();
+        assert_eq!(
+            t.matches(from).count(),
+            1,
+            "'{from}' must occur once in {file}"
+        );
+        std::fs::write(&p, t.replace(from, to)).unwrap();
+    }
+    let r = read_flow(&dir.join("sta.tcl")).and_then(|f| compare(&f, &spec()));
+    let _ = std::fs::remove_dir_all(&dir);
+    r
+}
+
+fn must_differ(tag: &str, file: &str, from: &str, to: &str, needle: &str) {
+    let d = diffs_after(tag, file, from, to).unwrap();
+    assert!(d.len() == 1 && d[0].contains(needle), "{tag}: {d:?}");
+}
+
+#[test]
+fn the_flow_agrees_with_the_specification() {
+    let f = read_flow(&root().join("flow/block/sta.tcl")).unwrap();
+    let d = compare(&f, &spec()).unwrap();
+    assert!(d.is_empty(), "{d:?}");
+    assert_eq!(
+        f.corners,
+        vec![
+            ("tt_027C_1v80".to_string(), "nom".to_string()),
+            ("ss_125C_1v60".to_string(), "max".to_string())
+        ]
+    );
+    assert_eq!(f.clock_period, Some(10.0));
+    assert!(f.clock_is_virtual);
+    assert_eq!(
+        diffs_after("copy", "", "", "").unwrap(),
+        Vec::<String>::new()
+    );
+}
+
+#[test]
+fn each_sdc_value_moved_just_past_the_specification_fails() {
+    let sdc = "lucil_block.sdc";
+    must_differ(
+        "period-up",
+        sdc,
+        "-period 10.0",
+        "-period 10.001",
+        "clock period",
+    );
+    must_differ(
+        "period-down",
+        sdc,
+        "-period 10.0",
+        "-period 9.999",
+        "clock period",
+    );
+    must_differ(
+        "in-delay",
+        sdc,
+        "set_input_delay 2.0",
+        "set_input_delay 2.001",
+        "input delay",
+    );
+    must_differ(
+        "out-delay",
+        sdc,
+        "set_output_delay 2.0",
+        "set_output_delay 1.999",
+        "output delay",
+    );
+    must_differ(
+        "in-tran",
+        sdc,
+        "set_input_transition 0.1",
+        "set_input_transition 0.1001",
+        "input transition",
+    );
+    must_differ(
+        "load",
+        sdc,
+        "set_load 0.005",
+        "set_load 0.00501",
+        "output load",
+    );
+    must_differ("clock-name", sdc, "-name vclk", "-name vclk2", "clock name");
+    must_differ(
+        "delay-clock",
+        sdc,
+        "set_input_delay 2.0 -clock vclk",
+        "set_input_delay 2.0 -clock vclk2",
+        "relative to clock",
+    );
+    must_differ(
+        "real-clock",
+        sdc,
+        "-period 10.0",
+        "-period 10.0 [get_ports a]",
+        "not virtual",
+    );
+}
+
+#[test]
+fn each_derate_and_limit_moved_just_past_the_specification_fails() {
+    let sdc = "lucil_block.sdc";
+    must_differ("early", sdc, "-early 0.95", "-early 0.951", "early derate");
+    must_differ("late", sdc, "-late 1.05", "-late 1.049", "late derate");
+    must_differ(
+        "slew",
+        sdc,
+        "set_max_transition 1.5",
+        "set_max_transition 1.501",
+        "max transition",
+    );
+    must_differ(
+        "fanout",
+        sdc,
+        "set_max_fanout 10",
+        "set_max_fanout 11",
+        "max fanout",
+    );
+}
+
+#[test]
+fn a_single_corner_rc_mismatch_fails() {
+    must_differ(
+        "tt-only",
+        "corners.tcl",
+        "{tt_027C_1v80 nom}",
+        "{tt_027C_1v80 max}",
+        "tt_027C_1v80",
+    );
+    must_differ(
+        "ss-only",
+        "corners.tcl",
+        "{ss_125C_1v60 max}",
+        "{ss_125C_1v60 nom}",
+        "ss_125C_1v60",
+    );
+    must_differ(
+        "ss-missing",
+        "corners.tcl",
+        "{ss_125C_1v60 max}",
+        "",
+        "ss_125C_1v60: not in the flow",
+    );
+    must_differ(
+        "nokit-corner",
+        "corners.tcl",
+        "{ss_125C_1v60 max}",
+        "{ss_125C_1v60 max}\n  {nokit_corner max}",
+        "not a corner",
+    );
+    must_differ(
+        "rules",
+        "corners.tcl",
+        "sky130A.$rc.calibre",
+        "sky130A.$rc.spef_extractor",
+        "RC rules",
+    );
+}
+
+#[test]
+fn a_missing_or_garbled_sdc_fails() {
+    let sdc = "lucil_block.sdc";
+    // a command dropped: the value is reported as not set
+    must_differ(
+        "no-load",
+        sdc,
+        "set_load 0.005 [all_outputs]\n",
+        "",
+        "output load: not set",
+    );
+    must_differ(
+        "no-derate",
+        sdc,
+        "set_timing_derate -late 1.05\n",
+        "",
+        "late derate: not set",
+    );
+    // garbled text: the reader refuses it
+    assert!(diffs_after(
+        "garbled",
+        sdc,
+        "set_input_transition 0.1",
+        "set_input_transition 0.1x"
+    )
+    .is_err());
+    assert!(diffs_after("unknown", sdc, "set_load 0.005", "set_lode 0.005").is_err());
+    assert!(diffs_after(
+        "twice",
+        sdc,
+        "set_max_fanout 10 [current_design]",
+        "set_max_fanout 10 [current_design]\nset_max_fanout 10 [current_design]"
+    )
+    .is_err());
+    assert!(diffs_after("no-read", "sta.tcl", "read_sdc $here/lucil_block.sdc", "").is_err());
+    assert!(diffs_after(
+        "other-file",
+        "sta.tcl",
+        "read_sdc $here/lucil_block.sdc",
+        "read_sdc $here/missing.sdc"
+    )
+    .is_err());
+    assert!(diffs_after(
+        "corners-garbled",
+        "corners.tcl",
+        "set block_corners {",
+        "set block_corners ["
+    )
+    .is_err());
+    assert!(read_flow(&root().join("flow/block/no-such-sta.tcl")).is_err());
+}

@@ -1,0 +1,182 @@
+//! The timing gate (`lucil block sta`) on a report written by flow/block/sta.tcl
+//! (tests/cases/block/sta_report.rpt) and on copies of it with one thing changed.
+
+use lucil_block::sta::{judge, parse, worst_hold, worst_setup, Corner, SpecLimits};
+use std::path::PathBuf;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn report() -> String {
+    std::fs::read_to_string(root().join("tests/cases/block/sta_report.rpt")).unwrap()
+}
+
+fn limits() -> SpecLimits {
+    SpecLimits::from_spec_toml(
+        &std::fs::read_to_string(root().join("spec/lucil-spec.toml")).unwrap(),
+    )
+    .unwrap()
+}
+
+/// Faults of the report after replacing `from` (which must occur once) by `to`.
+fn faults_after(from: &str, to: &str) -> Vec<String> {
+    let r = report();
+    assert_eq!(
+        r.matches(from).count(),
+        1,
+        "'{from}' must occur once in the case report"
+    );
+    judge(&parse(&r.replace(from, to)).unwrap(), &limits())
+}
+
+// The case report's slack lines (tt then ss).
+const TT_SETUP: &str = "5.5599   slack (MET)";
+const SS_SETUP: &str = "5.0793   slack (MET)";
+const TT_HOLD: &str = "4.3953   slack (MET)";
+const SS_HOLD: &str = "4.8286   slack (MET)";
+
+#[test]
+fn the_case_report_passes_at_both_corners() {
+    let c = parse(&report()).unwrap();
+    assert_eq!(c.len(), 2);
+    assert!(judge(&c, &limits()).is_empty());
+    assert_eq!(c[0].name, "tt_027C_1v80");
+    assert_eq!(c[0].rc, "nom");
+    assert_eq!(c[1].rc, "max");
+    assert!((c[1].setup_slack - 5.0793).abs() < 1e-9);
+}
+
+#[test]
+fn setup_slack_just_below_zero_fails_at_a_single_corner() {
+    for line in [TT_SETUP, SS_SETUP] {
+        let f = faults_after(line, "-0.0001   slack (VIOLATED)");
+        assert_eq!(f.len(), 1, "{f:?}");
+        assert!(f[0].contains("setup slack"), "{f:?}");
+        // exactly zero is met
+        assert!(faults_after(line, "0.0000   slack (MET)").is_empty());
+    }
+    assert!(faults_after(TT_SETUP, "-0.0001   slack (VIOLATED)")[0].contains("tt_027C_1v80"));
+    assert!(faults_after(SS_SETUP, "-0.0001   slack (VIOLATED)")[0].contains("ss_125C_1v60"));
+}
+
+#[test]
+fn hold_slack_just_below_zero_fails_at_a_single_corner() {
+    for (line, corner) in [(TT_HOLD, "tt_027C_1v80"), (SS_HOLD, "ss_125C_1v60")] {
+        let f = faults_after(line, "-0.0001   slack (VIOLATED)");
+        assert_eq!(f.len(), 1, "{f:?}");
+        assert!(
+            f[0].contains("hold slack") && f[0].contains(corner),
+            "{f:?}"
+        );
+    }
+}
+
+#[test]
+fn a_limit_slack_just_below_zero_or_a_violator_fails_at_a_single_corner() {
+    let f = faults_after("Slack       1.3999 (MET)", "Slack       -0.0001 (VIOLATED)");
+    assert_eq!(f.len(), 1, "{f:?}");
+    assert!(
+        f[0].contains("tt_027C_1v80") && f[0].contains("max slew"),
+        "{f:?}"
+    );
+    let f = faults_after("Slack       1.3176 (MET)", "Slack       -0.0001 (VIOLATED)");
+    assert!(f.len() == 1 && f[0].contains("ss_125C_1v60"), "{f:?}");
+    let f = faults_after(
+        "section violators\nend corner ss_125C_1v60",
+        "section violators\nmax slew\n\nPin   Limit   Slew   Slack\n-----\ny   1.5000   1.5001   -0.0001 (VIOLATED)\n\nend corner ss_125C_1v60",
+    );
+    assert!(
+        f.len() == 1 && f[0].contains("ss_125C_1v60") && f[0].contains("violate"),
+        "{f:?}"
+    );
+}
+
+#[test]
+fn a_limit_in_force_other_than_the_specification_fails() {
+    let r = report();
+    // the tt corner's max slew limit moved just past the specification's 1.5
+    let moved = r.replacen("max slew    1.5000", "max slew    1.5001", 1);
+    let f = judge(&parse(&moved).unwrap(), &limits());
+    assert!(
+        f.len() == 1 && f[0].contains("tt_027C_1v80") && f[0].contains("limit in force"),
+        "{f:?}"
+    );
+    let moved = r.replacen("max fanout     10", "max fanout     11", 1);
+    let f = judge(&parse(&moved).unwrap(), &limits());
+    assert!(f.len() == 1 && f[0].contains("max fanout"), "{f:?}");
+}
+
+#[test]
+fn a_missing_corner_fails() {
+    let r = report();
+    let cut = &r[..r.find("corner ss_125C_1v60 rc").unwrap()];
+    let f = judge(&parse(cut).unwrap(), &limits());
+    assert!(
+        f.iter()
+            .any(|x| x.contains("ss_125C_1v60 is not in the report")),
+        "{f:?}"
+    );
+}
+
+#[test]
+fn garbled_or_cut_reports_fail_to_parse() {
+    let r = report();
+    assert!(parse("").is_err());
+    assert!(parse(&r[..r.len() / 2]).is_err(), "cut in half");
+    assert!(
+        parse(&r.replacen("section hold\n", "", 1)).is_err(),
+        "no hold section"
+    );
+    assert!(
+        parse(&r.replacen("section limits\n", "", 1)).is_err(),
+        "no limits section"
+    );
+    assert!(parse(&r.replace("# lucil-block sta report", "# something else")).is_err());
+    assert!(
+        parse(&r.replace(TT_SETUP, "5.55x9   slack (MET)")).is_err(),
+        "unreadable slack"
+    );
+    assert!(
+        parse(&r.replace(TT_SETUP, "-0.0001   slack (MET)")).is_err(),
+        "negative slack marked MET"
+    );
+    assert!(
+        parse(&r.replacen("Corner: tt_027C_1v80", "Corner: ss_125C_1v60", 1)).is_err(),
+        "path of another corner"
+    );
+    assert!(parse(&r.replace("Slack       1.3999 (MET)", "Slack  oops")).is_err());
+    assert!(parse(&r.replacen(
+        "section violators\n",
+        "section violators\nwhat is this\n",
+        1
+    ))
+    .is_err());
+    // no constrained path (an SDC that was not read)
+    let s = r.find("section setup").unwrap() + "section setup\n".len();
+    let e = r.find("section hold").unwrap();
+    let nopath = format!("{}No paths found.\n{}", &r[..s], &r[e..]);
+    assert!(parse(&nopath).is_err());
+}
+
+fn corner(name: &str, setup: f64, hold: f64) -> Corner {
+    Corner {
+        name: name.into(),
+        rc: "nom".into(),
+        setup_slack: setup,
+        hold_slack: hold,
+        arrival_max: 0.0,
+        limits: vec![],
+        violators: 0,
+    }
+}
+
+#[test]
+fn worst_slack_over_corners_in_both_orders() {
+    let a = corner("a", 1.0, 3.0);
+    let b = corner("b", 2.0, 0.5);
+    assert_eq!(worst_setup(&[a.clone(), b.clone()]).unwrap().name, "a");
+    assert_eq!(worst_setup(&[b.clone(), a.clone()]).unwrap().name, "a");
+    assert_eq!(worst_hold(&[a.clone(), b.clone()]).unwrap().name, "b");
+    assert_eq!(worst_hold(&[b, a]).unwrap().name, "b");
+}

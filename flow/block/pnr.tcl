@@ -1,0 +1,123 @@
+# Place and route of the spine block (issue 2, item 7) in OpenROAD.
+# Environment: PDK_ROOT (the kit), BLOCK_CELLS (folder with lucil7t_site.lef and the cells'
+# LEFs, written by `lucil build`), BLOCK_RUN (run folder: outputs land there).
+# Run: openroad -exit -no_init -threads 2 flow/block/pnr.tcl
+# Every step that finds a fault stops the script with an error (exit code 1).
+
+set here [file dirname [file normalize [info script]]]
+source $here/corners.tcl
+foreach v {PDK_ROOT BLOCK_CELLS BLOCK_RUN} {
+  if {![info exists ::env($v)]} { error "pnr.tcl: environment variable $v is not set" }
+}
+set cells $::env(BLOCK_CELLS)
+set run $::env(BLOCK_RUN)
+file mkdir $run
+set_thread_count 2
+
+# Floorplan numbers (um). Site 0.46 x 2.38; every corner is on a multiple of both.
+set site_w 0.46
+set row_h 2.38
+set core_sites 150          ;# core width 69.00 um
+set core_rows 4             ;# core height 9.52 um
+set margin_sites 10         ;# 4.60 um from die edge to core, left and right
+set margin_rows 2           ;# 4.76 um, bottom and top
+# Tap distance given to `tapcell -distance` (D). As run here (OpenROAD 26Q2, 4 rows), the tool
+# puts the bottom and top rows' taps D apart and the inner rows' taps 2 x D apart, the inner
+# rows starting D or 2 x D from the row's left end (a checkerboard that counts taps in the
+# rows above and below). The project's limit (spec/lucil-project.toml [tap]: 27.60 um between
+# tap centres in a row, 13.80 um from a row end) counts taps in the same row only, so D is
+# 14 sites = 6.44 um: 2 x D + half a tap = 13.11 um from the left end. The limit is checked
+# on the routed DEF by `lucil block taps`, not assumed from this number.
+set tap_distance [expr {14 * $site_w}]
+
+# ---- technology and cells: the kit's tech LEF first, then the site, then the cells.
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef $cells/lucil7t_site.lef
+foreach c {tap inv_x1 fill1} { read_lef $cells/$c.lef }
+read_verilog $here/lucil_block.v
+link_design lucil_block
+
+set core_llx [expr {$margin_sites * $site_w}]
+set core_lly [expr {$margin_rows * $row_h}]
+set core_urx [expr {($margin_sites + $core_sites) * $site_w}]
+set core_ury [expr {($margin_rows + $core_rows) * $row_h}]
+set die_urx [expr {(2 * $margin_sites + $core_sites) * $site_w}]
+set die_ury [expr {(2 * $margin_rows + $core_rows) * $row_h}]
+initialize_floorplan -site lucil7t \
+  -die_area [list 0 0 $die_urx $die_ury] \
+  -core_area [list $core_llx $core_lly $core_urx $core_ury]
+set nrows [llength [[ord::get_db_block] getRows]]
+if {$nrows != $core_rows} { error "pnr.tcl: $nrows rows made, $core_rows asked for" }
+
+# ---- tracks of the row template (the Lucil specification, section 3): met1 horizontal at
+# 0.34 pitch (offset 0.17, 7 a row), li1 and met2 vertical at 0.46 on the site grid (offset
+# 0.23); met3 as the kit's tracks.info. li1 tracks both ways (GRT-0701 without them).
+make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
+make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
+make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
+make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
+
+# ---- ports: a on the left edge, y on the right edge, on met3 at the middle row's height.
+set pin_y [expr {0.34 + 0.68 * round(($die_ury / 2.0 - 0.34) / 0.68)}]
+place_pin -pin_name a -layer met3 -location [list 0.5 $pin_y] -pin_size {1.0 0.3} -force_to_die_boundary
+place_pin -pin_name y -layer met3 -location [list [expr {$die_urx - 0.5}] $pin_y] -pin_size {1.0 0.3} -force_to_die_boundary
+
+# ---- taps
+tapcell -distance $tap_distance -tapcell_master tap
+
+# ---- power: met1 rails on every row edge (0.40 wide, as the cells' rails), strapped by met2
+# columns that join every VPWR rail and every VGND rail; block pins on the met2 straps.
+add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
+add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name grid -voltage_domains CORE -pins {met2}
+add_pdn_stripe -grid grid -layer met1 -width 0.40 -followpins
+add_pdn_stripe -grid grid -layer met2 -width 0.48 -pitch 13.80 -offset 3.45 -spacing 1.38 -extend_to_boundary
+add_pdn_connect -grid grid -layers {met1 met2}
+pdngen
+
+# ---- placement (fixed seed: global placement is deterministic for a given input)
+global_placement -density 0.5 -skip_io
+detailed_placement
+optimize_mirroring
+check_placement -verbose
+filler_placement fill1
+check_placement -verbose
+
+# ---- routing: signals on met1..met3; li1 is reached only through pin access.
+set_routing_layers -signal met1-met3
+global_route -verbose
+detailed_route -verbose 1 -output_drc $run/drt.rpt
+set drc_count 0
+if {[file exists $run/drt.rpt]} {
+  set fh [open $run/drt.rpt]; set txt [read $fh]; close $fh
+  set drc_count [regexp -all {violation type} $txt]
+}
+if {$drc_count > 0} { error "pnr.tcl: detailed_route left $drc_count violations ($run/drt.rpt)" }
+
+# ---- power grid connectivity: every rail joined to the straps and the pins.
+foreach net {VPWR VGND} {
+  check_power_grid -net $net -error_file $run/pgrid_$net.rpt
+}
+
+write_def $run/lucil_block.def
+write_db $run/lucil_block.odb
+write_verilog $run/lucil_block_routed.v
+
+# ---- parasitics: one SPEF per RC corner named in corners.tcl, from the kit's OpenRCX rules.
+set rcs {}
+foreach c $block_corners {
+  set rc [lindex $c 1]
+  if {[lsearch $rcs $rc] < 0} { lappend rcs $rc }
+}
+foreach rc $rcs {
+  set rules [block_rc_rules $rc]
+  if {![file exists $rules]} { error "pnr.tcl: RC rules $rules missing" }
+  define_process_corner -ext_model_index 0 $rc
+  extract_parasitics -ext_model_file $rules
+  write_spef $run/lucil_block_$rc.spef
+}
+puts "pnr.tcl: done, rows $nrows, die $die_urx x $die_ury um"

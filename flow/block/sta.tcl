@@ -1,0 +1,52 @@
+# Static timing of the routed block in OpenSTA, one scene per corner of corners.tcl.
+# Environment: BLOCK_LIB_DIR (folder holding lucil_<corner>.lib), BLOCK_RUN (run folder with
+# the SPEF files written by pnr.tcl; sta.rpt is written there).
+# Run: sta -no_init -exit flow/block/sta.tcl
+# The report is judged by `lucil block sta`, which reads every section below and fails on a
+# missing or unparsed one.
+
+set here [file dirname [file normalize [info script]]]
+source $here/corners.tcl
+foreach v {BLOCK_LIB_DIR BLOCK_RUN} {
+  if {![info exists ::env($v)]} { error "sta.tcl: environment variable $v is not set" }
+}
+set run $::env(BLOCK_RUN)
+set names {}
+foreach c $block_corners { lappend names [lindex $c 0] }
+define_corners {*}$names
+foreach c $block_corners {
+  lassign $c name rc
+  set lib $::env(BLOCK_LIB_DIR)/lucil_$name.lib
+  if {![file exists $lib]} { error "sta.tcl: Liberty $lib missing" }
+  read_liberty -corner $name $lib
+}
+read_verilog $here/lucil_block.v
+link_design lucil_block
+foreach c $block_corners {
+  lassign $c name rc
+  set spef $run/lucil_block_$rc.spef
+  if {![file exists $spef]} { error "sta.tcl: SPEF $spef missing" }
+  read_spef -corner $name $spef
+}
+read_sdc $here/lucil_block.sdc
+
+set rpt $run/sta.rpt
+set fh [open $rpt w]
+puts $fh "# lucil-block sta report"
+close $fh
+foreach c $block_corners {
+  lassign $c name rc
+  set fh [open $rpt a]
+  puts $fh "corner $name rc $rc liberty lucil_$name.lib spef lucil_block_$rc.spef"
+  puts $fh "section setup"
+  close $fh
+  report_checks -path_delay max -scenes $name -digits 4 -fields {slew capacitance fanout} >> $rpt
+  set fh [open $rpt a]; puts $fh "section hold"; close $fh
+  report_checks -path_delay min -scenes $name -digits 4 >> $rpt
+  set fh [open $rpt a]; puts $fh "section limits"; close $fh
+  report_check_types -max_slew -max_capacitance -max_fanout -scenes $name -verbose -digits 4 >> $rpt
+  set fh [open $rpt a]; puts $fh "section violators"; close $fh
+  report_check_types -max_slew -max_capacitance -max_fanout -scenes $name -violators -digits 4 >> $rpt
+  set fh [open $rpt a]; puts $fh "end corner $name"; close $fh
+}
+puts "sta.tcl: wrote $rpt"

@@ -1,0 +1,79 @@
+# The spine block (issue 2, item 7)
+
+A chain of twelve `inv_x1` from input port `a` to output port `y` (`flow/block/lucil_block.v`,
+written by hand), placed and routed by OpenROAD 26Q2 on `lucil7t` rows with `tap` and `fill1`
+(`flow/block/pnr.tcl`). Gates in `flow/block.mk`, judged by `lucil block ...`
+(`crates/block`).
+
+Every figure below comes from one run on 2026-12-17 of
+`make block-check BUILD=<run folder> BLOCK_LIB_DIR=<development Liberty> BLOCK_INV_SPICE=<development schematic>`
+(the cells from `lucil build` of that day's working tree), except the LVS line, which is
+from a later run with the lab's schematic. See "Not yet run" for what these runs did not use.
+
+## Floorplan and cells
+| item | value |
+|---|---|
+| die | 78.20 x 19.04 um = 1488.9 um2 (0,0 to 170 sites x 8 rows) |
+| core | 69.00 x 9.52 um = 656.9 um2, corners (4.60, 4.76) and (73.60, 14.28) |
+| rows | 4 rows of 150 `lucil7t` sites, alternate rows FS |
+| cells | `inv_x1` 12, `tap` 30, `fill1` 534 (from `lucil block taps`) |
+| logic area | 12 x 1.38 x 2.38 = 39.41 um2 (6.0 % of the core) |
+| tracks | li1 x 0.23/0.46, y 0.17/0.34; met1 0.17/0.34; met2 0.23/0.46; met3 0.34/0.68 |
+| power | met1 rails 0.40 um on every row edge (`-followpins`), met2 straps 0.48 um at 13.80 um pitch joining them, block pins on the straps |
+| routing | signals on met1 to met3 (`set_routing_layers -signal met1-met3`); `detailed_route`: 0 violations; `check_power_grid`: VPWR and VGND connected (PSM-0040) |
+
+## Tap spacing
+What the check means (spec/lucil-project.toml, [tap]): in each row on its own, neighbouring
+tap centres are at most 27.60 um apart, and each row end is at most 13.80 um from its nearest
+tap centre; taps of other rows do not count. `tapcell -distance 6.44` (14 sites) was run: as
+found on the routed DEF, it places the bottom and top rows' taps 6.44 um apart and the inner
+rows' taps 12.88 um apart, the inner rows starting 6.44 or 12.88 um in. A larger distance would
+put an inner row's first tap centre more than 13.80 um from the row's left end.
+
+| row | taps | largest gap (um) | left end (um) | right end (um) | closed by fill |
+|---|---|---|---|---|---|
+| ROW_0 | 10 | 6.440 | 6.670 | 4.370 | yes |
+| ROW_1 | 5 | 12.880 | 13.110 | 4.370 | yes |
+| ROW_2 | 5 | 12.880 | 6.670 | 10.810 | yes |
+| ROW_3 | 10 | 6.440 | 6.670 | 4.370 | yes |
+
+Largest gap 12.880 um, largest end distance 13.110 um (both ROW_1): `make block-taps`, PASS.
+
+## Timing
+OpenSTA 3.1.0 (`flow/block/sta.tcl`), SDC `flow/block/lucil_block.sdc` (virtual clock vclk
+10 ns, input and output delay 2.0 ns, input transition 0.1 ns, load 0.005 pF, derates 0.95 /
+1.05, max transition 1.5 ns, max fanout 10). RC per corner from the kit's OpenRCX rule files
+`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.{nom,max}.calibre` (tt with nom,
+ss with max), one SPEF each from `extract_parasitics` on the routed block. `lucil block
+constraints` compared these with spec/lucil-spec.toml: equal.
+
+| corner | RC | setup slack (ns) | hold slack (ns) | limit violators |
+|---|---|---|---|---|
+| tt_027C_1v80 | nom | 5.5599 | 4.3953 | 0 |
+| ss_125C_1v60 | max | 5.0793 | 4.8286 | 0 |
+
+These slacks were computed with a development Liberty written by hand for the flow's own
+testing (not Lucil's characterised `views/lib` files, which did not exist at the time of the
+run). They show that the flow runs; they are not figures of `inv_x1`. The gate is to be rerun
+with `views/lib/lucil_tt_027C_1v80.lib` and `lucil_ss_125C_1v60.lib`.
+
+## DRC and LVS
+Merged GDS: Magic 8.3.629 reads the kit's tech LEF, the cells' GDS and the routed DEF
+(`flow/block/merge.tcl`).
+
+| check | result | command |
+|---|---|---|
+| Magic `drc(full)` | 0 errors | `make block-drc` (`flow/block/drc_magic.tcl`) |
+| KLayout 0.30.8, `sky130A_mr.drc`, feol beol offgrid | 0 items (FEOL, BEOL, OFFGRID sections ran) | `make block-drc` |
+| netgen 1.5.321, kit set-up, Magic extraction vs. netlist | Circuits match uniquely, 12 devices in lucil_block | `make block-lvs` |
+
+The LVS reference is the block's Verilog through `lucil block netlist` with the lab's
+hand-written schematic `labs/inv_x1/inv_x1.spice`: match as in the table, from a second run the
+same day, `make block-lvs BUILD=<run folder> BLOCK_LIB_DIR=<development Liberty>` (the schematic
+taken from the tree).
+
+## Not yet run or not built
+- Timing with Lucil's own Liberty files (see above).
+- Block hold at ff_n40C_1v95 (specification, section 5): not built.
+- The whole flow after `cells` took under a minute here (OpenROAD about 1 s, KLayout DRC
+  about 5 s); not yet timed inside `.ci/run`.
