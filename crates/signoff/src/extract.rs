@@ -1,0 +1,299 @@
+//! Magic extraction to SPICE (with parasitic capacitance for simulation, or devices only for
+//! LVS), with the `.subckt` port order set from the interface by name; the Magic steps that turn
+//! a `.mag` into GDS; and a check that an extracted netlist loads with the kit's models.
+
+use crate::layout::{check_gds, check_magic_bbox};
+use crate::spice::{self, Netlist, Subckt};
+use crate::tools::{self, absolute, out_dir, run_logged};
+use anyhow::{anyhow, bail, Context, Result};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Mode {
+    /// Devices and parasitic capacitance to every node (ext2spice cthresh 0).
+    Sim,
+    /// Devices only (ext2spice lvs).
+    Lvs,
+}
+
+#[derive(Debug, Clone)]
+pub struct Extracted {
+    pub netlist_path: PathBuf,
+    pub netlist: Netlist,
+    pub top: String,
+}
+
+impl Extracted {
+    pub fn subckt(&self) -> &Subckt {
+        self.netlist.subckt(&self.top).expect("checked at extraction")
+    }
+}
+
+/// Split "A,Y,VPWR" into names; empty names are an error.
+pub fn parse_ports(s: &str) -> Result<Vec<String>> {
+    let v: Vec<String> = s.split(',').map(|p| p.trim().to_string()).collect();
+    if v.iter().any(|p| p.is_empty()) {
+        bail!("--ports has an empty name: {s}");
+    }
+    let mut seen = std::collections::BTreeSet::new();
+    for p in &v {
+        if !seen.insert(p) {
+            bail!("--ports names {p} twice");
+        }
+    }
+    Ok(v)
+}
+
+/// Extract `top` of `gds` into `out/TOP.spice`. With `ports`, the `.subckt` line must list
+/// exactly those ports in that order. Every device must be one of the kit's (sky130_fd_pr__).
+pub fn extract(gds: &Path, top: &str, out: &Path, ports: Option<&[String]>, mode: Mode) -> Result<Extracted> {
+    let out = out_dir(out)?;
+    let info = check_gds(gds, top)?;
+    let gds = absolute(gds)?;
+    let netlist_path = out.join(format!("{top}.spice"));
+    let _ = std::fs::remove_file(&netlist_path);
+    let r = tools::run_magic(
+        &out,
+        "extract.tcl",
+        &[
+            ("LUCIL_GDS", gds.to_string_lossy().to_string()),
+            ("LUCIL_TOP", top.to_string()),
+            ("LUCIL_DIR", out.to_string_lossy().to_string()),
+            ("LUCIL_MODE", match mode { Mode::Sim => "sim", Mode::Lvs => "lvs" }.to_string()),
+            ("LUCIL_PORTS", ports.map(|p| p.join(" ")).unwrap_or_default()),
+        ],
+        &format!("{top}.extract"),
+    )?;
+    r.check_no_kit_cells()?;
+    check_magic_bbox(&info, &r.bbox_nm()?)?;
+    if let Some(l) = r.log.lines().find(|l| l.to_ascii_lowercase().contains("error")) {
+        bail!("Magic reported an error during extraction: {l}");
+    }
+    let text = std::fs::read_to_string(&netlist_path).with_context(|| format!("Magic wrote no netlist {}", netlist_path.display()))?;
+    let netlist = spice::parse(&text).with_context(|| format!("the extracted netlist {} does not parse", netlist_path.display()))?;
+    let s = netlist.subckt(top).ok_or_else(|| anyhow!("the extracted netlist has no .subckt {top}"))?;
+    if let Some(p) = ports {
+        if s.ports != p {
+            bail!(
+                "the extracted .subckt {top} lists ports [{}], not the interface's [{}] (a port missing from the layout's labels, or an extra one)",
+                s.ports.join(" "),
+                p.join(" ")
+            );
+        }
+    }
+    for d in &s.devices {
+        if !d.model.starts_with("sky130_fd_pr__") {
+            bail!("device {} of the extracted netlist is {}, not one of the kit's sky130_fd_pr__ devices", d.name, d.model);
+        }
+    }
+    if mode == Mode::Lvs && !s.caps.is_empty() {
+        bail!("the LVS extraction holds capacitors");
+    }
+    Ok(Extracted { netlist_path, netlist, top: top.to_string() })
+}
+
+/// Turn `mag` (top cell `top`; subcells' .mag files beside it) into `out/TOP.gds` through Magic,
+/// and check that the GDS holds `top` with shapes.
+pub fn mag_to_gds(mag: &Path, top: &str, out: &Path) -> Result<PathBuf> {
+    let out = out_dir(out)?;
+    if !mag.is_file() {
+        bail!("the .mag file {} does not exist", mag.display());
+    }
+    let text = std::fs::read_to_string(mag).with_context(|| format!("reading {}", mag.display()))?;
+    if !text.starts_with("magic") || !text.contains("<< end >>") {
+        bail!("{} is not a whole Magic .mag file", mag.display());
+    }
+    let stem = mag.file_stem().and_then(|s| s.to_str()).unwrap_or("");
+    if stem != top {
+        bail!("{} names cell {stem}, not {top}", mag.display());
+    }
+    let gds = out.join(format!("{top}.gds"));
+    let _ = std::fs::remove_file(&gds);
+    let r = tools::run_magic(
+        &out,
+        "mag2gds.tcl",
+        &[
+            ("LUCIL_MAG", absolute(mag)?.to_string_lossy().to_string()),
+            ("LUCIL_TOP", top.to_string()),
+            ("LUCIL_GDS_OUT", gds.to_string_lossy().to_string()),
+        ],
+        &format!("{top}.mag2gds"),
+    )?;
+    r.check_no_kit_cells()?;
+    let info = check_gds(&gds, top).context("the GDS that Magic wrote from the .mag")?;
+    check_magic_bbox(&info, &r.bbox_nm()?)?;
+    Ok(gds)
+}
+
+/// A layout given as GDS, or as .mag (turned into GDS in `out` first).
+pub fn layout_gds(path: &Path, top: &str, out: &Path) -> Result<PathBuf> {
+    match path.extension().and_then(|e| e.to_str()) {
+        Some("mag") => mag_to_gds(path, top, &out.join("mag2gds")),
+        _ => Ok(path.to_path_buf()),
+    }
+}
+
+/// Read `gds` into Magic and write `top` out again as GDS into `out_gds`.
+pub fn gds_through_magic(gds: &Path, top: &str, out: &Path, out_gds: &Path) -> Result<()> {
+    let out = out_dir(out)?;
+    check_gds(gds, top)?;
+    let r = tools::run_magic(
+        &out,
+        "gds2gds.tcl",
+        &[
+            ("LUCIL_GDS", absolute(gds)?.to_string_lossy().to_string()),
+            ("LUCIL_TOP", top.to_string()),
+            ("LUCIL_GDS_OUT", absolute(out_gds)?.to_string_lossy().to_string()),
+        ],
+        &format!("{top}.gds2gds"),
+    )?;
+    r.check_no_kit_cells()?;
+    check_gds(out_gds, top)?;
+    Ok(())
+}
+
+/// One layer's areas in a KLayout XOR of two GDS files.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LayerXor {
+    pub layer: String,
+    pub area_a: f64,
+    pub area_b: f64,
+    pub xor: f64,
+}
+
+/// KLayout XOR, layer by layer, of `top` in two GDS files (flow/klayout/xor_layers.py).
+pub fn xor_layers(a: &Path, b: &Path, top: &str, out: &Path) -> Result<Vec<LayerXor>> {
+    let out = out_dir(out)?;
+    let script = out.join("xor_layers.py");
+    std::fs::write(&script, tools::XOR_SCRIPT)?;
+    let log = out.join(format!("{top}.xor.log"));
+    let mut cmd = Command::new(tools::python()?);
+    cmd.current_dir(&out).arg(&script).arg(absolute(a)?).arg(top).arg(absolute(b)?).arg(top);
+    let code = run_logged(&mut cmd, &log)?;
+    let text = std::fs::read_to_string(&log)?;
+    if code != 0 {
+        bail!("the XOR script exited with {code} (log {})", log.display());
+    }
+    let mut layers = Vec::new();
+    let mut n_layers = None;
+    let mut total = None;
+    for l in text.lines() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        match t.first().copied() {
+            Some("LAYER") if t.len() == 5 => layers.push(LayerXor {
+                layer: t[1].to_string(),
+                area_a: t[2].parse()?,
+                area_b: t[3].parse()?,
+                xor: t[4].parse()?,
+            }),
+            Some("LAYERS") if t.len() == 2 => n_layers = Some(t[1].parse::<usize>()?),
+            Some("XOR-TOTAL") if t.len() == 2 => total = Some(t[1].parse::<f64>()?),
+            _ => bail!("unparsed line of the XOR script: {l}"),
+        }
+    }
+    if n_layers != Some(layers.len()) || total.is_none() {
+        bail!("the XOR script's output is incomplete (log {})", log.display());
+    }
+    Ok(layers)
+}
+
+/// Supply of a port by its name: VPWR/VPB take the corner's supply, VGND/VNB ground; others
+/// are signals.
+fn port_level(p: &str, vdd: f64) -> Option<f64> {
+    match p {
+        "VPWR" | "VPB" => Some(vdd),
+        "VGND" | "VNB" => Some(0.0),
+        _ => None,
+    }
+}
+
+/// A grading corner of the specification: (name, process section, temperature, supply).
+pub fn grade_corners() -> Result<Vec<(String, String, f64, f64)>> {
+    let spec: toml::Value = toml::from_str(lucil_cells::template::SPEC_TOML)?;
+    let names: Vec<String> = spec
+        .get("lab_corners")
+        .and_then(|l| l.get("grade"))
+        .and_then(|g| g.as_array())
+        .ok_or_else(|| anyhow!("lucil-spec.toml has no lab_corners.grade"))?
+        .iter()
+        .filter_map(|v| v.as_str().map(String::from))
+        .collect();
+    let corners = spec.get("corner").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("lucil-spec.toml has no [[corner]]"))?;
+    let mut out = Vec::new();
+    for n in names {
+        let c = corners
+            .iter()
+            .find(|c| c.get("name").and_then(|v| v.as_str()) == Some(n.as_str()))
+            .ok_or_else(|| anyhow!("corner {n} is not in lucil-spec.toml"))?;
+        let num = |k: &str| {
+            c.get(k).and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64))).ok_or_else(|| anyhow!("corner {n} has no {k}"))
+        };
+        let process = c.get("process").and_then(|v| v.as_str()).ok_or_else(|| anyhow!("corner {n} has no process"))?.to_string();
+        out.push((n.clone(), process, num("temperature")?, num("supply")?));
+    }
+    Ok(out)
+}
+
+/// One grading corner's solved port voltages: (corner, [(port, volts)]).
+pub type CornerOp = (String, Vec<(String, f64)>);
+
+/// Load the extracted netlist in ngspice with the kit's models at each grading corner and solve
+/// one operating point (rails at the corner's supply, signal ports through 1 Mohm to ground).
+/// Returns, per corner, the solved port voltages. ngspice runs with one thread.
+pub fn sim_check(x: &Extracted, out: &Path) -> Result<Vec<CornerOp>> {
+    let out = out_dir(out)?;
+    let lib = tools::spice_lib()?;
+    let s = x.subckt();
+    let mut results = Vec::new();
+    for (corner, process, temp, vdd) in grade_corners()? {
+        let mut b = String::new();
+        b.push_str(&format!("* lucil extract --sim-check: {} with the kit's models at {corner}\n", x.top));
+        b.push_str(&format!(".lib {} {process}\n", lib.display()));
+        b.push_str(&format!(".include {}\n", x.netlist_path.display()));
+        b.push_str(&format!(".temp {temp}\n"));
+        let mut conns = Vec::new();
+        for (k, p) in s.ports.iter().enumerate() {
+            let node = format!("p_{}", p.to_ascii_lowercase());
+            match port_level(p, vdd) {
+                Some(v) => b.push_str(&format!("V{k} {node} 0 {v}\n")),
+                None => b.push_str(&format!("R{k} {node} 0 1meg\n")),
+            }
+            conns.push(node);
+        }
+        b.push_str(&format!("Xdut {} {}\n", conns.join(" "), x.top));
+        b.push_str(".control\nset num_threads=1\nop\n");
+        for n in &conns {
+            b.push_str(&format!("print v({n})\n"));
+        }
+        b.push_str("quit\n.endc\n.end\n");
+        let bench = out.join(format!("{}.simcheck_{corner}.spice", x.top));
+        std::fs::write(&bench, b)?;
+        let log = out.join(format!("{}.simcheck_{corner}.log", x.top));
+        let code = run_logged(Command::new("ngspice").current_dir(&out).arg("-b").arg(&bench), &log)?;
+        let text = std::fs::read_to_string(&log)?;
+        if code != 0 {
+            bail!("ngspice exited with {code} at {corner} (log {})", log.display());
+        }
+        for bad in ["could not find a valid modelname", "Error", "error:", "Simulation interrupted", "singular matrix", "no convergence"] {
+            if let Some(l) = text.lines().find(|l| l.contains(bad)) {
+                bail!("ngspice at {corner}: {l} (log {})", log.display());
+            }
+        }
+        let mut vals = Vec::new();
+        for (p, n) in s.ports.iter().zip(&conns) {
+            let key = format!("v({n}) = ");
+            let v = text
+                .lines()
+                .find_map(|l| l.trim().strip_prefix(&key))
+                .and_then(|v| v.trim().parse::<f64>().ok())
+                .ok_or_else(|| anyhow!("ngspice at {corner} gave no operating point for port {p} (log {})", log.display()))?;
+            if !v.is_finite() {
+                bail!("ngspice at {corner}: port {p} at {v}");
+            }
+            vals.push((p.clone(), v));
+        }
+        results.push((corner, vals));
+    }
+    Ok(results)
+}

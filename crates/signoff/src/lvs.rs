@@ -1,0 +1,367 @@
+//! netgen LVS with the kit's set-up (sky130A_setup.tcl), run twice: the cell against the
+//! schematic (netgen pairs the top cell's pins by name), and a wrapper on each side that
+//! instantiates the cell by position in the interface's port order, so that two ports swapped
+//! in a `.subckt` line fail. netgen exits 0 when it cannot read a netlist and reports a W or L
+//! fault as "Circuits match uniquely." followed by "Property errors were found.", so the whole
+//! report and log are read: every line that carries a verdict must be one of a known clean set,
+//! and anything else fails.
+
+use crate::extract::{self, Mode};
+use crate::spice;
+use crate::tools::{self, absolute, out_dir, run_logged};
+use anyhow::{anyhow, bail, Context, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// The kit set-up's tolerance on MOS W and L: the difference over the mean of the two values.
+pub const MOS_TOLERANCE: f64 = 0.01;
+
+/// Whether netgen's set-up takes two values as equal: |a - b| / ((a + b) / 2) <= 1 %.
+pub fn within_tolerance(a: f64, b: f64) -> bool {
+    (a - b).abs() / ((a + b) / 2.0) <= MOS_TOLERANCE
+}
+
+/// The verdict of one netgen comparison.
+#[derive(Debug, Clone)]
+pub struct NetgenVerdict {
+    pub what: String,
+    pub report: PathBuf,
+    /// Empty on a clean unique match; else each reason.
+    pub faults: Vec<String>,
+}
+
+impl NetgenVerdict {
+    pub fn pass(&self) -> bool {
+        self.faults.is_empty()
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct LvsResult {
+    pub cell: String,
+    /// Set when LVS could not be run or judged (missing input, unreadable netlist...).
+    pub problem: Option<String>,
+    pub cell_level: Option<NetgenVerdict>,
+    pub wrapper: Option<NetgenVerdict>,
+    pub report: PathBuf,
+}
+
+impl LvsResult {
+    pub fn pass(&self) -> bool {
+        self.problem.is_none()
+            && self.cell_level.as_ref().is_some_and(|v| v.pass())
+            && self.wrapper.as_ref().is_some_and(|v| v.pass())
+    }
+    pub fn verdict_line(&self) -> String {
+        if self.pass() {
+            return format!("lvs {}: PASS (unique match, no property errors; cell and positional wrapper)", self.cell);
+        }
+        let mut why = Vec::new();
+        if let Some(p) = &self.problem {
+            why.push(format!("not judged: {p}"));
+        }
+        for v in [&self.cell_level, &self.wrapper].into_iter().flatten() {
+            match v.faults.len() {
+                0 => why.push(format!("{} clean", v.what)),
+                1 => why.push(format!("{}: {}", v.what, v.faults[0])),
+                n => why.push(format!("{}: {} (+{} more lines)", v.what, v.faults[0], n - 1)),
+            }
+        }
+        format!("lvs {}: FAIL ({})", self.cell, why.join("; "))
+    }
+    pub fn text(&self) -> String {
+        let mut s = String::new();
+        let _ = writeln!(s, "# Lucil LVS report: cell {}; netgen with the kit's sky130A_setup.tcl", self.cell);
+        let _ = writeln!(s, "# cell: the cell against the schematic (pins paired by name)");
+        let _ = writeln!(s, "# wrapper: a wrapper on each side instantiating the cell by position in the interface's port order");
+        for v in [&self.cell_level, &self.wrapper].into_iter().flatten() {
+            let _ = writeln!(s, "{} {} (netgen report {})", v.what, if v.pass() { "clean" } else { "FAIL" }, v.report.display());
+            for f in &v.faults {
+                let _ = writeln!(s, "  {f}");
+            }
+        }
+        if let Some(p) = &self.problem {
+            let _ = writeln!(s, "problem {p}");
+        }
+        let _ = writeln!(s, "{}", self.verdict_line());
+        s
+    }
+}
+
+/// Lines of a netgen log that are known and harmless. Every line of the log that mentions a
+/// warning, an error, a failure or something missing must be one of these.
+fn log_line_ok(l: &str) -> bool {
+    let t = l.trim();
+    let kit = |s: &str| s.trim_end_matches('.').starts_with("sky130_fd_pr__");
+    t.starts_with("Warning: netgen command '") && t.ends_with("use fully-qualified name '::netgen::format'")
+        || t.starts_with("Warning: netgen command 'global'")
+        || t.strip_prefix("Call to undefined subcircuit ").is_some_and(kit)
+        || t == "Creating placeholder cell definition."
+        || t.strip_prefix("No property ").is_some_and(|r| r.split(" found for device ").nth(1).is_some_and(kit))
+        || t.strip_prefix("Circuit ").is_some_and(|r| r.ends_with(" contains no devices.") && kit(r))
+        || t.starts_with("Warning: Equate pins:  cell sky130_fd_pr__") && t.ends_with("is a placeholder, treated as a black box.")
+}
+
+fn log_line_suspect(l: &str) -> bool {
+    let t = l.to_ascii_lowercase();
+    ["warn", "error", "cannot", "can't", "ignor", "fail", "not found", "no such", "mismatch", "undefined", "no property", "no devices", "placeholder"]
+        .iter()
+        .any(|k| t.contains(k))
+}
+
+/// Judge one netgen run from its log (standard output) and its report file.
+pub fn judge(what: &str, log: &str, report: &str, report_path: &Path) -> NetgenVerdict {
+    let mut faults = Vec::new();
+    // The log: both netlists read, the set-up read, the run finished.
+    let reads = log.lines().filter(|l| l.starts_with("Reading netlist file ")).count();
+    if reads != 2 {
+        faults.push(format!("netgen read {reads} netlists, not 2"));
+    }
+    if !log.lines().any(|l| l.starts_with("Reading setup file ")) {
+        faults.push("netgen did not read the set-up file".into());
+    }
+    if !log.lines().any(|l| l.trim() == "LVS Done.") {
+        faults.push("netgen did not finish (no \"LVS Done.\")".into());
+    }
+    for l in log.lines() {
+        // "File X read with N warnings." is caught here too: it is no known line.
+        if log_line_suspect(l) && !log_line_ok(l) {
+            faults.push(format!("netgen: {}", l.trim()));
+        }
+    }
+    // Device counts: both sides hold devices, the same number.
+    let mut saw_counts = false;
+    for l in log.lines() {
+        if let Some(r) = l.trim().strip_prefix("Circuit 1 contains ") {
+            if let Some((a, rest)) = r.split_once(" devices, Circuit 2 contains ") {
+                let b = rest.trim_end_matches(" devices.").trim();
+                saw_counts = true;
+                match (a.trim().parse::<usize>(), b.parse::<usize>()) {
+                    (Ok(a), Ok(b)) if a == b && a > 0 => {}
+                    (Ok(a), Ok(b)) => faults.push(format!("device counts {a} and {b}")),
+                    _ => faults.push(format!("unparsed device count line: {}", l.trim())),
+                }
+            }
+        }
+    }
+    if !saw_counts {
+        faults.push("netgen compared no devices".into());
+    }
+    // The report: every line outside the tables must be a known clean line.
+    let mut finals = Vec::new();
+    let mut in_table = false;
+    let mut tables = 0;
+    let mut summaries = 0;
+    let mut matches = 0;
+    let lines: Vec<&str> = report.lines().collect();
+    let mut i = 0;
+    while i < lines.len() {
+        let l = lines[i].trim_end();
+        let t = l.trim();
+        i += 1;
+        if in_table {
+            if t.chars().all(|c| c == '-') && !t.is_empty() {
+                in_table = false;
+            } else if t.contains("**Mismatch**") || t.contains("(no matching") || t.contains("(no pin") {
+                faults.push(format!("report: {t}"));
+            }
+            continue;
+        }
+        match t {
+            "" | "." => {}
+            "Subcircuit pins:" | "Subcircuit summary:" => {
+                if t == "Subcircuit summary:" {
+                    summaries += 1;
+                }
+                // Header, a dashed line with "|", rows, a closing dashed line.
+                tables += 1;
+                in_table = true;
+                if i + 1 < lines.len() {
+                    i += 2; // "Circuit 1: ... |Circuit 2: ..." and "-----|-----"
+                }
+            }
+            "Cell pin lists are equivalent." | "Netlists match uniquely." => {
+                if t == "Netlists match uniquely." {
+                    matches += 1;
+                }
+            }
+            _ if t.starts_with("Final result:") => finals.push(t.to_string()),
+            _ if t.starts_with("Device classes ") && t.ends_with(" are equivalent.") => {}
+            _ if t.starts_with("Circuit 1 cell sky130_fd_pr__") && t.ends_with(" are black boxes.") => {}
+            _ if t.starts_with("Warning: Equate pins:  cell sky130_fd_pr__") && t.ends_with(" is a placeholder, treated as a black box.") => {}
+            _ => faults.push(format!("report: {t}")),
+        }
+    }
+    let _ = tables;
+    match finals.as_slice() {
+        [f] if f == "Final result: Circuits match uniquely." => {}
+        [] => faults.push("the report has no final result".into()),
+        fs => faults.push(format!("final result: {}", fs.join(" / "))),
+    }
+    if summaries == 0 || matches != summaries {
+        faults.push(format!("{matches} of {summaries} compared circuits match uniquely"));
+    }
+    faults.dedup();
+    NetgenVerdict { what: what.to_string(), report: report_path.to_path_buf(), faults }
+}
+
+/// Run netgen's `lvs` on two (file, cell) pairs with the kit's set-up; judge its whole output.
+pub fn netgen(a: (&Path, &str), b: (&Path, &str), out: &Path, tag: &str) -> Result<NetgenVerdict> {
+    let setup = tools::netgen_setup()?;
+    let report = out.join(format!("{tag}.netgen.out"));
+    let log = out.join(format!("{tag}.netgen.log"));
+    let _ = std::fs::remove_file(&report);
+    let mut cmd = Command::new("netgen");
+    cmd.current_dir(out)
+        .arg("-batch")
+        .arg("lvs")
+        .arg(format!("{} {}", a.0.display(), a.1))
+        .arg(format!("{} {}", b.0.display(), b.1))
+        .arg(&setup)
+        .arg(&report);
+    let code = run_logged(&mut cmd, &log)?;
+    let log_text = std::fs::read_to_string(&log)?;
+    let report_text = match std::fs::read_to_string(&report) {
+        Ok(t) => t,
+        Err(_) => {
+            let mut v = judge(tag, &log_text, "", &report);
+            v.faults.insert(0, format!("netgen wrote no report (log {})", log.display()));
+            return Ok(v);
+        }
+    };
+    let mut v = judge(tag, &log_text, &report_text, &report);
+    if code != 0 {
+        v.faults.insert(0, format!("netgen exited with {code}"));
+    }
+    Ok(v)
+}
+
+fn wrapper_text(netlist: &str, cell: &str, ports: &[String]) -> String {
+    let wrap = format!("lucil_wrap_{cell}");
+    format!(
+        "{netlist}\n* Lucil LVS wrapper: {cell} instantiated by position in its interface's port order.\n.subckt {wrap} {p}\nXlucil_dut {p} {cell}\n.ends\n",
+        p = ports.join(" ")
+    )
+}
+
+/// LVS of `cell`: `layout` is a GDS or .mag (extracted here with the ports in interface order)
+/// or an extracted SPICE netlist; `schematic` the hand-written one. Reports go into `out`.
+pub fn lvs(layout: &Path, schematic: &Path, cell: &str, ports: &[String], out: &Path) -> Result<LvsResult> {
+    let out = out_dir(out)?;
+    let mut r = LvsResult { cell: cell.to_string(), problem: None, cell_level: None, wrapper: None, report: PathBuf::new() };
+    if let Err(e) = lvs_inner(layout, schematic, cell, ports, &out, &mut r) {
+        r.problem = Some(format!("{e:#}"));
+    }
+    let p = out.join(format!("{cell}.lvs.txt"));
+    std::fs::write(&p, r.text())?;
+    r.report = p;
+    Ok(r)
+}
+
+fn lvs_inner(layout: &Path, schematic: &Path, cell: &str, ports: &[String], out: &Path, r: &mut LvsResult) -> Result<()> {
+    if ports.is_empty() {
+        bail!("LVS needs the interface's port order (--ports)");
+    }
+    if !schematic.is_file() {
+        bail!("the schematic {} does not exist", schematic.display());
+    }
+    if !layout.exists() {
+        bail!("the layout {} does not exist", layout.display());
+    }
+    let ext = layout.extension().and_then(|e| e.to_str()).unwrap_or("");
+    let layout_netlist = if ext == "gds" || ext == "gds2" || ext == "mag" {
+        let gds = extract::layout_gds(layout, cell, out)?;
+        extract::extract(&gds, cell, &out.join("extract_lvs"), Some(ports), Mode::Lvs)?.netlist_path
+    } else {
+        absolute(layout)?
+    };
+    let schematic = absolute(schematic)?;
+    // Both netlists must parse and hold the cell with the interface's ports (as a set: their
+    // order is judged by netgen through the wrapper).
+    let mut texts = Vec::new();
+    for (side, p) in [("layout", &layout_netlist), ("schematic", &schematic)] {
+        let text = std::fs::read_to_string(p).with_context(|| format!("reading the {side} netlist {}", p.display()))?;
+        let nl = spice::parse(&text).with_context(|| format!("the {side} netlist {} does not parse", p.display()))?;
+        let s = nl.subckt(cell).ok_or_else(|| anyhow!("the {side} netlist {} has no .subckt {cell}", p.display()))?;
+        let mut a = s.ports.clone();
+        let mut b = ports.to_vec();
+        a.sort();
+        b.sort();
+        if a != b {
+            bail!("the {side} .subckt {cell} has ports [{}], the interface [{}]", s.ports.join(" "), ports.join(" "));
+        }
+        if s.devices.is_empty() {
+            bail!("the {side} .subckt {cell} holds no device");
+        }
+        texts.push(text);
+    }
+    r.cell_level = Some(netgen((&layout_netlist, cell), (&schematic, cell), out, &format!("{cell}.cell"))?);
+    let wl = out.join(format!("{cell}.wrap_layout.spice"));
+    let ws = out.join(format!("{cell}.wrap_schematic.spice"));
+    std::fs::write(&wl, wrapper_text(&texts[0], cell, ports))?;
+    std::fs::write(&ws, wrapper_text(&texts[1], cell, ports))?;
+    let wrap = format!("lucil_wrap_{cell}");
+    r.wrapper = Some(netgen((&wl, &wrap), (&ws, &wrap), out, &format!("{cell}.wrapper"))?);
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn tolerance_on_the_5nm_grid() {
+        // 0.65 um: 5 nm still matches, 10 nm fails (the issue's example).
+        assert!(within_tolerance(0.65, 0.655));
+        assert!(!within_tolerance(0.65, 0.66));
+        // inv_x1's nfet, W = 0.48 um: one 5 nm step is already 1.04 % of the mean.
+        assert!(!within_tolerance(0.48, 0.485));
+        assert!(!within_tolerance(0.48, 0.475));
+        // inv_x1's pfet, W = 0.72 um: 5 nm is 0.69 %, 10 nm 1.38 %.
+        assert!(within_tolerance(0.72, 0.725));
+        assert!(within_tolerance(0.72, 0.715));
+        assert!(!within_tolerance(0.72, 0.73));
+        assert!(!within_tolerance(0.72, 0.71));
+        // L = 0.15 um: 5 nm is 3.3 %.
+        assert!(!within_tolerance(0.15, 0.155));
+    }
+
+    const LOG_OK: &str = "Reading netlist file a.spice\nCall to undefined subcircuit sky130_fd_pr__nfet_01v8\nCreating placeholder cell definition.\nReading netlist file b.spice\nReading setup file s.tcl\nNo property mult found for device sky130_fd_pr__nfet_01v8\nCircuit 1 contains 2 devices, Circuit 2 contains 2 devices.\nLVS Done.\n";
+    const REP_OK: &str = "\nSubcircuit summary:\nCircuit 1: inv_x1 |Circuit 2: inv_x1\n-----|-----\nsky130_fd_pr__nfet_01v8 (1) |sky130_fd_pr__nfet_01v8 (1)\n---------\nNetlists match uniquely.\n\nSubcircuit pins:\nCircuit 1: inv_x1 |Circuit 2: inv_x1\n-----|-----\nA |A\n---------\nCell pin lists are equivalent.\nDevice classes inv_x1 and inv_x1 are equivalent.\n\nFinal result: Circuits match uniquely.\n.\n";
+
+    #[test]
+    fn clean_verdict_passes() {
+        let v = judge("t", LOG_OK, REP_OK, Path::new("r"));
+        assert!(v.pass(), "{:?}", v.faults);
+    }
+
+    #[test]
+    fn property_errors_fail_though_circuits_match() {
+        let rep = REP_OK.replace("Netlists match uniquely.", "Netlists match uniquely with property errors.\nsky130_fd_pr__nfet_01v8:0 vs. sky130_fd_pr__nfet_01v8:MN:\n w circuit1: 0.48   circuit2: 0.485   (delta=1.04%, cutoff=1%)")
+            + "\nThe following cells had property errors:\n inv_x1\n";
+        let v = judge("t", LOG_OK, &rep, Path::new("r"));
+        assert!(!v.pass());
+    }
+
+    #[test]
+    fn pin_mismatch_and_other_finals_fail() {
+        let rep = REP_OK.replace("A |A", "p2 |p1 **Mismatch**").replace("Final result: Circuits match uniquely.", "Final result: Top level cell failed pin matching.");
+        assert!(!judge("t", LOG_OK, &rep, Path::new("r")).pass());
+        let rep = REP_OK.replace("Final result: Circuits match uniquely.", "Final result: Circuits match with symmetries.");
+        assert!(!judge("t", LOG_OK, &rep, Path::new("r")).pass());
+    }
+
+    #[test]
+    fn unknown_lines_and_unread_netlists_fail() {
+        let rep = REP_OK.replace("Cell pin lists are equivalent.", "Something netgen never said.");
+        assert!(!judge("t", LOG_OK, &rep, Path::new("r")).pass());
+        let log = LOG_OK.replace("Reading netlist file b.spice\n", "Reading netlist file b.spice\nIgnoring line starting with token: garbage\nFile b.spice read with 1 warning.\n");
+        assert!(!judge("t", &log, REP_OK, Path::new("r")).pass());
+        let log = LOG_OK.replace("LVS Done.\n", "Cannot find cell inv_x1 in file b.spice\n");
+        assert!(!judge("t", &log, "", Path::new("r")).pass());
+        // Both sides empty: netgen "matches" two empty circuits.
+        let log = LOG_OK.replace("2 devices, Circuit 2 contains 2 devices", "0 devices, Circuit 2 contains 0 devices");
+        assert!(!judge("t", &log, REP_OK, Path::new("r")).pass());
+    }
+}

@@ -1,0 +1,205 @@
+//! Running the sign-off tools: the kit's files under `$PDK_ROOT`, the Magic scripts of
+//! `flow/magic` (compiled in and written into each run folder), and one child process at a time
+//! with its output kept in a log. A tool that is missing, crashes, exits non-zero where that
+//! matters, or runs past its time-out is an error, never a pass.
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::{Duration, Instant};
+
+/// The Magic scripts of `flow/magic`, by file name.
+pub const MAGIC_SCRIPTS: [(&str, &str); 5] = [
+    ("common.tcl", include_str!("../../../flow/magic/common.tcl")),
+    ("drc.tcl", include_str!("../../../flow/magic/drc.tcl")),
+    ("extract.tcl", include_str!("../../../flow/magic/extract.tcl")),
+    ("mag2gds.tcl", include_str!("../../../flow/magic/mag2gds.tcl")),
+    ("gds2gds.tcl", include_str!("../../../flow/magic/gds2gds.tcl")),
+];
+
+/// The KLayout XOR script of `flow/klayout`.
+pub const XOR_SCRIPT: &str = include_str!("../../../flow/klayout/xor_layers.py");
+
+/// A safety limit on one tool run; a run that reaches it is killed and is a failure.
+pub const TOOL_TIMEOUT: Duration = Duration::from_secs(900);
+
+/// `$PDK_ROOT/sky130A`, which must exist.
+pub fn pdk() -> Result<PathBuf> {
+    let root = std::env::var_os("PDK_ROOT").filter(|v| !v.is_empty()).ok_or_else(|| anyhow!("PDK_ROOT is not set"))?;
+    let p = PathBuf::from(root).join("sky130A");
+    if !p.is_dir() {
+        bail!("{} is not a folder: PDK_ROOT must hold the sky130A kit", p.display());
+    }
+    Ok(p)
+}
+
+fn kit_file(rel: &str) -> Result<PathBuf> {
+    let p = pdk()?.join(rel);
+    if !p.is_file() {
+        bail!("the kit file {} is missing", p.display());
+    }
+    Ok(p)
+}
+
+pub fn magicrc() -> Result<PathBuf> {
+    kit_file("libs.tech/magic/sky130A.magicrc")
+}
+pub fn klayout_deck() -> Result<PathBuf> {
+    kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
+}
+pub fn netgen_setup() -> Result<PathBuf> {
+    kit_file("libs.tech/netgen/sky130A_setup.tcl")
+}
+pub fn spice_lib() -> Result<PathBuf> {
+    kit_file("libs.tech/combined/sky130.lib.spice")
+}
+
+/// `$PYTHON_EXE` (the Python that has the klayout module).
+pub fn python() -> Result<PathBuf> {
+    let p = std::env::var_os("PYTHON_EXE").filter(|v| !v.is_empty()).ok_or_else(|| anyhow!("PYTHON_EXE is not set"))?;
+    Ok(PathBuf::from(p))
+}
+
+/// An absolute form of `p` (made from the current folder where relative), without requiring it
+/// to exist.
+pub fn absolute(p: &Path) -> Result<PathBuf> {
+    if p.is_absolute() {
+        Ok(p.to_path_buf())
+    } else {
+        Ok(std::env::current_dir()?.join(p))
+    }
+}
+
+/// Create `dir` and return its absolute, canonical path.
+pub fn out_dir(dir: &Path) -> Result<PathBuf> {
+    std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+    dir.canonicalize().with_context(|| format!("resolving {}", dir.display()))
+}
+
+/// Write the Magic scripts into `dir/magic` and return the path of `name` there.
+pub fn magic_script(dir: &Path, name: &str) -> Result<PathBuf> {
+    let sd = dir.join("magic");
+    std::fs::create_dir_all(&sd)?;
+    for (n, text) in MAGIC_SCRIPTS {
+        std::fs::write(sd.join(n), text)?;
+    }
+    let p = sd.join(name);
+    if !p.is_file() {
+        bail!("no Magic script {name}");
+    }
+    Ok(p)
+}
+
+/// Run `cmd` with no standard input, its output (both streams) into `log`, and wait for it.
+/// Returns the exit code; a missing program, a signal or the time-out is an error.
+pub fn run_logged(cmd: &mut Command, log: &Path) -> Result<i32> {
+    let f = std::fs::File::create(log).with_context(|| format!("creating {}", log.display()))?;
+    let f2 = f.try_clone()?;
+    let prog = cmd.get_program().to_string_lossy().to_string();
+    let mut child = cmd
+        .stdin(Stdio::null())
+        .stdout(Stdio::from(f))
+        .stderr(Stdio::from(f2))
+        .spawn()
+        .with_context(|| format!("starting {prog} (is it installed?)"))?;
+    let t0 = Instant::now();
+    loop {
+        if let Some(st) = child.try_wait()? {
+            return st.code().ok_or_else(|| anyhow!("{prog} was ended by a signal (log {})", log.display()));
+        }
+        if t0.elapsed() > TOOL_TIMEOUT {
+            let _ = child.kill();
+            let _ = child.wait();
+            bail!("{prog} ran past {} s and was stopped (log {})", TOOL_TIMEOUT.as_secs(), log.display());
+        }
+        std::thread::sleep(Duration::from_millis(50));
+    }
+}
+
+/// Run one Magic script of `flow/magic` in batch mode with the kit's magicrc, in folder `dir`,
+/// with the given LUCIL_* variables; return the parsed result file (which must end in DONE).
+pub fn run_magic(dir: &Path, script: &str, vars: &[(&str, String)], tag: &str) -> Result<MagicResult> {
+    let rc = magicrc()?;
+    let sc = magic_script(dir, script)?;
+    let result = dir.join(format!("{tag}.magic.result"));
+    let log = dir.join(format!("{tag}.magic.log"));
+    let _ = std::fs::remove_file(&result);
+    let mut cmd = Command::new("magic");
+    cmd.current_dir(dir).arg("-dnull").arg("-noconsole").arg("-rcfile").arg(&rc).arg(&sc);
+    cmd.env("LUCIL_RESULT", &result);
+    for (k, v) in vars {
+        cmd.env(k, v);
+    }
+    let code = run_logged(&mut cmd, &log)?;
+    let text = std::fs::read_to_string(&result)
+        .with_context(|| format!("Magic wrote no result file {} (exit {code}, log {})", result.display(), log.display()))?;
+    let log_text = std::fs::read_to_string(&log).unwrap_or_default();
+    let r = MagicResult::parse(&text, log_text);
+    if let Some(e) = &r.error {
+        bail!("Magic script {script} stopped: {e} (log {})", log.display());
+    }
+    if !r.done {
+        bail!("Magic script {script} did not finish (no DONE in {}; exit {code}; log {})", result.display(), log.display());
+    }
+    if code != 0 {
+        bail!("Magic exited with {code} (log {})", log.display());
+    }
+    Ok(r)
+}
+
+/// The "KEY value" lines that a Magic script of `flow/magic` writes.
+#[derive(Debug, Default, Clone)]
+pub struct MagicResult {
+    pub lines: Vec<(String, String)>,
+    pub done: bool,
+    pub error: Option<String>,
+    pub log: String,
+}
+
+impl MagicResult {
+    pub fn parse(text: &str, log: String) -> MagicResult {
+        let mut r = MagicResult { log, ..Default::default() };
+        for l in text.lines() {
+            let (k, v) = l.split_once(' ').unwrap_or((l, ""));
+            match k {
+                "DONE" => r.done = true,
+                "ERROR" => r.error = Some(v.to_string()),
+                _ => r.lines.push((k.to_string(), v.to_string())),
+            }
+        }
+        r
+    }
+    pub fn get(&self, key: &str) -> Option<&str> {
+        self.lines.iter().find(|(k, _)| k == key).map(|(_, v)| v.as_str())
+    }
+    pub fn all(&self, key: &str) -> Vec<&str> {
+        self.lines.iter().filter(|(k, _)| k == key).map(|(_, v)| v.as_str()).collect()
+    }
+    /// Magic's bounding box of the top cell, nm.
+    pub fn bbox_nm(&self) -> Result<lucil_geom::Rect> {
+        let b: Vec<i64> = self
+            .get("BBOX")
+            .ok_or_else(|| anyhow!("Magic reported no bounding box"))?
+            .split_whitespace()
+            .map(|s| s.parse::<i64>())
+            .collect::<Result<_, _>>()
+            .map_err(|e| anyhow!("Magic's bounding box does not parse: {e}"))?;
+        let s: f64 = self.get("SCALE_NM").ok_or_else(|| anyhow!("Magic reported no scale"))?.trim().parse()?;
+        if b.len() != 4 || s.is_nan() || s <= 0.0 {
+            bail!("Magic's bounding box or scale is malformed");
+        }
+        let f = |v: i64| (v as f64 * s).round() as i64;
+        Ok(lucil_geom::Rect { x0: f(b[0]), y0: f(b[1]), x1: f(b[2]), y1: f(b[3]) })
+    }
+    /// Every cell Magic holds must have been read from the input, not from the kit's libraries.
+    pub fn check_no_kit_cells(&self) -> Result<()> {
+        let kit = pdk().ok().map(|p| p.to_string_lossy().to_string());
+        for c in self.all("CELL") {
+            let (name, path) = c.split_once(' ').unwrap_or((c, ""));
+            if path.contains("libs.ref") || kit.as_deref().is_some_and(|k| path.starts_with(k)) {
+                bail!("Magic took cell {name} from the kit ({path}), not from the input");
+            }
+        }
+        Ok(())
+    }
+}

@@ -1,0 +1,70 @@
+//! The extraction gate: the .subckt line lists the ports in the interface's order (set by name,
+//! whatever the labels' order), devices carry the kit's names, capacitance is extracted, and the
+//! netlist loads with the kit's models at both grading corners; a port missing from the layout,
+//! and missing or garbled inputs, fail.
+
+mod common;
+use common::*;
+use lucil_signoff::extract::{extract, sim_check, Mode};
+
+#[test]
+fn ports_in_interface_order_kit_devices_and_capacitance() {
+    let _g = lock();
+    let d = run_dir("extract-clean");
+    let cells = cells(&d);
+    let gds = cells.join("inv_x1.gds");
+    let x = extract(&gds, "inv_x1", &d.join("x"), Some(&inv_ports()), Mode::Sim).unwrap();
+    let s = x.subckt();
+    assert_eq!(s.ports, inv_ports());
+    let mut models: Vec<&str> = s.devices.iter().map(|d| d.model.as_str()).collect();
+    models.sort();
+    assert_eq!(models, ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]);
+    assert!(!s.caps.is_empty());
+    let n = s.devices.iter().find(|d| d.model.contains("nfet")).unwrap();
+    let p = s.devices.iter().find(|d| d.model.contains("pfet")).unwrap();
+    assert_eq!((n.param("w"), n.param("l")), (Some(0.48), Some(0.15)));
+    assert_eq!((p.param("w"), p.param("l")), (Some(0.72), Some(0.15)));
+    // Another order asked for is the order given: the order comes from the interface.
+    let mut rev = inv_ports();
+    rev.reverse();
+    let x2 = extract(&gds, "inv_x1", &d.join("x2"), Some(&rev), Mode::Sim).unwrap();
+    assert_eq!(x2.subckt().ports, rev);
+    // The netlist simulates with the kit's models at tt and ss: A held low through 1 Mohm,
+    // so Y sits near the corner's supply.
+    let sims = sim_check(&x, &d.join("sim")).unwrap();
+    assert_eq!(sims.len(), 2);
+    for (corner, vals) in sims {
+        let v = |p: &str| vals.iter().find(|(n, _)| n == p).unwrap().1;
+        assert!(v("Y") > 0.9 * v("VPWR"), "{corner}: {vals:?}");
+        assert!(v("A").abs() < 0.05, "{corner}: {vals:?}");
+    }
+}
+
+#[test]
+fn a_port_missing_from_the_layout_fails() {
+    let _g = lock();
+    let d = run_dir("extract-vnb");
+    let cells = cells(&d);
+    let gds = patched_gds(&cells, "inv_x1", "signoff-vnb-label-removed.patch", &d.join("case"));
+    let e = extract(&gds, "inv_x1", &d.join("x"), Some(&inv_ports()), Mode::Sim).unwrap_err();
+    assert!(format!("{e:#}").contains("VNB"), "{e:#}");
+    // An interface port that no label names fails as well.
+    let mut more = inv_ports();
+    more.push("EXTRA".into());
+    assert!(extract(&cells.join("inv_x1.gds"), "inv_x1", &d.join("x2"), Some(&more), Mode::Sim).is_err());
+}
+
+#[test]
+fn missing_or_garbled_inputs_fail() {
+    let _g = lock();
+    let d = run_dir("extract-inputs");
+    let cells = cells(&d);
+    let garbled = d.join("garbled.gds");
+    std::fs::copy(case("garbled.gds.txt"), &garbled).unwrap();
+    assert!(extract(&d.join("missing.gds"), "inv_x1", &d.join("a"), Some(&inv_ports()), Mode::Sim).is_err());
+    assert!(extract(&garbled, "inv_x1", &d.join("b"), Some(&inv_ports()), Mode::Sim).is_err());
+    assert!(extract(&cells.join("inv_x1.gds"), "no_such_cell", &d.join("c"), None, Mode::Sim).is_err());
+    assert!(lucil_signoff::extract::mag_to_gds(&d.join("missing.mag"), "inv_x1", &d.join("e")).is_err());
+    let bad_mag = case("garbled/inv_x1.mag");
+    assert!(lucil_signoff::extract::mag_to_gds(&bad_mag, "inv_x1", &d.join("f")).is_err());
+}

@@ -1,0 +1,3 @@
+magic
+tech sky130A
+<< garbage
