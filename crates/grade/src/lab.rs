@@ -129,14 +129,8 @@ fn lucil_exe() -> Result<PathBuf> {
 fn submission_gds(sub: &Path, cell: &str, dir: &Path) -> Result<PathBuf> {
     match sub.extension().and_then(|e| e.to_str()) {
         Some("gds") | Some("gds2") | Some("GDS") => Ok(sub.to_path_buf()),
-        Some("mag") => {
-            let out = dir.join(format!("{cell}.gds"));
-            let r = run_lucil(&["mag2gds".into(), sub.display().to_string(), cell.into(), "--out".into(), out.display().to_string()], dir)?;
-            if !r.0 || !out.is_file() {
-                bail!("Magic could not turn {} into GDS: {}", sub.display(), r.1);
-            }
-            Ok(out)
-        }
+        Some("mag") => lucil_signoff::extract::mag_to_gds(sub, cell, dir)
+            .with_context(|| format!("Magic could not turn {} into GDS", sub.display())),
         _ => bail!("{}: a submission is a .gds or a .mag file", sub.display()),
     }
 }

@@ -1,0 +1,327 @@
+//! The characteriser's ngspice bench: single-input cells (one arc, input to output) on their
+//! extracted netlists, one deck a corner holding one instance a grid point.
+//!
+//! Each instance has its own supply source (VPWR and VPB on it, VGND and VNB on ground), its own
+//! input source and its own load capacitor. The input is a linear ramp whose full-swing time is
+//! the grid's transition divided by 0.6 (a 20 %-80 % transition is 60 % of a linear ramp); the
+//! deck measures the input's own 20 %-80 % time back, and a ramp more than 0.1 % off is an error.
+//! The input rises at `T1`, falls at `t2`, and the run ends at `tend`; each edge has the same
+//! settling window, at whose end the output must have settled to within 1 % of a rail.
+//!
+//! Figures of an instance (seconds, joules, farads in the deck; ns, pJ, pF in Liberty):
+//! - delay: input 50 % to output 50 %; transition: output 20 % to 80 % (or 80 % to 20 %);
+//! - energy of an output edge: the charge drawn from the supply over the edge's window times the
+//!   supply, less the leakage of the state after the edge over that window, less
+//!   C_load x supply^2 / 2 (the kit's split of switching power: the same convention gives its
+//!   inv_1 a negative `fall_power` of about C_load x supply^2 / 2);
+//! - input capacitance: the charge through the input source over an input edge's window,
+//!   divided by the supply;
+//! - leakage: `op` on two further instances with the input held at 0 and at the supply.
+
+use crate::netlist::Subckt;
+use crate::ngspice::{self, Job, RunOut};
+use crate::spec::Corner;
+use anyhow::{bail, Context, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+/// Start of the input's first (rising) ramp, s.
+pub const T1: f64 = 1e-9;
+/// Settling window after each ramp, s.
+pub const SETTLE: f64 = 12e-9;
+/// Transient step and upper bound of ngspice's step, s.
+pub const TSTEP: f64 = 1e-12;
+
+/// Pins of a single-input cell, by name, and the sense of its one arc.
+#[derive(Clone, Debug)]
+pub struct CellPins {
+    pub input: String,
+    pub output: String,
+    pub power: String,
+    pub ground: String,
+    pub nwell: String,
+    pub pwell: String,
+    /// True when a rising input makes a falling output.
+    pub negative_unate: bool,
+}
+
+impl CellPins {
+    pub fn inverter() -> CellPins {
+        CellPins {
+            input: "A".into(),
+            output: "Y".into(),
+            power: "VPWR".into(),
+            ground: "VGND".into(),
+            nwell: "VPB".into(),
+            pwell: "VNB".into(),
+            negative_unate: true,
+        }
+    }
+}
+
+/// One cell under test: its extracted subcircuit and netlist file.
+#[derive(Clone, Debug)]
+pub struct Dut {
+    pub sub: Subckt,
+    pub netlist: PathBuf,
+    pub pins: CellPins,
+}
+
+impl Dut {
+    pub fn load(netlist: &Path, cell: &str, pins: CellPins) -> Result<Dut> {
+        let sub = crate::netlist::read_subckt(netlist, Some(cell))?;
+        sub.check_port_set(&[&pins.input, &pins.output, &pins.power, &pins.ground, &pins.nwell, &pins.pwell])?;
+        if sub.devices.is_empty() {
+            bail!("{}: subcircuit {cell} holds no device", netlist.display());
+        }
+        Ok(Dut { sub, netlist: netlist.to_path_buf(), pins })
+    }
+
+    /// An instance line, connecting the subcircuit's ports by name.
+    pub fn instance(&self, inst: &str, input: &str, output: &str, supply: &str) -> String {
+        let p = &self.pins;
+        let nodes: Vec<&str> = self
+            .sub
+            .ports
+            .iter()
+            .map(|port| {
+                let n = port.as_str();
+                if n == p.input {
+                    input
+                } else if n == p.output {
+                    output
+                } else if n == p.power || n == p.nwell {
+                    supply
+                } else {
+                    "0"
+                }
+            })
+            .collect();
+        format!("x{inst} {} {}", nodes.join(" "), self.sub.name)
+    }
+}
+
+/// One point to characterise: a cell, an input transition (ns, 20-80) and a load (pF).
+#[derive(Clone, Debug)]
+pub struct Point {
+    pub dut: usize,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+}
+
+/// Measured figures of one point (Liberty units: ns, pF, pJ).
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Figures {
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+    /// Energy drawn from the supply over the output's rising and falling edge, leakage removed, pJ.
+    pub supply_energy_rise: f64,
+    pub supply_energy_fall: f64,
+    /// Liberty internal energy: supply energy less C_load x supply^2 / 2, pJ.
+    pub internal_rise: f64,
+    pub internal_fall: f64,
+    /// Input capacitance over the input's rising and falling edge, pF.
+    pub cap_rise: f64,
+    pub cap_fall: f64,
+}
+
+/// Leakage of a cell, nW, with the input low and high.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Leakage {
+    pub input_low: f64,
+    pub input_high: f64,
+}
+
+/// A bench over several cells and points at one corner.
+pub struct Bench<'a> {
+    pub corner: &'a Corner,
+    pub duts: &'a [Dut],
+    pub points: &'a [Point],
+    /// Scale of slew_lower..slew_upper (0.6 for 20-80).
+    pub slew_span: f64,
+    pub slew_lo: f64,
+    pub slew_hi: f64,
+    pub delay_th: f64,
+}
+
+fn f(x: f64) -> String {
+    format!("{x:.6e}")
+}
+
+impl<'a> Bench<'a> {
+    fn ramp(&self, slew_ns: f64) -> f64 {
+        slew_ns * 1e-9 / self.slew_span
+    }
+
+    fn max_ramp(&self) -> f64 {
+        self.points.iter().map(|p| self.ramp(p.slew_ns)).fold(0.0, f64::max)
+    }
+
+    /// Times of the input's falling edge and of the end of the run, s.
+    pub fn times(&self) -> (f64, f64) {
+        let r = self.max_ramp();
+        let t2 = T1 + r + SETTLE;
+        (t2, t2 + r + SETTLE)
+    }
+
+    /// The deck's text. Netlists are included by file name: `job` copies them into the folder.
+    pub fn deck(&self, title: &str) -> Result<String> {
+        let c = self.corner;
+        let v = c.supply;
+        let lib = crate::models::combined_lib()?;
+        let (t2, tend) = self.times();
+        let mut d = String::new();
+        writeln!(d, "* {title}: corner {} (process {}, {} C, {} V)", c.name, c.process, c.temperature, v)?;
+        writeln!(d, ".lib \"{}\" {}", lib.display(), c.process)?;
+        for (k, dut) in self.duts.iter().enumerate() {
+            writeln!(d, ".include \"dut{k}_{}.spice\"", dut.sub.name)?;
+        }
+        writeln!(d, ".temp {}", c.temperature)?;
+        writeln!(d, ".option gmin=1e-15")?;
+        for (k, dut) in self.duts.iter().enumerate() {
+            for (s, lvl) in [("lo", 0.0), ("hi", v)] {
+                let id = format!("lk{k}{s}");
+                writeln!(d, "vdd_{id} p_{id} 0 {v}")?;
+                writeln!(d, "vin_{id} a_{id} 0 {lvl}")?;
+                writeln!(d, "{}", dut.instance(&id, &format!("a_{id}"), &format!("y_{id}"), &format!("p_{id}")))?;
+            }
+        }
+        for (i, p) in self.points.iter().enumerate() {
+            let r = self.ramp(p.slew_ns);
+            let dut = &self.duts[p.dut];
+            writeln!(d, "vdd_{i} p_{i} 0 {v}")?;
+            writeln!(d, "vin_{i} a_{i} 0 pwl(0 0 {} 0 {} {v} {} {v} {} 0)", f(T1), f(T1 + r), f(t2), f(t2 + r))?;
+            writeln!(d, "{}", dut.instance(&i.to_string(), &format!("a_{i}"), &format!("y_{i}"), &format!("p_{i}")))?;
+            writeln!(d, "c_{i} y_{i} 0 {}", f(p.load_pf * 1e-12))?;
+        }
+        writeln!(d, ".control")?;
+        d.push_str(ngspice::control_head());
+        writeln!(d, "op")?;
+        for k in 0..self.duts.len() {
+            for s in ["lo", "hi"] {
+                let id = format!("lk{k}{s}");
+                writeln!(d, "let {id} = -i(vdd_{id})*{v}")?;
+                writeln!(d, "echo \"LUCIL {id} $&{id}\"")?;
+            }
+        }
+        writeln!(d, "tran {} {} 0 {}", f(TSTEP), f(tend), f(TSTEP))?;
+        let mid = v * self.delay_th;
+        let lo = v * self.slew_lo;
+        let hi = v * self.slew_hi;
+        for (i, p) in self.points.iter().enumerate() {
+            let neg = self.duts[p.dut].pins.negative_unate;
+            let a = format!("v(a_{i})");
+            let y = format!("v(y_{i})");
+            let mut m = |name: &str, body: String| -> Result<()> {
+                writeln!(d, "meas tran {name}_{i} {body}")?;
+                writeln!(d, "echo \"LUCIL {name}_{i} $&{name}_{i}\"")?;
+                Ok(())
+            };
+            // delays: output rise and fall, whichever input edge makes them
+            let (rise_trig, fall_trig) = if neg { ("fall", "rise") } else { ("rise", "fall") };
+            m("cr", format!("trig {a} val={mid} {rise_trig}=1 targ {y} val={mid} rise=1"))?;
+            m("cf", format!("trig {a} val={mid} {fall_trig}=1 targ {y} val={mid} fall=1"))?;
+            m("tr", format!("trig {y} val={lo} rise=1 targ {y} val={hi} rise=1"))?;
+            m("tf", format!("trig {y} val={hi} fall=1 targ {y} val={lo} fall=1"))?;
+            m("sir", format!("trig {a} val={lo} rise=1 targ {a} val={hi} rise=1"))?;
+            m("sif", format!("trig {a} val={hi} fall=1 targ {a} val={lo} fall=1"))?;
+            // supply and input charge over each input edge's window
+            m("q1", format!("integ i(vdd_{i}) from={} to={}", f(T1), f(t2)))?;
+            m("q2", format!("integ i(vdd_{i}) from={} to={}", f(t2), f(tend)))?;
+            m("qi1", format!("integ i(vin_{i}) from={} to={}", f(T1), f(t2)))?;
+            m("qi2", format!("integ i(vin_{i}) from={} to={}", f(t2), f(tend)))?;
+            // settled output at the end of each window
+            m("y1", format!("find {y} at={}", f(t2 - 1e-12)))?;
+            m("y2", format!("find {y} at={}", f(tend - 1e-12)))?;
+        }
+        writeln!(d, "echo \"LUCIL end\"")?;
+        writeln!(d, ".endc")?;
+        writeln!(d, ".end")?;
+        Ok(d)
+    }
+
+    /// A job in `dir`, with the netlists copied beside the deck.
+    pub fn job(&self, dir: &Path, title: &str) -> Result<Job> {
+        std::fs::create_dir_all(dir)?;
+        for (k, dut) in self.duts.iter().enumerate() {
+            let to = dir.join(format!("dut{k}_{}.spice", dut.sub.name));
+            std::fs::copy(&dut.netlist, &to).with_context(|| format!("copying {} to {}", dut.netlist.display(), to.display()))?;
+        }
+        Ok(Job { dir: dir.to_path_buf(), file: format!("{}.sp", self.corner.name), deck: self.deck(title)? })
+    }
+
+    /// Leakage of each cell, nW.
+    pub fn leakage(&self, out: &RunOut) -> Result<Vec<Leakage>> {
+        (0..self.duts.len())
+            .map(|k| {
+                Ok(Leakage { input_low: out.get(&format!("lk{k}lo"))? * 1e9, input_high: out.get(&format!("lk{k}hi"))? * 1e9 })
+            })
+            .collect()
+    }
+
+    /// Figures of each point, checked: input ramps as asked, outputs settled, caps positive.
+    pub fn figures(&self, out: &RunOut) -> Result<Vec<Figures>> {
+        let v = self.corner.supply;
+        let leak = self.leakage(out)?;
+        let (t2, tend) = self.times();
+        let mut res = Vec::new();
+        for (i, p) in self.points.iter().enumerate() {
+            let g = |n: &str| out.get(&format!("{n}_{i}"));
+            let neg = self.duts[p.dut].pins.negative_unate;
+            for n in ["sir", "sif"] {
+                let s = g(n)? * 1e9;
+                if ((s - p.slew_ns) / p.slew_ns).abs() > 1e-3 {
+                    bail!("point {i}: the input's measured 20-80 transition {s} ns is not the asked {} ns", p.slew_ns);
+                }
+            }
+            // window 1 follows the input's rise, window 2 its fall
+            let (y1, y2) = (g("y1")?, g("y2")?);
+            let (want1, want2) = if neg { (0.0, v) } else { (v, 0.0) };
+            if (y1 - want1).abs() > 0.01 * v || (y2 - want2).abs() > 0.01 * v {
+                bail!("point {i}: the output did not settle within 1 % of a rail (at the ends of the windows {y1} V and {y2} V)");
+            }
+            let l = &leak[p.dut];
+            // the state after the input's rise is input high
+            let e1 = -g("q1")? * v - l.input_high * 1e-9 * (t2 - T1);
+            let e2 = -g("q2")? * v - l.input_low * 1e-9 * (tend - t2);
+            let (e_rise, e_fall) = if neg { (e2, e1) } else { (e1, e2) };
+            let half_cv2 = 0.5 * p.load_pf * 1e-12 * v * v;
+            let cap_rise = -g("qi1")? / v * 1e12;
+            let cap_fall = g("qi2")? / v * 1e12;
+            if !(cap_rise > 0.0 && cap_fall > 0.0) {
+                bail!("point {i}: input charge has the wrong sign (rise {cap_rise} pF, fall {cap_fall} pF)");
+            }
+            let fig = Figures {
+                cell_rise: g("cr")? * 1e9,
+                cell_fall: g("cf")? * 1e9,
+                rise_transition: g("tr")? * 1e9,
+                fall_transition: g("tf")? * 1e9,
+                supply_energy_rise: e_rise * 1e12,
+                supply_energy_fall: e_fall * 1e12,
+                internal_rise: (e_rise - half_cv2) * 1e12,
+                internal_fall: (e_fall - half_cv2) * 1e12,
+                cap_rise,
+                cap_fall,
+            };
+            for (n, x) in [("cell_rise", fig.cell_rise), ("cell_fall", fig.cell_fall), ("rise_transition", fig.rise_transition), ("fall_transition", fig.fall_transition)] {
+                if !(x > 0.0) {
+                    bail!("point {i}: {n} = {x} ns is not positive");
+                }
+            }
+            res.push(fig);
+        }
+        Ok(res)
+    }
+}
+
+/// The run folder for a command: `--run-dir DIR` or a fresh `char-<what>-<pid>` in the system temporary folder.
+pub fn run_base(given: Option<&PathBuf>, what: &str) -> Result<PathBuf> {
+    let d = match given {
+        Some(p) => p.clone(),
+        None => std::env::temp_dir().join(format!("char-{what}-{}", std::process::id())),
+    };
+    std::fs::create_dir_all(&d)?;
+    Ok(d)
+}

@@ -1,0 +1,839 @@
+//! Liberty: a writer in the kit's style (units, thresholds, tables and pg_pins as the kit's
+//! sky130_fd_sc_hd Liberty writes them), a strict reader, table look-up, and the comparison of
+//! a committed file with a regenerated one (`lucil libcheck`).
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+
+// ---------------------------------------------------------------------------------------------
+// Reader
+
+/// A Liberty group: `name (args) { ... }`.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Group {
+    pub name: String,
+    pub args: Vec<String>,
+    /// Simple attributes `name : value ;`, in order.
+    pub attrs: Vec<(String, String)>,
+    /// Complex attributes `name (args) ;`, in order.
+    pub complex: Vec<(String, Vec<String>)>,
+    pub groups: Vec<Group>,
+    pub line: usize,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Tok {
+    Word(String),
+    Str(String),
+    P(char),
+}
+
+fn tokenize(text: &str) -> Result<Vec<(Tok, usize)>> {
+    let mut out = Vec::new();
+    let b: Vec<char> = text.chars().collect();
+    let mut i = 0;
+    let mut line = 1;
+    while i < b.len() {
+        let c = b[i];
+        if c == '\n' {
+            line += 1;
+            i += 1;
+        } else if c.is_whitespace() {
+            i += 1;
+        } else if c == '\\' {
+            // a line continuation: a backslash and then only blanks up to the end of the line
+            let mut j = i + 1;
+            while j < b.len() && b[j] != '\n' && b[j].is_whitespace() {
+                j += 1;
+            }
+            if j < b.len() && b[j] != '\n' {
+                bail!("line {line}: a backslash not at the end of the line");
+            }
+            i = j;
+        } else if c == '/' && i + 1 < b.len() && b[i + 1] == '*' {
+            let start = line;
+            i += 2;
+            loop {
+                if i + 1 >= b.len() {
+                    bail!("line {start}: a comment that never ends");
+                }
+                if b[i] == '\n' {
+                    line += 1;
+                }
+                if b[i] == '*' && b[i + 1] == '/' {
+                    i += 2;
+                    break;
+                }
+                i += 1;
+            }
+        } else if c == '"' {
+            let start = line;
+            let mut s = String::new();
+            i += 1;
+            loop {
+                if i >= b.len() {
+                    bail!("line {start}: a string that never ends");
+                }
+                match b[i] {
+                    '"' => break,
+                    '\\' if i + 1 < b.len() && b[i + 1] == '\n' => {
+                        line += 1;
+                        i += 2;
+                        continue;
+                    }
+                    '\n' => {
+                        bail!("line {start}: a string runs past the end of its line");
+                    }
+                    ch => s.push(ch),
+                }
+                i += 1;
+            }
+            i += 1;
+            out.push((Tok::Str(s), start));
+        } else if "(){}:;,".contains(c) {
+            out.push((Tok::P(c), line));
+            i += 1;
+        } else {
+            let mut s = String::new();
+            while i < b.len() && !b[i].is_whitespace() && !"(){}:;,\"\\".contains(b[i]) {
+                s.push(b[i]);
+                i += 1;
+            }
+            out.push((Tok::Word(s), line));
+        }
+    }
+    Ok(out)
+}
+
+struct Parser {
+    toks: Vec<(Tok, usize)>,
+    pos: usize,
+}
+
+impl Parser {
+    fn peek(&self) -> Option<&Tok> {
+        self.toks.get(self.pos).map(|t| &t.0)
+    }
+    fn line(&self) -> usize {
+        self.toks.get(self.pos).or(self.toks.last()).map(|t| t.1).unwrap_or(0)
+    }
+    fn next(&mut self) -> Result<Tok> {
+        let t = self.toks.get(self.pos).map(|t| t.0.clone()).ok_or_else(|| anyhow!("unexpected end of file"))?;
+        self.pos += 1;
+        Ok(t)
+    }
+    fn expect(&mut self, c: char) -> Result<()> {
+        let l = self.line();
+        match self.next()? {
+            Tok::P(x) if x == c => Ok(()),
+            t => bail!("line {l}: expected '{c}', found {t:?}"),
+        }
+    }
+    fn word(&mut self) -> Result<String> {
+        let l = self.line();
+        match self.next()? {
+            Tok::Word(w) => Ok(w),
+            t => bail!("line {l}: expected a name, found {t:?}"),
+        }
+    }
+    fn args(&mut self) -> Result<Vec<String>> {
+        self.expect('(')?;
+        let mut a = Vec::new();
+        loop {
+            let l = self.line();
+            match self.next()? {
+                Tok::P(')') => break,
+                Tok::P(',') => {}
+                Tok::Word(w) | Tok::Str(w) => a.push(w),
+                t => bail!("line {l}: unexpected {t:?} in an argument list"),
+            }
+        }
+        Ok(a)
+    }
+    fn body(&mut self, g: &mut Group) -> Result<()> {
+        loop {
+            match self.peek() {
+                Some(Tok::P('}')) => {
+                    self.pos += 1;
+                    return Ok(());
+                }
+                None => bail!("group {} from line {} never closes", g.name, g.line),
+                _ => {}
+            }
+            let l = self.line();
+            let name = self.word()?;
+            match self.peek() {
+                Some(Tok::P(':')) => {
+                    self.pos += 1;
+                    let mut parts = Vec::new();
+                    loop {
+                        let l2 = self.line();
+                        match self.next()? {
+                            Tok::P(';') => break,
+                            Tok::Word(w) | Tok::Str(w) => parts.push(w),
+                            t => bail!("line {l2}: unexpected {t:?} in attribute {name}"),
+                        }
+                    }
+                    if parts.len() != 1 {
+                        bail!("line {l}: attribute {name} has {} values, expected one", parts.len());
+                    }
+                    g.attrs.push((name, parts.remove(0)));
+                }
+                Some(Tok::P('(')) => {
+                    let args = self.args()?;
+                    match self.peek() {
+                        Some(Tok::P('{')) => {
+                            self.pos += 1;
+                            let mut sub = Group { name, args, line: l, ..Default::default() };
+                            self.body(&mut sub)?;
+                            g.groups.push(sub);
+                        }
+                        Some(Tok::P(';')) => {
+                            self.pos += 1;
+                            g.complex.push((name, args));
+                        }
+                        t => bail!("line {l}: after {name}(...) expected '{{' or ';', found {t:?}"),
+                    }
+                }
+                t => bail!("line {l}: after {name} expected ':' or '(', found {t:?}"),
+            }
+        }
+    }
+}
+
+/// Parse a Liberty file's text into its one top group (the library).
+pub fn parse(text: &str) -> Result<Group> {
+    let toks = tokenize(text)?;
+    let mut p = Parser { toks, pos: 0 };
+    let l = p.line();
+    let name = p.word()?;
+    let args = p.args()?;
+    p.expect('{')?;
+    let mut g = Group { name, args, line: l, ..Default::default() };
+    p.body(&mut g)?;
+    if p.pos != p.toks.len() {
+        bail!("line {}: text after the library group", p.line());
+    }
+    if g.name != "library" {
+        bail!("the top group is '{}', not 'library'", g.name);
+    }
+    Ok(g)
+}
+
+pub fn read(path: &std::path::Path) -> Result<Group> {
+    let t = std::fs::read_to_string(path).with_context(|| format!("reading Liberty {}", path.display()))?;
+    parse(&t).with_context(|| format!("in {}", path.display()))
+}
+
+impl Group {
+    pub fn attr(&self, n: &str) -> Option<&str> {
+        self.attrs.iter().find(|(k, _)| k == n).map(|(_, v)| v.as_str())
+    }
+    pub fn num(&self, n: &str) -> Result<f64> {
+        let v = self.attr(n).ok_or_else(|| anyhow!("{}({}) has no attribute {n}", self.name, self.args.join(",")))?;
+        v.parse().map_err(|_| anyhow!("{}({}): {n} = '{v}' is not a number", self.name, self.args.join(",")))
+    }
+    pub fn group(&self, name: &str, arg: &str) -> Option<&Group> {
+        self.groups.iter().find(|g| g.name == name && g.args.first().map(String::as_str) == Some(arg))
+    }
+    pub fn groups_named<'a>(&'a self, name: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |g| g.name == name)
+    }
+    pub fn cell(&self, name: &str) -> Result<&Group> {
+        self.group("cell", name).ok_or_else(|| anyhow!("the Liberty holds no cell {name}"))
+    }
+    /// A table (index_1, index_2, values) of a group such as `cell_rise`.
+    pub fn table(&self) -> Result<Table> {
+        let nums = |n: &str| -> Result<Vec<Vec<f64>>> {
+            let (_, a) = self.complex.iter().find(|(k, _)| k == n).ok_or_else(|| anyhow!("{} has no {n}", self.name))?;
+            a.iter().map(|s| parse_list(s).with_context(|| format!("{} {n}", self.name))).collect()
+        };
+        let i1 = nums("index_1")?;
+        let i2 = nums("index_2")?;
+        if i1.len() != 1 || i2.len() != 1 {
+            bail!("{}: index_1 and index_2 must each be one list", self.name);
+        }
+        let values = nums("values")?;
+        let t = Table { index_1: i1[0].clone(), index_2: i2[0].clone(), values };
+        t.check().with_context(|| format!("table {}", self.name))?;
+        Ok(t)
+    }
+}
+
+fn parse_list(s: &str) -> Result<Vec<f64>> {
+    s.split(',').map(|x| x.trim().parse::<f64>().map_err(|_| anyhow!("'{}' is not a number", x.trim()))).collect()
+}
+
+// ---------------------------------------------------------------------------------------------
+// Tables
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    /// Input transition, ns (rows).
+    pub index_1: Vec<f64>,
+    /// Output load, pF (columns).
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    pub fn check(&self) -> Result<()> {
+        if self.values.len() != self.index_1.len() || self.values.iter().any(|r| r.len() != self.index_2.len()) {
+            bail!("{} x {} values for a {} x {} index", self.values.len(), self.values.first().map_or(0, |r| r.len()), self.index_1.len(), self.index_2.len());
+        }
+        Ok(())
+    }
+
+    /// Bilinear interpolation between the four grid points around (x, y), as OpenSTA looks up
+    /// a table inside its grid. A point outside the grid is an error (no extrapolation).
+    pub fn lookup(&self, x: f64, y: f64) -> Result<f64> {
+        let seg = |idx: &[f64], v: f64, what: &str| -> Result<(usize, f64)> {
+            let n = idx.len();
+            if n < 2 || v < idx[0] - 1e-12 || v > idx[n - 1] + 1e-12 {
+                bail!("{what} {v} lies outside the table's grid {:?}", idx);
+            }
+            let mut k = 0;
+            while k + 2 < n && v > idx[k + 1] {
+                k += 1;
+            }
+            Ok((k, (v - idx[k]) / (idx[k + 1] - idx[k])))
+        };
+        let (i, fx) = seg(&self.index_1, x, "input transition")?;
+        let (j, fy) = seg(&self.index_2, y, "output load")?;
+        let v = &self.values;
+        Ok(v[i][j] * (1.0 - fx) * (1.0 - fy) + v[i + 1][j] * fx * (1.0 - fy) + v[i][j + 1] * (1.0 - fx) * fy + v[i + 1][j + 1] * fx * fy)
+    }
+}
+
+// ---------------------------------------------------------------------------------------------
+// Writer
+
+/// A cell with one input-to-output arc.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LogicCell {
+    pub name: String,
+    pub footprint: String,
+    pub area: f64,
+    pub input: String,
+    pub output: String,
+    /// Liberty function of the output, e.g. `(!A)`.
+    pub function: String,
+    pub negative_unate: bool,
+    pub cap_rise: f64,
+    pub cap_fall: f64,
+    pub max_transition: f64,
+    pub max_capacitance: f64,
+    /// Leakage with the input low and high, nW.
+    pub leak_low: f64,
+    pub leak_high: f64,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+/// A cell with no logic: area and power pins only, as the kit's Liberty writes its decap cells
+/// (the kit's Liberty holds no entry for tapvpwrvgnd_1 or fill_1 at all).
+#[derive(Clone, Debug, PartialEq)]
+pub struct PhysicalCell {
+    pub name: String,
+    pub footprint: String,
+    pub area: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Library {
+    pub name: String,
+    pub corner: crate::spec::Corner,
+    pub spec: crate::spec::LibertySpec,
+    pub default_max_transition: f64,
+    pub logic: Vec<LogicCell>,
+    pub physical: Vec<PhysicalCell>,
+}
+
+/// The kit's number style: ten decimals.
+pub fn n(x: f64) -> String {
+    let s = format!("{x:.10}");
+    if s == "-0.0000000000" {
+        "0.0000000000".to_string()
+    } else {
+        s
+    }
+}
+
+fn list(v: &[f64]) -> String {
+    v.iter().map(|x| n(*x)).collect::<Vec<_>>().join(", ")
+}
+
+fn write_table(o: &mut String, name: &str, template: &str, t: &Table, ind: &str) -> Result<()> {
+    writeln!(o, "{ind}{name} (\"{template}\") {{")?;
+    writeln!(o, "{ind}    index_1(\"{}\");", list(&t.index_1))?;
+    writeln!(o, "{ind}    index_2(\"{}\");", list(&t.index_2))?;
+    let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
+    writeln!(o, "{ind}    values({});", rows.join(&format!(", \\\n{ind}        ")))?;
+    writeln!(o, "{ind}}}")?;
+    Ok(())
+}
+
+fn pg_pins(o: &mut String) -> Result<()> {
+    for (p, ty, extra) in [
+        ("VGND", "primary_ground", "related_bias_pin : \"VNB\";"),
+        ("VNB", "pwell", "physical_connection : \"device_layer\";"),
+        ("VPB", "nwell", "physical_connection : \"device_layer\";"),
+        ("VPWR", "primary_power", "related_bias_pin : \"VPB\";"),
+    ] {
+        writeln!(o, "        pg_pin (\"{p}\") {{")?;
+        writeln!(o, "            pg_type : \"{ty}\";")?;
+        writeln!(o, "            {extra}")?;
+        writeln!(o, "            voltage_name : \"{p}\";")?;
+        writeln!(o, "        }}")?;
+    }
+    Ok(())
+}
+
+/// The greatest of several values (an error for none or a non-number).
+pub fn greatest(v: &[f64]) -> Result<f64> {
+    if v.is_empty() || v.iter().any(|x| !x.is_finite()) {
+        bail!("no greatest value of {:?}", v);
+    }
+    Ok(v.iter().copied().fold(f64::NEG_INFINITY, f64::max))
+}
+
+impl Library {
+    pub fn to_text(&self) -> Result<String> {
+        let c = &self.corner;
+        let s = &self.spec;
+        let mut o = String::new();
+        let v = c.supply;
+        writeln!(o, "/* Lucil Liberty view of corner {}: written by `lucil liberty` from Lucil's own ngspice runs", c.name)?;
+        writeln!(o, "   on the Magic-extracted netlists (with parasitic capacitance) and the kit's models, section")?;
+        writeln!(o, "   {} of the combined sky130.lib.spice, at {} C and {} V. Input ramps are linear; a table's", c.process, c.temperature, v)?;
+        writeln!(o, "   input transition is the ramp's {}-{} % time, its full swing taking that time / {}. */", s.slew_lower_pct, s.slew_upper_pct, (s.slew_upper_pct - s.slew_lower_pct) / 100.0)?;
+        writeln!(o, "library (\"{}\") {{", self.name)?;
+        writeln!(o, "    technology(\"cmos\");")?;
+        writeln!(o, "    delay_model : \"table_lookup\";")?;
+        writeln!(o, "    bus_naming_style : \"%s[%d]\";")?;
+        writeln!(o, "    time_unit : \"1ns\";")?;
+        writeln!(o, "    voltage_unit : \"1V\";")?;
+        writeln!(o, "    leakage_power_unit : \"1nW\";")?;
+        writeln!(o, "    current_unit : \"1mA\";")?;
+        writeln!(o, "    pulling_resistance_unit : \"1kohm\";")?;
+        writeln!(o, "    capacitive_load_unit(1.0000000000, \"pf\");")?;
+        writeln!(o, "    revision : 1.0000000000;")?;
+        writeln!(o, "    default_cell_leakage_power : 0.0000000000;")?;
+        writeln!(o, "    default_fanout_load : 1.0000000000;")?;
+        writeln!(o, "    default_inout_pin_cap : 0.0000000000;")?;
+        writeln!(o, "    default_input_pin_cap : 0.0000000000;")?;
+        writeln!(o, "    default_max_transition : {};", n(self.default_max_transition))?;
+        writeln!(o, "    default_output_pin_cap : 0.0000000000;")?;
+        writeln!(o, "    default_operating_conditions : \"{}\";", c.name)?;
+        writeln!(o, "    operating_conditions (\"{}\") {{", c.name)?;
+        writeln!(o, "        voltage : {};", n(v))?;
+        writeln!(o, "        process : 1.0000000000;")?;
+        writeln!(o, "        temperature : {};", n(c.temperature))?;
+        writeln!(o, "        tree_type : \"balanced_tree\";")?;
+        writeln!(o, "    }}")?;
+        let ni = s.input_transition.len();
+        let nl = s.output_load.len();
+        writeln!(o, "    power_lut_template (\"power_outputs_1\") {{")?;
+        writeln!(o, "        variable_1 : \"input_transition_time\";")?;
+        writeln!(o, "        variable_2 : \"total_output_net_capacitance\";")?;
+        writeln!(o, "        index_1(\"{}\");", list(&s.input_transition))?;
+        writeln!(o, "        index_2(\"{}\");", list(&s.output_load))?;
+        writeln!(o, "    }}")?;
+        writeln!(o, "    lu_table_template (\"del_1_{ni}_{nl}\") {{")?;
+        writeln!(o, "        variable_1 : \"input_net_transition\";")?;
+        writeln!(o, "        variable_2 : \"total_output_net_capacitance\";")?;
+        writeln!(o, "        index_1(\"{}\");", list(&s.input_transition))?;
+        writeln!(o, "        index_2(\"{}\");", list(&s.output_load))?;
+        writeln!(o, "    }}")?;
+        for (p, x) in [("VGND", 0.0), ("VNB", 0.0), ("VPB", v), ("VPWR", v)] {
+            writeln!(o, "    voltage_map(\"{p}\", {});", n(x))?;
+        }
+        writeln!(o, "    input_threshold_pct_fall : {};", n(s.delay_threshold_pct))?;
+        writeln!(o, "    input_threshold_pct_rise : {};", n(s.delay_threshold_pct))?;
+        writeln!(o, "    nom_process : 1.0000000000;")?;
+        writeln!(o, "    nom_temperature : {};", n(c.temperature))?;
+        writeln!(o, "    nom_voltage : {};", n(v))?;
+        writeln!(o, "    output_threshold_pct_fall : {};", n(s.delay_threshold_pct))?;
+        writeln!(o, "    output_threshold_pct_rise : {};", n(s.delay_threshold_pct))?;
+        writeln!(o, "    slew_derate_from_library : 1.0000000000;")?;
+        writeln!(o, "    slew_lower_threshold_pct_fall : {};", n(s.slew_lower_pct))?;
+        writeln!(o, "    slew_lower_threshold_pct_rise : {};", n(s.slew_lower_pct))?;
+        writeln!(o, "    slew_upper_threshold_pct_fall : {};", n(s.slew_upper_pct))?;
+        writeln!(o, "    slew_upper_threshold_pct_rise : {};", n(s.slew_upper_pct))?;
+        let tmpl = format!("del_1_{ni}_{nl}");
+        for cell in &self.logic {
+            writeln!(o)?;
+            writeln!(o, "    cell (\"{}\") {{", cell.name)?;
+            for (val, when) in [(cell.leak_high, cell.input.clone()), (cell.leak_low, format!("!{}", cell.input))] {
+                writeln!(o, "        leakage_power () {{")?;
+                writeln!(o, "            value : {};", n(val))?;
+                writeln!(o, "            when : \"{when}\";")?;
+                writeln!(o, "        }}")?;
+            }
+            writeln!(o, "        area : {};", n(cell.area))?;
+            writeln!(o, "        cell_footprint : \"{}\";", cell.footprint)?;
+            writeln!(o, "        cell_leakage_power : {};", n((cell.leak_low + cell.leak_high) / 2.0))?;
+            pg_pins(&mut o)?;
+            writeln!(o, "        pin (\"{}\") {{", cell.input)?;
+            writeln!(o, "            capacitance : {};", n((cell.cap_rise + cell.cap_fall) / 2.0))?;
+            writeln!(o, "            direction : \"input\";")?;
+            writeln!(o, "            fall_capacitance : {};", n(cell.cap_fall))?;
+            writeln!(o, "            max_transition : {};", n(cell.max_transition))?;
+            writeln!(o, "            related_ground_pin : \"VGND\";")?;
+            writeln!(o, "            related_power_pin : \"VPWR\";")?;
+            writeln!(o, "            rise_capacitance : {};", n(cell.cap_rise))?;
+            writeln!(o, "        }}")?;
+            writeln!(o, "        pin (\"{}\") {{", cell.output)?;
+            writeln!(o, "            direction : \"output\";")?;
+            writeln!(o, "            function : \"{}\";", cell.function)?;
+            writeln!(o, "            internal_power () {{")?;
+            write_table(&mut o, "fall_power", "power_outputs_1", &cell.fall_power, "                ")?;
+            writeln!(o, "                related_pin : \"{}\";", cell.input)?;
+            write_table(&mut o, "rise_power", "power_outputs_1", &cell.rise_power, "                ")?;
+            writeln!(o, "            }}")?;
+            writeln!(o, "            max_capacitance : {};", n(cell.max_capacitance))?;
+            writeln!(o, "            power_down_function : \"(!VPWR + VGND)\";")?;
+            writeln!(o, "            related_ground_pin : \"VGND\";")?;
+            writeln!(o, "            related_power_pin : \"VPWR\";")?;
+            writeln!(o, "            timing () {{")?;
+            write_table(&mut o, "cell_fall", &tmpl, &cell.cell_fall, "                ")?;
+            write_table(&mut o, "cell_rise", &tmpl, &cell.cell_rise, "                ")?;
+            write_table(&mut o, "fall_transition", &tmpl, &cell.fall_transition, "                ")?;
+            writeln!(o, "                related_pin : \"{}\";", cell.input)?;
+            write_table(&mut o, "rise_transition", &tmpl, &cell.rise_transition, "                ")?;
+            writeln!(o, "                timing_sense : \"{}\";", if cell.negative_unate { "negative_unate" } else { "positive_unate" })?;
+            writeln!(o, "                timing_type : \"combinational\";")?;
+            writeln!(o, "            }}")?;
+            writeln!(o, "        }}")?;
+            writeln!(o, "    }}")?;
+        }
+        for cell in &self.physical {
+            writeln!(o)?;
+            writeln!(o, "    cell (\"{}\") {{", cell.name)?;
+            writeln!(o, "        area : {};", n(cell.area))?;
+            writeln!(o, "        cell_footprint : \"{}\";", cell.footprint)?;
+            pg_pins(&mut o)?;
+            writeln!(o, "    }}")?;
+        }
+        writeln!(o, "}}")?;
+        Ok(o)
+    }
+}
+
+// ---------------------------------------------------------------------------------------------
+// Comparison
+
+/// True when `committed` lies within the tolerance of `regenerated`: at most `rel` of the
+/// regenerated value or `abs`, whichever is larger.
+pub fn within(committed: f64, regenerated: f64, rel: f64, abs: f64) -> bool {
+    (committed - regenerated).abs() <= f64::max(rel * regenerated.abs(), abs)
+}
+
+/// The groups whose `values` are times (ns).
+pub const TIME_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// One entry of a flattened Liberty: its path and value.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Entry {
+    Num(f64),
+    Text(String),
+}
+
+/// Flatten a Liberty into path -> entry. Groups that repeat under one parent are told apart by
+/// their `when` or `related_pin`, else by their order.
+pub fn flatten(g: &Group) -> Result<BTreeMap<String, Entry>> {
+    let mut out = BTreeMap::new();
+    flatten_into(g, "", &mut out)?;
+    Ok(out)
+}
+
+fn flatten_into(g: &Group, prefix: &str, out: &mut BTreeMap<String, Entry>) -> Result<()> {
+    let here = format!("{prefix}/{}({})", g.name, g.args.join(","));
+    let mut put = |k: String, e: Entry| -> Result<()> {
+        if out.insert(k.clone(), e).is_some() {
+            bail!("the Liberty holds {k} twice");
+        }
+        Ok(())
+    };
+    for (k, v) in &g.attrs {
+        let e = match v.parse::<f64>() {
+            Ok(x) => Entry::Num(x),
+            Err(_) => Entry::Text(v.clone()),
+        };
+        put(format!("{here}/{k}"), e)?;
+    }
+    for (k, args) in &g.complex {
+        if k.starts_with("index_") || k == "values" {
+            for (r, a) in args.iter().enumerate() {
+                for (c, x) in parse_list(a).with_context(|| format!("{here}/{k}"))?.into_iter().enumerate() {
+                    put(format!("{here}/{k}[{r}][{c}]"), Entry::Num(x))?;
+                }
+            }
+        } else {
+            // complex attributes such as voltage_map repeat: told apart by their first argument
+            put(format!("{here}/{k}({})", args.first().map(String::as_str).unwrap_or("")), Entry::Text(args.join(",")))?;
+        }
+    }
+    let mut seen: BTreeMap<String, usize> = BTreeMap::new();
+    for sub in &g.groups {
+        let tag = sub.attr("when").or(sub.attr("related_pin")).map(|s| s.to_string());
+        let key = format!("{}({})", sub.name, sub.args.join(","));
+        let nth = seen.entry(key.clone()).or_insert(0);
+        *nth += 1;
+        let p = match tag {
+            Some(t) => format!("{here}[{t}]"),
+            None if *nth > 1 => format!("{here}[#{nth}]"),
+            None => here.clone(),
+        };
+        flatten_into(sub, &p, out)?;
+    }
+    Ok(())
+}
+
+/// The outcome of a comparison: lines of findings, and how many figures were compared.
+#[derive(Clone, Debug, Default)]
+pub struct Verdict {
+    pub compared: usize,
+    pub misses: Vec<String>,
+}
+
+impl Verdict {
+    pub fn pass(&self) -> bool {
+        self.misses.is_empty() && self.compared > 0
+    }
+}
+
+/// Compare a committed Liberty with a regenerated one, figure by figure.
+pub fn compare(committed: &Group, regenerated: &Group, spec: &crate::spec::LibertySpec) -> Result<Verdict> {
+    let a = flatten(committed)?;
+    let b = flatten(regenerated)?;
+    let mut v = Verdict::default();
+    for (k, eb) in &b {
+        let Some(ea) = a.get(k) else {
+            v.misses.push(format!("{k}: in the regenerated Liberty, missing from the committed one"));
+            continue;
+        };
+        v.compared += 1;
+        match (ea, eb) {
+            (Entry::Num(x), Entry::Num(y)) => {
+                let is_index = k.contains("/index_");
+                let is_time = TIME_TABLES.iter().any(|t| k.contains(&format!("/{t}("))) && k.contains("/values[");
+                let ok = if is_index {
+                    (x - y).abs() <= 1e-9
+                } else if is_time {
+                    within(*x, *y, spec.figure_tolerance_rel, spec.figure_tolerance_abs_ns)
+                } else {
+                    within(*x, *y, spec.figure_tolerance_rel, 0.0)
+                };
+                if !ok {
+                    v.misses.push(format!("{k}: committed {x} regenerated {y}"));
+                }
+            }
+            (Entry::Text(x), Entry::Text(y)) if x == y => {}
+            (x, y) => v.misses.push(format!("{k}: committed {x:?} regenerated {y:?}")),
+        }
+    }
+    for k in a.keys() {
+        if !b.contains_key(k) {
+            v.misses.push(format!("{k}: in the committed Liberty, not in the regenerated one"));
+        }
+    }
+    Ok(v)
+}
+
+/// Check that a Liberty's timing and power tables use the specification's grid.
+pub fn check_grid(lib: &Group, spec: &crate::spec::LibertySpec) -> Result<()> {
+    fn walk(g: &Group, spec: &crate::spec::LibertySpec) -> Result<()> {
+        if TIME_TABLES.contains(&g.name.as_str()) || g.name == "rise_power" || g.name == "fall_power" {
+            let t = g.table()?;
+            if t.index_1 != spec.input_transition || t.index_2 != spec.output_load {
+                bail!("table {} (line {}) is not on the specification's grid", g.name, g.line);
+            }
+        }
+        for s in &g.groups {
+            walk(s, spec)?;
+        }
+        Ok(())
+    }
+    walk(lib, spec)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spec::Spec;
+
+    fn t(v: f64) -> Table {
+        Table { index_1: vec![0.01, 0.05], index_2: vec![0.001, 0.003], values: vec![vec![v, v + 0.01], vec![v + 0.02, v + 0.04]] }
+    }
+
+    fn lib(delay: f64, energy: f64) -> String {
+        let spec = Spec::builtin().unwrap();
+        let mut ls = spec.liberty.clone();
+        ls.input_transition = vec![0.01, 0.05];
+        ls.output_load = vec![0.001, 0.003];
+        let cell = LogicCell {
+            name: "inv_x1".into(),
+            footprint: "lucil_inv".into(),
+            area: 3.2844,
+            input: "A".into(),
+            output: "Y".into(),
+            function: "(!A)".into(),
+            negative_unate: true,
+            cap_rise: 0.00216,
+            cap_fall: 0.00215,
+            max_transition: 1.5,
+            max_capacitance: 0.04,
+            leak_low: 0.0001,
+            leak_high: 0.31,
+            cell_rise: t(delay),
+            cell_fall: t(0.03),
+            rise_transition: t(0.04),
+            fall_transition: t(0.05),
+            rise_power: t(energy),
+            fall_power: t(-0.009),
+        };
+        Library {
+            name: "lucil_tt_027C_1v80".into(),
+            corner: spec.corner("tt_027C_1v80").unwrap().clone(),
+            spec: ls,
+            default_max_transition: 1.5,
+            logic: vec![cell],
+            physical: vec![PhysicalCell { name: "tap".into(), footprint: "lucil_tap".into(), area: 1.0948 }],
+        }
+        .to_text()
+        .unwrap()
+    }
+
+    fn cmp(committed: &str, regen: &str) -> Verdict {
+        let mut s = Spec::builtin().unwrap().liberty;
+        s.input_transition = vec![0.01, 0.05];
+        s.output_load = vec![0.001, 0.003];
+        compare(&parse(committed).unwrap(), &parse(regen).unwrap(), &s).unwrap()
+    }
+
+    #[test]
+    fn written_liberty_reads_back() {
+        let g = parse(&lib(0.02, 0.0137)).unwrap();
+        let c = g.cell("inv_x1").unwrap();
+        assert_eq!(c.num("area").unwrap(), 3.2844);
+        let y = c.group("pin", "Y").unwrap();
+        let tm = y.groups_named("timing").next().unwrap();
+        assert_eq!(tm.attr("related_pin"), Some("A"));
+        assert_eq!(tm.attr("timing_sense"), Some("negative_unate"));
+        let cr = tm.groups_named("cell_rise").next().unwrap().table().unwrap();
+        assert_eq!(cr.values[1][1], 0.06);
+        assert!(g.cell("tap").unwrap().group("pin", "A").is_none());
+        assert_eq!(g.attr("time_unit"), Some("1ns"));
+        assert_eq!(g.num("slew_lower_threshold_pct_rise").unwrap(), 20.0);
+        assert_eq!(g.num("slew_upper_threshold_pct_fall").unwrap(), 80.0);
+        assert_eq!(g.num("input_threshold_pct_rise").unwrap(), 50.0);
+        let v = cmp(&lib(0.02, 0.0137), &lib(0.02, 0.0137));
+        assert!(v.pass(), "{:?}", v.misses);
+        assert!(v.compared > 50);
+    }
+
+    #[test]
+    fn garbled_liberty_lines_fail() {
+        let good = lib(0.02, 0.0137);
+        for (from, to) in [
+            ("time_unit : \"1ns\";", "time_unit : \"1ns\""),
+            ("values(\"0.0200000000", "values(\"0.02x00000000"),
+            ("cell (\"inv_x1\") {", "cell (\"inv_x1\") "),
+            ("index_1(\"0.0100000000, 0.0500000000\");", "index_1(\"0.0100000000, 0.0500000000\""),
+        ] {
+            assert!(good.contains(from), "{from}");
+            let bad = good.replacen(from, to, 1);
+            let r = parse(&bad).and_then(|g| {
+                let c = g.cell("inv_x1")?;
+                let y = c.group("pin", "Y").ok_or_else(|| anyhow!("no Y"))?;
+                y.groups_named("timing").next().ok_or_else(|| anyhow!("no timing"))?.groups_named("cell_rise").next().ok_or_else(|| anyhow!("x"))?.table()
+            });
+            assert!(r.is_err(), "garbled '{to}' was read");
+        }
+        assert!(parse("").is_err());
+        assert!(parse(&good[..good.len() / 2]).is_err());
+    }
+
+    #[test]
+    fn missing_or_extra_entries_fail() {
+        let good = lib(0.02, 0.0137);
+        let bad = good.replacen("            rise_capacitance : 0.0021600000;\n", "", 1);
+        assert_ne!(good, bad);
+        assert!(!cmp(&bad, &good).pass());
+        assert!(!cmp(&good, &bad).pass());
+    }
+
+    #[test]
+    fn time_figures_just_past_half_a_picosecond() {
+        // 0.02 ns: 1 % is 0.2 ps, so 0.5 ps is the limit
+        let r = lib(0.02, 0.0137);
+        assert!(cmp(&lib(0.02049, 0.0137), &r).pass());
+        assert!(!cmp(&lib(0.02051, 0.0137), &r).pass());
+        assert!(cmp(&lib(0.01951, 0.0137), &r).pass());
+        assert!(!cmp(&lib(0.01949, 0.0137), &r).pass());
+    }
+
+    #[test]
+    fn time_figures_just_past_one_percent() {
+        // 0.2 ns: 1 % is 2 ps, above 0.5 ps
+        let r = lib(0.2, 0.0137);
+        assert!(cmp(&lib(0.20199, 0.0137), &r).pass());
+        assert!(!cmp(&lib(0.20201, 0.0137), &r).pass());
+        assert!(cmp(&lib(0.19801, 0.0137), &r).pass());
+        assert!(!cmp(&lib(0.19799, 0.0137), &r).pass());
+    }
+
+    #[test]
+    fn energy_figures_just_past_one_percent_with_no_time_floor() {
+        let r = lib(0.02, 0.0137);
+        assert!(cmp(&lib(0.02, 0.0137 * 1.0099), &r).pass());
+        assert!(!cmp(&lib(0.02, 0.0137 * 1.0101), &r).pass());
+        assert!(cmp(&lib(0.02, 0.0137 * 0.9901), &r).pass());
+        assert!(!cmp(&lib(0.02, 0.0137 * 0.9899), &r).pass());
+    }
+
+    #[test]
+    fn within_both_terms() {
+        assert!(within(1.0099, 1.0, 0.01, 0.0));
+        assert!(!within(1.0101, 1.0, 0.01, 0.0));
+        assert!(within(0.0104, 0.01, 0.01, 0.0005));
+        assert!(!within(0.0106, 0.01, 0.01, 0.0005));
+    }
+
+    #[test]
+    fn lookup_interpolates_inside_and_refuses_outside() {
+        let tb = Table { index_1: vec![0.0, 1.0], index_2: vec![0.0, 2.0], values: vec![vec![1.0, 3.0], vec![2.0, 6.0]] };
+        assert_eq!(tb.lookup(0.0, 0.0).unwrap(), 1.0);
+        assert_eq!(tb.lookup(1.0, 2.0).unwrap(), 6.0);
+        assert!((tb.lookup(0.5, 1.0).unwrap() - 3.0).abs() < 1e-12);
+        assert!((tb.lookup(0.0, 1.0).unwrap() - 2.0).abs() < 1e-12);
+        assert!(tb.lookup(1.1, 1.0).is_err());
+        assert!(tb.lookup(0.5, -0.1).is_err());
+        // rows are input transition, columns load: swapping them changes the answer
+        assert!((tb.lookup(1.0, 0.0).unwrap() - 2.0).abs() < 1e-12);
+        assert!((tb.lookup(0.0, 2.0).unwrap() - 3.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn greatest_in_both_orders() {
+        assert_eq!(greatest(&[0.0021, 0.0023]).unwrap(), 0.0023);
+        assert_eq!(greatest(&[0.0023, 0.0021]).unwrap(), 0.0023);
+        assert_eq!(greatest(&[-2.0, -1.0]).unwrap(), -1.0);
+        assert_eq!(greatest(&[-1.0, -2.0]).unwrap(), -1.0);
+        assert!(greatest(&[]).is_err());
+        assert!(greatest(&[1.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn off_grid_tables_fail_the_grid_check() {
+        let spec = Spec::builtin().unwrap();
+        let g = parse(&lib(0.02, 0.0137)).unwrap();
+        assert!(check_grid(&g, &spec.liberty).is_err());
+    }
+}

@@ -1,0 +1,201 @@
+//! `lucil resim`: one arc of a cell re-simulated by fixed decks (kept as text, not generated) (tests/cases/char/), each
+//! with its own `.meas` lines and not written by the characteriser, against the Liberty tables
+//! at the same point, within the specification's 5 % or 2 ps, whichever is larger.
+//!
+//! A deck names its point in a comment line
+//! `* lucil-resim: cell=CELL corner=CORNER input_transition_ns=X output_load_pf=Y`, includes the
+//! extracted netlist as `CELL.spice` (instantiated by position in the interface port order, which
+//! is checked) and the kit's models as `models/sky130.lib.spice` (the run folder links `models` to
+//! the kit's `libs.tech/combined`), and measures `slew_in` (the input's 20-80 % time), `tplh` and
+//! `tphl`. The Liberty value at the point is the table's bilinear interpolation between the four
+//! grid points around it (linear in one index where the other lies on the grid).
+
+use crate::liberty::{self, within};
+use crate::spec::Spec;
+use crate::Args;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+pub const INTERFACE: [&str; 6] = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"];
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct DeckPoint {
+    pub cell: String,
+    pub corner: String,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+}
+
+pub fn read_point(deck: &str) -> Result<DeckPoint> {
+    let line = deck
+        .lines()
+        .find_map(|l| l.trim().strip_prefix("* lucil-resim:"))
+        .ok_or_else(|| anyhow!("the deck has no '* lucil-resim:' line naming its point"))?;
+    let kv: BTreeMap<&str, &str> = line.split_whitespace().filter_map(|t| t.split_once('=')).collect();
+    let g = |k: &str| kv.get(k).copied().ok_or_else(|| anyhow!("the lucil-resim line has no {k}="));
+    let num = |k: &str| -> Result<f64> { g(k)?.parse().map_err(|_| anyhow!("{k} is not a number")) };
+    Ok(DeckPoint { cell: g("cell")?.into(), corner: g("corner")?.into(), slew_ns: num("input_transition_ns")?, load_pf: num("output_load_pf")? })
+}
+
+/// `.meas` results of a batch run: `name = value` lines.
+pub fn parse_meas(text: &str) -> BTreeMap<String, f64> {
+    let mut m = BTreeMap::new();
+    for l in text.lines() {
+        let t = l.trim();
+        if let Some((k, rest)) = t.split_once('=') {
+            let k = k.trim();
+            if k.is_empty() || k.contains(' ') || !k.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                continue;
+            }
+            if let Some(v) = rest.split_whitespace().next().and_then(|v| v.parse::<f64>().ok()) {
+                m.insert(k.to_ascii_lowercase(), v);
+            }
+        }
+    }
+    m
+}
+
+/// One compared figure.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Compared {
+    pub corner: String,
+    pub what: String,
+    pub sim_ns: f64,
+    pub table_ns: f64,
+    pub pass: bool,
+}
+
+/// The resim verdict on one figure: |sim - table| at most the larger of rel x table and abs.
+pub fn judge(sim_ns: f64, table_ns: f64, rel: f64, abs_ns: f64) -> bool {
+    sim_ns.is_finite() && table_ns.is_finite() && within(sim_ns, table_ns, rel, abs_ns)
+}
+
+/// Compare a run's measurements with the Liberty at the deck's point.
+pub fn compare(spec: &Spec, p: &DeckPoint, meas: &BTreeMap<String, f64>, lib: &liberty::Group) -> Result<Vec<Compared>> {
+    let slew = meas.get("slew_in").ok_or_else(|| anyhow!("{}: the deck's slew_in measurement failed or is missing", p.corner))? * 1e9;
+    if ((slew - p.slew_ns) / p.slew_ns).abs() > 0.01 {
+        bail!("{}: the deck's input has a 20-80 % time of {slew} ns, its point says {} ns", p.corner, p.slew_ns);
+    }
+    let cell = lib.cell(&p.cell)?;
+    let timing = cell
+        .groups_named("pin")
+        .find(|g| g.attr("direction") == Some("output"))
+        .and_then(|y| y.groups_named("timing").next())
+        .ok_or_else(|| anyhow!("{}: no timing group in the Liberty", p.cell))?;
+    let mut out = Vec::new();
+    for (m, table) in [("tplh", "cell_rise"), ("tphl", "cell_fall")] {
+        let sim = meas.get(m).ok_or_else(|| anyhow!("{}: the deck's {m} measurement failed or is missing", p.corner))? * 1e9;
+        let t = timing.groups_named(table).next().ok_or_else(|| anyhow!("no {table} table"))?.table()?;
+        let tv = t.lookup(p.slew_ns, p.load_pf)?;
+        let pass = judge(sim, tv, spec.liberty.resim_tolerance_rel, spec.liberty.resim_tolerance_abs_ns);
+        out.push(Compared { corner: p.corner.clone(), what: format!("{table} ({m})"), sim_ns: sim, table_ns: tv, pass });
+    }
+    Ok(out)
+}
+
+/// The verdict over corners: every lab corner has its comparisons, and each passes.
+pub fn verdict(per_corner: &[(String, Result<Vec<Compared>>)], corners: &[String]) -> bool {
+    !corners.is_empty()
+        && corners.iter().all(|c| {
+            per_corner.iter().any(|(k, r)| k == c && r.as_ref().map_or(false, |v| !v.is_empty() && v.iter().all(|x| x.pass)))
+        })
+        && per_corner.iter().all(|(_, r)| r.as_ref().map_or(false, |v| v.iter().all(|x| x.pass)))
+}
+
+/// Run one fixed deck in a fresh folder; returns the deck's point and measurements.
+pub fn run_deck(deck_path: &Path, netlist: &Path, run_base: &Path) -> Result<(DeckPoint, BTreeMap<String, f64>)> {
+    let text = std::fs::read_to_string(deck_path).with_context(|| format!("reading deck {}", deck_path.display()))?;
+    let p = read_point(&text).with_context(|| format!("in {}", deck_path.display()))?;
+    let sub = crate::netlist::read_subckt(netlist, Some(&p.cell))?;
+    sub.check_port_order(&INTERFACE).with_context(|| format!("the deck instantiates {} by position", p.cell))?;
+    let dir = crate::ngspice::fresh_dir(run_base, &format!("resim-{}-{}", p.cell, p.corner))?;
+    let combined = crate::models::combined_lib()?;
+    std::os::unix::fs::symlink(combined.parent().unwrap(), dir.join("models"))?;
+    std::fs::copy(netlist, dir.join(format!("{}.spice", p.cell)))?;
+    let name = deck_path.file_name().unwrap().to_string_lossy().to_string();
+    std::fs::write(dir.join(&name), &text)?;
+    let res = std::process::Command::new("ngspice")
+        .arg("-b")
+        .arg(&name)
+        .current_dir(&dir)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .context("running ngspice")?;
+    let mut out = String::from_utf8_lossy(&res.stdout).to_string();
+    out.push_str(&String::from_utf8_lossy(&res.stderr));
+    std::fs::write(dir.join("ngspice.out"), &out)?;
+    if !res.status.success() {
+        bail!("ngspice exited with {} on {}", res.status, deck_path.display());
+    }
+    if out.contains("could not find a valid modelname") {
+        bail!("ngspice on {}: could not find a valid modelname", deck_path.display());
+    }
+    Ok((p, parse_meas(&out)))
+}
+
+/// `lucil resim --netlist FILE --lib-dir DIR --decks DIR [--run-dir DIR]`
+pub fn cli(args: &[String]) -> Result<i32> {
+    let a = Args::parse(args, &["netlist", "lib-dir", "decks", "run-dir"])?;
+    let spec = Spec::builtin()?;
+    let netlist = a.path("netlist")?;
+    let lib_dir = a.path("lib-dir")?;
+    let decks_dir = a.path("decks")?;
+    let base = crate::bench::run_base(a.opt("run-dir").map(PathBuf::from).as_ref(), "resim")?;
+    let mut decks: Vec<PathBuf> = std::fs::read_dir(&decks_dir)
+        .with_context(|| format!("reading {}", decks_dir.display()))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.file_name().map_or(false, |f| f.to_string_lossy().contains("_resim_")) && p.extension().map_or(false, |e| e == "sp"))
+        .collect();
+    decks.sort();
+    let runs: Vec<Result<(DeckPoint, BTreeMap<String, f64>)>> = std::thread::scope(|s| {
+        let hs: Vec<_> = decks.iter().map(|d| s.spawn(|| run_deck(d, &netlist, &base))).collect();
+        hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("resim runner panicked")))).collect()
+    });
+    let mut per: Vec<(String, Result<Vec<Compared>>)> = Vec::new();
+    for (d, r) in decks.iter().zip(runs) {
+        let name = d.file_name().unwrap().to_string_lossy().to_string();
+        match r {
+            Ok((p, m)) => {
+                let c = liberty::read(&lib_dir.join(crate::characterise::library_file(&p.corner))).and_then(|lib| compare(&spec, &p, &m, &lib));
+                if let Ok(v) = &c {
+                    for x in v {
+                        println!(
+                            "resim {} {}: input transition {} ns, load {} pF: deck {:.5} ns, Liberty {:.5} ns (interpolated): {}",
+                            p.corner,
+                            x.what,
+                            p.slew_ns,
+                            p.load_pf,
+                            x.sim_ns,
+                            x.table_ns,
+                            if x.pass { "pass" } else { "FAIL" }
+                        );
+                    }
+                }
+                per.push((p.corner.clone(), c.with_context(|| name.clone())));
+            }
+            Err(e) => per.push((name, Err(e))),
+        }
+    }
+    for (c, r) in &per {
+        if let Err(e) = r {
+            println!("resim {c}: error: {e:#}");
+        }
+    }
+    for c in &spec.grade_corners {
+        if !per.iter().any(|(k, _)| k == c) {
+            println!("resim: error: no resim deck ran for corner {c}");
+        }
+    }
+    let all: Vec<&Compared> = per.iter().filter_map(|(_, r)| r.as_ref().ok()).flatten().collect();
+    let pass = verdict(&per, &spec.grade_corners);
+    println!(
+        "resim: {} figures, {} outside {} % or {} ns: {}",
+        all.len(),
+        all.iter().filter(|c| !c.pass).count(),
+        spec.liberty.resim_tolerance_rel * 100.0,
+        spec.liberty.resim_tolerance_abs_ns,
+        if pass { "pass" } else { "FAIL" }
+    );
+    Ok(if pass { 0 } else { 1 })
+}

@@ -1,0 +1,374 @@
+//! The functional check (`lucil char sim CELL NETLIST`): ngspice on the Magic-extracted netlist
+//! (with parasitic capacitance) at each lab corner; the output must follow the cell's Verilog
+//! model for every input vector and for both transitions of the output.
+//!
+//! The inputs walk a Gray-code cycle through every vector and back to the first, one input
+//! changing at a time, each held `HOLD` ns; the input ramps are the block SDC's input transition
+//! (20 %-80 %, full swing that time / 0.6) and the output drives the block SDC's output load.
+//! A level is read 0.1 ns before the next edge: logic 1 at or above 90 % of the supply, logic 0
+//! at or below 10 %, anything between is undecided and a failure. Each edge of an input that must
+//! change the output has its delay measured (input 50 % to output 50 %, in the expected
+//! direction); a measurement that fails is a failure.
+
+use crate::logic::Expr;
+use crate::netlist::Subckt;
+use crate::ngspice::{self, Job, RunOut};
+use crate::spec::{Corner, Spec};
+use crate::{shown, today, Args};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+/// Hold time of each vector, s.
+pub const HOLD: f64 = 5e-9;
+/// Fractions of the supply that decide a level.
+pub const HIGH_MIN: f64 = 0.9;
+pub const LOW_MAX: f64 = 0.1;
+
+/// The cell under check, read from its Verilog model and netlist.
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub function: Expr,
+    pub sub: Subckt,
+    pub netlist: PathBuf,
+}
+
+/// One step of the walk: after edge `k` the inputs hold `vector`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Step {
+    pub vector: Vec<bool>,
+    pub expect: bool,
+    /// The input that changed to reach this vector, and whether it rose.
+    pub edge: Option<(usize, bool)>,
+}
+
+/// The Gray-code walk through every vector of `n` inputs and back to the first.
+pub fn walk(n: usize, f: &dyn Fn(&[bool]) -> Result<bool>) -> Result<Vec<Step>> {
+    let count = 1usize << n;
+    let mut steps = Vec::new();
+    let vec_of = |g: usize| (0..n).map(|b| (g >> b) & 1 == 1).collect::<Vec<bool>>();
+    let mut prev: Option<Vec<bool>> = None;
+    for k in 0..=count {
+        let g = (k % count) ^ ((k % count) >> 1);
+        let v = vec_of(g);
+        let edge = prev.as_ref().map(|p| {
+            let i = (0..n).find(|&i| p[i] != v[i]).unwrap();
+            (i, v[i])
+        });
+        steps.push(Step { expect: f(&v)?, vector: v.clone(), edge });
+        prev = Some(v);
+    }
+    Ok(steps)
+}
+
+/// A level read as logic, or None when undecided.
+pub fn decide(v: f64, supply: f64) -> Option<bool> {
+    if v >= HIGH_MIN * supply {
+        Some(true)
+    } else if v <= LOW_MAX * supply {
+        Some(false)
+    } else {
+        None
+    }
+}
+
+/// Result of one corner.
+#[derive(Clone, Debug, Default)]
+pub struct CornerResult {
+    pub corner: String,
+    /// (vector text, expected, measured V, verdict)
+    pub levels: Vec<(String, bool, f64, bool)>,
+    /// (input edge text, output edge text, delay ps or None, verdict)
+    pub delays: Vec<(String, String, Option<f64>, bool)>,
+    pub errors: Vec<String>,
+}
+
+impl CornerResult {
+    pub fn pass(&self) -> bool {
+        self.errors.is_empty() && !self.levels.is_empty() && self.levels.iter().all(|l| l.3) && self.delays.iter().all(|d| d.3)
+    }
+}
+
+pub fn load_cell(cell: &str, netlist: &Path, model: &Path) -> Result<Cell> {
+    let text = std::fs::read_to_string(model).with_context(|| format!("reading the Verilog model {}", model.display()))?;
+    let m = crate::verilog::parse_model(&text).with_context(|| format!("in {}", model.display()))?;
+    if m.module != cell {
+        bail!("{} models {}, not {cell}", model.display(), m.module);
+    }
+    if m.outputs.len() != 1 || m.assigns.len() != 1 {
+        bail!("{}: one output and one assign are supported", model.display());
+    }
+    let (out, f) = m.assigns[0].clone();
+    if out != m.outputs[0] {
+        bail!("{}: assign drives {out}, the output is {}", model.display(), m.outputs[0]);
+    }
+    let mut vars = Vec::new();
+    f.vars(&mut vars);
+    for v in &vars {
+        if !m.inputs.contains(v) {
+            bail!("{}: the function reads {v}, which is not an input", model.display());
+        }
+    }
+    let sub = crate::netlist::read_subckt(netlist, Some(cell))?;
+    let ports: Vec<&str> = m.ports.iter().map(String::as_str).collect();
+    sub.check_port_set(&ports).with_context(|| format!("netlist {} against model {}", netlist.display(), model.display()))?;
+    if sub.devices.is_empty() {
+        bail!("{}: subcircuit {cell} holds no device", netlist.display());
+    }
+    Ok(Cell { name: cell.into(), inputs: m.inputs, output: out, function: f, sub, netlist: netlist.into() })
+}
+
+fn eval(cell: &Cell, v: &[bool]) -> Result<bool> {
+    let m: BTreeMap<String, bool> = cell.inputs.iter().cloned().zip(v.iter().copied()).collect();
+    cell.function.eval(&m)
+}
+
+fn vec_text(cell: &Cell, v: &[bool]) -> String {
+    cell.inputs.iter().zip(v).map(|(n, b)| format!("{n}={}", *b as u8)).collect::<Vec<_>>().join(" ")
+}
+
+/// The deck of one corner.
+pub fn deck(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step]) -> Result<String> {
+    let v = corner.supply;
+    let r = spec.full_ramp(spec.sdc_input_transition) * 1e-9;
+    let load = spec.sdc_output_load * 1e-12;
+    let lib = crate::models::combined_lib()?;
+    let mut d = String::new();
+    writeln!(d, "* lucil char sim: {} at {}", cell.name, corner.name)?;
+    writeln!(d, ".lib \"{}\" {}", lib.display(), corner.process)?;
+    writeln!(d, ".include \"dut_{}.spice\"", cell.name)?;
+    writeln!(d, ".temp {}", corner.temperature)?;
+    writeln!(d, "vdd vdd 0 {v}")?;
+    for (i, inp) in cell.inputs.iter().enumerate() {
+        let mut pts = vec![(0.0, if steps[0].vector[i] { v } else { 0.0 })];
+        for (k, s) in steps.iter().enumerate().skip(1) {
+            if let Some((j, rise)) = s.edge {
+                if j == i {
+                    let t = k as f64 * HOLD;
+                    let (a, b) = if rise { (0.0, v) } else { (v, 0.0) };
+                    pts.push((t, a));
+                    pts.push((t + r, b));
+                }
+            }
+        }
+        let pwl: Vec<String> = pts.iter().map(|(t, x)| format!("{t:.6e} {x}")).collect();
+        writeln!(d, "vin_{inp} in_{inp} 0 pwl({})", pwl.join(" "))?;
+    }
+    let nodes: Vec<String> = cell
+        .sub
+        .ports
+        .iter()
+        .map(|p| {
+            if cell.inputs.contains(p) {
+                format!("in_{p}")
+            } else if *p == cell.output {
+                "out".to_string()
+            } else if p == "VPWR" || p == "VPB" {
+                "vdd".to_string()
+            } else if p == "VGND" || p == "VNB" {
+                "0".to_string()
+            } else {
+                format!("unknown_{p}")
+            }
+        })
+        .collect();
+    if let Some(u) = nodes.iter().find(|n| n.starts_with("unknown_")) {
+        bail!("port {} of {} is neither an input, the output nor a power pin", &u[8..], cell.name);
+    }
+    writeln!(d, "xdut {} {}", nodes.join(" "), cell.sub.name)?;
+    writeln!(d, "cload out 0 {load:.6e}")?;
+    let tend = steps.len() as f64 * HOLD;
+    writeln!(d, ".control")?;
+    d.push_str(ngspice::control_head());
+    writeln!(d, "tran 1e-12 {tend:.6e} 0 2e-12")?;
+    let mid = v / 2.0;
+    for (k, s) in steps.iter().enumerate() {
+        // level at the end of the hold of vector k
+        let t = (k + 1) as f64 * HOLD - 0.1e-9;
+        writeln!(d, "meas tran lvl{k} find v(out) at={t:.6e}")?;
+        writeln!(d, "echo \"LUCIL lvl{k} $&lvl{k}\"")?;
+        if let Some((i, rise)) = s.edge {
+            let prev = steps[k - 1].expect;
+            if prev != s.expect {
+                let td = k as f64 * HOLD - 1e-12;
+                let ie = if rise { "rise" } else { "fall" };
+                let oe = if s.expect { "rise" } else { "fall" };
+                writeln!(d, "meas tran dly{k} trig v(in_{}) val={mid} td={td:.6e} {ie}=1 targ v(out) val={mid} td={td:.6e} {oe}=1", cell.inputs[i])?;
+                writeln!(d, "echo \"LUCIL dly{k} $&dly{k}\"")?;
+            }
+        }
+    }
+    writeln!(d, "echo \"LUCIL end\"")?;
+    writeln!(d, ".endc")?;
+    writeln!(d, ".end")?;
+    Ok(d)
+}
+
+/// Judge one corner's run.
+pub fn judge(corner: &Corner, cell: &Cell, steps: &[Step], out: &Result<RunOut>) -> CornerResult {
+    let mut r = CornerResult { corner: corner.name.clone(), ..Default::default() };
+    let out = match out {
+        Ok(o) => o,
+        Err(e) => {
+            r.errors.push(format!("{e:#}"));
+            return r;
+        }
+    };
+    for (k, s) in steps.iter().enumerate() {
+        let vt = vec_text(cell, &s.vector);
+        match out.get(&format!("lvl{k}")) {
+            Ok(x) => {
+                let ok = decide(x, corner.supply) == Some(s.expect);
+                r.levels.push((vt.clone(), s.expect, x, ok));
+            }
+            Err(e) => r.errors.push(format!("level of {vt}: {e:#}")),
+        }
+        if let Some((i, rise)) = s.edge {
+            if steps[k - 1].expect != s.expect {
+                let ie = format!("{} {}", cell.inputs[i], if rise { "rise" } else { "fall" });
+                let oe = format!("{} {}", cell.output, if s.expect { "rise" } else { "fall" });
+                match out.get(&format!("dly{k}")) {
+                    Ok(x) if x > 0.0 && x < HOLD => r.delays.push((ie, oe, Some(x * 1e12), true)),
+                    Ok(x) => r.delays.push((ie, oe, Some(x * 1e12), false)),
+                    Err(_) => r.delays.push((ie, oe, None, false)),
+                }
+            }
+        }
+    }
+    r
+}
+
+/// Run the check at the given corners (in parallel); one result a corner.
+pub fn check(spec: &Spec, corners: &[&Corner], cell: &Cell, run_base: &Path) -> Result<Vec<CornerResult>> {
+    let steps = walk(cell.inputs.len(), &|v| eval(cell, v))?;
+    if !steps.windows(2).any(|w| w[0].expect != w[1].expect) {
+        bail!("the model of {} never changes its output", cell.name);
+    }
+    let mut jobs = Vec::new();
+    for c in corners {
+        let dir = ngspice::fresh_dir(run_base, &format!("sim-{}-{}", cell.name, c.name))?;
+        std::fs::copy(&cell.netlist, dir.join(format!("dut_{}.spice", cell.name)))
+            .with_context(|| format!("copying {}", cell.netlist.display()))?;
+        jobs.push(Job { dir, file: format!("{}.sp", c.name), deck: deck(spec, c, cell, &steps)? });
+    }
+    let outs = ngspice::run_all(&jobs);
+    Ok(corners.iter().zip(outs.iter()).map(|(c, o)| judge(c, cell, &steps, o)).collect())
+}
+
+/// The report in Markdown.
+pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], command: &str) -> String {
+    let mut o = String::new();
+    let date = today();
+    let _ = writeln!(o, "# {}: functional check on the extracted netlist\n", cell.name);
+    let _ = writeln!(o, "Made by `{command}` on {date} with {}, on `{}` (Magic-extracted, with parasitic", crate::ngspice_version(), shown(&cell.netlist));
+    let _ = writeln!(o, "capacitance: {} devices, {} capacitors), against the Verilog model `{}`.", cell.sub.devices.len(), cell.sub.caps, shown(model));
+    let _ = writeln!(o, "Models: the kit's combined `sky130.lib.spice`, the corner's section. Every figure below comes");
+    let _ = writeln!(o, "from that run, at the corner named in its row.\n");
+    let _ = writeln!(
+        o,
+        "Bench: the inputs walk every vector and back, each held {} ns; input ramps {} ns (20-80 %, the block\nSDC's input transition; full swing {:.4} ns); output load {} pF (the block SDC's). A level is read 0.1 ns\nbefore the next edge: 1 at or above {} % of the supply, 0 at or below {} %, else undecided (a failure).\nDelays: input 50 % to output 50 %.\n",
+        HOLD * 1e9,
+        spec.sdc_input_transition,
+        spec.full_ramp(spec.sdc_input_transition),
+        spec.sdc_output_load,
+        HIGH_MIN * 100.0,
+        LOW_MAX * 100.0
+    );
+    for r in results {
+        let _ = writeln!(o, "## {} ({})\n", r.corner, if r.pass() { "pass" } else { "FAIL" });
+        if let Ok(c) = spec.corner(&r.corner) {
+            let _ = writeln!(o, "Process {}, {} C, supply {} V.\n", c.process, c.temperature, c.supply);
+        }
+        let _ = writeln!(o, "| inputs | model {} | measured {} (V) | verdict |", cell.output, cell.output);
+        let _ = writeln!(o, "|---|---|---|---|");
+        for (v, e, x, ok) in &r.levels {
+            let _ = writeln!(o, "| {v} | {} | {x:.4} | {} |", *e as u8, if *ok { "pass" } else { "FAIL" });
+        }
+        let _ = writeln!(o, "\n| input edge | output edge | delay (ps) | verdict |");
+        let _ = writeln!(o, "|---|---|---|---|");
+        for (ie, oe, d, ok) in &r.delays {
+            let ds = d.map(|x| format!("{x:.2}")).unwrap_or_else(|| "not measured".into());
+            let _ = writeln!(o, "| {ie} | {oe} | {ds} | {} |", if *ok { "pass" } else { "FAIL" });
+        }
+        for e in &r.errors {
+            let _ = writeln!(o, "\nerror: {e}");
+        }
+        let _ = writeln!(o);
+    }
+    let all = results.iter().all(|r| r.pass());
+    let _ = writeln!(o, "Verdict: {}", if all { "pass at every corner" } else { "FAIL" });
+    o
+}
+
+/// `lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR] [--corner C]`
+pub fn cli(args: &[String]) -> Result<i32> {
+    let a = Args::parse(args, &["verilog", "report", "run-dir", "corner"])?;
+    let (cell, netlist) = match a.pos.as_slice() {
+        [c, n] => (c.clone(), PathBuf::from(n)),
+        _ => bail!("usage: lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR] [--corner NAME]"),
+    };
+    let spec = Spec::builtin()?;
+    let model = a.opt("verilog").map(PathBuf::from).unwrap_or_else(|| PathBuf::from(format!("labs/{cell}/{cell}.v")));
+    let corners: Vec<&Corner> = match a.opt("corner") {
+        Some(c) => vec![spec.corner(c)?],
+        None => spec.grade(),
+    };
+    let base = crate::bench::run_base(a.opt("run-dir").map(PathBuf::from).as_ref(), "sim")?;
+    let c = load_cell(&cell, &netlist, &model)?;
+    let results = check(&spec, &corners, &c, &base)?;
+    let command = format!("lucil char sim {cell} {}", shown(&netlist));
+    let rep = report(&spec, &c, &model, &results, &command);
+    if let Some(p) = a.opt("report") {
+        std::fs::write(p, &rep).with_context(|| format!("writing {p}"))?;
+        println!("sim: wrote {p}");
+    }
+    for r in &results {
+        for (v, e, x, ok) in &r.levels {
+            println!("sim {}: {v}: {} = {x:.4} V (model {}) {}", r.corner, c.output, *e as u8, if *ok { "pass" } else { "FAIL" });
+        }
+        for (ie, oe, d, ok) in &r.delays {
+            println!("sim {}: {ie} -> {oe}: {} {}", r.corner, d.map(|x| format!("{x:.2} ps")).unwrap_or("not measured".into()), if *ok { "pass" } else { "FAIL" });
+        }
+        for e in &r.errors {
+            println!("sim {}: error: {e}", r.corner);
+        }
+        println!("sim {}: {}", r.corner, if r.pass() { "pass" } else { "FAIL" });
+    }
+    Ok(if results.iter().all(|r| r.pass()) && !results.is_empty() { 0 } else { 1 })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn walk_covers_both_transitions_of_an_inverter() {
+        let s = walk(1, &|v| Ok(!v[0])).unwrap();
+        assert_eq!(s.len(), 3);
+        assert_eq!(s.iter().map(|x| x.expect).collect::<Vec<_>>(), [true, false, true]);
+        assert_eq!(s[1].edge, Some((0, true)));
+        assert_eq!(s[2].edge, Some((0, false)));
+    }
+
+    #[test]
+    fn walk_visits_every_vector() {
+        let s = walk(2, &|v| Ok(!(v[0] & v[1]))).unwrap();
+        let mut seen: Vec<Vec<bool>> = s.iter().map(|x| x.vector.clone()).collect();
+        seen.sort();
+        seen.dedup();
+        assert_eq!(seen.len(), 4);
+    }
+
+    #[test]
+    fn levels_just_past_the_limits() {
+        let v = 1.8;
+        assert_eq!(decide(0.9 * v + 1e-6, v), Some(true));
+        assert_eq!(decide(0.9 * v - 1e-6, v), None);
+        assert_eq!(decide(0.1 * v - 1e-6, v), Some(false));
+        assert_eq!(decide(0.1 * v + 1e-6, v), None);
+    }
+}

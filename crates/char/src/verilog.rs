@@ -1,0 +1,210 @@
+//! The Verilog model of a cell, written from the Liberty files (`lucil verilog`), and the check
+//! that a model's delays equal the Liberty files' (`lucil libcheck --verilog`).
+//!
+//! The model's path delays are the Liberty's `cell_rise` and `cell_fall` at one grid point,
+//! input transition `POINT_SLEW` ns and output load `POINT_LOAD` pF (both on the specification's
+//! grid, so no interpolation), written with six decimals of a ns (1 fs, the model's time
+//! precision). The first corner is the default; each further corner is chosen by a define
+//! `LUCIL_<CORNER>` (upper case).
+
+use crate::liberty::Group;
+use crate::logic;
+use anyhow::{anyhow, bail, Context, Result};
+use std::fmt::Write as _;
+
+pub const POINT_SLEW: f64 = 0.05;
+pub const POINT_LOAD: f64 = 0.005;
+
+/// The interface port order of Lucil's single-output cells: inputs, output, then power pins.
+pub const POWER_PINS: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+
+pub fn define_of(corner: &str) -> String {
+    format!("LUCIL_{}", corner.to_ascii_uppercase())
+}
+
+/// Delays of a cell's arc at the model's point: (rise, fall), ns.
+pub fn liberty_delays(lib: &Group, cell: &str) -> Result<(String, String, f64, f64)> {
+    let c = lib.cell(cell)?;
+    let out = c
+        .groups_named("pin")
+        .find(|p| p.attr("direction") == Some("output"))
+        .ok_or_else(|| anyhow!("cell {cell} has no output pin"))?;
+    let timing = out.groups_named("timing").next().ok_or_else(|| anyhow!("cell {cell} has no timing group"))?;
+    let rel = timing.attr("related_pin").ok_or_else(|| anyhow!("cell {cell}: timing without related_pin"))?;
+    let rise = timing.groups_named("cell_rise").next().ok_or_else(|| anyhow!("cell {cell}: no cell_rise"))?.table()?;
+    let fall = timing.groups_named("cell_fall").next().ok_or_else(|| anyhow!("cell {cell}: no cell_fall"))?.table()?;
+    Ok((rel.to_string(), out.args[0].clone(), rise.lookup(POINT_SLEW, POINT_LOAD)?, fall.lookup(POINT_SLEW, POINT_LOAD)?))
+}
+
+fn d6(x: f64) -> String {
+    format!("{x:.6}")
+}
+
+/// The model's text from the Liberty files of the corners, first one the default.
+pub fn model_text(cell: &str, libs: &[(String, String, Group)]) -> Result<String> {
+    let (first_corner, first_file, first) = libs.first().ok_or_else(|| anyhow!("no Liberty file given"))?;
+    let c = first.cell(cell)?;
+    let inputs: Vec<String> = c.groups_named("pin").filter(|p| p.attr("direction") == Some("input")).map(|p| p.args[0].clone()).collect();
+    let out = c.groups_named("pin").find(|p| p.attr("direction") == Some("output")).ok_or_else(|| anyhow!("cell {cell} has no output pin"))?;
+    let func = out.attr("function").ok_or_else(|| anyhow!("cell {cell}: output without function"))?;
+    let expr = logic::parse(func)?;
+    let mut o = String::new();
+    writeln!(o, "// {cell}: Verilog model of Lucil's cell, written by `lucil verilog` from the Liberty files.")?;
+    writeln!(o, "// Path delays (ns) are the Liberty tables' cell_rise and cell_fall at input transition")?;
+    writeln!(o, "// {POINT_SLEW} ns and output load {POINT_LOAD} pF: {first_file} ({first_corner}) by default,")?;
+    for (corner, file, _) in &libs[1..] {
+        writeln!(o, "// {file} ({corner}) with `define {}.", define_of(corner))?;
+    }
+    writeln!(o, "// Port order is the cell's interface order: inputs, output, VPWR, VGND, VPB, VNB.")?;
+    writeln!(o, "`timescale 1ns / 1fs")?;
+    writeln!(o, "`celldefine")?;
+    let mut ports: Vec<String> = inputs.clone();
+    ports.push(out.args[0].clone());
+    ports.extend(POWER_PINS.iter().map(|s| s.to_string()));
+    writeln!(o, "module {cell} ({});", ports.join(", "))?;
+    for i in &inputs {
+        writeln!(o, "    input {i};")?;
+    }
+    writeln!(o, "    output {};", out.args[0])?;
+    for p in POWER_PINS {
+        writeln!(o, "    inout {p};")?;
+    }
+    writeln!(o)?;
+    writeln!(o, "    assign {} = {};", out.args[0], expr.verilog())?;
+    writeln!(o)?;
+    writeln!(o, "    specify")?;
+    let mut first_block = true;
+    for (k, (corner, _, lib)) in libs.iter().enumerate().rev() {
+        let (rel, y, r, f) = liberty_delays(lib, cell)?;
+        if k == 0 {
+            if libs.len() > 1 {
+                writeln!(o, "`else")?;
+            }
+        } else if first_block {
+            writeln!(o, "`ifdef {}", define_of(corner))?;
+            first_block = false;
+        } else {
+            writeln!(o, "`elsif {}", define_of(corner))?;
+        }
+        writeln!(o, "        ({rel} => {y}) = ({}, {});", d6(r), d6(f))?;
+    }
+    if libs.len() > 1 {
+        writeln!(o, "`endif")?;
+    }
+    writeln!(o, "    endspecify")?;
+    writeln!(o, "endmodule")?;
+    writeln!(o, "`endcelldefine")?;
+    Ok(o)
+}
+
+/// What Lucil reads back from a model.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Model {
+    pub module: String,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    /// output -> expression
+    pub assigns: Vec<(String, logic::Expr)>,
+    /// (define or "" for the default branch, from, to, rise, fall)
+    pub paths: Vec<(String, String, String, f64, f64)>,
+}
+
+fn strip_comments(t: &str) -> String {
+    t.lines().map(|l| l.split("//").next().unwrap_or("")).collect::<Vec<_>>().join("\n")
+}
+
+/// Read a model: module header, directions, one `assign` per output, specify paths.
+pub fn parse_model(text: &str) -> Result<Model> {
+    let t = strip_comments(text);
+    let start = t.find("module ").ok_or_else(|| anyhow!("no module"))?;
+    let rest = &t[start + 7..];
+    let open = rest.find('(').ok_or_else(|| anyhow!("module without a port list"))?;
+    let close = rest.find(')').ok_or_else(|| anyhow!("module port list never closes"))?;
+    let module = rest[..open].trim().to_string();
+    let ports: Vec<String> = rest[open + 1..close].split(',').map(|s| s.trim().to_string()).filter(|s| !s.is_empty()).collect();
+    let mut m = Model { module, ports, inputs: vec![], outputs: vec![], assigns: vec![], paths: vec![] };
+    let mut branch = String::new();
+    let mut in_specify = false;
+    for raw in rest[close + 1..].lines() {
+        let l = raw.trim();
+        if l.is_empty() {
+            continue;
+        }
+        let word = l.split_whitespace().next().unwrap_or("");
+        match word {
+            "input" | "output" | "inout" => {
+                for n in l[word.len()..].trim_end_matches(';').split(',') {
+                    let n = n.trim().to_string();
+                    match word {
+                        "input" => m.inputs.push(n),
+                        "output" => m.outputs.push(n),
+                        _ => {}
+                    }
+                }
+            }
+            "assign" => {
+                let body = l["assign".len()..].trim().trim_end_matches(';');
+                let (lhs, rhs) = body.split_once('=').ok_or_else(|| anyhow!("assign without '=': {l}"))?;
+                m.assigns.push((lhs.trim().to_string(), logic::parse(rhs.trim()).with_context(|| format!("in '{l}'"))?));
+            }
+            "specify" => in_specify = true,
+            "endspecify" => in_specify = false,
+            "`ifdef" | "`elsif" => branch = l.split_whitespace().nth(1).unwrap_or("").to_string(),
+            "`else" => branch = String::new(),
+            "`endif" => branch = String::new(),
+            _ if in_specify && l.starts_with('(') => {
+                // (A => Y) = (r, f);
+                let close = l.find(')').ok_or_else(|| anyhow!("bad path {l}"))?;
+                let lhs = &l[..=close];
+                let after = &l[close + 1..];
+                let eq = after.find('=').ok_or_else(|| anyhow!("specify path without delays: {l}"))?;
+                let rhs = &after[eq + 1..];
+                let inner = lhs.trim().trim_start_matches('(').trim_end_matches(')');
+                let (from, to) = inner.split_once("=>").ok_or_else(|| anyhow!("path without '=>': {l}"))?;
+                let ds: Vec<&str> = rhs.trim().trim_end_matches(';').trim().trim_start_matches('(').trim_end_matches(')').split(',').collect();
+                if ds.len() != 2 {
+                    bail!("a path needs a rise and a fall delay: {l}");
+                }
+                let num = |s: &str| s.trim().parse::<f64>().map_err(|_| anyhow!("'{}' is not a delay in '{l}'", s.trim()));
+                m.paths.push((branch.clone(), from.trim().to_string(), to.trim().to_string(), num(ds[0])?, num(ds[1])?));
+            }
+            _ => {}
+        }
+    }
+    if m.outputs.is_empty() || m.assigns.is_empty() {
+        bail!("module {} has no output or no assign", m.module);
+    }
+    Ok(m)
+}
+
+/// Check that a model's delays equal the Liberty files' at the model's point, corner by corner,
+/// to the model's six decimals. Returns one line per corner and edge.
+pub fn check_model(model_text_: &str, cell: &str, libs: &[(String, Group)]) -> Result<Vec<String>> {
+    let m = parse_model(model_text_)?;
+    if m.module != cell {
+        bail!("the model's module is {}, not {cell}", m.module);
+    }
+    let mut lines = Vec::new();
+    let mut misses = Vec::new();
+    for (k, (corner, lib)) in libs.iter().enumerate() {
+        let (rel, y, r, f) = liberty_delays(lib, cell)?;
+        let want_branch = if k == 0 { String::new() } else { define_of(corner) };
+        let p = m
+            .paths
+            .iter()
+            .find(|p| p.0 == want_branch && p.1 == rel && p.2 == y)
+            .ok_or_else(|| anyhow!("the model has no path ({rel} => {y}) for {corner} (branch '{want_branch}')"))?;
+        for (edge, lv, mv) in [("rise", r, p.3), ("fall", f, p.4)] {
+            let ok = d6(lv) == d6(mv);
+            lines.push(format!("{corner} {edge}: model {} ns, Liberty {} ns{}", d6(mv), d6(lv), if ok { "" } else { "  MISS" }));
+            if !ok {
+                misses.push(format!("{corner} {edge}"));
+            }
+        }
+    }
+    if !misses.is_empty() {
+        bail!("model delays differ from the Liberty files: {}\n{}", misses.join(", "), lines.join("\n"));
+    }
+    Ok(lines)
+}

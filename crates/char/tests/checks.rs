@@ -1,0 +1,609 @@
+//! The characterisation gates on the committed views, with planted faults: each check fails on
+//! a removed or garbled input, just past its limits on each side, and on a single corner while
+//! the other passes. These tests run no ngspice (tests/independent.rs does).
+
+use lucil_char::liberty::{self, Group};
+use lucil_char::ngspice::RunOut;
+use lucil_char::resim::{self, Compared, DeckPoint};
+use lucil_char::spec::Spec;
+use lucil_char::{characterise, models, sim, verilog, vskit};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+const TT: &str = "tt_027C_1v80";
+const SS: &str = "ss_125C_1v60";
+
+fn lib_path(c: &str) -> PathBuf {
+    root().join("views/lib").join(characterise::library_file(c))
+}
+
+fn read_lib(c: &str) -> Group {
+    liberty::read(&lib_path(c)).unwrap()
+}
+
+fn tmp(name: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("char-test-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// A copy of the committed tt Liberty with the planted patch applied by `patch`.
+fn halved_copy() -> PathBuf {
+    let d = tmp("halved");
+    std::fs::create_dir_all(d.join("views/lib")).unwrap();
+    std::fs::copy(lib_path(TT), d.join("views/lib").join(characterise::library_file(TT))).unwrap();
+    let patch = root().join("patches/char-liberty-halved.patch");
+    let text = std::fs::read_to_string(&patch).unwrap();
+    assert!(text.starts_with("DELIBERATE TEST BUG"), "the patch's first line must say it is a deliberate test bug");
+    let st = std::process::Command::new("patch")
+        .args(["-s", "-p1", "-d"])
+        .arg(&d)
+        .stdin(std::fs::File::open(&patch).unwrap())
+        .status()
+        .expect("patch runs");
+    assert!(st.success(), "patches/char-liberty-halved.patch does not apply to the committed Liberty");
+    d.join("views/lib").join(characterise::library_file(TT))
+}
+
+// --- committed views -------------------------------------------------------------------------
+
+#[test]
+fn committed_liberty_has_the_specifications_grid_thresholds_and_corner() {
+    let spec = Spec::builtin().unwrap();
+    for c in spec.grade() {
+        let g = read_lib(&c.name);
+        liberty::check_grid(&g, &spec.liberty).unwrap();
+        assert_eq!(g.attr("default_operating_conditions"), Some(c.name.as_str()));
+        let oc = g.group("operating_conditions", &c.name).unwrap();
+        assert_eq!(oc.num("voltage").unwrap(), c.supply);
+        assert_eq!(oc.num("temperature").unwrap(), c.temperature);
+        for k in ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"] {
+            assert_eq!(g.num(k).unwrap(), spec.liberty.delay_threshold_pct, "{k}");
+        }
+        for k in ["slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"] {
+            assert_eq!(g.num(k).unwrap(), spec.liberty.slew_lower_pct);
+        }
+        for k in ["slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"] {
+            assert_eq!(g.num(k).unwrap(), spec.liberty.slew_upper_pct);
+        }
+        assert_eq!(g.attr("time_unit"), Some("1ns"));
+        assert_eq!(g.attr("leakage_power_unit"), Some("1nW"));
+        let cu = g.complex.iter().find(|(k, _)| k == "capacitive_load_unit").unwrap();
+        assert_eq!(cu.1[1], "pf");
+        // tap and fill1: physical only, area and power pins
+        for p in ["tap", "fill1"] {
+            let cell = g.cell(p).unwrap();
+            assert!(cell.groups_named("pin").next().is_none(), "{p} has a signal pin");
+            let pg: Vec<&str> = cell.groups_named("pg_pin").map(|x| x.args[0].as_str()).collect();
+            assert_eq!(pg, ["VGND", "VNB", "VPB", "VPWR"]);
+        }
+        let inv = g.cell("inv_x1").unwrap();
+        let pg: Vec<&str> = inv.groups_named("pg_pin").map(|x| x.args[0].as_str()).collect();
+        assert_eq!(pg, ["VGND", "VNB", "VPB", "VPWR"]);
+    }
+}
+
+/// The library LEF (views/lef/lucil.lef, written by lucil-cells' LEF writer) gives each cell's
+/// SIZE; the Liberty's area must be its product.
+#[test]
+fn liberty_area_equals_the_layouts_lef_size() {
+    let lef = std::fs::read_to_string(root().join("views/lef/lucil.lef")).expect("views/lef/lucil.lef");
+    for c in [TT, SS] {
+        let g = read_lib(c);
+        for cell in ["inv_x1", "tap", "fill1"] {
+            let (w, h) = vskit::lef_size(&lef, cell).unwrap();
+            let a = g.cell(cell).unwrap().num("area").unwrap();
+            assert!((a - w * h).abs() < 1e-9, "{c} {cell}: Liberty area {a}, LEF {w} x {h}");
+        }
+    }
+}
+
+#[test]
+fn committed_liberty_compares_equal_to_itself_and_a_missing_file_fails() {
+    let spec = Spec::builtin().unwrap();
+    let dir = root().join("views/lib");
+    let v = lucil_char::libcheck_dirs(&dir, &dir, &spec.grade_corners);
+    assert!(lucil_char::all_pass(&v));
+    let empty = tmp("empty");
+    let v = lucil_char::libcheck_dirs(&dir, &empty, &spec.grade_corners);
+    assert!(!lucil_char::all_pass(&v));
+    let v = lucil_char::libcheck_dirs(&empty, &dir, &spec.grade_corners);
+    assert!(!lucil_char::all_pass(&v));
+    assert!(!lucil_char::all_pass(&[]));
+}
+
+// --- the planted patch: a Liberty delay halved ------------------------------------------------
+
+#[test]
+fn a_liberty_delay_halved_is_caught_by_libcheck_and_the_verilog_check() {
+    let spec = Spec::builtin().unwrap();
+    let bad = halved_copy();
+    let v = liberty::compare(&liberty::read(&bad).unwrap(), &read_lib(TT), &spec.liberty).unwrap();
+    assert!(!v.pass());
+    assert_eq!(v.misses.len(), 1, "{:?}", v.misses);
+    assert!(v.misses[0].contains("cell_rise") && v.misses[0].contains("values[1][2]"), "{}", v.misses[0]);
+    // the model's tt delay is the halved figure: the model no longer equals the Liberty
+    let model = std::fs::read_to_string(root().join("labs/inv_x1/inv_x1.v")).unwrap();
+    let libs = vec![(TT.to_string(), liberty::read(&bad).unwrap()), (SS.to_string(), read_lib(SS))];
+    let e = verilog::check_model(&model, "inv_x1", &libs).unwrap_err();
+    assert!(format!("{e:#}").contains("tt_027C_1v80 rise"), "{e:#}");
+}
+
+// --- libcheck per corner, just past its limits on the committed file ---------------------------
+
+/// Write copies of both committed files into a folder, with `edit` applied to one corner's text.
+fn copies_with(name: &str, corner: &str, edit: &dyn Fn(&str) -> String) -> PathBuf {
+    let d = tmp(name);
+    for c in [TT, SS] {
+        let t = std::fs::read_to_string(lib_path(c)).unwrap();
+        let t = if c == corner { edit(&t) } else { t };
+        std::fs::write(d.join(characterise::library_file(c)), t).unwrap();
+    }
+    d
+}
+
+/// The first cell_fall value of inv_x1 (input 0.01 ns, load 0.0005 pF), and its text.
+fn first_cell_fall(text: &str) -> (String, f64) {
+    let at = text.find("cell_fall (").unwrap();
+    let v = text[at..].find("values(\"").unwrap() + at + 8;
+    let s: String = text[v..].chars().take_while(|c| *c != ',').collect();
+    let x = s.parse().unwrap();
+    (s, x)
+}
+
+fn with_first_cell_fall(text: &str, x: f64) -> String {
+    let (s, _) = first_cell_fall(text);
+    let at = text.find("cell_fall (").unwrap();
+    let v = text[at..].find(&s).unwrap() + at;
+    format!("{}{}{}", &text[..v], liberty::n(x), &text[v + s.len()..])
+}
+
+fn verdicts(d: &Path) -> BTreeMap<String, bool> {
+    let spec = Spec::builtin().unwrap();
+    lucil_char::libcheck_dirs(d, &root().join("views/lib"), &spec.grade_corners)
+        .into_iter()
+        .map(|(c, r)| (c, r.map_or(false, |v| v.pass())))
+        .collect()
+}
+
+#[test]
+fn libcheck_just_past_half_a_picosecond_on_each_side_at_each_corner() {
+    for corner in [TT, SS] {
+        let other = if corner == TT { SS } else { TT };
+        let t = std::fs::read_to_string(lib_path(corner)).unwrap();
+        let (_, x) = first_cell_fall(&t);
+        assert!(x * 0.01 < 0.0005, "this case needs a delay whose 1 % is below 0.5 ps");
+        for (dx, pass) in [(0.00049, true), (0.00051, false), (-0.00049, true), (-0.00051, false)] {
+            let d = copies_with(&format!("abs-{corner}-{dx}"), corner, &|s| with_first_cell_fall(s, x + dx));
+            let v = verdicts(&d);
+            assert_eq!(v[corner], pass, "{corner}: cell_fall {x} {dx:+} ns");
+            assert!(v[other], "{other} must pass while only {corner} is changed");
+        }
+    }
+}
+
+#[test]
+fn libcheck_just_past_one_percent_on_each_side_at_each_corner() {
+    for corner in [TT, SS] {
+        let other = if corner == TT { SS } else { TT };
+        let t = std::fs::read_to_string(lib_path(corner)).unwrap();
+        // the largest cell_rise value (input 1.5 ns, load 0.04 pF): 1 % of it is above 0.5 ps
+        let g = liberty::parse(&t).unwrap();
+        let cr = g.cell("inv_x1").unwrap().group("pin", "Y").unwrap().groups_named("timing").next().unwrap().groups_named("cell_rise").next().unwrap().table().unwrap();
+        let x = cr.values[4][4];
+        assert!(x * 0.01 > 0.0005);
+        let s = liberty::n(x);
+        for (f, pass) in [(1.0099, true), (1.0101, false), (0.9901, true), (0.9899, false)] {
+            let d = copies_with(&format!("rel-{corner}-{f}"), corner, &|txt| txt.replacen(&s, &liberty::n(x * f), 1));
+            let v = verdicts(&d);
+            assert_eq!(v[corner], pass, "{corner}: cell_rise {x} x {f}");
+            assert!(v[other]);
+        }
+    }
+}
+
+#[test]
+fn libcheck_fails_a_garbled_line_and_a_removed_file_at_one_corner() {
+    for corner in [TT, SS] {
+        let other = if corner == TT { SS } else { TT };
+        let d = copies_with(&format!("garbled-{corner}"), corner, &|s| s.replacen("time_unit : \"1ns\";", "time_unit : \"1ns\"", 1));
+        let v = verdicts(&d);
+        assert!(!v[corner] && v[other]);
+        let d = copies_with(&format!("removed-{corner}"), corner, &|s| s.to_string());
+        std::fs::remove_file(d.join(characterise::library_file(corner))).unwrap();
+        let v = verdicts(&d);
+        assert!(!v[corner] && v[other]);
+    }
+}
+
+// --- the Verilog model --------------------------------------------------------------------------
+
+fn model_text() -> String {
+    std::fs::read_to_string(root().join("labs/inv_x1/inv_x1.v")).expect("labs/inv_x1/inv_x1.v")
+}
+
+fn libs() -> Vec<(String, Group)> {
+    vec![(TT.to_string(), read_lib(TT)), (SS.to_string(), read_lib(SS))]
+}
+
+#[test]
+fn the_committed_model_is_the_one_written_from_the_liberty_and_its_delays_equal_it() {
+    let named = vec![
+        (TT.to_string(), characterise::library_file(TT), read_lib(TT)),
+        (SS.to_string(), characterise::library_file(SS), read_lib(SS)),
+    ];
+    assert_eq!(verilog::model_text("inv_x1", &named).unwrap(), model_text());
+    let lines = verilog::check_model(&model_text(), "inv_x1", &libs()).unwrap();
+    assert_eq!(lines.len(), 4);
+    let m = verilog::parse_model(&model_text()).unwrap();
+    assert_eq!(m.ports, ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]);
+    // rise is cell_rise and fall is cell_fall, at each corner
+    for (c, g) in libs() {
+        let (_, _, r, f) = verilog::liberty_delays(&g, "inv_x1").unwrap();
+        let branch = if c == TT { String::new() } else { verilog::define_of(&c) };
+        let p = m.paths.iter().find(|p| p.0 == branch).unwrap();
+        assert!((p.3 - r).abs() < 1e-6 && (p.4 - f).abs() < 1e-6);
+        assert!((r - f).abs() > 1e-3, "rise and fall must differ for this check to see a swap");
+    }
+}
+
+/// Change the n-th delay number of the specify block (0: default rise, 1: default fall,
+/// 2: first define's rise, 3: its fall) by `dx` ns.
+fn model_with(n: usize, dx: f64) -> String {
+    let t = model_text();
+    let mut k = 0;
+    let mut out = Vec::new();
+    for l in t.lines() {
+        if l.trim_start().starts_with("(A => Y) = (") {
+            let inner = l.trim().trim_start_matches("(A => Y) = (").trim_end_matches(");");
+            let mut d: Vec<f64> = inner.split(',').map(|x| x.trim().parse().unwrap()).collect();
+            // file order: the define's branch first, then `else (the default)
+            let idx = |file_line: usize, j: usize| if file_line == 0 { 2 + j } else { j };
+            for j in 0..2 {
+                if idx(k, j) == n {
+                    d[j] += dx;
+                }
+            }
+            out.push(format!("        (A => Y) = ({:.6}, {:.6});", d[0], d[1]));
+            k += 1;
+        } else {
+            out.push(l.to_string());
+        }
+    }
+    out.join("\n") + "\n"
+}
+
+#[test]
+fn a_model_delay_one_femtosecond_off_fails_at_its_corner_only() {
+    for (n, corner, edge) in [(0, TT, "rise"), (1, TT, "fall"), (2, SS, "rise"), (3, SS, "fall")] {
+        for dx in [1e-6, -1e-6] {
+            let e = verilog::check_model(&model_with(n, dx), "inv_x1", &libs()).unwrap_err();
+            let s = format!("{e:#}");
+            assert_eq!(s.lines().next().unwrap(), format!("model delays differ from the Liberty files: {corner} {edge}"), "{s}");
+        }
+    }
+    // no change: passes
+    verilog::check_model(&model_with(0, 0.0), "inv_x1", &libs()).unwrap();
+}
+
+#[test]
+fn a_model_with_its_delays_swapped_or_removed_fails() {
+    let t = model_text();
+    let swapped: String = t
+        .lines()
+        .map(|l| {
+            if l.trim_start().starts_with("(A => Y) = (") {
+                let inner = l.trim().trim_start_matches("(A => Y) = (").trim_end_matches(");");
+                let d: Vec<&str> = inner.split(',').map(str::trim).collect();
+                format!("        (A => Y) = ({}, {});", d[1], d[0])
+            } else {
+                l.to_string()
+            }
+        })
+        .collect::<Vec<_>>()
+        .join("\n");
+    assert!(verilog::check_model(&swapped, "inv_x1", &libs()).is_err());
+    let gone: String = t.lines().filter(|l| !l.contains("(A => Y)")).collect::<Vec<_>>().join("\n");
+    assert!(verilog::check_model(&gone, "inv_x1", &libs()).is_err());
+    assert!(verilog::check_model(&t.replace("(A => Y) = (", "(A => Y) = (x"), "inv_x1", &libs()).is_err());
+    assert!(verilog::check_model("", "inv_x1", &libs()).is_err());
+    assert!(verilog::check_model(&t, "nokit_inv", &libs()).is_err());
+}
+
+// --- resim --------------------------------------------------------------------------------------
+
+#[test]
+fn resim_just_past_five_percent_and_two_picoseconds_on_each_side() {
+    let s = Spec::builtin().unwrap().liberty;
+    let (rel, abs) = (s.resim_tolerance_rel, s.resim_tolerance_abs_ns);
+    // 0.1 ns: 5 % is 5 ps, above 2 ps
+    assert!(resim::judge(0.10499, 0.1, rel, abs));
+    assert!(!resim::judge(0.10501, 0.1, rel, abs));
+    assert!(resim::judge(0.09501, 0.1, rel, abs));
+    assert!(!resim::judge(0.09499, 0.1, rel, abs));
+    // 0.02 ns: 5 % is 1 ps, so 2 ps is the limit
+    assert!(resim::judge(0.02199, 0.02, rel, abs));
+    assert!(!resim::judge(0.02201, 0.02, rel, abs));
+    assert!(resim::judge(0.01801, 0.02, rel, abs));
+    assert!(!resim::judge(0.01799, 0.02, rel, abs));
+    assert!(!resim::judge(f64::NAN, 0.02, rel, abs));
+}
+
+fn meas_at(corner: &str, p: &DeckPoint, scale_fall: f64) -> BTreeMap<String, f64> {
+    let g = read_lib(corner);
+    let tm = g.cell("inv_x1").unwrap().group("pin", "Y").unwrap().groups_named("timing").next().unwrap();
+    let r = tm.groups_named("cell_rise").next().unwrap().table().unwrap().lookup(p.slew_ns, p.load_pf).unwrap();
+    let f = tm.groups_named("cell_fall").next().unwrap().table().unwrap().lookup(p.slew_ns, p.load_pf).unwrap();
+    BTreeMap::from([("slew_in".to_string(), p.slew_ns * 1e-9), ("tplh".to_string(), r * 1e-9), ("tphl".to_string(), f * scale_fall * 1e-9)])
+}
+
+fn point(corner: &str) -> DeckPoint {
+    let deck = std::fs::read_to_string(root().join(format!("tests/cases/char/inv_x1_resim_{corner}.sp"))).unwrap();
+    let p = resim::read_point(&deck).unwrap();
+    assert_eq!(p.corner, corner);
+    p
+}
+
+#[test]
+fn resim_fails_at_one_corner_while_the_other_passes() {
+    let spec = Spec::builtin().unwrap();
+    for bad in [TT, SS] {
+        let mut per: Vec<(String, anyhow::Result<Vec<Compared>>)> = Vec::new();
+        for c in [TT, SS] {
+            let p = point(c);
+            let scale = if c == bad { 1.06 } else { 1.0 };
+            per.push((c.to_string(), resim::compare(&spec, &p, &meas_at(c, &p, scale), &read_lib(c))));
+        }
+        assert!(!resim::verdict(&per, &spec.grade_corners), "{bad} off by 6 % must fail");
+        for (c, r) in &per {
+            assert_eq!(r.as_ref().unwrap().iter().all(|x| x.pass), c != bad);
+        }
+    }
+    // both exact: pass; a corner with no deck: fail
+    let per: Vec<(String, anyhow::Result<Vec<Compared>>)> = [TT, SS]
+        .iter()
+        .map(|c| {
+            let p = point(c);
+            (c.to_string(), resim::compare(&spec, &p, &meas_at(c, &p, 1.0), &read_lib(c)))
+        })
+        .collect();
+    assert!(resim::verdict(&per, &spec.grade_corners));
+    assert!(!resim::verdict(&per[..1], &spec.grade_corners));
+}
+
+#[test]
+fn resim_fails_a_failed_measure_a_wrong_ramp_and_a_garbled_deck() {
+    let spec = Spec::builtin().unwrap();
+    let p = point(TT);
+    let mut m = meas_at(TT, &p, 1.0);
+    m.remove("tphl");
+    assert!(resim::compare(&spec, &p, &m, &read_lib(TT)).is_err());
+    let mut m = meas_at(TT, &p, 1.0);
+    m.insert("slew_in".into(), p.slew_ns * 1.02e-9);
+    assert!(resim::compare(&spec, &p, &m, &read_lib(TT)).is_err());
+    let mut m = meas_at(TT, &p, 1.0);
+    m.remove("slew_in");
+    assert!(resim::compare(&spec, &p, &m, &read_lib(TT)).is_err());
+    assert!(resim::read_point("* no point here\n.end\n").is_err());
+    assert!(resim::read_point("* lucil-resim: cell=inv_x1 corner=tt_027C_1v80 input_transition_ns=x output_load_pf=0.01\n").is_err());
+    // a failed .meas in ngspice's batch output prints no 'name = value' line
+    let out = "tplh                =  1.682900e-10 targ=  1.2e-08 trig=  1.2e-08\nError: measure  tphl  trig : out of interval\n";
+    let m = resim::parse_meas(out);
+    assert!(m.contains_key("tplh") && !m.contains_key("tphl"));
+}
+
+// --- the functional check -----------------------------------------------------------------------
+
+fn run_out(values: &[(&str, f64)], failed: &[&str]) -> anyhow::Result<RunOut> {
+    Ok(RunOut {
+        values: values.iter().map(|(k, v)| (k.to_string(), *v)).collect(),
+        failed: failed.iter().map(|s| s.to_string()).collect(),
+        finished: true,
+        ..Default::default()
+    })
+}
+
+fn sim_cell() -> sim::Cell {
+    let netlist = tmp("simcell").join("inv_x1.spice");
+    std::fs::write(&netlist, ".subckt inv_x1 A Y VPWR VGND VPB VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15\nC0 Y VPB 0.012f\n.ends\n").unwrap();
+    sim::load_cell("inv_x1", &netlist, &root().join("labs/inv_x1/inv_x1.v")).unwrap()
+}
+
+#[test]
+fn sim_fails_at_one_corner_while_the_other_passes() {
+    let spec = Spec::builtin().unwrap();
+    let cell = sim_cell();
+    let steps = sim::walk(1, &|v| Ok(!v[0])).unwrap();
+    let good = |vdd: f64| run_out(&[("lvl0", vdd), ("lvl1", 0.0), ("lvl2", vdd), ("dly1", 60e-12), ("dly2", 80e-12)], &[]);
+    let tt = spec.corner(TT).unwrap();
+    let ss = spec.corner(SS).unwrap();
+    assert!(sim::judge(tt, &cell, &steps, &good(1.8)).pass());
+    assert!(sim::judge(ss, &cell, &steps, &good(1.6)).pass());
+    // tt: an undecided level (half the supply) fails tt only
+    let bad_tt = run_out(&[("lvl0", 1.8), ("lvl1", 0.9), ("lvl2", 1.8), ("dly1", 60e-12), ("dly2", 80e-12)], &[]);
+    assert!(!sim::judge(tt, &cell, &steps, &bad_tt).pass());
+    assert!(sim::judge(ss, &cell, &steps, &good(1.6)).pass());
+    // ss: a delay measurement that failed fails ss only
+    let bad_ss = run_out(&[("lvl0", 1.6), ("lvl1", 0.0), ("lvl2", 1.6), ("dly1", 60e-12)], &["dly2"]);
+    assert!(!sim::judge(ss, &cell, &steps, &bad_ss).pass());
+    assert!(sim::judge(tt, &cell, &steps, &good(1.8)).pass());
+    // a level that is the wrong logic value (a buffer, not an inverter) fails
+    let wrong = run_out(&[("lvl0", 0.0), ("lvl1", 1.8), ("lvl2", 0.0), ("dly1", 60e-12), ("dly2", 80e-12)], &[]);
+    assert!(!sim::judge(tt, &cell, &steps, &wrong).pass());
+    // a run that crashed fails
+    assert!(!sim::judge(tt, &cell, &steps, &Err(anyhow::anyhow!("ngspice crashed"))).pass());
+    // a level just past 90 % of the supply on each side
+    let at = |x: f64| run_out(&[("lvl0", x), ("lvl1", 0.0), ("lvl2", 1.8), ("dly1", 60e-12), ("dly2", 80e-12)], &[]);
+    assert!(sim::judge(tt, &cell, &steps, &at(0.9 * 1.8 + 1e-4)).pass());
+    assert!(!sim::judge(tt, &cell, &steps, &at(0.9 * 1.8 - 1e-4)).pass());
+}
+
+#[test]
+fn sim_refuses_a_missing_or_mismatched_netlist_or_model() {
+    let d = tmp("simmissing");
+    let model = root().join("labs/inv_x1/inv_x1.v");
+    assert!(sim::load_cell("inv_x1", &d.join("absent.spice"), &model).is_err());
+    let n = d.join("swapped.spice");
+    std::fs::write(&n, ".subckt inv_x1 A Z VPWR VGND VPB VNB\nX0 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
+    assert!(sim::load_cell("inv_x1", &n, &model).is_err());
+    let n = d.join("empty.spice");
+    std::fs::write(&n, ".subckt inv_x1 A Y VPWR VGND VPB VNB\n.ends\n").unwrap();
+    assert!(sim::load_cell("inv_x1", &n, &model).is_err());
+    let good = d.join("good.spice");
+    std::fs::write(&good, ".subckt inv_x1 A Y VPWR VGND VPB VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
+    assert!(sim::load_cell("inv_x1", &good, &d.join("absent.v")).is_err());
+    let v = d.join("garbled.v");
+    std::fs::write(&v, model_text().replace("assign Y = ~A;", "assign Y = ~;")).unwrap();
+    assert!(sim::load_cell("inv_x1", &good, &v).is_err());
+}
+
+// --- against the kit: leakage budget and worst state --------------------------------------------
+
+#[test]
+fn leakage_budget_just_past_on_each_side() {
+    let b = Spec::builtin().unwrap().leakage_budget_nw;
+    assert!(vskit::leakage_within_budget(b * 0.9999, b));
+    assert!(vskit::leakage_within_budget(b, b));
+    assert!(!vskit::leakage_within_budget(b * 1.0001, b));
+    assert!(!vskit::leakage_within_budget(f64::NAN, b));
+}
+
+#[test]
+fn worst_state_leakage_is_the_greater_in_both_orders() {
+    let side = |lo: f64, hi: f64| vskit::Side {
+        fig: Default::default(),
+        leak: lucil_char::bench::Leakage { input_low: lo, input_high: hi },
+    };
+    assert_eq!(side(0.01, 5.3).worst_leakage().unwrap(), 5.3);
+    assert_eq!(side(5.3, 0.01).worst_leakage().unwrap(), 5.3);
+}
+
+#[test]
+fn pin_capacitance_is_the_greatest_over_the_grid_in_both_orders() {
+    let spec = Spec::builtin().unwrap();
+    let n = spec.liberty.input_transition.len() * spec.liberty.output_load.len();
+    let leak = lucil_char::bench::Leakage { input_low: 0.1, input_high: 0.2 };
+    for order in [false, true] {
+        let figs: Vec<lucil_char::bench::Figures> = (0..n)
+            .map(|k| {
+                let k = if order { n - 1 - k } else { k } as f64;
+                lucil_char::bench::Figures {
+                    cell_rise: 0.1,
+                    cell_fall: 0.1,
+                    rise_transition: 0.1,
+                    fall_transition: 0.1,
+                    cap_rise: 0.002 + k * 1e-5,
+                    cap_fall: 0.003 - k * 1e-5,
+                    ..Default::default()
+                }
+            })
+            .collect();
+        let c = characterise::logic_cell(&spec, &characterise::LOGIC[0], &lucil_char::bench::CellPins::inverter(), &figs, &leak).unwrap();
+        assert!((c.cap_rise - (0.002 + (n - 1) as f64 * 1e-5)).abs() < 1e-15, "order {order}");
+        assert!((c.cap_fall - 0.003).abs() < 1e-15, "order {order}");
+        assert_eq!(c.max_capacitance, 0.04);
+        assert_eq!(c.max_transition, 1.5);
+        // leakage: input high and low stay with their states
+        assert_eq!((c.leak_low, c.leak_high), (0.1, 0.2));
+    }
+}
+
+#[test]
+fn kit_lef_size_of_inv_1() {
+    let lef = std::fs::read_to_string(vskit::kit_lef().unwrap()).unwrap();
+    assert_eq!(vskit::lef_size(&lef, "sky130_fd_sc_hd__inv_1").unwrap(), (1.38, 2.72));
+    assert!(vskit::lef_size(&lef, "nokit_inv_1").is_err());
+}
+
+// --- device sizes against the kit's model bins ----------------------------------------------------
+
+#[test]
+fn inv_x1_device_sizes_lie_in_a_model_bin_at_tt_ss_and_ff() {
+    let t = lucil_cells::Template::builtin().unwrap();
+    let um = |k: &str| t.size("inv_x1", k).unwrap() as f64 / 1000.0;
+    let (wn, wp, l) = (um("wn"), um("wp"), um("l"));
+    // Magic names an nfet under areaid.sc narrower than 0.42 um special_nfet_01v8
+    let n = if wn < 0.42 { "sky130_fd_pr__special_nfet_01v8" } else { "sky130_fd_pr__nfet_01v8" };
+    let lib = models::combined_lib().unwrap();
+    let v = models::check_sizes(&lib, &models::PROCESSES, &[(n, wn, l), ("sky130_fd_pr__pfet_01v8", wp, l)]);
+    assert_eq!(v.len(), 3);
+    for (c, r) in &v {
+        assert!(r.is_ok(), "{c}: {:?}", r.as_ref().err());
+    }
+}
+
+#[test]
+fn sizes_with_no_bin_fail_at_every_corner_and_edges_pass() {
+    let lib = models::combined_lib().unwrap();
+    let bins: Vec<models::CornerBins> = models::PROCESSES.iter().map(|p| models::corner_bins(&lib, p, &models::DEVICES).unwrap()).collect();
+    let check = |d: &str, w: f64, l: f64| bins.iter().map(|b| b.check(d, w, l).is_ok()).collect::<Vec<_>>();
+    // the known pitfall: nfet_01v8 has no bin at W = 0.36 um; special_nfet_01v8 has
+    assert_eq!(check("sky130_fd_pr__nfet_01v8", 0.36, 0.15), [false, false, false]);
+    assert_eq!(check("sky130_fd_pr__special_nfet_01v8", 0.36, 0.15), [true, true, true]);
+    // just past the edges, as ngspice-45 run here decides them
+    assert_eq!(check("sky130_fd_pr__special_nfet_01v8", 0.42, 0.15), [true, true, true]);
+    assert_eq!(check("sky130_fd_pr__special_nfet_01v8", 0.355, 0.15), [false, false, false]);
+    assert_eq!(check("sky130_fd_pr__nfet_01v8", 0.48, 20.2), [true, true, true]);
+    assert_eq!(check("sky130_fd_pr__nfet_01v8", 0.48, 20.25), [false, false, false]);
+    assert_eq!(check("sky130_fd_pr__pfet_01v8", 0.42, 0.145), [false, false, false]);
+}
+
+/// A model library of two corners whose bins differ, so that a size fails at one corner only.
+#[test]
+fn a_size_in_a_bin_at_one_corner_only_fails_that_corner_only() {
+    let d = tmp("bins");
+    std::fs::write(
+        d.join("lib.spice"),
+        ".lib tt\n.include tt.spice\n.endl tt\n.lib ss\n.include ss.spice\n.endl ss\n",
+    )
+    .unwrap();
+    let dev = |wmin: f64, wmax: f64| {
+        format!(".subckt nokit_nfet d g s b\n.param l=1 w=1\nMnokit d g s b nokit_model l={{l}} w={{w}}\n.ends nokit_nfet\n.model nokit_model.0 nmos\n+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = {wmin:e} wmax = {wmax:e}\n")
+    };
+    std::fs::write(d.join("tt.spice"), dev(4.2e-7, 5.5e-7)).unwrap();
+    std::fs::write(d.join("ss.spice"), dev(3.6e-7, 4.2e-7)).unwrap();
+    let lib = d.join("lib.spice");
+    let run = |w: f64| models::check_sizes(&lib, &["tt", "ss"], &[("nokit_nfet", w, 0.15)]).into_iter().map(|(c, r)| (c, r.is_ok())).collect::<Vec<_>>();
+    assert_eq!(run(0.48), [("tt".to_string(), true), ("ss".to_string(), false)]);
+    assert_eq!(run(0.40), [("tt".to_string(), false), ("ss".to_string(), true)]);
+    // a corner whose section is missing, or a model file removed, fails
+    assert!(models::check_sizes(&lib, &["ff"], &[("nokit_nfet", 0.48, 0.15)])[0].1.is_err());
+    std::fs::remove_file(d.join("ss.spice")).unwrap();
+    assert!(models::check_sizes(&lib, &["ss"], &[("nokit_nfet", 0.40, 0.15)])[0].1.is_err());
+    assert!(models::check_sizes(&d.join("absent.spice"), &["tt"], &[("nokit_nfet", 0.48, 0.15)])[0].1.is_err());
+}
+
+// --- ngspice runs: a failed .meas and an unfinished run are failures ------------------------------
+
+#[test]
+fn a_failed_meas_in_a_real_run_is_an_error_never_a_zero() {
+    let d = tmp("meas");
+    let deck = "* RC only, no kit models\nv1 a 0 pwl(0 0 1n 0 1.1n 1)\nr1 a y 1k\nc1 y 0 1p\n.control\nset num_threads=1\ntran 1p 10n\nmeas tran good trig v(a) val=0.5 rise=1 targ v(y) val=0.5 rise=1\nmeas tran bad trig v(a) val=0.5 rise=2 targ v(y) val=0.5 rise=1\necho \"LUCIL good $&good\"\necho \"LUCIL bad $&bad\"\necho \"LUCIL end\"\n.endc\n.end\n";
+    let job = lucil_char::ngspice::Job { dir: d.clone(), file: "rc.sp".into(), deck: deck.into() };
+    let out = lucil_char::ngspice::run_one(&job).unwrap();
+    let good = out.get("good").unwrap();
+    assert!((good - 0.693e-9).abs() < 0.05e-9, "RC delay {good}");
+    assert!(out.get("bad").is_err());
+    // a deck that never reaches its end line
+    let job = lucil_char::ngspice::Job { dir: d.clone(), file: "cut.sp".into(), deck: deck.replace("echo \"LUCIL end\"\n", "") };
+    assert!(lucil_char::ngspice::run_one(&job).is_err());
+}
+
+#[test]
+fn characterisation_refuses_a_missing_or_garbled_netlist() {
+    let spec = Spec::builtin().unwrap();
+    let d = tmp("charmissing");
+    let corners = spec.grade();
+    assert!(characterise::characterise(&spec, &corners, &d.join("absent.spice"), &d).is_err());
+    let g = d.join("garbled.spice");
+    std::fs::write(&g, ".subckt inv_x1 A Y VPWR VGND VPB VNB\nX0 Y A VGND sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
+    assert!(characterise::characterise(&spec, &corners, &g, &d).is_err());
+    let n = d.join("noports.spice");
+    std::fs::write(&n, ".subckt inv_x1 A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
+    assert!(characterise::characterise(&spec, &corners, &n, &d).is_err());
+}

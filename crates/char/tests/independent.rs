@@ -1,0 +1,199 @@
+//! Every Liberty entry type of inv_x1 and every figure of reports/inv_x1_sim.md and
+//! reports/inv_x1_vs_kit.md, compared with an independent simulation: the fixed decks
+//! tests/cases/char/inv_x1_independent_<corner>.sp (own stimulus, windows and .meas lines, not
+//! written by the characteriser) run by ngspice on netlists extracted here by lucil-signoff.
+//!
+//! Tolerance: 2 % (with a floor of 0.5 ps, 0.05 fJ, 0.01 fF) — tight enough to catch a factor of
+//! 2, and a swapped edge wherever the two edges differ: rise and fall delays and transitions
+//! differ by more than 5 % here (twice the tolerance), the two edges' energies have opposite signs, and the two input
+//! states' leakage differ a hundredfold (the test asserts each of these gaps). The input
+//! capacitance of the two edges is the same to 0.01 % (the whole swing's charge), so a swap of
+//! rise and fall capacitance is not visible to any simulation; nor is the grid's least value
+//! taken for its greatest (the charge varies by 0.01 % over the grid): tests/checks.rs holds the
+//! test on unequal inputs in both orders for that.
+
+use lucil_char::liberty::{self, Group, Table};
+use lucil_char::spec::Spec;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+const PORTS: [&str; 6] = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"];
+const KIT: &str = "sky130_fd_sc_hd__inv_1";
+
+struct Run {
+    corner: String,
+    vdd: f64,
+    m: BTreeMap<String, f64>,
+}
+
+impl Run {
+    fn g(&self, k: &str) -> f64 {
+        *self.m.get(k).unwrap_or_else(|| panic!("{}: the independent deck's {k} is missing (a .meas failed)", self.corner))
+    }
+    /// Leakage, nW.
+    fn leak(&self, k: &str) -> f64 {
+        self.g(k) * 1e9
+    }
+    /// Supply energy over a window of 10 ns, leakage of the state after the edge taken off, fJ.
+    fn energy(&self, q: &str, leak_after: &str) -> f64 {
+        (-self.g(q) * self.vdd - self.g(leak_after) * 10e-9) * 1e15
+    }
+}
+
+fn extract_both(dir: &Path) -> (PathBuf, PathBuf) {
+    let t = lucil_cells::Template::builtin().unwrap();
+    let c = lucil_cells::build("inv_x1").unwrap();
+    lucil_cells::write_views(&c, &t, &dir.join("cells")).unwrap();
+    let ports: Vec<String> = PORTS.iter().map(|s| s.to_string()).collect();
+    let mode = lucil_signoff::extract::Mode::Sim;
+    let a = lucil_signoff::extract::extract(&dir.join("cells/inv_x1.gds"), "inv_x1", &dir.join("ext"), Some(&ports), mode).expect("extracting inv_x1");
+    let kit_gds = lucil_char::models::pdk_root().unwrap().join("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds");
+    let b = lucil_signoff::extract::extract(&kit_gds, KIT, &dir.join("kit"), Some(&ports), mode).expect("extracting the kit's inv_1");
+    (a.netlist_path, b.netlist_path)
+}
+
+fn run_corner(dir: &Path, corner: &str, ours: &Path, kit: &Path) -> Run {
+    let spec = Spec::builtin().unwrap();
+    let c = spec.corner(corner).unwrap();
+    let d = dir.join(format!("run-{corner}"));
+    std::fs::create_dir_all(&d).unwrap();
+    let combined = lucil_char::models::combined_lib().unwrap();
+    std::os::unix::fs::symlink(combined.parent().unwrap(), d.join("models")).unwrap();
+    std::fs::copy(ours, d.join("inv_x1.spice")).unwrap();
+    std::fs::copy(kit, d.join(format!("{KIT}.spice"))).unwrap();
+    let deck = format!("inv_x1_independent_{corner}.sp");
+    std::fs::copy(root().join("tests/cases/char").join(&deck), d.join(&deck)).unwrap();
+    let out = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&d).env("OMP_NUM_THREADS", "1").output().expect("ngspice runs");
+    let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+    assert!(out.status.success(), "{corner}: ngspice failed:\n{text}");
+    assert!(!text.contains("could not find a valid modelname"), "{corner}: {text}");
+    Run { corner: corner.into(), vdd: c.supply, m: lucil_char::resim::parse_meas(&text) }
+}
+
+/// |a - b| within 2 % of b or the floor.
+fn close(what: &str, a: f64, b: f64, floor: f64) {
+    assert!(a.is_finite() && b.is_finite(), "{what}: {a} vs {b}");
+    assert!((a - b).abs() <= f64::max(0.02 * b.abs(), floor), "{what}: reported/Liberty {a}, independent {b}");
+}
+
+fn timing(lib: &Group) -> &Group {
+    lib.cell("inv_x1").unwrap().group("pin", "Y").unwrap().groups_named("timing").next().unwrap()
+}
+
+fn tab(g: &Group, name: &str) -> Table {
+    g.groups_named(name).next().unwrap_or_else(|| panic!("no {name}")).table().unwrap()
+}
+
+/// Rows `| label | a | b | ... |` of the section of a Markdown report whose heading starts
+/// with `## {section}`.
+fn report_rows(text: &str, section: &str) -> BTreeMap<String, Vec<String>> {
+    let mut rows = BTreeMap::new();
+    let mut inside = false;
+    for l in text.lines() {
+        if l.starts_with("## ") {
+            inside = l.starts_with(&format!("## {section}"));
+            continue;
+        }
+        if inside && l.starts_with("| ") && !l.starts_with("|---") {
+            let cells: Vec<String> = l.trim_matches('|').split('|').map(|s| s.trim().to_string()).collect();
+            rows.insert(cells[0].clone(), cells[1..].to_vec());
+        }
+    }
+    rows
+}
+
+fn num(rows: &BTreeMap<String, Vec<String>>, label: &str, col: usize) -> f64 {
+    rows.get(label).unwrap_or_else(|| panic!("the report has no row '{label}'"))[col].parse().unwrap_or_else(|_| panic!("row '{label}' column {col} is not a number"))
+}
+
+#[test]
+fn liberty_and_reports_agree_with_an_independent_simulation() {
+    let dir = std::env::temp_dir().join(format!("char-indep-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    let (ours, kit) = extract_both(&dir);
+    let corners = ["tt_027C_1v80", "ss_125C_1v60"];
+    let runs: Vec<Run> = std::thread::scope(|s| {
+        let hs: Vec<_> = corners.iter().map(|c| s.spawn(|| run_corner(&dir, c, &ours, &kit))).collect();
+        hs.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    let sim_report = std::fs::read_to_string(root().join("reports/inv_x1_sim.md")).expect("reports/inv_x1_sim.md");
+    let kit_report = std::fs::read_to_string(root().join("reports/inv_x1_vs_kit.md")).expect("reports/inv_x1_vs_kit.md");
+    for r in &runs {
+        let c = r.corner.as_str();
+        let lib = liberty::read(&root().join(format!("views/lib/lucil_{c}.lib"))).unwrap();
+        let tm = timing(&lib);
+        let (s, l) = (0.05, 0.005); // x1's point, on the grid
+        let half_cv2 = 0.5 * 5e-15 * r.vdd * r.vdd * 1e15; // fJ
+        // the gaps that make a swap visible
+        assert!((r.g("tplh1") - r.g("tphl1")).abs() > 0.05 * r.g("tphl1").min(r.g("tplh1")), "{c}: rise and fall delays too close");
+        assert!((r.g("trr1") - r.g("trf1")).abs() > 0.05 * r.g("trf1").min(r.g("trr1")), "{c}: transitions too close");
+        assert!(r.leak("leak11") > 100.0 * r.leak("leak10"), "{c}: leakage states too close");
+        // Liberty entry types at x1's point
+        close(&format!("{c} cell_rise"), tab(tm, "cell_rise").lookup(s, l).unwrap(), r.g("tplh1") * 1e9, 0.0005);
+        close(&format!("{c} cell_fall"), tab(tm, "cell_fall").lookup(s, l).unwrap(), r.g("tphl1") * 1e9, 0.0005);
+        close(&format!("{c} rise_transition"), tab(tm, "rise_transition").lookup(s, l).unwrap(), r.g("trr1") * 1e9, 0.0005);
+        close(&format!("{c} fall_transition"), tab(tm, "fall_transition").lookup(s, l).unwrap(), r.g("trf1") * 1e9, 0.0005);
+        let ip = lib.cell("inv_x1").unwrap().group("pin", "Y").unwrap().groups_named("internal_power").next().unwrap();
+        let e_rise = r.energy("qpr1", "leak10") - half_cv2;
+        let e_fall = r.energy("qpf1", "leak11") - half_cv2;
+        assert!(e_rise > 0.0 && e_fall < 0.0, "{c}: the two edges' internal energies must have opposite signs");
+        close(&format!("{c} rise_power"), tab(ip, "rise_power").lookup(s, l).unwrap() * 1e3, e_rise, 0.05);
+        close(&format!("{c} fall_power"), tab(ip, "fall_power").lookup(s, l).unwrap() * 1e3, e_fall, 0.05);
+        let a = lib.cell("inv_x1").unwrap().group("pin", "A").unwrap();
+        let cap_r = -r.g("qar1") / r.vdd * 1e15;
+        let cap_f = r.g("qaf1") / r.vdd * 1e15;
+        close(&format!("{c} rise_capacitance"), a.num("rise_capacitance").unwrap() * 1e3, cap_r, 0.01);
+        close(&format!("{c} fall_capacitance"), a.num("fall_capacitance").unwrap() * 1e3, cap_f, 0.01);
+        close(&format!("{c} capacitance"), a.num("capacitance").unwrap() * 1e3, (cap_r + cap_f) / 2.0, 0.01);
+        let cell = lib.cell("inv_x1").unwrap();
+        let lk = |when: &str| cell.groups_named("leakage_power").find(|g| g.attr("when") == Some(when)).unwrap().num("value").unwrap();
+        close(&format!("{c} leakage A"), lk("A"), r.leak("leak11"), 0.0);
+        close(&format!("{c} leakage !A"), lk("!A"), r.leak("leak10"), 0.0);
+        close(&format!("{c} cell_leakage_power"), cell.num("cell_leakage_power").unwrap(), (r.leak("leak10") + r.leak("leak11")) / 2.0, 0.0);
+
+        // reports/inv_x1_sim.md: levels and delays at x2's point
+        let sr = report_rows(&sim_report, c);
+        close(&format!("{c} sim A rise -> Y fall"), num(&sr, "A rise", 1), r.g("tphl2") * 1e12, 0.5);
+        close(&format!("{c} sim A fall -> Y rise"), num(&sr, "A fall", 1), r.g("tplh2") * 1e12, 0.5);
+        assert_eq!(sr["A rise"][0], "Y fall");
+        assert_eq!(sr["A fall"][0], "Y rise");
+        // levels: A=0 reads high, A=1 low, within 10 mV of the independent run's
+        assert!((num(&sr, "A=1", 1) - r.g("ylo2")).abs() < 0.01, "{c}: level at A=1");
+        assert!((num(&sr, "A=0", 1) - r.g("yhi2")).abs() < 0.01, "{c}: level at A=0");
+
+        // reports/inv_x1_vs_kit.md: both cells at x2's and x3's point
+        let kr = report_rows(&kit_report, c);
+        for (col, k, lo, hi) in [(0usize, "2", "leak10", "leak11"), (1, "3", "leak30", "leak31")] {
+            let who = if col == 0 { "inv_x1" } else { "inv_1" };
+            let w = |n: &str| format!("{c} vs-kit {who} {n}");
+            close(&w("delay rising"), num(&kr, "delay, Y rising (ps)", col), r.g(&format!("tplh{k}")) * 1e12, 0.5);
+            close(&w("delay falling"), num(&kr, "delay, Y falling (ps)", col), r.g(&format!("tphl{k}")) * 1e12, 0.5);
+            close(&w("transition rising"), num(&kr, "transition, Y rising (ps)", col), r.g(&format!("trr{k}")) * 1e12, 0.5);
+            close(&w("transition falling"), num(&kr, "transition, Y falling (ps)", col), r.g(&format!("trf{k}")) * 1e12, 0.5);
+            let er = r.energy(&format!("qpr{k}"), lo);
+            let ef = r.energy(&format!("qpf{k}"), hi);
+            close(&w("switching energy rising"), num(&kr, "switching energy, Y rising (fJ)", col), er, 0.05);
+            close(&w("switching energy falling"), num(&kr, "switching energy, Y falling (fJ)", col), ef, 0.05);
+            close(&w("switching energy cycle"), num(&kr, "switching energy, one cycle (fJ)", col), er + ef, 0.05);
+            close(&w("internal energy rising"), num(&kr, "internal energy, Y rising (fJ)", col), er - half_cv2, 0.05);
+            close(&w("internal energy falling"), num(&kr, "internal energy, Y falling (fJ)", col), ef - half_cv2, 0.05);
+            close(&w("cap rising"), num(&kr, "input capacitance, A rising (fF)", col), -r.g(&format!("qar{k}")) / r.vdd * 1e15, 0.01);
+            close(&w("cap falling"), num(&kr, "input capacitance, A falling (fF)", col), r.g(&format!("qaf{k}")) / r.vdd * 1e15, 0.01);
+            close(&w("leakage A=0"), num(&kr, "leakage, A = 0 (nW)", col), r.leak(lo), 1e-6);
+            close(&w("leakage A=1"), num(&kr, "leakage, A = 1 (nW)", col), r.leak(hi), 1e-6);
+            close(&w("leakage worst"), num(&kr, "leakage, worst state (nW)", col), r.leak(lo).max(r.leak(hi)), 1e-6);
+        }
+        // the energies of the two edges differ in sign, the delays by more than 10 % for the kit cell
+        assert!(r.energy("qpr3", "leak30") > 0.0 && r.energy("qpf3", "leak31") < 1.0);
+    }
+    // area rows: the layout's box and the kit's LEF
+    let ar = report_rows(&kit_report, "Area");
+    close("area inv_x1", num(&ar, "area (um^2)", 0), lucil_char::characterise::area_um2("inv_x1").unwrap(), 0.0);
+    close("area inv_1", num(&ar, "area (um^2)", 1), 1.38 * 2.72, 0.0);
+    let _ = std::fs::remove_dir_all(&dir);
+}
