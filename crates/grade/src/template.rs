@@ -38,8 +38,14 @@ pub fn check(c: &Cell, t: &Template, sites: i64, pins: &[(&str, Layer)]) -> Vec<
         let texts: Vec<_> = c.labels.iter().filter(|l| l.text == *name).collect();
         if texts.is_empty() {
             m.push(format!("pin {name}: no text"));
-        } else if !texts.iter().any(|l| l.layer == *layer) {
-            m.push(format!("pin {name}: text not on {}", layer.name()));
+        } else {
+            // The text may sit on the pin purpose or the label purpose of the pin's layer:
+            // Lucil writes it on the pin purpose, Magic's GDS output on the label purpose.
+            let ok: Vec<Layer> = [layer.drawing().pin(), layer.drawing().label()].into_iter().flatten().collect();
+            if !texts.iter().any(|l| ok.contains(&l.layer)) {
+                let names: Vec<&str> = ok.iter().map(|l| l.name()).collect();
+                m.push(format!("pin {name}: text not on {}", names.join(" or ")));
+            }
         }
     }
     m

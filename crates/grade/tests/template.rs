@@ -52,17 +52,23 @@ fn one_step_off_on_each_item_is_a_miss() {
         let m = check(&c, &t, 3, &pins());
         assert!(m.len() == 1 && m[0].starts_with(name), "{name}: {m:?}");
     }
-    // A pin's text missing, or on the label purpose instead of the pin purpose.
+    // A pin's text missing, or on another layer's purpose; the label purpose of its own
+    // layer (where Magic writes it) is accepted.
     let mut c = good.clone();
     c.labels.retain(|l| l.text != "Y");
     let m = check(&c, &t, 3, &pins());
     assert!(m.len() == 1 && m[0].contains("pin Y: no text"), "{m:?}");
     let mut c = good.clone();
     for l in c.labels.iter_mut().filter(|l| l.text == "A") {
-        l.layer = Layer::Li1Label;
+        l.layer = Layer::Met1Label;
     }
     let m = check(&c, &t, 3, &pins());
-    assert!(m.len() == 1 && m[0].contains("pin A: text not on li1.pin"), "{m:?}");
+    assert!(m.len() == 1 && m[0].contains("pin A: text not on li1.pin or li1.label"), "{m:?}");
+    let mut c = good.clone();
+    for l in c.labels.iter_mut().filter(|l| l.text == "A") {
+        l.layer = Layer::Li1Label;
+    }
+    assert!(check(&c, &t, 3, &pins()).is_empty());
 }
 
 #[test]
