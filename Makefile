@@ -23,13 +23,17 @@ cells: lucil
 all: cells
 	$(LUCIL) grade inv_x1 $(BUILD)/cells/inv_x1.gds
 
-# The tests: every Rust test (the tool-running gates among them), then the make gates, then the
-# list of unmet figures. Each gate target lives in its flow/*.mk fragment.
-TEST_GATES ?= kitxor lef-check
+# The tests, stage by stage with their wall times: every Rust test (the tool-running gates and
+# the planted faults among them), then the make gates of each part, the main job, and last the
+# list of unmet figures.
 test: lucil
-	LUCIL_EXE=$(LUCIL) cargo test --release --workspace --locked -- --test-threads=4
-	$(MAKE) $(TEST_GATES)
-	$(LUCIL) unmet
+	@flow/stage.sh rust-tests env LUCIL_EXE=$(LUCIL) cargo test --release --workspace --locked
+	@flow/stage.sh views $(MAKE) --no-print-directory lef-check kitxor
+	@flow/stage.sh signoff $(MAKE) --no-print-directory signoff
+	@flow/stage.sh char $(MAKE) --no-print-directory sim liberty resim vs-kit
+	@flow/stage.sh block $(MAKE) --no-print-directory block-check
+	@flow/stage.sh main-job $(MAKE) --no-print-directory all
+	@flow/stage.sh unmet $(LUCIL) unmet
 
 .PHONY: lef-check
 lef-check: cells
