@@ -82,8 +82,12 @@ pub fn known_misses(text: &str) -> Result<Vec<(String, String, String)>> {
 }
 
 /// Whether a named check exists: "crate/tests/file.rs::fn" or "crate/src/file.rs::fn" under
-/// crates/, or "make:target" among the Makefile and flow/*.mk.
+/// crates/, "make:target" among the Makefile and flow/*.mk, or "script:PATH", a script that
+/// CI runs (such as .ci/run, whose last step fails past the specification's time limit).
 pub fn check_exists(root: &Path, name: &str) -> Result<bool> {
+    if let Some(file) = name.strip_prefix("script:") {
+        return Ok(root.join(file).is_file());
+    }
     if let Some(target) = name.strip_prefix("make:") {
         let mut files = vec![root.join("Makefile")];
         if let Ok(rd) = std::fs::read_dir(root.join("flow")) {
