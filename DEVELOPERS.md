@@ -19,7 +19,7 @@ section). Where an issue is silent, build what a trainer and a trainee would exp
 - Tool facts here: `read_slang` is built into yosys (no `-m slang`); `$PYTHON_EXE` has the klayout
   module; the flow's `make lvs` fails as installed (use Magic extraction and netgen); a lone cell
   shows tap faults in Magic's full DRC, so check cells placed between taps. Never compile with
-  `-march=native` (gcc 12.2 miscompiles under it on some hosts).
+  `-march` set to native (gcc 12.2 miscompiles under it on some hosts).
 
 ## Packages
 - Ask a registry only for packages that the project imports, never for another project's source or
