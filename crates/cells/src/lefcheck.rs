@@ -23,8 +23,7 @@ pub fn check(lef_path: &Path, gds_dir: &Path) -> Result<Vec<Miss>> {
     let mut misses = Vec::new();
     for m in &lib.macros {
         let gp = gds_dir.join(format!("{}.gds", m.name));
-        let (glib, cell) = gds::read_cell(&gp, &m.name).with_context(|| format!("layout of macro {}", m.name))?;
-        let _ = glib;
+        let (_, cell) = gds::read_cell(&gp, &m.name).with_context(|| format!("layout of macro {}", m.name))?;
         let bnd = cell.rects(Layer::PrBoundary);
         let b = bnd.first().ok_or_else(|| anyhow!("{}: no prBoundary", m.name))?;
         let (sw, sh) = m.size.as_ref().ok_or_else(|| anyhow!("macro {} has no SIZE", m.name))?;

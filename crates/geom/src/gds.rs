@@ -25,7 +25,9 @@ fn rect_boundary(layer: Layer, r: &Rect) -> Result<GdsElement> {
     }))
 }
 
-fn to_struct(c: &Cell) -> Result<GdsStruct> {
+/// The GDS structure of one cell; SREFs take their sizes from `lib`, so that an instance's
+/// placed box [x, x+w] x [y, y+h] maps to the GDS origin and transform of its orientation.
+fn to_struct(c: &Cell, lib: &Library) -> Result<GdsStruct> {
     c.validate()?;
     let mut s = GdsStruct::new(&c.name);
     s.dates = fixed_dates();
@@ -51,14 +53,24 @@ fn to_struct(c: &Cell) -> Result<GdsStruct> {
         }));
     }
     for i in &c.instances {
-        s.elems.push(GdsElement::GdsStructRef(instance_ref(i, c)?));
+        let sub = lib.cell(&i.cell).ok_or_else(|| anyhow!("instance {} names missing cell {}", i.name, i.cell))?;
+        let (w, h) = (sub.width, sub.height);
+        let (x, y, reflected, angle) = match i.orient {
+            Orient::N => (i.x, i.y, false, 0.0),
+            Orient::FS => (i.x, i.y + h, true, 0.0),
+            Orient::FN => (i.x + w, i.y, true, 180.0),
+            Orient::S => (i.x + w, i.y + h, false, 180.0),
+        };
+        let strans = (reflected || angle != 0.0).then(|| GdsStrans {
+            reflected,
+            abs_mag: false,
+            abs_angle: false,
+            mag: None,
+            angle: (angle != 0.0).then_some(angle),
+        });
+        s.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: i.cell.clone(), xy: pt(x, y)?, strans, ..Default::default() }));
     }
     Ok(s)
-}
-
-fn instance_ref(i: &Instance, _parent: &Cell) -> Result<GdsStructRef> {
-    // The caller's library supplies the size; placed box lower-left is (x, y).
-    Ok(GdsStructRef { name: i.cell.clone(), xy: pt(i.x, i.y)?, strans: None, ..Default::default() })
 }
 
 /// Write every cell of `lib` into one GDS file.
@@ -67,30 +79,7 @@ pub fn write_library(lib: &Library, path: &Path) -> Result<()> {
     g.units = GdsUnits::new(1e-3, 1e-9);
     g.dates = fixed_dates();
     for c in &lib.cells {
-        let mut s = to_struct(c)?;
-        // Fix up SREF origins and transforms now that sizes are known.
-        let mut k = 0;
-        for e in s.elems.iter_mut() {
-            if let GdsElement::GdsStructRef(r) = e {
-                let inst = &c.instances[k];
-                k += 1;
-                let sub = lib.cell(&inst.cell).ok_or_else(|| anyhow!("instance {} names missing cell {}", inst.name, inst.cell))?;
-                let (w, h) = (sub.width, sub.height);
-                let (x, y, refl, ang) = match inst.orient {
-                    Orient::N => (inst.x, inst.y, false, 0.0),
-                    Orient::FS => (inst.x, inst.y + h, true, 0.0),
-                    Orient::FN => (inst.x + w, inst.y, true, 180.0),
-                    Orient::S => (inst.x + w, inst.y + h, false, 180.0),
-                };
-                r.xy = pt(x, y)?;
-                r.strans = if !refl && ang == 0.0 {
-                    None
-                } else {
-                    Some(GdsStrans { reflected: refl, abs_mag: false, abs_angle: false, mag: None, angle: if ang == 0.0 { None } else { Some(ang) } })
-                };
-            }
-        }
-        g.structs.push(s);
+        g.structs.push(to_struct(c, lib)?);
     }
     g.save(path).map_err(|e| anyhow!("writing GDS {}: {e:?}", path.display()))
 }

@@ -158,8 +158,9 @@ pub struct Pin {
 }
 
 /// Orientations as DEF names them: N, FS (mirrored about the x axis), FN (about the y axis), S.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub enum Orient {
+    #[default]
     N,
     FS,
     FN,
@@ -220,12 +221,6 @@ pub enum LefClass {
     Core,
     CoreWelltap,
     CoreSpacer,
-}
-
-impl Default for Orient {
-    fn default() -> Self {
-        Orient::N
-    }
 }
 
 impl Cell {

@@ -117,7 +117,6 @@ pub fn to_mag(c: &Cell) -> Result<String> {
     let g = Grid::new(&items);
     let mut planes: BTreeMap<&'static str, Vec<crate::Rect>> = BTreeMap::new();
     // Active plane: classify every tile; collect by type.
-    let mut err = None;
     let mut types: Vec<&'static str> = Vec::new();
     for t in [
         "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "scnmos", "nmos", "scpmoshvt", "pmoshvt", "scpmos", "pmos", "ndiff",
@@ -129,14 +128,9 @@ pub fn to_mag(c: &Cell) -> Result<String> {
             types.push(t);
         }
     }
-    let bad = g.rects_where(|m| active_type(m).is_err());
-    if let Some(r) = bad.first() {
-        // Recover the message for the first bad tile.
-        let m = items.iter().filter(|(_, rr)| rr.contains(&crate::Rect::new(r.x0, r.y0, r.x0 + 1, r.y0 + 1))).fold(0u64, |a, (b, _)| a | (1 << b));
-        err = Some(format!("{} at ({}, {}) nm: {}", c.name, r.x0, r.y0, active_type(m).err().map(|e| e.to_string()).unwrap_or_default()));
-    }
-    if let Some(e) = err {
-        bail!("to_mag: {e}");
+    if let Some(r) = g.rects_where(|m| active_type(m).is_err()).first() {
+        let why = active_type(g.mask_at(r.x0, r.y0)).err().map(|e| e.to_string()).unwrap_or_default();
+        bail!("to_mag: {} at ({}, {}) nm: {why}", c.name, r.x0, r.y0);
     }
     let nwell = g.rects_where(|m| m & NWELL != 0);
     let locali = g.rects_where(|m| m & LI1 != 0 && m & (LICON | MCON) == 0);

@@ -82,6 +82,17 @@ impl Grid {
         out
     }
 
+    /// The mask of the tile holding point (x, y), 0 outside the grid.
+    pub fn mask_at(&self, x: i64, y: i64) -> u64 {
+        let nx = self.xs.len().saturating_sub(1);
+        let i = self.xs.partition_point(|&v| v <= x);
+        let j = self.ys.partition_point(|&v| v <= y);
+        if i == 0 || j == 0 || i > nx || j >= self.ys.len() {
+            return 0;
+        }
+        self.mask[(j - 1) * nx + (i - 1)]
+    }
+
     /// Area covered where `pred` holds.
     pub fn area_where(&self, pred: impl Fn(u64) -> bool) -> i64 {
         self.rects_where(pred).iter().map(|r| r.area()).sum()
