@@ -34,6 +34,54 @@ printing the wall time of each stage.
 | `patches/` | planted bugs that tests apply to copies; each says so in its first lines |
 | `tests/cases/` | test inputs written here; `tests/fixtures/` files taken from elsewhere |
 
+## The row and the spine's cells
+The row template of the Lucil specification, section 3: site `lucil7t` 0.46 x 2.38 um, met1
+rails 0.40 um on both edges, nwell and implant edges at y = 1.19 um, li1 signal pins. Every
+dimension of a cell comes from `rules/sky130_rules.txt` (kit rule names), the template's values
+in `spec/lucil-spec.toml`, or the cell's device sizes in `spec/lucil-project.toml`.
+
+| cell | sites | what |
+|---|---|---|
+| `tap` | 1 | p+ tap to VGND, n+ tap in the nwell to VPWR; its implants stop short of the well edge so that they never meet a neighbour's at a corner (nsdm.1, psdm.1) |
+| `inv_x1` | 3 | nfet W 0.48 / pfet W 0.72, L 0.15; the poly contact sits where licon.14 (to the n diffusion) and licon.9 (to psdm) allow |
+| `fill1` | 1 | rails, nwell and the logic cells' implants, so that all three run on unbroken |
+
+Every cell draws its nwell 0.18 um (difftap.10) past its side edges, so that a tap at a row's
+end keeps its enclosure; neighbours' wells overlap. Taps sit at most 27.60 um apart in a row
+(`spec/lucil-project.toml`, where the number's source is stated).
+
+## Gates
+Each gate exits non-zero on a miss; a gate that cannot decide (a missing tool or file, an
+unparsed line, a crash) fails too.
+
+| gate | command | make |
+|---|---|---|
+| DRC, both kit decks | `lucil drc magic\|klayout\|both GDS TOP --out DIR` | `make drc` (inv_x1 between taps, abutment array) |
+| extraction | `lucil extract GDS\|MAG TOP --out DIR --ports ...` | `make extract` |
+| LVS, by name and by port position | `lucil lvs LAYOUT SCHEMATIC CELL --ports ... --out DIR` | `make lvs` |
+| tap and fill1 DC tests | `lucil signoff tap\|fill1 GDS --out DIR` | `make lvs` |
+| extracted netlist against the Verilog model | `lucil char sim CELL NETLIST` | `make sim` |
+| Liberty regenerated against `views/lib`, Verilog delays | `lucil liberty`, `lucil libcheck` | `make liberty` |
+| one arc re-simulated by fixed decks | `lucil resim` | `make resim` |
+| inv_x1 beside the kit's inv_1 | `lucil vs-kit` | `make vs-kit` |
+| LEF committed = regenerated, pins on their shapes | `lucil lef --check`, `lucil lefcheck` | `make lef-check` |
+| no cell equal to a kit cell (XOR of diffusion, poly, met1) | `lucil kitxor` | `make kitxor` |
+| the block: place and route, taps, STA, SDC, DRC, LVS | `lucil block ...` | `make block-check` |
+| a lab | `lucil grade LAB FILE\|DIR` | `make all` |
+
+The kit's netgen set-up holds MOS W and L to 1 % of the mean of the two values. On the 5 nm
+grid that means: inv_x1's nfet (W 0.48 um) fails LVS at one grid step (1.04 %); its pfet
+(W 0.72 um) passes at one step (0.69 %) and fails at two (1.38 %).
+
+## Figures and where they come from
+Each report names the command and date of the run that made its figures.
+- `reports/inv_x1_sim.md`: levels and delays of the extracted inv_x1 at tt_027C_1v80 and
+  ss_125C_1v60 (`make sim`).
+- `reports/inv_x1_vs_kit.md`: inv_x1 beside sky130_fd_sc_hd__inv_1, one bench on both
+  Magic-extracted netlists at both corners (`make vs-kit`).
+- `reports/block.md`: the OpenROAD block (`make block-check`).
+- `views/lib/*.lib`: Liberty from `make char-update` (the figures `make liberty` checks).
+
 ## Crates used
 - `gds21` and `lef21` 3.0.0-pre.2. lef21's writer puts a `;` after `MACRO name`, after a
   top-level `SITE name` and after its `END name`, and leaves out the blank before the `;` of
