@@ -4,10 +4,15 @@
 #   make block-taps   tap spacing and row closure on the routed DEF
 #   make block-sta    OpenSTA at tt_027C_1v80 and ss_125C_1v60, and the flow's SDC, derates,
 #                     limits and corner-RC pairs against spec/lucil-spec.toml
-#   make block-drc    merged GDS through Magic drc(full) and the kit's KLayout deck
-#   make block-lvs    Magic extraction of the merged GDS against the netlist, in netgen
+#   make block-drc    the cells' DRC gate on the merged GDS: `lucil drc both` (Magic drc(full)
+#                     and the kit's KLayout deck sky130A_mr.drc with FEOL, BEOL and OFFGRID on)
+#   make block-lvs    the cells' LVS gate on the merged GDS: `lucil lvs` against the block's
+#                     reference netlist (`lucil block netlist` of the Verilog with the lab's
+#                     schematic); Magic extracts the block by cell and netgen (the kit's set-up)
+#                     matches inv_x1 and then the block, by name and through the positional wrapper
 #   make block-check  all of the above
-# Each gate ends in `lucil block ...`, which exits 1 on a miss, and so fails the make.
+# Each gate ends in a `lucil` command that exits 1 on a miss (or when it cannot judge), and so
+# fails the make.
 
 BLOCK_RUN ?= $(BUILD)/block
 BLOCK_CELLS ?= $(BUILD)/cells
@@ -15,8 +20,9 @@ BLOCK_LIB_DIR ?= $(ROOT)/views/lib
 BLOCK_INV_SPICE ?= $(ROOT)/labs/inv_x1/inv_x1.spice
 BLOCK_DIR := $(ROOT)/flow/block
 BLOCK_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCK_KLAYOUT_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
-BLOCK_NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+# The block's ports in the order of its reference netlist's .subckt line: the Verilog's, then
+# the power nets.
+BLOCK_PORTS := a,y,VPWR,VGND
 BLOCK_ENV := BLOCK_CELLS=$(BLOCK_CELLS) BLOCK_RUN=$(BLOCK_RUN) BLOCK_LIB_DIR=$(BLOCK_LIB_DIR)
 
 .PHONY: block block-gds block-taps block-sta block-drc block-lvs block-check
@@ -47,24 +53,15 @@ block-gds: block
 	grep -q '^merge.tcl: wrote' $(BLOCK_RUN)/merge.log || { tail -n 30 $(BLOCK_RUN)/merge.log; exit 1; }
 
 block-drc: block-gds
-	rm -f $(BLOCK_RUN)/magic_drc.rpt $(BLOCK_RUN)/klayout_drc.lyrdb
-	$(BLOCK_ENV) $(BLOCK_MAGIC) $(BLOCK_DIR)/drc_magic.tcl < /dev/null > $(BLOCK_RUN)/magic_drc.log 2>&1
-	klayout -b -r $(BLOCK_KLAYOUT_DECK) -rd input=$(BLOCK_RUN)/lucil_block.gds -rd top_cell=lucil_block \
-	  -rd report=$(BLOCK_RUN)/klayout_drc.lyrdb -rd feol=true -rd beol=true -rd offgrid=true -rd thr=2 \
-	  > $(BLOCK_RUN)/klayout_drc.log 2>&1 || { tail -n 30 $(BLOCK_RUN)/klayout_drc.log; exit 1; }
-	set -o pipefail; $(LUCIL) block drc --magic $(BLOCK_RUN)/magic_drc.rpt \
-	  --klayout $(BLOCK_RUN)/klayout_drc.lyrdb --klayout-log $(BLOCK_RUN)/klayout_drc.log \
+	rm -rf $(BLOCK_RUN)/drc
+	set -o pipefail; $(LUCIL) drc both $(BLOCK_RUN)/lucil_block.gds lucil_block --out $(BLOCK_RUN)/drc \
 	  | tee $(BLOCK_RUN)/drc.rpt
 
 block-lvs: block-gds
-	rm -rf $(BLOCK_RUN)/extract $(BLOCK_RUN)/lvs.out
-	$(BLOCK_ENV) $(BLOCK_MAGIC) $(BLOCK_DIR)/extract.tcl < /dev/null > $(BLOCK_RUN)/extract.log 2>&1
-	grep -q '^extract.tcl: wrote' $(BLOCK_RUN)/extract.log || { tail -n 30 $(BLOCK_RUN)/extract.log; exit 1; }
+	rm -rf $(BLOCK_RUN)/lvs $(BLOCK_RUN)/lucil_block_ref.spice
 	$(LUCIL) block netlist $(BLOCK_DIR)/lucil_block.v --cell-spice $(BLOCK_INV_SPICE) \
 	  --out $(BLOCK_RUN)/lucil_block_ref.spice
-	netgen -batch lvs "$(BLOCK_RUN)/extract/lucil_block.spice lucil_block" \
-	  "$(BLOCK_RUN)/lucil_block_ref.spice lucil_block" $(BLOCK_NETGEN_SETUP) $(BLOCK_RUN)/lvs.out \
-	  < /dev/null > $(BLOCK_RUN)/netgen.log 2>&1
-	set -o pipefail; $(LUCIL) block lvs $(BLOCK_RUN)/lvs.out --top lucil_block | tee $(BLOCK_RUN)/lvs.rpt
+	set -o pipefail; $(LUCIL) lvs $(BLOCK_RUN)/lucil_block.gds $(BLOCK_RUN)/lucil_block_ref.spice lucil_block \
+	  --ports $(BLOCK_PORTS) --out $(BLOCK_RUN)/lvs | tee $(BLOCK_RUN)/lvs.rpt
 
 block-check: block-taps block-sta block-drc block-lvs

@@ -2,8 +2,10 @@
 # Run by `lucil extract` and `lucil lvs` as
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
 # with LUCIL_GDS, LUCIL_TOP, LUCIL_RESULT, LUCIL_DIR (output folder), LUCIL_MODE (sim: parasitic
-# capacitance to every node, cthresh 0; lvs: devices only) and LUCIL_PORTS (the interface's port
-# names in order, space-separated, or empty to keep Magic's order).
+# capacitance to every node, cthresh 0, flat; lvs: devices only, flat; lvs_cells: devices only,
+# each subcell with devices written as a .subckt of its own and instantiated by the top, for the
+# LVS of a block made of cells) and LUCIL_PORTS (the interface's port names in order,
+# space-separated, or empty to keep Magic's order).
 # The port order is set by name before extraction: a one-line .subckt of the interface is written
 # and read with `readspice`, which numbers Magic's ports to match it. The resulting ports are
 # listed as PORT index name lines; the netlist is LUCIL_DIR/TOP.spice.
@@ -49,7 +51,12 @@ lucil_finish {
             ext2spice hierarchy off
             ext2spice subcircuit top on
         }
-        default { error "LUCIL_MODE must be sim or lvs, not $mode" }
+        lvs_cells {
+            ext2spice lvs
+            ext2spice hierarchy on
+            ext2spice subcircuit top on
+        }
+        default { error "LUCIL_MODE must be sim, lvs or lvs_cells, not $mode" }
     }
     ext2spice -o [file join $dir $top.spice]
     lucil_put NETLIST [file join $dir $top.spice]

@@ -1,19 +1,16 @@
 //! lucil-block: the checks of the OpenROAD block (issue 2, item 7). The flow itself is in
-//! flow/block/ (OpenROAD, OpenSTA, Magic, KLayout, netgen) and flow/block.mk; this crate reads
-//! what those tools write and judges it.
+//! flow/block/ (OpenROAD, OpenSTA, Magic) and flow/block.mk; this crate reads what those tools
+//! write and judges it. The merged GDS's DRC and LVS are the cells' sign-off gates
+//! (`lucil drc both`, `lucil lvs`, crates/signoff), run on the block by flow/block.mk.
 //!
 //! `lucil block taps DEF --cells DIR [--project FILE]`   tap spacing and row closure
 //! `lucil block sta REPORT [--spec FILE]`                timing at both corners
-//! `lucil block drc --magic RPT --klayout LYRDB --klayout-log LOG`
 //! `lucil block netlist VERILOG --cell-spice FILE... --out FILE`   reference SPICE for LVS
-//! `lucil block lvs NETGEN_OUT [--top NAME]`
 //! `lucil block constraints [--sta-tcl FILE] [--spec FILE]`       flow SDC etc. against the spec
 //! Each prints its findings and ends with `<check>: PASS` (exit 0) or `<check>: FAIL` (exit 1).
 
 pub mod constraints;
 pub mod def;
-pub mod drc;
-pub mod lvs;
 pub mod netlist;
 pub mod sta;
 pub mod taps;
@@ -24,9 +21,7 @@ use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage: lucil block taps DEF --cells DIR [--project FILE]
        lucil block sta REPORT [--spec FILE]
-       lucil block drc --magic RPT --klayout LYRDB --klayout-log LOG
        lucil block netlist VERILOG --cell-spice FILE [--cell-spice FILE...] --out FILE
-       lucil block lvs NETGEN_OUT [--top NAME]
        lucil block constraints [--sta-tcl FILE] [--spec FILE]";
 
 struct Args {
@@ -133,19 +128,6 @@ pub fn cli(a: &[String]) -> Result<i32> {
             let f = sta::judge(&c, &lim);
             verdict(sta::summary(&c, &f), f.is_empty())
         }
-        "drc" => {
-            x.check(&["magic", "klayout", "klayout-log"], 0)?;
-            let m = drc::magic_errors(&read(x.one("magic")?)?)?;
-            let k = drc::klayout_errors(&read(x.one("klayout")?)?, &read(x.one("klayout-log")?)?)?;
-            let pass = m == 0 && k == 0;
-            verdict(
-                format!(
-                    "magic_drc_errors {m}\nklayout_drc_errors {k}\ndrc: {}\n",
-                    if pass { "PASS" } else { "FAIL" }
-                ),
-                pass,
-            )
-        }
         "netlist" => {
             x.check(&["cell-spice", "out"], 1)?;
             let m = netlist::parse_verilog(&read(&x.pos[0])?)
@@ -165,17 +147,6 @@ pub fn cli(a: &[String]) -> Result<i32> {
                 m.instances.len()
             );
             Ok(0)
-        }
-        "lvs" => {
-            x.check(&["top"], 1)?;
-            let top = x.or("top", "lucil_block")?;
-            match lvs::judge(&read(&x.pos[0])?, &top) {
-                Ok(n) => verdict(
-                    format!("lvs: {top} matches, {n} devices\nlvs: PASS\n"),
-                    true,
-                ),
-                Err(e) => verdict(format!("FAULT {e:#}\nlvs: FAIL\n"), false),
-            }
         }
         "constraints" => {
             x.check(&["sta-tcl", "spec"], 0)?;

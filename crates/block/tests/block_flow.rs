@@ -1,6 +1,9 @@
 //! The block flow end to end on the cells built from this tree: OpenROAD place and route, the
-//! tap check on its DEF, the Magic merge and Magic DRC. Then a damaged copy: one inverter of
-//! the routed DEF moved 0.05 um to the right, merged and checked again: the DRC gate must fail.
+//! tap check on its DEF, the Magic merge, then the cells' sign-off gates on the merged GDS as
+//! `make block-drc` and `make block-lvs` run them: Magic DRC (`lucil_signoff::drc::magic`) and
+//! LVS by cell against the reference netlist that `lucil block netlist` writes
+//! (`lucil_signoff::lvs::lvs`). Then a damaged copy: one inverter of the routed DEF moved
+//! 0.05 um to the right, merged and checked again: the DRC gate must fail.
 //! The tools are required: one that cannot be started fails the test.
 
 use std::path::{Path, PathBuf};
@@ -31,22 +34,30 @@ fn tool(cmd: &mut Command) -> String {
     text
 }
 
-fn magic(script: &str, cells: &Path, run: &Path) -> String {
-    tool(
+/// Merge the routed DEF with the cells' GDS (flow/block/merge.tcl); returns the merged GDS.
+fn merge(cells: &Path, run: &Path) -> PathBuf {
+    let gds = run.join("lucil_block.gds");
+    let _ = std::fs::remove_file(&gds);
+    let log = tool(
         Command::new("magic")
             .args(["-dnull", "-noconsole", "-rcfile", &magicrc()])
-            .arg(root().join("flow/block").join(script))
+            .arg(root().join("flow/block/merge.tcl"))
             .env("BLOCK_CELLS", cells)
             .env("BLOCK_RUN", run),
-    )
+    );
+    assert!(log.contains("merge.tcl: wrote"), "{log}");
+    gds
 }
 
-fn magic_drc_errors(cells: &Path, run: &Path) -> anyhow::Result<usize> {
-    let _ = std::fs::remove_file(run.join("lucil_block.gds"));
-    let _ = std::fs::remove_file(run.join("magic_drc.rpt"));
-    assert!(magic("merge.tcl", cells, run).contains("merge.tcl: wrote"));
-    magic("drc_magic.tcl", cells, run);
-    lucil_block::drc::magic_errors(&std::fs::read_to_string(run.join("magic_drc.rpt"))?)
+/// The reference netlist of the block, as `make block-lvs` writes it.
+fn reference(out: &Path) -> PathBuf {
+    let v = std::fs::read_to_string(root().join("flow/block/lucil_block.v")).unwrap();
+    let m = lucil_block::netlist::parse_verilog(&v).unwrap();
+    let inv = root().join("labs/inv_x1/inv_x1.spice");
+    let cells = vec![(inv.display().to_string(), std::fs::read_to_string(&inv).unwrap())];
+    let p = out.join("lucil_block_ref.spice");
+    std::fs::write(&p, lucil_block::netlist::to_spice(&m, &cells).unwrap()).unwrap();
+    p
 }
 
 #[test]
@@ -84,7 +95,18 @@ fn the_block_routes_with_taps_in_reach_and_a_moved_cell_fails_drc() {
     assert!(rep.faults.is_empty(), "{}", rep.text(&lim));
     assert!(def.rows.len() >= 2 && def.rows[0].num as f64 * 0.46 > 30.0);
 
-    assert_eq!(magic_drc_errors(&cells, &run).unwrap(), 0);
+    let gds = merge(&cells, &run);
+    let drc = lucil_signoff::drc::magic(&gds, "lucil_block", &run.join("drc")).unwrap();
+    assert!(drc.pass(), "{}", drc.text());
+    let ports: Vec<String> = ["a", "y", "VPWR", "VGND"].iter().map(|p| p.to_string()).collect();
+    let lvs = lucil_signoff::lvs::lvs(&gds, &reference(&run), "lucil_block", &ports, &run.join("lvs")).unwrap();
+    assert!(lvs.pass(), "{}", lvs.text());
+    // By cell: the extracted block instantiates the layout's inv_x1 twelve times.
+    let x = std::fs::read_to_string(run.join("lvs/extract_lvs/lucil_block.spice")).unwrap();
+    let x = lucil_signoff::spice::parse(&x).unwrap();
+    let top = x.subckt("lucil_block").unwrap();
+    assert_eq!(top.devices.iter().filter(|d| d.model == "inv_x1").count(), 12, "{top:?}");
+    assert_eq!(x.subckt("inv_x1").unwrap().devices.len(), 2);
 
     // Damaged copy: u3 moved 50 DBU (0.05 um) to the right.
     let u3 = def.components.iter().find(|c| c.name == "u3").unwrap();
@@ -92,7 +114,9 @@ fn the_block_routes_with_taps_in_reach_and_a_moved_cell_fails_drc() {
     let to = format!("- u3 inv_x1 + PLACED ( {} {} )", u3.x + 50, u3.y);
     assert_eq!(def_text.matches(&from).count(), 1, "{from}");
     std::fs::write(&def_path, def_text.replace(&from, &to)).unwrap();
-    let moved = magic_drc_errors(&cells, &run).unwrap();
-    assert!(moved > 0, "a moved cell gave no Magic DRC error");
+    let gds = merge(&cells, &run);
+    let moved = lucil_signoff::drc::magic(&gds, "lucil_block", &run.join("drc_moved")).unwrap();
+    assert!(moved.problem.is_none(), "{}", moved.text());
+    assert!(moved.total > 0 && !moved.pass(), "a moved cell gave no Magic DRC error: {}", moved.text());
     let _ = std::fs::remove_dir_all(&base);
 }

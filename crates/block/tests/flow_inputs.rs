@@ -1,5 +1,6 @@
-//! The block flow's scripts and the `lucil block` gates stop when an input is missing: each case
-//! runs the tool (OpenROAD, OpenSTA, Magic) or the gate on an empty run folder and must fail.
+//! The block flow's scripts and gates stop when an input is missing: each case runs the tool
+//! (OpenROAD, OpenSTA, Magic) or the gate (`lucil block ...`, and the cells' `lucil drc` and
+//! `lucil lvs` as the block runs them) on an empty run folder and must fail.
 //! The tools are required here: a tool that cannot be started fails the test.
 
 use std::path::PathBuf;
@@ -78,17 +79,34 @@ fn merge_stops_without_the_def() {
 }
 
 #[test]
-fn drc_and_extraction_stop_without_the_gds() {
+fn drc_and_lvs_stop_without_the_gds() {
+    // The block's DRC and LVS gates are the cells' (`lucil drc both`, `lucil lvs`) on the merged
+    // GDS: on an empty run folder each must exit 1 and say that it could not judge.
     let d = empty_dir("drc");
-    let rc = format!("{}/sky130A/libs.tech/magic/sky130A.magicrc", pdk_root());
-    for script in ["drc_magic.tcl", "extract.tcl"] {
-        let (ok, out) = run(Command::new("magic")
-            .args(["-dnull", "-noconsole", "-rcfile", &rc])
-            .arg(root().join("flow/block").join(script))
-            .env("BLOCK_RUN", &d)
-            .stdin(std::process::Stdio::null()));
-        assert!(!ok, "{script}: {out}");
-        assert!(out.contains("lucil_block.gds missing"), "{script}: {out}");
+    let s = |x: &str| x.to_string();
+    let p = |n: &str| d.join(n).display().to_string();
+    let gds = p("lucil_block.gds");
+    std::fs::write(
+        d.join("ref.spice"),
+        ".subckt inv_x1 A Y VPWR VGND VPB VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\nXMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15\n.ends\n.subckt lucil_block a y VPWR VGND\nXu0 a y VPWR VGND VPWR VGND inv_x1\n.ends\n",
+    )
+    .unwrap();
+    for (args, report) in [
+        (vec![s("drc"), s("both"), gds.clone(), s("lucil_block"), s("--out"), p("drc")], d.join("drc/lucil_block.magic_drc.txt")),
+        (
+            vec![s("lvs"), gds.clone(), p("ref.spice"), s("lucil_block"), s("--ports"), s("a,y,VPWR,VGND"), s("--out"), p("lvs")],
+            d.join("lvs/lucil_block.lvs.txt"),
+        ),
+        (
+            vec![s("lvs"), gds.clone(), p("no_ref.spice"), s("lucil_block"), s("--ports"), s("a,y,VPWR,VGND"), s("--out"), p("lvs2")],
+            d.join("lvs2/lucil_block.lvs.txt"),
+        ),
+    ] {
+        let r = lucil_signoff::cli(&args);
+        assert!(matches!(r, Ok(1)), "{args:?} gave {r:?}");
+        let text = std::fs::read_to_string(&report).unwrap_or_else(|e| panic!("{}: {e}", report.display()));
+        assert!(text.contains("FAIL (not judged: "), "{args:?}: {text}");
+        assert!(text.contains("does not exist"), "{args:?}: {text}");
     }
 }
 
@@ -118,15 +136,13 @@ fn the_gates_fail_on_missing_reports() {
         ],
         vec![
             s("block"),
-            s("drc"),
-            s("--magic"),
-            p("m.rpt"),
-            s("--klayout"),
-            p("k.lyrdb"),
-            s("--klayout-log"),
-            p("k.log"),
+            s("netlist"),
+            p("lucil_block.v"),
+            s("--cell-spice"),
+            p("inv_x1.spice"),
+            s("--out"),
+            p("ref.spice"),
         ],
-        vec![s("block"), s("lvs"), p("lvs.out")],
     ] {
         let r = lucil_block::cli(&args);
         assert!(matches!(r, Err(_) | Ok(1)), "{args:?} gave {r:?}");

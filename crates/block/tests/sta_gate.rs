@@ -31,10 +31,10 @@ fn faults_after(from: &str, to: &str) -> Vec<String> {
 }
 
 // The case report's slack lines (tt then ss).
-const TT_SETUP: &str = "5.5599   slack (MET)";
-const SS_SETUP: &str = "5.0793   slack (MET)";
-const TT_HOLD: &str = "4.3953   slack (MET)";
-const SS_HOLD: &str = "4.8286   slack (MET)";
+const TT_SETUP: &str = "5.4778   slack (MET)";
+const SS_SETUP: &str = "5.2512   slack (MET)";
+const TT_HOLD: &str = "4.4643   slack (MET)";
+const SS_HOLD: &str = "4.6679   slack (MET)";
 
 #[test]
 fn the_case_report_passes_at_both_corners() {
@@ -44,7 +44,7 @@ fn the_case_report_passes_at_both_corners() {
     assert_eq!(c[0].name, "tt_027C_1v80");
     assert_eq!(c[0].rc, "nom");
     assert_eq!(c[1].rc, "max");
-    assert!((c[1].setup_slack - 5.0793).abs() < 1e-9);
+    assert!((c[1].setup_slack - 5.2512).abs() < 1e-9);
 }
 
 #[test]
@@ -74,13 +74,13 @@ fn hold_slack_just_below_zero_fails_at_a_single_corner() {
 
 #[test]
 fn a_limit_slack_just_below_zero_or_a_violator_fails_at_a_single_corner() {
-    let f = faults_after("Slack       1.3999 (MET)", "Slack       -0.0001 (VIOLATED)");
+    let f = faults_after("Slack       1.3858 (MET)", "Slack       -0.0001 (VIOLATED)");
     assert_eq!(f.len(), 1, "{f:?}");
     assert!(
         f[0].contains("tt_027C_1v80") && f[0].contains("max slew"),
         "{f:?}"
     );
-    let f = faults_after("Slack       1.3176 (MET)", "Slack       -0.0001 (VIOLATED)");
+    let f = faults_after("Slack       1.3489 (MET)", "Slack       -0.0001 (VIOLATED)");
     assert!(f.len() == 1 && f[0].contains("ss_125C_1v60"), "{f:?}");
     let f = faults_after(
         "section violators\nend corner ss_125C_1v60",
@@ -134,7 +134,7 @@ fn garbled_or_cut_reports_fail_to_parse() {
     );
     assert!(parse(&r.replace("# lucil-block sta report", "# something else")).is_err());
     assert!(
-        parse(&r.replace(TT_SETUP, "5.55x9   slack (MET)")).is_err(),
+        parse(&r.replace(TT_SETUP, "5.47x8   slack (MET)")).is_err(),
         "unreadable slack"
     );
     assert!(
@@ -145,7 +145,7 @@ fn garbled_or_cut_reports_fail_to_parse() {
         parse(&r.replacen("Corner: tt_027C_1v80", "Corner: ss_125C_1v60", 1)).is_err(),
         "path of another corner"
     );
-    assert!(parse(&r.replace("Slack       1.3999 (MET)", "Slack  oops")).is_err());
+    assert!(parse(&r.replace("Slack       1.3858 (MET)", "Slack  oops")).is_err());
     assert!(parse(&r.replacen(
         "section violators\n",
         "section violators\nwhat is this\n",

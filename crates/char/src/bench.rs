@@ -20,7 +20,7 @@
 
 use crate::netlist::Subckt;
 use crate::ngspice::{self, Job, RunOut};
-use crate::spec::Corner;
+use crate::spec::{Corner, Spec};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -150,7 +150,46 @@ fn f(x: f64) -> String {
     format!("{x:.6e}")
 }
 
+/// One corner's bench, its job and its run (`Bench::run_corners`).
+pub type CornerRun<'a> = (Bench<'a>, Job, Result<RunOut>);
+
 impl<'a> Bench<'a> {
+    /// A bench of `duts` at `points` of one corner, with the specification's slew and delay
+    /// thresholds (per cent in the specification, fractions here).
+    pub fn new(corner: &'a Corner, duts: &'a [Dut], points: &'a [Point], spec: &Spec) -> Bench<'a> {
+        let l = &spec.liberty;
+        Bench {
+            corner,
+            duts,
+            points,
+            slew_span: (l.slew_upper_pct - l.slew_lower_pct) / 100.0,
+            slew_lo: l.slew_lower_pct / 100.0,
+            slew_hi: l.slew_upper_pct / 100.0,
+            delay_th: l.delay_threshold_pct / 100.0,
+        }
+    }
+
+    /// One bench a corner of `duts` at `points`, each deck written into its own fresh folder
+    /// `base/PREFIX-CORNER` and run by ngspice (corners in parallel, one thread a run). Returns
+    /// each corner's bench, job and run, in the order of `corners`.
+    pub fn run_corners(
+        corners: &[&'a Corner],
+        duts: &'a [Dut],
+        points: &'a [Point],
+        spec: &Spec,
+        base: &Path,
+        prefix: &str,
+        title: &str,
+    ) -> Result<Vec<CornerRun<'a>>> {
+        let benches: Vec<Bench> = corners.iter().map(|c| Bench::new(c, duts, points, spec)).collect();
+        let jobs = benches
+            .iter()
+            .map(|b| b.job(&ngspice::fresh_dir(base, &format!("{prefix}-{}", b.corner.name))?, title))
+            .collect::<Result<Vec<_>>>()?;
+        let outs = ngspice::run_all(&jobs);
+        Ok(benches.into_iter().zip(jobs).zip(outs).map(|((b, j), o)| (b, j, o)).collect())
+    }
+
     fn ramp(&self, slew_ns: f64) -> f64 {
         slew_ns * 1e-9 / self.slew_span
     }

@@ -3,7 +3,6 @@
 
 use crate::bench::{Bench, CellPins, Dut, Figures, Point};
 use crate::liberty::{greatest, Library, LogicCell, PhysicalCell, Table};
-use crate::ngspice;
 use crate::spec::{Corner, Spec};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
@@ -97,25 +96,9 @@ pub fn characterise(spec: &Spec, corners: &[&Corner], netlist: &Path, run_base: 
     let dut = Dut::load(netlist, def.name, pins.clone())?;
     let duts = vec![dut];
     let points = grid_points(spec);
-    let benches: Vec<Bench> = corners
-        .iter()
-        .map(|c| Bench {
-            corner: c,
-            duts: &duts,
-            points: &points,
-            slew_span: (spec.liberty.slew_upper_pct - spec.liberty.slew_lower_pct) / 100.0,
-            slew_lo: spec.liberty.slew_lower_pct / 100.0,
-            slew_hi: spec.liberty.slew_upper_pct / 100.0,
-            delay_th: spec.liberty.delay_threshold_pct / 100.0,
-        })
-        .collect();
-    let jobs = benches
-        .iter()
-        .map(|b| b.job(&ngspice::fresh_dir(run_base, &format!("liberty-{}", b.corner.name))?, &format!("lucil liberty bench, {}", def.name)))
-        .collect::<Result<Vec<_>>>()?;
-    let outs = ngspice::run_all(&jobs);
+    let runs = Bench::run_corners(corners, &duts, &points, spec, run_base, "liberty", &format!("lucil liberty bench, {}", def.name))?;
     let mut libs = Vec::new();
-    for (b, o) in benches.iter().zip(outs) {
+    for (b, _, o) in runs {
         let o = o.with_context(|| format!("corner {}", b.corner.name))?;
         let figs = b.figures(&o).with_context(|| format!("corner {}", b.corner.name))?;
         let leak = &b.leakage(&o)?[0];

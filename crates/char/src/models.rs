@@ -56,25 +56,6 @@ pub struct CornerBins {
     pub devices: BTreeMap<String, Vec<Bin>>,
 }
 
-fn logical_lines(text: &str) -> Vec<String> {
-    let mut out: Vec<String> = Vec::new();
-    for raw in text.lines() {
-        let t = raw.trim();
-        if t.is_empty() || t.starts_with('*') {
-            continue;
-        }
-        if let Some(rest) = t.strip_prefix('+') {
-            if let Some(last) = out.last_mut() {
-                last.push(' ');
-                last.push_str(rest);
-            }
-            continue;
-        }
-        out.push(t.to_string());
-    }
-    out
-}
-
 fn unquote(s: &str) -> &str {
     s.trim().trim_matches('"').trim_matches('\'')
 }
@@ -149,7 +130,7 @@ pub fn corner_bins(lib: &Path, section: &str, devices: &[&str]) -> Result<Corner
     let mut models: BTreeMap<String, Vec<Bin>> = BTreeMap::new();
     for f in &files {
         let text = std::fs::read_to_string(f)?;
-        let lines = logical_lines(&text);
+        let lines = crate::netlist::logical_lines(&text);
         let mut in_dev: Option<String> = None;
         for l in &lines {
             let toks: Vec<&str> = l.split_whitespace().collect();

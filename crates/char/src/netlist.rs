@@ -22,8 +22,10 @@ pub struct Subckt {
     pub caps: usize,
 }
 
-/// Join continuation lines (`+`) and drop comments.
-fn logical_lines(text: &str) -> Vec<String> {
+/// Join continuation lines (`+`, trimmed, after one blank) and drop comment and blank lines. A
+/// `+` line with no line before it is kept as it stands. Used for the extracted netlists here and
+/// for the kit's model files (`models`).
+pub(crate) fn logical_lines(text: &str) -> Vec<String> {
     let mut out: Vec<String> = Vec::new();
     for raw in text.lines() {
         let t = raw.trim();
@@ -157,6 +159,12 @@ impl Subckt {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn logical_lines_join_continuations_and_drop_comments() {
+        let t = "+ orphan\n* comment\n\n.model n.1 nmos lmin = 1.5e-07\n+   lmax = 1e-06\n  + wmin=4.2e-07 \nX0 a b\n";
+        assert_eq!(logical_lines(t), ["+ orphan", ".model n.1 nmos lmin = 1.5e-07 lmax = 1e-06 wmin=4.2e-07", "X0 a b"]);
+    }
 
     const EXT: &str = "* NGSPICE file created from inv_x1.ext - technology: sky130A\n\n.subckt inv_x1 A Y VPWR VGND VPB VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1272 pd=1.49 as=0.1272 ps=1.49 w=0.48 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.1908 pd=1.97\n+ as=0.1908 ps=1.97 w=0.72 l=0.15\nC0 Y VPB 0.012f\nC1 VPWR VPB 0.03916f\n.ends\n";
 

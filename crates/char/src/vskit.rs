@@ -6,7 +6,6 @@
 
 use crate::bench::{Bench, CellPins, Dut, Figures, Leakage, Point};
 use crate::liberty::greatest;
-use crate::ngspice;
 use crate::spec::{Corner, Spec};
 use crate::{shown, today, Args};
 use anyhow::{anyhow, bail, Context, Result};
@@ -64,25 +63,9 @@ pub fn run(spec: &Spec, corners: &[&Corner], lucil: &Path, kit: &Path, base: &Pa
         Point { dut: 0, slew_ns: spec.sdc_input_transition, load_pf: spec.sdc_output_load },
         Point { dut: 1, slew_ns: spec.sdc_input_transition, load_pf: spec.sdc_output_load },
     ];
-    let benches: Vec<Bench> = corners
-        .iter()
-        .map(|c| Bench {
-            corner: c,
-            duts: &duts,
-            points: &points,
-            slew_span: (spec.liberty.slew_upper_pct - spec.liberty.slew_lower_pct) / 100.0,
-            slew_lo: spec.liberty.slew_lower_pct / 100.0,
-            slew_hi: spec.liberty.slew_upper_pct / 100.0,
-            delay_th: spec.liberty.delay_threshold_pct / 100.0,
-        })
-        .collect();
-    let jobs = benches
-        .iter()
-        .map(|b| b.job(&ngspice::fresh_dir(base, &format!("vs-kit-{}", b.corner.name))?, "lucil vs-kit bench, inv_x1 and sky130_fd_sc_hd__inv_1"))
-        .collect::<Result<Vec<_>>>()?;
-    let outs = ngspice::run_all(&jobs);
+    let runs = Bench::run_corners(corners, &duts, &points, spec, base, "vs-kit", "lucil vs-kit bench, inv_x1 and sky130_fd_sc_hd__inv_1")?;
     let mut res = Vec::new();
-    for ((b, o), j) in benches.iter().zip(outs).zip(&jobs) {
+    for (b, j, o) in runs {
         let o = o.with_context(|| format!("corner {}", b.corner.name))?;
         let figs = b.figures(&o)?;
         let leak = b.leakage(&o)?;

@@ -4,7 +4,7 @@
 //! shown to have checked the whole cell; any doubt is a failure with its reason.
 
 use crate::layout::{check_gds, check_magic_bbox};
-use crate::tools::{self, absolute, out_dir, run_logged};
+use crate::tools::{self, absolute, out_dir, run_logged, MagicResult};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -128,6 +128,13 @@ fn magic_inner(gds: &Path, top: &str, out: &Path) -> Result<DrcResult> {
     )?;
     r.check_no_kit_cells()?;
     check_magic_bbox(&info, &r.bbox_nm()?)?;
+    let (rules, total) = magic_counts(&r)?;
+    Ok(DrcResult { deck: Deck::Magic, top: top.to_string(), rules, total, problem: None, report: PathBuf::new() })
+}
+
+/// The rule counts and total of a drc.tcl result: the log confirms the drc(full) style, every
+/// RULE line's count parses, and the TOTAL is there and equals the sum of the rules' counts.
+pub fn magic_counts(r: &MagicResult) -> Result<(Vec<RuleCount>, usize)> {
     if !r.log.contains("DRC style is now \"drc(full)\"") {
         bail!("Magic did not confirm the drc(full) style");
     }
@@ -142,7 +149,7 @@ fn magic_inner(gds: &Path, top: &str, out: &Path) -> Result<DrcResult> {
     if sum != total {
         bail!("Magic's rule counts ({sum}) and total ({total}) differ");
     }
-    Ok(DrcResult { deck: Deck::Magic, top: top.to_string(), rules, total, problem: None, report: PathBuf::new() })
+    Ok((rules, total))
 }
 
 /// The sections of the kit's KLayout deck that must have run (it logs each).
@@ -193,10 +200,7 @@ fn klayout_inner(gds: &Path, top: &str, out: &Path, deck: Option<&Path>) -> Resu
     }
     check_klayout_log(&log_text).with_context(|| format!("log {}", log.display()))?;
     let text = std::fs::read_to_string(&report).with_context(|| format!("KLayout wrote no report {}", report.display()))?;
-    let (rep_top, rules) = parse_lyrdb(&text).with_context(|| format!("report {}", report.display()))?;
-    if rep_top != top {
-        bail!("the report's top cell is {rep_top}, not {top}");
-    }
+    let rules = klayout_counts(&text, top).with_context(|| format!("report {}", report.display()))?;
     let total = rules.iter().map(|r| r.count).sum();
     Ok(DrcResult { deck: Deck::Klayout, top: top.to_string(), rules, total, problem: None, report: PathBuf::new() })
 }
@@ -270,6 +274,15 @@ pub fn parse_lyrdb(text: &str) -> Result<(String, Vec<RuleCount>)> {
         }
     }
     Ok((top.to_string(), rules))
+}
+
+/// The rule counts of a KLayout report database, which must be whole and name `top`.
+pub fn klayout_counts(lyrdb: &str, top: &str) -> Result<Vec<RuleCount>> {
+    let (rep_top, rules) = parse_lyrdb(lyrdb)?;
+    if rep_top != top {
+        bail!("the report's top cell is {rep_top}, not {top}");
+    }
+    Ok(rules)
 }
 
 /// Print a result's rule counts and verdict line; exit code 0 only on a pass.
@@ -347,6 +360,31 @@ mod tests {
         }
         assert!(check_klayout_log(&full.replace("release 2024\n", "")).is_err());
         assert!(check_klayout_log(&format!("{full}ERROR: something\n")).is_err());
+    }
+
+    #[test]
+    fn klayout_counts_need_the_top_cell() {
+        assert_eq!(klayout_counts(REPORT, "t").unwrap()[0].count, 1);
+        assert!(klayout_counts(REPORT, "lucil_block").is_err());
+        let clean = REPORT.replace(&REPORT[REPORT.find("  <item>").unwrap()..REPORT.find(" </items>").unwrap()], "");
+        assert!(klayout_counts(&clean, "t").unwrap().is_empty());
+    }
+
+    const STYLE: &str = "DRC style is now \"drc(full)\"\n";
+
+    #[test]
+    fn magic_counts_need_a_total_equal_to_the_rules() {
+        let r = |text: &str, log: &str| magic_counts(&MagicResult::parse(text, log.to_string()));
+        assert_eq!(r("BBOX 0 0 10 10\nTOTAL 0\nDONE\n", STYLE).unwrap().1, 0);
+        let (rules, total) = r("RULE 1 Local interconnect spacing < 0.17um (li.3)\nTOTAL 1\nDONE\n", STYLE).unwrap();
+        assert_eq!((rules[0].rule.as_str(), rules[0].count, total), ("li.3", 1, 1));
+        // No total (cut short), a total other than the sum, a count that does not parse, and a
+        // run whose log does not confirm drc(full).
+        assert!(r("RULE 1 x (li.3)\nDONE\n", STYLE).is_err());
+        assert!(r("TOTAL 0\nRULE 2 x (li.3)\nDONE\n", STYLE).is_err());
+        assert!(r("RULE two x (li.3)\nTOTAL 2\nDONE\n", STYLE).is_err());
+        assert!(r("TOTAL zero\nDONE\n", STYLE).is_err());
+        assert!(r("TOTAL 0\nDONE\n", "").is_err());
     }
 
     #[test]

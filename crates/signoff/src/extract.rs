@@ -13,8 +13,22 @@ use std::process::Command;
 pub enum Mode {
     /// Devices and parasitic capacitance to every node (ext2spice cthresh 0).
     Sim,
-    /// Devices only (ext2spice lvs).
+    /// Devices only (ext2spice lvs), flat: the top `.subckt` holds every device.
     Lvs,
+    /// Devices only (ext2spice lvs), by cell: each subcell that holds devices is a `.subckt` of
+    /// its own and the top instantiates it (ext2spice hierarchy on). Subcells without devices
+    /// (tap, fill1) get no `.subckt`; Magic keeps their connections in the parent's nets.
+    LvsCells,
+}
+
+impl Mode {
+    fn magic_name(self) -> &'static str {
+        match self {
+            Mode::Sim => "sim",
+            Mode::Lvs => "lvs",
+            Mode::LvsCells => "lvs_cells",
+        }
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -60,7 +74,7 @@ pub fn extract(gds: &Path, top: &str, out: &Path, ports: Option<&[String]>, mode
             ("LUCIL_GDS", gds.to_string_lossy().to_string()),
             ("LUCIL_TOP", top.to_string()),
             ("LUCIL_DIR", out.to_string_lossy().to_string()),
-            ("LUCIL_MODE", match mode { Mode::Sim => "sim", Mode::Lvs => "lvs" }.to_string()),
+            ("LUCIL_MODE", mode.magic_name().to_string()),
             ("LUCIL_PORTS", ports.map(|p| p.join(" ")).unwrap_or_default()),
         ],
         &format!("{top}.extract"),
@@ -82,15 +96,35 @@ pub fn extract(gds: &Path, top: &str, out: &Path, ports: Option<&[String]>, mode
             );
         }
     }
-    for d in &s.devices {
-        if !d.model.starts_with("sky130_fd_pr__") {
-            bail!("device {} of the extracted netlist is {}, not one of the kit's sky130_fd_pr__ devices", d.name, d.model);
+    check_devices(&netlist, top, mode)?;
+    Ok(Extracted { netlist_path, netlist, top: top.to_string() })
+}
+
+/// What an extracted netlist may hold. Flat modes: the top's devices are all the kit's
+/// (sky130_fd_pr__). By cell: in every `.subckt`, each device is the kit's or an instance of
+/// another `.subckt` of the same netlist (a cell of the layout). The LVS modes hold no capacitor
+/// in any `.subckt` checked.
+pub fn check_devices(netlist: &Netlist, top: &str, mode: Mode) -> Result<()> {
+    let s = netlist.subckt(top).ok_or_else(|| anyhow!("the extracted netlist has no .subckt {top}"))?;
+    let kit = |m: &str| m.starts_with("sky130_fd_pr__");
+    let checked: Vec<&Subckt> = if mode == Mode::LvsCells { netlist.subckts.iter().collect() } else { vec![s] };
+    for c in checked {
+        for d in &c.devices {
+            let cell = mode == Mode::LvsCells && !d.model.eq_ignore_ascii_case(&c.name) && netlist.subckt(&d.model).is_some();
+            if !kit(&d.model) && !cell {
+                let what = if mode == Mode::LvsCells {
+                    "neither one of the kit's sky130_fd_pr__ devices nor a cell of the netlist"
+                } else {
+                    "not one of the kit's sky130_fd_pr__ devices"
+                };
+                bail!("device {} of .subckt {} of the extracted netlist is {}, {what}", d.name, c.name, d.model);
+            }
+        }
+        if mode != Mode::Sim && !c.caps.is_empty() {
+            bail!("the LVS extraction holds capacitors (in .subckt {})", c.name);
         }
     }
-    if mode == Mode::Lvs && !s.caps.is_empty() {
-        bail!("the LVS extraction holds capacitors");
-    }
-    Ok(Extracted { netlist_path, netlist, top: top.to_string() })
+    Ok(())
 }
 
 /// Turn `mag` (top cell `top`; subcells' .mag files beside it) into `out/TOP.gds` through Magic,
@@ -296,4 +330,29 @@ pub fn sim_check(x: &Extracted, out: &Path) -> Result<Vec<CornerOp>> {
         results.push((corner, vals));
     }
     Ok(results)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CELLS: &str = ".subckt inv_x1 VGND VPWR A Y VPB VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15\n.ends\n.subckt blk a y VPWR VGND\nXu0 VGND VPWR a n1 VPWR VGND inv_x1\nXu1 VGND VPWR n1 y VPWR VGND inv_x1\n.ends\n";
+
+    #[test]
+    fn a_netlist_by_cell_holds_kit_devices_and_its_own_cells_only() {
+        let n = spice::parse(CELLS).unwrap();
+        assert!(check_devices(&n, "blk", Mode::LvsCells).is_ok());
+        // The same netlist is no flat extraction: its top holds cells.
+        assert!(check_devices(&n, "blk", Mode::Lvs).is_err());
+        // A cell the netlist does not define, a device that is not the kit's, a capacitor.
+        let n = spice::parse(&CELLS.replace("n1 y VPWR VGND inv_x1", "n1 y VPWR VGND inv_x2")).unwrap();
+        assert!(check_devices(&n, "blk", Mode::LvsCells).is_err());
+        let n = spice::parse(&CELLS.replace("sky130_fd_pr__pfet_01v8", "pfet")).unwrap();
+        assert!(check_devices(&n, "blk", Mode::LvsCells).is_err());
+        let n = spice::parse(&CELLS.replace("Xu1 ", "C0 n1 VGND 1f\nXu1 ")).unwrap();
+        assert!(check_devices(&n, "blk", Mode::LvsCells).is_err());
+        assert!(check_devices(&n, "blk", Mode::Sim).is_err(), "cells in a flat extraction");
+        let n = spice::parse(CELLS).unwrap();
+        assert!(check_devices(&n, "nosuch", Mode::LvsCells).is_err());
+    }
 }

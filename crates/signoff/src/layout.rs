@@ -108,3 +108,17 @@ pub fn check_magic_bbox(info: &GdsInfo, magic_bbox: &Rect) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn magic_box_must_be_whole_and_hold_the_paint() {
+        let info = GdsInfo { lib: None, top: "t".into(), shapes: 1, paint_bbox: Some(Rect::new(0, 0, 100, 200)) };
+        assert!(check_magic_bbox(&info, &Rect::new(0, 0, 100, 200)).is_ok());
+        // Magic's empty cell (a GDS not read), and a box that misses part of the shapes.
+        assert!(check_magic_bbox(&info, &Rect::new(0, 0, 0, 0)).is_err());
+        assert!(check_magic_bbox(&info, &Rect::new(0, 0, 100, 100)).is_err());
+    }
+}

@@ -1,7 +1,8 @@
 //! netgen LVS with the kit's set-up (sky130A_setup.tcl), run twice: the cell against the
 //! schematic (netgen pairs the top cell's pins by name), and a wrapper on each side that
 //! instantiates the cell by position in the interface's port order, so that two ports swapped
-//! in a `.subckt` line fail. netgen exits 0 when it cannot read a netlist and reports a W or L
+//! in a `.subckt` line fail. A block whose schematic is made of cells is extracted and matched
+//! by cell (see `lvs`). netgen exits 0 when it cannot read a netlist and reports a W or L
 //! fault as "Circuits match uniquely." followed by "Property errors were found.", so the whole
 //! report and log are read: every line that carries a verdict must be one of a known clean set,
 //! and anything else fails.
@@ -110,8 +111,18 @@ fn log_line_suspect(l: &str) -> bool {
         .any(|k| t.contains(k))
 }
 
-/// Judge one netgen run from its log (standard output) and its report file.
-pub fn judge(what: &str, log: &str, report: &str, report_path: &Path) -> NetgenVerdict {
+/// "Circuit 1: A   |Circuit 2: B" -> (A, B).
+fn circuit_pair(header: &str) -> Option<(String, String)> {
+    let (a, b) = header.split_once('|')?;
+    let a = a.trim().strip_prefix("Circuit 1:")?.trim();
+    let b = b.trim().strip_prefix("Circuit 2:")?.trim();
+    Some((a.to_string(), b.to_string()))
+}
+
+/// Judge one netgen run of cell `top` (on both sides) from its log (standard output) and its
+/// report file. The last compared circuit must be `top` on both sides, every compared circuit
+/// must match uniquely, and every pin table must be followed by "Cell pin lists are equivalent.".
+pub fn judge(what: &str, top: &str, log: &str, report: &str, report_path: &Path) -> NetgenVerdict {
     let mut faults = Vec::new();
     // The log: both netlists read, the set-up read, the run finished.
     let reads = log.lines().filter(|l| l.starts_with("Reading netlist file ")).count();
@@ -154,6 +165,9 @@ pub fn judge(what: &str, log: &str, report: &str, report_path: &Path) -> NetgenV
     let mut tables = 0;
     let mut summaries = 0;
     let mut matches = 0;
+    let mut pin_tables = 0;
+    let mut pins_equivalent = 0;
+    let mut last_summary: Option<(String, String)> = None;
     let lines: Vec<&str> = report.lines().collect();
     let mut i = 0;
     while i < lines.len() {
@@ -173,6 +187,9 @@ pub fn judge(what: &str, log: &str, report: &str, report_path: &Path) -> NetgenV
             "Subcircuit pins:" | "Subcircuit summary:" => {
                 if t == "Subcircuit summary:" {
                     summaries += 1;
+                    last_summary = lines.get(i).and_then(|h| circuit_pair(h));
+                } else {
+                    pin_tables += 1;
                 }
                 // Header, a dashed line with "|", rows, a closing dashed line.
                 tables += 1;
@@ -181,11 +198,8 @@ pub fn judge(what: &str, log: &str, report: &str, report_path: &Path) -> NetgenV
                     i += 2; // "Circuit 1: ... |Circuit 2: ..." and "-----|-----"
                 }
             }
-            "Cell pin lists are equivalent." | "Netlists match uniquely." => {
-                if t == "Netlists match uniquely." {
-                    matches += 1;
-                }
-            }
+            "Cell pin lists are equivalent." => pins_equivalent += 1,
+            "Netlists match uniquely." => matches += 1,
             _ if t.starts_with("Final result:") => finals.push(t.to_string()),
             _ if t.starts_with("Device classes ") && t.ends_with(" are equivalent.") => {}
             _ if t.starts_with("Circuit 1 cell sky130_fd_pr__") && t.ends_with(" are black boxes.") => {}
@@ -202,12 +216,24 @@ pub fn judge(what: &str, log: &str, report: &str, report_path: &Path) -> NetgenV
     if summaries == 0 || matches != summaries {
         faults.push(format!("{matches} of {summaries} compared circuits match uniquely"));
     }
+    if pins_equivalent != pin_tables {
+        faults.push(format!("{pins_equivalent} of {pin_tables} pin tables reported equivalent"));
+    }
+    match &last_summary {
+        Some((a, b)) if a == top && b == top => {}
+        Some((a, b)) => faults.push(format!("the last compared circuits are {a} and {b}, not {top}")),
+        None if summaries > 0 => faults.push(format!("no comparison of {top} in the report")),
+        None => {}
+    }
     faults.dedup();
     NetgenVerdict { what: what.to_string(), report: report_path.to_path_buf(), faults }
 }
 
 /// Run netgen's `lvs` on two (file, cell) pairs with the kit's set-up; judge its whole output.
 pub fn netgen(a: (&Path, &str), b: (&Path, &str), out: &Path, tag: &str) -> Result<NetgenVerdict> {
+    if a.1 != b.1 {
+        bail!("netgen is run here on one cell name on both sides, not {} and {}", a.1, b.1);
+    }
     let setup = tools::netgen_setup()?;
     let report = out.join(format!("{tag}.netgen.out"));
     let log = out.join(format!("{tag}.netgen.log"));
@@ -225,12 +251,12 @@ pub fn netgen(a: (&Path, &str), b: (&Path, &str), out: &Path, tag: &str) -> Resu
     let report_text = match std::fs::read_to_string(&report) {
         Ok(t) => t,
         Err(_) => {
-            let mut v = judge(tag, &log_text, "", &report);
+            let mut v = judge(tag, a.1, &log_text, "", &report);
             v.faults.insert(0, format!("netgen wrote no report (log {})", log.display()));
             return Ok(v);
         }
     };
-    let mut v = judge(tag, &log_text, &report_text, &report);
+    let mut v = judge(tag, a.1, &log_text, &report_text, &report);
     if code != 0 {
         v.faults.insert(0, format!("netgen exited with {code}"));
     }
@@ -245,8 +271,32 @@ fn wrapper_text(netlist: &str, cell: &str, ports: &[String]) -> String {
     )
 }
 
+/// The cells that `.subckt cell` of a schematic instantiates: its X devices whose model is a
+/// `.subckt` of the same schematic.
+pub fn schematic_cells(schematic: &spice::Netlist, cell: &str) -> Vec<String> {
+    let mut v: Vec<String> = schematic
+        .subckt(cell)
+        .map(|s| s.devices.iter().filter(|d| !d.model.eq_ignore_ascii_case(cell) && schematic.subckt(&d.model).is_some()).map(|d| d.model.clone()).collect())
+        .unwrap_or_default();
+    v.sort();
+    v.dedup();
+    v
+}
+
 /// LVS of `cell`: `layout` is a GDS or .mag (extracted here with the ports in interface order)
 /// or an extracted SPICE netlist; `schematic` the hand-written one. Reports go into `out`.
+///
+/// A schematic whose `cell` is made of cells (a block: instances of `.subckt`s that the
+/// schematic defines, as `lucil block netlist` writes) is compared by cell, as a library is
+/// signed off: Magic extracts each layout cell that holds devices as a `.subckt` of its own
+/// (`Mode::LvsCells`), netgen matches each against the schematic's cell of the same name (its
+/// devices, W and L, its pins by name), then the block with its cells as black boxes. A fault
+/// inside a cell is then reported against that cell, once, and the block's own comparison is one
+/// of instances and nets. A flat extraction would instead make netgen flatten the schematic's
+/// cells ("Flattening unmatched subcell ..."), which the judge takes for no clean line. Cells
+/// without devices (tap, fill1) get no `.subckt`, and their ties stay in the block's nets. A
+/// layout cell that the schematic lacks (or the reverse) is still flattened by netgen with that
+/// line, and so fails. A schematic of devices only (a cell) is compared with a flat extraction.
 pub fn lvs(layout: &Path, schematic: &Path, cell: &str, ports: &[String], out: &Path) -> Result<LvsResult> {
     let out = out_dir(out)?;
     let mut r = LvsResult { cell: cell.to_string(), problem: None, cell_level: None, wrapper: None, report: PathBuf::new() };
@@ -271,8 +321,11 @@ fn lvs_inner(layout: &Path, schematic: &Path, cell: &str, ports: &[String], out:
     }
     let ext = layout.extension().and_then(|e| e.to_str()).unwrap_or("");
     let layout_netlist = if ext == "gds" || ext == "gds2" || ext == "mag" {
+        let text = std::fs::read_to_string(schematic).with_context(|| format!("reading the schematic {}", schematic.display()))?;
+        let nl = spice::parse(&text).with_context(|| format!("the schematic {} does not parse", schematic.display()))?;
+        let mode = if schematic_cells(&nl, cell).is_empty() { Mode::Lvs } else { Mode::LvsCells };
         let gds = extract::layout_gds(layout, cell, out)?;
-        extract::extract(&gds, cell, &out.join("extract_lvs"), Some(ports), Mode::Lvs)?.netlist_path
+        extract::extract(&gds, cell, &out.join("extract_lvs"), Some(ports), mode)?.netlist_path
     } else {
         absolute(layout)?
     };
@@ -332,7 +385,7 @@ mod tests {
 
     #[test]
     fn clean_verdict_passes() {
-        let v = judge("t", LOG_OK, REP_OK, Path::new("r"));
+        let v = judge("t", "inv_x1", LOG_OK, REP_OK, Path::new("r"));
         assert!(v.pass(), "{:?}", v.faults);
     }
 
@@ -340,28 +393,73 @@ mod tests {
     fn property_errors_fail_though_circuits_match() {
         let rep = REP_OK.replace("Netlists match uniquely.", "Netlists match uniquely with property errors.\nsky130_fd_pr__nfet_01v8:0 vs. sky130_fd_pr__nfet_01v8:MN:\n w circuit1: 0.48   circuit2: 0.485   (delta=1.04%, cutoff=1%)")
             + "\nThe following cells had property errors:\n inv_x1\n";
-        let v = judge("t", LOG_OK, &rep, Path::new("r"));
+        let v = judge("t", "inv_x1", LOG_OK, &rep, Path::new("r"));
         assert!(!v.pass());
     }
 
     #[test]
     fn pin_mismatch_and_other_finals_fail() {
         let rep = REP_OK.replace("A |A", "p2 |p1 **Mismatch**").replace("Final result: Circuits match uniquely.", "Final result: Top level cell failed pin matching.");
-        assert!(!judge("t", LOG_OK, &rep, Path::new("r")).pass());
+        assert!(!judge("t", "inv_x1", LOG_OK, &rep, Path::new("r")).pass());
         let rep = REP_OK.replace("Final result: Circuits match uniquely.", "Final result: Circuits match with symmetries.");
-        assert!(!judge("t", LOG_OK, &rep, Path::new("r")).pass());
+        assert!(!judge("t", "inv_x1", LOG_OK, &rep, Path::new("r")).pass());
+    }
+
+    // The shape of netgen 1.5's report on a block of cells: the cell's comparison, then the
+    // block's with the cell as a black box (cut from a run on the routed block).
+    const LOG_HIER: &str = "Reading netlist file a.spice\nReading netlist file b.spice\nReading setup file s.tcl\nCircuit 1 contains 2 devices, Circuit 2 contains 2 devices.\nCircuit 1 contains 12 devices, Circuit 2 contains 12 devices.\nLVS Done.\n";
+    const REP_HIER: &str = "\nSubcircuit summary:\nCircuit 1: inv_x1 |Circuit 2: inv_x1\n-----|-----\nsky130_fd_pr__nfet_01v8 (1) |sky130_fd_pr__nfet_01v8 (1)\nNumber of devices: 2 |Number of devices: 2\n---------\nNetlists match uniquely.\n\nSubcircuit pins:\nCircuit 1: inv_x1 |Circuit 2: inv_x1\n-----|-----\nA |A\n---------\nCell pin lists are equivalent.\nDevice classes inv_x1 and inv_x1 are equivalent.\n\nSubcircuit summary:\nCircuit 1: lucil_block |Circuit 2: lucil_block\n-----|-----\ninv_x1 (12) |inv_x1 (12)\nNumber of devices: 12 |Number of devices: 12\n---------\nNetlists match uniquely.\n\nSubcircuit pins:\nCircuit 1: lucil_block |Circuit 2: lucil_block\n-----|-----\na |a\n---------\nCell pin lists are equivalent.\nDevice classes lucil_block and lucil_block are equivalent.\n\nFinal result: Circuits match uniquely.\n.\n";
+
+    #[test]
+    fn a_block_of_cells_passes_and_its_faults_fail() {
+        let j = |log: &str, rep: &str, top: &str| judge("t", top, log, rep, Path::new("r"));
+        assert!(j(LOG_HIER, REP_HIER, "lucil_block").pass(), "{:?}", j(LOG_HIER, REP_HIER, "lucil_block").faults);
+        // The report of another top cell, or one whose last comparison is a cell, fails.
+        assert!(!j(LOG_HIER, REP_HIER, "other_top").pass());
+        let cut = &REP_HIER[..REP_HIER.find("Subcircuit summary:\nCircuit 1: lucil_block").unwrap()];
+        assert!(!j(LOG_HIER, &format!("{cut}Final result: Circuits match uniquely.\n"), "lucil_block").pass());
+        // A cell with property errors fails though the block's final result matches.
+        let rep = REP_HIER.replacen("Netlists match uniquely.", "Netlists match uniquely with property errors.\n w circuit1: 0.48   circuit2: 0.49   (delta=2.06%, cutoff=1%)", 1);
+        assert!(!j(LOG_HIER, &rep, "lucil_block").pass());
+        let rep = format!("{REP_HIER}\nThe following cells had property errors:\n inv_x1\n");
+        assert!(!j(LOG_HIER, &rep, "lucil_block").pass());
+        let rep = REP_HIER.replace("Final result: Circuits match uniquely.", "Final result: Circuits match uniquely.\nProperty errors were found.");
+        assert!(!j(LOG_HIER, &rep, "lucil_block").pass());
+        // Unequal device counts, a block that does not match, symmetries, a missing pin verdict,
+        // a cell flattened by netgen.
+        let log = LOG_HIER.replace("12 devices, Circuit 2 contains 12", "12 devices, Circuit 2 contains 11");
+        assert!(!j(&log, REP_HIER, "lucil_block").pass());
+        let rep = REP_HIER.replace("Final result: Circuits match uniquely.", "Final result: Netlists do not match.");
+        assert!(!j(LOG_HIER, &rep, "lucil_block").pass());
+        let rep = REP_HIER.replace("Final result: Circuits match uniquely.", "Final result: Circuits match correctly.");
+        assert!(!j(LOG_HIER, &rep, "lucil_block").pass());
+        let rep = REP_HIER.replacen("Netlists match uniquely.", "Netlists match with symmetries.", 2);
+        assert!(!j(LOG_HIER, &rep, "lucil_block").pass());
+        let rep = REP_HIER.replacen("Cell pin lists are equivalent.\n", "", 1);
+        assert!(!j(LOG_HIER, &rep, "lucil_block").pass());
+        let rep = REP_HIER.replace("\nSubcircuit summary:\nCircuit 1: lucil_block", "Flattening unmatched subcell inv_x1 in circuit lucil_block (1)(12 instances)\n\nSubcircuit summary:\nCircuit 1: lucil_block");
+        assert!(!j(LOG_HIER, &rep, "lucil_block").pass());
+        assert!(!j("", "", "lucil_block").pass());
+    }
+
+    #[test]
+    fn the_cells_of_a_schematic() {
+        let b = spice::parse(".subckt inv_x1 A Y VPWR VGND VPB VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n.subckt blk a y VPWR VGND\nXu0 a n1 VPWR VGND VPWR VGND inv_x1\nXu1 n1 y VPWR VGND VPWR VGND inv_x1\n.ends\n").unwrap();
+        assert_eq!(schematic_cells(&b, "blk"), ["inv_x1"]);
+        assert!(schematic_cells(&b, "inv_x1").is_empty());
+        assert!(schematic_cells(&b, "nosuch").is_empty());
     }
 
     #[test]
     fn unknown_lines_and_unread_netlists_fail() {
         let rep = REP_OK.replace("Cell pin lists are equivalent.", "Something netgen never said.");
-        assert!(!judge("t", LOG_OK, &rep, Path::new("r")).pass());
+        assert!(!judge("t", "inv_x1", LOG_OK, &rep, Path::new("r")).pass());
         let log = LOG_OK.replace("Reading netlist file b.spice\n", "Reading netlist file b.spice\nIgnoring line starting with token: garbage\nFile b.spice read with 1 warning.\n");
-        assert!(!judge("t", &log, REP_OK, Path::new("r")).pass());
+        assert!(!judge("t", "inv_x1", &log, REP_OK, Path::new("r")).pass());
         let log = LOG_OK.replace("LVS Done.\n", "Cannot find cell inv_x1 in file b.spice\n");
-        assert!(!judge("t", &log, "", Path::new("r")).pass());
+        assert!(!judge("t", "inv_x1", &log, "", Path::new("r")).pass());
         // Both sides empty: netgen "matches" two empty circuits.
         let log = LOG_OK.replace("2 devices, Circuit 2 contains 2 devices", "0 devices, Circuit 2 contains 0 devices");
-        assert!(!judge("t", &log, REP_OK, Path::new("r")).pass());
+        assert!(!judge("t", "inv_x1", &log, REP_OK, Path::new("r")).pass());
     }
 }

@@ -2,13 +2,15 @@
 
 A chain of twelve `inv_x1` from input port `a` to output port `y` (`flow/block/lucil_block.v`,
 written by hand), placed and routed by OpenROAD 26Q2 on `lucil7t` rows with `tap` and `fill1`
-(`flow/block/pnr.tcl`). Gates in `flow/block.mk`, judged by `lucil block ...`
-(`crates/block`).
+(`flow/block/pnr.tcl`). Gates in `flow/block.mk`: tap spacing and timing judged by
+`lucil block ...` (`crates/block`), DRC and LVS of the merged GDS by the cells' sign-off gates
+`lucil drc both` and `lucil lvs` (`crates/signoff`).
 
-Every figure below comes from one run on 2026-12-17 of
-`make block-check BUILD=<run folder> BLOCK_LIB_DIR=<development Liberty> BLOCK_INV_SPICE=<development schematic>`
-(the cells from `lucil build` of that day's working tree), except the LVS line, which is
-from a later run with the lab's schematic. See "Not yet run" for what these runs did not use.
+Every figure below comes from one run on 2026-12-17 of `make block-check BUILD=<run folder>`
+with the Makefile's defaults: the committed Liberty files `views/lib/lucil_tt_027C_1v80.lib`
+and `views/lib/lucil_ss_125C_1v60.lib`, the lab's schematic `labs/inv_x1/inv_x1.spice`, and the
+cells from `lucil build` of that day's working tree (on commit edcf6f4, with the change that moved
+the block's DRC and LVS onto the sign-off gates). The run took 22 s of wall time here.
 
 ## Floorplan and cells
 | item | value |
@@ -49,13 +51,11 @@ constraints` compared these with spec/lucil-spec.toml: equal.
 
 | corner | RC | setup slack (ns) | hold slack (ns) | limit violators |
 |---|---|---|---|---|
-| tt_027C_1v80 | nom | 5.5599 | 4.3953 | 0 |
-| ss_125C_1v60 | max | 5.0793 | 4.8286 | 0 |
+| tt_027C_1v80 | nom | 5.4778 | 4.4643 | 0 |
+| ss_125C_1v60 | max | 5.2512 | 4.6679 | 0 |
 
-These slacks were computed with a development Liberty written by hand for the flow's own
-testing (not Lucil's characterised `views/lib` files, which did not exist at the time of the
-run). They show that the flow runs; they are not figures of `inv_x1`. The gate is to be rerun
-with `views/lib/lucil_tt_027C_1v80.lib` and `lucil_ss_125C_1v60.lib`.
+Worst setup slack at ss_125C_1v60, worst hold slack at tt_027C_1v80 (`lucil block sta`,
+PASS). The report of this run is kept as `tests/cases/block/sta_report.rpt`.
 
 ## DRC and LVS
 Merged GDS: Magic 8.3.629 reads the kit's tech LEF, the cells' GDS and the routed DEF
@@ -63,17 +63,13 @@ Merged GDS: Magic 8.3.629 reads the kit's tech LEF, the cells' GDS and the route
 
 | check | result | command |
 |---|---|---|
-| Magic `drc(full)` | 0 errors | `make block-drc` (`flow/block/drc_magic.tcl`) |
-| KLayout 0.30.8, `sky130A_mr.drc`, feol beol offgrid | 0 items (FEOL, BEOL, OFFGRID sections ran) | `make block-drc` |
-| netgen 1.5.321, kit set-up, Magic extraction vs. netlist | Circuits match uniquely, 12 devices in lucil_block | `make block-lvs` |
+| Magic `drc(full)` | 0 errors | `make block-drc` (`lucil drc both`) |
+| KLayout 0.30.8, `sky130A_mr.drc`, feol beol offgrid | 0 items (FEOL, BEOL, OFFGRID sections ran) | `make block-drc` (`lucil drc both`) |
+| netgen 1.5.321, kit set-up, Magic extraction by cell vs. netlist | Circuits match uniquely: inv_x1 (2 devices), then lucil_block (12 inv_x1), by name and through the positional wrapper | `make block-lvs` (`lucil lvs`) |
 
 The LVS reference is the block's Verilog through `lucil block netlist` with the lab's
-hand-written schematic `labs/inv_x1/inv_x1.spice`: match as in the table, from a second run the
-same day, `make block-lvs BUILD=<run folder> BLOCK_LIB_DIR=<development Liberty>` (the schematic
-taken from the tree).
+hand-written schematic. Magic extracts each layout cell that holds devices as a `.subckt` of
+its own (tap and fill1 hold none and get none), and netgen matches the cell and then the block.
 
 ## Not yet run or not built
-- Timing with Lucil's own Liberty files (see above).
 - Block hold at ff_n40C_1v95 (specification, section 5): not built.
-- The whole flow after `cells` took under a minute here (OpenROAD about 1 s, KLayout DRC
-  about 5 s); not yet timed inside `.ci/run`.
