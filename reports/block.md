@@ -9,8 +9,8 @@ written by hand), placed and routed by OpenROAD 26Q2 on `lucil7t` rows with `tap
 Every figure below comes from one run on 2026-12-17 of `make block-check BUILD=<run folder>`
 with the Makefile's defaults: the committed Liberty files `views/lib/lucil_tt_027C_1v80.lib`
 and `views/lib/lucil_ss_125C_1v60.lib`, the lab's schematic `labs/inv_x1/inv_x1.spice`, and the
-cells from `lucil build` of that day's working tree (on commit edcf6f4, with the change that moved
-the block's DRC and LVS onto the sign-off gates). The run took 22 s of wall time here.
+cells from `lucil build` of the working tree that was then committed as 092d28d (the commit that
+moved the block's DRC and LVS onto the sign-off gates). The run took 22 s of wall time here.
 
 ## Floorplan and cells
 | item | value |
