@@ -27,6 +27,9 @@ pub struct Corner {
     pub rc: String,
     pub setup_slack: f64,
     pub hold_slack: f64,
+    /// The marks OpenSTA printed beside the slacks: true for (MET), false for (VIOLATED).
+    pub setup_met: bool,
+    pub hold_met: bool,
     pub arrival_max: f64,
     pub limits: Vec<LimitCheck>,
     pub violators: usize,
@@ -66,15 +69,19 @@ fn slack_line(l: &str) -> Option<Result<(f64, bool)>> {
     } else {
         return None;
     };
-    Some(
-        num.trim()
-            .parse::<f64>()
-            .map(|v| (v, met))
-            .with_context(|| format!("slack line '{t}'")),
-    )
+    Some(finite(num.trim()).map(|v| (v, met)).with_context(|| format!("slack line '{t}'")))
 }
 
-fn path_section(lines: &[&str], corner: &str, kind: &str) -> Result<(f64, f64)> {
+/// A number that OpenSTA printed: it must parse and be finite (a `nan` or `inf` is refused).
+fn finite(s: &str) -> Result<f64> {
+    let v: f64 = s.parse().with_context(|| format!("'{s}' is not a number"))?;
+    if !v.is_finite() {
+        bail!("'{s}' is not a finite number");
+    }
+    Ok(v)
+}
+
+fn path_section(lines: &[&str], corner: &str, kind: &str) -> Result<(f64, bool, f64)> {
     let want_type = if kind == "setup" {
         "Path Type: max"
     } else {
@@ -109,18 +116,23 @@ fn path_section(lines: &[&str], corner: &str, kind: &str) -> Result<(f64, f64)> 
             if met { "MET" } else { "VIOLATED" }
         );
     }
-    let arrival = lines
+    // Every arrival line must read as a finite number; the first is the path's arrival.
+    let arrivals: Vec<f64> = lines
         .iter()
         .filter(|l| l.trim_end().ends_with("data arrival time"))
-        .filter_map(|l| {
-            l.split_whitespace()
+        .map(|l| {
+            let w = l
+                .split_whitespace()
                 .rev()
                 .nth(3)
-                .and_then(|x| x.parse::<f64>().ok())
+                .ok_or_else(|| anyhow!("corner {corner} {kind}: arrival line '{}' has no value", l.trim()))?;
+            finite(w).with_context(|| format!("corner {corner} {kind}: arrival line '{}'", l.trim()))
         })
-        .next()
+        .collect::<Result<_>>()?;
+    let arrival = *arrivals
+        .first()
         .ok_or_else(|| anyhow!("corner {corner} {kind}: no data arrival time"))?;
-    Ok((s, arrival.abs()))
+    Ok((s, met, arrival.abs()))
 }
 
 fn limits_section(lines: &[&str], corner: &str) -> Result<Vec<LimitCheck>> {
@@ -144,17 +156,10 @@ fn limits_section(lines: &[&str], corner: &str) -> Result<Vec<LimitCheck>> {
             None => bail!("corner {corner} limits: unparsed line '{t}'"),
         };
         if let Some(rest) = t.strip_prefix(k.as_str()) {
-            *lim = Some(
-                rest.trim()
-                    .parse()
-                    .with_context(|| format!("corner {corner}: limit line '{t}'"))?,
-            );
+            *lim = Some(finite(rest.trim()).with_context(|| format!("corner {corner}: limit line '{t}'"))?);
         } else if let Some(rest) = t.strip_prefix("Slack") {
             let mut w = rest.split_whitespace();
-            let v: f64 = w
-                .next()
-                .ok_or_else(|| anyhow!("corner {corner}: empty Slack line"))?
-                .parse()
+            let v: f64 = finite(w.next().ok_or_else(|| anyhow!("corner {corner}: empty Slack line"))?)
                 .with_context(|| format!("corner {corner}: Slack line '{t}'"))?;
             let mark = w.next().unwrap_or("");
             if (mark == "(MET)") != (v >= 0.0) || !(mark == "(MET)" || mark == "(VIOLATED)") {
@@ -258,8 +263,8 @@ pub fn parse(text: &str) -> Result<Vec<Corner>> {
                 body.len()
             }]
         };
-        let (setup_slack, arrival_max) = path_section(sec(0), &name, "setup")?;
-        let (hold_slack, _) = path_section(sec(1), &name, "hold")?;
+        let (setup_slack, setup_met, arrival_max) = path_section(sec(0), &name, "setup")?;
+        let (hold_slack, hold_met, _) = path_section(sec(1), &name, "hold")?;
         let limits = limits_section(sec(2), &name)?;
         let violators = violators_section(sec(3), &name)?;
         if corners.iter().any(|c: &Corner| c.name == name) {
@@ -270,6 +275,8 @@ pub fn parse(text: &str) -> Result<Vec<Corner>> {
             rc,
             setup_slack,
             hold_slack,
+            setup_met,
+            hold_met,
             arrival_max,
             limits,
             violators,
@@ -279,20 +286,31 @@ pub fn parse(text: &str) -> Result<Vec<Corner>> {
     Ok(corners)
 }
 
-/// The corner with the least setup slack (first on ties).
-pub fn worst_setup(c: &[Corner]) -> Option<&Corner> {
+/// Whether slack `a` is worse than `b`: a slack that is not a finite number is worse than any
+/// number, so that the worst corner does not depend on the order of the corners.
+fn worse(a: f64, b: f64) -> bool {
+    match (a.is_finite(), b.is_finite()) {
+        (false, true) => true,
+        (true, false) | (false, false) => false,
+        (true, true) => a < b,
+    }
+}
+
+fn worst_by(c: &[Corner], slack: impl Fn(&Corner) -> f64) -> Option<&Corner> {
     c.iter().fold(None, |b: Option<&Corner>, x| match b {
-        Some(b) if b.setup_slack <= x.setup_slack => Some(b),
+        Some(b) if !worse(slack(x), slack(b)) => Some(b),
         _ => Some(x),
     })
 }
 
-/// The corner with the least hold slack (first on ties).
+/// The corner with the least setup slack (a non-finite slack counts as the least; first on ties).
+pub fn worst_setup(c: &[Corner]) -> Option<&Corner> {
+    worst_by(c, |x| x.setup_slack)
+}
+
+/// The corner with the least hold slack (a non-finite slack counts as the least; first on ties).
 pub fn worst_hold(c: &[Corner]) -> Option<&Corner> {
-    c.iter().fold(None, |b: Option<&Corner>, x| match b {
-        Some(b) if b.hold_slack <= x.hold_slack => Some(b),
-        _ => Some(x),
-    })
+    worst_by(c, |x| x.hold_slack)
 }
 
 /// Judge the parsed report: the list of faults (empty when timing is met at every corner).
@@ -304,20 +322,22 @@ pub fn judge(corners: &[Corner], lim: &SpecLimits) -> Vec<String> {
         }
     }
     for c in corners {
-        if c.setup_slack < 0.0 {
-            f.push(format!(
-                "corner {}: setup slack {:.4} < 0",
-                c.name, c.setup_slack
-            ));
-        }
-        if c.hold_slack < 0.0 {
-            f.push(format!(
-                "corner {}: hold slack {:.4} < 0",
-                c.name, c.hold_slack
-            ));
+        for (kind, s, met) in [("setup", c.setup_slack, c.setup_met), ("hold", c.hold_slack, c.hold_met)] {
+            if !s.is_finite() {
+                f.push(format!("corner {}: {kind} slack {s} is not a finite number", c.name));
+            } else if s < 0.0 {
+                f.push(format!("corner {}: {kind} slack {s:.4} < 0", c.name));
+            } else if !met {
+                f.push(format!("corner {}: {kind} slack {s:.4} marked VIOLATED", c.name));
+            }
         }
         for l in &c.limits {
-            if l.slack < 0.0 {
+            if !l.slack.is_finite() || !l.limit.is_finite() {
+                f.push(format!(
+                    "corner {}: {} slack {} or limit {} is not a finite number",
+                    c.name, l.kind, l.slack, l.limit
+                ));
+            } else if l.slack < 0.0 {
                 f.push(format!(
                     "corner {}: {} slack {:.4} < 0",
                     c.name, l.kind, l.slack

@@ -46,10 +46,9 @@ pub struct RowReport {
     pub y: i64,
     pub width: i64,
     pub taps: usize,
-    /// Largest distance between neighbouring tap centres (0 with fewer than two taps).
-    pub max_gap: i64,
-    pub left_end: i64,
-    pub right_end: i64,
+    /// (largest distance between neighbouring tap centres, 0 with one tap; left end to the
+    /// first tap centre; last tap centre to the right end), or None for a row with no tap.
+    pub distances: Option<(i64, i64, i64)>,
     /// None when the row is closed, else what is wrong.
     pub closure: Option<String>,
 }
@@ -62,22 +61,31 @@ pub struct Report {
     pub faults: Vec<String>,
 }
 
-/// The row whose tap gap is largest (first such row on ties).
-pub fn largest_gap(rows: &[RowReport]) -> Option<&RowReport> {
-    rows.iter()
-        .fold(None, |best: Option<&RowReport>, r| match best {
-            Some(b) if b.max_gap >= r.max_gap => Some(b),
-            _ => Some(r),
-        })
+/// The row that is worst by `key` (the greatest; a row with no tap is worse than any; first on
+/// ties), whatever the order of the rows.
+fn largest_by(rows: &[RowReport], key: impl Fn(&(i64, i64, i64)) -> i64) -> Option<&RowReport> {
+    // None (no tap) sorts above every distance.
+    let k = |r: &RowReport| r.distances.as_ref().map(&key);
+    let worse = |a: Option<i64>, b: Option<i64>| match (a, b) {
+        (None, Some(_)) => true,
+        (Some(x), Some(y)) => x > y,
+        _ => false,
+    };
+    rows.iter().fold(None, |best: Option<&RowReport>, r| match best {
+        Some(b) if !worse(k(r), k(b)) => Some(b),
+        _ => Some(r),
+    })
 }
 
-/// The row with the largest distance from a row end to its nearest tap centre.
+/// The row whose tap gap is largest (a row with no tap first; first such row on ties).
+pub fn largest_gap(rows: &[RowReport]) -> Option<&RowReport> {
+    largest_by(rows, |d| d.0)
+}
+
+/// The row with the largest distance from a row end to its nearest tap centre (a row with no
+/// tap first; first on ties).
 pub fn largest_end(rows: &[RowReport]) -> Option<&RowReport> {
-    rows.iter()
-        .fold(None, |best: Option<&RowReport>, r| match best {
-            Some(b) if b.left_end.max(b.right_end) >= r.left_end.max(r.right_end) => Some(b),
-            _ => Some(r),
-        })
+    largest_by(rows, |d| d.1.max(d.2))
 }
 
 fn to_dbu(um: f64, dbu: i64) -> i64 {
@@ -155,14 +163,14 @@ pub fn check(def: &Def, widths: &BTreeMap<String, f64>, lim: &Limits) -> Result<
         if closure.is_none() && at != x1 {
             closure = Some(format!("cells end at {at}, the row at {x1}"));
         }
-        let (gap, l, rr) = match row_distances(r.x, x1, &centres) {
-            Some(d) => d,
-            None => {
-                faults.push(format!("row {} has no tap", r.name));
-                (i64::MAX, i64::MAX, i64::MAX)
-            }
-        };
-        if !centres.is_empty() {
+        let distances = row_distances(r.x, x1, &centres);
+        if distances.is_none() {
+            faults.push(format!(
+                "row {} has no tap: no point of it is within reach of a tap in its own row",
+                r.name
+            ));
+        }
+        if let Some((gap, l, rr)) = distances {
             if gap > max_gap {
                 faults.push(format!(
                     "row {}: taps {} apart > {}",
@@ -196,9 +204,7 @@ pub fn check(def: &Def, widths: &BTreeMap<String, f64>, lim: &Limits) -> Result<
             y: r.y,
             width: x1 - r.x,
             taps: centres.len(),
-            max_gap: gap,
-            left_end: l,
-            right_end: rr,
+            distances,
             closure,
         });
     }
@@ -219,9 +225,6 @@ pub fn check(def: &Def, widths: &BTreeMap<String, f64>, lim: &Limits) -> Result<
 }
 
 pub fn um(v: i64, dbu: i64) -> String {
-    if v == i64::MAX {
-        return "none".into();
-    }
     format!("{:.3}", v as f64 / dbu as f64)
 }
 
@@ -234,15 +237,16 @@ impl Report {
             lim.max_spacing_um, lim.max_end_distance_um
         ));
         for r in &self.rows {
+            let dist = match r.distances {
+                Some((g, l, rr)) => format!("max_gap {} left_end {} right_end {}", um(g, d), um(l, d), um(rr, d)),
+                None => "no tap in the row (FAULT)".to_string(),
+            };
             s.push_str(&format!(
-                "row {} y {} width {} taps {} max_gap {} left_end {} right_end {} closed {}\n",
+                "row {} y {} width {} taps {} {dist} closed {}\n",
                 r.name,
                 um(r.y, d),
                 um(r.width, d),
                 r.taps,
-                um(r.max_gap, d),
-                um(r.left_end, d),
-                um(r.right_end, d),
                 if r.closure.is_none() { "yes" } else { "no" }
             ));
         }
@@ -252,19 +256,15 @@ impl Report {
             .map(|(k, v)| format!("{k} {v}"))
             .collect();
         s.push_str(&format!("cells {}\n", counts.join(" ")));
+        let shown = |r: &RowReport, f: &dyn Fn(&(i64, i64, i64)) -> i64| match &r.distances {
+            Some(x) => um(f(x), d),
+            None => "unbounded (no tap)".to_string(),
+        };
         if let Some(r) = largest_gap(&self.rows) {
-            s.push_str(&format!(
-                "largest_tap_gap_um {} row {}\n",
-                um(r.max_gap, d),
-                r.name
-            ));
+            s.push_str(&format!("largest_tap_gap_um {} row {}\n", shown(r, &|x| x.0), r.name));
         }
         if let Some(r) = largest_end(&self.rows) {
-            s.push_str(&format!(
-                "largest_end_distance_um {} row {}\n",
-                um(r.left_end.max(r.right_end), d),
-                r.name
-            ));
+            s.push_str(&format!("largest_end_distance_um {} row {}\n", shown(r, &|x| x.1.max(x.2)), r.name));
         }
         for f in &self.faults {
             s.push_str(&format!("FAULT {f}\n"));
@@ -325,7 +325,7 @@ mod tests {
         let d = parse(&row_def(100, &[9200, 36340], 2300)).unwrap();
         let r = check(&d, &widths(), &LIM).unwrap();
         assert!(r.faults.is_empty(), "{:?}", r.faults);
-        assert_eq!(r.rows[0].max_gap, 27140);
+        assert_eq!(r.rows[0].distances.unwrap().0, 27140);
     }
 
     #[test]
@@ -333,7 +333,7 @@ mod tests {
         // Centres exactly 27.600 um apart (limit) pass; the check is exact in DBU.
         let at = row_def(100, &[9200, 36800], 2300);
         let r = check(&parse(&at).unwrap(), &widths(), &LIM).unwrap();
-        assert_eq!(r.rows[0].max_gap, 27600);
+        assert_eq!(r.rows[0].distances.unwrap().0, 27600);
         assert!(r.faults.is_empty(), "{:?}", r.faults);
         // A limit of 27.595 (a tap 27.600 apart is then 5 nm past it) fails.
         let tight = Limits {
@@ -445,9 +445,7 @@ mod tests {
             y: 0,
             width: 0,
             taps: 2,
-            max_gap: gap,
-            left_end: l,
-            right_end: r,
+            distances: Some((gap, l, r)),
             closure: None,
         }
     }
@@ -466,6 +464,50 @@ mod tests {
         assert_eq!(largest_end(&[c, b]).unwrap().name, "c");
         let (g, l, r) = row_distances(0, 100, &[70, 10, 40]).unwrap();
         assert_eq!((g, l, r), (30, 10, 30));
+        // A row with no tap is the worst row, in either place.
+        let none = RowReport { distances: None, taps: 0, ..rr("none", 0, 0, 0) };
+        let b = rr("b", 20, 9, 3);
+        assert_eq!(largest_gap(&[none.clone(), b.clone()]).unwrap().name, "none");
+        assert_eq!(largest_gap(&[b.clone(), none.clone()]).unwrap().name, "none");
+        assert_eq!(largest_end(&[none.clone(), b.clone()]).unwrap().name, "none");
+        assert_eq!(largest_end(&[b, none]).unwrap().name, "none");
+    }
+
+    /// One row, 100 sites (46.00 um): a tap at 9200 DBU (centre 9.43 um) and a second tap
+    /// whose centre lies `right_end` DBU from the row's right end; one inverter, no fill (the
+    /// row is then not closed, which the check reports apart).
+    fn right_end_def(right_end: i64) -> String {
+        let x = 46000 - right_end - 230;
+        format!(
+            "DESIGN s ;\nUNITS DISTANCE MICRONS 1000 ;\nROW R0 lucil7t 0 0 N DO 100 BY 1 STEP 460 0 ;\n\
+             COMPONENTS 3 ;\n- t1 tap + FIXED ( 9200 0 ) N ;\n- t2 tap + FIXED ( {x} 0 ) N ;\n\
+             - u1 inv_x1 + PLACED ( 20000 0 ) N ;\nEND COMPONENTS\nEND DESIGN\n"
+        )
+    }
+
+    #[test]
+    fn right_end_at_the_limit_passes_and_just_past_it_fails() {
+        let at = check(&parse(&right_end_def(13800)).unwrap(), &widths(), &LIM).unwrap();
+        assert_eq!(at.rows[0].distances.unwrap().2, 13800);
+        assert!(!at.faults.iter().any(|f| f.contains("right end")), "{:?}", at.faults);
+        let past = check(&parse(&right_end_def(13805)).unwrap(), &widths(), &LIM).unwrap();
+        assert_eq!(past.rows[0].distances.unwrap().2, 13805);
+        let f: Vec<&String> = past.faults.iter().filter(|f| f.contains("right end")).collect();
+        assert_eq!(f.len(), 1, "{:?}", past.faults);
+        assert!(f[0].contains("13.805") && f[0].contains("13.800"), "{f:?}");
+        // The left end and the gap of the same row are inside their limits.
+        assert!(!past.faults.iter().any(|f| f.contains("left end") || f.contains("apart")), "{:?}", past.faults);
+    }
+
+    #[test]
+    fn a_row_with_no_tap_is_a_fault_with_its_reason() {
+        let d = parse(&row_def(20, &[], 460)).unwrap();
+        let r = check(&d, &widths(), &LIM).unwrap();
+        assert!(r.faults.iter().any(|f| f.contains("has no tap") && f.contains("within reach")), "{:?}", r.faults);
+        let text = r.text(&LIM);
+        assert!(!text.contains("none"), "{text}");
+        assert!(text.contains("no tap in the row (FAULT)") && text.contains("unbounded (no tap)"), "{text}");
+        assert!(text.ends_with("taps: FAIL\n"), "{text}");
     }
 
     #[test]

@@ -8,10 +8,8 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use lucil_testsupport::{repo_root as root, run_dir};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
 
 fn magicrc() -> String {
     format!(
@@ -62,8 +60,7 @@ fn reference(out: &Path) -> PathBuf {
 
 #[test]
 fn the_block_routes_with_taps_in_reach_and_a_moved_cell_fails_drc() {
-    let base = std::env::temp_dir().join(format!("lucil-block-flow-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&base);
+    let base = run_dir("block-flow");
     let cells = base.join("cells");
     let run = base.join("run");
     std::fs::create_dir_all(&cells).unwrap();

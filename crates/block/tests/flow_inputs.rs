@@ -5,16 +5,11 @@
 
 use std::path::PathBuf;
 use std::process::Command;
+use lucil_testsupport::{repo_root as root, run_dir};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
 
 fn empty_dir(tag: &str) -> PathBuf {
-    let d = std::env::temp_dir().join(format!("lucil-block-inputs-{}-{tag}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&d);
-    std::fs::create_dir_all(&d).unwrap();
-    d
+    run_dir(&format!("block-inputs-{tag}"))
 }
 
 fn run(cmd: &mut Command) -> (bool, String) {
@@ -31,9 +26,6 @@ fn run(cmd: &mut Command) -> (bool, String) {
     )
 }
 
-fn pdk_root() -> String {
-    std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the sky130A kit")
-}
 
 #[test]
 fn sta_stops_without_liberty() {
@@ -57,7 +49,7 @@ fn place_and_route_stops_without_the_cells() {
         .arg(root().join("flow/block/pnr.tcl"))
         .env("BLOCK_CELLS", d.join("no-cells"))
         .env("BLOCK_RUN", &d)
-        .env("PDK_ROOT", pdk_root())
+        .env("PDK_ROOT", lucil_testsupport::pdk_root())
         .stdin(std::process::Stdio::null()));
     assert!(!ok, "{out}");
     assert!(!d.join("lucil_block.def").exists() && !d.join("lucil_block.odb").exists());
@@ -66,7 +58,7 @@ fn place_and_route_stops_without_the_cells() {
 #[test]
 fn merge_stops_without_the_def() {
     let d = empty_dir("merge");
-    let rc = format!("{}/sky130A/libs.tech/magic/sky130A.magicrc", pdk_root());
+    let rc = format!("{}/sky130A/libs.tech/magic/sky130A.magicrc", lucil_testsupport::pdk_root().display());
     let (ok, out) = run(Command::new("magic")
         .args(["-dnull", "-noconsole", "-rcfile", &rc])
         .arg(root().join("flow/block/merge.tcl"))

@@ -5,11 +5,8 @@
 //! fails the case, and so the tests that expect a match.
 
 use lucil_signoff::lvs::{lvs, LvsResult};
-use std::path::PathBuf;
+use lucil_testsupport::{repo_root as root, run_dir};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
 
 const PORTS: [&str; 4] = ["a", "y", "VPWR", "VGND"];
 
@@ -17,9 +14,7 @@ const PORTS: [&str; 4] = ["a", "y", "VPWR", "VGND"];
 /// "<missing>" leaves the reference out.
 fn run(tag: &str, from: &str, to: &str) -> LvsResult {
     let cases = root().join("tests/cases/block");
-    let d = std::env::temp_dir().join(format!("lucil-block-lvs-{}-{tag}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&d);
-    std::fs::create_dir_all(&d).unwrap();
+    let d = run_dir(&format!("block-lvs-{tag}"));
     let r = std::fs::read_to_string(cases.join("lvs_chain_ref.spice")).unwrap();
     if !from.is_empty() {
         assert_eq!(r.matches(from).count(), 1, "{tag}: '{from}'");

@@ -3,11 +3,8 @@
 //! as they are; the failing cases change one value in a copy of those files.
 
 use lucil_block::constraints::{compare, read_flow};
-use std::path::PathBuf;
+use lucil_testsupport::{repo_root as root, run_dir};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
 
 fn spec() -> String {
     std::fs::read_to_string(root().join("spec/lucil-spec.toml")).unwrap()
@@ -16,9 +13,7 @@ fn spec() -> String {
 /// Copy flow/block's sta.tcl, SDC and corner file into a fresh folder, apply `edit` to the file
 /// named `file` (the replaced text must occur once), and compare.
 fn diffs_after(tag: &str, file: &str, from: &str, to: &str) -> anyhow::Result<Vec<String>> {
-    let dir = std::env::temp_dir().join(format!("lucil-block-spec-{}-{tag}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
+    let dir = run_dir(&format!("block-spec-{tag}"));
     for f in ["sta.tcl", "lucil_block.sdc", "corners.tcl"] {
         std::fs::copy(root().join("flow/block").join(f), dir.join(f)).unwrap();
     }

@@ -2,11 +2,8 @@
 //! (tests/cases/block/sta_report.rpt) and on copies of it with one thing changed.
 
 use lucil_block::sta::{judge, parse, worst_hold, worst_setup, Corner, SpecLimits};
-use std::path::PathBuf;
+use lucil_testsupport::{repo_root as root};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
 
 fn report() -> String {
     std::fs::read_to_string(root().join("tests/cases/block/sta_report.rpt")).unwrap()
@@ -165,6 +162,8 @@ fn corner(name: &str, setup: f64, hold: f64) -> Corner {
         rc: "nom".into(),
         setup_slack: setup,
         hold_slack: hold,
+        setup_met: true,
+        hold_met: true,
         arrival_max: 0.0,
         limits: vec![],
         violators: 0,
@@ -179,4 +178,64 @@ fn worst_slack_over_corners_in_both_orders() {
     assert_eq!(worst_setup(&[b.clone(), a.clone()]).unwrap().name, "a");
     assert_eq!(worst_hold(&[a.clone(), b.clone()]).unwrap().name, "b");
     assert_eq!(worst_hold(&[b, a]).unwrap().name, "b");
+}
+
+/// A slack that is not a finite number counts as the worst, whichever place it has.
+#[test]
+fn worst_slack_with_a_nan_in_either_place() {
+    let a = corner("a", f64::NAN, 3.0);
+    let b = corner("b", -2.0, f64::NAN);
+    let c = corner("c", 1.0, -5.0);
+    for order in [vec![a.clone(), b.clone(), c.clone()], vec![c.clone(), b.clone(), a.clone()], vec![b.clone(), a.clone(), c.clone()]] {
+        assert_eq!(worst_setup(&order).unwrap().name, "a", "{order:?}");
+        assert_eq!(worst_hold(&order).unwrap().name, "b", "{order:?}");
+    }
+    // Two finite slacks in both orders: min, never max.
+    assert_eq!(worst_setup(&[b.clone(), c.clone()]).unwrap().name, "b");
+    assert_eq!(worst_setup(&[c.clone(), b.clone()]).unwrap().name, "b");
+}
+
+/// The old gate read a VIOLATED mark but judged only `slack < 0`: a `nan` slack marked
+/// VIOLATED passed. Now a slack, arrival or limit that is not a finite number, and a VIOLATED
+/// mark, each fail, at either corner alone.
+#[test]
+fn nan_slacks_violated_marks_and_unreadable_arrivals_fail_at_a_single_corner() {
+    let r = report();
+    for line in [TT_SETUP, SS_SETUP, TT_HOLD, SS_HOLD] {
+        for bad in ["nan   slack (VIOLATED)", "NaN   slack (MET)", "inf   slack (MET)", "-inf   slack (VIOLATED)"] {
+            assert_eq!(r.matches(line).count(), 1);
+            assert!(parse(&r.replace(line, bad)).is_err(), "{line} -> {bad}");
+        }
+        // A VIOLATED mark on a slack that is not negative is refused as well.
+        assert!(parse(&r.replace(line, &line.replace("(MET)", "(VIOLATED)"))).is_err(), "{line}");
+    }
+    // Judged on parsed corners: a non-finite slack, or a VIOLATED mark, is a fault at that corner only.
+    let good = parse(&r).unwrap();
+    for k in 0..good.len() {
+        let mut c = good.clone();
+        c[k].setup_slack = f64::NAN;
+        c[k].setup_met = false;
+        let f = judge(&c, &limits());
+        assert_eq!(f.len(), 1, "{f:?}");
+        assert!(f[0].contains(&good[k].name) && f[0].contains("not a finite number"), "{f:?}");
+        let mut c = good.clone();
+        c[k].hold_met = false;
+        let f = judge(&c, &limits());
+        assert_eq!(f.len(), 1, "{f:?}");
+        assert!(f[0].contains(&good[k].name) && f[0].contains("VIOLATED"), "{f:?}");
+        let mut c = good.clone();
+        c[k].limits[0].slack = f64::NAN;
+        let f = judge(&c, &limits());
+        assert_eq!(f.len(), 1, "{f:?}");
+    }
+    // Arrival lines: each must read as a finite number.
+    let arr = " 2.5222   data arrival time";
+    assert_eq!(r.matches(arr).count(), 1);
+    assert!(parse(&r.replace(arr, " 2.5x22   data arrival time")).is_err(), "unreadable arrival");
+    assert!(parse(&r.replace(arr, " nan   data arrival time")).is_err(), "nan arrival");
+    let arr2 = "-2.5222   data arrival time";
+    assert_eq!(r.matches(arr2).count(), 1);
+    assert!(parse(&r.replace(arr2, "-2.5222x   data arrival time")).is_err(), "unreadable second arrival line");
+    // A limit check's Slack line of nan.
+    assert!(parse(&r.replacen("Slack       1.3858 (MET)", "Slack       nan (VIOLATED)", 1)).is_err());
 }

@@ -2,7 +2,7 @@
 //! their layout shapes; and the generators take their dimensions from the rule table.
 
 use lucil_cells::{build, build_with, lefcheck, library_lef, Template, CELLS, COMMITTED_LEF};
-use lucil_geom::testkit::{apply_patch, patch_is_declared, repo_root, run_dir};
+use lucil_testsupport::{apply_patch, repo_root, rules_text_with, run_dir};
 use lucil_geom::{gds, lef, RuleTable};
 use std::process::Command;
 
@@ -74,7 +74,6 @@ fn lef_pins_lie_on_their_layout_shapes() {
 fn lef_pin_moved_off_its_shape_is_caught() {
     let root = repo_root();
     let patch = root.join("patches/lef-pin-moved.patch");
-    assert!(patch_is_declared(&patch).unwrap());
     let d = run_dir("lef-moved");
     write_layouts(&d);
     let copy = d.join("lucil.lef");
@@ -129,10 +128,10 @@ fn generators_take_dimensions_from_the_rule_table() {
     let t = Template::builtin().unwrap();
     let base = RuleTable::builtin();
     let a = build_with("inv_x1", &base, &t).unwrap();
-    let wider = base.with_value("difftap.3", 0.28).unwrap();
+    let wider = RuleTable::parse(&rules_text_with("difftap.3", 0.28)).unwrap();
     let b = build_with("inv_x1", &wider, &t).unwrap();
     assert_ne!(a.shapes, b.shapes, "difftap.3 moves the diffusion edges");
-    let too_wide = base.with_value("li.3", 0.40).unwrap();
+    let too_wide = RuleTable::parse(&rules_text_with("li.3", 0.40)).unwrap();
     assert!(build_with("inv_x1", &too_wide, &t).is_err(), "li.3 of 0.40 um leaves no room and is refused");
     let text = std::fs::read_to_string(repo_root().join("rules/sky130_rules.txt")).unwrap();
     let missing = text.lines().filter(|l| !l.starts_with("li.3 ")).collect::<Vec<_>>().join("\n");

@@ -2,7 +2,7 @@
 //! netlists, one run a corner (all grid points of a cell in one deck), corners in parallel.
 
 use crate::bench::{Bench, CellPins, Dut, Figures, Point};
-use crate::liberty::{greatest, Library, LogicCell, PhysicalCell, Table};
+use crate::liberty::{greatest, least, Library, LogicCell, PhysicalCell, Table};
 use crate::spec::{Corner, Spec};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
@@ -57,6 +57,14 @@ fn table(spec: &Spec, figs: &[Figures], pick: impl Fn(&Figures) -> f64) -> Table
     }
 }
 
+/// A pin's `max_transition`: the smaller of the specification's limit (`[block_limits]
+/// max_transition`) and the table's last input transition, so that no tool is let past the
+/// limit nor past the table (where it would extrapolate).
+pub fn max_transition(limit: f64, input_transition: &[f64]) -> Result<f64> {
+    let last = *input_transition.last().ok_or_else(|| anyhow::anyhow!("an empty input transition grid"))?;
+    least(&[limit, last])
+}
+
 /// Build the logic cell's Liberty entry from a corner's figures and leakage.
 pub fn logic_cell(spec: &Spec, def: &LogicDef, pins: &CellPins, figs: &[Figures], leak: &crate::bench::Leakage) -> Result<LogicCell> {
     let n = spec.liberty.input_transition.len() * spec.liberty.output_load.len();
@@ -75,7 +83,7 @@ pub fn logic_cell(spec: &Spec, def: &LogicDef, pins: &CellPins, figs: &[Figures]
         negative_unate: pins.negative_unate,
         cap_rise,
         cap_fall,
-        max_transition: greatest(&[spec.max_transition, *spec.liberty.input_transition.last().unwrap()])?,
+        max_transition: max_transition(spec.max_transition, &spec.liberty.input_transition)?,
         max_capacitance: greatest(&spec.liberty.output_load)?,
         leak_low: leak.input_low,
         leak_high: leak.input_high,

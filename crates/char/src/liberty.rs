@@ -402,6 +402,14 @@ pub fn greatest(v: &[f64]) -> Result<f64> {
     Ok(v.iter().copied().fold(f64::NEG_INFINITY, f64::max))
 }
 
+/// The least of finite values; an empty list or a non-finite value is an error.
+pub fn least(v: &[f64]) -> Result<f64> {
+    if v.is_empty() || v.iter().any(|x| !x.is_finite()) {
+        bail!("no least value of {:?}", v);
+    }
+    Ok(v.iter().copied().fold(f64::INFINITY, f64::min))
+}
+
 impl Library {
     pub fn to_text(&self) -> Result<String> {
         let c = &self.corner;

@@ -9,10 +9,8 @@ use lucil_char::spec::Spec;
 use lucil_char::{characterise, models, sim, verilog, vskit};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use lucil_testsupport::{repo_root as root, run_dir};
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
 
 const TT: &str = "tt_027C_1v80";
 const SS: &str = "ss_125C_1v60";
@@ -26,10 +24,7 @@ fn read_lib(c: &str) -> Group {
 }
 
 fn tmp(name: &str) -> PathBuf {
-    let d = std::env::temp_dir().join(format!("char-test-{}-{name}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&d);
-    std::fs::create_dir_all(&d).unwrap();
-    d
+    run_dir(&format!("char-{name}"))
 }
 
 /// A copy of the committed tt Liberty with the planted patch applied by `patch`.
@@ -37,16 +32,8 @@ fn halved_copy() -> PathBuf {
     let d = tmp("halved");
     std::fs::create_dir_all(d.join("views/lib")).unwrap();
     std::fs::copy(lib_path(TT), d.join("views/lib").join(characterise::library_file(TT))).unwrap();
-    let patch = root().join("patches/char-liberty-halved.patch");
-    let text = std::fs::read_to_string(&patch).unwrap();
-    assert!(text.starts_with("DELIBERATE TEST BUG"), "the patch's first line must say it is a deliberate test bug");
-    let st = std::process::Command::new("patch")
-        .args(["-s", "-p1", "-d"])
-        .arg(&d)
-        .stdin(std::fs::File::open(&patch).unwrap())
-        .status()
-        .expect("patch runs");
-    assert!(st.success(), "patches/char-liberty-halved.patch does not apply to the committed Liberty");
+    let copy = d.join("views/lib").join(characterise::library_file(TT));
+    lucil_testsupport::apply_patch(&root().join("patches/char-liberty-halved.patch"), &copy).unwrap();
     d.join("views/lib").join(characterise::library_file(TT))
 }
 
@@ -606,4 +593,19 @@ fn characterisation_refuses_a_missing_or_garbled_netlist() {
     let n = d.join("noports.spice");
     std::fs::write(&n, ".subckt inv_x1 A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
     assert!(characterise::characterise(&spec, &corners, &n, &d).is_err());
+}
+
+/// `max_transition` is the smaller of the limit and the table's end, on unequal inputs in both
+/// orders (the old code wrote the greater, letting a tool extrapolate past the table).
+#[test]
+fn max_transition_is_the_smaller_of_the_limit_and_the_table_end_in_both_orders() {
+    let grid = [0.01, 0.05, 0.2, 0.6, 1.5];
+    assert_eq!(characterise::max_transition(2.0, &grid).unwrap(), 1.5, "table end below the limit");
+    assert_eq!(characterise::max_transition(1.2, &grid).unwrap(), 1.2, "limit below the table end");
+    assert_eq!(characterise::max_transition(1.5, &grid).unwrap(), 1.5);
+    assert_eq!(liberty::least(&[2.0, 1.5]).unwrap(), 1.5);
+    assert_eq!(liberty::least(&[1.5, 2.0]).unwrap(), 1.5);
+    assert!(liberty::least(&[]).is_err());
+    assert!(liberty::least(&[1.0, f64::NAN]).is_err());
+    assert!(characterise::max_transition(1.0, &[]).is_err());
 }

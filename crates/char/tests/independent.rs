@@ -16,10 +16,8 @@ use lucil_char::liberty::{self, Group, Table};
 use lucil_char::spec::Spec;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use lucil_testsupport::{repo_root as root, run_dir};
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
 
 const PORTS: [&str; 6] = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"];
 const KIT: &str = "sky130_fd_sc_hd__inv_1";
@@ -112,9 +110,7 @@ fn num(rows: &BTreeMap<String, Vec<String>>, label: &str, col: usize) -> f64 {
 
 #[test]
 fn liberty_and_reports_agree_with_an_independent_simulation() {
-    let dir = std::env::temp_dir().join(format!("char-indep-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
+    let dir = run_dir("char-indep");
     let (ours, kit) = extract_both(&dir);
     let corners = ["tt_027C_1v80", "ss_125C_1v60"];
     let runs: Vec<Run> = std::thread::scope(|s| {

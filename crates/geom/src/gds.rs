@@ -190,8 +190,7 @@ mod tests {
 
     #[test]
     fn gds_reads_back_equal() {
-        let dir = std::env::temp_dir().join(format!("lucil-geom-gds-{}", std::process::id()));
-        std::fs::create_dir_all(&dir).unwrap();
+        let dir = lucil_testsupport::run_dir("geom-gds");
         let p = dir.join("t.gds");
         let c = sample();
         write_cell(&c, &p).unwrap();
@@ -206,8 +205,7 @@ mod tests {
 
     #[test]
     fn instances_round_trip_in_every_orientation() {
-        let dir = std::env::temp_dir().join(format!("lucil-geom-inst-{}", std::process::id()));
-        std::fs::create_dir_all(&dir).unwrap();
+        let dir = lucil_testsupport::run_dir("geom-inst");
         let sub = sample();
         let mut top = Cell::new("top", 4 * 1380, 2 * 2380);
         for (k, o) in [Orient::N, Orient::FS, Orient::FN, Orient::S].iter().enumerate() {
@@ -227,8 +225,7 @@ mod tests {
 
     #[test]
     fn garbled_gds_is_an_error() {
-        let dir = std::env::temp_dir().join(format!("lucil-geom-garble-{}", std::process::id()));
-        std::fs::create_dir_all(&dir).unwrap();
+        let dir = lucil_testsupport::run_dir("geom-garble");
         let p = dir.join("bad.gds");
         std::fs::write(&p, b"this is not a GDS stream").unwrap();
         assert!(read_library(&p).is_err());

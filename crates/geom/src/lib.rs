@@ -8,7 +8,6 @@ pub mod lef;
 pub mod mag;
 pub mod region;
 pub mod rules;
-pub mod testkit;
 
 pub use layers::Layer;
 pub use rules::RuleTable;

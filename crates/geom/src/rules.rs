@@ -131,14 +131,6 @@ impl RuleTable {
     pub fn is_empty(&self) -> bool {
         self.rules.is_empty()
     }
-
-    /// A copy with one rule's value changed (used by tests that move a rule past the kit's).
-    pub fn with_value(&self, name: &str, value_um: f64) -> Result<RuleTable> {
-        let mut t = self.clone();
-        let r = t.rules.get_mut(name).ok_or_else(|| anyhow!("rule '{name}' is not in the rule table"))?;
-        r.value_um = value_um;
-        Ok(t)
-    }
 }
 
 #[cfg(test)]

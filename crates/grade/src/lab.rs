@@ -112,17 +112,17 @@ impl Scorecard {
     }
 }
 
+/// The `lucil` executable that runs the checks: `$LUCIL_EXE`, else this program when it is
+/// `lucil` itself.
 fn lucil_exe() -> Result<PathBuf> {
-    if let Ok(p) = std::env::var("LUCIL_EXE") {
+    if let Some(p) = std::env::var_os("LUCIL_EXE").filter(|v| !v.is_empty()) {
         return Ok(PathBuf::from(p));
     }
     let me = std::env::current_exe()?;
     if me.file_stem().map(|s| s == "lucil").unwrap_or(false) {
         return Ok(me);
     }
-    // Under `cargo test` the test binary sits in target/<profile>/deps; lucil is one level up.
-    let up = me.parent().and_then(|p| p.parent()).map(|p| p.join("lucil")).filter(|p| p.is_file());
-    up.ok_or_else(|| anyhow!("cannot find the lucil executable (set LUCIL_EXE)"))
+    bail!("cannot find the lucil executable: set LUCIL_EXE")
 }
 
 /// Turn a submission into a GDS file whose top cell is the lab's cell.

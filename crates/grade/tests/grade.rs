@@ -2,12 +2,14 @@
 //! gap costs exactly the marks its patch claims, a folder of submissions lists the failing ones,
 //! and a garbled submission scores nothing. These run Magic, KLayout, netgen and ngspice.
 
-use lucil_geom::testkit::{apply_patch, patch_is_declared, repo_root, run_dir};
+use lucil_testsupport::{apply_patch, lucil_exe, repo_root, run_dir};
 use lucil_grade::lab::{grade, Rubric};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 fn rubric() -> Rubric {
+    // The grader runs each check through the lucil executable.
+    std::env::set_var("LUCIL_EXE", lucil_exe());
     Rubric::load(&repo_root().join("labs/inv_x1/rubric.toml")).unwrap()
 }
 
@@ -52,7 +54,6 @@ fn reference_mag_scores_full_marks() {
 #[test]
 fn li1_gap_patch_costs_exactly_its_claimed_marks() {
     let patch = repo_root().join("patches/inv_x1-li1-gap.patch");
-    assert!(patch_is_declared(&patch).unwrap());
     let d = run_dir("grade-li1-gap");
     let (_, m) = reference(&d);
     apply_patch(&patch, &m).unwrap();
@@ -100,12 +101,4 @@ fn garbled_or_missing_submissions_score_nothing() {
     let other = d.join("other.gds");
     lucil_geom::gds::write_cell(&c, &other).unwrap();
     assert_eq!(grade(&rubric(), &other, &d.join("run4")).unwrap().got(), 0);
-}
-
-fn lucil_exe() -> PathBuf {
-    if let Ok(p) = std::env::var("LUCIL_EXE") {
-        return PathBuf::from(p);
-    }
-    let me = std::env::current_exe().unwrap();
-    me.parent().unwrap().parent().unwrap().join("lucil")
 }

@@ -1,6 +1,6 @@
 //! The XOR against the kit's cells, and the list of unmet figures.
 
-use lucil_geom::testkit::{repo_root, run_dir};
+use lucil_testsupport::{repo_root, run_dir};
 use lucil_grade::{kitxor, unmet};
 use std::path::{Path, PathBuf};
 use std::process::Command;

@@ -73,7 +73,7 @@ fn one_step_off_on_each_item_is_a_miss() {
 
 #[test]
 fn lab_rubric_parses_and_keeps_the_project_defaults() {
-    let root = lucil_geom::testkit::repo_root();
+    let root = lucil_testsupport::repo_root();
     let r = Rubric::load(&root.join("labs/inv_x1/rubric.toml")).unwrap();
     assert_eq!(r.cell, "inv_x1");
     assert_eq!(r.ports, vec!["A", "Y", "VPWR", "VGND", "VPB", "VNB"]);

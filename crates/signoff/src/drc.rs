@@ -44,6 +44,9 @@ pub struct DrcResult {
     /// with a problem fails whatever its count.
     pub problem: Option<String>,
     pub report: PathBuf,
+    /// The rule file that ran (Magic's magicrc, KLayout's deck), as given or found in the kit;
+    /// None when the run stopped before one was found.
+    pub ran: Option<PathBuf>,
 }
 
 impl DrcResult {
@@ -63,12 +66,16 @@ impl DrcResult {
     pub fn text(&self) -> String {
         let mut s = String::new();
         let _ = writeln!(s, "# Lucil DRC report: deck {}, top cell {}", self.deck.name(), self.top);
+        let ran = match &self.ran {
+            Some(p) => crate::tools::shown(p),
+            None => "none (the run stopped before a deck was found)".to_string(),
+        };
         match self.deck {
             Deck::Magic => {
-                let _ = writeln!(s, "# Magic, sky130A.magicrc of the kit, drc style drc(full), drc euclidean on; count = error boxes");
+                let _ = writeln!(s, "# Magic with {ran}, drc style drc(full), drc euclidean on; count = error boxes");
             }
             Deck::Klayout => {
-                let _ = writeln!(s, "# KLayout, the kit's sky130A_mr.drc with feol, beol, offgrid on; count = report items");
+                let _ = writeln!(s, "# KLayout with the deck {ran}, feol, beol, offgrid on; count = report items");
             }
         }
         for r in &self.rules {
@@ -104,8 +111,8 @@ fn finish(mut r: DrcResult, out: &Path) -> Result<DrcResult> {
     Ok(r)
 }
 
-fn failed(deck: Deck, top: &str, why: String, out: &Path) -> Result<DrcResult> {
-    finish(DrcResult { deck, top: top.to_string(), rules: vec![], total: 0, problem: Some(why), report: PathBuf::new() }, out)
+fn failed(deck: Deck, top: &str, why: String, ran: Option<PathBuf>, out: &Path) -> Result<DrcResult> {
+    finish(DrcResult { deck, top: top.to_string(), rules: vec![], total: 0, problem: Some(why), report: PathBuf::new(), ran }, out)
 }
 
 /// Magic DRC of `top` in `gds`, results in `out`.
@@ -113,7 +120,7 @@ pub fn magic(gds: &Path, top: &str, out: &Path) -> Result<DrcResult> {
     let out = out_dir(out)?;
     match magic_inner(gds, top, &out) {
         Ok(r) => finish(r, &out),
-        Err(e) => failed(Deck::Magic, top, format!("{e:#}"), &out),
+        Err(e) => failed(Deck::Magic, top, format!("{e:#}"), tools::magicrc().ok(), &out),
     }
 }
 
@@ -129,7 +136,7 @@ fn magic_inner(gds: &Path, top: &str, out: &Path) -> Result<DrcResult> {
     r.check_no_kit_cells()?;
     check_magic_bbox(&info, &r.bbox_nm()?)?;
     let (rules, total) = magic_counts(&r)?;
-    Ok(DrcResult { deck: Deck::Magic, top: top.to_string(), rules, total, problem: None, report: PathBuf::new() })
+    Ok(DrcResult { deck: Deck::Magic, top: top.to_string(), rules, total, problem: None, report: PathBuf::new(), ran: Some(tools::magicrc()?) })
 }
 
 /// The rule counts and total of a drc.tcl result: the log confirms the drc(full) style, every
@@ -160,7 +167,13 @@ pub fn klayout(gds: &Path, top: &str, out: &Path, deck: Option<&Path>) -> Result
     let out = out_dir(out)?;
     match klayout_inner(gds, top, &out, deck) {
         Ok(r) => finish(r, &out),
-        Err(e) => failed(Deck::Klayout, top, format!("{e:#}"), &out),
+        Err(e) => {
+            let ran = match deck {
+                Some(d) => absolute(d).ok(),
+                None => tools::klayout_deck().ok(),
+            };
+            failed(Deck::Klayout, top, format!("{e:#}"), ran, &out)
+        }
     }
 }
 
@@ -202,7 +215,7 @@ fn klayout_inner(gds: &Path, top: &str, out: &Path, deck: Option<&Path>) -> Resu
     let text = std::fs::read_to_string(&report).with_context(|| format!("KLayout wrote no report {}", report.display()))?;
     let rules = klayout_counts(&text, top).with_context(|| format!("report {}", report.display()))?;
     let total = rules.iter().map(|r| r.count).sum();
-    Ok(DrcResult { deck: Deck::Klayout, top: top.to_string(), rules, total, problem: None, report: PathBuf::new() })
+    Ok(DrcResult { deck: Deck::Klayout, top: top.to_string(), rules, total, problem: None, report: PathBuf::new(), ran: Some(deck) })
 }
 
 /// The deck's log must show each section and the deck's last line, and no error.

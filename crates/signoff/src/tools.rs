@@ -70,6 +70,16 @@ pub fn absolute(p: &Path) -> Result<PathBuf> {
     }
 }
 
+/// A path as a report shows it: under the kit as `$PDK_ROOT/...`, else as it is.
+pub fn shown(p: &Path) -> String {
+    if let Some(root) = std::env::var_os("PDK_ROOT").filter(|v| !v.is_empty()) {
+        if let Ok(r) = p.strip_prefix(PathBuf::from(root)) {
+            return format!("$PDK_ROOT/{}", r.display());
+        }
+    }
+    p.display().to_string()
+}
+
 /// Create `dir` and return its absolute, canonical path.
 pub fn out_dir(dir: &Path) -> Result<PathBuf> {
     std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;

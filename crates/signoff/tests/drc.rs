@@ -25,6 +25,8 @@ fn clean_arrays_pass_both_decks() {
         assert!(m.pass(), "{}", m.text());
         assert!(k.pass(), "{}", k.text());
         assert!(m.report.is_file() && k.report.is_file());
+        assert!(k.text().contains("deck $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc"), "{}", k.text());
+        assert!(m.text().contains("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"), "{}", m.text());
     }
 }
 
@@ -119,6 +121,9 @@ fn klayout_deck_with_a_section_off_fails() {
     let k = drc::klayout(&bt, "inv_x1_between_taps", &d.join("o"), Some(&deck)).unwrap();
     assert!(!k.pass(), "{}", k.text());
     assert!(k.problem.as_deref().unwrap_or("").contains("BEOL section"), "{}", k.text());
+    // The report names the deck that ran (the copy), not the kit's.
+    let head = k.text().lines().nth(1).unwrap().to_string();
+    assert!(head.contains(&deck.display().to_string()) && !head.contains("$PDK_ROOT"), "{head}");
     // A deck file that is missing fails too.
     let k = drc::klayout(&bt, "inv_x1_between_taps", &d.join("o2"), Some(&d.join("nodeck.drc"))).unwrap();
     assert!(!k.pass());

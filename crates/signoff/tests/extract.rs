@@ -48,6 +48,9 @@ fn a_port_missing_from_the_layout_fails() {
     let gds = patched_gds(&cells, "inv_x1", "signoff-vnb-label-removed.patch", &d.join("case"));
     let e = extract(&gds, "inv_x1", &d.join("x"), Some(&inv_ports()), Mode::Sim).unwrap_err();
     assert!(format!("{e:#}").contains("VNB"), "{e:#}");
+    // The patch's claim: LVS fails with it.
+    let r = lucil_signoff::lvs::lvs(&gds, &schematic(), "inv_x1", &inv_ports(), &d.join("lvs")).unwrap();
+    assert!(!r.pass(), "{}", r.text());
     // An interface port that no label names fails as well.
     let mut more = inv_ports();
     more.push("EXTRA".into());

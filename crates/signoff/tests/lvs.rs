@@ -1,5 +1,5 @@
 //! The LVS gate (netgen, the kit's set-up): inv_x1 matches its hand-written schematic; the only
-//! contact of a node removed fails; W just past the set-up's 1 % fails while DRC stays clean,
+//! contact of a node removed fails while DRC stays clean; W just past the set-up's 1 % fails while DRC stays clean,
 //! and W just inside passes; two ports swapped on the schematic's .subckt line fail through the
 //! positional wrapper while the by-name comparison alone would pass; missing or garbled inputs
 //! fail.
@@ -38,6 +38,8 @@ fn only_contact_of_a_node_removed_fails_lvs() {
     let r = lvs::lvs(&gds, &schematic(), "inv_x1", &inv_ports(), &d.join("lvs")).unwrap();
     assert!(!r.pass(), "{}", r.text());
     assert!(r.problem.is_none(), "{}", r.text());
+    // The patch's claim: DRC stays clean (both decks, between taps), so LVS alone catches it.
+    drc_clean(&gds, &d.join("case"));
 }
 
 #[test]

@@ -3,7 +3,6 @@
 #![allow(dead_code)]
 
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 use std::sync::{Mutex, MutexGuard};
 
 static TOOLS: Mutex<()> = Mutex::new(());
@@ -14,17 +13,8 @@ pub fn lock() -> MutexGuard<'static, ()> {
     TOOLS.lock().unwrap_or_else(|e| e.into_inner())
 }
 
-pub fn repo() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").canonicalize().unwrap()
-}
-
-/// A fresh run folder for one test.
-pub fn run_dir(name: &str) -> PathBuf {
-    let d = std::env::temp_dir().join(format!("signoff-test-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&d);
-    std::fs::create_dir_all(&d).unwrap();
-    d
-}
+#[allow(unused_imports)]
+pub use lucil_testsupport::{repo_root as repo, run_dir};
 
 /// Write tap, inv_x1 and fill1 (GDS, .mag, LEF) into `dir/cells`.
 pub fn cells(dir: &Path) -> PathBuf {
@@ -53,24 +43,9 @@ pub fn arrays(dir: &Path) -> (PathBuf, PathBuf) {
     (a, b)
 }
 
-/// Copy `file` into `dir/case` and apply `patches/NAME` to the copy with `patch`.
+/// Copy `file` into `case` and apply `patches/NAME` to the copy with patch(1).
 pub fn patched(file: &Path, patch_name: &str, case: &Path) -> PathBuf {
-    std::fs::create_dir_all(case).unwrap();
-    let copy = case.join(file.file_name().unwrap());
-    std::fs::copy(file, &copy).unwrap();
-    let p = repo().join("patches").join(patch_name);
-    let text = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
-    assert!(text.starts_with("Deliberate test"), "{patch_name} must say first that it is a deliberate test bug or edit");
-    let st = Command::new("patch")
-        .arg("-s")
-        .arg("--no-backup-if-mismatch")
-        .arg(&copy)
-        .arg(&p)
-        .stdin(Stdio::null())
-        .status()
-        .expect("running patch");
-    assert!(st.success(), "{patch_name} does not apply to {}", copy.display());
-    copy
+    lucil_testsupport::patched_copy(file, patch_name, case)
 }
 
 /// A patched copy of a generated .mag, turned into GDS by Magic: returns the GDS.
