@@ -6,6 +6,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source $here/corners.tcl
+source $here/drt_check.tcl
 foreach v {PDK_ROOT BLOCK_CELLS BLOCK_RUN} {
   if {![info exists ::env($v)]} { error "pnr.tcl: environment variable $v is not set" }
 }
@@ -79,7 +80,8 @@ add_pdn_stripe -grid grid -layer met2 -width 0.48 -pitch 13.80 -offset 3.45 -spa
 add_pdn_connect -grid grid -layers {met1 met2}
 pdngen
 
-# ---- placement (fixed seed: global placement is deterministic for a given input)
+# ---- placement. No seed is set here; what the placement gives is judged by the gates that
+# follow (check_placement, routing, the tap check, DRC, LVS, STA), not assumed.
 global_placement -density 0.5 -skip_io
 detailed_placement
 optimize_mirroring
@@ -90,12 +92,12 @@ check_placement -verbose
 # ---- routing: signals on met1..met3; li1 is reached only through pin access.
 set_routing_layers -signal met1-met3
 global_route -verbose
+file delete -force $run/drt.rpt
 detailed_route -verbose 1 -output_drc $run/drt.rpt
-set drc_count 0
-if {[file exists $run/drt.rpt]} {
-  set fh [open $run/drt.rpt]; set txt [read $fh]; close $fh
-  set drc_count [regexp -all {violation type} $txt]
-}
+# The router's own count, and its report: drt_report_check (drt_check.tcl) stops the flow
+# when the report is missing, holds a line it does not understand, or counts other than the
+# router.
+set drc_count [drt_report_check $run/drt.rpt [detailed_route_num_drvs]]
 if {$drc_count > 0} { error "pnr.tcl: detailed_route left $drc_count violations ($run/drt.rpt)" }
 
 # ---- power grid connectivity: every rail joined to the straps and the pins.

@@ -153,3 +153,47 @@ fn the_gates_fail_on_missing_reports() {
     ]);
     assert!(r.is_err(), "{r:?}");
 }
+
+/// The router's report check of pnr.tcl (flow/block/drt_check.tcl), run in OpenROAD's Tcl: an
+/// empty report with a count of 0 passes; a missing report, a line it does not understand, and
+/// a report whose count differs from the router's (one more or one fewer) fail. The old flow
+/// counted a missing report as zero violations.
+#[test]
+fn the_router_report_check_fails_a_missing_garbled_or_disagreeing_report() {
+    let d = empty_dir("drt");
+    let one = "  violation type: Short\n    srcs: net:n1 net:n2\n    bbox = ( 1.0, 2.0 ) - ( 1.2, 2.2 ) on Layer met1\n";
+    let cases: [(&str, Option<&str>, u32, bool); 7] = [
+        ("clean", Some(""), 0, true),
+        ("one", Some(one), 1, true),
+        ("missing", None, 0, false),
+        ("garbled", Some("something the router never writes\n"), 0, false),
+        ("garbled-after", Some(&format!("{one}  what is this\n")), 1, false),
+        ("fewer", Some(one), 2, false),
+        ("more", Some(one), 0, false),
+    ];
+    for (tag, text, drvs, pass) in cases {
+        let rpt = d.join(format!("{tag}.rpt"));
+        if let Some(t) = text {
+            std::fs::write(&rpt, t).unwrap();
+        }
+        let script = d.join(format!("{tag}.tcl"));
+        std::fs::write(
+            &script,
+            format!(
+                "source {}\nputs \"count [drt_report_check {} {drvs}]\"\n",
+                root().join("flow/block/drt_check.tcl").display(),
+                rpt.display()
+            ),
+        )
+        .unwrap();
+        let (ok, out) = run(Command::new("openroad")
+            .args(["-exit", "-no_init"])
+            .arg(&script)
+            .stdin(std::process::Stdio::null()));
+        if pass {
+            assert!(ok && out.contains(&format!("count {drvs}")), "{tag}: {out}");
+        } else {
+            assert!(!ok && out.contains("drt_check:"), "{tag}: {out}");
+        }
+    }
+}

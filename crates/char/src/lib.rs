@@ -98,13 +98,15 @@ pub fn today() -> String {
     format!("{:04}-{:02}-{:02}", if m <= 2 { y + 1 } else { y }, m, d)
 }
 
-/// The ngspice version line, for reports.
-pub fn ngspice_version() -> String {
-    std::process::Command::new("ngspice")
-        .arg("--version")
-        .output()
-        .ok()
-        .and_then(|o| String::from_utf8_lossy(&o.stdout).split_whitespace().find(|w| w.starts_with("ngspice-")).map(str::to_string))
+/// The ngspice version line, for reports (`ngspice --version`, under the tools' safety stop,
+/// its output in `dir/ngspice-version.log`).
+pub fn ngspice_version(dir: &Path) -> String {
+    let log = dir.join("ngspice-version.log");
+    let ok = std::fs::create_dir_all(dir).is_ok()
+        && matches!(lucil_signoff::tools::run_logged(std::process::Command::new("ngspice").arg("--version"), &log), Ok(0));
+    ok.then(|| lucil_signoff::tools::read_log(&log).ok())
+        .flatten()
+        .and_then(|t| t.split_whitespace().find(|w| w.starts_with("ngspice-")).map(str::to_string))
         .unwrap_or_else(|| "ngspice (version not read)".into())
 }
 

@@ -79,21 +79,19 @@ pub fn run_one(job: &Job) -> Result<RunOut> {
     let deck = job.dir.join(&job.file);
     std::fs::write(&deck, &job.deck)?;
     let log = deck.with_extension("out");
-    let res = Command::new("ngspice")
-        .arg("-b")
-        .arg(&job.file)
-        .current_dir(&job.dir)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .with_context(|| "running ngspice (is it installed and on PATH?)")?;
-    let mut text = String::from_utf8_lossy(&res.stdout).to_string();
-    text.push_str(&String::from_utf8_lossy(&res.stderr));
-    std::fs::write(&log, &text)?;
+    // The tools' safety stop (lucil_signoff::tools::TOOL_TIMEOUT): a run that hangs is killed and
+    // is a failure; convergence itself is bounded by ngspice's iteration counts.
+    let code = lucil_signoff::tools::run_logged(
+        Command::new("ngspice").arg("-b").arg(&job.file).current_dir(&job.dir).env("OMP_NUM_THREADS", "1"),
+        &log,
+    )
+    .context("running ngspice")?;
+    let text = lucil_signoff::tools::read_log(&log)?;
     let mut out = parse_output(&text);
     out.deck = deck.clone();
     out.log = log.clone();
-    if !res.status.success() {
-        bail!("ngspice exited with {} on {} (see {})", res.status, deck.display(), log.display());
+    if code != 0 {
+        bail!("ngspice exited with {code} on {} (see {})", deck.display(), log.display());
     }
     if let Some(e) = out.errors.iter().find(|e| e.contains("could not find a valid modelname")) {
         bail!("ngspice on {}: {e}", deck.display());

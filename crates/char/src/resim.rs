@@ -115,18 +115,15 @@ pub fn run_deck(deck_path: &Path, netlist: &Path, run_base: &Path) -> Result<(De
     std::fs::copy(netlist, dir.join(format!("{}.spice", p.cell)))?;
     let name = deck_path.file_name().unwrap().to_string_lossy().to_string();
     std::fs::write(dir.join(&name), &text)?;
-    let res = std::process::Command::new("ngspice")
-        .arg("-b")
-        .arg(&name)
-        .current_dir(&dir)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .context("running ngspice")?;
-    let mut out = String::from_utf8_lossy(&res.stdout).to_string();
-    out.push_str(&String::from_utf8_lossy(&res.stderr));
-    std::fs::write(dir.join("ngspice.out"), &out)?;
-    if !res.status.success() {
-        bail!("ngspice exited with {} on {}", res.status, deck_path.display());
+    let log = dir.join("ngspice.out");
+    let code = lucil_signoff::tools::run_logged(
+        std::process::Command::new("ngspice").arg("-b").arg(&name).current_dir(&dir).env("OMP_NUM_THREADS", "1"),
+        &log,
+    )
+    .context("running ngspice")?;
+    let out = lucil_signoff::tools::read_log(&log)?;
+    if code != 0 {
+        bail!("ngspice exited with {code} on {}", deck_path.display());
     }
     if out.contains("could not find a valid modelname") {
         bail!("ngspice on {}: could not find a valid modelname", deck_path.display());

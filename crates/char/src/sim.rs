@@ -260,11 +260,11 @@ pub fn check(spec: &Spec, corners: &[&Corner], cell: &Cell, run_base: &Path) -> 
 }
 
 /// The report in Markdown.
-pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], command: &str) -> String {
+pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], command: &str, ngspice: &str) -> String {
     let mut o = String::new();
     let date = today();
     let _ = writeln!(o, "# {}: functional check on the extracted netlist\n", cell.name);
-    let _ = writeln!(o, "Made by `{command}` on {date} with {}, on `{}` (Magic-extracted, with parasitic", crate::ngspice_version(), shown(&cell.netlist));
+    let _ = writeln!(o, "Made by `{command}` on {date} with {ngspice}, on `{}` (Magic-extracted, with parasitic", shown(&cell.netlist));
     let _ = writeln!(o, "capacitance: {} devices, {} capacitors), against the Verilog model `{}`.", cell.sub.devices.len(), cell.sub.caps, shown(model));
     let _ = writeln!(o, "Models: the kit's combined `sky130.lib.spice`, the corner's section. Every figure below comes");
     let _ = writeln!(o, "from that run, at the corner named in its row.\n");
@@ -321,7 +321,7 @@ pub fn cli(args: &[String]) -> Result<i32> {
     let c = load_cell(&cell, &netlist, &model)?;
     let results = check(&spec, &corners, &c, &base)?;
     let command = format!("lucil char sim {cell} {}", shown(&netlist));
-    let rep = report(&spec, &c, &model, &results, &command);
+    let rep = report(&spec, &c, &model, &results, &command, &crate::ngspice_version(&base));
     if let Some(p) = a.opt("report") {
         std::fs::write(p, &rep).with_context(|| format!("writing {p}"))?;
         println!("sim: wrote {p}");

@@ -87,7 +87,7 @@ fn ratio(a: f64, b: f64) -> String {
     }
 }
 
-pub fn report(spec: &Spec, lucil: &Path, kit: &Path, rows: &[(String, Side, Side, PathBuf)], command: &str) -> Result<(String, bool)> {
+pub fn report(spec: &Spec, lucil: &Path, kit: &Path, rows: &[(String, Side, Side, PathBuf)], command: &str, ngspice: &str) -> Result<(String, bool)> {
     let date = today();
     let la = crate::characterise::area_um2(LUCIL_CELL)?;
     let lef = kit_lef()?;
@@ -98,7 +98,7 @@ pub fn report(spec: &Spec, lucil: &Path, kit: &Path, rows: &[(String, Side, Side
     let dev = |s: &crate::netlist::Subckt| s.devices.iter().map(|d| format!("{} W={} L={}", d.model, d.w, d.l)).collect::<Vec<_>>().join(", ");
     let mut o = String::new();
     writeln!(o, "# inv_x1 beside sky130_fd_sc_hd__inv_1\n")?;
-    writeln!(o, "Made by `{command}` on {date} with {}. Both cells were measured by the same", crate::ngspice_version())?;
+    writeln!(o, "Made by `{command}` on {date} with {ngspice}. Both cells were measured by the same")?;
     writeln!(o, "ngspice bench in the same run (one deck a corner holding both cells), on their Magic-extracted")?;
     writeln!(o, "netlists with parasitic capacitance: `{}` and `{}` (the kit's cell extracted from", shown(lucil), shown(kit))?;
     writeln!(o, "the kit's GDS in a scratch folder; it is only measured, never placed or copied). Models: the")?;
@@ -170,7 +170,7 @@ pub fn cli(args: &[String]) -> Result<i32> {
     let corners = spec.grade();
     let rows = run(&spec, &corners, &lucil, &kit, &base)?;
     let command = format!("lucil vs-kit --lucil {} --kit {}", shown(&lucil), shown(&kit));
-    let (text, ok) = report(&spec, &lucil, &kit, &rows, &command)?;
+    let (text, ok) = report(&spec, &lucil, &kit, &rows, &command, &crate::ngspice_version(&base))?;
     if let Some(p) = a.opt("report") {
         std::fs::write(p, &text)?;
         println!("vs-kit: wrote {p}");

@@ -67,16 +67,15 @@ pub fn run(root: &Path, gds_files: &[PathBuf], kit: &Path, report: &Path) -> Res
     }
     let py = std::env::var("PYTHON_EXE").map_err(|_| anyhow!("PYTHON_EXE is not set (the Python that has the klayout module)"))?;
     let _ = std::fs::remove_file(report);
-    let out = Command::new(&py)
-        .arg(root.join("flow/klayout/kit_xor.py"))
-        .arg(kit)
-        .arg(report)
-        .args(gds_files)
-        .output()
-        .with_context(|| format!("running {py}"))?;
-    let code = out.status.code();
+    let log = report.with_extension("log");
+    let code = lucil_signoff::tools::run_logged(
+        Command::new(&py).arg(root.join("flow/klayout/kit_xor.py")).arg(kit).arg(report).args(gds_files),
+        &log,
+    )
+    .with_context(|| format!("running {py}"))?;
+    let code = Some(code);
     let text = std::fs::read_to_string(report).map_err(|_| {
-        anyhow!("kit_xor wrote no report (exit {code:?}): {}", String::from_utf8_lossy(&out.stderr))
+        anyhow!("kit_xor wrote no report (exit {code:?}): see {}", log.display())
     })?;
     let cells: Vec<String> = gds_files.iter().map(|p| p.file_stem().unwrap().to_string_lossy().to_string()).collect();
     let r = parse_report(&text, &cells)?;

@@ -135,15 +135,14 @@ fn submission_gds(sub: &Path, cell: &str, dir: &Path) -> Result<PathBuf> {
     }
 }
 
-/// Run `lucil ARGS`, returning (exit 0?, last lines of its output).
-fn run_lucil(args: &[String], dir: &Path) -> Result<(bool, String)> {
-    let out = Command::new(lucil_exe()?).args(args).current_dir(crate::root()?).output().context("running lucil")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
-    let log = dir.join(format!("{}.txt", args.first().cloned().unwrap_or_default()));
-    let _ = std::fs::OpenOptions::new().create(true).append(true).open(&log).and_then(|mut f| std::io::Write::write_all(&mut f, text.as_bytes()));
+/// Run `lucil ARGS` under the tools' safety stop, its output in `log`; returns (exit 0?, the
+/// last lines of its output).
+fn run_lucil(args: &[String], log: &Path) -> Result<(bool, String)> {
+    let code = lucil_signoff::tools::run_logged(Command::new(lucil_exe()?).args(args).current_dir(crate::root()?), log).context("running lucil")?;
+    let text = lucil_signoff::tools::read_log(log)?;
     let tail: Vec<&str> = text.lines().filter(|l| !l.trim().is_empty()).collect();
     let tail = tail[tail.len().saturating_sub(2)..].join(" | ");
-    Ok((out.status.code() == Some(0), tail))
+    Ok((code == 0, tail))
 }
 
 /// Grade one submission into run folder `dir`.
@@ -189,9 +188,9 @@ pub fn grade(rubric: &Rubric, sub: &Path, dir: &Path) -> Result<Scorecard> {
     ];
     let fill = |a: &str| vars.iter().fold(a.to_string(), |s, (k, v)| s.replace(k, v));
     let mut prep_fail = None;
-    for p in &rubric.prepare {
+    for (k, p) in rubric.prepare.iter().enumerate() {
         let args: Vec<String> = p.iter().map(|a| fill(a)).collect();
-        let (ok, tail) = run_lucil(&args, dir)?;
+        let (ok, tail) = run_lucil(&args, &dir.join(format!("prepare{k}.log")))?;
         if !ok {
             prep_fail = Some(format!("`lucil {}` failed: {tail}", args.join(" ")));
         }
@@ -205,7 +204,7 @@ pub fn grade(rubric: &Rubric, sub: &Path, dir: &Path) -> Result<Scorecard> {
             (false, format!("not run: {pf}"))
         } else {
             let args: Vec<String> = c.run.iter().map(|a| fill(a).replace("{netlist}", &dir.join(format!("{}.spice", rubric.cell)).display().to_string())).collect();
-            let (ok, tail) = run_lucil(&args, dir)?;
+            let (ok, tail) = run_lucil(&args, &dir.join(format!("{}.log", c.id)))?;
             (ok, if ok { "ok".into() } else { tail })
         };
         outcomes.push(Outcome { id: c.id.clone(), got: if pass { c.marks } else { 0 }, marks: c.marks, note });

@@ -207,7 +207,7 @@ fn klayout_inner(gds: &Path, top: &str, out: &Path, deck: Option<&Path>) -> Resu
         cmd.arg("-rd").arg(format!("{k}={v}"));
     }
     let code = run_logged(&mut cmd, &log)?;
-    let log_text = std::fs::read_to_string(&log)?;
+    let log_text = tools::read_log(&log)?;
     if code != 0 {
         bail!("KLayout exited with {code} (log {})", log.display());
     }

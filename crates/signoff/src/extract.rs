@@ -205,7 +205,7 @@ pub fn xor_layers(a: &Path, b: &Path, top: &str, out: &Path) -> Result<Vec<Layer
     let mut cmd = Command::new(tools::python()?);
     cmd.current_dir(&out).arg(&script).arg(absolute(a)?).arg(top).arg(absolute(b)?).arg(top);
     let code = run_logged(&mut cmd, &log)?;
-    let text = std::fs::read_to_string(&log)?;
+    let text = tools::read_log(&log)?;
     if code != 0 {
         bail!("the XOR script exited with {code} (log {})", log.display());
     }
@@ -305,7 +305,7 @@ pub fn sim_check(x: &Extracted, out: &Path) -> Result<Vec<CornerOp>> {
         std::fs::write(&bench, b)?;
         let log = out.join(format!("{}.simcheck_{corner}.log", x.top));
         let code = run_logged(Command::new("ngspice").current_dir(&out).arg("-b").arg(&bench), &log)?;
-        let text = std::fs::read_to_string(&log)?;
+        let text = tools::read_log(&log)?;
         if code != 0 {
             bail!("ngspice exited with {code} at {corner} (log {})", log.display());
         }

@@ -247,7 +247,7 @@ pub fn netgen(a: (&Path, &str), b: (&Path, &str), out: &Path, tag: &str) -> Resu
         .arg(&setup)
         .arg(&report);
     let code = run_logged(&mut cmd, &log)?;
-    let log_text = std::fs::read_to_string(&log)?;
+    let log_text = tools::read_log(&log)?;
     let report_text = match std::fs::read_to_string(&report) {
         Ok(t) => t,
         Err(_) => {

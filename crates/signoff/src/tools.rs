@@ -101,8 +101,14 @@ pub fn magic_script(dir: &Path, name: &str) -> Result<PathBuf> {
 }
 
 /// Run `cmd` with no standard input, its output (both streams) into `log`, and wait for it.
-/// Returns the exit code; a missing program, a signal or the time-out is an error.
+/// Returns the exit code; a missing program, a signal or the time-out ([`TOOL_TIMEOUT`]) is an
+/// error.
 pub fn run_logged(cmd: &mut Command, log: &Path) -> Result<i32> {
+    run_logged_within(cmd, log, TOOL_TIMEOUT)
+}
+
+/// [`run_logged`] with a given safety stop: a run that reaches it is killed and is an error.
+pub fn run_logged_within(cmd: &mut Command, log: &Path, timeout: Duration) -> Result<i32> {
     let f = std::fs::File::create(log).with_context(|| format!("creating {}", log.display()))?;
     let f2 = f.try_clone()?;
     let prog = cmd.get_program().to_string_lossy().to_string();
@@ -117,13 +123,20 @@ pub fn run_logged(cmd: &mut Command, log: &Path) -> Result<i32> {
         if let Some(st) = child.try_wait()? {
             return st.code().ok_or_else(|| anyhow!("{prog} was ended by a signal (log {})", log.display()));
         }
-        if t0.elapsed() > TOOL_TIMEOUT {
+        if t0.elapsed() > timeout {
             let _ = child.kill();
             let _ = child.wait();
-            bail!("{prog} ran past {} s and was stopped (log {})", TOOL_TIMEOUT.as_secs(), log.display());
+            bail!("{prog} ran past {} s and was stopped (log {})", timeout.as_secs(), log.display());
         }
         std::thread::sleep(Duration::from_millis(50));
     }
+}
+
+/// A tool's log, read whole: bytes that are not UTF-8 are kept as replacement characters, so
+/// that every line is scanned; a log that is missing or cannot be read is an error.
+pub fn read_log(log: &Path) -> Result<String> {
+    let b = std::fs::read(log).with_context(|| format!("the log {} cannot be read", log.display()))?;
+    Ok(String::from_utf8_lossy(&b).into_owned())
 }
 
 /// Run one Magic script of `flow/magic` in batch mode with the kit's magicrc, in folder `dir`,
@@ -143,7 +156,7 @@ pub fn run_magic(dir: &Path, script: &str, vars: &[(&str, String)], tag: &str) -
     let code = run_logged(&mut cmd, &log)?;
     let text = std::fs::read_to_string(&result)
         .with_context(|| format!("Magic wrote no result file {} (exit {code}, log {})", result.display(), log.display()))?;
-    let log_text = std::fs::read_to_string(&log).unwrap_or_default();
+    let log_text = read_log(&log)?;
     let r = MagicResult::parse(&text, log_text);
     if let Some(e) = &r.error {
         bail!("Magic script {script} stopped: {e} (log {})", log.display());
@@ -211,5 +224,32 @@ impl MagicResult {
             }
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_run_past_its_safety_stop_is_an_error() {
+        let d = lucil_testsupport::run_dir("tools-timeout");
+        let log = d.join("sleep.log");
+        let e = run_logged_within(Command::new("sleep").arg("5"), &log, Duration::from_millis(300)).unwrap_err();
+        assert!(format!("{e:#}").contains("was stopped"), "{e:#}");
+        // Inside the stop, the exit code comes back.
+        assert_eq!(run_logged_within(Command::new("sh").args(["-c", "exit 3"]), &log, Duration::from_secs(60)).unwrap(), 3);
+        assert!(run_logged(&mut Command::new("no-such-tool-nokit"), &log).is_err());
+    }
+
+    #[test]
+    fn a_log_that_cannot_be_read_fails_and_any_bytes_are_read() {
+        let d = lucil_testsupport::run_dir("tools-log");
+        assert!(read_log(&d.join("missing.log")).is_err());
+        assert!(read_log(&d).is_err(), "a folder is no log");
+        let p = d.join("bytes.log");
+        std::fs::write(&p, b"ok\n\xff\xfe Error: something\n").unwrap();
+        let t = read_log(&p).unwrap();
+        assert!(t.lines().any(|l| l.contains("Error: something")), "{t}");
     }
 }
