@@ -1,41 +1,74 @@
 # Lucil: the Makefile that drives the tools. `make all` is the main job, `make test` the tests.
-# Each part keeps its targets in a fragment of its own under flow/.
+# Each part keeps its targets in a fragment of its own under flow/; the lists of cells they run
+# over come from the cell registry (spec/lucil-cells.toml) through `lucil cells --make`.
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 ROOT := $(abspath .)
 BUILD ?= $(ROOT)/build
 LUCIL := $(ROOT)/target/release/lucil
+# Workers of the parallel stages: the machine's cores, never a fixed count.
+JOBS ?= $(shell nproc)
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
 endif
 export PDK := sky130A
 
-.PHONY: all test lucil cells
-lucil:
+# The lucil binary, rebuilt when a file it compiles or compiles in is newer (cargo may leave
+# the binary untouched when nothing it links changed: it is touched then).
+LUCIL_SRC := Cargo.toml Cargo.lock $(shell find crates spec rules flow/magic flow/klayout -type f -not -name '*~')
+$(LUCIL): $(LUCIL_SRC)
 	cargo build --release --locked -q
+	@touch $@
 
-cells: lucil
-	$(LUCIL) build --out $(BUILD)/cells --site-lef $(BUILD)/cells/lucil7t_site.lef
+# The cell registry as make variables: CELLS_ALL, CELLS_<GATE>, PORTS_<cell>, KIT_<cell>,
+# EXPECT_<cell>. Made by lucil (make remakes an included makefile first).
+$(BUILD)/cells.mk: $(LUCIL)
+	@mkdir -p $(BUILD)
+	$(LUCIL) cells --make > $@.tmp && mv $@.tmp $@
+include $(BUILD)/cells.mk
+
+# Every cell of the registry (GDS, .mag, LEF), the site LEF, and cells.txt (the registry's
+# listing, which the block's Tcl reads), made once into one folder that the gates only read.
+CELLS_DIR := $(BUILD)/cells
+$(CELLS_DIR)/cells.txt: $(LUCIL)
+	$(LUCIL) build --out $(CELLS_DIR) --site-lef $(CELLS_DIR)/lucil7t_site.lef
+
+.PHONY: all test lucil cells print-test-targets
+lucil: $(LUCIL)
+cells: $(CELLS_DIR)/cells.txt
 
 -include flow/*.mk
 
-# The main job: build the spine's cells and grade the inv_x1 reference, printing its scorecard.
+# The main job: build every cell and grade each lab's reference, printing its scorecard.
 all: cells
-	$(LUCIL) grade inv_x1 $(BUILD)/cells/inv_x1.gds
+	@for c in $(CELLS_LAB); do $(LUCIL) grade $$c $(CELLS_DIR)/$$c.gds || exit 1; done
 
-# The tests, stage by stage with their wall times: every Rust test (the tool-running gates and
-# the planted faults among them), then the make gates of each part, the main job, and last the
-# list of unmet figures.
-test: lucil
+# The stages of `make test`, each a list of make targets, timed by flow/stage.sh. The gate
+# stages are independent: they run at once (make -j$(JOBS)), as do the targets inside each;
+# each target writes only under a run folder of its own. The cells are made once before.
+STAGES_GATES := views signoff char block
+STAGE_views := lef-check kitxor
+STAGE_signoff := drc lvs dc extract mag-vs-gds
+STAGE_char := sim liberty resim vs-kit
+STAGE_block := block-taps block-sta block-drc block-lvs
+STAGE_main-job := all
+STAGE_unmet := unmet
+TEST_TARGETS := $(foreach s,$(STAGES_GATES) main-job unmet,$(STAGE_$(s)))
+
+test: $(LUCIL) cells
 	@flow/stage.sh rust-tests env LUCIL_EXE=$(LUCIL) cargo test --release --workspace --locked
-	@flow/stage.sh views $(MAKE) --no-print-directory lef-check kitxor
-	@flow/stage.sh signoff $(MAKE) --no-print-directory signoff
-	@flow/stage.sh char $(MAKE) --no-print-directory sim liberty resim vs-kit
-	@flow/stage.sh block $(MAKE) --no-print-directory block-check
-	@flow/stage.sh main-job $(MAKE) --no-print-directory all
-	@flow/stage.sh unmet $(LUCIL) unmet
+	@flow/stage.sh gates $(MAKE) --no-print-directory -j$(JOBS) -O $(addprefix stage-,$(STAGES_GATES))
+	@flow/stage.sh main-job $(MAKE) --no-print-directory $(STAGE_main-job)
+	@flow/stage.sh unmet $(MAKE) --no-print-directory $(STAGE_unmet)
+
+stage-%:
+	@flow/stage.sh $* $(MAKE) --no-print-directory $(STAGE_$*)
+
+# The targets that `make test` runs (the list of unmet figures accepts `make:NAME` only for these).
+print-test-targets:
+	@echo $(TEST_TARGETS)
 
 .PHONY: lef-check
 lef-check: cells
 	$(LUCIL) lef --check views/lef/lucil.lef
-	$(LUCIL) lefcheck views/lef/lucil.lef $(BUILD)/cells
+	$(LUCIL) lefcheck views/lef/lucil.lef $(CELLS_DIR)

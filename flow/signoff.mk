@@ -1,51 +1,53 @@
-# Cell sign-off (crates/signoff), included by the top Makefile ($(ROOT), $(BUILD), $(LUCIL)).
+# Cell sign-off (crates/signoff), included by the top Makefile ($(ROOT), $(BUILD), $(LUCIL)), over
+# the registry's cells ($(BUILD)/cells.mk):
 #   make drc       Magic drc(full) and the kit's KLayout deck (sky130A_mr.drc, FEOL, BEOL and
-#                  OFFGRID on) on inv_x1 between two taps and on the abutment array
-#   make lvs       netgen LVS (the kit's sky130A_setup.tcl) of inv_x1 against
-#                  labs/inv_x1/inv_x1.spice, by name and through the positional wrapper; and the
-#                  stated tests of tap and fill1
-#   make extract   Magic extraction of inv_x1 with parasitic capacitance, ports in the interface's
-#                  order, loaded in ngspice with the kit's models at both grading corners
+#                  OFFGRID on) on each cell of CELLS_DRC between two taps, and on the abutment
+#                  array (every ordered pair of them, both row orientations)
+#   make lvs       netgen LVS (the kit's sky130A_setup.tcl) of each cell of CELLS_LVS against its
+#                  lab's schematic labs/CELL/CELL.spice, by name and through the positional wrapper
+#   make dc        the stated DC test of each cell of CELLS_DC (tap, fillers)
+#   make extract   Magic extraction with parasitic capacitance of each cell of CELLS_SIM, ports in
+#                  the interface's order, solved in ngspice at both grading corners with every
+#                  input at 0 and each port judged at its logic level (EXPECT_<cell>)
 #   make mag-vs-gds  Magic reads each cell's .mag and GDS; KLayout XOR of the two GDS it writes
 #   make signoff   all of the above
-# Outputs under $(BUILD)/signoff/. Every gate ends in a lucil command that exits 1 on a miss
-# (or when it cannot judge), and so fails the make.
+# Each target writes under $(BUILD)/signoff/<target>/<cell> only. Every gate ends in a lucil
+# command that exits 1 on a miss (or when it cannot judge), and so fails the make.
 
 SIGNOFF := $(BUILD)/signoff
-SIGNOFF_CELLS := $(BUILD)/cells
-INV_PORTS := A,Y,VPWR,VGND,VPB,VNB
 
-.PHONY: drc drc-between-taps drc-abut lvs lvs-inv_x1 dc-tap dc-fill1 extract mag-vs-gds signoff signoff-arrays
+.PHONY: drc lvs dc extract mag-vs-gds signoff drc-abut
+.PHONY: $(addprefix drc-,$(CELLS_DRC)) $(addprefix lvs-,$(CELLS_LVS)) $(addprefix dc-,$(CELLS_DC))
+.PHONY: $(addprefix extract-,$(CELLS_SIM)) $(addprefix mag-vs-gds-,$(CELLS_ALL))
 
-signoff-arrays: cells
-	$(LUCIL) array between_taps inv_x1 --out $(SIGNOFF)/arrays
-	$(LUCIL) array abut --out $(SIGNOFF)/arrays
+$(addprefix drc-,$(CELLS_DRC)): drc-%: cells
+	$(LUCIL) array between_taps $* --out $(SIGNOFF)/drc/$*
+	$(LUCIL) drc both $(SIGNOFF)/drc/$*/$*_between_taps.gds $*_between_taps --out $(SIGNOFF)/drc/$*
 
-drc-between-taps: signoff-arrays
-	$(LUCIL) drc both $(SIGNOFF)/arrays/inv_x1_between_taps.gds inv_x1_between_taps --out $(SIGNOFF)/drc/inv_x1_between_taps
+drc-abut: cells
+	$(LUCIL) array abut --out $(SIGNOFF)/drc/abut
+	$(LUCIL) drc both $(SIGNOFF)/drc/abut/abut_array.gds abut_array --out $(SIGNOFF)/drc/abut
 
-drc-abut: signoff-arrays
-	$(LUCIL) drc both $(SIGNOFF)/arrays/abut_array.gds abut_array --out $(SIGNOFF)/drc/abut_array
+drc: $(addprefix drc-,$(CELLS_DRC)) drc-abut
 
-drc: drc-between-taps drc-abut
+$(addprefix lvs-,$(CELLS_LVS)): lvs-%: cells
+	$(LUCIL) lvs $(CELLS_DIR)/$*.gds $(ROOT)/labs/$*/$*.spice $* --ports $(PORTS_$*) --out $(SIGNOFF)/lvs/$*
 
-lvs-inv_x1: cells
-	$(LUCIL) lvs $(SIGNOFF_CELLS)/inv_x1.gds $(ROOT)/labs/inv_x1/inv_x1.spice inv_x1 --ports $(INV_PORTS) --out $(SIGNOFF)/lvs/inv_x1
+lvs: $(addprefix lvs-,$(CELLS_LVS))
 
-dc-tap: cells
-	$(LUCIL) signoff tap $(SIGNOFF_CELLS)/tap.gds --out $(SIGNOFF)/dc/tap
+$(addprefix dc-,$(CELLS_DC)): dc-%: cells
+	$(LUCIL) signoff dc $(CELLS_DIR)/$*.gds --top $* --out $(SIGNOFF)/dc/$*
 
-dc-fill1: cells
-	$(LUCIL) signoff fill1 $(SIGNOFF_CELLS)/fill1.gds --out $(SIGNOFF)/dc/fill1
+dc: $(addprefix dc-,$(CELLS_DC))
 
-lvs: lvs-inv_x1 dc-tap dc-fill1
+$(addprefix extract-,$(CELLS_SIM)): extract-%: cells
+	$(LUCIL) extract $(CELLS_DIR)/$*.gds $* --ports $(PORTS_$*) --out $(SIGNOFF)/extract/$* --sim-check --expect $(EXPECT_$*)
 
-extract: cells
-	$(LUCIL) extract $(SIGNOFF_CELLS)/inv_x1.gds inv_x1 --ports $(INV_PORTS) --out $(SIGNOFF)/extract/inv_x1 --sim-check
+extract: $(addprefix extract-,$(CELLS_SIM))
 
-mag-vs-gds: cells
-	for c in tap inv_x1 fill1; do \
-	  $(LUCIL) signoff mag-vs-gds $(SIGNOFF_CELLS)/$$c.mag $(SIGNOFF_CELLS)/$$c.gds $$c --out $(SIGNOFF)/mag_vs_gds/$$c || exit 1; \
-	done
+$(addprefix mag-vs-gds-,$(CELLS_ALL)): mag-vs-gds-%: cells
+	$(LUCIL) signoff mag-vs-gds $(CELLS_DIR)/$*.mag $(CELLS_DIR)/$*.gds $* --out $(SIGNOFF)/mag_vs_gds/$*
 
-signoff: drc lvs extract mag-vs-gds
+mag-vs-gds: $(addprefix mag-vs-gds-,$(CELLS_ALL))
+
+signoff: drc lvs dc extract mag-vs-gds

@@ -1,20 +1,24 @@
 # Merge the routed DEF with the cells' GDS into one GDS, in Magic.
-# Environment: PDK_ROOT, BLOCK_CELLS (folder with the cells' GDS written by `lucil build`),
-# BLOCK_RUN (run folder with lucil_block.def; lucil_block.gds is written there).
+# Environment: PDK_ROOT, BLOCK_CELLS (folder with the cells' GDS and the registry's listing
+# cells.txt, written by `lucil build`), BLOCK_PNR (the place-and-route folder holding
+# lucil_block.def), BLOCK_OUT (lucil_block.gds is written there).
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        flow/block/merge.tcl
 # The kit's tech LEF gives the via and layer names of the DEF; the cells come from their GDS.
-foreach v {PDK_ROOT BLOCK_CELLS BLOCK_RUN} {
+foreach v {PDK_ROOT BLOCK_CELLS BLOCK_PNR BLOCK_OUT} {
   if {![info exists ::env($v)]} { puts stderr "merge.tcl: $v is not set"; exit 1 }
 }
-set run $::env(BLOCK_RUN)
-set def $run/lucil_block.def
-foreach f [list $def $::env(BLOCK_CELLS)/tap.gds $::env(BLOCK_CELLS)/inv_x1.gds $::env(BLOCK_CELLS)/fill1.gds] {
-  if {![file exists $f]} { puts stderr "merge.tcl: $f missing"; exit 1 }
+set run $::env(BLOCK_OUT)
+set def $::env(BLOCK_PNR)/lucil_block.def
+if {![file exists $def]} { puts stderr "merge.tcl: $def missing"; exit 1 }
+source [file dirname [file normalize [info script]]]/cells.tcl
+if {[catch {block_cells $::env(BLOCK_CELLS)} names]} { puts stderr "merge.tcl: $names"; exit 1 }
+foreach c $names {
+  if {![file exists $::env(BLOCK_CELLS)/$c.gds]} { puts stderr "merge.tcl: $::env(BLOCK_CELLS)/$c.gds missing"; exit 1 }
 }
 lef read $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 gds readonly false
-foreach c {tap inv_x1 fill1} {
+foreach c $names {
   gds read $::env(BLOCK_CELLS)/$c.gds
   if {[lsearch [cellname list allcells] $c] < 0} { puts stderr "merge.tcl: cell $c not in $c.gds"; exit 1 }
 }

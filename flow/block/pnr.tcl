@@ -1,19 +1,20 @@
-# Place and route of the spine block (issue 2, item 7) in OpenROAD.
-# Environment: PDK_ROOT (the kit), BLOCK_CELLS (folder with lucil7t_site.lef and the cells'
-# LEFs, written by `lucil build`), BLOCK_RUN (run folder: outputs land there).
-# Run: openroad -exit -no_init -threads 2 flow/block/pnr.tcl
+# Place and route of the block in OpenROAD.
+# Environment: PDK_ROOT (the kit), BLOCK_CELLS (folder with lucil7t_site.lef, the cells' LEFs and
+# the registry's listing cells.txt, written by `lucil build`), BLOCK_OUT (run folder: outputs
+# land there).
+# Run: openroad -exit -no_init -threads N flow/block/pnr.tcl (N: the machine's cores)
 # Every step that finds a fault stops the script with an error (exit code 1).
 
 set here [file dirname [file normalize [info script]]]
 source $here/corners.tcl
 source $here/drt_check.tcl
-foreach v {PDK_ROOT BLOCK_CELLS BLOCK_RUN} {
+source $here/cells.tcl
+foreach v {PDK_ROOT BLOCK_CELLS BLOCK_OUT} {
   if {![info exists ::env($v)]} { error "pnr.tcl: environment variable $v is not set" }
 }
 set cells $::env(BLOCK_CELLS)
-set run $::env(BLOCK_RUN)
+set run $::env(BLOCK_OUT)
 file mkdir $run
-set_thread_count 2
 
 # Floorplan numbers (um). Site 0.46 x 2.38; every corner is on a multiple of both.
 set site_w 0.46
@@ -34,7 +35,7 @@ set tap_distance [expr {14 * $site_w}]
 # ---- technology and cells: the kit's tech LEF first, then the site, then the cells.
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 read_lef $cells/lucil7t_site.lef
-foreach c {tap inv_x1 fill1} { read_lef $cells/$c.lef }
+foreach c [block_cells $cells] { read_lef $cells/$c.lef }
 read_verilog $here/lucil_block.v
 link_design lucil_block
 
@@ -64,7 +65,7 @@ place_pin -pin_name a -layer met3 -location [list 0.5 $pin_y] -pin_size {1.0 0.3
 place_pin -pin_name y -layer met3 -location [list [expr {$die_urx - 0.5}] $pin_y] -pin_size {1.0 0.3} -force_to_die_boundary
 
 # ---- taps
-tapcell -distance $tap_distance -tapcell_master tap
+tapcell -distance $tap_distance -tapcell_master [block_tap $cells]
 
 # ---- power: met1 rails on every row edge (0.40 wide, as the cells' rails), strapped by met2
 # columns that join every VPWR rail and every VGND rail; block pins on the met2 straps.
@@ -86,7 +87,7 @@ global_placement -density 0.5 -skip_io
 detailed_placement
 optimize_mirroring
 check_placement -verbose
-filler_placement fill1
+filler_placement [block_fillers $cells]
 check_placement -verbose
 
 # ---- routing: signals on met1..met3; li1 is reached only through pin access.

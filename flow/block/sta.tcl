@@ -1,16 +1,17 @@
 # Static timing of the routed block in OpenSTA, one scene per corner of corners.tcl.
-# Environment: BLOCK_LIB_DIR (folder holding lucil_<corner>.lib), BLOCK_RUN (run folder with
-# the SPEF files written by pnr.tcl; sta.rpt is written there).
+# Environment: BLOCK_LIB_DIR (folder holding lucil_<corner>.lib), BLOCK_PNR (the place-and-route
+# folder with the SPEF files written by pnr.tcl), BLOCK_OUT (sta.rpt is written there).
 # Run: sta -no_init -exit flow/block/sta.tcl
 # The report is judged by `lucil block sta`, which reads every section below and fails on a
 # missing or unparsed one.
 
 set here [file dirname [file normalize [info script]]]
 source $here/corners.tcl
-foreach v {BLOCK_LIB_DIR BLOCK_RUN} {
+foreach v {BLOCK_LIB_DIR BLOCK_PNR BLOCK_OUT} {
   if {![info exists ::env($v)]} { error "sta.tcl: environment variable $v is not set" }
 }
-set run $::env(BLOCK_RUN)
+set run $::env(BLOCK_PNR)
+set out $::env(BLOCK_OUT)
 set names {}
 foreach c $block_corners { lappend names [lindex $c 0] }
 define_corners {*}$names
@@ -30,7 +31,7 @@ foreach c $block_corners {
 }
 read_sdc $here/lucil_block.sdc
 
-set rpt $run/sta.rpt
+set rpt $out/sta.rpt
 set fh [open $rpt w]
 puts $fh "# lucil-block sta report"
 close $fh

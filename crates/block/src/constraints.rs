@@ -276,16 +276,7 @@ pub fn read_flow(sta_tcl: &Path) -> Result<Flow> {
 
 /// Compare the flow with the specification; the list of differences (empty when they agree).
 pub fn compare(f: &Flow, spec_toml: &str) -> Result<Vec<String>> {
-    let s: toml::Value = toml::from_str(spec_toml).context("parsing lucil-spec.toml")?;
-    let g = |t: &str, k: &str| -> Result<f64> {
-        let v = s
-            .get(t)
-            .and_then(|x| x.get(k))
-            .ok_or_else(|| anyhow!("spec has no {t}.{k}"))?;
-        v.as_float()
-            .or_else(|| v.as_integer().map(|i| i as f64))
-            .ok_or_else(|| anyhow!("spec {t}.{k} is not a number"))
-    };
+    let s = lucil_geom::spec::Spec::parse(spec_toml)?;
     let mut d = Vec::new();
     let mut eq = |what: &str, got: Option<f64>, want: f64| match got {
         None => d.push(format!("{what}: not set by the flow (spec {want})")),
@@ -295,37 +286,33 @@ pub fn compare(f: &Flow, spec_toml: &str) -> Result<Vec<String>> {
     eq(
         "clock period",
         f.clock_period,
-        g("block_sdc", "clock_period")?,
+        s.block_sdc.clock_period,
     );
     eq(
         "input delay",
         f.input_delay.as_ref().map(|x| x.0),
-        g("block_sdc", "input_delay")?,
+        s.block_sdc.input_delay,
     );
     eq(
         "output delay",
         f.output_delay.as_ref().map(|x| x.0),
-        g("block_sdc", "output_delay")?,
+        s.block_sdc.output_delay,
     );
     eq(
         "input transition",
         f.input_transition,
-        g("block_sdc", "input_transition")?,
+        s.block_sdc.input_transition,
     );
-    eq("output load", f.output_load, g("block_sdc", "output_load")?);
-    eq("early derate", f.derate_early, g("block_derates", "early")?);
-    eq("late derate", f.derate_late, g("block_derates", "late")?);
+    eq("output load", f.output_load, s.block_sdc.output_load);
+    eq("early derate", f.derate_early, s.block_derates.early);
+    eq("late derate", f.derate_late, s.block_derates.late);
     eq(
         "max transition",
         f.max_transition,
-        g("block_limits", "max_transition")?,
+        s.block_limits.max_transition,
     );
-    eq("max fanout", f.max_fanout, g("block_limits", "max_fanout")?);
-    let clk = s
-        .get("block_sdc")
-        .and_then(|x| x.get("clock_name"))
-        .and_then(|x| x.as_str())
-        .ok_or_else(|| anyhow!("spec has no block_sdc.clock_name"))?;
+    eq("max fanout", f.max_fanout, s.block_limits.max_fanout);
+    let clk = s.block_sdc.clock_name.as_str();
     if f.clock_name.as_deref() != Some(clk) {
         d.push(format!("clock name: flow {:?}, spec {clk}", f.clock_name));
     }
@@ -342,20 +329,13 @@ pub fn compare(f: &Flow, spec_toml: &str) -> Result<Vec<String>> {
             }
         }
     }
-    let spec_corners = s
-        .get("corner")
-        .and_then(|x| x.as_array())
-        .ok_or_else(|| anyhow!("spec has no [[corner]]"))?;
     for want in crate::sta::TIMING_CORNERS {
         if !f.corners.iter().any(|(n, _)| n == want) {
             d.push(format!("corner {want}: not in the flow"));
         }
     }
     for (name, rc) in &f.corners {
-        let sc = spec_corners
-            .iter()
-            .find(|c| c.get("name").and_then(|n| n.as_str()) == Some(name.as_str()));
-        match sc.and_then(|c| c.get("rc_corner")).and_then(|r| r.as_str()) {
+        match s.corner(name).ok().map(|c| c.rc_corner.as_str()) {
             None => d.push(format!("corner {name}: not a corner of the specification")),
             Some(r) if r != rc => d.push(format!("corner {name}: flow RC corner {rc}, spec {r}")),
             _ => {}

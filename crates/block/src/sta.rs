@@ -42,23 +42,11 @@ pub struct SpecLimits {
 }
 
 impl SpecLimits {
+    /// `[block_limits]` of the text of lucil-spec.toml, read by `lucil_geom::spec`.
     pub fn from_spec_toml(text: &str) -> Result<SpecLimits> {
-        let v: toml::Value = toml::from_str(text)?;
-        let g = |k: &str| -> Result<f64> {
-            let x = v
-                .get("block_limits")
-                .and_then(|t| t.get(k))
-                .ok_or_else(|| anyhow!("spec has no block_limits.{k}"))?;
-            x.as_float()
-                .or_else(|| x.as_integer().map(|i| i as f64))
-                .ok_or_else(|| anyhow!("block_limits.{k} is not a number"))
-        };
-        Ok(SpecLimits {
-            max_transition: g("max_transition")?,
-            max_fanout: g("max_fanout")?,
-        })
-    }
-}
+        let s = lucil_geom::spec::Spec::parse(text)?;
+        Ok(SpecLimits { max_transition: s.block_limits.max_transition, max_fanout: s.block_limits.max_fanout })
+    }}
 
 fn slack_line(l: &str) -> Option<Result<(f64, bool)>> {
     let t = l.trim();

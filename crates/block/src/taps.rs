@@ -13,9 +13,15 @@ use crate::def::{Component, Def};
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 
-pub const TAP: &str = "tap";
-/// The spine's cells: each must be used by the block.
-pub const SPINE: [&str; 3] = ["tap", "inv_x1", "fill1"];
+/// The well-tap cell of the registry (spec/lucil-cells.toml, class welltap).
+pub fn tap_cell() -> Result<&'static str> {
+    Ok(lucil_geom::spec::Registry::builtin().tap()?.name.as_str())
+}
+
+/// The cells the block must use: every cell of the registry with the `block` gate.
+pub fn block_cells() -> Vec<&'static str> {
+    lucil_geom::spec::Registry::builtin().with(lucil_geom::spec::Gate::Block).into_iter().map(|c| c.name.as_str()).collect()
+}
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Limits {
@@ -24,21 +30,11 @@ pub struct Limits {
 }
 
 impl Limits {
-    /// Read `[tap]` of spec/lucil-project.toml.
+    /// `[tap]` of the text of spec/lucil-project.toml, read by `lucil_geom::spec`.
     pub fn from_project_toml(text: &str) -> Result<Limits> {
-        let v: toml::Value = toml::from_str(text)?;
-        let get = |k: &str| -> Result<f64> {
-            v.get("tap")
-                .and_then(|t| t.get(k))
-                .and_then(|x| x.as_float())
-                .ok_or_else(|| anyhow!("project toml has no [tap] {k} (a float)"))
-        };
-        Ok(Limits {
-            max_spacing_um: get("max_spacing_um")?,
-            max_end_distance_um: get("max_end_distance_um")?,
-        })
-    }
-}
+        let p = lucil_geom::spec::Project::parse(text)?;
+        Ok(Limits { max_spacing_um: p.tap.max_spacing_um, max_end_distance_um: p.tap.max_end_distance_um })
+    }}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct RowReport {
@@ -120,7 +116,8 @@ pub fn check(def: &Def, widths: &BTreeMap<String, f64>, lim: &Limits) -> Result<
     for c in &def.components {
         *counts.entry(c.master.clone()).or_insert(0usize) += 1;
     }
-    for s in SPINE {
+    let tap = tap_cell()?;
+    for s in block_cells() {
         if counts.get(s).copied().unwrap_or(0) == 0 {
             faults.push(format!("the block uses no {s}"));
         }
@@ -138,7 +135,7 @@ pub fn check(def: &Def, widths: &BTreeMap<String, f64>, lim: &Limits) -> Result<
             placed_in_row[k] = true;
             let w = w_of(c)?;
             spans.push((c.x, c.x + w, c.name.clone()));
-            if c.master == TAP {
+            if c.master == tap {
                 // Centre of the tap cell: x + w/2 (an odd width in DBU is refused).
                 if w % 2 != 0 {
                     bail!("tap width {w} DBU is odd: its centre is off the DBU grid");
@@ -429,7 +426,7 @@ mod tests {
     }
 
     #[test]
-    fn a_missing_spine_cell_fails() {
+    fn a_missing_block_cell_fails() {
         // no inverter: place it beyond the row so none is drawn
         let d = parse(&row_def(40, &[4600], 1_000_000)).unwrap();
         assert!(check(&d, &widths(), &LIM)
@@ -517,5 +514,6 @@ mod tests {
         let l = Limits::from_project_toml(&t).unwrap();
         assert_eq!(l, LIM);
         assert!(Limits::from_project_toml("[tap]\nmax_spacing_um = 27.6\n").is_err());
+        assert!(Limits::from_project_toml(&t.replace("max_end_distance_um", "max_end_um")).is_err());
     }
 }

@@ -32,16 +32,24 @@ fn tool(cmd: &mut Command) -> String {
     text
 }
 
+/// OpenROAD's threads: the machine's cores.
+fn threads() -> String {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).to_string()
+}
+
 /// Merge the routed DEF with the cells' GDS (flow/block/merge.tcl); returns the merged GDS.
 fn merge(cells: &Path, run: &Path) -> PathBuf {
-    let gds = run.join("lucil_block.gds");
+    let out = run.join("merge");
+    std::fs::create_dir_all(&out).unwrap();
+    let gds = out.join("lucil_block.gds");
     let _ = std::fs::remove_file(&gds);
     let log = tool(
         Command::new("magic")
             .args(["-dnull", "-noconsole", "-rcfile", &magicrc()])
             .arg(root().join("flow/block/merge.tcl"))
             .env("BLOCK_CELLS", cells)
-            .env("BLOCK_RUN", run),
+            .env("BLOCK_PNR", run)
+            .env("BLOCK_OUT", &out),
     );
     assert!(log.contains("merge.tcl: wrote"), "{log}");
     gds
@@ -74,10 +82,10 @@ fn the_block_routes_with_taps_in_reach_and_a_moved_cell_fails_drc() {
 
     let log = tool(
         Command::new("openroad")
-            .args(["-exit", "-no_init", "-threads", "2"])
+            .args(["-exit", "-no_init", "-threads", &threads()])
             .arg(root().join("flow/block/pnr.tcl"))
             .env("BLOCK_CELLS", &cells)
-            .env("BLOCK_RUN", &run),
+            .env("BLOCK_OUT", &run),
     );
     assert!(log.contains("pnr.tcl: done"), "{log}");
     assert!(log.contains("Number of violations = 0"), "{log}");

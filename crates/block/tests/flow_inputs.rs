@@ -34,7 +34,8 @@ fn sta_stops_without_liberty() {
         .args(["-no_init", "-exit"])
         .arg(root().join("flow/block/sta.tcl"))
         .env("BLOCK_LIB_DIR", &d)
-        .env("BLOCK_RUN", &d)
+        .env("BLOCK_PNR", &d)
+        .env("BLOCK_OUT", &d)
         .stdin(std::process::Stdio::null()));
     assert!(!ok, "{out}");
     assert!(out.contains("Liberty") && out.contains("missing"), "{out}");
@@ -45,10 +46,10 @@ fn sta_stops_without_liberty() {
 fn place_and_route_stops_without_the_cells() {
     let d = empty_dir("pnr");
     let (ok, out) = run(Command::new("openroad")
-        .args(["-exit", "-no_init", "-threads", "1"])
+        .args(["-exit", "-no_init"])
         .arg(root().join("flow/block/pnr.tcl"))
         .env("BLOCK_CELLS", d.join("no-cells"))
-        .env("BLOCK_RUN", &d)
+        .env("BLOCK_OUT", &d)
         .env("PDK_ROOT", lucil_testsupport::pdk_root())
         .stdin(std::process::Stdio::null()));
     assert!(!ok, "{out}");
@@ -63,11 +64,32 @@ fn merge_stops_without_the_def() {
         .args(["-dnull", "-noconsole", "-rcfile", &rc])
         .arg(root().join("flow/block/merge.tcl"))
         .env("BLOCK_CELLS", &d)
-        .env("BLOCK_RUN", &d)
+        .env("BLOCK_PNR", &d)
+        .env("BLOCK_OUT", &d)
         .stdin(std::process::Stdio::null()));
     assert!(!ok, "{out}");
     assert!(out.contains("lucil_block.def missing"), "{out}");
     assert!(!d.join("lucil_block.gds").exists());
+    // A DEF there but no registry listing beside the cells: it stops too.
+    std::fs::write(d.join("lucil_block.def"), "VERSION 5.8 ;\nEND DESIGN\n").unwrap();
+    let (ok, out) = run(Command::new("magic")
+        .args(["-dnull", "-noconsole", "-rcfile", &rc])
+        .arg(root().join("flow/block/merge.tcl"))
+        .env("BLOCK_CELLS", &d)
+        .env("BLOCK_PNR", &d)
+        .env("BLOCK_OUT", &d)
+        .stdin(std::process::Stdio::null()));
+    assert!(!ok && out.contains("cells.txt"), "{out}");
+    // A garbled listing stops it as well.
+    std::fs::write(d.join("cells.txt"), "tap one welltap\n").unwrap();
+    let (ok, out) = run(Command::new("magic")
+        .args(["-dnull", "-noconsole", "-rcfile", &rc])
+        .arg(root().join("flow/block/merge.tcl"))
+        .env("BLOCK_CELLS", &d)
+        .env("BLOCK_PNR", &d)
+        .env("BLOCK_OUT", &d)
+        .stdin(std::process::Stdio::null()));
+    assert!(!ok && out.contains("unparsed line"), "{out}");
 }
 
 #[test]

@@ -3,6 +3,7 @@
 
 use crate::{build_with, Template};
 use anyhow::{bail, Result};
+use lucil_geom::spec::{Gate, Registry};
 use lucil_geom::{Cell, Instance, Layer, Library, Orient, Rect, RuleTable};
 
 /// Place `names` left to right in rows; row k is flipped (FS) when k is odd, so that rows share
@@ -55,16 +56,68 @@ pub fn rows(top: &str, rows: &[Vec<&str>], flip_x: &[bool], rules: &RuleTable, t
 /// `cell` placed between two taps, one row.
 pub fn between_taps(cell: &Cell, rules: &RuleTable, t: &Template) -> Result<Library> {
     let top = format!("{}_between_taps", cell.name);
-    rows(&top, &[vec!["tap", &cell.name, "tap"]], &[false], rules, t, std::slice::from_ref(cell))
+    let tap = Registry::builtin().tap()?.name.as_str();
+    rows(&top, &[vec![tap, &cell.name, tap]], &[false], rules, t, std::slice::from_ref(cell))
 }
 
-/// Every ordered pair of the spine's cells as neighbours: tap tap inv inv fill fill tap fill inv tap
-/// holds each of the nine pairs once. Three rows (N, FS, N) share a VPWR and a VGND rail; a
-/// second set of three rows repeats them mirrored left to right (FN, S, FN).
-pub const ABUT_ORDER: [&str; 10] = ["tap", "tap", "inv_x1", "inv_x1", "fill1", "fill1", "tap", "fill1", "inv_x1", "tap"];
+/// A row order in which every ordered pair of `cells` (a cell beside itself too) stands as left
+/// and right neighbours at least once: an Euler circuit of the complete directed graph with a
+/// loop at each cell, n^2 + 1 cells long, starting and ending at the first.
+pub fn pair_order<'a>(cells: &[&'a str]) -> Vec<&'a str> {
+    let n = cells.len();
+    if n == 0 {
+        return vec![];
+    }
+    // Hierholzer's algorithm; each node's next unused edge is its counter.
+    let mut next = vec![0usize; n];
+    let mut stack = vec![0usize];
+    let mut circuit = Vec::new();
+    while let Some(&v) = stack.last() {
+        if next[v] < n {
+            let w = next[v];
+            next[v] += 1;
+            stack.push(w);
+        } else {
+            circuit.push(v);
+            stack.pop();
+        }
+    }
+    circuit.reverse();
+    circuit.into_iter().map(|i| cells[i]).collect()
+}
 
+/// The cells of the abutment array: every cell of the registry that goes through DRC.
+pub fn abut_cells() -> Vec<&'static str> {
+    Registry::builtin().with(Gate::Drc).into_iter().map(|c| c.name.as_str()).collect()
+}
+
+/// Every ordered pair of the registry's DRC cells as neighbours (`pair_order`). Three rows
+/// (N, FS, N) share a VPWR and a VGND rail; a second set of three rows repeats them mirrored
+/// left to right (FN, S, FN).
 pub fn abutment(rules: &RuleTable, t: &Template) -> Result<Library> {
-    let row: Vec<&str> = ABUT_ORDER.to_vec();
+    let row: Vec<&str> = pair_order(&abut_cells());
     let rows_v = vec![row.clone(), row.clone(), row.clone(), row.clone(), row.clone(), row];
     self::rows("abut_array", &rows_v, &[false, false, false, true, true, true], rules, t, &[])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Every ordered pair once at least, for 1 to 12 cells; the length is n^2 + 1.
+    #[test]
+    fn pair_order_holds_every_ordered_pair() {
+        let names: Vec<String> = (0..12).map(|i| format!("c{i}")).collect();
+        for n in 1..=12 {
+            let cells: Vec<&str> = names[..n].iter().map(String::as_str).collect();
+            let o = pair_order(&cells);
+            assert_eq!(o.len(), n * n + 1, "{n}");
+            for a in &cells {
+                for b in &cells {
+                    assert!(o.windows(2).any(|w| w[0] == *a && w[1] == *b), "{n}: {a} {b} never neighbours in {o:?}");
+                }
+            }
+        }
+        assert!(pair_order(&[]).is_empty());
+    }
 }

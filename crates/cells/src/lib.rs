@@ -10,23 +10,53 @@ mod inv;
 mod tap;
 
 use anyhow::{bail, Context, Result};
-use lucil_geom::{gds, lef, mag, Cell, RuleTable};
+use lucil_geom::spec::{CellClass, CellDef, Registry};
+use lucil_geom::{gds, lef, mag, Cell, LefClass, RuleTable};
 use std::path::{Path, PathBuf};
 pub use template::Template;
 
-/// The cells of the spine, in build order.
-pub const CELLS: [&str; 3] = ["tap", "inv_x1", "fill1"];
+/// Every cell of the registry (`spec/lucil-cells.toml`), in its order.
+pub fn names() -> Vec<&'static str> {
+    Registry::builtin().names()
+}
 
-/// Build one cell by name with the given rule table and template.
+/// Build one cell of the registry by name with the given rule table and template: its row
+/// names the generator; the drawn cell must have the row's width in sites, class and ports.
 pub fn build_with(name: &str, rules: &RuleTable, t: &Template) -> Result<Cell> {
-    let c = match name {
-        "tap" => tap::tap(rules, t),
-        "fill1" => tap::fill(rules, t, 1, "fill1"),
-        "inv_x1" => inv::inv(rules, t, "inv_x1")?,
-        other => bail!("no generator for cell '{other}' (cells: {})", CELLS.join(", ")),
+    let def = Registry::builtin().cell(name)?;
+    let c = match def.generator.as_str() {
+        "tap" => tap::tap(rules, t, name),
+        "fill" => tap::fill(rules, t, def.sites as i64, name),
+        "inv" => inv::inv(rules, t, name)?,
+        other => bail!("{name}: spec/lucil-cells.toml names generator '{other}', which crates/cells does not have"),
     };
     c.validate()?;
+    check_against_registry(&c, def, t)?;
     Ok(c)
+}
+
+/// A drawn cell against its registry row: width in sites, LEF class, port order and pins.
+pub fn check_against_registry(c: &Cell, def: &CellDef, t: &Template) -> Result<()> {
+    if c.width != def.sites as i64 * t.site_w || c.height != t.row_h {
+        bail!("{}: drawn {} x {} nm, the registry says {} sites of {} x {} nm", c.name, c.width, c.height, def.sites, t.site_w, t.row_h);
+    }
+    let class = match def.class {
+        CellClass::Core => LefClass::Core,
+        CellClass::Welltap => LefClass::CoreWelltap,
+        CellClass::Spacer => LefClass::CoreSpacer,
+    };
+    if c.lef_class != class {
+        bail!("{}: drawn with class {:?}, the registry says {:?}", c.name, c.lef_class, def.class);
+    }
+    if c.port_order != def.ports {
+        bail!("{}: drawn with ports {:?}, the registry says {:?}", c.name, c.port_order, def.ports);
+    }
+    for p in &def.ports {
+        if c.pin(p).is_none() {
+            bail!("{}: the registry's port {p} has no pin in the layout", c.name);
+        }
+    }
+    Ok(())
 }
 
 /// Build one cell with the built-in rule table and template.
@@ -66,7 +96,7 @@ pub fn cli(args: &[String]) -> Result<i32> {
     }
     let out = out.context("usage: lucil build [CELL...] --out DIR")?;
     if names.is_empty() {
-        names = CELLS.iter().map(|s| s.to_string()).collect();
+        names = self::names().iter().map(|s| s.to_string()).collect();
     }
     let rules = match rules_path {
         Some(p) => RuleTable::load(&p)?,
@@ -81,6 +111,8 @@ pub fn cli(args: &[String]) -> Result<i32> {
     if let Some(p) = site_lef {
         std::fs::write(&p, lef_text(&[], &t, true)?)?;
     }
+    // The listing of the registry beside the cells, which the block's Tcl reads.
+    std::fs::write(out.join("cells.txt"), listing(&Registry::builtin().cells))?;
     Ok(0)
 }
 
@@ -115,10 +147,46 @@ pub fn cli_array(args: &[String]) -> Result<i32> {
     Ok(0)
 }
 
-/// The library LEF that Lucil commits: the site and every spine cell.
+/// The listing of registry rows that `lucil cells` prints and `lucil build` writes as
+/// `cells.txt`: one line a cell, `NAME SITES CLASS KIT GATE,GATE,...`.
+pub fn listing(cells: &[CellDef]) -> String {
+    let mut s = String::new();
+    for c in cells {
+        let gates: Vec<String> = c.gates.iter().map(|g| gate_name(*g).to_string()).collect();
+        s.push_str(&format!("{} {} {} {} {}\n", c.name, c.sites, class_name(c.class), c.kit, gates.join(",")));
+    }
+    s
+}
+
+pub fn class_name(c: CellClass) -> &'static str {
+    match c {
+        CellClass::Core => "core",
+        CellClass::Welltap => "welltap",
+        CellClass::Spacer => "spacer",
+    }
+}
+
+/// A gate's name as the registry writes it.
+pub fn gate_name(g: lucil_geom::spec::Gate) -> &'static str {
+    use lucil_geom::spec::Gate::*;
+    match g {
+        Drc => "drc",
+        Lvs => "lvs",
+        Dc => "dc",
+        Sim => "sim",
+        Liberty => "liberty",
+        Resim => "resim",
+        VsKit => "vs_kit",
+        KitXor => "kit_xor",
+        Block => "block",
+        Lab => "lab",
+    }
+}
+
+/// The library LEF that Lucil commits: the site and every cell of the registry.
 pub fn library_lef() -> Result<String> {
     let t = Template::builtin()?;
-    let cells: Vec<Cell> = CELLS.iter().map(|n| build(n)).collect::<Result<_>>()?;
+    let cells: Vec<Cell> = names().iter().map(|n| build(n)).collect::<Result<_>>()?;
     let refs: Vec<&Cell> = cells.iter().collect();
     lef_text(&refs, &t, true)
 }

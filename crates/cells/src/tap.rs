@@ -54,8 +54,8 @@ pub fn frame(c: &mut Cell, r: &RuleTable, t: &Template, implants: Implants, li_r
 }
 
 /// The well tap: a p+ tap tied to VGND in the lower half, an n+ tap tied to VPWR in the nwell.
-pub fn tap(r: &RuleTable, t: &Template) -> Cell {
-    let mut c = Cell::new("tap", t.site_w, t.row_h);
+pub fn tap(r: &RuleTable, t: &Template, name: &str) -> Cell {
+    let mut c = Cell::new(name, t.site_w, t.row_h);
     c.lef_class = LefClass::CoreWelltap;
     c.port_order = vec!["VPWR".into(), "VGND".into()];
     frame(&mut c, r, t, Implants::None, true);

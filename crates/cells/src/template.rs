@@ -1,8 +1,9 @@
-//! The row template: values read from the specification's `lucil-spec.toml` and the project's
-//! `lucil-project.toml`, both compiled in.
+//! The row template in nm: the values of the specification's `[template]` and the project's
+//! device sizes, both read by the one reader of `spec/` (`lucil_geom::spec`).
 
-use anyhow::{anyhow, Context, Result};
+use anyhow::{bail, Result};
 use lucil_geom::nm;
+use lucil_geom::spec::{Project, Spec};
 
 #[derive(Clone, Debug)]
 pub struct Template {
@@ -14,67 +15,40 @@ pub struct Template {
     pub rail_w: i64,
     pub well_y: i64,
     pub vtrack_pitch: i64,
-    /// Device sizes of cells: (cell, key) -> nm.
-    sizes: Vec<(String, String, i64)>,
+    project: Project,
 }
-
-fn get(v: &toml::Value, path: &[&str]) -> Result<f64> {
-    let mut cur = v;
-    for p in path {
-        cur = cur.get(p).ok_or_else(|| anyhow!("missing {}", path.join(".")))?;
-    }
-    cur.as_float().or_else(|| cur.as_integer().map(|i| i as f64)).ok_or_else(|| anyhow!("{} is not a number", path.join(".")))
-}
-
-pub const SPEC_TOML: &str = include_str!("../../../spec/lucil-spec.toml");
-pub const PROJECT_TOML: &str = include_str!("../../../spec/lucil-project.toml");
 
 impl Template {
-    pub fn from_texts(spec: &str, project: &str) -> Result<Template> {
-        let s: toml::Value = toml::from_str(spec).context("parsing lucil-spec.toml")?;
-        let p: toml::Value = toml::from_str(project).context("parsing lucil-project.toml")?;
-        let site_name = s
-            .get("template")
-            .and_then(|t| t.get("site_name"))
-            .and_then(|v| v.as_str())
-            .ok_or_else(|| anyhow!("missing template.site_name"))?
-            .to_string();
-        let mut sizes = Vec::new();
-        if let Some(cells) = p.get("cells").and_then(|c| c.as_table()) {
-            for (cell, tbl) in cells {
-                for (k, v) in tbl.as_table().ok_or_else(|| anyhow!("cells.{cell} is not a table"))? {
-                    let f = v.as_float().ok_or_else(|| anyhow!("cells.{cell}.{k} is not a number"))?;
-                    sizes.push((cell.clone(), k.clone(), nm(f)));
-                }
-            }
-        }
-        let t = Template {
-            site_name,
-            site_w: nm(get(&s, &["template", "site_width"])?),
-            row_h: nm(get(&s, &["template", "row_height"])?),
-            track_pitch: nm(get(&s, &["template", "track_pitch"])?),
-            tracks_per_row: get(&s, &["template", "tracks_per_row"])? as i64,
-            rail_w: nm(get(&s, &["template", "rail_width"])?),
-            well_y: nm(get(&s, &["template", "well_edge_y"])?),
-            vtrack_pitch: nm(get(&s, &["template", "vertical_track_pitch"])?),
-            sizes,
+    pub fn from_spec(s: &Spec, p: &Project) -> Result<Template> {
+        let t = &s.template;
+        let out = Template {
+            site_name: t.site_name.clone(),
+            site_w: nm(t.site_width),
+            row_h: nm(t.row_height),
+            track_pitch: nm(t.track_pitch),
+            tracks_per_row: t.tracks_per_row as i64,
+            rail_w: nm(t.rail_width),
+            well_y: nm(t.well_edge_y),
+            vtrack_pitch: nm(t.vertical_track_pitch),
+            project: p.clone(),
         };
-        if t.track_pitch * t.tracks_per_row != t.row_h {
-            anyhow::bail!("template: {} tracks of {} nm do not make a {} nm row", t.tracks_per_row, t.track_pitch, t.row_h);
+        if out.track_pitch * out.tracks_per_row != out.row_h {
+            bail!("template: {} tracks of {} nm do not make a {} nm row", out.tracks_per_row, out.track_pitch, out.row_h);
         }
-        Ok(t)
+        Ok(out)
+    }
+
+    /// The template of the texts of `lucil-spec.toml` and `lucil-project.toml`.
+    pub fn from_texts(spec: &str, project: &str) -> Result<Template> {
+        Template::from_spec(&Spec::parse(spec)?, &Project::parse(project)?)
     }
 
     pub fn builtin() -> Result<Template> {
-        Template::from_texts(SPEC_TOML, PROJECT_TOML)
+        Template::from_spec(Spec::builtin(), Project::builtin())
     }
 
     /// A device size of a cell, nm.
     pub fn size(&self, cell: &str, key: &str) -> Result<i64> {
-        self.sizes
-            .iter()
-            .find(|(c, k, _)| c == cell && k == key)
-            .map(|(_, _, v)| *v)
-            .ok_or_else(|| anyhow!("spec/lucil-project.toml has no cells.{cell}.{key}"))
+        Ok(nm(self.project.size(cell, key)?))
     }
 }

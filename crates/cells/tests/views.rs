@@ -1,13 +1,13 @@
 //! The LEF view: committed equals regenerated, read back by lef21 and by OpenROAD, pins on
 //! their layout shapes; and the generators take their dimensions from the rule table.
 
-use lucil_cells::{build, build_with, lefcheck, library_lef, Template, CELLS, COMMITTED_LEF};
+use lucil_cells::{build, build_with, lefcheck, library_lef, names, Template, COMMITTED_LEF};
 use lucil_testsupport::{apply_patch, repo_root, rules_text_with, run_dir};
 use lucil_geom::{gds, lef, RuleTable};
 use std::process::Command;
 
 fn write_layouts(dir: &std::path::Path) {
-    for n in CELLS {
+    for n in names() {
         gds::write_cell(&build(n).unwrap(), &dir.join(format!("{n}.gds"))).unwrap();
     }
 }
@@ -25,7 +25,7 @@ fn lef_reads_back_through_lef21() {
     std::fs::write(&p, library_lef().unwrap()).unwrap();
     let lib = lef::read(&p).unwrap();
     let names: Vec<&str> = lib.macros.iter().map(|m| m.name.as_str()).collect();
-    assert_eq!(names, CELLS.to_vec());
+    assert_eq!(names, self::names());
     assert_eq!(lib.sites.len(), 1);
     assert_eq!(lib.sites[0].name, "lucil7t");
     let inv = lib.macros.iter().find(|m| m.name == "inv_x1").unwrap();

@@ -2,22 +2,45 @@
 //! netlists, one run a corner (all grid points of a cell in one deck), corners in parallel.
 
 use crate::bench::{Bench, CellPins, Dut, Figures, Point};
+use lucil_geom::spec::{CellDef, Gate, Registry};
 use crate::liberty::{greatest, least, Library, LogicCell, PhysicalCell, Table};
 use crate::spec::{Corner, Spec};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
-/// A logic cell Lucil characterises: name, Liberty function, footprint, pins.
-#[derive(Clone, Debug)]
-pub struct LogicDef {
-    pub name: &'static str,
-    pub function: &'static str,
-    pub footprint: &'static str,
+/// The cells of the Liberty views, from the registry (spec/lucil-cells.toml): the logic cells
+/// with the `liberty` gate, characterised from their netlists, and the cells with no logic,
+/// written as physical-only cells (area and power pins).
+pub fn logic_cells() -> Vec<&'static CellDef> {
+    Registry::builtin().with(Gate::Liberty)
 }
 
-pub const LOGIC: [LogicDef; 1] = [LogicDef { name: "inv_x1", function: "(!A)", footprint: "lucil_inv" }];
-/// Cells with no logic, written as physical-only cells (area and power pins).
-pub const PHYSICAL: [(&str, &str); 2] = [("tap", "lucil_tap"), ("fill1", "lucil_fill")];
+pub fn physical_cells() -> Vec<&'static CellDef> {
+    Registry::builtin().cells.iter().filter(|c| c.function.is_empty()).collect()
+}
+
+/// The pins of a single-input logic cell of the registry, and the sense of its arc (from its
+/// function: negative when the output falls as the input rises).
+pub fn pins_of(def: &CellDef) -> Result<CellPins> {
+    if def.inputs.len() != 1 || def.outputs.len() != 1 {
+        bail!("{}: the bench characterises cells of one input and one output", def.name);
+    }
+    let f = crate::logic::parse(&def.function)?;
+    let at = |v: bool| f.eval(&[(def.inputs[0].clone(), v)].into_iter().collect());
+    let (lo, hi) = (at(false)?, at(true)?);
+    if lo == hi {
+        bail!("{}: function {} does not depend on {}", def.name, def.function, def.inputs[0]);
+    }
+    Ok(CellPins {
+        input: def.inputs[0].clone(),
+        output: def.outputs[0].clone(),
+        power: "VPWR".into(),
+        ground: "VGND".into(),
+        nwell: "VPB".into(),
+        pwell: "VNB".into(),
+        negative_unate: lo,
+    })
+}
 
 /// A cell's area from its layout (the generator's cell box), um^2.
 pub fn area_um2(cell: &str) -> Result<f64> {
@@ -66,7 +89,7 @@ pub fn max_transition(limit: f64, input_transition: &[f64]) -> Result<f64> {
 }
 
 /// Build the logic cell's Liberty entry from a corner's figures and leakage.
-pub fn logic_cell(spec: &Spec, def: &LogicDef, pins: &CellPins, figs: &[Figures], leak: &crate::bench::Leakage) -> Result<LogicCell> {
+pub fn logic_cell(spec: &Spec, def: &CellDef, pins: &CellPins, figs: &[Figures], leak: &crate::bench::Leakage) -> Result<LogicCell> {
     let n = spec.liberty.input_transition.len() * spec.liberty.output_load.len();
     if figs.len() != n {
         bail!("{} figures for a grid of {n} points", figs.len());
@@ -75,11 +98,11 @@ pub fn logic_cell(spec: &Spec, def: &LogicDef, pins: &CellPins, figs: &[Figures]
     let cap_fall = greatest(&figs.iter().map(|f| f.cap_fall).collect::<Vec<_>>())?;
     Ok(LogicCell {
         name: def.name.to_string(),
-        footprint: def.footprint.to_string(),
-        area: area_um2(def.name)?,
+        footprint: def.footprint.clone(),
+        area: area_um2(&def.name)?,
         input: pins.input.clone(),
         output: pins.output.clone(),
-        function: def.function.to_string(),
+        function: def.function.clone(),
         negative_unate: pins.negative_unate,
         cap_rise,
         cap_fall,
@@ -96,31 +119,43 @@ pub fn logic_cell(spec: &Spec, def: &LogicDef, pins: &CellPins, figs: &[Figures]
     })
 }
 
-/// Characterise inv_x1 from its netlist at the given corners (in parallel) and return each
-/// corner's library.
-pub fn characterise(spec: &Spec, corners: &[&Corner], netlist: &Path, run_base: &Path) -> Result<Vec<Library>> {
-    let def = &LOGIC[0];
-    let pins = CellPins::inverter();
-    let dut = Dut::load(netlist, def.name, pins.clone())?;
-    let duts = vec![dut];
-    let points = grid_points(spec);
-    let runs = Bench::run_corners(corners, &duts, &points, spec, run_base, "liberty", &format!("lucil liberty bench, {}", def.name))?;
+/// The netlist of a cell in a folder of extracted netlists: `DIR/CELL.spice`.
+pub fn netlist_in(dir: &Path, cell: &str) -> PathBuf {
+    dir.join(format!("{cell}.spice"))
+}
+
+/// Characterise every logic cell of the Liberty views from its netlist in `netlists`
+/// (`CELL.spice`), all cells of a corner in one deck, corners in parallel; return each corner's
+/// library.
+pub fn characterise(spec: &Spec, corners: &[&Corner], netlists: &Path, run_base: &Path) -> Result<Vec<Library>> {
+    let defs = logic_cells();
+    let mut duts = Vec::new();
+    for d in &defs {
+        duts.push(Dut::load(&netlist_in(netlists, &d.name), &d.name, pins_of(d)?)?);
+    }
+    let grid = grid_points(spec);
+    let points: Vec<Point> = (0..duts.len()).flat_map(|k| grid.iter().map(move |p| Point { dut: k, ..p.clone() })).collect();
+    let names: Vec<&str> = defs.iter().map(|d| d.name.as_str()).collect();
+    let runs = Bench::run_corners(corners, &duts, &points, spec, run_base, "liberty", &format!("lucil liberty bench, {}", names.join(" ")))?;
     let mut libs = Vec::new();
     for (b, _, o) in runs {
         let o = o.with_context(|| format!("corner {}", b.corner.name))?;
         let figs = b.figures(&o).with_context(|| format!("corner {}", b.corner.name))?;
-        let leak = &b.leakage(&o)?[0];
-        let cell = logic_cell(spec, def, &pins, &figs, leak)?;
-        let physical = PHYSICAL
+        let leak = b.leakage(&o)?;
+        let mut cells = Vec::new();
+        for (k, d) in defs.iter().enumerate() {
+            cells.push(logic_cell(spec, d, &duts[k].pins, &figs[k * grid.len()..(k + 1) * grid.len()], &leak[k])?);
+        }
+        let physical = physical_cells()
             .iter()
-            .map(|(n, fp)| Ok(PhysicalCell { name: n.to_string(), footprint: fp.to_string(), area: area_um2(n)? }))
+            .map(|d| Ok(PhysicalCell { name: d.name.clone(), footprint: d.footprint.clone(), area: area_um2(&d.name)? }))
             .collect::<Result<Vec<_>>>()?;
         libs.push(Library {
             name: library_name(&b.corner.name),
             corner: b.corner.clone(),
             spec: spec.liberty.clone(),
             default_max_transition: spec.max_transition,
-            logic: vec![cell],
+            logic: cells,
             physical,
         });
     }

@@ -5,14 +5,15 @@
 //!   check of a cell at tt_027C_1v80 and ss_125C_1v60 against its Verilog model.
 //! - `lucil char bins NETLIST`: every device size of a netlist against the kit's model bins at tt,
 //!   ss and ff.
-//! - `lucil liberty --netlist FILE --out DIR [--run-dir DIR]`: Liberty of both corners.
+//! - `lucil liberty --netlists DIR --out DIR [--run-dir DIR]`: Liberty of the lab corners for
+//!   every cell of the registry (the logic cells from `DIR/CELL.spice`).
 //! - `lucil libcheck COMMITTED REGENERATED`: each figure within the specification's tolerance.
 //! - `lucil libcheck --verilog MODEL --cell CELL LIB...`: the model's delays equal the Liberty's.
 //! - `lucil verilog --cell CELL --out FILE LIB...`: write the model from the Liberty files.
 //! - `lucil resim --netlist FILE --lib-dir DIR --decks DIR [--run-dir DIR]`: one arc re-simulated
 //!   by fixed decks (kept as text, not generated), against the Liberty tables.
-//! - `lucil vs-kit --lucil FILE --kit FILE --report FILE [--run-dir DIR]`: inv_x1 beside the kit's
-//!   sky130_fd_sc_hd__inv_1.
+//! - `lucil vs-kit --cell CELL --lucil FILE --kit FILE --report FILE [--run-dir DIR]`: a cell
+//!   beside its kit counterpart of the registry.
 
 pub mod bench;
 pub mod characterise;
@@ -149,9 +150,9 @@ fn cli_bins(args: &[String]) -> Result<i32> {
 }
 
 fn cli_liberty(args: &[String]) -> Result<i32> {
-    let a = Args::parse(args, &["netlist", "out", "run-dir"])?;
+    let a = Args::parse(args, &["netlists", "out", "run-dir"])?;
     let spec = spec::Spec::builtin()?;
-    let netlist = a.path("netlist")?;
+    let netlist = a.path("netlists")?;
     let out = a.path("out")?;
     let base = bench::run_base(a.opt("run-dir").map(PathBuf::from).as_ref(), "liberty")?;
     let corners = spec.grade();

@@ -103,6 +103,12 @@ pub fn verdict(per_corner: &[(String, Result<Vec<Compared>>)], corners: &[String
         && per_corner.iter().all(|(_, r)| r.as_ref().map_or(false, |v| v.iter().all(|x| x.pass)))
 }
 
+/// The cell a deck file names: `CELL_resim_CORNER.sp`.
+pub fn deck_cell(deck: &Path) -> String {
+    let n = deck.file_name().map(|f| f.to_string_lossy().to_string()).unwrap_or_default();
+    n.split("_resim_").next().unwrap_or("").to_string()
+}
+
 /// Run one fixed deck in a fresh folder; returns the deck's point and measurements.
 pub fn run_deck(deck_path: &Path, netlist: &Path, run_base: &Path) -> Result<(DeckPoint, BTreeMap<String, f64>)> {
     let text = std::fs::read_to_string(deck_path).with_context(|| format!("reading deck {}", deck_path.display()))?;
@@ -131,11 +137,13 @@ pub fn run_deck(deck_path: &Path, netlist: &Path, run_base: &Path) -> Result<(De
     Ok((p, parse_meas(&out)))
 }
 
-/// `lucil resim --netlist FILE --lib-dir DIR --decks DIR [--run-dir DIR]`
+/// `lucil resim --netlists DIR --lib-dir DIR --decks DIR [--run-dir DIR]`: every deck
+/// `CELL_resim_CORNER.sp` of the decks folder on `DIR/CELL.spice`; every cell of the registry
+/// with the `resim` gate must have a passing deck at every lab corner.
 pub fn cli(args: &[String]) -> Result<i32> {
-    let a = Args::parse(args, &["netlist", "lib-dir", "decks", "run-dir"])?;
+    let a = Args::parse(args, &["netlists", "lib-dir", "decks", "run-dir"])?;
     let spec = Spec::builtin()?;
-    let netlist = a.path("netlist")?;
+    let netlists = a.path("netlists")?;
     let lib_dir = a.path("lib-dir")?;
     let decks_dir = a.path("decks")?;
     let base = crate::bench::run_base(a.opt("run-dir").map(PathBuf::from).as_ref(), "resim")?;
@@ -146,10 +154,19 @@ pub fn cli(args: &[String]) -> Result<i32> {
         .collect();
     decks.sort();
     let runs: Vec<Result<(DeckPoint, BTreeMap<String, f64>)>> = std::thread::scope(|s| {
-        let hs: Vec<_> = decks.iter().map(|d| s.spawn(|| run_deck(d, &netlist, &base))).collect();
+        let hs: Vec<_> = decks
+            .iter()
+            .map(|d| {
+                let cell = deck_cell(d);
+                let n = crate::characterise::netlist_in(&netlists, &cell);
+                let b = &base;
+                s.spawn(move || run_deck(d, &n, b))
+            })
+            .collect();
         hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("resim runner panicked")))).collect()
     });
-    let mut per: Vec<(String, Result<Vec<Compared>>)> = Vec::new();
+    // (cell, corner or deck name, comparisons)
+    let mut per: Vec<(String, String, Result<Vec<Compared>>)> = Vec::new();
     for (d, r) in decks.iter().zip(runs) {
         let name = d.file_name().unwrap().to_string_lossy().to_string();
         match r {
@@ -169,25 +186,39 @@ pub fn cli(args: &[String]) -> Result<i32> {
                         );
                     }
                 }
-                per.push((p.corner.clone(), c.with_context(|| name.clone())));
+                per.push((p.cell.clone(), p.corner.clone(), c.with_context(|| name.clone())));
             }
-            Err(e) => per.push((name, Err(e))),
+            Err(e) => per.push((deck_cell(d), name, Err(e))),
         }
     }
-    for (c, r) in &per {
+    for (cell, c, r) in &per {
         if let Err(e) = r {
-            println!("resim {c}: error: {e:#}");
+            println!("resim {cell} {c}: error: {e:#}");
         }
     }
-    for c in &spec.grade_corners {
-        if !per.iter().any(|(k, _)| k == c) {
-            println!("resim: error: no resim deck ran for corner {c}");
+    let cells: Vec<&str> = lucil_geom::spec::Registry::builtin()
+        .with(lucil_geom::spec::Gate::Resim)
+        .into_iter()
+        .map(|c| c.name.as_str())
+        .collect();
+    let mut pass = !cells.is_empty();
+    for cell in &cells {
+        let mine: Vec<(String, Result<Vec<Compared>>)> = per
+            .iter()
+            .filter(|(k, _, _)| k == cell)
+            .map(|(_, c, r)| (c.clone(), r.as_ref().map(|v| v.clone()).map_err(|e| anyhow!("{e:#}"))))
+            .collect();
+        for c in &spec.grade_corners {
+            if !mine.iter().any(|(k, _)| k == c) {
+                println!("resim {cell}: error: no resim deck ran for corner {c}");
+            }
         }
+        pass &= verdict(&mine, &spec.grade_corners);
     }
-    let all: Vec<&Compared> = per.iter().filter_map(|(_, r)| r.as_ref().ok()).flatten().collect();
-    let pass = verdict(&per, &spec.grade_corners);
+    let all: Vec<&Compared> = per.iter().filter_map(|(_, _, r)| r.as_ref().ok()).flatten().collect();
     println!(
-        "resim: {} figures, {} outside {} % or {} ns: {}",
+        "resim: {} cell(s), {} figures, {} outside {} % or {} ns: {}",
+        cells.len(),
         all.len(),
         all.iter().filter(|c| !c.pass).count(),
         spec.liberty.resim_tolerance_rel * 100.0,

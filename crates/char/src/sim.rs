@@ -22,9 +22,6 @@ use std::path::{Path, PathBuf};
 
 /// Hold time of each vector, s.
 pub const HOLD: f64 = 5e-9;
-/// Fractions of the supply that decide a level.
-pub const HIGH_MIN: f64 = 0.9;
-pub const LOW_MAX: f64 = 0.1;
 
 /// The cell under check, read from its Verilog model and netlist.
 #[derive(Clone, Debug)]
@@ -65,16 +62,6 @@ pub fn walk(n: usize, f: &dyn Fn(&[bool]) -> Result<bool>) -> Result<Vec<Step>> 
     Ok(steps)
 }
 
-/// A level read as logic, or None when undecided.
-pub fn decide(v: f64, supply: f64) -> Option<bool> {
-    if v >= HIGH_MIN * supply {
-        Some(true)
-    } else if v <= LOW_MAX * supply {
-        Some(false)
-    } else {
-        None
-    }
-}
 
 /// Result of one corner.
 #[derive(Clone, Debug, Default)]
@@ -209,7 +196,7 @@ pub fn deck(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step]) -> Result
 }
 
 /// Judge one corner's run.
-pub fn judge(corner: &Corner, cell: &Cell, steps: &[Step], out: &Result<RunOut>) -> CornerResult {
+pub fn judge(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step], out: &Result<RunOut>) -> CornerResult {
     let mut r = CornerResult { corner: corner.name.clone(), ..Default::default() };
     let out = match out {
         Ok(o) => o,
@@ -222,7 +209,7 @@ pub fn judge(corner: &Corner, cell: &Cell, steps: &[Step], out: &Result<RunOut>)
         let vt = vec_text(cell, &s.vector);
         match out.get(&format!("lvl{k}")) {
             Ok(x) => {
-                let ok = decide(x, corner.supply) == Some(s.expect);
+                let ok = spec.levels.decide(x, corner.supply) == Some(s.expect);
                 r.levels.push((vt.clone(), s.expect, x, ok));
             }
             Err(e) => r.errors.push(format!("level of {vt}: {e:#}")),
@@ -256,7 +243,7 @@ pub fn check(spec: &Spec, corners: &[&Corner], cell: &Cell, run_base: &Path) -> 
         jobs.push(Job { dir, file: format!("{}.sp", c.name), deck: deck(spec, c, cell, &steps)? });
     }
     let outs = ngspice::run_all(&jobs);
-    Ok(corners.iter().zip(outs.iter()).map(|(c, o)| judge(c, cell, &steps, o)).collect())
+    Ok(corners.iter().zip(outs.iter()).map(|(c, o)| judge(spec, c, cell, &steps, o)).collect())
 }
 
 /// The report in Markdown.
@@ -275,8 +262,8 @@ pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], 
         spec.sdc_input_transition,
         spec.full_ramp(spec.sdc_input_transition),
         spec.sdc_output_load,
-        HIGH_MIN * 100.0,
-        LOW_MAX * 100.0
+        spec.levels.high_min_fraction * 100.0,
+        spec.levels.low_max_fraction * 100.0
     );
     for r in results {
         let _ = writeln!(o, "## {} ({})\n", r.corner, if r.pass() { "pass" } else { "FAIL" });
@@ -365,10 +352,11 @@ mod tests {
 
     #[test]
     fn levels_just_past_the_limits() {
+        let l = Spec::builtin().unwrap().levels;
         let v = 1.8;
-        assert_eq!(decide(0.9 * v + 1e-6, v), Some(true));
-        assert_eq!(decide(0.9 * v - 1e-6, v), None);
-        assert_eq!(decide(0.1 * v - 1e-6, v), Some(false));
-        assert_eq!(decide(0.1 * v + 1e-6, v), None);
+        assert_eq!(l.decide(l.high_min_fraction * v + 1e-6, v), Some(true));
+        assert_eq!(l.decide(l.high_min_fraction * v - 1e-6, v), None);
+        assert_eq!(l.decide(l.low_max_fraction * v - 1e-6, v), Some(false));
+        assert_eq!(l.decide(l.low_max_fraction * v + 1e-6, v), None);
     }
 }

@@ -1,10 +1,11 @@
-//! `lucil vs-kit`: inv_x1 beside the kit's sky130_fd_sc_hd__inv_1, both measured by the same
-//! ngspice bench in the same run (one deck a corner holding both Magic-extracted netlists), at
-//! tt_027C_1v80 and ss_125C_1v60: delay, transition, switching energy, input capacitance and
-//! leakage; area from Lucil's layout and from the kit's LEF. inv_x1's worst-state leakage at
-//! ss_125C_1v60 is judged against the project's budget (`spec/lucil-project.toml`, `[leakage]`).
+//! `lucil vs-kit --cell CELL`: a Lucil cell beside its kit counterpart of the registry
+//! (spec/lucil-cells.toml, `kit`), both measured by the same ngspice bench in the same run (one
+//! deck a corner holding both Magic-extracted netlists), at the lab corners: delay, transition,
+//! switching energy, input capacitance and leakage; area from Lucil's layout and from the kit's
+//! LEF. The cell's worst-state leakage at ss_125C_1v60 is judged against the project's budget
+//! (`spec/lucil-project.toml`, `[leakage]`).
 
-use crate::bench::{Bench, CellPins, Dut, Figures, Leakage, Point};
+use crate::bench::{Bench, Dut, Figures, Leakage, Point};
 use crate::liberty::greatest;
 use crate::spec::{Corner, Spec};
 use crate::{shown, today, Args};
@@ -12,30 +13,27 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-pub const LUCIL_CELL: &str = "inv_x1";
-pub const KIT_CELL: &str = "sky130_fd_sc_hd__inv_1";
+/// The pair of a comparison: the Lucil cell's registry row and its kit counterpart's name.
+pub fn pair(cell: &str) -> Result<(&'static lucil_geom::spec::CellDef, &'static str)> {
+    let d = lucil_geom::spec::Registry::builtin().cell(cell)?;
+    if !d.has(lucil_geom::spec::Gate::VsKit) {
+        bail!("{cell} has no vs_kit gate in spec/lucil-cells.toml");
+    }
+    Ok((d, d.kit.as_str()))
+}
 
 /// The kit's LEF of sky130_fd_sc_hd.
 pub fn kit_lef() -> Result<PathBuf> {
     Ok(crate::models::pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"))
 }
 
-/// A macro's SIZE (um) from LEF text.
-pub fn lef_size(text: &str, mac: &str) -> Result<(f64, f64)> {
-    let mut inside = false;
-    for l in text.lines() {
-        let t: Vec<&str> = l.split_whitespace().collect();
-        if t.len() >= 2 && t[0] == "MACRO" {
-            inside = t[1] == mac;
-        } else if inside && t.len() >= 4 && t[0] == "SIZE" && t[2] == "BY" {
-            let w: f64 = t[1].parse().map_err(|_| anyhow!("bad SIZE line '{l}'"))?;
-            let h: f64 = t[3].trim_end_matches(';').parse().map_err(|_| anyhow!("bad SIZE line '{l}'"))?;
-            return Ok((w, h));
-        } else if inside && t.len() >= 2 && t[0] == "END" && t[1] == mac {
-            break;
-        }
-    }
-    bail!("no SIZE of MACRO {mac} in the LEF")
+/// A macro's SIZE (um), from a LEF read by `lucil_geom::lef` (lef21).
+pub fn lef_size(lef: &Path, mac: &str) -> Result<(f64, f64)> {
+    let lib = lucil_geom::lef::read(lef)?;
+    let m = lib.macros.iter().find(|m| m.name == mac).ok_or_else(|| anyhow!("{} has no MACRO {mac}", lef.display()))?;
+    let (w, h) = m.size.as_ref().ok_or_else(|| anyhow!("MACRO {mac} of {} has no SIZE", lef.display()))?;
+    let num = |d: &dyn std::fmt::Display| d.to_string().parse::<f64>().map_err(|e| anyhow!("SIZE of {mac}: {e}"));
+    Ok((num(w)?, num(h)?))
 }
 
 /// Figures of both cells at one corner.
@@ -57,13 +55,15 @@ pub fn leakage_within_budget(worst_nw: f64, budget_nw: f64) -> bool {
     worst_nw.is_finite() && worst_nw <= budget_nw
 }
 
-pub fn run(spec: &Spec, corners: &[&Corner], lucil: &Path, kit: &Path, base: &Path) -> Result<Vec<(String, Side, Side, PathBuf)>> {
-    let duts = vec![Dut::load(lucil, LUCIL_CELL, CellPins::inverter())?, Dut::load(kit, KIT_CELL, CellPins::inverter())?];
+pub fn run(spec: &Spec, corners: &[&Corner], cell: &str, lucil: &Path, kit: &Path, base: &Path) -> Result<Vec<(String, Side, Side, PathBuf)>> {
+    let (def, kit_cell) = pair(cell)?;
+    let pins = crate::characterise::pins_of(def)?;
+    let duts = vec![Dut::load(lucil, cell, pins.clone())?, Dut::load(kit, kit_cell, pins)?];
     let points = vec![
         Point { dut: 0, slew_ns: spec.sdc_input_transition, load_pf: spec.sdc_output_load },
         Point { dut: 1, slew_ns: spec.sdc_input_transition, load_pf: spec.sdc_output_load },
     ];
-    let runs = Bench::run_corners(corners, &duts, &points, spec, base, "vs-kit", "lucil vs-kit bench, inv_x1 and sky130_fd_sc_hd__inv_1")?;
+    let runs = Bench::run_corners(corners, &duts, &points, spec, base, "vs-kit", &format!("lucil vs-kit bench, {cell} and {kit_cell}"))?;
     let mut res = Vec::new();
     for (b, j, o) in runs {
         let o = o.with_context(|| format!("corner {}", b.corner.name))?;
@@ -87,55 +87,59 @@ fn ratio(a: f64, b: f64) -> String {
     }
 }
 
-pub fn report(spec: &Spec, lucil: &Path, kit: &Path, rows: &[(String, Side, Side, PathBuf)], command: &str, ngspice: &str) -> Result<(String, bool)> {
+pub fn report(spec: &Spec, cell: &str, lucil: &Path, kit: &Path, rows: &[(String, Side, Side, PathBuf)], command: &str, ngspice: &str) -> Result<(String, bool)> {
     let date = today();
-    let la = crate::characterise::area_um2(LUCIL_CELL)?;
+    let (def, kit_cell) = pair(cell)?;
+    // The kit cell's short name (inv_1 of sky130_fd_sc_hd__inv_1), and the cell's pins.
+    let short = kit_cell.rsplit("__").next().unwrap_or(kit_cell);
+    let (pin_a, pin_y) = (def.inputs[0].as_str(), def.outputs[0].as_str());
+    let la = crate::characterise::area_um2(cell)?;
     let lef = kit_lef()?;
-    let (kw, kh) = lef_size(&std::fs::read_to_string(&lef).with_context(|| format!("reading {}", lef.display()))?, KIT_CELL)?;
-    let lc = lucil_cells::build(LUCIL_CELL)?;
-    let ls = crate::netlist::read_subckt(lucil, Some(LUCIL_CELL))?;
-    let ks = crate::netlist::read_subckt(kit, Some(KIT_CELL))?;
+    let (kw, kh) = lef_size(&lef, kit_cell)?;
+    let lc = lucil_cells::build(cell)?;
+    let ls = crate::netlist::read_subckt(lucil, Some(cell))?;
+    let ks = crate::netlist::read_subckt(kit, Some(kit_cell))?;
     let dev = |s: &crate::netlist::Subckt| s.devices.iter().map(|d| format!("{} W={} L={}", d.model, d.w, d.l)).collect::<Vec<_>>().join(", ");
     let mut o = String::new();
-    writeln!(o, "# inv_x1 beside sky130_fd_sc_hd__inv_1\n")?;
+    writeln!(o, "# {cell} beside {kit_cell}\n")?;
     writeln!(o, "Made by `{command}` on {date} with {ngspice}. Both cells were measured by the same")?;
     writeln!(o, "ngspice bench in the same run (one deck a corner holding both cells), on their Magic-extracted")?;
     writeln!(o, "netlists with parasitic capacitance: `{}` and `{}` (the kit's cell extracted from", shown(lucil), shown(kit))?;
     writeln!(o, "the kit's GDS in a scratch folder; it is only measured, never placed or copied). Models: the")?;
     writeln!(o, "kit's combined `sky130.lib.spice`, the corner's section.\n")?;
-    writeln!(o, "Devices (from the netlists): inv_x1 {}; inv_1 {}.\n", dev(&ls), dev(&ks))?;
+    writeln!(o, "Devices (from the netlists): {cell} {}; {short} {}.\n", dev(&ls), dev(&ks))?;
     writeln!(
         o,
-        "Bench: input ramp of {} ns (20-80 %, the block SDC's input transition; full swing {:.4} ns), load {} pF (the block\nSDC's output load). Delay: input 50 % to output 50 %; transition: output 20-80 %. Switching energy: the energy\ndrawn from VPWR over an output edge's window, the state's leakage taken off (slightly negative for a\nfalling output: charge coupled back into VPWR), and their sum over one cycle; internal energy: that less\nC_load x VDD^2 / 2 (the split the kit's Liberty uses). Input capacitance: the charge through the input source\nover an input edge, divided by VDD. Leakage: `op` with A held low and high.\n",
+        "Bench: input ramp of {} ns (20-80 %, the block SDC's input transition; full swing {:.4} ns), load {} pF (the block\nSDC's output load). Delay: input 50 % to output 50 %; transition: output 20-80 %. Switching energy: the energy\ndrawn from VPWR over an output edge's window, the state's leakage taken off (slightly negative for a\nfalling output: charge coupled back into VPWR), and their sum over one cycle; internal energy: that less\nC_load x VDD^2 / 2 (the split the kit's Liberty uses). Input capacitance: the charge through the input source\nover an input edge, divided by VDD. Leakage: `op` with {pin_a} held low and high.\n",
         spec.sdc_input_transition,
         spec.full_ramp(spec.sdc_input_transition),
         spec.sdc_output_load
     )?;
     writeln!(o, "## Area (run: the layout generator of `lucil build`, and the kit's LEF)\n")?;
-    writeln!(o, "| figure | inv_x1 | sky130_fd_sc_hd__inv_1 | inv_x1 / inv_1 |")?;
+    writeln!(o, "| figure | {cell} | {kit_cell} | {cell} / {short} |")?;
     writeln!(o, "|---|---|---|---|")?;
     writeln!(o, "| width x height (um) | {} x {} | {kw} x {kh} | |", lucil_geom::um(lc.width), lucil_geom::um(lc.height))?;
     writeln!(o, "| area (um^2) | {la:.4} | {:.4} | {} |\n", kw * kh, ratio(la, kw * kh))?;
     let mut ok = true;
     for (corner, a, b, deck) in rows {
         writeln!(o, "## {corner} (run: `{command}`, deck `{}`, {date})\n", deck.file_name().unwrap().to_string_lossy())?;
-        writeln!(o, "| figure | inv_x1 | sky130_fd_sc_hd__inv_1 | inv_x1 / inv_1 |")?;
+        writeln!(o, "| figure | {cell} | {kit_cell} | {cell} / {short} |")?;
         writeln!(o, "|---|---|---|---|")?;
-        let rowsv: Vec<(&str, f64, f64, f64)> = vec![
-            ("delay, Y rising (ps)", a.fig.cell_rise, b.fig.cell_rise, 1e3),
-            ("delay, Y falling (ps)", a.fig.cell_fall, b.fig.cell_fall, 1e3),
-            ("transition, Y rising (ps)", a.fig.rise_transition, b.fig.rise_transition, 1e3),
-            ("transition, Y falling (ps)", a.fig.fall_transition, b.fig.fall_transition, 1e3),
-            ("switching energy, Y rising (fJ)", a.fig.supply_energy_rise, b.fig.supply_energy_rise, 1e3),
-            ("switching energy, Y falling (fJ)", a.fig.supply_energy_fall, b.fig.supply_energy_fall, 1e3),
-            ("switching energy, one cycle (fJ)", a.fig.supply_energy_rise + a.fig.supply_energy_fall, b.fig.supply_energy_rise + b.fig.supply_energy_fall, 1e3),
-            ("internal energy, Y rising (fJ)", a.fig.internal_rise, b.fig.internal_rise, 1e3),
-            ("internal energy, Y falling (fJ)", a.fig.internal_fall, b.fig.internal_fall, 1e3),
-            ("input capacitance, A rising (fF)", a.fig.cap_rise, b.fig.cap_rise, 1e3),
-            ("input capacitance, A falling (fF)", a.fig.cap_fall, b.fig.cap_fall, 1e3),
-            ("leakage, A = 0 (nW)", a.leak.input_low, b.leak.input_low, 1.0),
-            ("leakage, A = 1 (nW)", a.leak.input_high, b.leak.input_high, 1.0),
-            ("leakage, worst state (nW)", a.worst_leakage()?, b.worst_leakage()?, 1.0),
+        let rowsv: Vec<(String, f64, f64, f64)> = vec![
+            (format!("delay, {pin_y} rising (ps)"), a.fig.cell_rise, b.fig.cell_rise, 1e3),
+            (format!("delay, {pin_y} falling (ps)"), a.fig.cell_fall, b.fig.cell_fall, 1e3),
+            (format!("transition, {pin_y} rising (ps)"), a.fig.rise_transition, b.fig.rise_transition, 1e3),
+            (format!("transition, {pin_y} falling (ps)"), a.fig.fall_transition, b.fig.fall_transition, 1e3),
+            (format!("switching energy, {pin_y} rising (fJ)"), a.fig.supply_energy_rise, b.fig.supply_energy_rise, 1e3),
+            (format!("switching energy, {pin_y} falling (fJ)"), a.fig.supply_energy_fall, b.fig.supply_energy_fall, 1e3),
+            ("switching energy, one cycle (fJ)".into(), a.fig.supply_energy_rise + a.fig.supply_energy_fall, b.fig.supply_energy_rise + b.fig.supply_energy_fall, 1e3),
+            (format!("internal energy, {pin_y} rising (fJ)"), a.fig.internal_rise, b.fig.internal_rise, 1e3),
+            (format!("internal energy, {pin_y} falling (fJ)"), a.fig.internal_fall, b.fig.internal_fall, 1e3),
+            (format!("input capacitance, {pin_a} rising (fF)"), a.fig.cap_rise, b.fig.cap_rise, 1e3),
+            (format!("input capacitance, {pin_a} falling (fF)"), a.fig.cap_fall, b.fig.cap_fall, 1e3),
+            (format!("leakage, {pin_a} = 0 (nW)"), a.leak.input_low, b.leak.input_low, 1.0),
+            (format!("leakage, {pin_a} = 1 (nW)"), a.leak.input_high, b.leak.input_high, 1.0),
+            ("leakage, worst state (nW)".into(), a.worst_leakage()?, b.worst_leakage()?, 1.0),
         ];
         for (n, x, y, s) in rowsv {
             let fmt = |v: f64| if s == 1.0 { format!("{:.6}", v * s) } else { format!("{:.3}", v * s) };
@@ -148,7 +152,7 @@ pub fn report(spec: &Spec, lucil: &Path, kit: &Path, rows: &[(String, Side, Side
             ok &= pass;
             writeln!(
                 o,
-                "Leakage budget: inv_x1's worst-state leakage at ss_125C_1v60 is {w:.4} nW beside the project's budget of\n{} nW for an x1 cell (`spec/lucil-project.toml`, `[leakage] budget_125c_nw_x1`): {}.\n",
+                "Leakage budget: {cell}'s worst-state leakage at ss_125C_1v60 is {w:.4} nW beside the project's budget of\n{} nW for an x1 cell (`spec/lucil-project.toml`, `[leakage] budget_125c_nw_x1`): {}.\n",
                 spec.leakage_budget_nw,
                 if pass { "within the budget, so the standard-Vt pfet stays (no sky130_fd_pr__pfet_01v8_hvt)" } else { "OVER the budget" }
             )?;
@@ -160,17 +164,18 @@ pub fn report(spec: &Spec, lucil: &Path, kit: &Path, rows: &[(String, Side, Side
     Ok((o, ok))
 }
 
-/// `lucil vs-kit --lucil FILE --kit FILE --report FILE [--run-dir DIR]`
+/// `lucil vs-kit --cell CELL --lucil FILE --kit FILE --report FILE [--run-dir DIR]`
 pub fn cli(args: &[String]) -> Result<i32> {
-    let a = Args::parse(args, &["lucil", "kit", "report", "run-dir"])?;
+    let a = Args::parse(args, &["cell", "lucil", "kit", "report", "run-dir"])?;
     let spec = Spec::builtin()?;
+    let cell = a.opt("cell").ok_or_else(|| anyhow!("--cell is required"))?.to_string();
     let lucil = a.path("lucil")?;
     let kit = a.path("kit")?;
     let base = crate::bench::run_base(a.opt("run-dir").map(PathBuf::from).as_ref(), "vs-kit")?;
     let corners = spec.grade();
-    let rows = run(&spec, &corners, &lucil, &kit, &base)?;
-    let command = format!("lucil vs-kit --lucil {} --kit {}", shown(&lucil), shown(&kit));
-    let (text, ok) = report(&spec, &lucil, &kit, &rows, &command, &crate::ngspice_version(&base))?;
+    let rows = run(&spec, &corners, &cell, &lucil, &kit, &base)?;
+    let command = format!("lucil vs-kit --cell {cell} --lucil {} --kit {}", shown(&lucil), shown(&kit));
+    let (text, ok) = report(&spec, &cell, &lucil, &kit, &rows, &command, &crate::ngspice_version(&base))?;
     if let Some(p) = a.opt("report") {
         std::fs::write(p, &text)?;
         println!("vs-kit: wrote {p}");

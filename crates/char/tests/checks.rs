@@ -15,6 +15,10 @@ use lucil_testsupport::{repo_root as root, run_dir};
 const TT: &str = "tt_027C_1v80";
 const SS: &str = "ss_125C_1v60";
 
+fn inv() -> &'static lucil_geom::spec::CellDef {
+    lucil_geom::spec::Registry::builtin().cell("inv_x1").unwrap()
+}
+
 fn lib_path(c: &str) -> PathBuf {
     root().join("views/lib").join(characterise::library_file(c))
 }
@@ -79,10 +83,10 @@ fn committed_liberty_has_the_specifications_grid_thresholds_and_corner() {
 /// SIZE; the Liberty's area must be its product.
 #[test]
 fn liberty_area_equals_the_layouts_lef_size() {
-    let lef = std::fs::read_to_string(root().join("views/lef/lucil.lef")).expect("views/lef/lucil.lef");
+    let lef = root().join("views/lef/lucil.lef");
     for c in [TT, SS] {
         let g = read_lib(c);
-        for cell in ["inv_x1", "tap", "fill1"] {
+        for cell in lucil_cells::names() {
             let (w, h) = vskit::lef_size(&lef, cell).unwrap();
             let a = g.cell(cell).unwrap().num("area").unwrap();
             assert!((a - w * h).abs() < 1e-9, "{c} {cell}: Liberty area {a}, LEF {w} x {h}");
@@ -409,25 +413,25 @@ fn sim_fails_at_one_corner_while_the_other_passes() {
     let good = |vdd: f64| run_out(&[("lvl0", vdd), ("lvl1", 0.0), ("lvl2", vdd), ("dly1", 60e-12), ("dly2", 80e-12)], &[]);
     let tt = spec.corner(TT).unwrap();
     let ss = spec.corner(SS).unwrap();
-    assert!(sim::judge(tt, &cell, &steps, &good(1.8)).pass());
-    assert!(sim::judge(ss, &cell, &steps, &good(1.6)).pass());
+    assert!(sim::judge(&spec, tt, &cell, &steps, &good(1.8)).pass());
+    assert!(sim::judge(&spec, ss, &cell, &steps, &good(1.6)).pass());
     // tt: an undecided level (half the supply) fails tt only
     let bad_tt = run_out(&[("lvl0", 1.8), ("lvl1", 0.9), ("lvl2", 1.8), ("dly1", 60e-12), ("dly2", 80e-12)], &[]);
-    assert!(!sim::judge(tt, &cell, &steps, &bad_tt).pass());
-    assert!(sim::judge(ss, &cell, &steps, &good(1.6)).pass());
+    assert!(!sim::judge(&spec, tt, &cell, &steps, &bad_tt).pass());
+    assert!(sim::judge(&spec, ss, &cell, &steps, &good(1.6)).pass());
     // ss: a delay measurement that failed fails ss only
     let bad_ss = run_out(&[("lvl0", 1.6), ("lvl1", 0.0), ("lvl2", 1.6), ("dly1", 60e-12)], &["dly2"]);
-    assert!(!sim::judge(ss, &cell, &steps, &bad_ss).pass());
-    assert!(sim::judge(tt, &cell, &steps, &good(1.8)).pass());
+    assert!(!sim::judge(&spec, ss, &cell, &steps, &bad_ss).pass());
+    assert!(sim::judge(&spec, tt, &cell, &steps, &good(1.8)).pass());
     // a level that is the wrong logic value (a buffer, not an inverter) fails
     let wrong = run_out(&[("lvl0", 0.0), ("lvl1", 1.8), ("lvl2", 0.0), ("dly1", 60e-12), ("dly2", 80e-12)], &[]);
-    assert!(!sim::judge(tt, &cell, &steps, &wrong).pass());
+    assert!(!sim::judge(&spec, tt, &cell, &steps, &wrong).pass());
     // a run that crashed fails
-    assert!(!sim::judge(tt, &cell, &steps, &Err(anyhow::anyhow!("ngspice crashed"))).pass());
+    assert!(!sim::judge(&spec, tt, &cell, &steps, &Err(anyhow::anyhow!("ngspice crashed"))).pass());
     // a level just past 90 % of the supply on each side
     let at = |x: f64| run_out(&[("lvl0", x), ("lvl1", 0.0), ("lvl2", 1.8), ("dly1", 60e-12), ("dly2", 80e-12)], &[]);
-    assert!(sim::judge(tt, &cell, &steps, &at(0.9 * 1.8 + 1e-4)).pass());
-    assert!(!sim::judge(tt, &cell, &steps, &at(0.9 * 1.8 - 1e-4)).pass());
+    assert!(sim::judge(&spec, tt, &cell, &steps, &at(0.9 * 1.8 + 1e-4)).pass());
+    assert!(!sim::judge(&spec, tt, &cell, &steps, &at(0.9 * 1.8 - 1e-4)).pass());
 }
 
 #[test]
@@ -490,7 +494,7 @@ fn pin_capacitance_is_the_greatest_over_the_grid_in_both_orders() {
                 }
             })
             .collect();
-        let c = characterise::logic_cell(&spec, &characterise::LOGIC[0], &lucil_char::bench::CellPins::inverter(), &figs, &leak).unwrap();
+        let c = characterise::logic_cell(&spec, inv(), &characterise::pins_of(inv()).unwrap(), &figs, &leak).unwrap();
         assert!((c.cap_rise - (0.002 + (n - 1) as f64 * 1e-5)).abs() < 1e-15, "order {order}");
         assert!((c.cap_fall - 0.003).abs() < 1e-15, "order {order}");
         assert_eq!(c.max_capacitance, 0.04);
@@ -502,7 +506,7 @@ fn pin_capacitance_is_the_greatest_over_the_grid_in_both_orders() {
 
 #[test]
 fn kit_lef_size_of_inv_1() {
-    let lef = std::fs::read_to_string(vskit::kit_lef().unwrap()).unwrap();
+    let lef = vskit::kit_lef().unwrap();
     assert_eq!(vskit::lef_size(&lef, "sky130_fd_sc_hd__inv_1").unwrap(), (1.38, 2.72));
     assert!(vskit::lef_size(&lef, "nokit_inv_1").is_err());
 }
@@ -586,13 +590,31 @@ fn characterisation_refuses_a_missing_or_garbled_netlist() {
     let spec = Spec::builtin().unwrap();
     let d = tmp("charmissing");
     let corners = spec.grade();
-    assert!(characterise::characterise(&spec, &corners, &d.join("absent.spice"), &d).is_err());
-    let g = d.join("garbled.spice");
-    std::fs::write(&g, ".subckt inv_x1 A Y VPWR VGND VPB VNB\nX0 Y A VGND sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
+    // No netlist folder, a garbled netlist, a netlist without the interface's ports.
+    assert!(characterise::characterise(&spec, &corners, &d.join("absent"), &d).is_err());
+    let g = d.join("garbled");
+    std::fs::create_dir_all(&g).unwrap();
+    std::fs::write(g.join("inv_x1.spice"), ".subckt inv_x1 A Y VPWR VGND VPB VNB\nX0 Y A VGND sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
     assert!(characterise::characterise(&spec, &corners, &g, &d).is_err());
-    let n = d.join("noports.spice");
-    std::fs::write(&n, ".subckt inv_x1 A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
+    let n = d.join("noports");
+    std::fs::create_dir_all(&n).unwrap();
+    std::fs::write(n.join("inv_x1.spice"), ".subckt inv_x1 A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n").unwrap();
     assert!(characterise::characterise(&spec, &corners, &n, &d).is_err());
+}
+
+/// The arc's sense comes from the registry's function: an inverter is negative unate, a
+/// buffer positive; a function that does not depend on the input is refused.
+#[test]
+fn the_arc_sense_follows_the_function() {
+    let mut d = inv().clone();
+    assert!(characterise::pins_of(&d).unwrap().negative_unate);
+    d.function = "A".into();
+    assert!(!characterise::pins_of(&d).unwrap().negative_unate);
+    d.function = "(A|!A)".into();
+    assert!(characterise::pins_of(&d).is_err());
+    d.function = "(!A)".into();
+    d.inputs.push("B".into());
+    assert!(characterise::pins_of(&d).is_err());
 }
 
 /// `max_transition` is the smaller of the limit and the table's end, on unequal inputs in both

@@ -8,6 +8,7 @@ pub mod lef;
 pub mod mag;
 pub mod region;
 pub mod rules;
+pub mod spec;
 
 pub use layers::Layer;
 pub use rules::RuleTable;

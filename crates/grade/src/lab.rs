@@ -35,20 +35,42 @@ impl Rubric {
         Rubric::parse(&text).with_context(|| format!("in {}", path.display()))
     }
 
+    /// Parse a lab's rubric: its cell (a logic cell of the registry with the `lab` gate), what
+    /// `prepare` runs, and its checks with their marks. The cell's width in sites, its ports and
+    /// the layer of each pin come from the registry and the row template (signal pins on
+    /// li1.pin, VPWR and VGND on met1.pin, VPB on nwell.pin, VNB on pwell.pin), never from the
+    /// rubric; an unknown key is an error.
     pub fn parse(text: &str) -> Result<Rubric> {
         let v: toml::Value = toml::from_str(text)?;
+        let tbl = v.as_table().ok_or_else(|| anyhow!("the rubric is not a table"))?;
+        for k in tbl.keys() {
+            if !["cell", "prepare", "check"].contains(&k.as_str()) {
+                bail!("unknown key '{k}' in the rubric (the cell's sites, ports and pins come from spec/lucil-cells.toml)");
+            }
+        }
         let s = |k: &str| v.get(k).and_then(|x| x.as_str()).map(String::from).ok_or_else(|| anyhow!("rubric has no {k}"));
         let strs = |x: &toml::Value| -> Result<Vec<String>> {
             x.as_array().ok_or_else(|| anyhow!("expected a list"))?.iter().map(|e| e.as_str().map(String::from).ok_or_else(|| anyhow!("expected strings"))).collect()
         };
         let cell = s("cell")?;
-        let sites = v.get("sites").and_then(|x| x.as_integer()).ok_or_else(|| anyhow!("rubric has no sites"))?;
-        let ports = s("ports")?.split(',').map(|p| p.trim().to_string()).collect::<Vec<_>>();
-        let mut pins = Vec::new();
-        for (name, layer) in v.get("pins").and_then(|p| p.as_table()).ok_or_else(|| anyhow!("rubric has no [pins]"))? {
-            let l = layer.as_str().and_then(Layer::from_name).ok_or_else(|| anyhow!("pin {name}: unknown layer {layer}"))?;
-            pins.push((name.clone(), l));
+        let def = lucil_geom::spec::Registry::builtin().cell(&cell)?;
+        if !def.has(lucil_geom::spec::Gate::Lab) {
+            bail!("{cell} has no lab gate in spec/lucil-cells.toml");
         }
+        let sites = def.sites as i64;
+        let ports = def.ports.clone();
+        let pins = ports
+            .iter()
+            .map(|p| {
+                let l = match p.as_str() {
+                    "VPWR" | "VGND" => Layer::Met1Pin,
+                    "VPB" => Layer::NwellPin,
+                    "VNB" => Layer::PwellPin,
+                    _ => Layer::Li1Pin,
+                };
+                (p.clone(), l)
+            })
+            .collect();
         let prepare = match v.get("prepare") {
             Some(p) => p.as_array().ok_or_else(|| anyhow!("prepare is not a list"))?.iter().map(strs).collect::<Result<_>>()?,
             None => vec![],
@@ -167,7 +189,7 @@ pub fn grade(rubric: &Rubric, sub: &Path, dir: &Path) -> Result<Scorecard> {
     // come along; one named like a Lucil cell would shadow it, so that is refused.
     let rules = RuleTable::builtin();
     let t = Template::builtin()?;
-    if let Some(c) = lib.cells.iter().find(|c| c.name != rubric.cell && lucil_cells::CELLS.contains(&c.name.as_str())) {
+    if let Some(c) = lib.cells.iter().find(|c| c.name != rubric.cell && lucil_cells::names().contains(&c.name.as_str())) {
         return Ok(fail_all(format!("the submission holds a cell named {}, a name Lucil's row uses", c.name)));
     }
     let mut placed = cell.clone();
@@ -175,7 +197,8 @@ pub fn grade(rubric: &Rubric, sub: &Path, dir: &Path) -> Result<Scorecard> {
     placed.height = t.row_h;
     let mut extra = vec![placed];
     extra.extend(lib.cells.iter().filter(|c| c.name != rubric.cell).cloned());
-    let row: Library = arrays::rows(&format!("{}_row", rubric.cell), &[vec!["tap", &rubric.cell, "tap"]], &[false], &rules, &t, &extra)?;
+    let tap = lucil_geom::spec::Registry::builtin().tap()?.name.as_str();
+    let row: Library = arrays::rows(&format!("{}_row", rubric.cell), &[vec![tap, &rubric.cell, tap]], &[false], &rules, &t, &extra)?;
     let row_gds = dir.join(format!("{}_row.gds", rubric.cell));
     gds::write_library(&row, &row_gds)?;
     let vars: Vec<(&str, String)> = vec![

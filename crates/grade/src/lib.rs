@@ -23,7 +23,7 @@ pub fn root() -> Result<PathBuf> {
 /// Entry point for `lucil grade|unmet|kitxor`.
 pub fn cli(args: &[String]) -> Result<i32> {
     match args.first().map(String::as_str) {
-        Some("unmet") => unmet::cli(&root()?),
+        Some("unmet") => unmet::cli(&root()?, args),
         Some("kitxor") => kitxor::cli(&root()?, args),
         Some("grade") => lab::cli(&root()?, args),
         _ => bail!("lucil-grade: unknown subcommand"),

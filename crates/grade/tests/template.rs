@@ -77,23 +77,24 @@ fn lab_rubric_parses_and_keeps_the_project_defaults() {
     let r = Rubric::load(&root.join("labs/inv_x1/rubric.toml")).unwrap();
     assert_eq!(r.cell, "inv_x1");
     assert_eq!(r.ports, vec!["A", "Y", "VPWR", "VGND", "VPB", "VNB"]);
-    let proj: toml::Value = toml::from_str(&std::fs::read_to_string(root.join("spec/lucil-project.toml")).unwrap()).unwrap();
-    let defaults = proj.get("rubric").unwrap().as_table().unwrap();
+    let defaults = &lucil_geom::spec::Project::builtin().rubric;
     for (id, marks) in defaults {
         let c = r.checks.iter().find(|c| &c.id == id).unwrap_or_else(|| panic!("rubric lacks {id}"));
-        assert_eq!(c.marks as i64, marks.as_integer().unwrap(), "{id}");
+        assert_eq!(c.marks, *marks, "{id}");
     }
-    assert_eq!(r.max(), defaults.values().map(|v| v.as_integer().unwrap() as u32).sum::<u32>());
+    assert_eq!(r.max(), defaults.values().sum::<u32>());
 }
 
 #[test]
 fn garbled_rubrics_fail() {
-    let ok = "cell = \"inv_x1\"\nsites = 3\nports = \"A,Y\"\n[pins]\nA = \"li1.pin\"\n[[check]]\nid = \"t\"\nmarks = 1\nrun = [\"@template\"]\n";
-    assert!(Rubric::parse(ok).is_ok());
+    let ok = "cell = \"inv_x1\"\n[[check]]\nid = \"t\"\nmarks = 1\nrun = [\"@template\"]\n";
+    let r = Rubric::parse(ok).unwrap();
+    assert_eq!((r.sites, r.ports.len()), (3, 6), "from the registry");
     assert!(Rubric::parse(&ok.replace("marks = 1", "marks = 0")).is_err());
     assert!(Rubric::parse(&ok.replace("run = [\"@template\"]", "")).is_err());
-    assert!(Rubric::parse(&ok.replace("\"li1.pin\"", "\"li9.pin\"")).is_err());
-    assert!(Rubric::parse(&ok.replace("sites = 3\n", "")).is_err());
+    assert!(Rubric::parse(&format!("sites = 3\n{ok}")).is_err(), "the sites are the registry's");
+    assert!(Rubric::parse(&ok.replace("inv_x1", "nokit_inv")).is_err(), "not a cell of the registry");
+    assert!(Rubric::parse(&ok.replace("inv_x1", "tap")).is_err(), "a cell with no lab");
     assert!(Rubric::parse(&format!("{ok}[[check]]\nid = \"t\"\nmarks = 1\nrun = [\"@template\"]\n")).is_err(), "duplicate id");
     assert!(Rubric::parse("cell = ").is_err());
 }

@@ -2,17 +2,29 @@
 
 const USAGE: &str = "usage: lucil <subcommand> [args]
   build [CELL...] --out DIR        write CELL.gds, CELL.mag, CELL.lef for each cell (lucil-cells)
+  cells [--gate G | --make]        the cell registry (spec/lucil-cells.toml): a listing, the
+                                   cells through gate G, or the make fragment flow/*.mk read
   drc | lvs | extract | sim ...    cell sign-off gates (lucil-signoff)
   char | liberty | verilog | resim | vs-kit ...   characterisation and views (lucil-char)
   block ...                        the OpenROAD block's checks (lucil-block)
   grade LAB FILE|DIR               grade a submitted cell (lucil-grade)
-  unmet                            print the list of unmet figures (lucil-grade)";
+  unmet [--status FILE]            print the list of unmet figures (lucil-grade)
+  spec ci-time-limit               the specification's CI time limit, minutes";
 
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let sub = args.first().map(String::as_str).unwrap_or("");
     let result = match sub {
-        "build" | "cells" => lucil_cells::cli(&args),
+        "build" => lucil_cells::cli(&args),
+        "cells" => cli_cells(&args),
+        "spec" => match args.get(1).map(String::as_str) {
+            // The specification's CI time limit in minutes, for .ci/run.
+            Some("ci-time-limit") if args.len() == 2 => {
+                println!("{}", lucil_geom::spec::Spec::builtin().ci.time_limit_minutes);
+                Ok(0)
+            }
+            _ => Err(anyhow::anyhow!("usage: lucil spec ci-time-limit")),
+        },
         "array" => lucil_cells::cli_array(&args),
         "lefcheck" => lucil_cells::lefcheck::cli(&args),
         "lef" => lucil_cells::cli_lef(&args),
@@ -36,4 +48,48 @@ fn main() {
             std::process::exit(1)
         }
     }
+}
+
+/// `lucil cells`: the registry as a listing (`NAME SITES CLASS KIT GATES`), `--gate G` the
+/// names of the cells through gate G on one line, `--make` the make fragment that flow/*.mk
+/// read: CELLS_ALL, CELLS_<GATE> for each gate, and for each cell PORTS_<cell> (the interface's
+/// order), KIT_<cell> and, for a logic cell, EXPECT_<cell> (its ports' levels with every input
+/// at 0, for `lucil extract --sim-check --expect`).
+fn cli_cells(args: &[String]) -> anyhow::Result<i32> {
+    use lucil_geom::spec::{Gate, Registry};
+    let reg = Registry::builtin();
+    const GATES: [Gate; 10] =
+        [Gate::Drc, Gate::Lvs, Gate::Dc, Gate::Sim, Gate::Liberty, Gate::Resim, Gate::VsKit, Gate::KitXor, Gate::Block, Gate::Lab];
+    match (args.get(1).map(String::as_str), args.get(2)) {
+        (None, _) => print!("{}", lucil_cells::listing(&reg.cells)),
+        (Some("--gate"), Some(g)) => {
+            let gate = GATES
+                .iter()
+                .find(|x| lucil_cells::gate_name(**x) == g)
+                .ok_or_else(|| anyhow::anyhow!("no gate '{g}' (gates: {})", GATES.map(lucil_cells::gate_name).join(" ")))?;
+            println!("{}", reg.with(*gate).iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(" "));
+        }
+        (Some("--make"), None) => {
+            println!("# Made by `lucil cells --make` from spec/lucil-cells.toml; not edited by hand.");
+            println!("CELLS_ALL := {}", reg.names().join(" "));
+            for g in GATES {
+                let n: Vec<&str> = reg.with(g).iter().map(|c| c.name.as_str()).collect();
+                println!("CELLS_{} := {}", lucil_cells::gate_name(g).to_ascii_uppercase(), n.join(" "));
+            }
+            for c in &reg.cells {
+                println!("PORTS_{} := {}", c.name, c.ports.join(","));
+                println!("KIT_{} := {}", c.name, c.kit);
+                if !c.function.is_empty() {
+                    let f = lucil_char::logic::parse(&c.function)?;
+                    let zeros: std::collections::BTreeMap<String, bool> = c.inputs.iter().map(|i| (i.clone(), false)).collect();
+                    let y = f.eval(&zeros)?;
+                    let mut e: Vec<String> = c.inputs.iter().map(|i| format!("{i}=0")).collect();
+                    e.push(format!("{}={}", c.outputs[0], y as u8));
+                    println!("EXPECT_{} := {}", c.name, e.join(","));
+                }
+            }
+        }
+        _ => anyhow::bail!("usage: lucil cells [--gate G | --make]"),
+    }
+    Ok(0)
 }

@@ -244,29 +244,11 @@ fn port_level(p: &str, vdd: f64) -> Option<f64> {
 
 /// A grading corner of the specification: (name, process section, temperature, supply).
 pub fn grade_corners() -> Result<Vec<(String, String, f64, f64)>> {
-    let spec: toml::Value = toml::from_str(lucil_cells::template::SPEC_TOML)?;
-    let names: Vec<String> = spec
-        .get("lab_corners")
-        .and_then(|l| l.get("grade"))
-        .and_then(|g| g.as_array())
-        .ok_or_else(|| anyhow!("lucil-spec.toml has no lab_corners.grade"))?
-        .iter()
-        .filter_map(|v| v.as_str().map(String::from))
-        .collect();
-    let corners = spec.get("corner").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("lucil-spec.toml has no [[corner]]"))?;
-    let mut out = Vec::new();
-    for n in names {
-        let c = corners
-            .iter()
-            .find(|c| c.get("name").and_then(|v| v.as_str()) == Some(n.as_str()))
-            .ok_or_else(|| anyhow!("corner {n} is not in lucil-spec.toml"))?;
-        let num = |k: &str| {
-            c.get(k).and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64))).ok_or_else(|| anyhow!("corner {n} has no {k}"))
-        };
-        let process = c.get("process").and_then(|v| v.as_str()).ok_or_else(|| anyhow!("corner {n} has no process"))?.to_string();
-        out.push((n.clone(), process, num("temperature")?, num("supply")?));
-    }
-    Ok(out)
+    Ok(lucil_geom::spec::Spec::builtin()
+        .grade_corners()
+        .into_iter()
+        .map(|c| (c.name.clone(), c.process.clone(), c.temperature, c.supply))
+        .collect())
 }
 
 /// One grading corner's solved port voltages: (corner, [(port, volts)]).
@@ -322,9 +304,6 @@ pub fn sim_check(x: &Extracted, out: &Path) -> Result<Vec<CornerOp>> {
                 .find_map(|l| l.trim().strip_prefix(&key))
                 .and_then(|v| v.trim().parse::<f64>().ok())
                 .ok_or_else(|| anyhow!("ngspice at {corner} gave no operating point for port {p} (log {})", log.display()))?;
-            if !v.is_finite() {
-                bail!("ngspice at {corner}: port {p} at {v}");
-            }
             vals.push((p.clone(), v));
         }
         results.push((corner, vals));
@@ -332,11 +311,88 @@ pub fn sim_check(x: &Extracted, out: &Path) -> Result<Vec<CornerOp>> {
     Ok(results)
 }
 
+/// Parse `--expect A=0,Y=1`: each port with the logic level it must solve to.
+pub fn parse_expect(s: &str) -> Result<Vec<(String, bool)>> {
+    let mut out: Vec<(String, bool)> = Vec::new();
+    for item in s.split(',') {
+        let (p, v) = item.split_once('=').ok_or_else(|| anyhow!("--expect item '{item}' is not PORT=0 or PORT=1"))?;
+        let p = p.trim();
+        let v = match v.trim() {
+            "0" => false,
+            "1" => true,
+            other => bail!("--expect {p}={other}: the level is 0 or 1"),
+        };
+        if p.is_empty() || out.iter().any(|(q, _)| q == p) {
+            bail!("--expect names an empty or repeated port in '{s}'");
+        }
+        out.push((p.to_string(), v));
+    }
+    Ok(out)
+}
+
+/// Judge one corner's operating point: a supply port (VPWR, VPB at the supply; VGND, VNB at 0)
+/// within the low fraction of its level; each port of `expect` at its level; every other signal
+/// port at a decided level (`[levels]` of spec/lucil-project.toml). The list of faults.
+pub fn judge_op(corner: &str, vdd: f64, vals: &[(String, f64)], expect: &[(String, bool)], levels: &lucil_geom::spec::Levels) -> Vec<String> {
+    let mut f = Vec::new();
+    for (p, _) in expect {
+        if !vals.iter().any(|(q, _)| q == p) {
+            f.push(format!("{corner}: --expect names {p}, which is not a port of the netlist"));
+        }
+    }
+    for (p, v) in vals {
+        let got = levels.decide(*v, vdd);
+        let want = match port_level(p, vdd) {
+            Some(rail) => Some(rail > 0.0),
+            None => expect.iter().find(|(q, _)| q == p).map(|(_, w)| *w),
+        };
+        match (want, got) {
+            (_, None) => f.push(format!("{corner}: {p} = {v:.4} V is no logic level (1 from {:.4} V, 0 up to {:.4} V)", levels.high_min_fraction * vdd, levels.low_max_fraction * vdd)),
+            (Some(w), Some(g)) if w != g => f.push(format!("{corner}: {p} = {v:.4} V reads {}, expected {}", g as u8, w as u8)),
+            _ => {}
+        }
+    }
+    f
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
     const CELLS: &str = ".subckt inv_x1 VGND VPWR A Y VPB VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15\n.ends\n.subckt blk a y VPWR VGND\nXu0 VGND VPWR a n1 VPWR VGND inv_x1\nXu1 VGND VPWR n1 y VPWR VGND inv_x1\n.ends\n";
+
+    const L: lucil_geom::spec::Levels = lucil_geom::spec::Levels { high_min_fraction: 0.9, low_max_fraction: 0.1 };
+
+    fn op(a: f64, y: f64) -> Vec<(String, f64)> {
+        [("A", a), ("Y", y), ("VPWR", 1.8), ("VGND", 0.0), ("VPB", 1.8), ("VNB", 0.0)].iter().map(|(p, v)| (p.to_string(), *v)).collect()
+    }
+
+    /// The operating-point check judges in the product: each expected level at its limit passes
+    /// and just past it fails, on each side; an undecided port fails whether expected or not.
+    #[test]
+    fn operating_point_levels_just_past_each_limit_fail() {
+        let e = parse_expect("A=0,Y=1").unwrap();
+        let (hi, lo) = (0.9 * 1.8, 0.1 * 1.8);
+        assert!(judge_op("tt", 1.8, &op(0.0, 1.8), &e, &L).is_empty());
+        assert!(judge_op("tt", 1.8, &op(lo, hi), &e, &L).is_empty(), "both at their limits");
+        let f = judge_op("tt", 1.8, &op(0.0, hi - 1e-4), &e, &L);
+        assert!(f.len() == 1 && f[0].contains("Y"), "{f:?}");
+        let f = judge_op("tt", 1.8, &op(lo + 1e-4, 1.8), &e, &L);
+        assert!(f.len() == 1 && f[0].contains("A"), "{f:?}");
+        // The wrong level, decided: Y low where 1 is expected.
+        let f = judge_op("tt", 1.8, &op(0.0, 0.0), &e, &L);
+        assert!(f.len() == 1 && f[0].contains("expected 1"), "{f:?}");
+        // Without --expect every signal port must still be decided.
+        assert!(judge_op("tt", 1.8, &op(0.0, 1.8), &[], &L).is_empty());
+        assert_eq!(judge_op("tt", 1.8, &op(0.0, 0.9), &[], &L).len(), 1);
+        // A rail off its level, a port the netlist lacks, a value that is not a number.
+        let mut v = op(0.0, 1.8);
+        v[2].1 = 1.5;
+        assert_eq!(judge_op("tt", 1.8, &v, &e, &L).len(), 1);
+        assert_eq!(judge_op("tt", 1.8, &op(0.0, 1.8), &parse_expect("Z=1").unwrap(), &L).len(), 1);
+        assert_eq!(judge_op("tt", 1.8, &op(0.0, f64::NAN), &e, &L).len(), 1);
+        assert!(parse_expect("A=2").is_err() && parse_expect("A").is_err() && parse_expect("A=0,A=1").is_err());
+    }
 
     #[test]
     fn a_netlist_by_cell_holds_kit_devices_and_its_own_cells_only() {

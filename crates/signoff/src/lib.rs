@@ -9,7 +9,7 @@
 //!   drc magic|klayout|both GDS|MAG TOP --out DIR [--deck FILE]
 //!   extract GDS|MAG TOP --out DIR [--ports P1,P2,...] [--lvs] [--sim-check]
 //!   lvs LAYOUT SCHEMATIC CELL --ports P1,P2,... --out DIR   (LAYOUT: GDS, .mag or SPICE)
-//!   signoff tap|fill1 GDS --out DIR [--top CELL]
+//!   signoff dc GDS --top CELL --out DIR     (the DC test of a tap or filler of the registry)
 //!   signoff mag2gds MAG TOP --out DIR
 //!   signoff between-taps GDS|MAG CELL --out DIR
 //!   signoff mag-vs-gds MAG GDS TOP --out DIR
@@ -28,9 +28,9 @@ use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage:
   lucil drc magic|klayout|both GDS|MAG TOP --out DIR [--deck FILE]
-  lucil extract GDS|MAG TOP --out DIR [--ports P1,P2,...] [--lvs] [--sim-check]
+  lucil extract GDS|MAG TOP --out DIR [--ports P1,P2,...] [--lvs] [--sim-check [--expect P=0|1,...]]
   lucil lvs LAYOUT SCHEMATIC CELL --ports P1,P2,... --out DIR
-  lucil signoff tap|fill1 GDS --out DIR [--top CELL]
+  lucil signoff dc GDS --top CELL --out DIR
   lucil signoff mag2gds MAG TOP --out DIR
   lucil signoff between-taps GDS|MAG CELL --out DIR
   lucil signoff mag-vs-gds MAG GDS TOP --out DIR";
@@ -44,10 +44,11 @@ struct Args {
     top: Option<String>,
     lvs: bool,
     sim_check: bool,
+    expect: Option<String>,
 }
 
 fn parse_args(args: &[String]) -> Result<Args> {
-    let mut a = Args { pos: vec![], out: None, ports: None, deck: None, top: None, lvs: false, sim_check: false };
+    let mut a = Args { pos: vec![], out: None, ports: None, deck: None, top: None, lvs: false, sim_check: false, expect: None };
     let mut it = args.iter().skip(1);
     while let Some(s) = it.next() {
         match s.as_str() {
@@ -57,6 +58,7 @@ fn parse_args(args: &[String]) -> Result<Args> {
             "--top" => a.top = Some(it.next().context("--top needs a cell")?.clone()),
             "--lvs" => a.lvs = true,
             "--sim-check" => a.sim_check = true,
+            "--expect" => a.expect = Some(it.next().context("--expect needs PORT=LEVEL,...")?.clone()),
             o if o.starts_with('-') => bail!("unknown option {o}\n{USAGE}"),
             p => a.pos.push(p.to_string()),
         }
@@ -147,12 +149,28 @@ fn cli_extract(a: &Args) -> Result<i32> {
         println!("  {} {} w={} l={}", d.name, d.model, d.param("w").unwrap_or(f64::NAN), d.param("l").unwrap_or(f64::NAN));
     }
     println!("  {} capacitors", s.caps.len());
+    if a.expect.is_some() && !a.sim_check {
+        bail!("--expect is given with --sim-check");
+    }
     if a.sim_check {
+        let expect = a.expect.as_deref().map(extract::parse_expect).transpose()?.unwrap_or_default();
+        let levels = &lucil_geom::spec::Project::builtin().levels;
+        let corners = extract::grade_corners()?;
         match extract::sim_check(&x, &out.join("simcheck")) {
             Ok(rs) => {
+                let mut faults = Vec::new();
                 for (corner, vals) in rs {
                     let v: Vec<String> = vals.iter().map(|(p, v)| format!("{p}={v:.4}")).collect();
                     println!("  ngspice op at {corner}: {}", v.join(" "));
+                    let vdd = corners.iter().find(|c| c.0 == corner).map(|c| c.3).context("a corner that is not a grading corner")?;
+                    faults.extend(extract::judge_op(&corner, vdd, &vals, &expect, levels));
+                }
+                if !faults.is_empty() {
+                    for f in &faults {
+                        println!("  MISS {f}");
+                    }
+                    println!("extract {top}: FAIL (the operating point misses {} level(s))", faults.len());
+                    return Ok(1);
                 }
             }
             Err(e) => {
@@ -161,7 +179,7 @@ fn cli_extract(a: &Args) -> Result<i32> {
             }
         }
     }
-    println!("extract {top}: PASS ({} devices, {} capacitors{})", s.devices.len(), s.caps.len(), if a.sim_check { ", simulates at the grading corners" } else { "" });
+    println!("extract {top}: PASS ({} devices, {} capacitors{})", s.devices.len(), s.caps.len(), if a.sim_check { ", every port at its logic level at the grading corners" } else { "" });
     Ok(0)
 }
 
@@ -178,10 +196,20 @@ fn cli_signoff(a: &Args) -> Result<i32> {
     let what = a.pos.first().map(String::as_str).unwrap_or("");
     let out = need_out(a)?;
     match what {
-        "tap" | "fill1" => {
+        "dc" => {
+            // The stated DC test of a cell with no logic, chosen by its registry class: a well
+            // tap ties its wells to the rails, a filler holds no device and whole rails.
             let p = pos(a, 2)?;
-            let top = a.top.clone().unwrap_or_else(|| what.to_string());
-            let r = if what == "tap" { dc::tap(Path::new(p[1]), &top, out)? } else { dc::fill(Path::new(p[1]), &top, out)? };
+            let top = a.top.clone().context("signoff dc needs --top CELL")?;
+            let def = lucil_geom::spec::Registry::builtin().cell(&top)?;
+            if !def.has(lucil_geom::spec::Gate::Dc) {
+                bail!("{top} has no dc gate in spec/lucil-cells.toml");
+            }
+            let r = match def.class {
+                lucil_geom::spec::CellClass::Welltap => dc::tap(Path::new(p[1]), &top, out)?,
+                lucil_geom::spec::CellClass::Spacer => dc::fill(Path::new(p[1]), &top, out)?,
+                lucil_geom::spec::CellClass::Core => bail!("{top} is a core cell: it has no DC test"),
+            };
             println!("  test: {}", r.test);
             println!("  report: {}", r.report.display());
             println!("{}", r.verdict_line());

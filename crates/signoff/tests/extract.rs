@@ -33,10 +33,16 @@ fn ports_in_interface_order_kit_devices_and_capacitance() {
     // so Y sits near the corner's supply.
     let sims = sim_check(&x, &d.join("sim")).unwrap();
     assert_eq!(sims.len(), 2);
-    for (corner, vals) in sims {
-        let v = |p: &str| vals.iter().find(|(n, _)| n == p).unwrap().1;
-        assert!(v("Y") > 0.9 * v("VPWR"), "{corner}: {vals:?}");
-        assert!(v("A").abs() < 0.05, "{corner}: {vals:?}");
+    let expect = lucil_signoff::extract::parse_expect("A=0,Y=1").unwrap();
+    let levels = &lucil_geom::spec::Project::builtin().levels;
+    let corners = lucil_signoff::extract::grade_corners().unwrap();
+    for ((corner, vals), c) in sims.iter().zip(&corners) {
+        assert_eq!(corner, &c.0);
+        let f = lucil_signoff::extract::judge_op(corner, c.3, vals, &expect, levels);
+        assert!(f.is_empty(), "{corner}: {f:?} {vals:?}");
+        // The other level expected is a miss at that corner.
+        let f = lucil_signoff::extract::judge_op(corner, c.3, vals, &lucil_signoff::extract::parse_expect("A=0,Y=0").unwrap(), levels);
+        assert_eq!(f.len(), 1, "{corner}: {f:?}");
     }
 }
 

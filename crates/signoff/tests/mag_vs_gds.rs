@@ -11,7 +11,7 @@ fn mag_and_gds_give_the_same_shapes_in_magic() {
     let _g = lock();
     let d = run_dir("magvsgds");
     let cells = cells(&d);
-    for c in lucil_cells::CELLS {
+    for c in lucil_cells::names() {
         let layers = mag_vs_gds(&cells.join(format!("{c}.mag")), &cells.join(format!("{c}.gds")), c, &d.join(c)).unwrap();
         assert!(layers.len() >= 5, "{c}: {layers:?}");
         for l in &layers {

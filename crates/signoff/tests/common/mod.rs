@@ -20,7 +20,7 @@ pub use lucil_testsupport::{repo_root as repo, run_dir};
 pub fn cells(dir: &Path) -> PathBuf {
     let out = dir.join("cells");
     let t = lucil_cells::Template::builtin().unwrap();
-    for n in lucil_cells::CELLS {
+    for n in lucil_cells::names() {
         let c = lucil_cells::build(n).unwrap();
         lucil_cells::write_views(&c, &t, &out).unwrap();
     }

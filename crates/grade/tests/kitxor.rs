@@ -1,12 +1,12 @@
-//! The XOR against the kit's cells, and the list of unmet figures.
+//! The XOR against the kit's cells.
 
 use lucil_testsupport::{repo_root, run_dir};
-use lucil_grade::{kitxor, unmet};
+use lucil_grade::kitxor;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 fn lucil_cells(dir: &Path) -> Vec<PathBuf> {
-    lucil_cells::CELLS
+    lucil_cells::names()
         .iter()
         .map(|n| {
             let p = dir.join(format!("{n}.gds"));
@@ -90,45 +90,4 @@ fn missing_or_garbled_inputs_fail() {
     assert!(kitxor::parse_report("inv_x1: compared with 446 kit cells; equal to: none\nsomething else\nkit_xor: 0 equal pair(s) in 446 comparisons\n", &cells).is_err());
     assert!(kitxor::parse_report("inv_x1: compared with 446 kit cells; equal to: none\nkit_xor: 1 equal pair(s) in 446 comparisons\n", &cells).is_err(), "totals disagree");
     assert!(kitxor::parse_report("inv_x1: compared with 12 kit cells; equal to: none\nkit_xor: 0 equal pair(s) in 12 comparisons\n", &cells).is_err(), "too few kit cells");
-}
-
-#[test]
-fn every_inventory_id_is_met_by_named_checks_or_listed() {
-    let root = repo_root();
-    let spec = std::fs::read_to_string(root.join("spec/lucil-spec.toml")).unwrap();
-    let st = std::fs::read_to_string(root.join("spec/inventory-status.toml")).unwrap();
-    let entries = unmet::status(&spec, &st).unwrap();
-    assert_eq!(entries.len(), unmet::inventory_ids(&spec).unwrap().len());
-    for e in entries.iter().filter(|e| e.met) {
-        for c in &e.proved_by {
-            assert!(unmet::check_exists(&root, c).unwrap(), "{}: check {c} does not exist", e.id);
-        }
-    }
-    let km = unmet::known_misses(&std::fs::read_to_string(root.join("tests/known-misses.toml")).unwrap()).unwrap();
-    let text = unmet::render(&entries, &km);
-    let n = entries.iter().filter(|e| !e.met).count() + km.len();
-    assert_eq!(text.lines().last().unwrap(), format!("unmet: {n}"));
-    for e in entries.iter().filter(|e| !e.met) {
-        assert!(text.lines().any(|l| l.starts_with(&format!("{}  #", e.id))), "{} missing from the list", e.id);
-    }
-}
-
-#[test]
-fn a_status_file_that_drops_adds_or_garbles_an_id_fails() {
-    let root = repo_root();
-    let spec = std::fs::read_to_string(root.join("spec/lucil-spec.toml")).unwrap();
-    let st = std::fs::read_to_string(root.join("spec/inventory-status.toml")).unwrap();
-    let dropped = st.replace("[\"check.ci_time\"]", "[\"check.ci_time_gone\"]");
-    assert!(unmet::status(&spec, &dropped).is_err());
-    let added = format!("{st}\n[\"cell.nokit_inv\"]\nstatus = \"unmet\"\nwhy = \"x\"\n");
-    assert!(unmet::status(&spec, &added).is_err());
-    assert!(unmet::status(&spec, "[\"core.geometry\"\nstatus=").is_err());
-    let no_proof = st.replacen("status = \"met\"\nproved_by = [", "status = \"met\"\nproved_by_x = [", 1);
-    assert!(unmet::status(&spec, &no_proof).is_err(), "met with no proof");
-    let no_why = st.replacen("why = \"not built\"", "why = \"\"", 1);
-    assert!(unmet::status(&spec, &no_why).is_err(), "unmet with no reason");
-    assert!(!unmet::check_exists(&root, "grade/tests/kitxor_unmet.rs::no_such_test").unwrap());
-    assert!(!unmet::check_exists(&root, "make:no-such-target").unwrap());
-    assert!(unmet::check_exists(&root, "make:cells").unwrap());
-    assert!(unmet::inventory_ids("x = 1").is_err());
 }

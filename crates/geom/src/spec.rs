@@ -1,0 +1,478 @@
+//! The one reader of `spec/`: the Lucil specification's values (`lucil-spec.toml`, copied
+//! unchanged), the project's own choices (`lucil-project.toml`) and the cell registry
+//! (`lucil-cells.toml`). Each file is read into typed tables; a key that is missing, unknown
+//! or of the wrong type is an error, so that no value is silently defaulted or dropped.
+//! Every crate reads `spec/` through this module and nowhere else.
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::sync::OnceLock;
+
+/// The files of `spec/`, compiled in.
+pub const SPEC_TOML: &str = include_str!("../../../spec/lucil-spec.toml");
+pub const PROJECT_TOML: &str = include_str!("../../../spec/lucil-project.toml");
+pub const CELLS_TOML: &str = include_str!("../../../spec/lucil-cells.toml");
+
+// ---- the specification (lucil-spec.toml) ----------------------------------------------------
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    pub template: TemplateSpec,
+    pub devices: Devices,
+    #[serde(rename = "corner")]
+    pub corners: Vec<Corner>,
+    pub lab_corners: LabCorners,
+    pub liberty: LibertySpec,
+    pub block_sdc: BlockSdc,
+    pub block_derates: BlockDerates,
+    pub block_limits: BlockLimits,
+    pub ci: Ci,
+    pub targets: Targets,
+    pub inventory: Vec<InventoryItem>,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct TemplateSpec {
+    pub site_name: String,
+    pub row_height: f64,
+    pub track_pitch: f64,
+    pub tracks_per_row: u32,
+    pub site_width: f64,
+    pub rail_layer: String,
+    pub rail_width: f64,
+    pub pin_layer: String,
+    pub well_edge_y: f64,
+    pub vertical_track_pitch: f64,
+    pub grid: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Devices {
+    pub nfet: String,
+    pub pfet: String,
+    pub pfet_hvt: String,
+    pub nfet_min_w_standard_cell: f64,
+    pub min_w_outside_standard_cell: f64,
+    pub min_l: f64,
+}
+
+/// One corner of section 5.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub name: String,
+    /// Section of the kit's combined `sky130.lib.spice` (tt, ss, ff).
+    pub process: String,
+    pub temperature: f64,
+    pub supply: f64,
+    pub rc_corner: String,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LabCorners {
+    pub grade: Vec<String>,
+    pub glitch_temperatures: Vec<f64>,
+    pub duty_cycle_temperatures: Vec<f64>,
+}
+
+/// `[liberty]`: thresholds, table grid and tolerances (section 6 and 9).
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LibertySpec {
+    pub delay_threshold_pct: f64,
+    pub slew_lower_pct: f64,
+    pub slew_upper_pct: f64,
+    /// Input transition grid, ns (measured between the slew thresholds).
+    pub input_transition: Vec<f64>,
+    /// Output load grid, pF.
+    pub output_load: Vec<f64>,
+    pub figure_tolerance_rel: f64,
+    pub figure_tolerance_abs_ns: f64,
+    pub resim_tolerance_rel: f64,
+    pub resim_tolerance_abs_ns: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct BlockSdc {
+    pub clock_name: String,
+    pub clock_period: f64,
+    pub input_delay: f64,
+    pub output_delay: f64,
+    pub input_transition: f64,
+    pub output_load: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct BlockDerates {
+    pub early: f64,
+    pub late: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct BlockLimits {
+    pub max_transition: f64,
+    pub max_fanout: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Ci {
+    pub time_limit_minutes: u32,
+}
+
+/// `[targets]`: each Lucil cell against its kit counterpart (section 10).
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Targets {
+    pub area_ratio_max: f64,
+    pub area_ratio_max_sequential: f64,
+    pub fo4_delay_ratio_max: f64,
+    pub energy_ratio_max: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct InventoryItem {
+    pub id: String,
+    pub kind: String,
+    pub what: String,
+}
+
+impl Spec {
+    /// Parse the text of `lucil-spec.toml` and check what the rest of Lucil leans on: unique
+    /// corner and inventory names, lab corners that exist, a rising positive table grid,
+    /// slew thresholds in order.
+    pub fn parse(text: &str) -> Result<Spec> {
+        let s: Spec = toml::from_str(text).context("parsing lucil-spec.toml")?;
+        let mut names = std::collections::BTreeSet::new();
+        for c in &s.corners {
+            if !names.insert(c.name.as_str()) {
+                bail!("lucil-spec.toml: corner {} given twice", c.name);
+            }
+        }
+        for g in &s.lab_corners.grade {
+            s.corner(g)?;
+        }
+        let mut ids = std::collections::BTreeSet::new();
+        for i in &s.inventory {
+            if !ids.insert(i.id.as_str()) {
+                bail!("lucil-spec.toml: inventory id {} given twice", i.id);
+            }
+        }
+        if s.inventory.is_empty() {
+            bail!("lucil-spec.toml lists no inventory");
+        }
+        let l = &s.liberty;
+        for (n, v) in [("input_transition", &l.input_transition), ("output_load", &l.output_load)] {
+            if v.len() < 2 || v.windows(2).any(|w| w[1] <= w[0]) || v[0] <= 0.0 {
+                bail!("liberty.{n} must be at least two positive values in rising order");
+            }
+        }
+        if l.slew_lower_pct >= l.slew_upper_pct {
+            bail!("liberty: slew_lower_pct must be below slew_upper_pct");
+        }
+        Ok(s)
+    }
+
+    /// The compiled-in specification.
+    pub fn builtin() -> &'static Spec {
+        static S: OnceLock<Spec> = OnceLock::new();
+        S.get_or_init(|| Spec::parse(SPEC_TOML).expect("spec/lucil-spec.toml parses (a test checks it)"))
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corners
+            .iter()
+            .find(|c| c.name == name)
+            .ok_or_else(|| anyhow!("corner '{name}' is not in the Lucil specification, section 5"))
+    }
+
+    /// The corners every lab and the Liberty views use (`[lab_corners] grade`), in order.
+    pub fn grade_corners(&self) -> Vec<&Corner> {
+        self.lab_corners.grade.iter().filter_map(|n| self.corner(n).ok()).collect()
+    }
+}
+
+// ---- the project's choices (lucil-project.toml) -------------------------------------------
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Project {
+    pub tap: TapLimits,
+    pub leakage: Leakage,
+    pub levels: Levels,
+    pub rubric: BTreeMap<String, u32>,
+    /// Device sizes of each cell: cell -> key (wn, wp, l, ...) -> um.
+    pub cells: BTreeMap<String, BTreeMap<String, f64>>,
+}
+
+/// `[tap]`: tap spacing in a row (spec/lucil-project.toml states where the numbers come from).
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct TapLimits {
+    pub max_spacing_um: f64,
+    pub max_end_distance_um: f64,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Leakage {
+    pub budget_125c_nw_x1: f64,
+}
+
+/// `[levels]`: what reads as a logic level, as fractions of the corner's supply.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Levels {
+    pub high_min_fraction: f64,
+    pub low_max_fraction: f64,
+}
+
+impl Levels {
+    /// A voltage read as logic at supply `vdd`: Some(true) at or above the high fraction,
+    /// Some(false) at or below the low fraction, None (undecided) between or not a number.
+    pub fn decide(&self, v: f64, vdd: f64) -> Option<bool> {
+        if !v.is_finite() {
+            None
+        } else if v >= self.high_min_fraction * vdd {
+            Some(true)
+        } else if v <= self.low_max_fraction * vdd {
+            Some(false)
+        } else {
+            None
+        }
+    }
+}
+
+impl Project {
+    pub fn parse(text: &str) -> Result<Project> {
+        let p: Project = toml::from_str(text).context("parsing lucil-project.toml")?;
+        let l = &p.levels;
+        if !(0.0 < l.low_max_fraction && l.low_max_fraction < l.high_min_fraction && l.high_min_fraction < 1.0) {
+            bail!("lucil-project.toml: [levels] needs 0 < low_max_fraction < high_min_fraction < 1");
+        }
+        Ok(p)
+    }
+
+    pub fn builtin() -> &'static Project {
+        static P: OnceLock<Project> = OnceLock::new();
+        P.get_or_init(|| Project::parse(PROJECT_TOML).expect("spec/lucil-project.toml parses (a test checks it)"))
+    }
+
+    /// A device size of a cell, um.
+    pub fn size(&self, cell: &str, key: &str) -> Result<f64> {
+        self.cells
+            .get(cell)
+            .and_then(|c| c.get(key))
+            .copied()
+            .ok_or_else(|| anyhow!("spec/lucil-project.toml has no cells.{cell}.{key}"))
+    }
+}
+
+// ---- the cell registry (lucil-cells.toml) -------------------------------------------------
+
+/// The LEF class of a cell.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum CellClass {
+    Core,
+    Welltap,
+    Spacer,
+}
+
+/// The gates a cell goes through; each names the make targets and checks that run it.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq, PartialOrd, Ord)]
+#[serde(rename_all = "snake_case")]
+pub enum Gate {
+    /// Magic and KLayout DRC between taps and in the abutment array.
+    Drc,
+    /// netgen LVS against the lab's hand-written schematic, by name and by port position.
+    Lvs,
+    /// The stated DC test of a cell with no logic (tap, fillers).
+    Dc,
+    /// ngspice on the extracted netlist against the Verilog model at the lab corners.
+    Sim,
+    /// Liberty tables from ngspice, and the Verilog model's delays from them.
+    Liberty,
+    /// One arc re-simulated by a fixed deck.
+    Resim,
+    /// Beside the kit counterpart, one bench, one run.
+    VsKit,
+    /// KLayout XOR against every kit cell.
+    KitXor,
+    /// Placed in the OpenROAD block.
+    Block,
+    /// A lab: lab text, schematic, Verilog model, rubric; the reference scores full marks.
+    Lab,
+}
+
+/// One row of the registry.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CellDef {
+    pub name: String,
+    /// The generator of crates/cells that draws it.
+    pub generator: String,
+    /// Width in sites of the row template.
+    pub sites: u32,
+    pub class: CellClass,
+    /// The interface's port order (Verilog model, schematic, extracted .subckt).
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    /// The Liberty function of the (single) output; empty for a cell with no logic.
+    pub function: String,
+    /// Liberty cell footprint.
+    pub footprint: String,
+    /// The kit counterpart of the Lucil specification, section 10.
+    pub kit: String,
+    pub gates: Vec<Gate>,
+}
+
+impl CellDef {
+    pub fn has(&self, g: Gate) -> bool {
+        self.gates.contains(&g)
+    }
+    /// The power and bulk ports: the ports that are neither inputs nor outputs.
+    pub fn supplies(&self) -> Vec<&str> {
+        self.ports.iter().filter(|p| !self.inputs.contains(p) && !self.outputs.contains(p)).map(String::as_str).collect()
+    }
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Registry {
+    #[serde(rename = "cell")]
+    pub cells: Vec<CellDef>,
+}
+
+/// The supply and bulk pins every Lucil cell has, in the kit's names and order.
+pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+
+impl Registry {
+    /// Parse `lucil-cells.toml`: unique names; every port list is the inputs, then the outputs,
+    /// then VPWR VGND VPB VNB (VPWR VGND alone for a cell with no logic); a logic cell has a function and one output, a cell with no logic
+    /// neither; gates that need logic only on logic cells.
+    pub fn parse(text: &str) -> Result<Registry> {
+        let r: Registry = toml::from_str(text).context("parsing lucil-cells.toml")?;
+        if r.cells.is_empty() {
+            bail!("lucil-cells.toml lists no cell");
+        }
+        let mut names = std::collections::BTreeSet::new();
+        for c in &r.cells {
+            if !names.insert(c.name.as_str()) {
+                bail!("lucil-cells.toml: cell {} given twice", c.name);
+            }
+            // The supplies: all four for a cell with devices on signals; a cell with no logic
+            // (tap, fillers) may have its rails only, as the kit's tap does.
+            let logic = !c.function.is_empty();
+            let ok = |sup: &[&str]| {
+                let want: Vec<&str> = c.inputs.iter().chain(c.outputs.iter()).map(String::as_str).chain(sup.iter().copied()).collect();
+                c.ports.iter().map(String::as_str).collect::<Vec<_>>() == want
+            };
+            if !(ok(&SUPPLIES) || (!logic && ok(&SUPPLIES[..2]))) {
+                bail!("lucil-cells.toml: {}: ports {:?} are not its inputs, outputs and {:?} in that order", c.name, c.ports, SUPPLIES);
+            }
+            if c.sites == 0 {
+                bail!("lucil-cells.toml: {}: zero sites", c.name);
+            }
+            if logic && c.outputs.len() != 1 {
+                bail!("lucil-cells.toml: {}: a logic cell has one output", c.name);
+            }
+            if !logic && (!c.outputs.is_empty() || !c.inputs.is_empty()) {
+                bail!("lucil-cells.toml: {}: a cell with signal pins needs a function", c.name);
+            }
+            for g in [Gate::Sim, Gate::Liberty, Gate::Resim, Gate::VsKit, Gate::Lab, Gate::Lvs] {
+                if c.has(g) && !logic {
+                    bail!("lucil-cells.toml: {}: gate {g:?} needs a logic cell", c.name);
+                }
+            }
+            if c.has(Gate::Dc) && logic {
+                bail!("lucil-cells.toml: {}: the DC test is for cells with no logic", c.name);
+            }
+        }
+        Ok(r)
+    }
+
+    pub fn builtin() -> &'static Registry {
+        static R: OnceLock<Registry> = OnceLock::new();
+        R.get_or_init(|| Registry::parse(CELLS_TOML).expect("spec/lucil-cells.toml parses (a test checks it)"))
+    }
+
+    pub fn cell(&self, name: &str) -> Result<&CellDef> {
+        self.cells.iter().find(|c| c.name == name).ok_or_else(|| {
+            anyhow!("no cell '{name}' in spec/lucil-cells.toml (cells: {})", self.names().join(", "))
+        })
+    }
+
+    pub fn names(&self) -> Vec<&str> {
+        self.cells.iter().map(|c| c.name.as_str()).collect()
+    }
+
+    /// The cells that go through gate `g`, in the registry's order.
+    pub fn with(&self, g: Gate) -> Vec<&CellDef> {
+        self.cells.iter().filter(|c| c.has(g)).collect()
+    }
+
+    /// The cell of class welltap (exactly one).
+    pub fn tap(&self) -> Result<&CellDef> {
+        let t: Vec<&CellDef> = self.cells.iter().filter(|c| c.class == CellClass::Welltap).collect();
+        match t.as_slice() {
+            [one] => Ok(one),
+            _ => bail!("spec/lucil-cells.toml holds {} well-tap cells, not one", t.len()),
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_three_files_parse() {
+        let s = Spec::parse(SPEC_TOML).unwrap();
+        assert_eq!(s.template.site_name, "lucil7t");
+        assert_eq!(s.grade_corners().iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["tt_027C_1v80", "ss_125C_1v60"]);
+        assert_eq!(s.corner("ff_n40C_1v95").unwrap().rc_corner, "min");
+        assert!(s.corner("nokit_027C_1v80").is_err());
+        let p = Project::parse(PROJECT_TOML).unwrap();
+        assert_eq!(p.tap.max_spacing_um, 27.60);
+        assert_eq!(p.size("inv_x1", "wn").unwrap(), 0.48);
+        let r = Registry::parse(CELLS_TOML).unwrap();
+        assert!(r.cell("inv_x1").is_ok() && r.cell("nokit_inv").is_err());
+        assert_eq!(r.tap().unwrap().name, "tap");
+    }
+
+    #[test]
+    fn a_missing_unknown_or_mistyped_key_fails() {
+        assert!(Spec::parse(&SPEC_TOML.replace("[liberty]", "[libertyx]")).is_err());
+        assert!(Spec::parse(&SPEC_TOML.replace("late = 1.05", "late = 1.05\nlater = 1.1")).is_err());
+        assert!(Spec::parse(&SPEC_TOML.replace("max_fanout = 10", "max_fanout = \"10\"")).is_err());
+        assert!(Spec::parse(&SPEC_TOML.replace("input_transition = [0.01, 0.05,", "input_transition = [0.05, 0.01,")).is_err());
+        assert!(Spec::parse(&SPEC_TOML.replace("grade = [\"tt_027C_1v80\"", "grade = [\"nokit_027C_1v80\"")).is_err());
+        assert!(Spec::parse("").is_err());
+        assert!(Project::parse(&PROJECT_TOML.replace("max_spacing_um", "max_spacing")).is_err());
+        assert!(Project::parse(&PROJECT_TOML.replace("high_min_fraction = 0.9", "high_min_fraction = 0.05")).is_err());
+        assert!(Registry::parse(&CELLS_TOML.replacen("sites = ", "width = ", 1)).is_err());
+        assert!(Registry::parse("").is_err());
+    }
+
+    #[test]
+    fn levels_decide_at_their_limits() {
+        let l = Levels { high_min_fraction: 0.9, low_max_fraction: 0.1 };
+        let (hi, lo) = (0.9 * 1.8, 0.1 * 1.8);
+        assert_eq!(l.decide(hi, 1.8), Some(true), "at the high limit");
+        assert_eq!(l.decide(hi - 1e-6, 1.8), None, "just under it");
+        assert_eq!(l.decide(lo, 1.8), Some(false), "at the low limit");
+        assert_eq!(l.decide(lo + 1e-6, 1.8), None, "just over it");
+        assert_eq!(l.decide(f64::NAN, 1.8), None);
+    }
+}
