@@ -155,7 +155,7 @@ pub fn test_names(src_rel: &str, listed: &str) -> Vec<String> {
     if !is_root {
         return vec![format!("{src_rel}::{func}")];
     }
-    let krate = &src_rel[..src_rel.len() - "lib.rs".len()];
+    let krate = &src_rel[..src_rel.rfind('/').map(|i| i + 1).unwrap_or(0)];
     let mods: Vec<&str> = mods.into_iter().filter(|m| *m != "tests").collect();
     if mods.is_empty() {
         return vec![format!("{src_rel}::{func}")];
