@@ -206,46 +206,6 @@ pub fn parse(text: &str) -> Result<Def> {
     })
 }
 
-/// Macro widths (in microns) from the `SIZE w BY h` lines of LEF text.
-pub fn lef_sizes(text: &str) -> Result<Vec<(String, f64, f64)>> {
-    let toks: Vec<&str> = text.split_whitespace().collect();
-    let mut out = Vec::new();
-    let mut cur: Option<String> = None;
-    let mut i = 0;
-    while i < toks.len() {
-        match toks[i] {
-            "MACRO" => {
-                cur = Some(
-                    toks.get(i + 1)
-                        .ok_or_else(|| anyhow!("LEF: MACRO without a name"))?
-                        .to_string(),
-                );
-                i += 2;
-            }
-            "SIZE" if cur.is_some() => {
-                let w: f64 = toks
-                    .get(i + 1)
-                    .ok_or_else(|| anyhow!("LEF: SIZE cut short"))?
-                    .parse()
-                    .context("LEF: SIZE width")?;
-                if toks.get(i + 2) != Some(&"BY") {
-                    bail!("LEF: SIZE line is not 'SIZE w BY h'");
-                }
-                let h: f64 = toks
-                    .get(i + 3)
-                    .ok_or_else(|| anyhow!("LEF: SIZE cut short"))?
-                    .trim_end_matches(';')
-                    .parse()
-                    .context("LEF: SIZE height")?;
-                out.push((cur.take().unwrap(), w, h));
-                i += 4;
-            }
-            _ => i += 1,
-        }
-    }
-    Ok(out)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -86,15 +86,16 @@ fn verdict(text: String, pass: bool) -> Result<i32> {
     Ok(if pass { 0 } else { 1 })
 }
 
-/// Widths of the masters, from every `*.lef` in `dir`.
+/// Widths (um) of the masters, from the SIZE of every MACRO of every `*.lef` in `dir`, read by
+/// Lucil's LEF reader (`lucil_geom::lef::read`, through lef21). A LEF that does not parse, or a
+/// macro without SIZE, is an error.
 pub fn lef_widths(dir: &Path) -> Result<BTreeMap<String, f64>> {
     let mut w = BTreeMap::new();
     for e in std::fs::read_dir(dir).with_context(|| format!("reading {}", dir.display()))? {
         let p: PathBuf = e?.path();
         if p.extension().and_then(|x| x.to_str()) == Some("lef") {
-            for (n, x, _) in def::lef_sizes(&std::fs::read_to_string(&p)?)
-                .with_context(|| format!("reading {}", p.display()))?
-            {
+            let lib = lucil_geom::lef::read(&p)?;
+            for (n, x, _) in lucil_geom::lef::macro_sizes(&lib).with_context(|| format!("reading {}", p.display()))? {
                 w.insert(n, x);
             }
         }
@@ -170,5 +171,54 @@ pub fn cli(a: &[String]) -> Result<i32> {
             eprintln!("{USAGE}");
             Ok(2)
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SITE: &str = "VERSION 5.8 ;\nSITE lucil7t\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.46 BY 2.72 ;\nEND lucil7t\nEND LIBRARY\n";
+    const CELLS: &str = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\
+        MACRO tap\n  CLASS CORE WELLTAP ;\n  ORIGIN 0 0 ;\n  SIZE 0.46 BY 2.72 ;\n  SITE lucil7t ;\nEND tap\n\
+        MACRO inv_x1\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  SIZE 1.38 BY 2.72 ;\n  SITE lucil7t ;\nEND inv_x1\n\
+        END LIBRARY\n";
+
+    /// A fresh folder of this test process holding the given files.
+    fn folder(name: &str, files: &[(&str, &str)]) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("lucil-block-lef-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        for (f, t) in files {
+            std::fs::write(d.join(f), t).unwrap();
+        }
+        d
+    }
+
+    #[test]
+    fn lef_widths_reads_every_lef_of_the_folder() {
+        let d = folder("good", &[("lucil7t_site.lef", SITE), ("cells.lef", CELLS), ("notes.txt", "not a LEF")]);
+        let w = lef_widths(&d).unwrap();
+        assert_eq!(w.len(), 2);
+        assert_eq!((w["tap"], w["inv_x1"]), (0.46, 1.38));
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    /// One garbled LEF beside a good one fails the whole read; so do a macro without SIZE and a
+    /// missing folder (the old hand tokenizer skipped a macro without SIZE).
+    #[test]
+    fn a_garbled_lef_or_a_macro_without_size_fails() {
+        for (name, bad) in [
+            ("noby", CELLS.replace("SIZE 1.38 BY 2.72", "SIZE 1.38 2.72")),
+            ("noword", CELLS.replace("SIZE 1.38 BY", "SIZE x BY")),
+            ("cut", CELLS.replace("END inv_x1\n", "")),
+            ("nosize", CELLS.replace("  SIZE 1.38 BY 2.72 ;\n", "")),
+            ("text", "this is not a LEF (\n".to_string()),
+        ] {
+            let d = folder(name, &[("lucil7t_site.lef", SITE), ("cells.lef", &bad)]);
+            assert!(lef_widths(&d).is_err(), "{name}");
+            std::fs::remove_dir_all(&d).unwrap();
+        }
+        assert!(lef_widths(&std::env::temp_dir().join(format!("lucil-block-lef-{}-absent", std::process::id()))).is_err());
     }
 }

@@ -1,7 +1,9 @@
 //! The block's reference netlist for LVS: its hand-written structural Verilog turned into SPICE,
 //! with the cells' hand-written schematics copied in ahead of it.
 //!
-//! Each instance's ports follow the order of its cell's `.subckt` line. Signal pins take the
+//! The schematics are read by Lucil's SPICE reader (`lucil_geom::spice::parse`): one that does not
+//! parse is an error, and so is a cell that two schematics define. Each instance's ports follow
+//! the order of its cell's `.subckt` line. Signal pins take the
 //! nets named in the Verilog; the power pins take the block's power nets as pnr.tcl connects
 //! them (add_global_connection): VPWR and VPB to VPWR, VGND and VNB to VGND. A subckt port that
 //! is neither connected in the Verilog nor a power pin, or a Verilog pin the subckt lacks, is an
@@ -156,41 +158,6 @@ pub fn parse_verilog(text: &str) -> Result<Module> {
     })
 }
 
-/// The `.subckt` port lists in SPICE text (continuation lines joined).
-pub fn subckt_ports(spice: &str) -> Result<BTreeMap<String, Vec<String>>> {
-    let mut joined: Vec<String> = Vec::new();
-    for l in spice.lines() {
-        if let Some(c) = l.strip_prefix('+') {
-            let last = joined
-                .last_mut()
-                .ok_or_else(|| anyhow!("spice: continuation line first"))?;
-            last.push(' ');
-            last.push_str(c);
-        } else {
-            joined.push(l.to_string());
-        }
-    }
-    let mut out = BTreeMap::new();
-    for l in joined {
-        let w: Vec<&str> = l.split_whitespace().collect();
-        if w.first().map(|x| x.eq_ignore_ascii_case(".subckt")) == Some(true) {
-            let name = w
-                .get(1)
-                .ok_or_else(|| anyhow!("spice: .subckt without a name"))?;
-            let ports = w[2..]
-                .iter()
-                .take_while(|p| !p.contains('='))
-                .map(|s| s.to_string())
-                .collect();
-            out.insert(name.to_string(), ports);
-        }
-    }
-    if out.is_empty() {
-        bail!("spice: no .subckt");
-    }
-    Ok(out)
-}
-
 /// The reference SPICE: each cell schematic's text, then the block's subckt.
 pub fn to_spice(m: &Module, cells: &[(String, String)]) -> Result<String> {
     let mut ports: BTreeMap<String, Vec<String>> = BTreeMap::new();
@@ -198,9 +165,14 @@ pub fn to_spice(m: &Module, cells: &[(String, String)]) -> Result<String> {
         "* Reference netlist of the block for LVS, written by `lucil block netlist`\n",
     );
     for (path, text) in cells {
-        let p = subckt_ports(text).with_context(|| format!("reading {path}"))?;
+        let nl = lucil_geom::spice::parse(text).with_context(|| format!("reading {path}"))?;
         out.push_str(&format!("* from {path}\n{text}\n"));
-        ports.extend(p);
+        for s in nl.subckts {
+            if ports.keys().any(|k| k.eq_ignore_ascii_case(&s.name)) {
+                bail!("{path}: cell {} is defined by another schematic too", s.name);
+            }
+            ports.insert(s.name, s.ports);
+        }
     }
     let mut top_ports = m.ports.clone();
     top_ports.extend(["VPWR".to_string(), "VGND".to_string()]);
@@ -272,5 +244,10 @@ mod tests {
         assert!(to_spice(&m, &[("x".into(), S.replace("VPB VNB", "VPB VNB B"))]).is_err());
         assert!(to_spice(&m, &[("x".into(), S.replace(" Y VPWR", " Z VPWR"))]).is_err());
         assert!(to_spice(&m, &[("x".into(), "* nothing\n".into())]).is_err());
+        // a schematic the SPICE reader refuses, and a cell that two schematics define
+        assert!(to_spice(&m, &[("x".into(), S.replace("w=0.48 l=0.15", "w=0.48 l=0.15 stray"))]).is_err());
+        assert!(to_spice(&m, &[("x".into(), S.replace(".ends\n", ""))]).is_err());
+        assert!(to_spice(&m, &[("x".into(), format!("+ orphan\n{S}"))]).is_err());
+        assert!(to_spice(&m, &[("x".into(), S.into()), ("y".into(), S.into())]).is_err());
     }
 }

@@ -100,7 +100,7 @@ fn the_block_routes_with_taps_in_reach_and_a_moved_cell_fails_drc() {
     assert!(lvs.pass(), "{}", lvs.text());
     // By cell: the extracted block instantiates the layout's inv_x1 twelve times.
     let x = std::fs::read_to_string(run.join("lvs/extract_lvs/lucil_block.spice")).unwrap();
-    let x = lucil_signoff::spice::parse(&x).unwrap();
+    let x = lucil_geom::spice::parse(&x).unwrap();
     let top = x.subckt("lucil_block").unwrap();
     assert_eq!(top.devices.iter().filter(|d| d.model == "inv_x1").count(), 12, "{top:?}");
     assert_eq!(x.subckt("inv_x1").unwrap().devices.len(), 2);

@@ -18,7 +18,7 @@
 //!   divided by the supply;
 //! - leakage: `op` on two further instances with the input held at 0 and at the supply.
 
-use crate::netlist::Subckt;
+use lucil_geom::spice::Subckt;
 use crate::ngspice::{self, Job, RunOut};
 use crate::spec::{Corner, Spec};
 use anyhow::{bail, Context, Result};
@@ -69,7 +69,7 @@ pub struct Dut {
 
 impl Dut {
     pub fn load(netlist: &Path, cell: &str, pins: CellPins) -> Result<Dut> {
-        let sub = crate::netlist::read_subckt(netlist, Some(cell))?;
+        let sub = lucil_geom::spice::read_mos_subckt(netlist, Some(cell))?;
         sub.check_port_set(&[&pins.input, &pins.output, &pins.power, &pins.ground, &pins.nwell, &pins.pwell])?;
         if sub.devices.is_empty() {
             bail!("{}: subcircuit {cell} holds no device", netlist.display());

@@ -19,7 +19,6 @@ pub mod characterise;
 pub mod liberty;
 pub mod logic;
 pub mod models;
-pub mod netlist;
 pub mod ngspice;
 pub mod resim;
 pub mod sim;
@@ -132,7 +131,7 @@ pub fn cli(args: &[String]) -> Result<i32> {
 fn cli_bins(args: &[String]) -> Result<i32> {
     let a = Args::parse(args, &[])?;
     let p = a.pos.first().ok_or_else(|| anyhow!("usage: lucil char bins NETLIST"))?;
-    let sub = netlist::read_subckt(Path::new(p), None)?;
+    let sub = lucil_geom::spice::read_mos_subckt(Path::new(p), None)?;
     match models::check_netlist_bins(&sub) {
         Ok(lines) => {
             for l in lines {

@@ -7,9 +7,11 @@
 //! sky130A, accepts a size on a bin's edge (W = 0.42 um for `sky130_fd_pr__special_nfet_01v8`,
 //! L = 20.2 um for `sky130_fd_pr__nfet_01v8`) and stops with "could not find a valid modelname"
 //! just past it (L = 20.25 um; W = 0.355 um): the bins are taken as closed intervals.
+//! Every file is read in logical lines and numbers by Lucil's SPICE reader (`lucil_geom::spice`).
 
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
+use lucil_geom::spice::{logical_lines, Line, Subckt};
 use std::path::{Path, PathBuf};
 
 /// `$PDK_ROOT`, which must be set and hold sky130A.
@@ -66,7 +68,7 @@ fn model_param(line: &str, key: &str) -> Option<f64> {
     let toks: Vec<&str> = spaced.split_whitespace().collect();
     for i in 0..toks.len().saturating_sub(2) {
         if toks[i].eq_ignore_ascii_case(key) && toks[i + 1] == "=" {
-            return crate::netlist::parse_spice_number(toks[i + 2].trim_matches(|c| c == '{' || c == '}'));
+            return lucil_geom::spice::parse_number(toks[i + 2].trim_matches(|c| c == '{' || c == '}'));
         }
     }
     None
@@ -79,8 +81,8 @@ pub fn section_files(lib: &Path, section: &str) -> Result<Vec<PathBuf>> {
     let mut inside = false;
     let mut found = false;
     let mut files = Vec::new();
-    for l in text.lines() {
-        let t = l.trim();
+    for Line { text: t, .. } in logical_lines(&text).with_context(|| format!("in {}", lib.display()))? {
+        let t = t.as_str();
         let low = t.to_ascii_lowercase();
         let toks: Vec<&str> = t.split_whitespace().collect();
         if low.starts_with(".lib") && toks.len() == 2 && toks[1].eq_ignore_ascii_case(section) {
@@ -109,8 +111,8 @@ fn collect_includes(p: &Path, files: &mut Vec<PathBuf>, depth: usize) -> Result<
     let text = std::fs::read_to_string(p).with_context(|| format!("reading included model file {}", p.display()))?;
     files.push(p.to_path_buf());
     let dir = p.parent().unwrap_or(Path::new("."));
-    for l in text.lines() {
-        let t = l.trim();
+    for Line { text: t, .. } in logical_lines(&text).with_context(|| format!("in included model file {}", p.display()))? {
+        let t = t.as_str();
         let low = t.to_ascii_lowercase();
         if low.starts_with(".include") || low.starts_with(".inc ") {
             let toks: Vec<&str> = t.split_whitespace().collect();
@@ -129,10 +131,11 @@ pub fn corner_bins(lib: &Path, section: &str, devices: &[&str]) -> Result<Corner
     let mut base: BTreeMap<String, String> = BTreeMap::new();
     let mut models: BTreeMap<String, Vec<Bin>> = BTreeMap::new();
     for f in &files {
-        let text = std::fs::read_to_string(f)?;
-        let lines = crate::netlist::logical_lines(&text);
+        let text = std::fs::read_to_string(f).with_context(|| format!("reading model file {}", f.display()))?;
+        let lines = logical_lines(&text).with_context(|| format!("in model file {}", f.display()))?;
         let mut in_dev: Option<String> = None;
-        for l in &lines {
+        for Line { text: l, .. } in &lines {
+            let l = l.as_str();
             let toks: Vec<&str> = l.split_whitespace().collect();
             let head = toks[0].to_ascii_lowercase();
             if head == ".subckt" && toks.len() > 1 && devices.contains(&toks[1]) {
@@ -210,7 +213,7 @@ pub fn check_sizes(lib: &Path, processes: &[&str], sizes: &[(&str, f64, f64)]) -
 }
 
 /// Check every device of a netlist at tt, ss and ff; one line per device and corner.
-pub fn check_netlist_bins(sub: &crate::netlist::Subckt) -> Result<Vec<String>> {
+pub fn check_netlist_bins(sub: &Subckt) -> Result<Vec<String>> {
     let lib = combined_lib()?;
     let mut lines = Vec::new();
     let mut errors = Vec::new();
@@ -221,9 +224,16 @@ pub fn check_netlist_bins(sub: &crate::netlist::Subckt) -> Result<Vec<String>> {
                 errors.push(format!("{}: model {} is not one Lucil checks ({})", d.name, d.model, DEVICES.join(", ")));
                 continue;
             }
+            let m = match d.mos() {
+                Ok(m) => m,
+                Err(e) => {
+                    errors.push(format!("{e:#}"));
+                    continue;
+                }
+            };
             // The kit's models bin on the width of one finger.
-            match bins.check(&d.model, d.w / d.nf, d.l) {
-                Ok(b) => lines.push(format!("{p}: {} {} W={} L={} in bin {}", d.name, d.model, d.w, d.l, b.model)),
+            match bins.check(&d.model, m.w / m.nf, m.l) {
+                Ok(b) => lines.push(format!("{p}: {} {} W={} L={} in bin {}", d.name, d.model, m.w, m.l, b.model)),
                 Err(e) => errors.push(format!("{}: {e}", d.name)),
             }
         }

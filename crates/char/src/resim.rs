@@ -107,7 +107,7 @@ pub fn verdict(per_corner: &[(String, Result<Vec<Compared>>)], corners: &[String
 pub fn run_deck(deck_path: &Path, netlist: &Path, run_base: &Path) -> Result<(DeckPoint, BTreeMap<String, f64>)> {
     let text = std::fs::read_to_string(deck_path).with_context(|| format!("reading deck {}", deck_path.display()))?;
     let p = read_point(&text).with_context(|| format!("in {}", deck_path.display()))?;
-    let sub = crate::netlist::read_subckt(netlist, Some(&p.cell))?;
+    let sub = lucil_geom::spice::read_mos_subckt(netlist, Some(&p.cell))?;
     sub.check_port_order(&INTERFACE).with_context(|| format!("the deck instantiates {} by position", p.cell))?;
     let dir = crate::ngspice::fresh_dir(run_base, &format!("resim-{}-{}", p.cell, p.corner))?;
     let combined = crate::models::combined_lib()?;

@@ -11,7 +11,7 @@
 //! direction); a measurement that fails is a failure.
 
 use crate::logic::Expr;
-use crate::netlist::Subckt;
+use lucil_geom::spice::Subckt;
 use crate::ngspice::{self, Job, RunOut};
 use crate::spec::{Corner, Spec};
 use crate::{shown, today, Args};
@@ -113,7 +113,7 @@ pub fn load_cell(cell: &str, netlist: &Path, model: &Path) -> Result<Cell> {
             bail!("{}: the function reads {v}, which is not an input", model.display());
         }
     }
-    let sub = crate::netlist::read_subckt(netlist, Some(cell))?;
+    let sub = lucil_geom::spice::read_mos_subckt(netlist, Some(cell))?;
     let ports: Vec<&str> = m.ports.iter().map(String::as_str).collect();
     sub.check_port_set(&ports).with_context(|| format!("netlist {} against model {}", netlist.display(), model.display()))?;
     if sub.devices.is_empty() {
@@ -265,7 +265,7 @@ pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], 
     let date = today();
     let _ = writeln!(o, "# {}: functional check on the extracted netlist\n", cell.name);
     let _ = writeln!(o, "Made by `{command}` on {date} with {ngspice}, on `{}` (Magic-extracted, with parasitic", shown(&cell.netlist));
-    let _ = writeln!(o, "capacitance: {} devices, {} capacitors), against the Verilog model `{}`.", cell.sub.devices.len(), cell.sub.caps, shown(model));
+    let _ = writeln!(o, "capacitance: {} devices, {} capacitors), against the Verilog model `{}`.", cell.sub.devices.len(), cell.sub.caps.len(), shown(model));
     let _ = writeln!(o, "Models: the kit's combined `sky130.lib.spice`, the corner's section. Every figure below comes");
     let _ = writeln!(o, "from that run, at the corner named in its row.\n");
     let _ = writeln!(

@@ -8,7 +8,7 @@ use crate::bench::{Bench, CellPins, Dut, Figures, Leakage, Point};
 use crate::liberty::greatest;
 use crate::spec::{Corner, Spec};
 use crate::{shown, today, Args};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
@@ -20,22 +20,11 @@ pub fn kit_lef() -> Result<PathBuf> {
     Ok(crate::models::pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"))
 }
 
-/// A macro's SIZE (um) from LEF text.
-pub fn lef_size(text: &str, mac: &str) -> Result<(f64, f64)> {
-    let mut inside = false;
-    for l in text.lines() {
-        let t: Vec<&str> = l.split_whitespace().collect();
-        if t.len() >= 2 && t[0] == "MACRO" {
-            inside = t[1] == mac;
-        } else if inside && t.len() >= 4 && t[0] == "SIZE" && t[2] == "BY" {
-            let w: f64 = t[1].parse().map_err(|_| anyhow!("bad SIZE line '{l}'"))?;
-            let h: f64 = t[3].trim_end_matches(';').parse().map_err(|_| anyhow!("bad SIZE line '{l}'"))?;
-            return Ok((w, h));
-        } else if inside && t.len() >= 2 && t[0] == "END" && t[1] == mac {
-            break;
-        }
-    }
-    bail!("no SIZE of MACRO {mac} in the LEF")
+/// A macro's SIZE (um) from a LEF file, read by Lucil's LEF reader (`lucil_geom::lef::read`,
+/// through lef21). A LEF that does not parse, a missing macro or one without SIZE is an error.
+pub fn lef_size(lef: &Path, mac: &str) -> Result<(f64, f64)> {
+    let lib = lucil_geom::lef::read(lef)?;
+    lucil_geom::lef::macro_size_of(&lib, mac).with_context(|| format!("in {}", lef.display()))
 }
 
 /// Figures of both cells at one corner.
@@ -91,11 +80,13 @@ pub fn report(spec: &Spec, lucil: &Path, kit: &Path, rows: &[(String, Side, Side
     let date = today();
     let la = crate::characterise::area_um2(LUCIL_CELL)?;
     let lef = kit_lef()?;
-    let (kw, kh) = lef_size(&std::fs::read_to_string(&lef).with_context(|| format!("reading {}", lef.display()))?, KIT_CELL)?;
+    let (kw, kh) = lef_size(&lef, KIT_CELL)?;
     let lc = lucil_cells::build(LUCIL_CELL)?;
-    let ls = crate::netlist::read_subckt(lucil, Some(LUCIL_CELL))?;
-    let ks = crate::netlist::read_subckt(kit, Some(KIT_CELL))?;
-    let dev = |s: &crate::netlist::Subckt| s.devices.iter().map(|d| format!("{} W={} L={}", d.model, d.w, d.l)).collect::<Vec<_>>().join(", ");
+    let ls = lucil_geom::spice::read_mos_subckt(lucil, Some(LUCIL_CELL))?;
+    let ks = lucil_geom::spice::read_mos_subckt(kit, Some(KIT_CELL))?;
+    let dev = |s: &lucil_geom::spice::Subckt| -> Result<String> {
+        Ok(s.devices.iter().map(|d| d.mos().map(|m| format!("{} W={} L={}", d.model, m.w, m.l))).collect::<Result<Vec<_>>>()?.join(", "))
+    };
     let mut o = String::new();
     writeln!(o, "# inv_x1 beside sky130_fd_sc_hd__inv_1\n")?;
     writeln!(o, "Made by `{command}` on {date} with {ngspice}. Both cells were measured by the same")?;
@@ -103,7 +94,7 @@ pub fn report(spec: &Spec, lucil: &Path, kit: &Path, rows: &[(String, Side, Side
     writeln!(o, "netlists with parasitic capacitance: `{}` and `{}` (the kit's cell extracted from", shown(lucil), shown(kit))?;
     writeln!(o, "the kit's GDS in a scratch folder; it is only measured, never placed or copied). Models: the")?;
     writeln!(o, "kit's combined `sky130.lib.spice`, the corner's section.\n")?;
-    writeln!(o, "Devices (from the netlists): inv_x1 {}; inv_1 {}.\n", dev(&ls), dev(&ks))?;
+    writeln!(o, "Devices (from the netlists): inv_x1 {}; inv_1 {}.\n", dev(&ls)?, dev(&ks)?)?;
     writeln!(
         o,
         "Bench: input ramp of {} ns (20-80 %, the block SDC's input transition; full swing {:.4} ns), load {} pF (the block\nSDC's output load). Delay: input 50 % to output 50 %; transition: output 20-80 %. Switching energy: the energy\ndrawn from VPWR over an output edge's window, the state's leakage taken off (slightly negative for a\nfalling output: charge coupled back into VPWR), and their sum over one cycle; internal energy: that less\nC_load x VDD^2 / 2 (the split the kit's Liberty uses). Input capacitance: the charge through the input source\nover an input edge, divided by VDD. Leakage: `op` with A held low and high.\n",

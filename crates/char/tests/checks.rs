@@ -79,7 +79,7 @@ fn committed_liberty_has_the_specifications_grid_thresholds_and_corner() {
 /// SIZE; the Liberty's area must be its product.
 #[test]
 fn liberty_area_equals_the_layouts_lef_size() {
-    let lef = std::fs::read_to_string(root().join("views/lef/lucil.lef")).expect("views/lef/lucil.lef");
+    let lef = root().join("views/lef/lucil.lef");
     for c in [TT, SS] {
         let g = read_lib(c);
         for cell in ["inv_x1", "tap", "fill1"] {
@@ -502,7 +502,7 @@ fn pin_capacitance_is_the_greatest_over_the_grid_in_both_orders() {
 
 #[test]
 fn kit_lef_size_of_inv_1() {
-    let lef = std::fs::read_to_string(vskit::kit_lef().unwrap()).unwrap();
+    let lef = vskit::kit_lef().unwrap();
     assert_eq!(vskit::lef_size(&lef, "sky130_fd_sc_hd__inv_1").unwrap(), (1.38, 2.72));
     assert!(vskit::lef_size(&lef, "nokit_inv_1").is_err());
 }

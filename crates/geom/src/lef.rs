@@ -3,7 +3,7 @@
 //! li1 shapes that belong to no pin are written as obstructions.
 
 use crate::{Cell, LefClass, Layer, PinDir, PinUse, Rect};
-use anyhow::{anyhow, Result};
+use anyhow::{anyhow, bail, Result};
 use lef21::*;
 use rust_decimal::Decimal;
 
@@ -128,7 +128,90 @@ pub fn fix_lef21_text(text: &str) -> String {
     out
 }
 
-/// Read a LEF file back through lef21.
+/// Read a LEF file through lef21: Lucil's LEF reader. A file lef21 does not parse is an error.
 pub fn read(path: &std::path::Path) -> Result<LefLibrary> {
     LefLibrary::open(path).map_err(|e| anyhow!("parsing LEF {}: {e:?}", path.display()))
+}
+
+/// A LEF decimal as the f64 nearest to it (its decimal text read as an f64, so that "0.46"
+/// gives the same f64 as the literal 0.46).
+pub fn dec_f64(v: &Decimal) -> Result<f64> {
+    let x: f64 = v.to_string().parse().map_err(|_| anyhow!("LEF value {v} is no number"))?;
+    if !x.is_finite() {
+        bail!("LEF value {v} is out of range");
+    }
+    Ok(x)
+}
+
+/// The SIZE (um, width and height) of a macro; a macro without SIZE is an error.
+pub fn macro_size(m: &LefMacro) -> Result<(f64, f64)> {
+    let (w, h) = m.size.as_ref().ok_or_else(|| anyhow!("LEF macro {} has no SIZE", m.name))?;
+    Ok((dec_f64(w)?, dec_f64(h)?))
+}
+
+/// The SIZE (um) of every macro of a library, in the file's order; a macro without SIZE is an
+/// error.
+pub fn macro_sizes(lib: &LefLibrary) -> Result<Vec<(String, f64, f64)>> {
+    lib.macros.iter().map(|m| macro_size(m).map(|(w, h)| (m.name.clone(), w, h))).collect()
+}
+
+/// The SIZE (um) of the macro named `name`; a library without it, or the macro without SIZE,
+/// is an error.
+pub fn macro_size_of(lib: &LefLibrary, name: &str) -> Result<(f64, f64)> {
+    let m = lib.macros.iter().find(|m| m.name == name).ok_or_else(|| anyhow!("no MACRO {name} in the LEF"))?;
+    macro_size(m)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// `text` written to a file of a folder of this test process, and read through [`read`].
+    fn read_str(name: &str, text: &str) -> Result<LefLibrary> {
+        let d = std::env::temp_dir().join(format!("lucil-geom-lef-{}", std::process::id()));
+        std::fs::create_dir_all(&d)?;
+        let p = d.join(format!("{name}.lef"));
+        std::fs::write(&p, text)?;
+        let r = read(&p);
+        std::fs::remove_file(&p)?;
+        r
+    }
+
+    const TWO: &str = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\
+        MACRO tap\n  CLASS CORE WELLTAP ;\n  ORIGIN 0 0 ;\n  SIZE 0.46 BY 2.72 ;\n  SITE lucil7t ;\nEND tap\n\
+        MACRO inv_x1\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  SIZE 1.38 BY 2.72 ;\n  SITE lucil7t ;\nEND inv_x1\n\
+        END LIBRARY\n";
+
+    #[test]
+    fn macro_sizes_in_file_order() {
+        let lib = read_str("t1", TWO).unwrap();
+        let v = macro_sizes(&lib).unwrap();
+        assert_eq!(v, [("tap".to_string(), 0.46, 2.72), ("inv_x1".to_string(), 1.38, 2.72)]);
+        assert_eq!(macro_size_of(&lib, "inv_x1").unwrap(), (1.38, 2.72));
+        assert!(macro_size_of(&lib, "nokit_inv").is_err());
+    }
+
+    #[test]
+    fn garbled_lef_or_a_macro_without_size_fails() {
+        let lib = read_str("t2", &TWO.replace("  SIZE 1.38 BY 2.72 ;\n", "")).unwrap();
+        assert!(macro_sizes(&lib).is_err());
+        assert!(macro_size_of(&lib, "inv_x1").is_err());
+        assert_eq!(macro_size_of(&lib, "tap").unwrap(), (0.46, 2.72));
+        assert!(read_str("t3", &TWO.replace("SIZE 1.38 BY 2.72", "SIZE 1.38 2.72")).is_err());
+        assert!(read_str("t4", &TWO.replace("SIZE 1.38 BY", "SIZE x BY")).is_err());
+        assert!(read_str("t5", &TWO.replace("END inv_x1\n", "")).is_err());
+        assert!(read_str("t6", "this is not a LEF (\n").is_err());
+    }
+
+    /// Lucil's own LEF text, as `to_lef` writes it, reads back with its sizes.
+    #[test]
+    fn written_lef_reads_back() {
+        let mut c = Cell::new("nokit_cell", 920, 2720);
+        c.add_pin("A", PinDir::Input, PinUse::Signal, Layer::Li1, vec![Rect::new(100, 100, 270, 600)]);
+        let with_site = to_lef(&[&c], "lucil7t", 460, 2720, true).unwrap();
+        let lib = read_str("t7", &with_site).unwrap();
+        assert_eq!(macro_sizes(&lib).unwrap(), [("nokit_cell".to_string(), 0.92, 2.72)]);
+        let site_only = to_lef(&[], "lucil7t", 460, 2720, true).unwrap();
+        assert!(macro_sizes(&read_str("t8", &site_only).unwrap()).unwrap().is_empty());
+    }
 }

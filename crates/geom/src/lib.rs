@@ -1,5 +1,6 @@
 //! lucil-geom: rectangles and polygons on SKY130 layers, the text rule table, and the GDS
-//! (through gds21), Magic `.mag` (written here) and LEF (through lef21) writers.
+//! (through gds21), Magic `.mag` (written here) and LEF (through lef21) writers; the LEF reader
+//! (through lef21) and the SPICE reader (`spice`) that every crate uses.
 //! Coordinates are integers in nm; every coordinate written lies on the 5 nm grid.
 
 pub mod gds;
@@ -8,6 +9,7 @@ pub mod lef;
 pub mod mag;
 pub mod region;
 pub mod rules;
+pub mod spice;
 
 pub use layers::Layer;
 pub use rules::RuleTable;

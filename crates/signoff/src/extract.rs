@@ -3,7 +3,7 @@
 //! a `.mag` into GDS; and a check that an extracted netlist loads with the kit's models.
 
 use crate::layout::{check_gds, check_magic_bbox};
-use crate::spice::{self, Netlist, Subckt};
+use lucil_geom::spice::{Netlist, Subckt};
 use crate::tools::{self, absolute, out_dir, run_logged};
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::{Path, PathBuf};
@@ -42,6 +42,14 @@ impl Extracted {
     pub fn subckt(&self) -> &Subckt {
         self.netlist.subckt(&self.top).expect("checked at extraction")
     }
+}
+
+/// A netlist as the sign-off checks read it: `lucil_geom::spice::parse`, and X devices only
+/// (an M line is an error: the kit's devices are subcircuits, which Magic writes as X lines).
+pub fn parse_netlist(text: &str) -> Result<Netlist> {
+    let n = lucil_geom::spice::parse(text)?;
+    n.check_x_only()?;
+    Ok(n)
 }
 
 /// Split "A,Y,VPWR" into names; empty names are an error.
@@ -85,7 +93,7 @@ pub fn extract(gds: &Path, top: &str, out: &Path, ports: Option<&[String]>, mode
         bail!("Magic reported an error during extraction: {l}");
     }
     let text = std::fs::read_to_string(&netlist_path).with_context(|| format!("Magic wrote no netlist {}", netlist_path.display()))?;
-    let netlist = spice::parse(&text).with_context(|| format!("the extracted netlist {} does not parse", netlist_path.display()))?;
+    let netlist = parse_netlist(&text).with_context(|| format!("the extracted netlist {} does not parse", netlist_path.display()))?;
     let s = netlist.subckt(top).ok_or_else(|| anyhow!("the extracted netlist has no .subckt {top}"))?;
     if let Some(p) = ports {
         if s.ports != p {
@@ -340,19 +348,27 @@ mod tests {
 
     #[test]
     fn a_netlist_by_cell_holds_kit_devices_and_its_own_cells_only() {
-        let n = spice::parse(CELLS).unwrap();
+        let n = parse_netlist(CELLS).unwrap();
         assert!(check_devices(&n, "blk", Mode::LvsCells).is_ok());
         // The same netlist is no flat extraction: its top holds cells.
         assert!(check_devices(&n, "blk", Mode::Lvs).is_err());
         // A cell the netlist does not define, a device that is not the kit's, a capacitor.
-        let n = spice::parse(&CELLS.replace("n1 y VPWR VGND inv_x1", "n1 y VPWR VGND inv_x2")).unwrap();
+        let n = parse_netlist(&CELLS.replace("n1 y VPWR VGND inv_x1", "n1 y VPWR VGND inv_x2")).unwrap();
         assert!(check_devices(&n, "blk", Mode::LvsCells).is_err());
-        let n = spice::parse(&CELLS.replace("sky130_fd_pr__pfet_01v8", "pfet")).unwrap();
+        let n = parse_netlist(&CELLS.replace("sky130_fd_pr__pfet_01v8", "pfet")).unwrap();
         assert!(check_devices(&n, "blk", Mode::LvsCells).is_err());
-        let n = spice::parse(&CELLS.replace("Xu1 ", "C0 n1 VGND 1f\nXu1 ")).unwrap();
+        let n = parse_netlist(&CELLS.replace("Xu1 ", "C0 n1 VGND 1f\nXu1 ")).unwrap();
         assert!(check_devices(&n, "blk", Mode::LvsCells).is_err());
         assert!(check_devices(&n, "blk", Mode::Sim).is_err(), "cells in a flat extraction");
-        let n = spice::parse(CELLS).unwrap();
+        let n = parse_netlist(CELLS).unwrap();
         assert!(check_devices(&n, "nosuch", Mode::LvsCells).is_err());
+    }
+
+    /// The sign-off reader refuses M lines (signoff's old reader refused them as unparsed).
+    #[test]
+    fn an_m_line_is_refused_by_the_signoff_reader() {
+        assert!(parse_netlist(".subckt a x y\nM0 x y x x nfet\n.ends\n").is_err());
+        assert!(parse_netlist(&CELLS.replace("X0 Y A VGND VNB", "M0 Y A VGND VNB")).is_err());
+        assert!(parse_netlist(CELLS).is_ok());
     }
 }

@@ -20,7 +20,6 @@ pub mod drc;
 pub mod extract;
 pub mod layout;
 pub mod lvs;
-pub mod spice;
 pub mod tools;
 
 use anyhow::{bail, Context, Result};

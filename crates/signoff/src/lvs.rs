@@ -7,10 +7,10 @@
 //! report and log are read: every line that carries a verdict must be one of a known clean set,
 //! and anything else fails.
 
-use crate::extract::{self, Mode};
-use crate::spice;
+use crate::extract::{self, parse_netlist, Mode};
 use crate::tools::{self, absolute, out_dir, run_logged};
 use anyhow::{anyhow, bail, Context, Result};
+use lucil_geom::spice;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -322,7 +322,7 @@ fn lvs_inner(layout: &Path, schematic: &Path, cell: &str, ports: &[String], out:
     let ext = layout.extension().and_then(|e| e.to_str()).unwrap_or("");
     let layout_netlist = if ext == "gds" || ext == "gds2" || ext == "mag" {
         let text = std::fs::read_to_string(schematic).with_context(|| format!("reading the schematic {}", schematic.display()))?;
-        let nl = spice::parse(&text).with_context(|| format!("the schematic {} does not parse", schematic.display()))?;
+        let nl = parse_netlist(&text).with_context(|| format!("the schematic {} does not parse", schematic.display()))?;
         let mode = if schematic_cells(&nl, cell).is_empty() { Mode::Lvs } else { Mode::LvsCells };
         let gds = extract::layout_gds(layout, cell, out)?;
         extract::extract(&gds, cell, &out.join("extract_lvs"), Some(ports), mode)?.netlist_path
@@ -335,7 +335,7 @@ fn lvs_inner(layout: &Path, schematic: &Path, cell: &str, ports: &[String], out:
     let mut texts = Vec::new();
     for (side, p) in [("layout", &layout_netlist), ("schematic", &schematic)] {
         let text = std::fs::read_to_string(p).with_context(|| format!("reading the {side} netlist {}", p.display()))?;
-        let nl = spice::parse(&text).with_context(|| format!("the {side} netlist {} does not parse", p.display()))?;
+        let nl = parse_netlist(&text).with_context(|| format!("the {side} netlist {} does not parse", p.display()))?;
         let s = nl.subckt(cell).ok_or_else(|| anyhow!("the {side} netlist {} has no .subckt {cell}", p.display()))?;
         let mut a = s.ports.clone();
         let mut b = ports.to_vec();
@@ -444,7 +444,7 @@ mod tests {
 
     #[test]
     fn the_cells_of_a_schematic() {
-        let b = spice::parse(".subckt inv_x1 A Y VPWR VGND VPB VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n.subckt blk a y VPWR VGND\nXu0 a n1 VPWR VGND VPWR VGND inv_x1\nXu1 n1 y VPWR VGND VPWR VGND inv_x1\n.ends\n").unwrap();
+        let b = parse_netlist(".subckt inv_x1 A Y VPWR VGND VPB VNB\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n.ends\n.subckt blk a y VPWR VGND\nXu0 a n1 VPWR VGND VPWR VGND inv_x1\nXu1 n1 y VPWR VGND VPWR VGND inv_x1\n.ends\n").unwrap();
         assert_eq!(schematic_cells(&b, "blk"), ["inv_x1"]);
         assert!(schematic_cells(&b, "inv_x1").is_empty());
         assert!(schematic_cells(&b, "nosuch").is_empty());
