@@ -95,7 +95,9 @@ pub fn lef_widths(dir: &Path) -> Result<BTreeMap<String, f64>> {
         let p: PathBuf = e?.path();
         if p.extension().and_then(|x| x.to_str()) == Some("lef") {
             let lib = lucil_geom::lef::read(&p)?;
-            for (n, x, _) in lucil_geom::lef::macro_sizes(&lib).with_context(|| format!("reading {}", p.display()))? {
+            for (n, x, _) in lucil_geom::lef::macro_sizes(&lib)
+                .with_context(|| format!("reading {}", p.display()))?
+            {
                 w.insert(n, x);
             }
         }
@@ -197,7 +199,14 @@ mod tests {
 
     #[test]
     fn lef_widths_reads_every_lef_of_the_folder() {
-        let d = folder("good", &[("lucil7t_site.lef", SITE), ("cells.lef", CELLS), ("notes.txt", "not a LEF")]);
+        let d = folder(
+            "good",
+            &[
+                ("lucil7t_site.lef", SITE),
+                ("cells.lef", CELLS),
+                ("notes.txt", "not a LEF"),
+            ],
+        );
         let w = lef_widths(&d).unwrap();
         assert_eq!(w.len(), 2);
         assert_eq!((w["tap"], w["inv_x1"]), (0.46, 1.38));
@@ -219,6 +228,9 @@ mod tests {
             assert!(lef_widths(&d).is_err(), "{name}");
             std::fs::remove_dir_all(&d).unwrap();
         }
-        assert!(lef_widths(&std::env::temp_dir().join(format!("lucil-block-lef-{}-absent", std::process::id()))).is_err());
+        assert!(lef_widths(
+            &std::env::temp_dir().join(format!("lucil-block-lef-{}-absent", std::process::id()))
+        )
+        .is_err());
     }
 }

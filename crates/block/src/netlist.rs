@@ -169,7 +169,10 @@ pub fn to_spice(m: &Module, cells: &[(String, String)]) -> Result<String> {
         out.push_str(&format!("* from {path}\n{text}\n"));
         for s in nl.subckts {
             if ports.keys().any(|k| k.eq_ignore_ascii_case(&s.name)) {
-                bail!("{path}: cell {} is defined by another schematic too", s.name);
+                bail!(
+                    "{path}: cell {} is defined by another schematic too",
+                    s.name
+                );
             }
             ports.insert(s.name, s.ports);
         }
@@ -245,7 +248,14 @@ mod tests {
         assert!(to_spice(&m, &[("x".into(), S.replace(" Y VPWR", " Z VPWR"))]).is_err());
         assert!(to_spice(&m, &[("x".into(), "* nothing\n".into())]).is_err());
         // a schematic the SPICE reader refuses, and a cell that two schematics define
-        assert!(to_spice(&m, &[("x".into(), S.replace("w=0.48 l=0.15", "w=0.48 l=0.15 stray"))]).is_err());
+        assert!(to_spice(
+            &m,
+            &[(
+                "x".into(),
+                S.replace("w=0.48 l=0.15", "w=0.48 l=0.15 stray")
+            )]
+        )
+        .is_err());
         assert!(to_spice(&m, &[("x".into(), S.replace(".ends\n", ""))]).is_err());
         assert!(to_spice(&m, &[("x".into(), format!("+ orphan\n{S}"))]).is_err());
         assert!(to_spice(&m, &[("x".into(), S.into()), ("y".into(), S.into())]).is_err());

@@ -10,8 +10,8 @@
 //! Every file is read in logical lines and numbers by Lucil's SPICE reader (`lucil_geom::spice`).
 
 use anyhow::{anyhow, bail, Context, Result};
-use std::collections::BTreeMap;
 use lucil_geom::spice::{logical_lines, Line, Subckt};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// `$PDK_ROOT`, which must be set and hold sky130A.

@@ -505,6 +505,15 @@ fn kit_lef_size_of_inv_1() {
     let lef = vskit::kit_lef().unwrap();
     assert_eq!(vskit::lef_size(&lef, "sky130_fd_sc_hd__inv_1").unwrap(), (1.38, 2.72));
     assert!(vskit::lef_size(&lef, "nokit_inv_1").is_err());
+    // a copy garbled in one SIZE line, and a copy cut short, do not parse
+    let text = std::fs::read_to_string(&lef).unwrap();
+    let d = tmp("kitlef");
+    let g = d.join("garbled.lef");
+    std::fs::write(&g, text.replacen("SIZE 1.380 BY 2.720", "SIZE 1.380 2.720", 1)).unwrap();
+    assert!(vskit::lef_size(&g, "sky130_fd_sc_hd__inv_1").is_err());
+    let c = d.join("cut.lef");
+    std::fs::write(&c, &text[..text.len() / 2]).unwrap();
+    assert!(vskit::lef_size(&c, "sky130_fd_sc_hd__inv_1").is_err());
 }
 
 // --- device sizes against the kit's model bins ----------------------------------------------------
