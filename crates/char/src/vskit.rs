@@ -27,13 +27,11 @@ pub fn kit_lef() -> Result<PathBuf> {
     Ok(crate::models::pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"))
 }
 
-/// A macro's SIZE (um), from a LEF read by `lucil_geom::lef` (lef21).
+/// A macro's SIZE (um) from a LEF file, read by Lucil's LEF reader (`lucil_geom::lef::read`,
+/// through lef21). A LEF that does not parse, a missing macro or one without SIZE is an error.
 pub fn lef_size(lef: &Path, mac: &str) -> Result<(f64, f64)> {
     let lib = lucil_geom::lef::read(lef)?;
-    let m = lib.macros.iter().find(|m| m.name == mac).ok_or_else(|| anyhow!("{} has no MACRO {mac}", lef.display()))?;
-    let (w, h) = m.size.as_ref().ok_or_else(|| anyhow!("MACRO {mac} of {} has no SIZE", lef.display()))?;
-    let num = |d: &dyn std::fmt::Display| d.to_string().parse::<f64>().map_err(|e| anyhow!("SIZE of {mac}: {e}"));
-    Ok((num(w)?, num(h)?))
+    lucil_geom::lef::macro_size_of(&lib, mac).with_context(|| format!("in {}", lef.display()))
 }
 
 /// Figures of both cells at one corner.
@@ -97,9 +95,11 @@ pub fn report(spec: &Spec, cell: &str, lucil: &Path, kit: &Path, rows: &[(String
     let lef = kit_lef()?;
     let (kw, kh) = lef_size(&lef, kit_cell)?;
     let lc = lucil_cells::build(cell)?;
-    let ls = crate::netlist::read_subckt(lucil, Some(cell))?;
-    let ks = crate::netlist::read_subckt(kit, Some(kit_cell))?;
-    let dev = |s: &crate::netlist::Subckt| s.devices.iter().map(|d| format!("{} W={} L={}", d.model, d.w, d.l)).collect::<Vec<_>>().join(", ");
+    let ls = lucil_geom::spice::read_mos_subckt(lucil, Some(cell))?;
+    let ks = lucil_geom::spice::read_mos_subckt(kit, Some(kit_cell))?;
+    let dev = |s: &lucil_geom::spice::Subckt| -> Result<String> {
+        Ok(s.devices.iter().map(|d| d.mos().map(|m| format!("{} W={} L={}", d.model, m.w, m.l))).collect::<Result<Vec<_>>>()?.join(", "))
+    };
     let mut o = String::new();
     writeln!(o, "# {cell} beside {kit_cell}\n")?;
     writeln!(o, "Made by `{command}` on {date} with {ngspice}. Both cells were measured by the same")?;
@@ -107,7 +107,7 @@ pub fn report(spec: &Spec, cell: &str, lucil: &Path, kit: &Path, rows: &[(String
     writeln!(o, "netlists with parasitic capacitance: `{}` and `{}` (the kit's cell extracted from", shown(lucil), shown(kit))?;
     writeln!(o, "the kit's GDS in a scratch folder; it is only measured, never placed or copied). Models: the")?;
     writeln!(o, "kit's combined `sky130.lib.spice`, the corner's section.\n")?;
-    writeln!(o, "Devices (from the netlists): {cell} {}; {short} {}.\n", dev(&ls), dev(&ks))?;
+    writeln!(o, "Devices (from the netlists): {cell} {}; {short} {}.\n", dev(&ls)?, dev(&ks)?)?;
     writeln!(
         o,
         "Bench: input ramp of {} ns (20-80 %, the block SDC's input transition; full swing {:.4} ns), load {} pF (the block\nSDC's output load). Delay: input 50 % to output 50 %; transition: output 20-80 %. Switching energy: the energy\ndrawn from VPWR over an output edge's window, the state's leakage taken off (slightly negative for a\nfalling output: charge coupled back into VPWR), and their sum over one cycle; internal energy: that less\nC_load x VDD^2 / 2 (the split the kit's Liberty uses). Input capacitance: the charge through the input source\nover an input edge, divided by VDD. Leakage: `op` with {pin_a} held low and high.\n",
