@@ -55,14 +55,17 @@ STAGE_main-job := all
 STAGE_unmet := unmet
 TEST_TARGETS := $(foreach s,$(STAGES_GATES) main-job unmet,$(STAGE_$(s)))
 
+# The stages' sub-makes take lucil, the registry fragment and the cells as made (make -o):
+# no worker remakes them while another reads them.
+KEEP_BUILT := -o $(LUCIL) -o $(BUILD)/cells.mk -o $(CELLS_DIR)/cells.txt
 test: $(LUCIL) cells
 	@flow/stage.sh rust-tests env LUCIL_EXE=$(LUCIL) cargo test --release --workspace --locked
-	@flow/stage.sh gates $(MAKE) --no-print-directory -j$(JOBS) -O $(addprefix stage-,$(STAGES_GATES))
-	@flow/stage.sh main-job $(MAKE) --no-print-directory $(STAGE_main-job)
-	@flow/stage.sh unmet $(MAKE) --no-print-directory $(STAGE_unmet)
+	@flow/stage.sh gates $(MAKE) --no-print-directory $(KEEP_BUILT) -j$(JOBS) -O $(addprefix stage-,$(STAGES_GATES))
+	@flow/stage.sh main-job $(MAKE) --no-print-directory $(KEEP_BUILT) $(STAGE_main-job)
+	@flow/stage.sh unmet $(MAKE) --no-print-directory $(KEEP_BUILT) $(STAGE_unmet)
 
 stage-%:
-	@flow/stage.sh $* $(MAKE) --no-print-directory $(STAGE_$*)
+	@flow/stage.sh $* $(MAKE) --no-print-directory $(KEEP_BUILT) $(STAGE_$*)
 
 # The targets that `make test` runs (the list of unmet figures accepts `make:NAME` only for these).
 print-test-targets:
