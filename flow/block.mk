@@ -18,6 +18,8 @@
 # fails the make.
 
 BLOCK_RUN ?= $(BUILD)/block
+# The tools' safety stop (as lucil's, crates/signoff/src/tools.rs): a run past it is killed and fails.
+BLOCK_TIMEOUT := timeout 900
 BLOCK_LIB_DIR ?= $(ROOT)/views/lib
 BLOCK_DIR := $(ROOT)/flow/block
 BLOCK_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -31,7 +33,7 @@ BLOCK_GDS := $(BLOCK_RUN)/merge/lucil_block.gds
 
 block: cells
 	rm -rf $(BLOCK_PNR) && mkdir -p $(BLOCK_PNR)
-	BLOCK_CELLS=$(CELLS_DIR) BLOCK_OUT=$(BLOCK_PNR) openroad -exit -no_init -threads $(JOBS) $(BLOCK_DIR)/pnr.tcl \
+	BLOCK_CELLS=$(CELLS_DIR) BLOCK_OUT=$(BLOCK_PNR) $(BLOCK_TIMEOUT) openroad -exit -no_init -threads $(JOBS) $(BLOCK_DIR)/pnr.tcl \
 	  > $(BLOCK_PNR)/pnr.log 2>&1 || { tail -n 30 $(BLOCK_PNR)/pnr.log; exit 1; }
 	grep -q '^pnr.tcl: done' $(BLOCK_PNR)/pnr.log
 	grep -E 'TAP-0005|DRT-0199|PSM-0040|^pnr.tcl' $(BLOCK_PNR)/pnr.log
@@ -46,7 +48,7 @@ block-sta: block
 	set -o pipefail; $(LUCIL) block constraints --sta-tcl $(BLOCK_DIR)/sta.tcl \
 	  --spec $(ROOT)/spec/lucil-spec.toml | tee $(BLOCK_RUN)/sta/constraints.rpt
 	BLOCK_LIB_DIR=$(BLOCK_LIB_DIR) BLOCK_PNR=$(BLOCK_PNR) BLOCK_OUT=$(BLOCK_RUN)/sta \
-	  sta -no_init -exit $(BLOCK_DIR)/sta.tcl > $(BLOCK_RUN)/sta/sta.log 2>&1 \
+	  $(BLOCK_TIMEOUT) sta -no_init -exit $(BLOCK_DIR)/sta.tcl > $(BLOCK_RUN)/sta/sta.log 2>&1 \
 	  || { tail -n 30 $(BLOCK_RUN)/sta/sta.log; exit 1; }
 	set -o pipefail; $(LUCIL) block sta $(BLOCK_RUN)/sta/sta.rpt --spec $(ROOT)/spec/lucil-spec.toml \
 	  | tee $(BLOCK_RUN)/sta/sta_summary.rpt
@@ -54,7 +56,7 @@ block-sta: block
 block-gds: block
 	rm -rf $(BLOCK_RUN)/merge && mkdir -p $(BLOCK_RUN)/merge
 	BLOCK_CELLS=$(CELLS_DIR) BLOCK_PNR=$(BLOCK_PNR) BLOCK_OUT=$(BLOCK_RUN)/merge \
-	  $(BLOCK_MAGIC) $(BLOCK_DIR)/merge.tcl < /dev/null > $(BLOCK_RUN)/merge/merge.log 2>&1
+	  $(BLOCK_TIMEOUT) $(BLOCK_MAGIC) $(BLOCK_DIR)/merge.tcl < /dev/null > $(BLOCK_RUN)/merge/merge.log 2>&1
 	grep -q '^merge.tcl: wrote' $(BLOCK_RUN)/merge/merge.log || { tail -n 30 $(BLOCK_RUN)/merge/merge.log; exit 1; }
 
 block-drc: block-gds

@@ -1,5 +1,5 @@
 //! Running ngspice: one deck a run folder, one thread a run (`set num_threads=1`,
-//! `OMP_NUM_THREADS=1`), at most three runs at once. A deck reports its figures as lines
+//! `OMP_NUM_THREADS=1`), at most as many runs at once as the machine has cores. A deck reports its figures as lines
 //! `LUCIL <name> <value>`; a figure that ngspice could not measure prints no value and is an
 //! error when asked for, never a zero.
 
@@ -8,8 +8,10 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// At most this many ngspice processes run at once.
-pub const MAX_PARALLEL: usize = 3;
+/// At most this many ngspice processes run at once: the machine's cores (never a fixed count).
+pub fn max_parallel() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
 
 /// One deck to run: its folder (made if missing), file name and text.
 #[derive(Clone, Debug)]
@@ -102,16 +104,17 @@ pub fn run_one(job: &Job) -> Result<RunOut> {
     Ok(out)
 }
 
-/// Run decks, at most `MAX_PARALLEL` at once; results in the jobs' order.
+/// Run decks, at most `max_parallel()` at once; results in the jobs' order.
 pub fn run_all(jobs: &[Job]) -> Vec<Result<RunOut>> {
     let mut results: Vec<Option<Result<RunOut>>> = (0..jobs.len()).map(|_| None).collect();
-    for (ci, chunk) in jobs.chunks(MAX_PARALLEL).enumerate() {
+    let n = max_parallel();
+    for (ci, chunk) in jobs.chunks(n).enumerate() {
         let outs: Vec<Result<RunOut>> = std::thread::scope(|s| {
             let hs: Vec<_> = chunk.iter().map(|j| s.spawn(move || run_one(j))).collect();
             hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("ngspice runner panicked")))).collect()
         });
         for (k, o) in outs.into_iter().enumerate() {
-            results[ci * MAX_PARALLEL + k] = Some(o);
+            results[ci * n + k] = Some(o);
         }
     }
     results.into_iter().map(|r| r.unwrap()).collect()

@@ -10,7 +10,8 @@ in `spec/` (the Lucil specification, copied unchanged); the project's own choice
 On a machine with the `chip` tools (Magic, netgen, KLayout, ngspice, OpenROAD, Rust 1.95) and
 `PDK_ROOT` holding sky130A, `PYTHON_EXE` naming the Python that has the klayout module:
 
-    make all     # main job: builds the spine's cells and grades the inv_x1 reference (scorecard)
+    make all     # main job: builds every cell of the registry and grades each lab's reference
+                 # (its scorecard)
     make test    # the tests: Rust tests (the tool-running gates among them), the make gates,
                  # and last the list of unmet figures
 
@@ -20,13 +21,15 @@ printing the wall time of each stage.
 ## What is here
 | path | what |
 |---|---|
-| `crates/geom` | SKY130 layers with the kit's names and GDS numbers, the text rule table, rectangles and polygons, GDS (gds21), Magic `.mag` (written here) and LEF (lef21) |
-| `crates/cells` | the row template and one generator per cell family (`tap`, `inv_x1`, `fill1`), test arrays, the LEF view and its pin check |
+| `crates/geom` | SKY130 layers with the kit's names and GDS numbers, the text rule table, rectangles and polygons, GDS (gds21), Magic `.mag` (written here) and LEF (lef21); the one reader of `spec/` (`spec`), of SPICE netlists (`spice`) and of LEF (`lef`) |
+| `crates/cells` | the row template and the generators (`tap`, `fill`, `inv`) that the cell registry names, test arrays, the LEF view and its pin check |
 | `crates/signoff` | Magic and KLayout DRC, Magic extraction, netgen LVS |
 | `crates/char` | ngspice benches on extracted netlists, Liberty, Verilog models, the comparison with the kit |
 | `crates/block` | checks on the OpenROAD block (timing, tap spacing, SDC against the specification) |
 | `crates/grade` | the grader, the list of unmet figures, the XOR against the kit's cells |
-| `crates/lucil` | the one command-line tool, `lucil`, with a subcommand per task |
+| `crates/lucil` | the one command-line tool, `lucil`, with a subcommand per task; the tests that every list agrees with the cell registry |
+| `crates/testsupport` | helpers the tests of every crate share (a dev-dependency only) |
+| `spec/` | the specification (copied by `cp`), the project's choices (`lucil-project.toml`), the cell registry (`lucil-cells.toml`) and where each inventory id stands (`inventory-status.toml`) |
 | `rules/sky130_rules.txt` | every rule the generators draw from, with the kit's rule name |
 | `labs/<cell>/` | lab text, hand-written schematic, Verilog model, rubric |
 | `flow/` | Makefile fragments, Magic Tcl, KLayout Python, netgen and OpenROAD scripts |
@@ -34,11 +37,21 @@ printing the wall time of each stage.
 | `patches/` | planted bugs that tests apply to copies; each says so in its first lines |
 | `tests/cases/` | test inputs written here; `tests/fixtures/` files taken from elsewhere |
 
-## The row and the spine's cells
+## The row and the cells
 The row template of the Lucil specification, section 3: site `lucil7t` 0.46 x 2.38 um, met1
 rails 0.40 um on both edges, nwell and implant edges at y = 1.19 um, li1 signal pins. Every
 dimension of a cell comes from `rules/sky130_rules.txt` (kit rule names), the template's values
 in `spec/lucil-spec.toml`, or the cell's device sizes in `spec/lucil-project.toml`.
+
+The cells are listed once, in the cell registry `spec/lucil-cells.toml`: for each, the generator
+that draws it, its width in sites, LEF class, port order, inputs and outputs, Liberty function
+and footprint, kit counterpart, and the gates it goes through. Every other list derives from
+it: `lucil build`'s default set and the committed LEF, the abutment array (every ordered pair of
+neighbours), characterisation and the Liberty views, the kit comparison and XOR, tap spacing,
+the block's Tcl (through the listing `cells.txt` that `lucil build` writes) and the Makefile
+fragments (through `lucil cells --make`). Adding a cell means its generator, its registry row
+and, for a lab, its folder `labs/<cell>/`; `crates/lucil/tests/registry.rs` fails where a list
+disagrees.
 
 | cell | sites | what |
 |---|---|---|
@@ -56,14 +69,14 @@ unparsed line, a crash) fails too.
 
 | gate | command | make |
 |---|---|---|
-| DRC, both kit decks | `lucil drc magic\|klayout\|both GDS TOP --out DIR` | `make drc` (inv_x1 between taps, abutment array) |
-| extraction | `lucil extract GDS\|MAG TOP --out DIR --ports ...` | `make extract` |
+| DRC, both kit decks | `lucil drc magic\|klayout\|both GDS TOP --out DIR` | `make drc` (each cell between taps, abutment array) |
+| extraction, with the operating point judged at each port's logic level | `lucil extract GDS\|MAG TOP --out DIR --ports ... [--sim-check --expect P=0\|1,...]` | `make extract` |
 | LVS, by name and by port position | `lucil lvs LAYOUT SCHEMATIC CELL --ports ... --out DIR` | `make lvs` |
-| tap and fill1 DC tests | `lucil signoff tap\|fill1 GDS --out DIR` | `make lvs` |
+| DC tests of the tap and the fillers | `lucil signoff dc GDS --top CELL --out DIR` | `make dc` |
 | extracted netlist against the Verilog model | `lucil char sim CELL NETLIST` | `make sim` |
-| Liberty regenerated against `views/lib`, Verilog delays | `lucil liberty`, `lucil libcheck` | `make liberty` |
-| one arc re-simulated by fixed decks | `lucil resim` | `make resim` |
-| inv_x1 beside the kit's inv_1 | `lucil vs-kit` | `make vs-kit` |
+| Liberty regenerated against `views/lib`, Verilog delays | `lucil liberty --netlists DIR`, `lucil libcheck` | `make liberty` |
+| one arc a cell re-simulated by fixed decks | `lucil resim --netlists DIR` | `make resim` |
+| each cell beside its kit counterpart | `lucil vs-kit --cell CELL` | `make vs-kit` |
 | LEF committed = regenerated, pins on their shapes | `lucil lef --check`, `lucil lefcheck` | `make lef-check` |
 | no cell equal to a kit cell (XOR of diffusion, poly, met1) | `lucil kitxor` | `make kitxor` |
 | the block: place and route, taps, STA, SDC, DRC, LVS | `lucil block ...` | `make block-check` |
@@ -82,6 +95,18 @@ Each report names the command and date of the run that made its figures.
 - `reports/block.md`: the OpenROAD block (`make block-check`).
 - `views/lib/*.lib`: Liberty from `make char-update` (the figures `make liberty` checks).
 
+## Stages and run folders
+`make test` runs its stages one after another, each timed: `rust-tests` (`cargo test --workspace`),
+then `gates`, in which the stages `views`, `signoff`, `char` and `block` run at once (`make
+-j$(nproc)`, and the targets inside each also), then `main-job` and `unmet`. The cells are made
+once before, into `build/cells`, and the stages only read them. Each make target writes under a
+run folder of its own (`build/signoff/<target>/<cell>`, `build/char/<target>`,
+`build/block/<step>`); each test takes a fresh folder of its own (`lucil_testsupport::run_dir`).
+Every tool run (Magic, KLayout, netgen, ngspice, the Python XOR from `lucil`; OpenROAD, OpenSTA
+and Magic from `flow/block.mk` through `timeout`) stops at a safety limit of 900 s, and hitting
+it is a failure; ngspice runs one thread each, at most as
+many at once as the machine has cores.
+
 ## Crates used
 - `gds21` and `lef21` 3.0.0-pre.2. lef21's writer puts a `;` after `MACRO name`, after a
   top-level `SITE name` and after its `END name`, and leaves out the blank before the `;` of
@@ -89,8 +114,14 @@ Each report names the command and date of the run that made its figures.
   those `;` and adds that blank after writing (`fix_lef21_text`), and a test reads every
   written LEF back with lef21 and with OpenROAD's `read_lef`.
 
+Also `serde_json` (reading cargo's build plan in `lucil unmet`).
+
 ## The list of unmet figures
 `lucil unmet` prints every inventory id of the specification that is not yet built and met,
 with its reason (`spec/inventory-status.toml`), and every failing case kept in
-`tests/known-misses.toml`, then `unmet: N`. A test checks that each id is either met, naming the
+`tests/known-misses.toml`, then `unmet: N`. A met id names the checks that prove it, each
+resolved against what CI runs: `test:CRATE/tests/FILE.rs::FN` a test that `cargo test
+--workspace` runs (as the test binaries list themselves), `make:TARGET` a target that `make
+test` runs (`make print-test-targets`), `ci:STAGE` a stage of `.ci/run` (`.ci/run
+--list-stages`); any other name fails CI. A test checks that each id is either met, naming the
 checks that prove it, or on the list.
