@@ -1,8 +1,8 @@
 # inv_x1 beside sky130_fd_sc_hd__inv_1
 
-Made by `lucil vs-kit --lucil build/char/extract/inv_x1.spice --kit build/char/kit/sky130_fd_sc_hd__inv_1.spice` on 2026-12-17 with ngspice-45. Both cells were measured by the same
+Made by `lucil vs-kit --cell inv_x1 --lucil build/char/extract/inv_x1.spice --kit build/char/vs-kit/inv_x1/kit/sky130_fd_sc_hd__inv_1.spice` on 2026-12-17 with ngspice-45. Both cells were measured by the same
 ngspice bench in the same run (one deck a corner holding both cells), on their Magic-extracted
-netlists with parasitic capacitance: `build/char/extract/inv_x1.spice` and `build/char/kit/sky130_fd_sc_hd__inv_1.spice` (the kit's cell extracted from
+netlists with parasitic capacitance: `build/char/extract/inv_x1.spice` and `build/char/vs-kit/inv_x1/kit/sky130_fd_sc_hd__inv_1.spice` (the kit's cell extracted from
 the kit's GDS in a scratch folder; it is only measured, never placed or copied). Models: the
 kit's combined `sky130.lib.spice`, the corner's section.
 
@@ -22,7 +22,7 @@ over an input edge, divided by VDD. Leakage: `op` with A held low and high.
 | width x height (um) | 1.38 x 2.38 | 1.38 x 2.72 | |
 | area (um^2) | 3.2844 | 3.7536 | 0.88 |
 
-## tt_027C_1v80 (run: `lucil vs-kit --lucil build/char/extract/inv_x1.spice --kit build/char/kit/sky130_fd_sc_hd__inv_1.spice`, deck `tt_027C_1v80.sp`, 2026-12-17)
+## tt_027C_1v80 (run: `lucil vs-kit --cell inv_x1 --lucil build/char/extract/inv_x1.spice --kit build/char/vs-kit/inv_x1/kit/sky130_fd_sc_hd__inv_1.spice`, deck `tt_027C_1v80.sp`, 2026-12-17)
 
 | figure | inv_x1 | sky130_fd_sc_hd__inv_1 | inv_x1 / inv_1 |
 |---|---|---|---|
@@ -41,7 +41,7 @@ over an input edge, divided by VDD. Leakage: `op` with A held low and high.
 | leakage, A = 1 (nW) | 0.310153 | 0.002714 | 114.30 |
 | leakage, worst state (nW) | 0.310153 | 0.002714 | 114.30 |
 
-## ss_125C_1v60 (run: `lucil vs-kit --lucil build/char/extract/inv_x1.spice --kit build/char/kit/sky130_fd_sc_hd__inv_1.spice`, deck `ss_125C_1v60.sp`, 2026-12-17)
+## ss_125C_1v60 (run: `lucil vs-kit --cell inv_x1 --lucil build/char/extract/inv_x1.spice --kit build/char/vs-kit/inv_x1/kit/sky130_fd_sc_hd__inv_1.spice`, deck `ss_125C_1v60.sp`, 2026-12-17)
 
 | figure | inv_x1 | sky130_fd_sc_hd__inv_1 | inv_x1 / inv_1 |
 |---|---|---|---|
