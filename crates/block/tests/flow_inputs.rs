@@ -60,35 +60,26 @@ fn place_and_route_stops_without_the_cells() {
 fn merge_stops_without_the_def() {
     let d = empty_dir("merge");
     let rc = format!("{}/sky130A/libs.tech/magic/sky130A.magicrc", lucil_testsupport::pdk_root().display());
-    let (ok, out) = run(Command::new("magic")
-        .args(["-dnull", "-noconsole", "-rcfile", &rc])
-        .arg(root().join("flow/block/merge.tcl"))
-        .env("BLOCK_CELLS", &d)
-        .env("BLOCK_PNR", &d)
-        .env("BLOCK_OUT", &d)
-        .stdin(std::process::Stdio::null()));
+    let merge = || {
+        run(Command::new("magic")
+            .args(["-dnull", "-noconsole", "-rcfile", &rc])
+            .arg(root().join("flow/block/merge.tcl"))
+            .env("BLOCK_CELLS", &d)
+            .env("BLOCK_PNR", &d)
+            .env("BLOCK_OUT", &d)
+            .stdin(std::process::Stdio::null()))
+    };
+    let (ok, out) = merge();
     assert!(!ok, "{out}");
     assert!(out.contains("lucil_block.def missing"), "{out}");
     assert!(!d.join("lucil_block.gds").exists());
     // A DEF there but no registry listing beside the cells: it stops too.
     std::fs::write(d.join("lucil_block.def"), "VERSION 5.8 ;\nEND DESIGN\n").unwrap();
-    let (ok, out) = run(Command::new("magic")
-        .args(["-dnull", "-noconsole", "-rcfile", &rc])
-        .arg(root().join("flow/block/merge.tcl"))
-        .env("BLOCK_CELLS", &d)
-        .env("BLOCK_PNR", &d)
-        .env("BLOCK_OUT", &d)
-        .stdin(std::process::Stdio::null()));
+    let (ok, out) = merge();
     assert!(!ok && out.contains("cells.txt"), "{out}");
     // A garbled listing stops it as well.
     std::fs::write(d.join("cells.txt"), "tap one welltap\n").unwrap();
-    let (ok, out) = run(Command::new("magic")
-        .args(["-dnull", "-noconsole", "-rcfile", &rc])
-        .arg(root().join("flow/block/merge.tcl"))
-        .env("BLOCK_CELLS", &d)
-        .env("BLOCK_PNR", &d)
-        .env("BLOCK_OUT", &d)
-        .stdin(std::process::Stdio::null()));
+    let (ok, out) = merge();
     assert!(!ok && out.contains("unparsed line"), "{out}");
 }
 
@@ -216,6 +207,41 @@ fn the_router_report_check_fails_a_missing_garbled_or_disagreeing_report() {
             assert!(ok && out.contains(&format!("count {drvs}")), "{tag}: {out}");
         } else {
             assert!(!ok && out.contains("drt_check:"), "{tag}: {out}");
+        }
+    }
+}
+
+/// The block's Tcl reads its cells from the registry's listing (flow/block/cells.tcl): the
+/// block cells in order, the one tap, the fillers widest first; a listing with no tap, two
+/// taps or no filler stops it.
+#[test]
+fn the_block_cell_listing_is_read_whole_or_refused() {
+    let d = empty_dir("cells-tcl");
+    let good = "tap 1 welltap k1 drc,block\ninv_x1 3 core k2 drc,block\nfill1 1 spacer k3 block\nfill4 4 spacer k4 block\nlab 2 core k5 drc\n";
+    let cases: [(&str, String, Option<&str>); 4] = [
+        ("good", good.to_string(), Some("cells {tap inv_x1 fill1 fill4} tap tap fillers {fill4 fill1}")),
+        ("no-tap", good.replace("tap 1 welltap k1 drc,block\n", ""), None),
+        ("two-taps", format!("{good}tap2 1 welltap k6 block\n"), None),
+        ("no-filler", good.replace("fill1 1 spacer k3 block\nfill4 4 spacer k4 block\n", ""), None),
+    ];
+    for (tag, listing, want) in cases {
+        let dir = d.join(tag);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("cells.txt"), listing).unwrap();
+        let script = dir.join("t.tcl");
+        std::fs::write(
+            &script,
+            format!(
+                "source {}\nputs \"cells {{[block_cells {p}]}} tap [block_tap {p}] fillers {{[block_fillers {p}]}}\"\n",
+                root().join("flow/block/cells.tcl").display(),
+                p = dir.display()
+            ),
+        )
+        .unwrap();
+        let (ok, out) = run(Command::new("openroad").args(["-exit", "-no_init"]).arg(&script).stdin(std::process::Stdio::null()));
+        match want {
+            Some(w) => assert!(ok && out.contains(w), "{tag}: {out}"),
+            None => assert!(!ok && out.contains("cells.tcl:"), "{tag}: {out}"),
         }
     }
 }
