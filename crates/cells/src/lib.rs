@@ -152,35 +152,10 @@ pub fn cli_array(args: &[String]) -> Result<i32> {
 pub fn listing(cells: &[CellDef]) -> String {
     let mut s = String::new();
     for c in cells {
-        let gates: Vec<String> = c.gates.iter().map(|g| gate_name(*g).to_string()).collect();
-        s.push_str(&format!("{} {} {} {} {}\n", c.name, c.sites, class_name(c.class), c.kit, gates.join(",")));
+        let gates: Vec<&str> = c.gates.iter().map(|g| g.name()).collect();
+        s.push_str(&format!("{} {} {} {} {}\n", c.name, c.sites, c.class.name(), c.kit, gates.join(",")));
     }
     s
-}
-
-pub fn class_name(c: CellClass) -> &'static str {
-    match c {
-        CellClass::Core => "core",
-        CellClass::Welltap => "welltap",
-        CellClass::Spacer => "spacer",
-    }
-}
-
-/// A gate's name as the registry writes it.
-pub fn gate_name(g: lucil_geom::spec::Gate) -> &'static str {
-    use lucil_geom::spec::Gate::*;
-    match g {
-        Drc => "drc",
-        Lvs => "lvs",
-        Dc => "dc",
-        Sim => "sim",
-        Liberty => "liberty",
-        Resim => "resim",
-        VsKit => "vs_kit",
-        KitXor => "kit_xor",
-        Block => "block",
-        Lab => "lab",
-    }
 }
 
 /// The library LEF that Lucil commits: the site and every cell of the registry.

@@ -70,10 +70,9 @@ pub fn shown(p: &Path) -> String {
             return r.display().to_string();
         }
     }
-    if let Some(root) = std::env::var_os("PDK_ROOT") {
-        if let Ok(r) = p.strip_prefix(PathBuf::from(root)) {
-            return format!("$PDK_ROOT/{}", r.display());
-        }
+    let kit = lucil_signoff::tools::shown(p);
+    if kit.starts_with("$PDK_ROOT/") {
+        return kit;
     }
     if p.is_absolute() {
         return p.file_name().map(|f| f.to_string_lossy().to_string()).unwrap_or_default();

@@ -288,6 +288,17 @@ pub enum CellClass {
     Spacer,
 }
 
+impl CellClass {
+    /// The name the registry writes (and the listing `cells.txt` prints).
+    pub fn name(self) -> &'static str {
+        match self {
+            CellClass::Core => "core",
+            CellClass::Welltap => "welltap",
+            CellClass::Spacer => "spacer",
+        }
+    }
+}
+
 /// The gates a cell goes through; each names the make targets and checks that run it.
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq, PartialOrd, Ord)]
 #[serde(rename_all = "snake_case")]
@@ -312,6 +323,33 @@ pub enum Gate {
     Block,
     /// A lab: lab text, schematic, Verilog model, rubric; the reference scores full marks.
     Lab,
+}
+
+impl Gate {
+    /// Every gate, in the order the registry's comment lists them.
+    pub const ALL: [Gate; 10] =
+        [Gate::Drc, Gate::Lvs, Gate::Dc, Gate::Sim, Gate::Liberty, Gate::Resim, Gate::VsKit, Gate::KitXor, Gate::Block, Gate::Lab];
+
+    /// The name the registry writes.
+    pub fn name(self) -> &'static str {
+        match self {
+            Gate::Drc => "drc",
+            Gate::Lvs => "lvs",
+            Gate::Dc => "dc",
+            Gate::Sim => "sim",
+            Gate::Liberty => "liberty",
+            Gate::Resim => "resim",
+            Gate::VsKit => "vs_kit",
+            Gate::KitXor => "kit_xor",
+            Gate::Block => "block",
+            Gate::Lab => "lab",
+        }
+    }
+
+    /// The gate of a name the registry writes.
+    pub fn from_name(s: &str) -> Option<Gate> {
+        Gate::ALL.into_iter().find(|g| g.name() == s)
+    }
 }
 
 /// One row of the registry.
@@ -463,6 +501,21 @@ mod tests {
         assert!(Project::parse(&PROJECT_TOML.replace("high_min_fraction = 0.9", "high_min_fraction = 0.05")).is_err());
         assert!(Registry::parse(&CELLS_TOML.replacen("sites = ", "width = ", 1)).is_err());
         assert!(Registry::parse("").is_err());
+    }
+
+    /// The names this module prints are the ones serde reads, for every gate and class.
+    #[test]
+    fn gate_and_class_names_read_back() {
+        for g in Gate::ALL {
+            let v: Gate = toml::from_str::<BTreeMap<String, Gate>>(&format!("g = \"{}\"", g.name())).unwrap()["g"];
+            assert_eq!(v, g);
+            assert_eq!(Gate::from_name(g.name()), Some(g));
+        }
+        for c in [CellClass::Core, CellClass::Welltap, CellClass::Spacer] {
+            let v: CellClass = toml::from_str::<BTreeMap<String, CellClass>>(&format!("c = \"{}\"", c.name())).unwrap()["c"];
+            assert_eq!(v, c);
+        }
+        assert_eq!(Gate::from_name("nokit"), None);
     }
 
     #[test]

@@ -9,7 +9,7 @@ const USAGE: &str = "usage: lucil <subcommand> [args]
   block ...                        the OpenROAD block's checks (lucil-block)
   grade LAB FILE|DIR               grade a submitted cell (lucil-grade)
   unmet [--status FILE]            print the list of unmet figures (lucil-grade)
-  spec ci-time-limit               the specification's CI time limit, minutes";
+  ci-time SECONDS                  judge a CI run's wall time against the specification's limit";
 
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -17,14 +17,7 @@ fn main() {
     let result = match sub {
         "build" => lucil_cells::cli(&args),
         "cells" => cli_cells(&args),
-        "spec" => match args.get(1).map(String::as_str) {
-            // The specification's CI time limit in minutes, for .ci/run.
-            Some("ci-time-limit") if args.len() == 2 => {
-                println!("{}", lucil_geom::spec::Spec::builtin().ci.time_limit_minutes);
-                Ok(0)
-            }
-            _ => Err(anyhow::anyhow!("usage: lucil spec ci-time-limit")),
-        },
+        "ci-time" => cli_ci_time(&args),
         "array" => lucil_cells::cli_array(&args),
         "lefcheck" => lucil_cells::lefcheck::cli(&args),
         "lef" => lucil_cells::cli_lef(&args),
@@ -58,23 +51,18 @@ fn main() {
 fn cli_cells(args: &[String]) -> anyhow::Result<i32> {
     use lucil_geom::spec::{Gate, Registry};
     let reg = Registry::builtin();
-    const GATES: [Gate; 10] =
-        [Gate::Drc, Gate::Lvs, Gate::Dc, Gate::Sim, Gate::Liberty, Gate::Resim, Gate::VsKit, Gate::KitXor, Gate::Block, Gate::Lab];
     match (args.get(1).map(String::as_str), args.get(2)) {
         (None, _) => print!("{}", lucil_cells::listing(&reg.cells)),
         (Some("--gate"), Some(g)) => {
-            let gate = GATES
-                .iter()
-                .find(|x| lucil_cells::gate_name(**x) == g)
-                .ok_or_else(|| anyhow::anyhow!("no gate '{g}' (gates: {})", GATES.map(lucil_cells::gate_name).join(" ")))?;
-            println!("{}", reg.with(*gate).iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(" "));
+            let gate = Gate::from_name(g).ok_or_else(|| anyhow::anyhow!("no gate '{g}' (gates: {})", Gate::ALL.map(Gate::name).join(" ")))?;
+            println!("{}", reg.with(gate).iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(" "));
         }
         (Some("--make"), None) => {
             println!("# Made by `lucil cells --make` from spec/lucil-cells.toml; not edited by hand.");
             println!("CELLS_ALL := {}", reg.names().join(" "));
-            for g in GATES {
+            for g in Gate::ALL {
                 let n: Vec<&str> = reg.with(g).iter().map(|c| c.name.as_str()).collect();
-                println!("CELLS_{} := {}", lucil_cells::gate_name(g).to_ascii_uppercase(), n.join(" "));
+                println!("CELLS_{} := {}", g.name().to_ascii_uppercase(), n.join(" "));
             }
             for c in &reg.cells {
                 println!("PORTS_{} := {}", c.name, c.ports.join(","));
@@ -90,6 +78,24 @@ fn cli_cells(args: &[String]) -> anyhow::Result<i32> {
             }
         }
         _ => anyhow::bail!("usage: lucil cells [--gate G | --make]"),
+    }
+    Ok(0)
+}
+
+/// `lucil ci-time SECONDS`: a CI run's wall time against the specification's `[ci]
+/// time_limit_minutes` (section 9). Exit 0 at or within the limit, 1 past it; a time that is
+/// not a whole number of seconds is an error.
+fn cli_ci_time(args: &[String]) -> anyhow::Result<i32> {
+    let s = match args {
+        [_, s] => s,
+        _ => anyhow::bail!("usage: lucil ci-time SECONDS"),
+    };
+    let secs: u64 = s.trim().parse().map_err(|_| anyhow::anyhow!("ci-time: '{s}' is not a whole number of seconds"))?;
+    let limit = lucil_geom::spec::Spec::builtin().ci.time_limit_minutes as u64;
+    println!("::: ci wall time: {secs} s (the specification's limit: {limit} min)");
+    if secs > limit * 60 {
+        println!("::: ci took longer than the specification's {limit} minutes");
+        return Ok(1);
     }
     Ok(0)
 }

@@ -250,15 +250,6 @@ fn port_level(p: &str, vdd: f64) -> Option<f64> {
     }
 }
 
-/// A grading corner of the specification: (name, process section, temperature, supply).
-pub fn grade_corners() -> Result<Vec<(String, String, f64, f64)>> {
-    Ok(lucil_geom::spec::Spec::builtin()
-        .grade_corners()
-        .into_iter()
-        .map(|c| (c.name.clone(), c.process.clone(), c.temperature, c.supply))
-        .collect())
-}
-
 /// One grading corner's solved port voltages: (corner, [(port, volts)]).
 pub type CornerOp = (String, Vec<(String, f64)>);
 
@@ -270,7 +261,8 @@ pub fn sim_check(x: &Extracted, out: &Path) -> Result<Vec<CornerOp>> {
     let lib = tools::spice_lib()?;
     let s = x.subckt();
     let mut results = Vec::new();
-    for (corner, process, temp, vdd) in grade_corners()? {
+    for c in lucil_geom::spec::Spec::builtin().grade_corners() {
+        let (corner, process, temp, vdd) = (c.name.clone(), &c.process, c.temperature, c.supply);
         let mut b = String::new();
         b.push_str(&format!("* lucil extract --sim-check: {} with the kit's models at {corner}\n", x.top));
         b.push_str(&format!(".lib {} {process}\n", lib.display()));

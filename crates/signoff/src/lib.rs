@@ -154,14 +154,14 @@ fn cli_extract(a: &Args) -> Result<i32> {
     if a.sim_check {
         let expect = a.expect.as_deref().map(extract::parse_expect).transpose()?.unwrap_or_default();
         let levels = &lucil_geom::spec::Project::builtin().levels;
-        let corners = extract::grade_corners()?;
+        let spec = lucil_geom::spec::Spec::builtin();
         match extract::sim_check(&x, &out.join("simcheck")) {
             Ok(rs) => {
                 let mut faults = Vec::new();
                 for (corner, vals) in rs {
                     let v: Vec<String> = vals.iter().map(|(p, v)| format!("{p}={v:.4}")).collect();
                     println!("  ngspice op at {corner}: {}", v.join(" "));
-                    let vdd = corners.iter().find(|c| c.0 == corner).map(|c| c.3).context("a corner that is not a grading corner")?;
+                    let vdd = spec.corner(&corner)?.supply;
                     faults.extend(extract::judge_op(&corner, vdd, &vals, &expect, levels));
                 }
                 if !faults.is_empty() {

@@ -35,13 +35,13 @@ fn ports_in_interface_order_kit_devices_and_capacitance() {
     assert_eq!(sims.len(), 2);
     let expect = lucil_signoff::extract::parse_expect("A=0,Y=1").unwrap();
     let levels = &lucil_geom::spec::Project::builtin().levels;
-    let corners = lucil_signoff::extract::grade_corners().unwrap();
+    let corners = lucil_geom::spec::Spec::builtin().grade_corners();
     for ((corner, vals), c) in sims.iter().zip(&corners) {
-        assert_eq!(corner, &c.0);
-        let f = lucil_signoff::extract::judge_op(corner, c.3, vals, &expect, levels);
+        assert_eq!(corner, &c.name);
+        let f = lucil_signoff::extract::judge_op(corner, c.supply, vals, &expect, levels);
         assert!(f.is_empty(), "{corner}: {f:?} {vals:?}");
         // The other level expected is a miss at that corner.
-        let f = lucil_signoff::extract::judge_op(corner, c.3, vals, &lucil_signoff::extract::parse_expect("A=0,Y=0").unwrap(), levels);
+        let f = lucil_signoff::extract::judge_op(corner, c.supply, vals, &lucil_signoff::extract::parse_expect("A=0,Y=0").unwrap(), levels);
         assert_eq!(f.len(), 1, "{corner}: {f:?}");
     }
 }
