@@ -81,6 +81,7 @@ unparsed line, a crash) fails too.
 | no cell equal to a kit cell (XOR of diffusion, poly, met1) | `lucil kitxor` | `make kitxor` |
 | the block: place and route, taps, STA, SDC, DRC, LVS | `lucil block ...` | `make block-check` |
 | a lab | `lucil grade LAB FILE\|DIR` | `make all` |
+| CI's wall time within the specification's limit | `lucil ci-time SECONDS` | the last stage of `.ci/run` |
 
 The kit's netgen set-up holds MOS W and L to 1 % of the mean of the two values. On the 5 nm
 grid that means: inv_x1's nfet (W 0.48 um) fails LVS at one grid step (1.04 %); its pfet
