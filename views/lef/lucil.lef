@@ -513,5 +513,238 @@ MACRO fill4
         END
     END VGND
 END fill4
+MACRO header
+    CLASS CORE  ;
+    FOREIGN header 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.98 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE lucil7t ;
+    PIN C0_B
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.235 0.595 0.405 1.16 ;
+        END
+    END C0_B
+    PIN C1_B
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 1.735 0.595 1.905 1.16 ;
+        END
+    END C1_B
+    PIN C2_B
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 3.295 0.595 3.465 1.16 ;
+        END
+    END C2_B
+    PIN VSTARVE
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.955 0.255 5.805 0.425 ;
+                RECT 0.955 0.255 1.125 2.125 ;
+                RECT 2.515 0.255 2.685 2.125 ;
+                RECT 4.075 0.255 4.245 2.125 ;
+                RECT 5.635 0.255 5.805 2.125 ;
+        END
+    END VSTARVE
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.18 5.98 2.58 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.2 5.98 0.2 ;
+        END
+    END VGND
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0 1.19 5.98 2.38 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 5.98 1.19 ;
+        END
+    END VNB
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 5.98 0.085 ;
+            RECT 0 2.295 5.98 2.465 ;
+            RECT 0.175 1.795 0.345 2.38 ;
+            RECT 1.735 1.795 1.905 2.38 ;
+            RECT 3.295 1.795 3.465 2.38 ;
+            RECT 4.855 1.795 5.025 2.38 ;
+    END
+END header
+MACRO csinv_p1
+    CLASS CORE  ;
+    FOREIGN csinv_p1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.38 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE lucil7t ;
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.085 0.755 0.435 1.625 ;
+        END
+    END A
+    PIN Y
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.605 0.255 0.975 2.125 ;
+        END
+    END Y
+    PIN VSTARVE
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.175 1.795 0.345 2.125 ;
+        END
+    END VSTARVE
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.18 1.38 2.58 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.2 1.38 0.2 ;
+        END
+    END VGND
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0 1.19 1.38 2.38 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 1.38 1.19 ;
+        END
+    END VNB
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 1.38 0.085 ;
+            RECT 0 2.295 1.38 2.465 ;
+            RECT 0.175 0 0.345 0.585 ;
+    END
+END csinv_p1
+MACRO csinv_p7
+    CLASS CORE  ;
+    FOREIGN csinv_p7 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.38 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE lucil7t ;
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.085 0.755 0.435 1.285 ;
+        END
+    END A
+    PIN Y
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.605 0.255 0.775 1.785 ;
+        END
+    END Y
+    PIN VSTARVE
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.175 1.455 0.345 2.125 ;
+                RECT 1.035 1.455 1.205 2.125 ;
+                RECT 0.175 1.955 1.205 2.125 ;
+        END
+    END VSTARVE
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.18 1.38 2.58 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.2 1.38 0.2 ;
+        END
+    END VGND
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0 1.19 1.38 2.38 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 1.38 1.19 ;
+        END
+    END VNB
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 1.38 0.085 ;
+            RECT 0 2.295 1.38 2.465 ;
+            RECT 0.175 0 0.345 0.585 ;
+    END
+END csinv_p7
 END LIBRARY
 

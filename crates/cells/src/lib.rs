@@ -8,6 +8,7 @@ pub mod lefcheck;
 pub mod template;
 mod inv;
 pub mod parts;
+mod starved;
 mod tap;
 
 use anyhow::{bail, Context, Result};
@@ -31,6 +32,8 @@ pub fn build_with(name: &str, rules: &RuleTable, t: &Template) -> Result<Cell> {
         "inv" => inv::inv(rules, t, def)?,
         "buf" => inv::buf(rules, t, def)?,
         "tie" => inv::tie(rules, t, def)?,
+        "csinv" => starved::csinv(rules, t, def)?,
+        "header" => starved::header(rules, t, def)?,
         other => bail!("{name}: spec/lucil-cells.toml names generator '{other}', which crates/cells does not have"),
     };
     c.validate()?;
@@ -152,7 +155,7 @@ pub fn cli_array(args: &[String]) -> Result<i32> {
 
 /// The listing of registry rows that `lucil cells` prints and `lucil build` writes as
 /// `cells.txt`: one line a cell, `NAME SITES CLASS KIT GATES INPUTS OUTPUTS {FUNCTION}`: GATES,
-/// INPUTS and OUTPUTS comma-separated (`-` for none), the Liberty function in braces (`{}` for a
+/// INPUTS and OUTPUTS comma-separated (`-` for none, and for a cell without a kit counterpart KIT), the Liberty function in braces (`{}` for a
 /// cell with no logic), so that each line is one Tcl list of eight words. A function that holds
 /// a brace, a backslash, a quote or a line break cannot be written so and is refused.
 pub fn listing(cells: &[CellDef]) -> Result<String> {
@@ -168,7 +171,7 @@ pub fn listing(cells: &[CellDef]) -> Result<String> {
             c.name,
             c.sites,
             c.class.name(),
-            c.kit,
+            if c.kit.trim().is_empty() { "-" } else { c.kit.as_str() },
             gates.join(","),
             list(&c.inputs),
             list(&c.outputs),

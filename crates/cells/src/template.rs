@@ -56,6 +56,11 @@ impl Template {
         Ok(v as usize)
     }
 
+    /// The project's choices the template was made with.
+    pub fn project(&self) -> &Project {
+        &self.project
+    }
+
     /// A device size of a cell, nm.
     pub fn size(&self, cell: &str, key: &str) -> Result<i64> {
         Ok(nm(self.project.size(cell, key)?))

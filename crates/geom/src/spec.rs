@@ -251,6 +251,7 @@ pub struct Project {
     pub leakage: Leakage,
     pub levels: Levels,
     pub tie: Tie,
+    pub header: HeaderChoice,
     pub rubric: BTreeMap<String, u32>,
     /// Device sizes of each cell: cell -> key (wn, wp, l, ...) -> um.
     pub cells: BTreeMap<String, BTreeMap<String, f64>>,
@@ -275,6 +276,26 @@ pub struct Leakage {
 #[serde(deny_unknown_fields)]
 pub struct Tie {
     pub output_current_ua: f64,
+}
+
+/// `[header]`: the header's code word (its bit count and sense) and the code at which the
+/// starved stages are simulated, characterised and placed.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct HeaderChoice {
+    /// Code bits, branch k (from 0) has 2^k unit fingers.
+    pub bits: u32,
+    /// true: a bit at 0 V turns its branch on (the bit drives its branch's pfet gate).
+    pub active_low: bool,
+    /// The stated code (0 < code < 2^bits) of the stages' simulation, Liberty and block.
+    pub stage_code: u32,
+}
+
+impl HeaderChoice {
+    /// The level (true = high) of each code bit, least significant first, that sets `code`.
+    pub fn bit_levels(&self, code: u32) -> Vec<bool> {
+        (0..self.bits).map(|k| ((code >> k) & 1 == 1) != self.active_low).collect()
+    }
 }
 
 /// `[levels]`: what reads as a logic level, as fractions of the corner's supply.
@@ -310,6 +331,10 @@ impl Project {
         }
         if !(p.tie.output_current_ua.is_finite() && p.tie.output_current_ua > 0.0) {
             bail!("lucil-project.toml: [tie] output_current_ua must be a positive number");
+        }
+        let h = &p.header;
+        if !(1..=8).contains(&h.bits) || h.stage_code == 0 || h.stage_code >= 1 << h.bits {
+            bail!("lucil-project.toml: [header] needs 1 to 8 bits and 0 < stage_code < 2^bits");
         }
         Ok(p)
     }
@@ -375,12 +400,25 @@ pub enum Gate {
     Block,
     /// A lab: lab text, schematic, Verilog model, rubric; the reference scores full marks.
     Lab,
+    /// The header's DC test: the output current at every code (Lucil specification, section 7).
+    HeaderDc,
 }
 
 impl Gate {
     /// Every gate, in the order the registry's comment lists them.
-    pub const ALL: [Gate; 10] =
-        [Gate::Drc, Gate::Lvs, Gate::Dc, Gate::Sim, Gate::Liberty, Gate::Resim, Gate::VsKit, Gate::KitXor, Gate::Block, Gate::Lab];
+    pub const ALL: [Gate; 11] = [
+        Gate::Drc,
+        Gate::Lvs,
+        Gate::Dc,
+        Gate::Sim,
+        Gate::Liberty,
+        Gate::Resim,
+        Gate::VsKit,
+        Gate::KitXor,
+        Gate::Block,
+        Gate::Lab,
+        Gate::HeaderDc,
+    ];
 
     /// The name the registry writes.
     pub fn name(self) -> &'static str {
@@ -395,6 +433,7 @@ impl Gate {
             Gate::KitXor => "kit_xor",
             Gate::Block => "block",
             Gate::Lab => "lab",
+            Gate::HeaderDc => "header_dc",
         }
     }
 
@@ -402,6 +441,23 @@ impl Gate {
     pub fn from_name(s: &str) -> Option<Gate> {
         Gate::ALL.into_iter().find(|g| g.name() == s)
     }
+}
+
+/// What a cell is, beyond its logic: most cells are plain; the current-starved inverter stage
+/// takes its pull-up's supply on a port of its own (the starved supply), which the header's one
+/// output feeds (the first document, Section III-A, Figs. 9 and 10).
+#[derive(Clone, Copy, Debug, Default, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum CellKind {
+    /// A logic cell whose pull-ups draw from VPWR, or a cell with no logic.
+    #[default]
+    Plain,
+    /// A logic cell whose pfet sources are the starved-supply port: its ports are the inputs,
+    /// the output, the starved supply (the header's output, by name), then the four supplies.
+    Starved,
+    /// The header: pfet branches from VPWR to its one output (the starved supply), each switched
+    /// by one code bit (its inputs, the least significant first). No Liberty function.
+    Header,
 }
 
 /// One row of the registry.
@@ -425,15 +481,30 @@ pub struct CellDef {
     /// The kit counterpart of the Lucil specification, section 10.
     pub kit: String,
     pub gates: Vec<Gate>,
+    /// Plain (the default), starved or header.
+    #[serde(default)]
+    pub kind: CellKind,
+    /// For a cell without a kit counterpart (kit = ""): the Lucil cell it is reported beside in
+    /// the kit comparison, at the same bench and load (empty otherwise).
+    #[serde(default)]
+    pub beside: String,
 }
 
 impl CellDef {
     pub fn has(&self, g: Gate) -> bool {
         self.gates.contains(&g)
     }
-    /// The power and bulk ports: the ports that are neither inputs nor outputs.
+    /// The power and bulk ports: the ports that are neither inputs nor outputs (a starved
+    /// cell's starved-supply port among them).
     pub fn supplies(&self) -> Vec<&str> {
         self.ports.iter().filter(|p| !self.inputs.contains(p) && !self.outputs.contains(p)).map(String::as_str).collect()
+    }
+    /// A starved cell's starved-supply port (the port after its output); None for other kinds.
+    pub fn starved_pin(&self) -> Option<&str> {
+        match self.kind {
+            CellKind::Starved => self.ports.get(self.inputs.len() + self.outputs.len()).map(String::as_str),
+            _ => None,
+        }
     }
 }
 
@@ -462,14 +533,47 @@ impl Registry {
                 bail!("lucil-cells.toml: cell {} given twice", c.name);
             }
             // The supplies: all four for a cell with devices on signals; a cell with no logic
-            // (tap, fillers) may have its rails only, as the kit's tap does.
+            // (tap, fillers) may have its rails only, as the kit's tap does. A starved cell has
+            // the header's output between its own output and the four.
             let logic = !c.function.is_empty();
             let ok = |sup: &[&str]| {
                 let want: Vec<&str> = c.inputs.iter().chain(c.outputs.iter()).map(String::as_str).chain(sup.iter().copied()).collect();
                 c.ports.iter().map(String::as_str).collect::<Vec<_>>() == want
             };
-            if !(ok(&SUPPLIES) || (!logic && ok(&SUPPLIES[..2]))) {
-                bail!("lucil-cells.toml: {}: ports {:?} are not its inputs, outputs and {:?} in that order", c.name, c.ports, SUPPLIES);
+            match c.kind {
+                CellKind::Plain => {
+                    if !(ok(&SUPPLIES) || (!logic && ok(&SUPPLIES[..2]))) {
+                        bail!("lucil-cells.toml: {}: ports {:?} are not its inputs, outputs and {:?} in that order", c.name, c.ports, SUPPLIES);
+                    }
+                }
+                CellKind::Starved => {
+                    let header: Vec<&CellDef> = r.cells.iter().filter(|h| h.kind == CellKind::Header).collect();
+                    let [h] = header.as_slice() else {
+                        bail!("lucil-cells.toml: {}: a starved cell needs one header cell in the registry, not {}", c.name, header.len());
+                    };
+                    let s = h.outputs.first().map(String::as_str).unwrap_or("");
+                    let mut sup = vec![s];
+                    sup.extend(SUPPLIES);
+                    if !ok(&sup) {
+                        bail!("lucil-cells.toml: {}: ports {:?} are not its inputs, outputs, the header's output {s} and {:?} in that order", c.name, c.ports, SUPPLIES);
+                    }
+                    if !logic {
+                        bail!("lucil-cells.toml: {}: a starved cell is a logic cell", c.name);
+                    }
+                }
+                CellKind::Header => {
+                    if !ok(&SUPPLIES) || logic || c.outputs.len() != 1 || c.inputs.is_empty() {
+                        bail!("lucil-cells.toml: {}: a header has code inputs, one output, no function, then {:?}", c.name, SUPPLIES);
+                    }
+                    for g in [Gate::Sim, Gate::Resim, Gate::VsKit, Gate::Dc] {
+                        if c.has(g) {
+                            bail!("lucil-cells.toml: {}: gate {g:?} is not for a header (its DC test is header_dc)", c.name);
+                        }
+                    }
+                }
+            }
+            if c.has(Gate::HeaderDc) && c.kind != CellKind::Header {
+                bail!("lucil-cells.toml: {}: gate header_dc is for the header", c.name);
             }
             if c.sites == 0 {
                 bail!("lucil-cells.toml: {}: zero sites", c.name);
@@ -477,18 +581,29 @@ impl Registry {
             if logic && c.outputs.len() != 1 {
                 bail!("lucil-cells.toml: {}: a logic cell has one output", c.name);
             }
-            if !logic && (!c.outputs.is_empty() || !c.inputs.is_empty()) {
+            let header = c.kind == CellKind::Header;
+            if !logic && !header && (!c.outputs.is_empty() || !c.inputs.is_empty()) {
                 bail!("lucil-cells.toml: {}: a cell with signal pins needs a function", c.name);
             }
             // vs_kit is for every cell with a counterpart: a cell with no logic is compared by
-            // area (it has no devices to measure).
+            // area (it has no devices to measure). The header has devices and pins but no logic:
+            // LVS, its Liberty (pins only) and its lab.
             for g in [Gate::Sim, Gate::Liberty, Gate::Resim, Gate::Lab, Gate::Lvs] {
-                if c.has(g) && !logic {
+                if c.has(g) && !logic && !(header && matches!(g, Gate::Liberty | Gate::Lab | Gate::Lvs)) {
                     bail!("lucil-cells.toml: {}: gate {g:?} needs a logic cell", c.name);
                 }
             }
-            if c.has(Gate::VsKit) && c.kit.trim().is_empty() {
-                bail!("lucil-cells.toml: {}: gate vs_kit needs a kit counterpart", c.name);
+            if c.has(Gate::VsKit) && c.kit.trim().is_empty() && c.beside.is_empty() {
+                bail!("lucil-cells.toml: {}: gate vs_kit needs a kit counterpart, or a Lucil cell to stand beside", c.name);
+            }
+            if !c.beside.is_empty() {
+                if !c.kit.trim().is_empty() {
+                    bail!("lucil-cells.toml: {}: beside is for a cell without a kit counterpart", c.name);
+                }
+                match r.cells.iter().find(|b| b.name == c.beside) {
+                    Some(b) if !b.kit.trim().is_empty() && b.has(Gate::VsKit) => {}
+                    _ => bail!("lucil-cells.toml: {}: beside names {}, which is no cell of the kit comparison", c.name, c.beside),
+                }
             }
             if c.has(Gate::Resim) && c.inputs.is_empty() {
                 bail!("lucil-cells.toml: {}: gate resim needs an arc (a cell with inputs)", c.name);

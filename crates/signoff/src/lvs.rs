@@ -147,6 +147,32 @@ fn merged_line(t: &str) -> bool {
     n.parse::<usize>().is_ok_and(|n| n > 0)
 }
 
+/// netgen's note of a node that reaches no device: `Cell NAME (0|1) disconnected node: NODE`,
+/// as (side, node).
+fn disconnected_line(t: &str) -> Option<(&str, &str)> {
+    let r = t.strip_prefix("Cell ")?;
+    let (head, node) = r.split_once(" disconnected node: ")?;
+    let file = head.rsplit_once('(').map(|(_, f)| f.trim_end_matches(')'))?;
+    matches!(file, "0" | "1").then_some((file, node.trim()))
+}
+
+/// The supply ports that both netlists leave unconnected, by design: a cell may have a rail that
+/// reaches none of its devices (the header has no nfet, so VGND and VNB pass it by; the starved
+/// stage's pfets draw from VSTARVE, so VPWR passes it by). Such a node is no finding when it is one
+/// of the four supplies and netgen reports it on both sides; on one side only, or any other node,
+/// it is.
+fn both_sides_disconnected_supplies(report: &str) -> Vec<String> {
+    let notes: Vec<(&str, &str)> = report.lines().filter_map(|l| disconnected_line(l.trim())).collect();
+    let mut out: Vec<String> = Vec::new();
+    for (_, node) in &notes {
+        let both = notes.iter().any(|(f, n)| *f == "0" && n == node) && notes.iter().any(|(f, n)| *f == "1" && n == node);
+        if both && lucil_geom::spec::SUPPLIES.contains(node) && !out.iter().any(|o| o == node) {
+            out.push(node.to_string());
+        }
+    }
+    out
+}
+
 /// Judge one netgen run of cell `top` (on both sides) from its log (standard output) and its
 /// report file. The last compared circuit must be `top` on both sides, every compared circuit
 /// must match uniquely, and every pin table must be followed by "Cell pin lists are equivalent.".
@@ -188,6 +214,7 @@ pub fn judge(what: &str, top: &str, log: &str, report: &str, report_path: &Path)
         faults.push("netgen compared no devices".into());
     }
     // The report: every line outside the tables must be a known clean line.
+    let unconnected = both_sides_disconnected_supplies(report);
     let mut finals = Vec::new();
     let mut in_table = false;
     let mut tables = 0;
@@ -231,6 +258,11 @@ pub fn judge(what: &str, top: &str, log: &str, report: &str, report_path: &Path)
             _ if t.starts_with("Final result:") => finals.push(t.to_string()),
             _ if t.starts_with("Device classes ") && t.ends_with(" are equivalent.") => {}
             _ if merged_line(t) => {}
+            _ if disconnected_line(t).is_some_and(|(_, n)| unconnected.iter().any(|u| u == n)) => {}
+            // netgen's notes that devices of equal connections (the header's branches, whose
+            // gates are distinct pins) were told apart by their W and then by pin name; the pin
+            // table that follows must still be equivalent, and the wrapper compares by position.
+            "Resolving symmetries by property value." | "Resolving symmetries by pin name." => {}
             _ if t.starts_with("Circuit 1 cell sky130_fd_pr__") && t.ends_with(" are black boxes.") => {}
             _ if t.starts_with("Warning: Equate pins:  cell sky130_fd_pr__") && t.ends_with(" is a placeholder, treated as a black box.") => {}
             _ => faults.push(format!("report: {t}")),
@@ -288,6 +320,7 @@ pub fn findings(report: &str) -> Vec<String> {
         Props,
     }
     let mut out: Vec<String> = Vec::new();
+    let unconnected = both_sides_disconnected_supplies(report);
     let mut sec = Sec::Other;
     let mut prop_dev: Option<(String, String)> = None;
     let push = |f: String, out: &mut Vec<String>| {
@@ -328,7 +361,9 @@ pub fn findings(report: &str) -> Vec<String> {
         if let Some(r) = t.strip_prefix("Cell ") {
             if let Some((head, node)) = r.split_once(" disconnected node: ") {
                 let file = head.rsplit_once('(').map(|(_, f)| f.trim_end_matches(')')).unwrap_or("");
-                push(format!("{} node {} connects to nothing", side(file), node.trim()), &mut out);
+                if !unconnected.iter().any(|u| u == node.trim()) {
+                    push(format!("{} node {} connects to nothing", side(file), node.trim()), &mut out);
+                }
                 continue;
             }
         }
@@ -649,6 +684,26 @@ mod tests {
         // Both sides empty: netgen "matches" two empty circuits.
         let log = LOG_OK.replace("2 devices, Circuit 2 contains 2 devices", "0 devices, Circuit 2 contains 0 devices");
         assert!(!judge("t", "inv_x1", &log, REP_OK, Path::new("r")).pass());
+    }
+
+    /// A supply that reaches no device on both sides (the header's VGND, the starved stage's
+    /// VPWR) is no fault; on one side only, or a signal node on both, or a wrong side number, is.
+    #[test]
+    fn a_supply_unconnected_on_both_sides_passes_and_nothing_near_it() {
+        let note = |n: &str, f: &str| format!("Cell inv_x1 ({f}) disconnected node: {n}\n");
+        let with = |notes: &str| REP_OK.replace("\nSubcircuit pins:", &format!("\n{notes}Subcircuit pins:"));
+        let rep = with(&(note("VGND", "0") + &note("VGND", "1") + &note("VNB", "0") + &note("VNB", "1")));
+        let v = judge("t", "inv_x1", LOG_OK, &rep, Path::new("r"));
+        assert!(v.pass(), "{:?}", v.faults);
+        assert!(findings(&rep).is_empty(), "{:?}", findings(&rep));
+        let sym = REP_OK.replace("Netlists match uniquely.", "Resolving symmetries by property value.\nResolving symmetries by pin name.\nNetlists match uniquely.");
+        assert!(judge("t", "inv_x1", LOG_OK, &sym, Path::new("r")).pass());
+        assert!(!judge("t", "inv_x1", LOG_OK, &sym.replace("by pin name.", "by pin names."), Path::new("r")).pass());
+        for bad in [note("VGND", "0"), note("VGND", "1"), note("A", "0") + &note("A", "1"), note("VGND", "0") + &note("VGND", "2"), note("VGND", "0") + &note("VNB", "1")] {
+            let rep = with(&bad);
+            assert!(!judge("t", "inv_x1", LOG_OK, &rep, Path::new("r")).pass(), "{bad}");
+            assert!(!findings(&rep).is_empty(), "{bad}");
+        }
     }
 
     /// netgen's merge note of fingers is known; anything else in its place is not.
