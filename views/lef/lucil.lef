@@ -624,7 +624,7 @@ MACRO csinv_p1
         END
     END Y
     PIN VSTARVE
-        DIRECTION INOUT ;
+        DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
             LAYER li1 ;
@@ -696,7 +696,7 @@ MACRO csinv_p7
         END
     END Y
     PIN VSTARVE
-        DIRECTION INOUT ;
+        DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
             LAYER li1 ;

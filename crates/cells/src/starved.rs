@@ -135,7 +135,7 @@ pub fn csinv(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let s_name = def.starved_pin().unwrap();
     c.add_pin(a_name, PinDir::Input, PinUse::Signal, Layer::Li1, vec![a]);
     c.add_pin(y_name, PinDir::Output, PinUse::Signal, Layer::Li1, y_rects);
-    c.add_pin(s_name, PinDir::Inout, PinUse::Signal, Layer::Li1, vs);
+    c.add_pin(s_name, PinDir::Input, PinUse::Signal, Layer::Li1, vs);
     bulk_pins(&mut c, t);
     Ok(c)
 }
