@@ -1,15 +1,24 @@
-// lucil_block: the library block (issue 6, item 7), written by hand. It places every row cell
-// of the registry that is built: the logic cells below; the tie cells, which OpenROAD's
-// insert_tiecells puts on the constant inputs (1'b0, 1'b1); the taps and the fillers, which
-// pnr.tcl adds. Power nets are connected there too.
+// lucil_block: the library block (issue 6, item 7; issue 7, item 7), written by hand. It places
+// every row cell of the registry with the block gate: the logic cells below; the tie cells,
+// which OpenROAD's insert_tiecells puts on the constant inputs (1'b0, 1'b1); the taps and the
+// fillers, which pnr.tcl adds. The supply and bulk pins (VPWR, VGND, VPB, VNB) are connected
+// there too; the starved supply is not one of them.
 //   a -> y   a chain that tapers up and down: inv_x1, inv_x2, inv_x4, buf_x2, inv_x4, inv_x2,
 //            buf_x2, inv_x1 (six inverters, an even count, so y follows a)
 //   hi, lo   constant outputs: an inverter whose input is tied low drives hi, one whose input
 //            is tied high drives lo
-module lucil_block (a, y, hi, lo);
-  input a;
-  output y, hi, lo;
+//   sa -> sy an open chain of the current-starved stages, odd and even in turn: csinv_p1,
+//            csinv_p7, csinv_p1, csinv_p7, then inv_x1, which restores the full swing (five
+//            inversions, so sy = !sa). Every stage's pfets are fed by the header h0 through
+//            the net vstarve, a signal net of its own that nothing else touches.
+//   h0       the header, its code pins tied to the stated code of spec/lucil-project.toml
+//            ([header] stage_code = 1, active low): C0_B low (branch 0 on), C1_B and C2_B high
+//            (branches 1 and 2 off)
+module lucil_block (a, y, hi, lo, sa, sy);
+  input a, sa;
+  output y, hi, lo, sy;
   wire n1, n2, n3, n4, n5, n6, n7;
+  wire m1, m2, m3, m4, vstarve;
   inv_x1 u0 (.A(a), .Y(n1));
   inv_x2 u1 (.A(n1), .Y(n2));
   inv_x4 u2 (.A(n2), .Y(n3));
@@ -20,4 +29,10 @@ module lucil_block (a, y, hi, lo);
   inv_x1 u7 (.A(n7), .Y(y));
   inv_x1 c0 (.A(1'b0), .Y(hi));
   inv_x1 c1 (.A(1'b1), .Y(lo));
+  header h0 (.C0_B(1'b0), .C1_B(1'b1), .C2_B(1'b1), .VSTARVE(vstarve));
+  csinv_p1 s1 (.A(sa), .Y(m1), .VSTARVE(vstarve));
+  csinv_p7 s2 (.A(m1), .Y(m2), .VSTARVE(vstarve));
+  csinv_p1 s3 (.A(m2), .Y(m3), .VSTARVE(vstarve));
+  csinv_p7 s4 (.A(m3), .Y(m4), .VSTARVE(vstarve));
+  inv_x1 r0 (.A(m4), .Y(sy));
 endmodule

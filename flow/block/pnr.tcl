@@ -75,19 +75,26 @@ foreach value {1 0} {
 }
 
 # ---- ports: a on the left edge, y on the right edge, on met3 at the middle row's height; the
-# constant outputs hi and lo on the right edge, four met3 tracks above and below y.
+# constant outputs hi and lo on the right edge, four met3 tracks above and below y; the starved
+# chain's input sa on the left edge and its output sy on the right edge, eight tracks below a
+# and y.
 set pin_y [expr {0.34 + 0.68 * round(($die_ury / 2.0 - 0.34) / 0.68)}]
 set pin_right [expr {$die_urx - 0.5}]
 place_pin -pin_name a -layer met3 -location [list 0.5 $pin_y] -pin_size {1.0 0.3} -force_to_die_boundary
 place_pin -pin_name y -layer met3 -location [list $pin_right $pin_y] -pin_size {1.0 0.3} -force_to_die_boundary
 place_pin -pin_name hi -layer met3 -location [list $pin_right [expr {$pin_y + 4 * 0.68}]] -pin_size {1.0 0.3} -force_to_die_boundary
 place_pin -pin_name lo -layer met3 -location [list $pin_right [expr {$pin_y - 4 * 0.68}]] -pin_size {1.0 0.3} -force_to_die_boundary
+place_pin -pin_name sa -layer met3 -location [list 0.5 [expr {$pin_y - 8 * 0.68}]] -pin_size {1.0 0.3} -force_to_die_boundary
+place_pin -pin_name sy -layer met3 -location [list $pin_right [expr {$pin_y - 8 * 0.68}]] -pin_size {1.0 0.3} -force_to_die_boundary
 
 # ---- taps
 tapcell -distance $tap_distance -tapcell_master [block_tap $cells]
 
 # ---- power: met1 rails on every row edge (0.40 wide, as the cells' rails), strapped by met2
-# columns that join every VPWR rail and every VGND rail; block pins on the met2 straps.
+# columns that join every VPWR rail and every VGND rail; block pins on the met2 straps. Only the
+# supply and bulk pins are joined here, by name: the stages' starved supply (their VSTARVE pins
+# and the header's, USE SIGNAL in the LEF) stays the signal net of the Verilog and is routed as
+# one.
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground

@@ -29,7 +29,12 @@ foreach c $block_corners {
 set netlist $run/lucil_block_routed.v
 if {![file exists $netlist]} { error "sta.tcl: routed netlist $netlist missing" }
 read_verilog $netlist
-link_design lucil_block
+# Every instance links to a Liberty cell: with -no_black_boxes a cell that no Liberty holds
+# leaves the design unlinked (link_design returns 0, as run here), which stops the script; a
+# cell missing from one corner's Liberty alone stops it too (OpenSTA's error 1112).
+if {![link_design -no_black_boxes lucil_block]} {
+  error "sta.tcl: $netlist does not link: a cell of it is in no Liberty of $::env(BLOCK_LIB_DIR)"
+}
 foreach c $block_corners {
   lassign $c name rc checks
   set spef $run/lucil_block_$rc.spef

@@ -5,7 +5,9 @@
 //!
 //! `lucil block taps DEF --cells DIR [--project FILE]`   tap spacing and row closure
 //! `lucil block sta REPORT [--spec FILE]`                timing at the specification's corners
-//! `lucil block netlist VERILOG --cell-spice FILE... --out FILE`   reference SPICE for LVS
+//! `lucil block netlist VERILOG --cell-spice FILE... --out FILE`   reference SPICE for LVS, after
+//!                                                       the starved supply and the header's code
+//!                                                       of the Verilog are judged (exit 1 on a fault)
 //! `lucil block corners [--spec FILE]`                   the corner listing the flow's Tcl reads
 //! `lucil block constraints --corners LISTING [--sta-tcl FILE] [--spec FILE]`   flow SDC,
 //!                                                       derates, limits, corners against the spec
@@ -146,7 +148,14 @@ pub fn cli(a: &[String]) -> Result<i32> {
                 .iter()
                 .map(|p| Ok((p.clone(), read(p)?)))
                 .collect::<Result<_>>()?;
-            let ties = netlist::registry_ties(lucil_geom::spec::Registry::builtin())?;
+            let reg = lucil_geom::spec::Registry::builtin();
+            let f = netlist::starved_supply_faults(&m, reg, &lucil_geom::spec::Project::builtin().header);
+            if !f.is_empty() {
+                let mut t: String = f.iter().map(|e| format!("FAULT {e}\n")).collect();
+                t.push_str("netlist: FAIL (the starved supply or the header's code)\n");
+                return verdict(t, false);
+            }
+            let ties = netlist::registry_ties(reg)?;
             let s = netlist::to_spice(&m, &cells, &ties)?;
             std::fs::write(x.one("out")?, s)?;
             println!(

@@ -13,6 +13,10 @@
 //! (`Ties`, from the registry's block cells): one tie instance for each constant that the
 //! Verilog uses, driving every pin tied to it, as OpenROAD's `insert_tiecells` places them in
 //! pnr.tcl (one a constant net). A constant with no tie cell is an error.
+//!
+//! The starved supply (the header's output and the starved cells' starved-supply pins, USE
+//! SIGNAL in the LEF) is a net of the Verilog like any signal, never one of the power nets above;
+//! `starved_supply_faults` judges it, and the header's code inputs, before the netlist is written.
 
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
@@ -85,6 +89,80 @@ pub fn registry_ties(reg: &lucil_geom::spec::Registry) -> Result<Ties> {
         }
     }
     Ok(t)
+}
+
+/// The starved supply of the block's Verilog, judged against the registry's kinds and the
+/// stated code (`[header]` of spec/lucil-project.toml). Returns what is wrong, empty when:
+/// - each header instance (kind header) ties its code inputs, least significant first, to the
+///   constants of `HeaderChoice::bit_levels(stage_code)` (1'b1 for a high bit, 1'b0 for a low
+///   one), and drives a net of its own from its one output: a wire of the Verilog, no port;
+/// - each starved instance (kind starved) has its starved-supply pin on a header's output net;
+/// - a header's output net reaches only that output and starved-supply pins, at least one.
+///
+/// A cell the registry does not hold is not judged here (`to_spice` refuses it).
+pub fn starved_supply_faults(m: &Module, reg: &lucil_geom::spec::Registry, code: &lucil_geom::spec::HeaderChoice) -> Vec<String> {
+    use lucil_geom::spec::CellKind;
+    let mut faults = Vec::new();
+    let kind = |c: &str| reg.cells.iter().find(|d| d.name == c);
+    let want: Vec<&str> = code.bit_levels(code.stage_code).iter().map(|&h| if h { "1'b1" } else { "1'b0" }).collect();
+    // header output nets: net -> header instance
+    let mut supplies: BTreeMap<&str, &str> = BTreeMap::new();
+    for i in &m.instances {
+        let Some(d) = kind(&i.cell) else { continue };
+        if d.kind != CellKind::Header {
+            continue;
+        }
+        if d.inputs.len() != want.len() {
+            faults.push(format!("{}: header {} has {} code inputs, [header] bits = {}", i.name, d.name, d.inputs.len(), want.len()));
+        }
+        for (pin, w) in d.inputs.iter().zip(&want) {
+            match i.pins.iter().find(|(p, _)| p == pin) {
+                Some((_, n)) if n == w => {}
+                Some((_, n)) => faults.push(format!("{}.{pin} is on {n}, the stated code {} wants {w}", i.name, code.stage_code)),
+                None => faults.push(format!("{}.{pin} is not connected, the stated code {} wants {w}", i.name, code.stage_code)),
+            }
+        }
+        let [out] = d.outputs.as_slice() else {
+            faults.push(format!("{}: header {} has {} outputs, not one", i.name, d.name, d.outputs.len()));
+            continue;
+        };
+        match i.pins.iter().find(|(p, _)| p == out) {
+            None => faults.push(format!("{}.{out} (the starved supply) is not connected", i.name)),
+            Some((_, n)) if constant(n).is_some() || m.ports.contains(n) => {
+                faults.push(format!("{}.{out} (the starved supply) is on {n}, not a net of its own", i.name))
+            }
+            Some((_, n)) => {
+                if let Some(other) = supplies.insert(n, &i.name) {
+                    faults.push(format!("{n} is driven by two headers, {other} and {}", i.name));
+                }
+            }
+        }
+    }
+    let mut fed: BTreeMap<&str, usize> = BTreeMap::new();
+    for i in &m.instances {
+        let d = kind(&i.cell);
+        let starved = d.and_then(|d| d.starved_pin());
+        if let Some(sp) = starved {
+            match i.pins.iter().find(|(p, _)| p == sp) {
+                Some((_, n)) if supplies.contains_key(n.as_str()) => *fed.entry(n).or_default() += 1,
+                Some((_, n)) => faults.push(format!("{}.{sp} (starved supply of {}) is on {n}, no header's output", i.name, i.cell)),
+                None => faults.push(format!("{}.{sp} (starved supply of {}) is not connected", i.name, i.cell)),
+            }
+        }
+        for (p, n) in &i.pins {
+            let Some(h) = supplies.get(n.as_str()) else { continue };
+            let own_output = d.is_some_and(|d| d.kind == CellKind::Header && d.outputs.contains(p)) && *h == i.name;
+            if !own_output && starved != Some(p.as_str()) {
+                faults.push(format!("{}.{p} is on the starved supply {n} of {h}: only the header's output and starved-supply pins may be", i.name));
+            }
+        }
+    }
+    for (n, h) in &supplies {
+        if !fed.contains_key(n) {
+            faults.push(format!("the starved supply {n} of {h} feeds no starved cell"));
+        }
+    }
+    faults
 }
 
 fn ident(s: &str) -> Result<String> {

@@ -2,7 +2,9 @@
 //! tap check on its DEF, the Magic merge, then the cells' sign-off gates on the merged GDS as
 //! `make block-drc` and `make block-lvs` run them: Magic DRC (`lucil_signoff::drc::magic`) and
 //! LVS by cell against the reference netlist that `lucil block netlist` writes
-//! (`lucil_signoff::lvs::lvs`). The tap gate on the routed DEF with one tap taken out must fail.
+//! (`lucil_signoff::lvs::lvs`). The tap gate on the routed DEF with one tap taken out must fail;
+//! so must LVS against a reference with the constants exchanged, and against one whose starved
+//! supply is on VPWR.
 //! Then a damaged copy: one logic cell of the routed DEF moved 0.05 um to the right, merged and
 //! checked again: the DRC gate must fail.
 //! The tools are required: one that cannot be started fails the test.
@@ -166,6 +168,26 @@ fn the_block_routes_with_taps_in_reach_and_a_moved_cell_fails_drc() {
     let bad = lucil_signoff::lvs::lvs(&gds, &sref, "lucil_block", &ports, &run.join("lvs_swapped")).unwrap();
     assert!(bad.problem.is_none(), "{}", bad.text());
     assert!(bad.cell_level.as_ref().is_some_and(|v| !v.pass()), "constants exchanged in the reference passed LVS: {}", bad.text());
+    // A reference whose starved supply is the power net (every stage's VSTARVE and the
+    // header's output on VPWR, as a global connection of the starved pins would make the
+    // layout) fails: the LVS keeps the starved supply a net of its own.
+    let good_ref = std::fs::read_to_string(reference(&run)).unwrap();
+    let starved: Vec<&str> = m.instances.iter().filter_map(|i| {
+        let d = lucil_geom::spec::Registry::builtin().cell(&i.cell).ok()?;
+        let pin = d.starved_pin()?;
+        i.pins.iter().find(|(p, _)| p == pin).map(|(_, n)| n.as_str())
+    }).collect();
+    assert!(!starved.is_empty(), "the block's Verilog feeds no starved cell");
+    let net = starved[0];
+    let on_vpwr: String = good_ref.lines().map(|l| {
+        if l.starts_with('X') { l.split(' ').map(|w| if w == net { "VPWR" } else { w }).collect::<Vec<_>>().join(" ") } else { l.to_string() }
+    }).collect::<Vec<_>>().join("\n") + "\n";
+    assert_ne!(on_vpwr, good_ref);
+    let vref = run.join("lucil_block_ref_starved_on_vpwr.spice");
+    std::fs::write(&vref, on_vpwr).unwrap();
+    let bad = lucil_signoff::lvs::lvs(&gds, &vref, "lucil_block", &ports, &run.join("lvs_starved")).unwrap();
+    assert!(bad.problem.is_none(), "{}", bad.text());
+    assert!(bad.cell_level.as_ref().is_some_and(|v| !v.pass()), "the starved supply on VPWR in the reference passed LVS: {}", bad.text());
     // By cell: the extracted block instantiates each layout cell as often as it is placed, and
     // each cell extracts with its schematic's device count.
     let x = std::fs::read_to_string(run.join("lvs/extract_lvs/lucil_block.spice")).unwrap();

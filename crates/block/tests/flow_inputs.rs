@@ -414,3 +414,55 @@ fn the_lvs_ports_are_the_verilog_ports_then_the_power_nets() {
     want.extend(["VPWR", "VGND"]);
     assert_eq!(ports, want);
 }
+
+/// OpenSTA links every instance of the routed netlist to a Liberty cell at every corner: a cell
+/// that no corner's Liberty holds stops it (no black box), and so does a cell missing from one
+/// corner's Liberty alone (here the last corner's), before any SPEF is read.
+#[test]
+fn sta_stops_on_a_cell_without_liberty() {
+    let corners = lucil_block::corners::of_spec(lucil_geom::spec::Spec::builtin());
+    let last = corners.last().unwrap().liberty();
+    // OpenSTA names the cell of the first corner's library that the last corner lacks
+    let first_cell = format!("{}/inv_x2", corners[0].liberty().trim_end_matches(".lib"));
+    // (tag, cell of the second instance, Liberty file that loses inv_x2, what the log says)
+    let cases = [
+        ("no-liberty", "nocell", None, "does not link"),
+        ("one-corner", "inv_x2", Some(last.clone()), first_cell.as_str()),
+        ("every-corner", "inv_x2", None, ""),
+    ];
+    for (tag, cell, cut, want) in cases {
+        let d = empty_dir(&format!("sta-link-{tag}"));
+        for c in &corners {
+            let f = c.liberty();
+            let mut t = std::fs::read_to_string(root().join("views/lib").join(&f)).unwrap();
+            if cut.as_deref() == Some(f.as_str()) {
+                let i = t.find("    cell (\"inv_x2\") {").unwrap();
+                let j = i + 1 + t[i + 1..].find("    cell (\"").unwrap();
+                t.replace_range(i..j, "");
+                assert!(!t.contains("cell (\"inv_x2\")"));
+            }
+            std::fs::write(d.join(&f), t).unwrap();
+        }
+        std::fs::write(
+            d.join("lucil_block_routed.v"),
+            format!("module lucil_block (a, y);\n input a;\n output y;\n wire n1;\n inv_x1 u0 (.A(a), .Y(n1));\n {cell} u1 (.A(n1), .Y(y));\nendmodule\n"),
+        )
+        .unwrap();
+        let (ok, out) = run(Command::new("sta")
+            .args(["-no_init", "-exit"])
+            .arg(root().join("flow/block/sta.tcl"))
+            .env("BLOCK_CORNERS", corner_listing(&d))
+            .env("BLOCK_LIB_DIR", &d)
+            .env("BLOCK_PNR", &d)
+            .env("BLOCK_OUT", &d)
+            .stdin(std::process::Stdio::null()));
+        if want.is_empty() {
+            // every corner holds both cells: the link passes and the script goes on to the
+            // SPEF, which this folder lacks
+            assert!(!ok && out.contains("SPEF") && out.contains("missing"), "{tag}: {out}");
+        } else {
+            assert!(!ok && out.contains(want) && !out.contains("SPEF"), "{tag}: {out}");
+        }
+        assert!(!d.join("sta.rpt").exists(), "{tag}");
+    }
+}
