@@ -6,7 +6,8 @@
 #   make block-taps   tap spacing and row closure on the routed DEF ($(BLOCK_RUN)/taps)
 #   make block-sta    OpenSTA at every corner of the specification ($(BLOCK_RUN)/sta): setup and
 #                     hold at tt_027C_1v80 (nom RC) and ss_125C_1v60 (max), hold at ff_n40C_1v95
-#                     (min), each with its corner's Liberty; and the flow's SDC, derates, limits
+#                     (min), each with its corner's Liberty, every instance linked to a Liberty
+#                     cell (no black box); and the flow's SDC, derates, limits
 #                     and corner-RC pairs against spec/lucil-spec.toml
 # The corners come from the specification through the listing $(BLOCK_CORNERS) that `lucil block
 # corners` writes; the block's Tcl reads it (flow/block/corners.tcl).
@@ -16,7 +17,9 @@
 #   make block-lvs    the cells' LVS gate on the merged GDS: `lucil lvs` against the block's
 #                     reference netlist (`lucil block netlist` of the Verilog with the labs'
 #                     schematics of the block's cells that have one; a cell the netlist uses
-#                     without one stops it, a constant input becoming the registry's tie cell);
+#                     without one stops it, a constant input becoming the registry's tie cell;
+#                     a header's code other than the stated one, or a starved supply that is
+#                     not a net of its own from a header to starved-supply pins, stops it too);
 #                     Magic extracts the block by cell and netgen (the kit's set-up) matches each
 #                     cell and then the block, by name and through the positional wrapper
 #   make block-check  all of the above

@@ -1,25 +1,34 @@
-# The library block (issue 6, item 7)
+# The library block (issue 6, item 7; issue 7, item 7)
 
 The block places every row cell of the registry with the `block` gate (`spec/lucil-cells.toml`):
 the logic of `flow/block/lucil_block.v`, written by hand (a chain from input `a` to output `y`
 of inv_x1, inv_x2, inv_x4, buf_x2, inv_x4, inv_x2, buf_x2, inv_x1; two inv_x1 whose inputs are
-the constants 0 and 1, driving the outputs `hi` and `lo`); the tie cells, which OpenROAD's
-`insert_tiecells` puts on those constants (the registry's cells with no input and the function
-"1" or "0", taken from the listing `cells.txt`); `tap` by `tapcell`; and `fill4`, `fill2`,
-`fill1` by OpenROAD's `filler_placement`, widest first. Placed and routed by OpenROAD 26Q2 on
-`lucil7t` rows (`flow/block/pnr.tcl`). Gates in `flow/block.mk`: tap spacing, the use of every
-block cell, and timing judged by `lucil block ...` (`crates/block`); DRC and LVS of the merged
-GDS by the cells' sign-off gates `lucil drc both` and `lucil lvs` (`crates/signoff`).
+the constants 0 and 1, driving the outputs `hi` and `lo`; the header `h0` with its code pins
+tied to the stated code; an open chain from input `sa` to output `sy` of csinv_p1, csinv_p7,
+csinv_p1, csinv_p7 and an inv_x1 that restores the full swing, every stage's `VSTARVE` on the
+header's output, the net `vstarve`); the tie cells, which OpenROAD's `insert_tiecells` puts on
+those constants (the registry's cells with no input and the function "1" or "0", taken from the
+listing `cells.txt`); `tap` by `tapcell`; and `fill4`, `fill2`, `fill1` by OpenROAD's
+`filler_placement`, widest first. Placed and routed by OpenROAD 26Q2 on `lucil7t` rows
+(`flow/block/pnr.tcl`). Gates in `flow/block.mk`: tap spacing, the use of every block cell, the
+starved supply and the header's code in the Verilog, and timing, judged by `lucil block ...`
+(`crates/block`); DRC and LVS of the merged GDS by the cells' sign-off gates `lucil drc both`
+and `lucil lvs` (`crates/signoff`).
 
-Every figure below comes from one run on 2026-12-17 (13:24 UTC) of
+Every figure below comes from one run on 2026-12-17 (16:06 UTC) on branch h-block at bd140cb:
 
-    make -O -j8 stage-views stage-signoff stage-char stage-block
+    make JOBS=2 BLOCK_LIB_DIR=build/provisional_lib block-taps block-sta block-drc block-lvs
 
-(the block's part: `block-taps block-sta block-drc block-lvs`, JOBS = 8, the machine's cores) on
-the integration of this issue's branches at 9facb3d, with the committed views: `views/lib`
-from `make char-update` on the RC extractions (every cell, tie cells included, at all three
-corners) and the labs' hand-written schematics (`labs/*/CELL.spice`, the tie cells' among them).
-The block stage took 36 s of wall time here, building the cells into the run folder.
+from an empty `build/block` (the cells built into `build/cells` by the same make), 11.5 s of
+wall time. `BLOCK_LIB_DIR` named a provisional Liberty folder, not `views/lib`: the committed
+`views/lib` holds no cell for csinv_p1, csinv_p7 or header yet (their characterisation is
+another branch's), and `make block-sta` on it stops, as it must (see Timing). The provisional
+files are each corner's committed `views/lib` file with three cells added by a script in the
+build folder (neither committed): csinv_p1 and csinv_p7 with inv_x1's tables of that corner and
+an input pin `VSTARVE` with no arc, header with its three code inputs and an output `VSTARVE`
+with no function and no arc. The stages' delays in the timing below are therefore inv_x1's, not
+theirs. Place and route, the tap check, DRC and LVS do not read those tables (place and route
+reads the first corner's Liberty for the tie cells' functions).
 
 ## Floorplan and cells
 | item | value |
@@ -27,35 +36,49 @@ The block stage took 36 s of wall time here, building the cells into the run fol
 | die | 78.20 x 19.04 um = 1488.9 um2 (0,0 to 170 sites x 8 rows) |
 | core | 69.00 x 9.52 um = 656.9 um2, corners (4.60, 4.76) and (73.60, 14.28) |
 | rows | 4 rows of 150 `lucil7t` sites, alternate rows FS |
-| ports | `a` on the left edge; `y`, and `hi` and `lo` four met3 tracks above and below it, on the right edge (met3) |
+| ports | `a` on the left edge; `y`, and `hi` and `lo` four met3 tracks above and below it, on the right edge; `sa` on the left and `sy` on the right edge, eight tracks below `a` and `y` (met3) |
 | tracks | li1 x 0.23/0.46, y 0.17/0.34; met1 0.17/0.34; met2 0.23/0.46; met3 0.34/0.68 |
-| power | met1 rails 0.40 um on every row edge (`-followpins`), met2 straps 0.48 um at 13.80 um pitch joining them, block pins on the straps |
+| power | met1 rails 0.40 um on every row edge (`-followpins`), met2 straps 0.48 um at 13.80 um pitch joining them, block pins on the straps; `add_global_connection` joins the pins VPWR and VPB to VPWR, VGND and VNB to VGND, by name, and no other |
+| starved supply | `vstarve`, a signal net (`USE SIGNAL` in the DEF's NETS) from `h0/VSTARVE` to the four stages' `VSTARVE`, routed as the other signals |
 | routing | signals on met1 to met3 (`set_routing_layers -signal met1-met3`); `detailed_route`: 0 violations; `check_power_grid`: VPWR and VGND connected (PSM-0040) |
-| OpenROAD threads | `JOBS` (8 in this run, the machine's cores). The placement was the same with 1, 2 and 8 threads in a trial run (identical DEF components). |
+| OpenROAD threads | `JOBS` (2 in this run). An earlier run on 9facb3d found the placement the same with 1, 2 and 8 threads (identical DEF components); that was not rerun here. |
 
 Cells per master, from `lucil block taps` on the routed DEF (`make block-taps`):
 
 | master | sites | count | placed by |
 |---|---|---|---|
-| `inv_x1` | 3 | 4 | the Verilog (u0, u7, c0, c1) |
+| `inv_x1` | 3 | 5 | the Verilog (u0, u7, c0, c1, r0) |
 | `inv_x2` | 3 | 2 | the Verilog |
 | `inv_x4` | 5 | 2 | the Verilog |
 | `buf_x2` | 5 | 2 | the Verilog |
-| `tiehi` | 3 | 1 | `insert_tiecells` (IFP-0030: 1, for the constant 1) |
-| `tielo` | 3 | 1 | `insert_tiecells` (IFP-0030: 1, for the constant 0) |
+| `header` | 13 | 1 | the Verilog (h0) |
+| `csinv_p1` | 3 | 2 | the Verilog (s1, s3) |
+| `csinv_p7` | 3 | 2 | the Verilog (s2, s4) |
+| `tiehi` | 3 | 1 | `insert_tiecells` (IFP-0030: 1, for the constant 1: c1's A, h0's C1_B and C2_B) |
+| `tielo` | 3 | 1 | `insert_tiecells` (IFP-0030: 1, for the constant 0: c0's A, h0's C0_B) |
 | `tap` | 1 | 30 | `tapcell` (TAP-0005) |
-| `fill4` | 4 | 117 | `filler_placement` |
-| `fill2` | 2 | 15 | `filler_placement` |
+| `fill4` | 4 | 109 | `filler_placement` |
+| `fill2` | 2 | 17 | `filler_placement` |
 | `fill1` | 1 | 28 | `filler_placement` |
 
-Logic and tie cells: 44 sites, 20.24 x 2.38 = 48.17 um2 (7.3 % of the core); with the taps and
-fillers the four rows' 600 sites are covered. OpenROAD's `insert_tiecells` puts one tie cell on
-each constant net, however many inputs it feeds; `lucil block netlist` builds the LVS reference
-the same way (one tie instance a constant used), so a tool that placed them otherwise would fail
-LVS. Every block cell must appear on the routed DEF: `lucil block taps` reports "the block uses
-no X" for one that does not, and `crates/lucil/tests/registry.rs` checks before any tool runs
-that the Verilog places every block cell with inputs and ties an input to each tie cell's
-constant.
+Logic, header and tie cells: 72 sites, 33.12 x 2.38 = 78.83 um2 (12.0 % of the core); with the
+taps and fillers the four rows' 600 sites are covered. OpenROAD's `insert_tiecells` puts one tie
+cell on each constant net, however many inputs it feeds; `lucil block netlist` builds the LVS
+reference the same way (one tie instance a constant used), so a tool that placed them otherwise
+would fail LVS. Every block cell must appear on the routed DEF: `lucil block taps` reports "the
+block uses no X" for one that does not, and `crates/lucil/tests/registry.rs` checks before any
+tool runs that the Verilog places every block cell with inputs and ties an input to each tie
+cell's constant.
+
+The header's code and the starved supply are judged on the Verilog by `lucil block netlist`
+(`make block-lvs`) before it writes the LVS reference, from the registry's kinds and
+`[header]` of spec/lucil-project.toml: each header's code inputs, least significant first, on
+the constants of the stated code (stage_code = 1, active low: C0_B on 1'b0, C1_B and C2_B on
+1'b1); its output on a wire of its own, no port; every starved cell's starved-supply pin on a
+header's output; nothing else on that net. `crates/block/tests/starved_supply.rs` plants, on
+copies of the Verilog, the code one step below and one step above the stated code, a code pin
+on a signal net, one stage fed from another net, a plain pin on the starved supply, the starved
+supply as a port, and no header: each fails.
 
 ## Tap spacing
 What the check means (spec/lucil-project.toml, [tap]): in each row on its own, neighbouring
@@ -86,20 +109,38 @@ nom, ss with max, ff with min), one SPEF each from `extract_parasitics` on the r
 each corner's Liberty is read with its RC corner's SPEF. `lucil block constraints` compared
 these with spec/lucil-spec.toml: equal.
 
+Liberty: each corner's provisional file (see the top of this report), in place of
+`views/lib/lucil_CORNER.lib`.
+
 | corner | RC | Liberty | setup slack (ns) | hold slack (ns) | limit violators |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | nom | `lucil_tt_027C_1v80.lib` | 5.4728 | 4.4480 | 0 |
-| ss_125C_1v60 | max | `lucil_ss_125C_1v60.lib` | 5.2612 | 4.6361 | 0 |
-| ff_n40C_1v95 | min | `lucil_ff_n40C_1v95.lib` | not judged (hold corner) | 4.3373 | 0 |
+| tt_027C_1v80 | nom | `lucil_tt_027C_1v80.lib` (provisional) | 5.4803 | 4.2566 | 0 |
+| ss_125C_1v60 | max | `lucil_ss_125C_1v60.lib` (provisional) | 5.2736 | 4.3753 | 0 |
+| ff_n40C_1v95 | min | `lucil_ff_n40C_1v95.lib` (provisional) | not judged (hold corner) | 4.1856 | 0 |
 
-Worst setup slack at ss_125C_1v60, worst hold slack at ff_n40C_1v95 (`lucil block sta`,
-PASS). OpenSTA reads the routed netlist that pnr.tcl writes (`write_verilog` without the taps
-and fillers), so that the tie cells and their nets are those of the SPEF; the outputs `hi` and
-`lo` are constants and carry no timed path. The block has no sequential cell: its paths run
-from input port to output port under the SDC's input and output delays, so hold here is the
-chain's least delay against those delays. The report kept as
-`tests/cases/block/sta_report.rpt` is from the earlier run on ca60c94 (the chain of twelve
-inv_x1), not from this one.
+Worst setup slack at ss_125C_1v60 (the path `a` to `y`), worst hold slack at ff_n40C_1v95 (the
+path `sa` to `sy`, through the four stages with inv_x1's tables: not a figure of the stages)
+(`lucil block sta`, PASS). These slacks stand for the flow only; the stages' own figures come
+with their characterised Liberty, and the block is to be rerun with it.
+
+OpenSTA reads every corner's Liberty and links every instance to a Liberty cell: `sta.tcl`
+links with `-no_black_boxes` and stops when the link fails (a cell that no Liberty holds;
+OpenSTA's error 1112 stops it when one corner's Liberty alone lacks a cell). Run on the
+committed `views/lib` of this branch, `make block-sta` stops so: "lucil_block_routed.v does not
+link: a cell of it is in no Liberty of views/lib" (header, csinv_p1, csinv_p7 not found).
+`crates/block/tests/flow_inputs.rs::sta_stops_on_a_cell_without_liberty` plants a cell in no
+Liberty and one missing from the last corner's Liberty alone; both stop before any SPEF is read.
+
+OpenSTA reads the routed netlist that pnr.tcl writes (`write_verilog` without the taps and
+fillers), so that the tie cells and their nets are those of the SPEF; the outputs `hi` and `lo`
+are constants and carry no timed path. The starved supply carries no timed path either: the
+header's `VSTARVE` has no arc from its code inputs, and the stages' `VSTARVE` has no arc to `Y`,
+so `report_checks -unconstrained` through `vstarve` shows the unconstrained path
+`h0/VSTARVE` to each stage's `VSTARVE` (run by hand on this run's netlist and the provisional
+tt Liberty, not a gate). The block has no sequential cell: its paths run from input port to
+output port under the SDC's input and output delays, so hold here is the chain's least delay
+against those delays. The report kept as `tests/cases/block/sta_report.rpt` is from the earlier
+run on ca60c94 (the chain of twelve inv_x1), not from this one.
 
 ## DRC and LVS
 Merged GDS: Magic 8.3.629 reads the kit's tech LEF, the cells' GDS and the routed DEF
@@ -109,22 +150,35 @@ Merged GDS: Magic 8.3.629 reads the kit's tech LEF, the cells' GDS and the route
 |---|---|---|
 | Magic `drc(full)` | 0 errors | `make block-drc` (`lucil drc both`) |
 | KLayout 0.30.8, `sky130A_mr.drc`, feol beol offgrid | 0 items (FEOL, BEOL, OFFGRID sections ran) | `make block-drc` (`lucil drc both`) |
-| netgen 1.5.321, kit set-up, Magic extraction by cell vs. netlist | Circuits match uniquely: inv_x1, inv_x2, inv_x4, tiehi, tielo (2 devices each as netgen counts them, parallel fingers combined), buf_x2 (4), then lucil_block (12 instances, 15 nets), by name and through the positional wrapper (ports a, y, hi, lo, VPWR, VGND) | `make block-lvs` (`lucil lvs`) |
+| netgen 1.5.321, kit set-up, Magic extraction by cell vs. netlist | Circuits match uniquely: inv_x1, inv_x2, inv_x4, tiehi, tielo, csinv_p1 (2 devices each as netgen counts them, parallel fingers combined), csinv_p7 (2, its two pfet fingers merged), buf_x2 (4), header (3 as netgen counts them: its 7 pfet fingers merged to one a branch), then lucil_block (18 instances, 22 nets), by name and through the positional wrapper (ports a, y, hi, lo, sa, sy, VPWR, VGND) | `make block-lvs` (`lucil lvs`) |
 
 The LVS reference is the block's Verilog through `lucil block netlist` with the labs'
-hand-written schematics of the block's cells (each constant input on the registry's tie cell).
+hand-written schematics of the block's cells (each constant input on the registry's tie cell;
+the supply and bulk pins on VPWR and VGND, VPB with VPWR and VNB with VGND; the starved supply
+on the Verilog's net `vstarve`, a net of its own). A cell whose VPWR or VGND reaches no device
+(the stages' VPWR, the header's VGND and VNB) keeps that pin on both sides: netgen notes it as a
+"disconnected node" of that cell on both sides and matches the cell with the pin, and the block
+joins it to the rail as every other cell's. In the extracted block the starved supply is one
+net (`s4/VSTARVE` in Magic's naming) on the header's output and the four stages' `VSTARVE`, apart
+from VPWR.
 Magic extracts each layout cell that holds devices as a `.subckt` of its own (tap and the
 fillers hold none and get none), and netgen matches each cell and then the block. In the test
 `the_block_routes_with_taps_in_reach_and_a_moved_cell_fails_drc` (crates/block/tests/block_flow.rs)
-the same flow runs and three damaged cases must fail: a reference with the constants 0 and 1
-exchanged (LVS), the routed DEF with the first tap of the row whose left end is farthest from a
-tap removed (`lucil block taps`: that row's left end and closure), and one logic cell moved by
-0.05 um (Magic DRC).
+the same flow runs and four damaged cases must fail: a reference with the constants 0 and 1
+exchanged (LVS), a reference with the starved supply on VPWR (LVS: what a global connection of
+the starved pins would make of the layout), the routed DEF with the first tap of the row whose
+left end is farthest from a tap removed (`lucil block taps`: that row's left end and closure),
+and one logic cell moved by 0.05 um (Magic DRC). That test places and routes with the committed
+`views/lib`, which OpenROAD reads only for the tie cells' functions: the new cells link from
+their LEF there.
 
 ## Not yet run or not built
-- The committed Liberty at ff_n40C_1v95 predates the new cells, and `views/lib` holds no tie
-  cell entries until h-vskit is merged: `make block-check` on the committed views needs
-  `make char-update` after those merges (the run above used a Liberty folder of its own).
-- The tie cells' schematics (`labs/tiehi/tiehi.spice`, `labs/tielo/tielo.spice`) stand alone in
-  their folders until their labs land (lab text, Verilog model, rubric).
-- The milestone-1 current-starved inverter stage and header are not built, so not placed.
+- The block's STA has not run with the characterised Liberty of csinv_p1, csinv_p7 and header:
+  `views/lib` on this branch lacks them, and `make block-sta` on it fails (above). The run above
+  read provisional files (inv_x1's tables for the stages), so its slacks say nothing of the
+  stages. How the characterised Liberty writes the stages' `VSTARVE` matters to the link: the
+  Verilog connects it as a pin, so a Liberty that holds it as a `pg_pin`, or leaves it out,
+  would need the link checked again. The stages' real rise transitions at the stated code are
+  also to be read against the specification's max transition of 1.5 ns (in the limits section).
+- The header's and the stages' labs hold only their schematics so far (`labs/header`,
+  `labs/csinv_p1`, `labs/csinv_p7`).
