@@ -4,7 +4,7 @@
 * bit at 0 V turns its branch on; spec/lucil-project.toml, [header]).
 * Ports in the interface's order (the Verilog model's): C0_B C1_B C2_B VSTARVE VPWR VGND VPB VNB.
 * The header has no nfet: VGND and VNB reach no device (the rail and the p-well only pass through).
-* Unit finger as in spec/lucil-project.toml ([cells.header]): pfet W 0.42 um L 0.50 um. Each
+* Unit finger as in spec/lucil-project.toml ([cells.header]): pfet W 0.42 um L 0.45 um. Each
 * finger is written as a device of its own, as the layout draws it: netgen's set-up merges the
 * parallel fingers of a branch (same gate, same L) on both sides and compares their summed W.
 * The device names are the kit's, as Magic's extraction names them.
@@ -12,13 +12,13 @@
 
 .subckt header C0_B C1_B C2_B VSTARVE VPWR VGND VPB VNB
 * branch 0 (weight 1): drain VSTARVE, gate C0_B, source VPWR, body VPB
-XMP0 VSTARVE C0_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMP0 VSTARVE C0_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.45
 * branch 1 (weight 2)
-XMP1A VSTARVE C1_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XMP1B VSTARVE C1_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMP1A VSTARVE C1_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.45
+XMP1B VSTARVE C1_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.45
 * branch 2 (weight 4)
-XMP2A VSTARVE C2_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XMP2B VSTARVE C2_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XMP2C VSTARVE C2_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XMP2D VSTARVE C2_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMP2A VSTARVE C2_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.45
+XMP2B VSTARVE C2_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.45
+XMP2C VSTARVE C2_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.45
+XMP2D VSTARVE C2_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.45
 .ends

@@ -533,7 +533,7 @@ MACRO header
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.735 0.595 1.905 1.16 ;
+                RECT 1.685 0.595 1.855 1.16 ;
         END
     END C1_B
     PIN C2_B
@@ -541,7 +541,7 @@ MACRO header
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.295 0.595 3.465 1.16 ;
+                RECT 3.245 0.595 3.415 1.16 ;
         END
     END C2_B
     PIN VSTARVE
@@ -549,11 +549,11 @@ MACRO header
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.955 0.255 5.805 0.425 ;
-                RECT 0.955 0.255 1.125 2.125 ;
-                RECT 2.515 0.255 2.685 2.125 ;
-                RECT 4.075 0.255 4.245 2.125 ;
-                RECT 5.635 0.255 5.805 2.125 ;
+                RECT 0.905 0.255 5.755 0.425 ;
+                RECT 0.905 0.255 1.075 2.125 ;
+                RECT 2.465 0.255 2.635 2.125 ;
+                RECT 4.025 0.255 4.195 2.125 ;
+                RECT 5.585 0.255 5.755 2.125 ;
         END
     END VSTARVE
     PIN VPWR
@@ -595,9 +595,9 @@ MACRO header
             RECT 0 -0.085 5.98 0.085 ;
             RECT 0 2.295 5.98 2.465 ;
             RECT 0.175 1.795 0.345 2.38 ;
-            RECT 1.735 1.795 1.905 2.38 ;
-            RECT 3.295 1.795 3.465 2.38 ;
-            RECT 4.855 1.795 5.025 2.38 ;
+            RECT 1.685 1.795 1.855 2.38 ;
+            RECT 3.245 1.795 3.415 2.38 ;
+            RECT 4.805 1.795 4.975 2.38 ;
     END
 END header
 MACRO csinv_p1

@@ -14,6 +14,8 @@
 //! the output. Branch k takes 2^k neighbouring gates, joined by a poly bar in the poly-contact
 //! band with one contact over a source column; the code pin's li1 runs from there down. The
 //! drain columns run down past the band to a bar along the cell's bottom, over the unused n half.
+//! The columns between gates are wider than the contacted pitch needs (poly.7 + poly.4), so
+//! that each finger's diffusion edge can move alone.
 
 use crate::parts::{contact_rows, contacts, li_apart, npc, poly_apart, poly_contact, track, Bands, DeviceRow, Side, Span};
 use crate::tap::{frame, Implants};
@@ -152,7 +154,18 @@ pub fn header(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let b = Bands::new(r, t, r.nm("difftap.2.sc"), wp, name)?;
     let (li3, li5) = (r.nm("li.3"), r.nm("li.5"));
     let gates = (1usize << bits) - 1;
-    let row = DeviceRow::new(r, l, r.nm("difftap.3") / 2, gates, &[]);
+    // Every column between two gates is poly.7 + poly.4 wide (and on the grid): a finger's
+    // diffusion edge may then move on its own, its step poly.7 past its own gate and poly.4
+    // clear of the next, so that each finger's W can be changed alone and keep DRC (the lab's
+    // W patches do so). The contacted pitch alone would leave licon.1 + 2 licon.11.
+    let between = r.nm("licon.1") + 2 * r.nm("licon.11");
+    let want = r.nm("poly.7") + r.nm("poly.4");
+    let want = (want + 9) / 10 * 10;
+    let extra: Vec<i64> = (0..gates).map(|k| if k == 0 { 0 } else { (want - between).max(0) }).collect();
+    let row = DeviceRow::new(r, l, r.nm("difftap.3") / 2, gates, &extra);
+    for w in row.gates.windows(2) {
+        ensure!(w[1].x0 - w[0].x1 >= r.nm("poly.7") + r.nm("poly.4"), "{name}: a column between gates narrower than poly.7 + poly.4");
+    }
     let mut c = start(def, r, t, row.sites(r, t))?;
     let h = c.height;
     ensure!(c.width - row.diff.x1 >= r.nm("difftap.3") / 2, "{name}: diffusion nearer a side edge than half difftap.3");
