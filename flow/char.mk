@@ -24,6 +24,11 @@
 #   make rc-effect  each Liberty cell's capacitance-only and RC netlists (and the RC one with its
 #                 resistors shorted) in one bench: what the resistance adds to delay and
 #                 transition; report $(CHAR_REPORTS)/rc_effect.md (a report, judged against no limit)
+#   make header-dc  the header's DC test (`lucil char header-dc`) on the RC-extracted header of
+#                 CELLS_HEADER_DC at each lab corner (CORNERS_LAB): the current out of VSTARVE,
+#                 held at [header_dc] output_fraction of the supply, for every code; reports
+#                 $(CHAR_REPORTS)/header_dc_<corner>.md, each compared with the committed
+#                 reports/header_dc_<corner>.md (1 % or [header_dc] regenerated_floor_pa)
 #   make char-update   write the regenerated Liberty into views/lib, the Verilog models into
 #                 their CHAR_MODEL files and the reports into reports/ (for a commit)
 #
@@ -47,7 +52,7 @@ CHAR_MODEL = $(if $(filter $(1),$(CELLS_LAB)),labs/$(1)/$(1).v,views/verilog/$(1
 # CELL:MODEL of every cell of the Liberty views with logic (its model written from the Liberty).
 CHAR_MODELS := $(foreach c,$(CELLS_LIBERTY),$(c):$(call CHAR_MODEL,$(c)))
 
-.PHONY: sim liberty resim vs-kit rc-effect char-netlists char-update
+.PHONY: sim liberty resim vs-kit rc-effect char-netlists char-update header-dc
 .PHONY: $(addprefix sim-,$(CELLS_SIM))
 .SECONDARY:
 
@@ -55,7 +60,7 @@ CHAR_MODELS := $(foreach c,$(CELLS_LIBERTY),$(c):$(call CHAR_MODEL,$(c)))
 # against the kit's model bins at tt, ss and ff. A cell without devices (tap, fillers: in the kit
 # comparison for its area and device count) has no net to split: its netlist is the capacitance
 # extraction, and no char gate simulates it.
-CHAR_RC_CELLS := $(sort $(CELLS_SIM) $(CELLS_LIBERTY))
+CHAR_RC_CELLS := $(sort $(CELLS_SIM) $(CELLS_LIBERTY) $(CELLS_HEADER_DC))
 $(CHAR_NETLISTS)/%.spice: $(CELLS_DIR)/cells.txt
 	cd $(ROOT) && $(LUCIL) extract $(CELLS_DIR)/$*.gds $* $(if $(filter $*,$(CHAR_RC_CELLS)),--rc) --out $(CHAR_NETLISTS)/$*.run --ports $(PORTS_$*)
 	cd $(ROOT) && $(LUCIL) char bins $(CHAR_NETLISTS)/$*.run/$*.spice
@@ -121,8 +126,17 @@ rc-effect: char-netlists $(foreach c,$(CELLS_LIBERTY),$(CHAR_NETLISTS_C)/$(c).sp
 	$(CHAR_RUN) $(LUCIL) char rc-effect --rc $(CHAR_NETLISTS) --c $(CHAR_NETLISTS_C) \
 	  --report $(CHAR_REPORTS)/rc_effect.md --run-dir $(CHAR)/rc-effect
 
+# The header's DC test at each lab corner, one report a corner, each against the committed one.
+header-dc: $(foreach c,$(CELLS_HEADER_DC),$(CHAR_NETLISTS)/$(c).spice)
+	rm -rf $(CHAR)/header-dc && mkdir -p $(CHAR)/header-dc $(CHAR_REPORTS)
+	for h in $(CELLS_HEADER_DC); do for c in $(CORNERS_LAB); do \
+	  $(CHAR_RUN) $(LUCIL) char header-dc $(CHAR_NETLISTS)/$$h.spice --corner $$c \
+	    --report $(CHAR_REPORTS)/$${h}_dc_$$c.md --run-dir $(CHAR)/header-dc || exit 1; \
+	  (cd $(ROOT) && $(LUCIL) char header-dc --compare reports/$${h}_dc_$$c.md $(CHAR_REPORTS)/$${h}_dc_$$c.md) || exit 1; \
+	done; done
+
 char-update: char-netlists
 	$(CHAR_RUN) $(LUCIL) liberty --netlists $(CHAR_NETLISTS) --out views/lib --run-dir $(CHAR)/update
 	mkdir -p $(ROOT)/views/verilog
 	for cm in $(CHAR_MODELS); do (cd $(ROOT) && $(LUCIL) verilog --cell $${cm%%:*} --out $${cm#*:} $(CHAR_LIBS)) || exit 1; done
-	$(MAKE) sim vs-kit rc-effect CHAR_REPORTS=$(ROOT)/reports
+	$(MAKE) sim vs-kit rc-effect header-dc CHAR_REPORTS=$(ROOT)/reports

@@ -6,6 +6,9 @@
 //! - `lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR]`: the functional
 //!   check of a cell at tt_027C_1v80 and ss_125C_1v60 against its Verilog model (a cell with no
 //!   inputs: its output's level while it sources and sinks the stated DC current).
+//! - `lucil char header-dc NETLIST --corner C [--report FILE] [--run-dir DIR]`: the header's DC
+//!   test, its output current at every code (`headerdc`); `--compare COMMITTED REGENERATED`
+//!   compares two of its reports.
 //! - `lucil char bins NETLIST`: every device size of a netlist against the kit's model bins at tt,
 //!   ss and ff.
 //! - `lucil char rc-effect --rc DIR --c DIR --report FILE [--run-dir DIR]`: each Liberty cell's
@@ -27,6 +30,7 @@
 
 pub mod bench;
 pub mod characterise;
+pub mod headerdc;
 pub mod liberty;
 pub mod logic;
 pub mod models;
@@ -129,7 +133,8 @@ pub fn cli(args: &[String]) -> Result<i32> {
             Some("sim") => sim::cli(&rest[1..]),
             Some("bins") => cli_bins(&rest[1..]),
             Some("rc-effect") => rceffect::cli(&rest[1..]),
-            other => bail!("usage: lucil char (sim CELL NETLIST | bins NETLIST | rc-effect --rc DIR --c DIR --report FILE) ... (got {:?})", other),
+            Some("header-dc") => headerdc::cli(&rest[1..]),
+            other => bail!("usage: lucil char (sim CELL NETLIST | bins NETLIST | rc-effect --rc DIR --c DIR --report FILE | header-dc NETLIST --corner C) ... (got {:?})", other),
         },
         "liberty" => cli_liberty(rest),
         "libcheck" => cli_libcheck(rest),

@@ -255,6 +255,7 @@ pub struct Project {
     pub rubric: BTreeMap<String, u32>,
     /// Device sizes of each cell: cell -> key (wn, wp, l, ...) -> um.
     pub cells: BTreeMap<String, BTreeMap<String, f64>>,
+    pub header_dc: HeaderDcChoice,
 }
 
 /// `[tap]`: tap spacing in a row (spec/lucil-project.toml states where the numbers come from).
@@ -298,6 +299,27 @@ impl HeaderChoice {
     }
 }
 
+/// `[header_dc]`: the conditions and limit of the header's DC test (`lucil char header-dc`).
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct HeaderDcChoice {
+    /// The header's output (VSTARVE) is held at this fraction of the corner's supply.
+    pub output_fraction: f64,
+    /// Each single-bit code 2^k passes when its current lies within this fraction of 2^k times
+    /// the unit branch's (code 1) current.
+    pub branch_tolerance: f64,
+    /// The committed report's currents against a regenerated one: the Liberty's relative figure
+    /// tolerance, or this many pA, whichever is larger.
+    pub regenerated_floor_pa: f64,
+}
+
+impl HeaderDcChoice {
+    /// The held output voltage at supply `vdd`, V.
+    pub fn output_voltage(&self, vdd: f64) -> f64 {
+        self.output_fraction * vdd
+    }
+}
+
 /// `[levels]`: what reads as a logic level, as fractions of the corner's supply.
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -335,6 +357,18 @@ impl Project {
         let h = &p.header;
         if !(1..=8).contains(&h.bits) || h.stage_code == 0 || h.stage_code >= 1 << h.bits {
             bail!("lucil-project.toml: [header] needs 1 to 8 bits and 0 < stage_code < 2^bits");
+        }
+        let d = &p.header_dc;
+        if !(d.output_fraction > 0.0 && d.output_fraction < 1.0) {
+            bail!("lucil-project.toml: [header_dc] output_fraction must lie between 0 and 1 (the output between the rails)");
+        }
+        // A branch of twice its weight is 100 % over, one of half its weight 50 % under: a
+        // tolerance of 0.5 or more could pass the second.
+        if !(d.branch_tolerance > 0.0 && d.branch_tolerance < 0.5) {
+            bail!("lucil-project.toml: [header_dc] branch_tolerance must lie between 0 and 0.5 (at 0.5 a branch of half its weight passes)");
+        }
+        if !(d.regenerated_floor_pa.is_finite() && d.regenerated_floor_pa > 0.0) {
+            bail!("lucil-project.toml: [header_dc] regenerated_floor_pa must be a positive number");
         }
         Ok(p)
     }
@@ -746,5 +780,37 @@ mod tests {
         assert_eq!(l.decide(lo, 1.8), Some(false), "at the low limit");
         assert_eq!(l.decide(lo + 1e-6, 1.8), None, "just over it");
         assert_eq!(l.decide(f64::NAN, 1.8), None);
+    }
+
+    /// `[header_dc]`: each value just inside and just past its bounds, a missing and an unknown key.
+    #[test]
+    fn header_dc_conditions_are_read_and_bounded() {
+        let p = Project::parse(PROJECT_TOML).unwrap();
+        let d = p.header_dc;
+        assert!((d.output_voltage(1.8) - d.output_fraction * 1.8).abs() < 1e-15);
+        let with = |key: &str, v: &str| {
+            let mut hits = 0;
+            let t: Vec<String> = PROJECT_TOML
+                .lines()
+                .map(|l| if l.starts_with(&format!("{key} = ")) { hits += 1; format!("{key} = {v}") } else { l.to_string() })
+                .collect();
+            assert_eq!(hits, 1, "{key} appears once");
+            Project::parse(&(t.join("\n") + "\n"))
+        };
+        for (key, ok, bad) in [
+            ("output_fraction", ["0.001", "0.999"], ["0.0", "1.0"]),
+            ("branch_tolerance", ["0.001", "0.499"], ["0.0", "0.5"]),
+            ("regenerated_floor_pa", ["0.001", "1e6"], ["0.0", "-1.0"]),
+        ] {
+            for v in ok {
+                assert!(with(key, v).is_ok(), "{key} = {v} must be accepted");
+            }
+            for v in bad {
+                assert!(with(key, v).is_err(), "{key} = {v} must be refused");
+            }
+            assert!(with(key, "\"0.1\"").is_err(), "{key} as text");
+        }
+        assert!(Project::parse(&PROJECT_TOML.replace("branch_tolerance", "branch_tol")).is_err());
+        assert!(Project::parse(&PROJECT_TOML.replace("[header_dc]", "[header_dcx]")).is_err());
     }
 }

@@ -1,0 +1,28 @@
+# header: DC test of the output current against the code at tt_027C_1v80
+
+Made by `lucil char header-dc build/char/extract/header.spice --corner tt_027C_1v80` on 2026-12-17 with ngspice-45, on `build/char/extract/header.spice` (Magic-extracted with resistance
+and capacitance, `lucil extract --rc`: 7 devices, 85 capacitors, 65 resistors).
+
+## Conditions
+
+- Corner tt_027C_1v80: process tt, 27 C, supply 1.8 V; VPWR and VPB at the supply, VGND and VNB at 0 V.
+- VSTARVE held at 0.9000 V by a voltage source (0.5 of the supply, `[header_dc] output_fraction`); the current is the one out of VSTARVE at the operating point.
+- Code bits C0_B C1_B C2_B (least significant first; `[header]`), active low: a bit at 0 V turns its branch on. In the table a level 1 is the supply, 0 is 0 V.
+- Verdict: the current rises strictly with the code, and each single-bit code 2^k lies within 5 % (`[header_dc] branch_tolerance`) of 2^k times the current of code 1 (the unit branch).
+
+## Currents
+
+| code | C0_B C1_B C2_B | current (uA) | ratio to unit | weight | verdict |
+|---|---|---|---|---|---|
+| 0 | 1 1 1 | 0.0000 | 0.0000 |  | pass |
+| 1 | 0 1 1 | 20.7960 | 1.0000 | 1 | pass |
+| 2 | 1 0 1 | 40.3328 | 1.9394 | 2 | pass |
+| 3 | 0 0 1 | 61.0149 | 2.9340 |  | pass |
+| 4 | 1 1 0 | 80.3344 | 3.8630 | 4 | pass |
+| 5 | 0 1 0 | 101.1250 | 4.8627 |  | pass |
+| 6 | 1 0 0 | 120.4640 | 5.7927 |  | pass |
+| 7 | 0 0 0 | 141.1410 | 6.7869 |  | pass |
+
+Code 0 (every branch off), leakage: 0.0089 pA.
+
+Verdict: pass
