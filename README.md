@@ -84,6 +84,7 @@ unparsed line, a crash) fails too.
 | extracted netlist against the Verilog model (a tie cell: its level sourcing and sinking a stated current) | `lucil char sim CELL NETLIST` | `make sim` |
 | Liberty of every corner regenerated against `views/lib`, Verilog delays | `lucil liberty --netlists DIR`, `lucil libcheck` | `make liberty` |
 | one arc a cell re-simulated by fixed decks | `lucil resim --netlists DIR` | `make resim` |
+| the header's DC test: the current out of VSTARVE for every code, rising with the code, each single-bit branch within `[header_dc] branch_tolerance` of its weight times the unit branch; the reports against the committed ones | `lucil char header-dc NETLIST --corner C`, `lucil char header-dc --compare COMMITTED REGENERATED` | `make header-dc` |
 | every cell beside its kit counterpart, one bench, one run; the targets of section 10 judged, the list of unmet figures checked against them | `lucil vs-kit --all ...`, `lucil vs-kit --check-status REPORT --status FILE` | `make vs-kit` |
 | LEF committed = regenerated, pins on their shapes | `lucil lef --check`, `lucil lefcheck` | `make lef-check` |
 | no cell equal to a kit cell (XOR of diffusion, poly, met1) | `lucil kitxor` | `make kitxor` |
@@ -104,8 +105,8 @@ edges; nothing else). Each lab text states these; `crates/grade/tests/refusals.r
 case of each (`tests/cases/grade/refusals.toml`). The tools read a copy of each submission in
 the run folder; grading a folder never writes beside it.
 
-The characterisation gates (`make sim`, `liberty`, `resim`, `vs-kit`) run on RC extractions:
-`lucil extract --rc` runs Magic's extresist on the capacitance extraction (`extract all`,
+The characterisation gates (`make sim`, `liberty`, `resim`, `vs-kit`, `header-dc`) run on RC
+extractions: `lucil extract --rc` runs Magic's extresist on the capacitance extraction (`extract all`,
 `ext2sim labels on`, `ext2sim`, `extresist threshold 0` so that no resistor is left out for
 being small, `extresist tolerance 1` (Magic's default), `extresist all`, then `ext2spice
 extresist on`, `cthresh 0`, `rthresh 0`; a flat top only). Each net is split at its device
@@ -153,6 +154,10 @@ Each report names the command and date of the run that made its figures.
   with its resistors shorted) in one bench at both corners, at the block SDC's point and the
   four corners of the Liberty grid: what the resistance adds to delay and transition (`make
   rc-effect`).
+- `reports/header_dc_<corner>.md`, at tt_027C_1v80 and ss_125C_1v60: the header's output
+  current for every code with VSTARVE held at `[header_dc] output_fraction` of the supply, its
+  ratio to the unit branch and the verdict (`make header-dc`; written to reports/ by `make
+  char-update`; `spec/lucil-project.toml` explains the held voltage and the tolerance).
 - `reports/block.md`: the OpenROAD block (`make block-check`).
 - `views/lib/*.lib`: Liberty from `make char-update` (the figures `make liberty` checks), one
   file a corner of the specification: tt_027C_1v80 and ss_125C_1v60, and ff_n40C_1v95 for hold
