@@ -39,11 +39,10 @@ impl Rubric {
         Rubric::parse(&text).with_context(|| format!("in {}", path.display()))
     }
 
-    /// Parse a lab's rubric: its cell (a logic cell of the registry with the `lab` gate), what
+    /// Parse a lab's rubric: its cell (a cell of the registry with the `lab` gate), what
     /// `prepare` runs, and its checks with their marks. The cell's width in sites, its ports and
-    /// the layer of each pin come from the registry and the row template (signal pins on
-    /// li1.pin, VPWR and VGND on met1.pin, VPB on nwell.pin, VNB on pwell.pin), never from the
-    /// rubric; an unknown key is an error.
+    /// the layer of each pin come from the registry and the row template ([`pin_layer`]), never
+    /// from the rubric; an unknown key is an error.
     pub fn parse(text: &str) -> Result<Rubric> {
         let v: toml::Value = toml::from_str(text)?;
         let tbl = v.as_table().ok_or_else(|| anyhow!("the rubric is not a table"))?;
@@ -63,18 +62,7 @@ impl Rubric {
         }
         let sites = def.sites as i64;
         let ports = def.ports.clone();
-        let pins = ports
-            .iter()
-            .map(|p| {
-                let l = match p.as_str() {
-                    "VPWR" | "VGND" => Layer::Met1Pin,
-                    "VPB" => Layer::NwellPin,
-                    "VNB" => Layer::PwellPin,
-                    _ => Layer::Li1Pin,
-                };
-                (p.clone(), l)
-            })
-            .collect();
+        let pins = ports.iter().map(|p| Ok((p.clone(), pin_layer(def, p)?))).collect::<Result<Vec<_>>>()?;
         let prepare = match v.get("prepare") {
             Some(p) => p.as_array().ok_or_else(|| anyhow!("prepare is not a list"))?.iter().map(strs).collect::<Result<_>>()?,
             None => vec![],
@@ -102,6 +90,23 @@ impl Rubric {
     pub fn max(&self) -> u32 {
         self.checks.iter().map(|c| c.marks).sum()
     }
+}
+
+/// The layer whose pin (or label) purpose holds the text of `port` of a lab's cell, as the row
+/// template puts it (the Lucil specification, section 3: signal pins on li1, rails on met1):
+/// VPWR and VGND on the met1 rails, VPB on the nwell, VNB on the substrate pin; on li1 every
+/// signal pin, that is each input and output (a header's code bits C0_B.. and its output
+/// VSTARVE among them) and a starved stage's starved-supply pin (VSTARVE, an input of the
+/// stage that the header's output feeds). Any other port is an error: the template does not
+/// say where it goes.
+pub fn pin_layer(def: &lucil_geom::spec::CellDef, port: &str) -> Result<Layer> {
+    Ok(match port {
+        "VPWR" | "VGND" => Layer::Met1Pin,
+        "VPB" => Layer::NwellPin,
+        "VNB" => Layer::PwellPin,
+        p if def.inputs.iter().chain(def.outputs.iter()).any(|s| s == p) || def.starved_pin() == Some(p) => Layer::Li1Pin,
+        p => bail!("{}: port {p} is no signal pin, starved supply or supply of the row template", def.name),
+    })
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -137,8 +142,10 @@ impl Scorecard {
         match &self.refused {
             Some(r) => s.push_str(&format!("refused: {r}\n")),
             None => {
+                // Ids padded to the longest (at least 18 characters), so that the marks line up.
+                let w = self.outcomes.iter().map(|o| o.id.len()).max().unwrap_or(0).max(18);
                 for o in &self.outcomes {
-                    s.push_str(&format!("{:<18} {:>3}/{:<3} {}\n", o.id, o.got, o.marks, o.note));
+                    s.push_str(&format!("{:<w$} {:>3}/{:<3} {}\n", o.id, o.got, o.marks, o.note));
                 }
             }
         }
