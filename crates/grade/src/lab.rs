@@ -228,6 +228,9 @@ pub fn grade(rubric: &Rubric, sub: &Path, dir: &Path) -> Result<Scorecard> {
     placed.height = t.row_h;
     let mut extra = vec![placed];
     extra.extend(lib.cells.iter().filter(|c| c.name != rubric.cell).cloned());
+    for c in &mut extra {
+        texts_to_grid(c);
+    }
     let tap = lucil_geom::spec::Registry::builtin().tap()?.name.as_str();
     let top = row_top(&rubric.cell);
     let row: Library = arrays::rows(&top, &[vec![tap, &rubric.cell, tap]], &[false], &rules, &t, &extra)?;
@@ -278,6 +281,19 @@ pub fn grade(rubric: &Rubric, sub: &Path, dir: &Path) -> Result<Scorecard> {
 }
 
 use crate::submission::Admitted;
+
+/// Move each text of a cell of the DRC row down and left onto the 5 nm grid. Magic writes a
+/// label's text at the centre of its rectangle, which lies half a grid step off the grid when
+/// the rectangle spans an odd number of steps (the header's code pins do), and Lucil's writer
+/// takes only texts on the grid. A text is no shape: neither deck reads its place; the LVS check
+/// and the template check read the submission as it is.
+pub fn texts_to_grid(c: &mut lucil_geom::Cell) {
+    let g = lucil_geom::rules::GRID_NM;
+    for l in &mut c.labels {
+        l.x -= l.x.rem_euclid(g);
+        l.y -= l.y.rem_euclid(g);
+    }
+}
 
 /// The submissions of a folder, by name: each `.gds` or `.mag` file in it, and each folder in it
 /// (one trainee's, for a `.mag` with subcells) as its `CELL.mag` or `CELL.gds`. A folder that
