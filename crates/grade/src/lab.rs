@@ -361,3 +361,20 @@ pub fn cli(root: &Path, args: &[String]) -> Result<i32> {
         Ok(if card.got() == card.max() { 0 } else { 1 })
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn texts_move_down_and_left_onto_the_grid() {
+        let mut c = lucil_geom::Cell::new("t", 1380, 2380);
+        for (x, y) in [(877, 878), (-3, 5), (10, 0), (-5, -7)] {
+            c.label(Layer::Li1Pin, "A", x, y);
+        }
+        texts_to_grid(&mut c);
+        let got: Vec<(i64, i64)> = c.labels.iter().map(|l| (l.x, l.y)).collect();
+        assert_eq!(got, vec![(875, 875), (-5, 5), (10, 0), (-5, -10)]);
+        assert!(c.validate().is_ok());
+    }
+}
