@@ -93,7 +93,9 @@ fn a_status_file_that_drops_adds_or_garbles_an_id_fails() {
     assert!(unmet::status(&spec, "[\"core.geometry\"\nstatus=").is_err());
     let no_proof = st.replacen("status = \"met\"\nproved_by = [", "status = \"met\"\nproved_by_x = [", 1);
     assert!(unmet::status(&spec, &no_proof).is_err(), "met with no proof");
-    let no_why = st.replacen("why = \"not built\"", "why = \"\"", 1);
+    // The first reason emptied, whatever it says.
+    let first_why = st.lines().find(|l| l.starts_with("why = \"") && l != &"why = \"\"").expect("the status file gives a reason");
+    let no_why = st.replacen(first_why, "why = \"\"", 1);
     assert!(unmet::status(&spec, &no_why).is_err(), "unmet with no reason");
     assert!(unmet::inventory_ids("x = 1").is_err());
 }
