@@ -39,11 +39,10 @@ impl Rubric {
         Rubric::parse(&text).with_context(|| format!("in {}", path.display()))
     }
 
-    /// Parse a lab's rubric: its cell (a logic cell of the registry with the `lab` gate), what
+    /// Parse a lab's rubric: its cell (a cell of the registry with the `lab` gate), what
     /// `prepare` runs, and its checks with their marks. The cell's width in sites, its ports and
-    /// the layer of each pin come from the registry and the row template (signal pins on
-    /// li1.pin, VPWR and VGND on met1.pin, VPB on nwell.pin, VNB on pwell.pin), never from the
-    /// rubric; an unknown key is an error.
+    /// the layer of each pin come from the registry and the row template ([`pin_layer`]), never
+    /// from the rubric; an unknown key is an error.
     pub fn parse(text: &str) -> Result<Rubric> {
         let v: toml::Value = toml::from_str(text)?;
         let tbl = v.as_table().ok_or_else(|| anyhow!("the rubric is not a table"))?;
@@ -63,18 +62,7 @@ impl Rubric {
         }
         let sites = def.sites as i64;
         let ports = def.ports.clone();
-        let pins = ports
-            .iter()
-            .map(|p| {
-                let l = match p.as_str() {
-                    "VPWR" | "VGND" => Layer::Met1Pin,
-                    "VPB" => Layer::NwellPin,
-                    "VNB" => Layer::PwellPin,
-                    _ => Layer::Li1Pin,
-                };
-                (p.clone(), l)
-            })
-            .collect();
+        let pins = ports.iter().map(|p| Ok((p.clone(), pin_layer(def, p)?))).collect::<Result<Vec<_>>>()?;
         let prepare = match v.get("prepare") {
             Some(p) => p.as_array().ok_or_else(|| anyhow!("prepare is not a list"))?.iter().map(strs).collect::<Result<_>>()?,
             None => vec![],
@@ -102,6 +90,23 @@ impl Rubric {
     pub fn max(&self) -> u32 {
         self.checks.iter().map(|c| c.marks).sum()
     }
+}
+
+/// The layer whose pin (or label) purpose holds the text of `port` of a lab's cell, as the row
+/// template puts it (the Lucil specification, section 3: signal pins on li1, rails on met1):
+/// VPWR and VGND on the met1 rails, VPB on the nwell, VNB on the substrate pin; on li1 every
+/// signal pin, that is each input and output (a header's code bits C0_B.. and its output
+/// VSTARVE among them) and a starved stage's starved-supply pin (VSTARVE, an input of the
+/// stage that the header's output feeds). Any other port is an error: the template does not
+/// say where it goes.
+pub fn pin_layer(def: &lucil_geom::spec::CellDef, port: &str) -> Result<Layer> {
+    Ok(match port {
+        "VPWR" | "VGND" => Layer::Met1Pin,
+        "VPB" => Layer::NwellPin,
+        "VNB" => Layer::PwellPin,
+        p if def.inputs.iter().chain(def.outputs.iter()).any(|s| s == p) || def.starved_pin() == Some(p) => Layer::Li1Pin,
+        p => bail!("{}: port {p} is no signal pin, starved supply or supply of the row template", def.name),
+    })
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -137,8 +142,10 @@ impl Scorecard {
         match &self.refused {
             Some(r) => s.push_str(&format!("refused: {r}\n")),
             None => {
+                // Ids padded to the longest (at least 18 characters), so that the marks line up.
+                let w = self.outcomes.iter().map(|o| o.id.len()).max().unwrap_or(0).max(18);
                 for o in &self.outcomes {
-                    s.push_str(&format!("{:<18} {:>3}/{:<3} {}\n", o.id, o.got, o.marks, o.note));
+                    s.push_str(&format!("{:<w$} {:>3}/{:<3} {}\n", o.id, o.got, o.marks, o.note));
                 }
             }
         }
@@ -221,6 +228,9 @@ pub fn grade(rubric: &Rubric, sub: &Path, dir: &Path) -> Result<Scorecard> {
     placed.height = t.row_h;
     let mut extra = vec![placed];
     extra.extend(lib.cells.iter().filter(|c| c.name != rubric.cell).cloned());
+    for c in &mut extra {
+        texts_to_grid(c);
+    }
     let tap = lucil_geom::spec::Registry::builtin().tap()?.name.as_str();
     let top = row_top(&rubric.cell);
     let row: Library = arrays::rows(&top, &[vec![tap, &rubric.cell, tap]], &[false], &rules, &t, &extra)?;
@@ -271,6 +281,19 @@ pub fn grade(rubric: &Rubric, sub: &Path, dir: &Path) -> Result<Scorecard> {
 }
 
 use crate::submission::Admitted;
+
+/// Move each text of a cell of the DRC row down and left onto the 5 nm grid. Magic writes a
+/// label's text at the centre of its rectangle, which lies half a grid step off the grid when
+/// the rectangle spans an odd number of steps (the header's code pins do), and Lucil's writer
+/// takes only texts on the grid. A text is no shape: neither deck reads its place; the LVS check
+/// and the template check read the submission as it is.
+pub fn texts_to_grid(c: &mut lucil_geom::Cell) {
+    let g = lucil_geom::rules::GRID_NM;
+    for l in &mut c.labels {
+        l.x -= l.x.rem_euclid(g);
+        l.y -= l.y.rem_euclid(g);
+    }
+}
 
 /// The submissions of a folder, by name: each `.gds` or `.mag` file in it, and each folder in it
 /// (one trainee's, for a `.mag` with subcells) as its `CELL.mag` or `CELL.gds`. A folder that
@@ -336,5 +359,22 @@ pub fn cli(root: &Path, args: &[String]) -> Result<i32> {
         let card = grade(&rubric, &target, &base)?;
         print!("{}", card.render());
         Ok(if card.got() == card.max() { 0 } else { 1 })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn texts_move_down_and_left_onto_the_grid() {
+        let mut c = lucil_geom::Cell::new("t", 1380, 2380);
+        for (x, y) in [(877, 878), (-3, 5), (10, 0), (-5, -7)] {
+            c.label(Layer::Li1Pin, "A", x, y);
+        }
+        texts_to_grid(&mut c);
+        let got: Vec<(i64, i64)> = c.labels.iter().map(|l| (l.x, l.y)).collect();
+        assert_eq!(got, vec![(875, 875), (-5, 5), (10, 0), (-5, -10)]);
+        assert!(c.validate().is_ok());
     }
 }
