@@ -15,14 +15,14 @@ and capacitance, `lucil extract --rc`: 7 devices, 85 capacitors, 65 resistors).
 | code | C0_B C1_B C2_B | current (uA) | ratio to unit | weight | verdict |
 |---|---|---|---|---|---|
 | 0 | 1 1 1 | 0.0000 | 0.0000 |  | pass |
-| 1 | 0 1 1 | 13.7457 | 1.0000 | 1 | pass |
-| 2 | 1 0 1 | 26.8768 | 1.9553 | 2 | pass |
-| 3 | 0 0 1 | 40.5542 | 2.9503 |  | pass |
-| 4 | 1 1 0 | 53.5532 | 3.8960 | 4 | pass |
-| 5 | 0 1 0 | 67.2960 | 4.8958 |  | pass |
-| 6 | 1 0 0 | 80.3086 | 5.8425 |  | pass |
-| 7 | 0 0 0 | 93.9829 | 6.8373 |  | pass |
+| 1 | 0 1 1 | 15.1332 | 1.0000 | 1 | pass |
+| 2 | 1 0 1 | 29.5202 | 1.9507 | 2 | pass |
+| 3 | 0 0 1 | 44.5660 | 2.9449 |  | pass |
+| 4 | 1 1 0 | 58.7829 | 3.8844 | 4 | pass |
+| 5 | 0 1 0 | 73.9124 | 4.8841 |  | pass |
+| 6 | 1 0 0 | 88.1489 | 5.8249 |  | pass |
+| 7 | 0 0 0 | 103.1910 | 6.8188 |  | pass |
 
-Code 0 (every branch off), leakage: 22.2884 pA.
+Code 0 (every branch off), leakage: 26.5844 pA.
 
 Verdict: pass

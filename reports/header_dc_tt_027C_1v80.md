@@ -15,14 +15,14 @@ and capacitance, `lucil extract --rc`: 7 devices, 85 capacitors, 65 resistors).
 | code | C0_B C1_B C2_B | current (uA) | ratio to unit | weight | verdict |
 |---|---|---|---|---|---|
 | 0 | 1 1 1 | 0.0000 | 0.0000 |  | pass |
-| 1 | 0 1 1 | 20.7960 | 1.0000 | 1 | pass |
-| 2 | 1 0 1 | 40.3328 | 1.9394 | 2 | pass |
-| 3 | 0 0 1 | 61.0149 | 2.9340 |  | pass |
-| 4 | 1 1 0 | 80.3344 | 3.8630 | 4 | pass |
-| 5 | 0 1 0 | 101.1250 | 4.8627 |  | pass |
-| 6 | 1 0 0 | 120.4640 | 5.7927 |  | pass |
-| 7 | 0 0 0 | 141.1410 | 6.7869 |  | pass |
+| 1 | 0 1 1 | 22.6302 | 1.0000 | 1 | pass |
+| 2 | 1 0 1 | 43.7652 | 1.9339 | 2 | pass |
+| 3 | 0 0 1 | 66.2522 | 2.9276 |  | pass |
+| 4 | 1 1 0 | 87.1114 | 3.8493 | 4 | pass |
+| 5 | 0 1 0 | 109.7350 | 4.8491 |  | pass |
+| 6 | 1 0 0 | 130.6230 | 5.7721 |  | pass |
+| 7 | 0 0 0 | 153.1030 | 6.7654 |  | pass |
 
-Code 0 (every branch off), leakage: 0.0089 pA.
+Code 0 (every branch off), leakage: 0.0101 pA.
 
 Verdict: pass
