@@ -1,20 +1,20 @@
 //! The header lab's grader (patch.header_w and the lab's reference): the reference header scores
-//! full marks as GDS and as .mag; each planted W patch, applied to a copy of the generated
-//! header.mag and graded as a submission of the header lab, costs exactly the marks it states,
-//! and the lost marks say what was found. The patches (their first lines say what each changes
-//! and why):
+//! full marks as GDS and as .mag; each W patch, applied to a copy of the generated header.mag and
+//! graded as a submission of the header lab, costs exactly the marks it states, and the lost
+//! marks say what was found. The header's columns between gates are poly.7 + poly.4 wide
+//! (0.33 um), so one finger's diffusion may step alone and keep both DRC decks clean. The patches
+//! (their first lines say what each changes and why):
 //!
-//! - header-w-past-tolerance.patch: every finger's W one 5 nm step wider (0.42 -> 0.425 um),
-//!   each branch's merged W 1.18 % past the kit's netgen set-up's 1 %; DRC stays clean in both
-//!   decks, LVS alone catches it;
-//! - header-branch2-w-past-tolerance.patch: branch 2's four fingers one step wider, merged W
-//!   1.70 against 1.68 um (1.18 %): LVS fails branch 2 alone; Magic's deck reports poly.7 at the
-//!   diffusion's step in the column that branch 2 shares with branch 1;
+//! - header-branch2-w-past-tolerance.patch: branch 2's four fingers one 5 nm step wider
+//!   (0.42 -> 0.425 um), merged W 1.70 against 1.68 um (1.18 % past the kit's netgen set-up's
+//!   1 %): LVS alone loses its marks and names branch 2 alone; both DRC decks stay clean;
 //! - header-branch2-w-inside-tolerance.patch: three of the four, 1.695 against 1.68 um (0.89 %):
-//!   netgen merges the unequal fingers and matches; Magic's deck reports the same step.
+//!   netgen merges the unequal fingers and matches; full marks;
+//! - header-w-past-tolerance.patch: every finger one step wider, each branch 1.18 % past (branch 0
+//!   a lone finger, branches 1 and 2 merged): LVS alone, naming all three branches.
 //!
-//! The extracted W of each finger is checked too, so that each patch does what it says. These
-//! run Magic, KLayout, netgen and ngspice.
+//! The extracted W and L of each finger are checked too, so that each patch does what it says.
+//! These run Magic, KLayout, netgen and ngspice.
 
 use lucil_grade::lab::{grade, Rubric, Scorecard};
 use lucil_testsupport::{apply_patch, lucil_exe, repo_root, run_dir};
@@ -22,6 +22,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 const LAB: &str = "header";
+/// The unit finger's L, um (spec/lucil-project.toml, [cells.header]).
+const UNIT_L: f64 = 0.45;
 
 fn rubric() -> Rubric {
     // The grader runs each check through the lucil executable.
@@ -43,7 +45,13 @@ fn reference(dir: &Path) -> (PathBuf, PathBuf) {
 
 fn claimed(patch: &Path) -> BTreeMap<String, u32> {
     let text = std::fs::read_to_string(patch).unwrap();
-    assert!(text.starts_with("Deliberate test bug"), "{}: the first line says it is a deliberate test bug", patch.display());
+    // a planted fault, or the just-inside case (a test edit that says it is not a bug)
+    let first = text.lines().next().unwrap_or("");
+    assert!(
+        first.starts_with("Deliberate test bug") || (first.starts_with("Deliberate test edit") && text.contains("Not a bug")),
+        "{}: the first line says it is a deliberate test bug or edit",
+        patch.display()
+    );
     let line = text.lines().find(|l| l.starts_with("costs:")).expect("the patch states what it costs");
     line["costs:".len()..]
         .split_whitespace()
@@ -66,7 +74,7 @@ fn finger_w(mag: &Path, dir: &Path) -> BTreeMap<String, Vec<f64>> {
     let mut out: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     for d in &x.subckt().devices {
         assert_eq!(d.model, "sky130_fd_pr__pfet_01v8", "{d:?}");
-        assert!((d.param("l").unwrap() - 0.5).abs() < 1e-9, "{d:?}");
+        assert!((d.param("l").unwrap() - UNIT_L).abs() < 1e-9, "{d:?}");
         // X drain gate source body
         out.entry(d.nodes[1].clone()).or_default().push(d.param("w").unwrap());
     }
@@ -111,6 +119,35 @@ fn header_reference_scores_full_marks_as_gds_and_mag() {
     assert!(close(&w, &widths(&[("C0_B", &[0.42]), ("C1_B", &[0.42; 2]), ("C2_B", &[0.42; 4])])), "{w:?}");
 }
 
+/// Branch 2 alone, either side of the tolerance at the same 5 nm step: four fingers wider
+/// (1.18 %) lose the LVS marks alone, LVS naming branch 2 alone; three of four (0.89 %) score full
+/// marks, netgen merging the unequal fingers. Both DRC decks are clean on both: the diffusion's
+/// step lies in a column of poly.7 + poly.4.
+#[test]
+fn header_branch2_w_either_side_of_the_tolerance() {
+    let lvs_marks = rubric().checks.iter().find(|c| c.id == "lvs").unwrap().marks;
+    for (patch, tag, fingers, lost) in [
+        ("header-branch2-w-past-tolerance.patch", "header-b2-past", [0.425; 4], BTreeMap::from([("lvs".to_string(), lvs_marks)])),
+        ("header-branch2-w-inside-tolerance.patch", "header-b2-inside", [0.42, 0.425, 0.425, 0.425], BTreeMap::new()),
+    ] {
+        let (card, claim, w) = patched(patch, tag);
+        assert!(close(&w, &widths(&[("C0_B", &[0.42]), ("C1_B", &[0.42; 2]), ("C2_B", &fingers)])), "{patch}: {w:?}");
+        assert_eq!(claim, lost, "{patch}: the patch's claim");
+        assert_eq!(card.lost(), claim, "{patch}:\n{}", card.render());
+        for id in ["template", "drc_magic", "drc_klayout", "header_dc_tt_027C_1v80", "header_dc_ss_125C_1v60"] {
+            assert_eq!(note(&card, id), "ok", "{patch}: {id}: {}", card.render());
+        }
+        let l = note(&card, "lvs");
+        if claim.contains_key("lvs") {
+            assert!(l.contains("w layout 1.7, schematic 1.68 (delta=1.18%, cutoff=1%)"), "{patch}: {l}");
+            assert!(!l.contains("schematic 0.42") && !l.contains("schematic 0.84"), "{patch}: only branch 2 is past: {l}");
+        } else {
+            assert_eq!(l, "ok", "{patch}");
+            assert_eq!(card.got(), card.max(), "{patch}:\n{}", card.render());
+        }
+    }
+}
+
 /// Every finger one step wider: each branch 1.18 % past; LVS alone loses its marks and names
 /// the three branches' W with netgen's delta and cutoff; both DRC decks stay clean.
 #[test]
@@ -125,37 +162,5 @@ fn header_w_past_tolerance_costs_the_lvs_marks_alone() {
     let n = note(&card, "lvs");
     for (lay, sch) in [("0.425", "0.42"), ("0.85", "0.84"), ("1.7", "1.68")] {
         assert!(n.contains(&format!("w layout {lay}, schematic {sch} (delta=1.18%, cutoff=1%)")), "{n}");
-    }
-}
-
-/// Branch 2 alone, either side of the tolerance at the same diffusion step: four fingers wider
-/// (1.18 %) lose LVS, which names branch 2 alone; three of four (0.89 %) match, netgen merging
-/// the unequal fingers. Both lose Magic's DRC marks for poly.7 at the step, in the column beside
-/// the unchanged finger; KLayout's deck passes both.
-#[test]
-fn header_branch2_w_either_side_of_the_tolerance() {
-    let rules = lucil_geom::RuleTable::builtin();
-    for (patch, tag, fingers, column) in [
-        ("header-branch2-w-past-tolerance.patch", "header-b2-past", [0.425; 4], (2460, 2740)),
-        ("header-branch2-w-inside-tolerance.patch", "header-b2-inside", [0.42, 0.425, 0.425, 0.425], (3240, 3520)),
-    ] {
-        let (card, claim, w) = patched(patch, tag);
-        assert!(close(&w, &widths(&[("C0_B", &[0.42]), ("C1_B", &[0.42; 2]), ("C2_B", &fingers)])), "{patch}: {w:?}");
-        assert_eq!(card.lost(), claim, "{patch}:\n{}", card.render());
-        assert_eq!(note(&card, "drc_klayout"), "ok", "{patch}");
-        // Magic's first error: poly.7 within poly.7's reach of the column that holds the step.
-        let n = note(&card, "drc_magic");
-        assert!(n.starts_with("poly.7 at ("), "{patch}: {n}");
-        let i = n.find('(').unwrap() + 1;
-        let x = lucil_geom::nm(n[i..n.find(',').unwrap()].parse().unwrap());
-        let reach = rules.nm("poly.7");
-        assert!(column.0 - reach <= x && x <= column.1 + reach, "{patch}: {n} lies off the column {column:?} nm");
-        let l = note(&card, "lvs");
-        if claim.contains_key("lvs") {
-            assert!(l.contains("w layout 1.7, schematic 1.68 (delta=1.18%, cutoff=1%)"), "{patch}: {l}");
-            assert!(!l.contains("schematic 0.42") && !l.contains("schematic 0.84"), "{patch}: only branch 2 is past: {l}");
-        } else {
-            assert_eq!(l, "ok", "{patch}");
-        }
     }
 }

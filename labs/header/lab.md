@@ -23,7 +23,7 @@ A cell named `header`, with no logic function, on Lucil's row template:
 | cell box | 5.98 um wide (13 sites of 0.46 um) by 2.38 um high, lower-left corner at (0, 0) |
 | rails | met1, 0.40 um wide, centred on y = 0 (VGND) and y = 2.38 (VPWR), across the whole width |
 | wells and implants | nwell and psdm above y = 1.19, nsdm below it |
-| unit finger | `sky130_fd_pr__pfet_01v8`, W 0.42 um, L 0.50 um, above y = 1.19: source VPWR, drain VSTARVE, body VPB |
+| unit finger | `sky130_fd_pr__pfet_01v8`, W 0.42 um, L 0.45 um, above y = 1.19: source VPWR, drain VSTARVE, body VPB |
 | branch 0 | 1 unit finger, gate C0_B (weight 1, W 0.42 um in all) |
 | branch 1 | 2 unit fingers, gates C1_B (weight 2, W 0.84 um in all) |
 | branch 2 | 4 unit fingers, gates C2_B (weight 4, W 1.68 um in all) |
@@ -38,7 +38,7 @@ The header has three code bits, `bits = 3` in `[header]`: C0_B (least significan
 Each bit drives its branch's pfet gates directly, so the bits are **active low** (the `_B`
 suffix, as the kit names its active-low pins): a bit at 0 V turns its branch on, a bit at the
 supply turns it off. The code is the number whose bit k is 1 when Ck_B is at 0 V; the header
-passes current through code units of pfet (each unit one finger of W 0.42 um, L 0.50 um):
+passes current through code units of pfet (each unit one finger of W 0.42 um, L 0.45 um):
 
 | code | C2_B C1_B C0_B | branches on | units on |
 |---|---|---|---|
@@ -58,13 +58,15 @@ the row template: li1, with its text on li1.pin, like the code pins.
 
 ### How the schematic writes the fingers
 `header.spice` writes each finger as a device of its own (XMP0; XMP1A, XMP1B; XMP2A to XMP2D),
-W 0.42 um and L 0.50 um each, as the layout draws them. The kit's netgen set-up holds W and L to
+W 0.42 um and L 0.45 um each, as the layout draws them. The kit's netgen set-up holds W and L to
 1 % of the mean of the two sides, and before it compares it merges parallel devices (the same
 drain, gate, source and body, the same L) into one whose W is the sum, on both sides: each branch
 is compared as one pfet, of W 0.42, 0.84 and 1.68 um. Fingers of unequal W are merged too (the
-set-up adds W and holds only L equal), so what counts is each branch's summed W: a branch whose
-fingers sum to 1.695 um against 1.68 (0.89 % of the mean) matches, one that sums to 1.70 um
-(1.18 %) does not. You may draw a branch as fingers of any W that sum to its W, at L 0.50 um;
+set-up adds W and holds only L equal), so what counts is each branch's summed W. On the 5 nm
+grid the smallest change of a finger's W is one step, 0.42 -> 0.425 um (84 -> 85 steps): branch
+2 with three of its four fingers one step wider sums to 1.695 um against 1.68 (0.89 % of the
+mean) and matches; with all four one step wider it sums to 1.70 um (1.18 %) and does not, and
+costs the LVS marks. You may draw a branch as fingers of any W that sum to its W, at L 0.45 um;
 the gates of one branch must be one net (its code pin), and those of two branches never.
 
 ### What the Verilog model says
@@ -116,13 +118,15 @@ A shape exactly at its allowance is taken; one grid step (0.005 um) past it is r
 
 ## Hints
 - Put all seven fingers in one p diffusion, sources and drains alternating (S g D g S ...), so
-  that neighbouring fingers share a column. A shared column is 0.28 um wide at the reference's
-  pitch: the diffusion's lower and upper edges must then run straight under every finger, since
-  a step in a shared column cannot keep both poly.7 (0.25 um of diffusion past a gate) and
-  poly.4 (0.075 um from poly on field to diffusion).
+  that neighbouring fingers share a column. The reference's columns between gates are 0.33 um
+  wide, poly.7 (0.25 um of diffusion past a gate) and poly.4 (0.075 um from poly on field to
+  diffusion) together (0.325 um) rounded up, wider than the 0.28 um that the contacts need: a
+  finger's diffusion edge may then step in a shared column, 0.25 um past its own gate and clear
+  of its neighbour's, so that one finger's W can differ from its neighbour's and keep DRC. In a
+  0.28 um column a step cannot keep both rules, and the diffusion's edges must run straight.
 - Join the gates of one branch with a poly bar in the poly-contact band between the diffusions,
   with one poly contact; the code pin's li1 runs down from it.
 - The drain columns (VSTARVE) can run down past that band to a bar along the cell's bottom, over
   the unused lower half of the row.
-- L 0.50 um keeps each unit weaker than csinv_p1's pull-up (W/L 0.84 against 1.371), so that the
+- L 0.45 um keeps each unit weaker than csinv_p1's pull-up (W/L 0.933 against 1.371), so that the
   stages are starved at the low codes (`spec/lucil-project.toml`, `[cells.header]`).
