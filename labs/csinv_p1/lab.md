@@ -69,7 +69,7 @@ In the simulations (sim and swing) your stage is not fed from a supply: its VSTA
 output of the header lab's hand-written schematic (`labs/header/header.spice`), whose VPWR is
 the corner's supply and whose code pins are held at the stated code of
 `spec/lucil-project.toml` (`[header] stage_code = 1`): C0_B at 0 V and C1_B, C2_B at the
-supply, so that the unit branch alone (one pfet finger, W 0.42 um, L 0.50 um) is on. That is the
+supply, so that the unit branch alone (one pfet finger, W 0.42 um, L 0.45 um) is on. That is the
 most starved setting at which the stages are simulated, characterised and placed in the block:
 at it the pull-up of your stage draws its current through the header's unit branch.
 
