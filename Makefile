@@ -56,7 +56,7 @@ all: cells
 STAGES_GATES := views signoff char block
 STAGE_views := lef-check kitxor
 STAGE_signoff := drc lvs dc extract mag-vs-gds
-STAGE_char := sim liberty resim vs-kit
+STAGE_char := sim swing liberty resim vs-kit
 STAGE_block := block-taps block-sta block-drc block-lvs
 STAGE_main-job := all
 STAGE_unmet := unmet

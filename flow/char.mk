@@ -9,11 +9,17 @@
 #   make sim      ngspice on each extracted cell of CELLS_SIM at tt_027C_1v80 and ss_125C_1v60
 #                 against its Verilog model (CHAR_MODEL: labs/CELL/CELL.v for a lab,
 #                 views/verilog/CELL.v for another cell); report $(CHAR_REPORTS)/CELL_sim.md
+#                 A current-starved stage (CELLS_STARVED) is fed by the RC-extracted header
+#                 ($(CHAR_NETLISTS)/<CELL_HEADER>.spice, `--header`) at [header] stage_code
+#   make swing    each starved stage's stated swing (spec/lucil-project.toml, [stage]) at tt_027C_1v80
+#                 and ss_125C_1v60 with the RC-extracted header at stage_code feeding VSTARVE;
+#                 reports $(CHAR_REPORTS)/CELL_swing_CORNER.md
 #   make liberty  regenerate the Liberty of every cell at every corner of the specification
 #                 (CORNERS_LIBERTY: tt_027C_1v80, ss_125C_1v60, and ff_n40C_1v95 for hold) into
 #                 $(CHAR)/liberty/lib, compare each figure with views/lib (1 % or 0.5 ps), check
 #                 each Liberty cell's Verilog model (its delays, or a tie cell's constant) against
-#                 views/lib at every corner, and check that a copy with a Liberty delay halved is
+#                 views/lib at every corner (the header, with no function, has a hand-written model:
+#                 its ports only, or a printed skip while its lab has none), and check that a copy with a Liberty delay halved is
 #                 caught
 #   make resim    tests/cases/char/CELL_resim_*.sp of each cell of CELLS_RESIM against views/lib
 #                 (5 % or 2 ps); each such cell has a deck at every corner of CORNERS_LIBERTY
@@ -47,15 +53,15 @@ CHAR_MODEL = $(if $(filter $(1),$(CELLS_LAB)),labs/$(1)/$(1).v,views/verilog/$(1
 # CELL:MODEL of every cell of the Liberty views with logic (its model written from the Liberty).
 CHAR_MODELS := $(foreach c,$(CELLS_LIBERTY),$(c):$(call CHAR_MODEL,$(c)))
 
-.PHONY: sim liberty resim vs-kit rc-effect char-netlists char-update
-.PHONY: $(addprefix sim-,$(CELLS_SIM))
+.PHONY: sim swing liberty resim vs-kit rc-effect char-netlists char-update
+.PHONY: $(addprefix sim-,$(CELLS_SIM)) $(addprefix swing-,$(CELLS_STARVED))
 .SECONDARY:
 
 # The RC-extracted netlists (resistance and capacitance) of the characterised cells, each checked
 # against the kit's model bins at tt, ss and ff. A cell without devices (tap, fillers: in the kit
 # comparison for its area and device count) has no net to split: its netlist is the capacitance
 # extraction, and no char gate simulates it.
-CHAR_RC_CELLS := $(sort $(CELLS_SIM) $(CELLS_LIBERTY))
+CHAR_RC_CELLS := $(sort $(CELLS_SIM) $(CELLS_LIBERTY) $(CELL_HEADER))
 $(CHAR_NETLISTS)/%.spice: $(CELLS_DIR)/cells.txt
 	cd $(ROOT) && $(LUCIL) extract $(CELLS_DIR)/$*.gds $* $(if $(filter $*,$(CHAR_RC_CELLS)),--rc) --out $(CHAR_NETLISTS)/$*.run --ports $(PORTS_$*)
 	cd $(ROOT) && $(LUCIL) char bins $(CHAR_NETLISTS)/$*.run/$*.spice
@@ -66,14 +72,27 @@ $(CHAR_NETLISTS_C)/%.spice: $(CELLS_DIR)/cells.txt
 	cd $(ROOT) && $(LUCIL) extract $(CELLS_DIR)/$*.gds $* --out $(CHAR_NETLISTS_C)/$*.run --ports $(PORTS_$*)
 	cp $(CHAR_NETLISTS_C)/$*.run/$*.spice $@
 
-char-netlists: $(foreach c,$(CHAR_CELLS),$(CHAR_NETLISTS)/$(c).spice)
+char-netlists: $(foreach c,$(CHAR_CELLS) $(CELL_HEADER),$(CHAR_NETLISTS)/$(c).spice)
 
-$(addprefix sim-,$(CELLS_SIM)): sim-%: $(CHAR_NETLISTS)/%.spice
-	mkdir -p $(CHAR)/sim/$*
-	$(CHAR_RUN) $(LUCIL) char sim $* $(CHAR_NETLISTS)/$*.spice --verilog $(call CHAR_MODEL,$*) \
+# The header that feeds a starved stage's VSTARVE in every char gate: its RC extraction.
+CHAR_HEADER := $(CHAR_NETLISTS)/$(CELL_HEADER).spice
+CHAR_FEED = $(if $(filter $(1),$(CELLS_STARVED)),--header $(CHAR_HEADER))
+
+$(addprefix sim-,$(CELLS_SIM)): sim-%: $(CHAR_NETLISTS)/%.spice $(if $(CELLS_STARVED),$(CHAR_HEADER))
+	mkdir -p $(CHAR)/sim/$* $(CHAR_REPORTS)
+	$(CHAR_RUN) $(LUCIL) char sim $* $(CHAR_NETLISTS)/$*.spice --verilog $(call CHAR_MODEL,$*) $(call CHAR_FEED,$*) \
 	  --report $(CHAR_REPORTS)/$*_sim.md --run-dir $(CHAR)/sim/$*
 
 sim: $(addprefix sim-,$(CELLS_SIM))
+
+# The stated swing of each starved stage at the lab corners, fed by the RC-extracted header.
+$(addprefix swing-,$(CELLS_STARVED)): swing-%: $(CHAR_NETLISTS)/%.spice $(CHAR_HEADER)
+	mkdir -p $(CHAR)/swing/$* $(CHAR_REPORTS)
+	for c in $(CORNERS_LAB); do \
+	  $(CHAR_RUN) $(LUCIL) char swing $* $(CHAR_NETLISTS)/$*.spice --corner $$c --header $(CHAR_HEADER) \
+	    --report $(CHAR_REPORTS)/$*_swing_$$c.md --run-dir $(CHAR)/swing/$* || exit 1; done
+
+swing: $(addprefix swing-,$(CELLS_STARVED))
 
 liberty: char-netlists
 	rm -rf $(CHAR)/liberty && mkdir -p $(CHAR)/liberty
@@ -109,7 +128,8 @@ $(CHAR_KIT)/%.spice: $(LUCIL)
 # One run of every cell and counterpart; the report's verdicts against the committed report's
 # and the list of unmet figures (a target met here but listed, or listed with other misses,
 # fails).
-vs-kit: $(foreach c,$(CELLS_VS_KIT),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(CHAR_KIT_CELLS),$(CHAR_KIT)/$(k).spice)
+vs-kit: $(foreach c,$(CELLS_VS_KIT),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(CHAR_KIT_CELLS),$(CHAR_KIT)/$(k).spice) \
+  $(if $(filter $(CELLS_STARVED),$(CELLS_VS_KIT)),$(CHAR_HEADER))
 	rm -rf $(CHAR)/vs-kit/runs && mkdir -p $(CHAR)/vs-kit/runs $(CHAR_REPORTS)
 	$(CHAR_RUN) $(LUCIL) vs-kit --all --netlists $(CHAR_NETLISTS) --kit-netlists $(CHAR_KIT) \
 	  --report $(CHAR_REPORTS)/vs_kit.md --run-dir $(CHAR)/vs-kit/runs
@@ -125,4 +145,4 @@ char-update: char-netlists
 	$(CHAR_RUN) $(LUCIL) liberty --netlists $(CHAR_NETLISTS) --out views/lib --run-dir $(CHAR)/update
 	mkdir -p $(ROOT)/views/verilog
 	for cm in $(CHAR_MODELS); do (cd $(ROOT) && $(LUCIL) verilog --cell $${cm%%:*} --out $${cm#*:} $(CHAR_LIBS)) || exit 1; done
-	$(MAKE) sim vs-kit rc-effect CHAR_REPORTS=$(ROOT)/reports
+	$(MAKE) sim swing vs-kit rc-effect CHAR_REPORTS=$(ROOT)/reports

@@ -26,6 +26,15 @@
 //! the first run measures the points of fixed load; the FO4 capacitors are then set (`alter`)
 //! from those measurements, and the second run measures the FO4 points.
 //!
+//! A current-starved stage (registry kind `starved`) takes its pull-up's supply on a pin of its own
+//! (VSTARVE): each of its instances gets an instance of the header of its own (`HeaderFeed`: the
+//! header's netlist, its code pins held at `[header] stage_code` of spec/lucil-project.toml, VPWR
+//! and VPB on the instance's supply, VGND and VNB on ground, its output on the stage's VSTARVE).
+//! A bench that holds a starved stage has the longer settling window `SETTLE_STARVED`.
+//! With `pin_caps` set (the Liberty bench), a bench also measures the capacitance of each starved
+//! stage's VSTARVE pin and of each header's code pins, as an input's: the charge through the pin's
+//! own ramp source over each edge's window, divided by the supply (see `Bench::deck`).
+//!
 //! A tie cell (no inputs, one output held at a constant level) gets four instances at the
 //! operating point (`op`), each with its own supply: output open (leakage), output sourcing the
 //! stated DC current, output sinking it, and output held by a voltage source at the `[levels]`
@@ -48,6 +57,16 @@ pub const T1: f64 = 1e-9;
 /// error, never a figure. Every window is simulated at the 1 ps step, so the window's length
 /// sets the run time.
 pub const SETTLE: f64 = 5e-9;
+/// Settling window of a bench that holds a current-starved stage, s. A starved stage's rising
+/// output is fed through the header at `[header] stage_code` (one unit branch: W 0.42 um, L 0.50
+/// um), a current source far weaker than inv_x1's pfet: on the RC-extracted netlists with the
+/// RC-extracted header at code 1, 1.5 ns input into 40 fF, csinv_p1's output reached 1 % of its
+/// rail 10.1 ns (tt_027C_1v80), 13.6 ns (ss_125C_1v60) and 7.7 ns (ff_n40C_1v95) after the ramp
+/// ended (csinv_p7 sooner), so `SETTLE` (5 ns) is too short there and the window's end check fails.
+/// 20 ns holds the slowest with about 6 ns to spare. Only decks that hold a starved stage take it
+/// (the Liberty bench puts the stages in decks of their own), since every window is simulated at
+/// the 1 ps step.
+pub const SETTLE_STARVED: f64 = 20e-9;
 /// Transient step and upper bound of ngspice's step, s.
 pub const TSTEP: f64 = 1e-12;
 
@@ -62,6 +81,8 @@ pub struct CellPins {
     pub pwell: String,
     /// True when a rising input makes a falling output.
     pub negative_unate: bool,
+    /// A current-starved stage's starved-supply pin (VSTARVE), fed by a header; None otherwise.
+    pub starved: Option<String>,
 }
 
 impl CellPins {
@@ -74,16 +95,116 @@ impl CellPins {
             nwell: "VPB".into(),
             pwell: "VNB".into(),
             negative_unate: true,
+            starved: None,
         }
     }
 }
 
-/// One cell under test: its extracted subcircuit and netlist file.
+/// The header that feeds a starved stage's VSTARVE in a bench: its netlist (an RC extraction, or
+/// the lab's hand-written schematic when a stage lab is graded), with its code pins held at one
+/// code.
+#[derive(Clone, Debug)]
+pub struct HeaderFeed {
+    pub sub: Subckt,
+    pub netlist: PathBuf,
+    /// The code (`[header] stage_code` unless a caller asks for another).
+    pub code: u32,
+    /// Each code pin, least significant first, and its level (true = high) at `code`.
+    pub bits: Vec<(String, bool)>,
+    /// The header's output (the starved supply).
+    pub output: String,
+    /// True when the netlist passes `Subckt::check_rc` (an RC extraction).
+    pub rc: bool,
+}
+
+/// The header cell of the registry (the one cell of kind `header`).
+pub fn header_def() -> Result<&'static lucil_geom::spec::CellDef> {
+    let reg = lucil_geom::spec::Registry::builtin();
+    let h: Vec<&lucil_geom::spec::CellDef> = reg.cells.iter().filter(|c| c.kind == lucil_geom::spec::CellKind::Header).collect();
+    match h.as_slice() {
+        [one] => Ok(one),
+        _ => bail!("spec/lucil-cells.toml holds {} header cells, not one", h.len()),
+    }
+}
+
+impl HeaderFeed {
+    /// The header's subcircuit from `netlist` (the registry's header name), with the registry's
+    /// ports, MOS devices only and at least one device, its code pins at `code`.
+    pub fn load(netlist: &Path, code: u32) -> Result<HeaderFeed> {
+        let def = header_def()?;
+        let choice = lucil_geom::spec::Project::builtin().header;
+        if def.inputs.len() != choice.bits as usize {
+            bail!("the header {} has {} code pins, [header] bits is {}", def.name, def.inputs.len(), choice.bits);
+        }
+        if code >= 1 << choice.bits {
+            bail!("code {code} is not a code of {} bits", choice.bits);
+        }
+        let sub = lucil_geom::spice::read_mos_subckt(netlist, Some(&def.name))?;
+        let ports: Vec<&str> = def.ports.iter().map(String::as_str).collect();
+        sub.check_port_set(&ports).with_context(|| format!("the header feed {} against the registry's header ports", netlist.display()))?;
+        if sub.devices.is_empty() {
+            bail!("{}: subcircuit {} holds no device", netlist.display(), sub.name);
+        }
+        let rc = sub.check_rc().is_ok();
+        let bits = def.inputs.iter().cloned().zip(choice.bit_levels(code)).collect();
+        Ok(HeaderFeed { sub, netlist: netlist.to_path_buf(), code, bits, output: def.outputs[0].clone(), rc })
+    }
+
+    /// The header at `[header] stage_code`.
+    pub fn at_stage_code(netlist: &Path) -> Result<HeaderFeed> {
+        HeaderFeed::load(netlist, lucil_geom::spec::Project::builtin().header.stage_code)
+    }
+
+    /// An instance line: each code pin on `supply` (high) or ground (low), the output on
+    /// `vstarve`, VPWR and VPB on `supply`, VGND and VNB on ground. `bit_override` drives one
+    /// code pin from another node instead (the pin-capacitance instances).
+    pub fn instance(&self, inst: &str, vstarve: &str, supply: &str, bit_override: Option<(usize, &str)>) -> String {
+        let nodes: Vec<String> = self
+            .sub
+            .ports
+            .iter()
+            .map(|p| {
+                if let Some(k) = self.bits.iter().position(|(b, _)| b == p) {
+                    match bit_override {
+                        Some((j, n)) if j == k => n.to_string(),
+                        _ if self.bits[k].1 => supply.to_string(),
+                        _ => "0".to_string(),
+                    }
+                } else if *p == self.output {
+                    vstarve.to_string()
+                } else if p == "VPWR" || p == "VPB" {
+                    supply.to_string()
+                } else {
+                    "0".to_string()
+                }
+            })
+            .collect();
+        format!("x{inst} {} {}", nodes.join(" "), self.sub.name)
+    }
+
+    /// The code pins' levels as text, e.g. `C0_B=0 C1_B=1 C2_B=1`.
+    pub fn bits_text(&self) -> String {
+        self.bits.iter().map(|(b, l)| format!("{b}={}", *l as u8)).collect::<Vec<_>>().join(" ")
+    }
+
+    /// What the netlist is, for reports.
+    pub fn kind_text(&self) -> &'static str {
+        if self.rc {
+            "an RC extraction (it passes the check of `lucil extract --rc` netlists)"
+        } else {
+            "not an RC extraction (a schematic or a capacitance-only netlist: no resistance on its nets)"
+        }
+    }
+}
+
+/// One cell under test: its extracted subcircuit and netlist file, and for a starved stage the
+/// header that feeds it.
 #[derive(Clone, Debug)]
 pub struct Dut {
     pub sub: Subckt,
     pub netlist: PathBuf,
     pub pins: CellPins,
+    pub header: Option<HeaderFeed>,
 }
 
 impl Dut {
@@ -95,20 +216,51 @@ impl Dut {
         Dut::from_subckt(sub, netlist, pins)
     }
 
+    /// A cell's RC extraction, fed by `header` when it is a starved stage (and only then).
+    pub fn load_fed(netlist: &Path, cell: &str, pins: CellPins, header: Option<HeaderFeed>) -> Result<Dut> {
+        let sub = lucil_geom::spice::read_rc_subckt(netlist, Some(cell))?;
+        Dut::from_subckt_fed(sub, netlist, pins, header)
+    }
+
     /// A cell from a subcircuit already read and checked by the caller (the comparison of
     /// extractions, `lucil char rc-effect`, reads a capacitance-only netlist on purpose), with
     /// the interface's ports and at least one device.
     pub fn from_subckt(sub: Subckt, netlist: &Path, pins: CellPins) -> Result<Dut> {
-        sub.check_port_set(&[&pins.input, &pins.output, &pins.power, &pins.ground, &pins.nwell, &pins.pwell])?;
+        Dut::from_subckt_fed(sub, netlist, pins, None)
+    }
+
+    /// As `from_subckt`, with the header that feeds a starved stage: a starved stage needs one,
+    /// any other cell takes none.
+    pub fn from_subckt_fed(sub: Subckt, netlist: &Path, pins: CellPins, header: Option<HeaderFeed>) -> Result<Dut> {
+        let mut want = vec![pins.input.as_str(), &pins.output, &pins.power, &pins.ground, &pins.nwell, &pins.pwell];
+        if let Some(s) = &pins.starved {
+            want.push(s);
+        }
+        sub.check_port_set(&want)?;
         if sub.devices.is_empty() {
             bail!("{}: subcircuit {} holds no device", netlist.display(), sub.name);
         }
-        Ok(Dut { sub, netlist: netlist.to_path_buf(), pins })
+        match (&pins.starved, &header) {
+            (Some(s), None) => bail!("{}: {} is a starved stage: its {s} needs the header that feeds it", netlist.display(), sub.name),
+            (None, Some(_)) => bail!("{}: {} is no starved stage: it takes no header", netlist.display(), sub.name),
+            _ => {}
+        }
+        Ok(Dut { sub, netlist: netlist.to_path_buf(), pins, header })
     }
 
-    /// An instance line, connecting the subcircuit's ports by name.
+    /// An instance line, connecting the subcircuit's ports by name; for a starved stage, its
+    /// header's instance (`xh<inst>`) on the node `vs_<inst>` first, then the stage's.
     pub fn instance(&self, inst: &str, input: &str, output: &str, supply: &str) -> String {
+        self.instance_vs(inst, input, output, supply, &format!("vs_{inst}"), true)
+    }
+
+    /// As `instance`, the starved pin on node `vstarve`, with the header's instance when `fed`.
+    pub fn instance_vs(&self, inst: &str, input: &str, output: &str, supply: &str, vstarve: &str, fed: bool) -> String {
         let p = &self.pins;
+        let head = match (&self.header, fed) {
+            (Some(h), true) => format!("{}\n", h.instance(&format!("h{inst}"), vstarve, supply, None)),
+            _ => String::new(),
+        };
         let nodes: Vec<&str> = self
             .sub
             .ports
@@ -121,12 +273,14 @@ impl Dut {
                     output
                 } else if n == p.power || n == p.nwell {
                     supply
+                } else if Some(n) == p.starved.as_deref() {
+                    vstarve
                 } else {
                     "0"
                 }
             })
             .collect();
-        format!("x{inst} {} {}", nodes.join(" "), self.sub.name)
+        format!("{head}x{inst} {} {}", nodes.join(" "), self.sub.name)
     }
 }
 
@@ -283,6 +437,15 @@ pub struct Bench<'a> {
     pub slew_lo: f64,
     pub slew_hi: f64,
     pub delay_th: f64,
+    /// The settling window after each ramp, s: `SETTLE`, or `SETTLE_STARVED` for a bench that
+    /// holds a starved stage.
+    pub settle: f64,
+    /// Measure the starved stages' VSTARVE capacitance and the headers' code-pin capacitance
+    /// (the Liberty bench), with ramps of `pin_slew_ns` (20-80).
+    pub pin_caps: bool,
+    pub pin_slew_ns: f64,
+    /// The load on a VSTARVE-capacitance instance's output, pF (the block SDC's).
+    pub pin_load_pf: f64,
 }
 
 fn f(x: f64) -> String {
@@ -308,6 +471,10 @@ impl<'a> Bench<'a> {
             slew_lo: l.slew_lower_pct / 100.0,
             slew_hi: l.slew_upper_pct / 100.0,
             delay_th: l.delay_threshold_pct / 100.0,
+            settle: if duts.iter().any(|d| d.header.is_some()) { SETTLE_STARVED } else { SETTLE },
+            pin_caps: false,
+            pin_slew_ns: spec.sdc_input_transition,
+            pin_load_pf: spec.sdc_output_load,
         }
     }
 
@@ -339,14 +506,27 @@ impl<'a> Bench<'a> {
     }
 
     fn max_ramp(&self) -> f64 {
-        self.points.iter().map(|p| self.ramp(p.slew_ns)).fold(0.0, f64::max)
+        let pins = if self.pin_caps { self.ramp(self.pin_slew_ns) } else { 0.0 };
+        self.points.iter().map(|p| self.ramp(p.slew_ns)).fold(pins, f64::max)
     }
 
     /// Times of the input's falling edge and of the end of the run, s.
     pub fn times(&self) -> (f64, f64) {
         let r = self.max_ramp();
-        let t2 = T1 + r + SETTLE;
-        (t2, t2 + r + SETTLE)
+        let t2 = T1 + r + self.settle;
+        (t2, t2 + r + self.settle)
+    }
+
+    /// The distinct header netlists of the starved stages, in the order of first use (two
+    /// stages fed from one file share it).
+    pub fn headers(&self) -> Vec<&HeaderFeed> {
+        let mut v: Vec<&HeaderFeed> = Vec::new();
+        for h in self.duts.iter().filter_map(|d| d.header.as_ref()) {
+            if !v.iter().any(|x| x.netlist == h.netlist) {
+                v.push(h);
+            }
+        }
+        v
     }
 
     /// The deck's text. Netlists are included by file name: `job` copies them into the folder.
@@ -393,6 +573,33 @@ impl<'a> Bench<'a> {
             }
             writeln!(d, "c_{i} y_{i} 0 {}", f(p.load_pf * 1e-12))?;
         }
+        if self.pin_caps {
+            let r = self.ramp(self.pin_slew_ns);
+            let pwl = format!("pwl(0 0 {} 0 {} {v} {} {v} {} 0)", f(T1), f(T1 + r), f(t2), f(t2 + r));
+            for (k, dut) in self.duts.iter().enumerate() {
+                if let Some(s) = &dut.pins.starved {
+                    // the stage's starved pin driven by a ramp, its input held at the supply (the
+                    // pfet off), its output on a load of its own
+                    writeln!(d, "* VSTARVE capacitance of dut {k}: {s} ramped, {} held at the supply", dut.pins.input)?;
+                    let id = format!("vsc{k}");
+                    writeln!(d, "vdd_{id} p_{id} 0 {v}")?;
+                    writeln!(d, "vvs_{id} vs_{id} 0 {pwl}")?;
+                    writeln!(d, "{}", dut.instance_vs(&id, &format!("p_{id}"), &format!("y_{id}"), &format!("p_{id}"), &format!("vs_{id}"), false))?;
+                    writeln!(d, "c_{id} y_{id} 0 {}", f(self.pin_load_pf * 1e-12))?;
+                }
+            }
+            for (h, hf) in self.headers().iter().enumerate() {
+                for (b, (name, _)) in hf.bits.iter().enumerate() {
+                    // one code pin ramped, the others at the code's levels, the output held at the supply
+                    writeln!(d, "* header {h} ({}): {name} ramped, the other code pins at code {}, {} held at the supply", hf.sub.name, hf.code, hf.output)?;
+                    let id = format!("hc{h}b{b}");
+                    writeln!(d, "vdd_{id} p_{id} 0 {v}")?;
+                    writeln!(d, "vin_{id} a_{id} 0 {pwl}")?;
+                    writeln!(d, "vout_{id} o_{id} 0 {v}")?;
+                    writeln!(d, "{}", hf.instance(&id, &format!("o_{id}"), &format!("p_{id}"), Some((b, &format!("a_{id}")))))?;
+                }
+            }
+        }
         writeln!(d, ".control")?;
         d.push_str(ngspice::control_head());
         writeln!(d, "op")?;
@@ -419,6 +626,25 @@ impl<'a> Bench<'a> {
             for (i, p) in self.points.iter().enumerate() {
                 if p.fo4_of.is_none() {
                     self.measures(&mut d, i, t2, tend)?;
+                }
+            }
+            if self.pin_caps {
+                let mut ids: Vec<(String, String)> = Vec::new();
+                for (k, dut) in self.duts.iter().enumerate() {
+                    if dut.pins.starved.is_some() {
+                        ids.push((format!("vsc{k}"), format!("vvs_vsc{k}")));
+                    }
+                }
+                for (h, hf) in self.headers().iter().enumerate() {
+                    for b in 0..hf.bits.len() {
+                        ids.push((format!("hc{h}b{b}"), format!("vin_hc{h}b{b}")));
+                    }
+                }
+                for (id, src) in ids {
+                    for (n, from, to) in [("qr", T1, t2), ("qf", t2, tend)] {
+                        writeln!(d, "meas tran {n}_{id} integ i({src}) from={} to={}", f(from), f(to))?;
+                        writeln!(d, "echo \"LUCIL {n}_{id} $&{n}_{id}\"")?;
+                    }
                 }
             }
             let fo4: Vec<(usize, usize)> = self.points.iter().enumerate().filter_map(|(i, p)| p.fo4_of.map(|j| (i, j))).collect();
@@ -486,18 +712,46 @@ impl<'a> Bench<'a> {
     fn netlist_files(&self) -> Vec<String> {
         let a = self.duts.iter().enumerate().map(|(k, d)| format!("dut{k}_{}.spice", d.sub.name));
         let b = self.ties.iter().enumerate().map(|(k, t)| format!("tie{k}_{}.spice", t.sub.name));
-        a.chain(b).collect()
+        let c = self.headers().into_iter().enumerate().map(|(k, h)| format!("hdr{k}_{}.spice", h.sub.name));
+        a.chain(b).chain(c).collect()
     }
 
     /// A job in `dir`, with the netlists copied beside the deck.
     pub fn job(&self, dir: &Path, title: &str) -> Result<Job> {
         std::fs::create_dir_all(dir)?;
-        let from = self.duts.iter().map(|d| &d.netlist).chain(self.ties.iter().map(|t| &t.netlist));
+        let hs = self.headers();
+        for (i, a) in hs.iter().enumerate() {
+            if hs[..i].iter().any(|b| b.sub.name.eq_ignore_ascii_case(&a.sub.name)) {
+                bail!("two header netlists in one bench define {} ({} and another): one deck holds one", a.sub.name, a.netlist.display());
+            }
+        }
+        let from = self.duts.iter().map(|d| &d.netlist).chain(self.ties.iter().map(|t| &t.netlist)).chain(hs.iter().map(|h| &h.netlist));
         for (src, name) in from.zip(self.netlist_files()) {
             let to = dir.join(name);
             std::fs::copy(src, &to).with_context(|| format!("copying {} to {}", src.display(), to.display()))?;
         }
         Ok(Job { dir: dir.to_path_buf(), file: format!("{}.sp", self.corner.name), deck: self.deck(title)? })
+    }
+
+    /// The capacitance (rise, fall), pF, of each starved stage's VSTARVE (None for another cell)
+    /// and of each header's code pins (in the order of `headers`), from a `pin_caps` bench.
+    #[allow(clippy::type_complexity)]
+    pub fn pin_capacitances(&self, out: &RunOut) -> Result<(Vec<Option<(f64, f64)>>, Vec<Vec<(f64, f64)>>)> {
+        if !self.pin_caps {
+            bail!("the bench measured no pin capacitance");
+        }
+        let v = self.corner.supply;
+        let cap = |id: &str| -> Result<(f64, f64)> {
+            let r = -out.get(&format!("qr_{id}"))? / v * 1e12;
+            let f = out.get(&format!("qf_{id}"))? / v * 1e12;
+            if !(r > 0.0 && f > 0.0) {
+                bail!("{id}: pin charge has the wrong sign (rise {r} pF, fall {f} pF)");
+            }
+            Ok((r, f))
+        };
+        let stages = self.duts.iter().enumerate().map(|(k, d)| d.pins.starved.as_ref().map(|_| cap(&format!("vsc{k}"))).transpose()).collect::<Result<Vec<_>>>()?;
+        let heads = self.headers().iter().enumerate().map(|(h, hf)| (0..hf.bits.len()).map(|b| cap(&format!("hc{h}b{b}"))).collect::<Result<Vec<_>>>()).collect::<Result<Vec<_>>>()?;
+        Ok((stages, heads))
     }
 
     /// Leakage of each cell, nW.

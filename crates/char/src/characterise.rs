@@ -2,9 +2,9 @@
 //! netlists (`lucil extract --rc`; a capacitance-only netlist is refused), one run a corner
 //! (all grid points of a cell in one deck), corners in parallel.
 
-use crate::bench::{Bench, CellPins, Dut, Figures, Point, TieDut};
-use lucil_geom::spec::{CellDef, Gate, Registry};
-use crate::liberty::{greatest, least, Library, LogicCell, PhysicalCell, Table, TieCell};
+use crate::bench::{Bench, CellPins, Dut, Figures, HeaderFeed, Point, TieDut};
+use lucil_geom::spec::{CellDef, CellKind, Gate, Registry};
+use crate::liberty::{greatest, least, HeaderCell, Library, LogicCell, PhysicalCell, PinCap, Table, TieCell};
 use crate::spec::{Corner, Spec};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
@@ -14,7 +14,13 @@ use std::path::{Path, PathBuf};
 /// cells: no inputs, a constant output), and the cells with no logic, written as physical-only
 /// cells (area and power pins).
 pub fn logic_cells() -> Vec<&'static CellDef> {
-    Registry::builtin().with(Gate::Liberty).into_iter().filter(|c| !is_tie(c)).collect()
+    Registry::builtin().with(Gate::Liberty).into_iter().filter(|c| !c.function.is_empty() && !is_tie(c)).collect()
+}
+
+/// The header cells of the Liberty views (kind `header`, the `liberty` gate): pins only (its code
+/// inputs with their capacitance, its output with no function and no arc), `dont_use`.
+pub fn header_cells() -> Vec<&'static CellDef> {
+    Registry::builtin().with(Gate::Liberty).into_iter().filter(|c| c.kind == CellKind::Header).collect()
 }
 
 /// The tie cells of the Liberty views: cells with the `liberty` gate and no inputs.
@@ -45,8 +51,10 @@ pub fn tie_dut(def: &CellDef, netlist: &Path) -> Result<TieDut> {
     TieDut::load(netlist, &def.name, &out, level, false)
 }
 
+/// The cells with no logic and no pins but the supplies (tap, fillers): the header, which has
+/// pins, is none of them.
 pub fn physical_cells() -> Vec<&'static CellDef> {
-    Registry::builtin().cells.iter().filter(|c| c.function.is_empty()).collect()
+    Registry::builtin().cells.iter().filter(|c| c.function.is_empty() && c.kind != CellKind::Header).collect()
 }
 
 /// The pins of a single-input logic cell of the registry, and the sense of its arc (from its
@@ -72,6 +80,7 @@ pub fn pins_of(def: &CellDef) -> Result<CellPins> {
         nwell: "VPB".into(),
         pwell: "VNB".into(),
         negative_unate: lo,
+        starved: def.starved_pin().map(str::to_string),
     })
 }
 
@@ -121,7 +130,8 @@ pub fn max_transition(limit: f64, input_transition: &[f64]) -> Result<f64> {
     least(&[limit, last])
 }
 
-/// Build the logic cell's Liberty entry from a corner's figures and leakage.
+/// Build the logic cell's Liberty entry from a corner's figures and leakage (a starved stage's
+/// VSTARVE pin is added by the caller).
 pub fn logic_cell(spec: &Spec, def: &CellDef, pins: &CellPins, figs: &[Figures], leak: &crate::bench::Leakage) -> Result<LogicCell> {
     let n = spec.liberty.input_transition.len() * spec.liberty.output_load.len();
     if figs.len() != n {
@@ -149,6 +159,22 @@ pub fn logic_cell(spec: &Spec, def: &CellDef, pins: &CellPins, figs: &[Figures],
         fall_transition: table(spec, figs, |f| f.fall_transition),
         rise_power: table(spec, figs, |f| f.internal_rise),
         fall_power: table(spec, figs, |f| f.internal_fall),
+        starved: None,
+    })
+}
+
+/// The header's Liberty entry: its code pins with the capacitance measured (rise, fall, pF, in
+/// the order of the registry's inputs), its output with no function and no arc.
+pub fn header_cell(def: &CellDef, caps: &[(f64, f64)]) -> Result<HeaderCell> {
+    if def.kind != CellKind::Header || caps.len() != def.inputs.len() || def.outputs.len() != 1 {
+        bail!("{}: a header cell with {} code pins, {} capacitances measured", def.name, def.inputs.len(), caps.len());
+    }
+    Ok(HeaderCell {
+        name: def.name.clone(),
+        footprint: def.footprint.clone(),
+        area: area_um2(&def.name)?,
+        inputs: def.inputs.iter().zip(caps).map(|(n, (r, f))| PinCap { name: n.clone(), cap_rise: *r, cap_fall: *f }).collect(),
+        output: def.outputs[0].clone(),
     })
 }
 
@@ -168,43 +194,106 @@ pub fn netlist_in(dir: &Path, cell: &str) -> PathBuf {
 }
 
 /// Characterise every logic cell of the Liberty views from its netlist in `netlists`
-/// (`CELL.spice`), all cells of a corner in one deck, corners in parallel; return each corner's
-/// library.
+/// (`CELL.spice`), corners in parallel; return each corner's library. The cells that draw from
+/// VPWR (and the tie cells) share one deck a corner; the starved stages, each fed by its own
+/// instance of the header's netlist `DIR/<header>.spice` (an RC extraction) at `[header]
+/// stage_code`, share another with the longer settling window (`bench::SETTLE_STARVED`), which
+/// also measures their VSTARVE pins' and the header's code pins' capacitance.
 pub fn characterise(spec: &Spec, corners: &[&Corner], netlists: &Path, run_base: &Path) -> Result<Vec<Library>> {
     let defs = logic_cells();
+    let hdefs = header_cells();
+    let (sdefs, pdefs): (Vec<&CellDef>, Vec<&CellDef>) = defs.iter().partition(|d| d.kind == CellKind::Starved);
+    let feed = if sdefs.is_empty() && hdefs.is_empty() {
+        None
+    } else {
+        let h = crate::bench::header_def()?;
+        let f = HeaderFeed::at_stage_code(&netlist_in(netlists, &h.name))?;
+        if !f.rc {
+            bail!("{}: the header that feeds the starved stages in the Liberty bench must be an RC extraction (`lucil extract --rc`)", f.netlist.display());
+        }
+        if sdefs.is_empty() {
+            bail!("the header's code pins are measured in the starved stages' bench, and no starved stage has the liberty gate");
+        }
+        Some(f)
+    };
     let mut duts = Vec::new();
-    for d in &defs {
+    for d in &pdefs {
         duts.push(Dut::load(&netlist_in(netlists, &d.name), &d.name, pins_of(d)?)?);
+    }
+    let mut sduts = Vec::new();
+    for d in &sdefs {
+        sduts.push(Dut::load_fed(&netlist_in(netlists, &d.name), &d.name, pins_of(d)?, feed.clone())?);
     }
     let tdefs = tie_cells();
     let ties = tdefs.iter().map(|d| tie_dut(d, &netlist_in(netlists, &d.name))).collect::<Result<Vec<_>>>()?;
     let grid = grid_points(spec);
-    let points: Vec<Point> = (0..duts.len()).flat_map(|k| grid.iter().map(move |p| Point { dut: k, ..p.clone() })).collect();
-    let names: Vec<&str> = defs.iter().chain(tdefs.iter()).map(|d| d.name.as_str()).collect();
-    let runs = Bench::run_corners(corners, &duts, &points, &ties, spec, run_base, "liberty", &format!("lucil liberty bench, {}", names.join(" ")))?;
-    let mut libs = Vec::new();
-    for (b, _, o) in runs {
-        let o = o.with_context(|| format!("corner {}", b.corner.name))?;
-        let figs = b.figures(&o).with_context(|| format!("corner {}", b.corner.name))?;
-        let leak = b.leakage(&o)?;
-        let mut cells = Vec::new();
-        for (k, d) in defs.iter().enumerate() {
-            cells.push(logic_cell(spec, d, &duts[k].pins, &figs[k * grid.len()..(k + 1) * grid.len()], &leak[k])?);
+    let points_of = |n: usize| -> Vec<Point> { (0..n).flat_map(|k| grid.iter().map(move |p| Point { dut: k, ..p.clone() })).collect() };
+    let (points, spoints) = (points_of(duts.len()), points_of(sduts.len()));
+    let names = |v: &[&CellDef]| v.iter().map(|d| d.name.as_str()).collect::<Vec<_>>().join(" ");
+    let mut benches: Vec<(Bench, String, String)> = Vec::new();
+    for c in corners {
+        let all: Vec<&CellDef> = pdefs.iter().copied().chain(tdefs.iter().copied()).collect();
+        benches.push((Bench::new(c, &duts, &points, &ties, spec), format!("liberty-{}", c.name), format!("lucil liberty bench, {}", names(&all))));
+    }
+    if !sduts.is_empty() {
+        for c in corners {
+            let mut b = Bench::new(c, &sduts, &spoints, &[], spec);
+            b.pin_caps = true;
+            let h = feed.as_ref().map(|f| format!(" fed by {} at code {}", f.sub.name, f.code)).unwrap_or_default();
+            benches.push((b, format!("liberty-starved-{}", c.name), format!("lucil liberty bench, {}{h}", names(&sdefs))));
         }
-        let tfigs = b.tie_figures(&o).with_context(|| format!("corner {}", b.corner.name))?;
-        let tcells = tdefs.iter().zip(&tfigs).map(|(d, t)| tie_cell(d, t)).collect::<Result<Vec<_>>>()?;
-        let physical = physical_cells()
+    }
+    let jobs = benches.iter().map(|(b, dir, title)| b.job(&crate::ngspice::fresh_dir(run_base, dir)?, title)).collect::<Result<Vec<_>>>()?;
+    let outs = crate::ngspice::run_all(&jobs);
+    let physical = physical_cells()
+        .iter()
+        .map(|d| Ok(PhysicalCell { name: d.name.clone(), footprint: d.footprint.clone(), area: area_um2(&d.name)? }))
+        .collect::<Result<Vec<_>>>()?;
+    let mut libs = Vec::new();
+    for (ci, c) in corners.iter().enumerate() {
+        let (b, _, _) = &benches[ci];
+        let o = outs[ci].as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).with_context(|| format!("corner {}", c.name))?;
+        let figs = b.figures(o).with_context(|| format!("corner {}", c.name))?;
+        let leak = b.leakage(o)?;
+        let mut by_name: Vec<(String, LogicCell)> = Vec::new();
+        for (k, d) in pdefs.iter().enumerate() {
+            by_name.push((d.name.clone(), logic_cell(spec, d, &duts[k].pins, &figs[k * grid.len()..(k + 1) * grid.len()], &leak[k])?));
+        }
+        let mut hcells = Vec::new();
+        if !sduts.is_empty() {
+            let (sb, _, _) = &benches[corners.len() + ci];
+            let so = outs[corners.len() + ci].as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).with_context(|| format!("corner {} (starved stages)", c.name))?;
+            let sfigs = sb.figures(so).with_context(|| format!("corner {} (starved stages)", c.name))?;
+            let sleak = sb.leakage(so)?;
+            let (vs_caps, h_caps) = sb.pin_capacitances(so).with_context(|| format!("corner {} (starved stages)", c.name))?;
+            for (k, d) in sdefs.iter().enumerate() {
+                let mut cell = logic_cell(spec, d, &sduts[k].pins, &sfigs[k * grid.len()..(k + 1) * grid.len()], &sleak[k])?;
+                let (r, f) = vs_caps[k].ok_or_else(|| anyhow::anyhow!("{}: no VSTARVE capacitance measured", d.name))?;
+                let pin = d.starved_pin().ok_or_else(|| anyhow::anyhow!("{}: no starved pin", d.name))?;
+                cell.starved = Some(PinCap { name: pin.to_string(), cap_rise: r, cap_fall: f });
+                by_name.push((d.name.clone(), cell));
+            }
+            let caps = h_caps.first().ok_or_else(|| anyhow::anyhow!("corner {}: no header code-pin capacitance measured", c.name))?;
+            for h in &hdefs {
+                hcells.push(header_cell(h, caps)?);
+            }
+        }
+        // the registry's order
+        let cells = defs
             .iter()
-            .map(|d| Ok(PhysicalCell { name: d.name.clone(), footprint: d.footprint.clone(), area: area_um2(&d.name)? }))
+            .map(|d| by_name.iter().position(|(n, _)| *n == d.name).map(|i| by_name[i].1.clone()).ok_or_else(|| anyhow::anyhow!("{}: not characterised", d.name)))
             .collect::<Result<Vec<_>>>()?;
+        let tfigs = b.tie_figures(o).with_context(|| format!("corner {}", c.name))?;
+        let tcells = tdefs.iter().zip(&tfigs).map(|(d, t)| tie_cell(d, t)).collect::<Result<Vec<_>>>()?;
         libs.push(Library {
-            name: library_name(&b.corner.name),
-            corner: b.corner.clone(),
+            name: library_name(&c.name),
+            corner: (*c).clone(),
             spec: spec.liberty.clone(),
             default_max_transition: spec.max_transition,
             logic: cells,
             ties: tcells,
-            physical,
+            headers: hcells,
+            physical: physical.clone(),
         });
     }
     Ok(libs)

@@ -6,6 +6,10 @@
 //! - `lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR]`: the functional
 //!   check of a cell at tt_027C_1v80 and ss_125C_1v60 against its Verilog model (a cell with no
 //!   inputs: its output's level while it sources and sinks the stated DC current).
+//! - `lucil char swing CELL NETLIST --corner C --header HNET [--report FILE] [--run-dir DIR]`: a
+//!   current-starved stage's stated swing (`[stage]` of spec/lucil-project.toml) with the header
+//!   of HNET at `[header] stage_code` feeding its VSTARVE; `lucil char sim` of a starved stage
+//!   takes `--header HNET` too.
 //! - `lucil char bins NETLIST`: every device size of a netlist against the kit's model bins at tt,
 //!   ss and ff.
 //! - `lucil char rc-effect --rc DIR --c DIR --report FILE [--run-dir DIR]`: each Liberty cell's
@@ -35,6 +39,7 @@ pub mod rceffect;
 pub mod resim;
 pub mod sim;
 pub mod spec;
+pub mod swing;
 pub mod verilog;
 pub mod vskit;
 
@@ -129,7 +134,8 @@ pub fn cli(args: &[String]) -> Result<i32> {
             Some("sim") => sim::cli(&rest[1..]),
             Some("bins") => cli_bins(&rest[1..]),
             Some("rc-effect") => rceffect::cli(&rest[1..]),
-            other => bail!("usage: lucil char (sim CELL NETLIST | bins NETLIST | rc-effect --rc DIR --c DIR --report FILE) ... (got {:?})", other),
+            Some("swing") => swing::cli(&rest[1..]),
+            other => bail!("usage: lucil char (sim CELL NETLIST | swing CELL NETLIST | bins NETLIST | rc-effect --rc DIR --c DIR --report FILE) ... (got {:?})", other),
         },
         "liberty" => cli_liberty(rest),
         "libcheck" => cli_libcheck(rest),
@@ -239,6 +245,34 @@ fn cli_libcheck(args: &[String]) -> Result<i32> {
             named.push((c.clone(), Path::new(p).file_name().unwrap().to_string_lossy().to_string(), g.clone()));
             libs.push((c, g));
         }
+        // A cell with no function (the header): `lucil verilog` writes no model of it; its model
+        // is hand-written in its lab. Its ports alone are checked when the model is in the tree;
+        // without it the check is skipped, and the reason printed.
+        let nofn = libs.iter().map(|(c, g)| verilog::has_no_function(g, cell).with_context(|| format!("corner {c}"))).collect::<Result<Vec<_>>>()?;
+        if nofn.iter().any(|x| *x) {
+            if !nofn.iter().all(|x| *x) {
+                println!("libcheck verilog: FAIL: {cell}'s output has a function at some corners and none at others");
+                return Ok(1);
+            }
+            if !Path::new(v).is_file() {
+                println!("libcheck verilog: SKIP {cell}: its output has no function in the Liberty files, so `lucil verilog` writes no model of it and no delay is there to check; its hand-written model {v} is not in the tree, so not even its ports are checked");
+                return Ok(0);
+            }
+            let text = std::fs::read_to_string(v).with_context(|| format!("reading {v}"))?;
+            return match verilog::check_ports_only(&text, cell) {
+                Ok(lines) => {
+                    for l in lines {
+                        println!("libcheck verilog: {l}");
+                    }
+                    println!("libcheck verilog: pass ({v}: ports only; {cell} has no function in the Liberty files)");
+                    Ok(0)
+                }
+                Err(e) => {
+                    println!("libcheck verilog: FAIL: {e:#}");
+                    Ok(1)
+                }
+            };
+        }
         let text = std::fs::read_to_string(v).with_context(|| format!("reading {v}"))?;
         match verilog::check_model(&text, cell, &libs) {
             Ok(lines) => {
@@ -297,6 +331,11 @@ fn cli_verilog(args: &[String]) -> Result<i32> {
     for p in &a.pos {
         let g = liberty::read(Path::new(p))?;
         named.push((corner_of(&g)?, Path::new(p).file_name().unwrap().to_string_lossy().to_string(), g));
+    }
+    if named.iter().all(|(_, _, g)| verilog::has_no_function(g, cell).unwrap_or(false)) {
+        // the header: no function, no delay; its model is hand-written in its lab
+        println!("verilog: SKIP {cell}: its output has no function in the Liberty files, so no model is written (its model is hand-written in its lab); {} left as it is", out.display());
+        return Ok(0);
     }
     std::fs::write(&out, verilog::model_text(cell, &named)?)?;
     println!("verilog: wrote {}", out.display());

@@ -333,6 +333,29 @@ pub struct LogicCell {
     pub fall_transition: Table,
     pub rise_power: Table,
     pub fall_power: Table,
+    /// A current-starved stage's starved-supply pin (VSTARVE), written as an input pin with its
+    /// measured capacitance and no timing; None for any other cell.
+    pub starved: Option<PinCap>,
+}
+
+/// An input pin with no timing: its name and capacitance over the rising and falling edge, pF.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinCap {
+    pub name: String,
+    pub cap_rise: f64,
+    pub cap_fall: f64,
+}
+
+/// The header (no logic): area, its code pins (inputs, capacitance measured), its output (the
+/// starved supply: no function, no arc), its power pins, and `dont_use : true` so that synthesis
+/// never picks it (it is placed by hand, tied at its code, beside the stages it feeds).
+#[derive(Clone, Debug, PartialEq)]
+pub struct HeaderCell {
+    pub name: String,
+    pub footprint: String,
+    pub area: f64,
+    pub inputs: Vec<PinCap>,
+    pub output: String,
 }
 
 /// A tie cell: no inputs, one output whose function is a constant ("1" or "0"), no timing arc;
@@ -365,6 +388,7 @@ pub struct Library {
     pub default_max_transition: f64,
     pub logic: Vec<LogicCell>,
     pub ties: Vec<TieCell>,
+    pub headers: Vec<HeaderCell>,
     pub physical: Vec<PhysicalCell>,
 }
 
@@ -389,6 +413,18 @@ fn write_table(o: &mut String, name: &str, template: &str, t: &Table, ind: &str)
     let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
     writeln!(o, "{ind}    values({});", rows.join(&format!(", \\\n{ind}        ")))?;
     writeln!(o, "{ind}}}")?;
+    Ok(())
+}
+
+fn input_pin(o: &mut String, p: &PinCap) -> Result<()> {
+    writeln!(o, "        pin (\"{}\") {{", p.name)?;
+    writeln!(o, "            capacitance : {};", n((p.cap_rise + p.cap_fall) / 2.0))?;
+    writeln!(o, "            direction : \"input\";")?;
+    writeln!(o, "            fall_capacitance : {};", n(p.cap_fall))?;
+    writeln!(o, "            related_ground_pin : \"VGND\";")?;
+    writeln!(o, "            related_power_pin : \"VPWR\";")?;
+    writeln!(o, "            rise_capacitance : {};", n(p.cap_rise))?;
+    writeln!(o, "        }}")?;
     Ok(())
 }
 
@@ -511,6 +547,9 @@ impl Library {
             writeln!(o, "            related_power_pin : \"VPWR\";")?;
             writeln!(o, "            rise_capacitance : {};", n(cell.cap_rise))?;
             writeln!(o, "        }}")?;
+            if let Some(s) = &cell.starved {
+                input_pin(&mut o, s)?;
+            }
             writeln!(o, "        pin (\"{}\") {{", cell.output)?;
             writeln!(o, "            direction : \"output\";")?;
             writeln!(o, "            function : \"{}\";", cell.function)?;
@@ -546,6 +585,23 @@ impl Library {
             writeln!(o, "            direction : \"output\";")?;
             writeln!(o, "            function : \"{}\";", cell.function)?;
             writeln!(o, "            power_down_function : \"(!VPWR + VGND)\";")?;
+            writeln!(o, "            related_ground_pin : \"VGND\";")?;
+            writeln!(o, "            related_power_pin : \"VPWR\";")?;
+            writeln!(o, "        }}")?;
+            writeln!(o, "    }}")?;
+        }
+        for cell in &self.headers {
+            writeln!(o)?;
+            writeln!(o, "    cell (\"{}\") {{", cell.name)?;
+            writeln!(o, "        area : {};", n(cell.area))?;
+            writeln!(o, "        cell_footprint : \"{}\";", cell.footprint)?;
+            writeln!(o, "        dont_use : true;")?;
+            pg_pins(&mut o)?;
+            for p in &cell.inputs {
+                input_pin(&mut o, p)?;
+            }
+            writeln!(o, "        pin (\"{}\") {{", cell.output)?;
+            writeln!(o, "            direction : \"output\";")?;
             writeln!(o, "            related_ground_pin : \"VGND\";")?;
             writeln!(o, "            related_power_pin : \"VPWR\";")?;
             writeln!(o, "        }}")?;
@@ -736,6 +792,7 @@ mod tests {
             fall_transition: t(0.05),
             rise_power: t(energy),
             fall_power: t(-0.009),
+            starved: None,
         };
         Library {
             name: "lucil_tt_027C_1v80".into(),
@@ -744,6 +801,7 @@ mod tests {
             default_max_transition: 1.5,
             logic: vec![cell],
             ties: vec![TieCell { name: "tiecase".into(), footprint: "lucil_tiecase".into(), area: 2.1896, output: "HI".into(), function: "1".into(), leakage: 0.0123 }],
+            headers: vec![],
             physical: vec![PhysicalCell { name: "tap".into(), footprint: "lucil_tap".into(), area: 1.0948 }],
         }
         .to_text()

@@ -278,7 +278,14 @@ pub fn run(spec: &Spec, c_dir: &Path, rc_dir: &Path, base: &Path) -> Result<(Vec
     let mut no_arc = Vec::new();
     for d in logic_cells() {
         if d.inputs.is_empty() {
-            no_arc.push(d.name.clone());
+            no_arc.push(format!("{}: no input, so no delay or transition: not measured.", d.name));
+            continue;
+        }
+        if d.kind == lucil_geom::spec::CellKind::Starved {
+            no_arc.push(format!(
+                "{}: a current-starved stage, whose pull-up draws through the header on its VSTARVE; this bench holds no header, so {} is not measured here (its timing on the RC extraction, fed by the RC-extracted header, is in the Liberty views).",
+                d.name, d.name
+            ));
             continue;
         }
         cells.push(prepare(&d.name, c_dir, rc_dir, &base.join("netlists"))?);
@@ -367,7 +374,7 @@ pub fn report(spec: &Spec, cells: &[CellRun], no_arc: &[String], figs: &[Vec<Cor
     writeln!(o, "and `lucil vs-kit`), and the four corners of the Liberty grid. Delay: input {} % to output {} %;", spec.liberty.delay_threshold_pct, spec.liberty.delay_threshold_pct)?;
     writeln!(o, "transition: output {}-{} %.\n", spec.liberty.slew_lower_pct, spec.liberty.slew_upper_pct)?;
     for n in no_arc {
-        writeln!(o, "{n}: no input, so no delay or transition: not measured.\n")?;
+        writeln!(o, "{n}\n")?;
     }
     for (c, cf) in cells.iter().zip(figs) {
         writeln!(o, "## {}\n", c.cell)?;

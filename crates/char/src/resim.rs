@@ -10,6 +10,10 @@
 //! the kit's `libs.tech/combined`), and measures `slew_in` (the input's 20-80 % time), `tplh` and
 //! `tphl`. The Liberty value at the point is the table's bilinear interpolation between the four
 //! grid points around it (linear in one index where the other lies on the grid).
+//!
+//! A current-starved stage's deck also includes the header's RC-extracted netlist as
+//! `header.spice` (the registry's header; instantiated by position in its interface order,
+//! which is checked) and ties its code pins at `[header] stage_code` itself.
 
 use crate::liberty::{self, within};
 use crate::spec::Spec;
@@ -110,12 +114,37 @@ pub fn deck_cell(deck: &Path) -> String {
 
 /// Run one fixed deck in a fresh folder; returns the deck's point and measurements.
 pub fn run_deck(deck_path: &Path, netlist: &Path, run_base: &Path) -> Result<(DeckPoint, BTreeMap<String, f64>)> {
+    run_deck_fed(deck_path, netlist, None, run_base)
+}
+
+/// `run_deck`, with the header netlist that a starved stage's deck includes (required for a
+/// starved stage, refused for another cell).
+pub fn run_deck_fed(deck_path: &Path, netlist: &Path, header: Option<&Path>, run_base: &Path) -> Result<(DeckPoint, BTreeMap<String, f64>)> {
     let text = std::fs::read_to_string(deck_path).with_context(|| format!("reading deck {}", deck_path.display()))?;
     let p = read_point(&text).with_context(|| format!("in {}", deck_path.display()))?;
     let sub = lucil_geom::spice::read_rc_subckt(netlist, Some(&p.cell))?;
-    let ports: Vec<&str> = lucil_geom::spec::Registry::builtin().cell(&p.cell)?.ports.iter().map(String::as_str).collect();
+    let def = lucil_geom::spec::Registry::builtin().cell(&p.cell)?;
+    let ports: Vec<&str> = def.ports.iter().map(String::as_str).collect();
     sub.check_port_order(&ports).with_context(|| format!("the deck instantiates {} by position", p.cell))?;
+    let hsub = match (def.starved_pin(), header) {
+        (Some(_), Some(h)) => {
+            let hd = crate::bench::header_def()?;
+            let hs = lucil_geom::spice::read_rc_subckt(h, Some(&hd.name))?;
+            let hp: Vec<&str> = hd.ports.iter().map(String::as_str).collect();
+            hs.check_port_order(&hp).with_context(|| format!("the deck instantiates {} by position", hd.name))?;
+            if !text.lines().any(|l| l.trim() == format!(".include {}.spice", hd.name)) {
+                bail!("{}: a starved stage's deck includes {}.spice", deck_path.display(), hd.name);
+            }
+            Some((h.to_path_buf(), hd.name.clone()))
+        }
+        (Some(s), None) => bail!("{} is a starved stage: its deck needs the header's netlist for its {s}", p.cell),
+        (None, Some(_)) => bail!("{} is no starved stage: its deck takes no header", p.cell),
+        (None, None) => None,
+    };
     let dir = crate::ngspice::fresh_dir(run_base, &format!("resim-{}-{}", p.cell, p.corner))?;
+    if let Some((h, name)) = &hsub {
+        std::fs::copy(h, dir.join(format!("{name}.spice")))?;
+    }
     let combined = crate::models::combined_lib()?;
     std::os::unix::fs::symlink(combined.parent().unwrap(), dir.join("models"))?;
     std::fs::copy(netlist, dir.join(format!("{}.spice", p.cell)))?;
@@ -162,8 +191,10 @@ pub fn cli(args: &[String]) -> Result<i32> {
                 .map(|d| {
                     let cell = deck_cell(d);
                     let n = crate::characterise::netlist_in(&netlists, &cell);
+                    let starved = lucil_geom::spec::Registry::builtin().cells.iter().any(|c| c.name == cell && c.starved_pin().is_some());
+                    let h = crate::bench::header_def().ok().filter(|_| starved).map(|hd| crate::characterise::netlist_in(&netlists, &hd.name));
                     let b = &base;
-                    s.spawn(move || run_deck(d, &n, b))
+                    s.spawn(move || run_deck_fed(d, &n, h.as_deref(), b))
                 })
                 .collect();
             hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("resim runner panicked")))).collect()

@@ -11,6 +11,14 @@
 //! change the output has its delay measured (input 50 % to output 50 %, in the expected
 //! direction); a measurement that fails is a failure.
 //!
+//! A current-starved stage (registry kind `starved`) is checked with the header that feeds its
+//! VSTARVE (`--header HNET`, required for such a cell and refused for any other): one instance of
+//! HNET's header subcircuit (the registry's header ports), its code pins held at `[header]
+//! stage_code` of spec/lucil-project.toml, VPWR and VPB at the supply, VGND and VNB at 0, its
+//! output on the stage's VSTARVE. HNET may be the RC-extracted header (the char gates) or the
+//! header lab's hand-written schematic (grading a stage lab); the report says which, and gives
+//! VSTARVE's level where each output level is read.
+//!
 //! A cell with no inputs (a tie cell, its model's output a constant) has no vector to walk: its
 //! output's level is read at the operating point while the output sources the DC current of
 //! `spec/lucil-project.toml` (`[tie] output_current_ua`) and, in a second instance, while it
@@ -39,6 +47,8 @@ pub struct Cell {
     pub function: Expr,
     pub sub: Subckt,
     pub netlist: PathBuf,
+    /// A starved stage's starved-supply port and the header that feeds it.
+    pub starved: Option<(String, crate::bench::HeaderFeed)>,
 }
 
 /// One step of the walk: after edge `k` the inputs hold `vector`.
@@ -117,7 +127,26 @@ pub fn load_cell(cell: &str, netlist: &Path, model: &Path) -> Result<Cell> {
     if sub.devices.is_empty() {
         bail!("{}: subcircuit {cell} holds no device", netlist.display());
     }
-    Ok(Cell { name: cell.into(), inputs: m.inputs, output: out, function: f, sub, netlist: netlist.into() })
+    Ok(Cell { name: cell.into(), inputs: m.inputs, output: out, function: f, sub, netlist: netlist.into(), starved: None })
+}
+
+/// Feed a starved stage (a cell of kind `starved` in the registry) from the header netlist
+/// `header` at `[header] stage_code`; a cell of any other kind (or not in the registry) refuses a
+/// header, and a starved one refuses to go without.
+pub fn feed(mut cell: Cell, header: Option<&Path>) -> Result<Cell> {
+    let pin = lucil_geom::spec::Registry::builtin().cells.iter().find(|c| c.name == cell.name).and_then(|c| c.starved_pin()).map(str::to_string);
+    match (pin, header) {
+        (Some(p), Some(h)) => {
+            if !cell.sub.ports.iter().any(|x| *x == p) {
+                bail!("{}: subcircuit {} has no port {p}", cell.netlist.display(), cell.name);
+            }
+            cell.starved = Some((p, crate::bench::HeaderFeed::at_stage_code(h)?));
+            Ok(cell)
+        }
+        (Some(p), None) => bail!("{} is a current-starved stage: --header HNET (the netlist of the header that feeds its {p}) is required", cell.name),
+        (None, Some(_)) => bail!("{} is no current-starved stage: --header is for a starved stage only", cell.name),
+        (None, None) => Ok(cell),
+    }
 }
 
 fn eval(cell: &Cell, v: &[bool]) -> Result<bool> {
@@ -139,6 +168,9 @@ pub fn deck(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step]) -> Result
     writeln!(d, "* lucil char sim: {} at {}", cell.name, corner.name)?;
     writeln!(d, ".lib \"{}\" {}", lib.display(), corner.process)?;
     writeln!(d, ".include \"dut_{}.spice\"", cell.name)?;
+    if let Some((_, h)) = &cell.starved {
+        writeln!(d, ".include \"hdr_{}.spice\"", h.sub.name)?;
+    }
     writeln!(d, ".temp {}", corner.temperature)?;
     writeln!(d, "vdd vdd 0 {v}")?;
     for (i, inp) in cell.inputs.iter().enumerate() {
@@ -169,6 +201,8 @@ pub fn deck(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step]) -> Result
                 "vdd".to_string()
             } else if p == "VGND" || p == "VNB" {
                 "0".to_string()
+            } else if cell.starved.as_ref().map_or(false, |(s, _)| s == p) {
+                "vs".to_string()
             } else {
                 format!("unknown_{p}")
             }
@@ -176,6 +210,10 @@ pub fn deck(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step]) -> Result
         .collect();
     if let Some(u) = nodes.iter().find(|n| n.starts_with("unknown_")) {
         bail!("port {} of {} is neither an input, the output nor a power pin", &u[8..], cell.name);
+    }
+    if let Some((_, h)) = &cell.starved {
+        writeln!(d, "* the header at code {} ({}) feeds VSTARVE", h.code, h.bits_text())?;
+        writeln!(d, "{}", h.instance("hdr", "vs", "vdd", None))?;
     }
     writeln!(d, "xdut {} {}", nodes.join(" "), cell.sub.name)?;
     writeln!(d, "cload out 0 {load:.6e}")?;
@@ -189,6 +227,10 @@ pub fn deck(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step]) -> Result
         let t = (k + 1) as f64 * HOLD - 0.1e-9;
         writeln!(d, "meas tran lvl{k} find v(out) at={t:.6e}")?;
         writeln!(d, "echo \"LUCIL lvl{k} $&lvl{k}\"")?;
+        if cell.starved.is_some() {
+            writeln!(d, "meas tran vs{k} find v(vs) at={t:.6e}")?;
+            writeln!(d, "echo \"LUCIL vs{k} $&vs{k}\"")?;
+        }
         if let Some((i, rise)) = s.edge {
             let prev = steps[k - 1].expect;
             if prev != s.expect {
@@ -224,6 +266,12 @@ pub fn judge(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step], out: &Re
                 r.levels.push((vt.clone(), s.expect, x, ok));
             }
             Err(e) => r.errors.push(format!("level of {vt}: {e:#}")),
+        }
+        if let Some((p, _)) = &cell.starved {
+            match out.get(&format!("vs{k}")) {
+                Ok(x) => r.notes.push(format!("{p} at the read of {vt}: {x:.4} V ({:.2} % of the supply)", 100.0 * x / corner.supply)),
+                Err(e) => r.errors.push(format!("{p} at the read of {vt}: {e:#}")),
+            }
         }
         if let Some((i, rise)) = s.edge {
             if steps[k - 1].expect != s.expect {
@@ -322,6 +370,9 @@ pub fn check(spec: &Spec, corners: &[&Corner], cell: &Cell, run_base: &Path) -> 
         let dir = ngspice::fresh_dir(run_base, &format!("sim-{}-{}", cell.name, c.name))?;
         std::fs::copy(&cell.netlist, dir.join(format!("dut_{}.spice", cell.name)))
             .with_context(|| format!("copying {}", cell.netlist.display()))?;
+        if let Some((_, h)) = &cell.starved {
+            std::fs::copy(&h.netlist, dir.join(format!("hdr_{}.spice", h.sub.name))).with_context(|| format!("copying {}", h.netlist.display()))?;
+        }
         jobs.push(Job { dir, file: format!("{}.sp", c.name), deck: deck(spec, c, cell, &steps)? });
     }
     let outs = ngspice::run_all(&jobs);
@@ -344,6 +395,19 @@ pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], 
     );
     let _ = writeln!(o, "Models: the kit's combined `sky130.lib.spice`, the corner's section. Every figure below comes");
     let _ = writeln!(o, "from that run, at the corner named in its row.\n");
+    if let Some((p, h)) = &cell.starved {
+        let _ = writeln!(
+            o,
+            "{} is a current-starved stage: its {p} is fed by the header of `{}` ({} subcircuit {}: {}), one instance,\nits code pins held at code {} ({}; `spec/lucil-project.toml`, `[header] stage_code`), VPWR and VPB at the supply,\nVGND and VNB at 0. {p}'s level where each output level is read is given under each corner's tables.\n",
+            cell.name,
+            shown(&h.netlist),
+            h.sub.devices.len(),
+            h.sub.name,
+            h.kind_text(),
+            h.code,
+            h.bits_text()
+        );
+    }
     let tie = cell.inputs.is_empty();
     if tie {
         let _ = writeln!(
@@ -401,12 +465,12 @@ pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], 
     o
 }
 
-/// `lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR] [--corner C]`
+/// `lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR] [--corner C] [--header HNET]`
 pub fn cli(args: &[String]) -> Result<i32> {
-    let a = Args::parse(args, &["verilog", "report", "run-dir", "corner"])?;
+    let a = Args::parse(args, &["verilog", "report", "run-dir", "corner", "header"])?;
     let (cell, netlist) = match a.pos.as_slice() {
         [c, n] => (c.clone(), PathBuf::from(n)),
-        _ => bail!("usage: lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR] [--corner NAME]"),
+        _ => bail!("usage: lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR] [--corner NAME] [--header HNET]"),
     };
     let spec = Spec::builtin()?;
     let model = a.opt("verilog").map(PathBuf::from).unwrap_or_else(|| PathBuf::from(format!("labs/{cell}/{cell}.v")));
@@ -415,9 +479,9 @@ pub fn cli(args: &[String]) -> Result<i32> {
         None => spec.grade(),
     };
     let base = crate::bench::run_base(a.opt("run-dir").map(PathBuf::from).as_ref(), "sim")?;
-    let c = load_cell(&cell, &netlist, &model)?;
+    let c = feed(load_cell(&cell, &netlist, &model)?, a.opt("header").map(Path::new))?;
     let results = check(&spec, &corners, &c, &base)?;
-    let command = format!("lucil char sim {cell} {}", shown(&netlist));
+    let command = format!("lucil char sim {cell} {}{}", shown(&netlist), a.opt("header").map(|h| format!(" --header {}", shown(Path::new(h)))).unwrap_or_default());
     let rep = report(&spec, &c, &model, &results, &command, &crate::ngspice_version(&base));
     if let Some(p) = a.opt("report") {
         std::fs::write(p, &rep).with_context(|| format!("writing {p}"))?;

@@ -40,13 +40,41 @@ fn d6(x: f64) -> String {
     format!("{x:.6}")
 }
 
-/// The model's text from the Liberty files of the corners, first one the default.
+/// A current-starved stage's starved-supply pin (VSTARVE) from the registry; None for any other
+/// cell, or one the registry does not hold.
+pub fn starved_pin_of(cell: &str) -> Option<String> {
+    lucil_geom::spec::Registry::builtin().cells.iter().find(|c| c.name == cell).and_then(|c| c.starved_pin()).map(str::to_string)
+}
+
+/// True when the Liberty cell's output has no function (the header): `lucil verilog` writes no
+/// model of it.
+pub fn has_no_function(lib: &Group, cell: &str) -> Result<bool> {
+    let c = lib.cell(cell)?;
+    let out = c.groups_named("pin").find(|p| p.attr("direction") == Some("output")).ok_or_else(|| anyhow!("cell {cell} has no output pin"))?;
+    Ok(out.attr("function").is_none())
+}
+
+/// The model's text from the Liberty files of the corners, first one the default. A starved
+/// stage's VSTARVE (an input pin of its Liberty, with no timing) is written as an `inout` after
+/// the output, as the supplies are: the model's logic does not read it.
 pub fn model_text(cell: &str, libs: &[(String, String, Group)]) -> Result<String> {
     let (first_corner, first_file, first) = libs.first().ok_or_else(|| anyhow!("no Liberty file given"))?;
     let c = first.cell(cell)?;
-    let inputs: Vec<String> = c.groups_named("pin").filter(|p| p.attr("direction") == Some("input")).map(|p| p.args[0].clone()).collect();
+    let starved = starved_pin_of(cell);
+    let inputs: Vec<String> = c
+        .groups_named("pin")
+        .filter(|p| p.attr("direction") == Some("input") && Some(&p.args[0]) != starved.as_ref())
+        .map(|p| p.args[0].clone())
+        .collect();
     let out = c.groups_named("pin").find(|p| p.attr("direction") == Some("output")).ok_or_else(|| anyhow!("cell {cell} has no output pin"))?;
-    let func = out.attr("function").ok_or_else(|| anyhow!("cell {cell}: output without function"))?;
+    let func = out.attr("function").ok_or_else(|| {
+        anyhow!("cell {cell}: its output {} has no function, so `lucil verilog` writes no model of it (a header's model is hand-written in its lab)", out.args[0])
+    })?;
+    if let Some(s) = &starved {
+        if c.group("pin", s).map(|p| p.attr("direction")) != Some(Some("input")) {
+            bail!("{first_corner}: the starved stage {cell} has no input pin {s} in {first_file}");
+        }
+    }
     let expr = logic::parse(func)?;
     let tie = inputs.is_empty();
     if tie {
@@ -64,17 +92,24 @@ pub fn model_text(cell: &str, libs: &[(String, String, Group)]) -> Result<String
             writeln!(o, "// {file} ({corner}) with `define {}{}", define_of(corner), if k + 1 == libs.len() { "." } else { "," })?;
         }
     }
-    writeln!(o, "// Port order is the cell's interface order: inputs, output, VPWR, VGND, VPB, VNB.")?;
+    match &starved {
+        Some(s) => writeln!(o, "// Port order is the cell's interface order: inputs, output, {s} (the starved supply), VPWR, VGND, VPB, VNB.")?,
+        None => writeln!(o, "// Port order is the cell's interface order: inputs, output, VPWR, VGND, VPB, VNB.")?,
+    }
     writeln!(o, "`timescale 1ns / 1fs")?;
     writeln!(o, "`celldefine")?;
     let mut ports: Vec<String> = inputs.clone();
     ports.push(out.args[0].clone());
+    ports.extend(starved.iter().cloned());
     ports.extend(POWER_PINS.iter().map(|s| s.to_string()));
     writeln!(o, "module {cell} ({});", ports.join(", "))?;
     for i in &inputs {
         writeln!(o, "    input {i};")?;
     }
     writeln!(o, "    output {};", out.args[0])?;
+    if let Some(s) = &starved {
+        writeln!(o, "    inout {s};")?;
+    }
     for p in POWER_PINS {
         writeln!(o, "    inout {p};")?;
     }
@@ -144,6 +179,7 @@ pub struct Model {
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    pub inouts: Vec<String>,
     /// output -> expression
     pub assigns: Vec<(String, logic::Expr)>,
     /// (define or "" for the default branch, from, to, rise, fall)
@@ -156,6 +192,46 @@ fn strip_comments(t: &str) -> String {
 
 /// Read a model: module header, directions, one `assign` per output, specify paths.
 pub fn parse_model(text: &str) -> Result<Model> {
+    let m = parse_module(text)?;
+    if m.outputs.is_empty() || m.assigns.is_empty() {
+        bail!("module {} has no output or no assign", m.module);
+    }
+    Ok(m)
+}
+
+/// A cell with no function (the header): its hand-written model's module line and directions
+/// against the registry's ports, inputs and outputs (in order), every other port an `inout`;
+/// nothing else of the model is checked. Returns one line per finding; an error on a miss.
+pub fn check_ports_only(model_text_: &str, cell: &str) -> Result<Vec<String>> {
+    let def = lucil_geom::spec::Registry::builtin().cell(cell)?;
+    let m = parse_module(model_text_)?;
+    let mut miss = Vec::new();
+    if m.module != cell {
+        miss.push(format!("the module is {}, not {cell}", m.module));
+    }
+    if m.ports != def.ports {
+        miss.push(format!("ports {:?}, the registry's interface order is {:?}", m.ports, def.ports));
+    }
+    if m.inputs != def.inputs {
+        miss.push(format!("inputs {:?}, the registry's are {:?}", m.inputs, def.inputs));
+    }
+    if m.outputs != def.outputs {
+        miss.push(format!("outputs {:?}, the registry's are {:?}", m.outputs, def.outputs));
+    }
+    let others: Vec<&String> = def.ports.iter().filter(|p| !def.inputs.contains(p) && !def.outputs.contains(p)).collect();
+    for p in others {
+        if !m.inouts.contains(p) {
+            miss.push(format!("{p} is not declared inout"));
+        }
+    }
+    if !miss.is_empty() {
+        bail!("the model of {cell}: {}", miss.join("; "));
+    }
+    Ok(vec![format!("{cell}: module ports {} in the registry's order; inputs {}; output {}; the rest inout (ports only: the cell has no function, no delay to check)", m.ports.join(" "), m.inputs.join(" "), m.outputs.join(" "))])
+}
+
+/// The module line, directions, assigns and specify paths of a model, as written.
+fn parse_module(text: &str) -> Result<Model> {
     let t = strip_comments(text);
     let start = t.find("module ").ok_or_else(|| anyhow!("no module"))?;
     let rest = &t[start + 7..];
@@ -163,7 +239,7 @@ pub fn parse_model(text: &str) -> Result<Model> {
     let close = rest.find(')').ok_or_else(|| anyhow!("module port list never closes"))?;
     let module = rest[..open].trim().to_string();
     let ports: Vec<String> = rest[open + 1..close].split(',').map(|s| s.trim().to_string()).filter(|s| !s.is_empty()).collect();
-    let mut m = Model { module, ports, inputs: vec![], outputs: vec![], assigns: vec![], paths: vec![] };
+    let mut m = Model { module, ports, inputs: vec![], outputs: vec![], inouts: vec![], assigns: vec![], paths: vec![] };
     let mut branch = String::new();
     let mut in_specify = false;
     for raw in rest[close + 1..].lines() {
@@ -179,7 +255,7 @@ pub fn parse_model(text: &str) -> Result<Model> {
                     match word {
                         "input" => m.inputs.push(n),
                         "output" => m.outputs.push(n),
-                        _ => {}
+                        _ => m.inouts.push(n),
                     }
                 }
             }
@@ -211,9 +287,6 @@ pub fn parse_model(text: &str) -> Result<Model> {
             }
             _ => {}
         }
-    }
-    if m.outputs.is_empty() || m.assigns.is_empty() {
-        bail!("module {} has no output or no assign", m.module);
     }
     Ok(m)
 }

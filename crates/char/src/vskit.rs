@@ -14,6 +14,15 @@
 //!   the figure that applies;
 //! - every cell: area, from Lucil's layout (the generator's box) and from the kit's LEF.
 //!
+//! A cell with the `vs_kit` gate and no kit counterpart (the current-starved stages: the kit holds
+//! none) names the Lucil cell it stands beside (`beside`, inv_x1 for the stages): its figures are
+//! measured in the same deck, at the same input ramp and loads, and reported beside that cell's,
+//! the stage fed by its own instance of the RC-extracted header (`DIR/<header>.spice` of the
+//! `--netlists` folder) at `[header] stage_code`. Its rows take no part in the verdicts of
+//! section 10 (they judge a cell against its kit counterpart); its leakage is judged against the
+//! budget as every cell's is. A deck that holds a starved stage has the longer settling window
+//! (`bench::SETTLE_STARVED`) for every cell in it.
+//!
 //! The targets of section 10 (`[targets]`) are judged here and written as a verdict table that
 //! the list of unmet figures must agree with (`check_status`): area (every cell with a
 //! counterpart, on the manufacturing grid, exactly), FO4 delay at tt_027C_1v80 and switching
@@ -87,7 +96,7 @@ pub fn kind_of(def: &CellDef) -> Kind {
 
 /// The cells of the comparison: every registry cell with the `vs_kit` gate, in its order.
 pub fn pairs_of(reg: &'static Registry) -> Result<Vec<Pair>> {
-    let v: Vec<Pair> = reg.with(Gate::VsKit).into_iter().map(|d| Pair { def: d, kit: d.kit.clone(), kind: kind_of(d) }).collect();
+    let v: Vec<Pair> = reg.with(Gate::VsKit).into_iter().filter(|d| !d.kit.trim().is_empty()).map(|d| Pair { def: d, kit: d.kit.clone(), kind: kind_of(d) }).collect();
     if v.is_empty() {
         bail!("no cell of spec/lucil-cells.toml has the vs_kit gate");
     }
@@ -96,6 +105,12 @@ pub fn pairs_of(reg: &'static Registry) -> Result<Vec<Pair>> {
 
 pub fn pairs() -> Result<Vec<Pair>> {
     pairs_of(Registry::builtin())
+}
+
+/// The cells of the comparison without a kit counterpart (kit = "", `beside` set), in the
+/// registry's order: each is reported beside the Lucil cell it names.
+pub fn beside_cells(reg: &'static Registry) -> Vec<&'static CellDef> {
+    reg.with(Gate::VsKit).into_iter().filter(|d| d.kit.trim().is_empty() && !d.beside.is_empty()).collect()
 }
 
 /// Cells with a kit counterpart that are not in the comparison (no `vs_kit` gate).
@@ -221,6 +236,8 @@ pub struct CornerFigures {
     pub arcs: Vec<(ArcSide, ArcSide)>,
     /// (Lucil, kit) of each tie pair.
     pub ties: Vec<(TieFigures, TieFigures)>,
+    /// Each cell without a kit counterpart (`Comparison::beside`), in that order.
+    pub beside: Vec<ArcSide>,
 }
 
 /// Device counts of the cells without devices: (Lucil's netlist, the kit's netlist).
@@ -240,6 +257,13 @@ pub struct Comparison {
     /// Each tie pair's kit cell's ports other than the judged output and the supplies (left
     /// open in the bench).
     pub kit_other_ports: Vec<Vec<String>>,
+    /// The cells without a kit counterpart, each reported beside its `beside` cell (which is a
+    /// pair of the comparison with an arc).
+    pub beside: Vec<&'static CellDef>,
+    /// (the cell's size, its `beside` cell's size) of each.
+    pub beside_sizes: Vec<(Size, Size)>,
+    /// The header netlist that fed the starved stages, when any.
+    pub header: Option<PathBuf>,
 }
 
 impl Comparison {
@@ -264,6 +288,11 @@ fn devices_in(netlist: &Path, cell: &str) -> Result<usize> {
 /// Run the comparison: one deck a corner holding every cell with an arc or a tie output and
 /// its counterpart, corners in parallel.
 pub fn run(spec: &Spec, corners: &[&Corner], pairs: Vec<Pair>, lucil: &Path, kit: &Path, base: &Path) -> Result<Comparison> {
+    run_with(spec, corners, pairs, beside_cells(Registry::builtin()), lucil, kit, base)
+}
+
+/// `run`, with the cells without a kit counterpart given.
+pub fn run_with(spec: &Spec, corners: &[&Corner], pairs: Vec<Pair>, beside: Vec<&'static CellDef>, lucil: &Path, kit: &Path, base: &Path) -> Result<Comparison> {
     let lef = kit_lef()?;
     let sizes = pairs.iter().map(|p| Ok((lucil_size(p.name())?, kit_size(&lef, &p.kit, spec.grid_um)?))).collect::<Result<Vec<_>>>()?;
     let arcs: Vec<&Pair> = pairs.iter().filter(|p| p.kind == Kind::Arc).collect();
@@ -274,6 +303,32 @@ pub fn run(spec: &Spec, corners: &[&Corner], pairs: Vec<Pair>, lucil: &Path, kit
         duts.push(Dut::load(&crate::characterise::netlist_in(lucil, p.name()), p.name(), pins.clone())?);
         duts.push(Dut::load(&kit_netlist(kit, &p.kit), &p.kit, pins)?);
     }
+    // the cells without a counterpart after the pairs, each beside a pair's Lucil cell; a
+    // starved one fed by the header of the netlists folder at [header] stage_code
+    let mut header = None;
+    for d in &beside {
+        if !arcs.iter().any(|p| p.name() == d.beside) {
+            bail!("{} stands beside {}, which is no cell with an arc of this comparison", d.name, d.beside);
+        }
+        let pins = pins_of(d)?;
+        let feed = match &pins.starved {
+            Some(_) => {
+                let h = crate::bench::header_def()?;
+                let f = crate::bench::HeaderFeed::at_stage_code(&crate::characterise::netlist_in(lucil, &h.name))?;
+                if !f.rc {
+                    bail!("{}: the header that feeds the starved stages must be an RC extraction (`lucil extract --rc`)", f.netlist.display());
+                }
+                header = Some(f.netlist.clone());
+                Some(f)
+            }
+            None => None,
+        };
+        duts.push(Dut::load_fed(&crate::characterise::netlist_in(lucil, &d.name), &d.name, pins, feed)?);
+    }
+    let beside_sizes = beside
+        .iter()
+        .map(|d| Ok((lucil_size(&d.name)?, lucil_size(&d.beside)?)))
+        .collect::<Result<Vec<_>>>()?;
     // the fixed-load points first (point k of dut k), then each dut's FO4 point
     let n = duts.len();
     let mut points: Vec<Point> =
@@ -298,7 +353,8 @@ pub fn run(spec: &Spec, corners: &[&Corner], pairs: Vec<Pair>, lucil: &Path, kit
         .collect::<Result<Vec<_>>>()?;
     let mut out = Vec::new();
     if !duts.is_empty() || !tdut.is_empty() {
-        let names: Vec<String> = arcs.iter().chain(ties.iter()).map(|p| format!("{} {}", p.name(), p.kit)).collect();
+        let mut names: Vec<String> = arcs.iter().chain(ties.iter()).map(|p| format!("{} {}", p.name(), p.kit)).collect();
+        names.extend(beside.iter().map(|d| d.name.clone()));
         let runs = Bench::run_corners(corners, &duts, &points, &tdut, spec, base, "vs-kit", &format!("lucil vs-kit bench, {}", names.join(", ")))?;
         for (b, j, o) in runs {
             let o = o.with_context(|| format!("corner {}", b.corner.name))?;
@@ -311,6 +367,7 @@ pub fn run(spec: &Spec, corners: &[&Corner], pairs: Vec<Pair>, lucil: &Path, kit
                 deck: j.dir.join(&j.file),
                 arcs: (0..arcs.len()).map(|i| (side(2 * i), side(2 * i + 1))).collect(),
                 ties: (0..ties.len()).map(|i| (tf[2 * i].clone(), tf[2 * i + 1].clone())).collect(),
+                beside: (0..beside.len()).map(|j| side(2 * arcs.len() + j)).collect(),
             });
         }
     } else {
@@ -325,6 +382,9 @@ pub fn run(spec: &Spec, corners: &[&Corner], pairs: Vec<Pair>, lucil: &Path, kit
         counts,
         sizes,
         kit_other_ports,
+        beside,
+        beside_sizes,
+        header,
     })
 }
 
@@ -615,6 +675,28 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
         writeln!(o, "Not compared (a kit counterpart in the registry but no `vs_kit` gate): {}.\n", c.not_compared.iter().map(|d| format!("{} ({})", d.name, d.kit)).collect::<Vec<_>>().join(", "))?;
     }
 
+    if !c.beside.is_empty() {
+        writeln!(o, "## Cells without a kit counterpart\n")?;
+        let hdr = match &c.header {
+            Some(h) => format!(
+                " A current-starved stage's VSTARVE is fed by its own instance of the RC-extracted header `{}`, its code pins at\ncode {} (`spec/lucil-project.toml`, `[header] stage_code`); the header is part of the stage's bench, so the\nstage's energy and leakage are those drawn from the supply through the header.",
+                shown(h),
+                lucil_geom::spec::Project::builtin().header.stage_code
+            ),
+            None => String::new(),
+        };
+        writeln!(
+            o,
+            "{} have no kit counterpart: the kit holds no current-starved inverter stage. Each is measured in the same\ndeck as the cell it stands beside (the registry's `beside`), at the same input ramp and loads, and reported beside\nthat cell's figures below (the ratios are the cell / the cell beside, not targets).{hdr} These rows take no\npart in the verdicts above. A deck that holds a starved stage has the longer settling window of the bench (20 ns\nafter each ramp, where the other cells' decks have 5 ns): every cell of this run has it.\n",
+            c.beside.iter().map(|d| d.name.as_str()).collect::<Vec<_>>().join(", ")
+        )?;
+        writeln!(o, "| cell | beside | cell w x h (um) | beside w x h (um) | cell area (um^2) | beside area (um^2) | ratio |")?;
+        writeln!(o, "|---|---|---|---|---|---|---|")?;
+        for (d, (l, b)) in c.beside.iter().zip(&c.beside_sizes) {
+            writeln!(o, "| {} | {} | {} x {} | {} x {} | {:.4} | {:.4} | {} |", d.name, d.beside, fmt_um(l.w), fmt_um(l.h), fmt_um(b.w), fmt_um(b.h), l.area_um2(), b.area_um2(), ratio_text(l.area_um2() / b.area_um2()))?;
+        }
+        writeln!(o)?;
+    }
     writeln!(o, "## Area\n")?;
     writeln!(o, "| cell | kit cell | cell w x h (um) | kit w x h (um) | cell area (um^2) | kit area (um^2) | ratio | within {} |", t.area_ratio_max)?;
     writeln!(o, "|---|---|---|---|---|---|---|---|")?;
@@ -693,26 +775,7 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
             writeln!(o, "### {} beside {} at {}\n", p.name(), p.kit, k.corner)?;
             writeln!(o, "| figure | {} | {} | {} / {short} |", p.name(), p.kit, p.name())?;
             writeln!(o, "|---|---|---|---|")?;
-            let rows: Vec<(String, f64, f64, f64)> = vec![
-                (format!("delay, {pin_y} rising (ps)"), a.sdc.cell_rise, b.sdc.cell_rise, 1e3),
-                (format!("delay, {pin_y} falling (ps)"), a.sdc.cell_fall, b.sdc.cell_fall, 1e3),
-                (format!("transition, {pin_y} rising (ps)"), a.sdc.rise_transition, b.sdc.rise_transition, 1e3),
-                (format!("transition, {pin_y} falling (ps)"), a.sdc.fall_transition, b.sdc.fall_transition, 1e3),
-                (format!("switching energy, {pin_y} rising (fJ)"), a.sdc.supply_energy_rise, b.sdc.supply_energy_rise, 1e3),
-                (format!("switching energy, {pin_y} falling (fJ)"), a.sdc.supply_energy_fall, b.sdc.supply_energy_fall, 1e3),
-                ("switching energy, one cycle (fJ)".into(), a.sdc.cycle_energy(), b.sdc.cycle_energy(), 1e3),
-                (format!("internal energy, {pin_y} rising (fJ)"), a.sdc.internal_rise, b.sdc.internal_rise, 1e3),
-                (format!("internal energy, {pin_y} falling (fJ)"), a.sdc.internal_fall, b.sdc.internal_fall, 1e3),
-                (format!("input capacitance, {pin_a} rising (fF)"), a.sdc.cap_rise, b.sdc.cap_rise, 1e3),
-                (format!("input capacitance, {pin_a} falling (fF)"), a.sdc.cap_fall, b.sdc.cap_fall, 1e3),
-                ("FO4 load (fF)".into(), a.fo4.load_pf, b.fo4.load_pf, 1e3),
-                (format!("FO4 delay, {pin_y} rising (ps)"), a.fo4.cell_rise, b.fo4.cell_rise, 1e3),
-                (format!("FO4 delay, {pin_y} falling (ps)"), a.fo4.cell_fall, b.fo4.cell_fall, 1e3),
-                ("FO4 delay, mean (ps)".into(), a.fo4.mean_delay(), b.fo4.mean_delay(), 1e3),
-                (format!("leakage, {pin_a} = 0 (nW)"), a.leak.input_low, b.leak.input_low, 1.0),
-                (format!("leakage, {pin_a} = 1 (nW)"), a.leak.input_high, b.leak.input_high, 1.0),
-                ("leakage, worst state (nW)".into(), a.worst_leakage()?, b.worst_leakage()?, 1.0),
-            ];
+            let rows = arc_rows(pin_a, pin_y, a, b)?;
             for (n, x, y, s) in rows {
                 let fmt = |v: f64| if s == 1.0 { format!("{:.6}", v * s) } else { format!("{:.3}", v * s) };
                 writeln!(o, "| {n} | {} | {} | {} |", fmt(x), fmt(y), ratio(x, y))?;
@@ -748,11 +811,54 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
                 ok &= budget_line(&mut o, spec, p.name(), a.leakage_nw)?;
             }
         }
+        if k.beside.len() != c.beside.len() {
+            bail!("{}: {} cells without a counterpart measured, {} in the comparison", k.corner, k.beside.len(), c.beside.len());
+        }
+        for (d, a) in c.beside.iter().zip(&k.beside) {
+            let j = arcs.iter().position(|p| p.name() == d.beside).ok_or_else(|| anyhow!("{} stands beside {}, which has no arc in this comparison", d.name, d.beside))?;
+            let b = &k.arcs[j].0;
+            let (pin_a, pin_y) = (d.inputs[0].as_str(), d.outputs[0].as_str());
+            writeln!(o, "### {} beside {} (no kit counterpart) at {}\n", d.name, d.beside, k.corner)?;
+            writeln!(o, "| figure | {} | {} | {} / {} |", d.name, d.beside, d.name, d.beside)?;
+            writeln!(o, "|---|---|---|---|")?;
+            for (n, x, y, s) in arc_rows(pin_a, pin_y, a, b)? {
+                let fmt = |v: f64| if s == 1.0 { format!("{:.6}", v * s) } else { format!("{:.3}", v * s) };
+                writeln!(o, "| {n} | {} | {} | {} |", fmt(x), fmt(y), ratio(x, y))?;
+            }
+            writeln!(o)?;
+            if k.corner == LEAKAGE_CORNER {
+                ok &= budget_line(&mut o, spec, &d.name, a.worst_leakage()?)?;
+            }
+        }
     }
     if (!arcs.is_empty() || !ties.is_empty()) && !c.corners.iter().any(|k| k.corner == LEAKAGE_CORNER) {
         bail!("no {LEAKAGE_CORNER} run: the leakage budget could not be judged");
     }
     Ok((o, ok))
+}
+
+/// The rows of an arc table: (label, this cell's figure, the other's, scale to the printed unit).
+fn arc_rows(pin_a: &str, pin_y: &str, a: &ArcSide, b: &ArcSide) -> Result<Vec<(String, f64, f64, f64)>> {
+    Ok(vec![
+        (format!("delay, {pin_y} rising (ps)"), a.sdc.cell_rise, b.sdc.cell_rise, 1e3),
+        (format!("delay, {pin_y} falling (ps)"), a.sdc.cell_fall, b.sdc.cell_fall, 1e3),
+        (format!("transition, {pin_y} rising (ps)"), a.sdc.rise_transition, b.sdc.rise_transition, 1e3),
+        (format!("transition, {pin_y} falling (ps)"), a.sdc.fall_transition, b.sdc.fall_transition, 1e3),
+        (format!("switching energy, {pin_y} rising (fJ)"), a.sdc.supply_energy_rise, b.sdc.supply_energy_rise, 1e3),
+        (format!("switching energy, {pin_y} falling (fJ)"), a.sdc.supply_energy_fall, b.sdc.supply_energy_fall, 1e3),
+        ("switching energy, one cycle (fJ)".into(), a.sdc.cycle_energy(), b.sdc.cycle_energy(), 1e3),
+        (format!("internal energy, {pin_y} rising (fJ)"), a.sdc.internal_rise, b.sdc.internal_rise, 1e3),
+        (format!("internal energy, {pin_y} falling (fJ)"), a.sdc.internal_fall, b.sdc.internal_fall, 1e3),
+        (format!("input capacitance, {pin_a} rising (fF)"), a.sdc.cap_rise, b.sdc.cap_rise, 1e3),
+        (format!("input capacitance, {pin_a} falling (fF)"), a.sdc.cap_fall, b.sdc.cap_fall, 1e3),
+        ("FO4 load (fF)".into(), a.fo4.load_pf, b.fo4.load_pf, 1e3),
+        (format!("FO4 delay, {pin_y} rising (ps)"), a.fo4.cell_rise, b.fo4.cell_rise, 1e3),
+        (format!("FO4 delay, {pin_y} falling (ps)"), a.fo4.cell_fall, b.fo4.cell_fall, 1e3),
+        ("FO4 delay, mean (ps)".into(), a.fo4.mean_delay(), b.fo4.mean_delay(), 1e3),
+        (format!("leakage, {pin_a} = 0 (nW)"), a.leak.input_low, b.leak.input_low, 1.0),
+        (format!("leakage, {pin_a} = 1 (nW)"), a.leak.input_high, b.leak.input_high, 1.0),
+        ("leakage, worst state (nW)".into(), a.worst_leakage()?, b.worst_leakage()?, 1.0),
+    ])
 }
 
 fn budget_line(o: &mut String, spec: &Spec, cell: &str, w: f64) -> Result<bool> {

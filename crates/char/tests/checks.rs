@@ -97,7 +97,11 @@ fn liberty_area_equals_the_layouts_lef_size() {
     let lef = root().join("views/lef/lucil.lef");
     for c in corners() {
         let g = read_lib(&c);
-        let cells = lucil_char::characterise::logic_cells().into_iter().chain(lucil_char::characterise::tie_cells()).chain(lucil_char::characterise::physical_cells());
+        let cells = lucil_char::characterise::logic_cells()
+            .into_iter()
+            .chain(lucil_char::characterise::tie_cells())
+            .chain(lucil_char::characterise::header_cells())
+            .chain(lucil_char::characterise::physical_cells());
         for cell in cells.map(|d| d.name.as_str()) {
             let (w, h) = vskit::lef_size(&lef, cell).unwrap();
             let a = g.cell(cell).unwrap().num("area").unwrap();

@@ -396,3 +396,161 @@ fn the_rc_effect_report_agrees_with_an_independent_simulation() {
     }
     let _ = std::fs::remove_dir_all(&dir);
 }
+
+/// The current-starved stages and the header, against the fixed decks
+/// tests/cases/char/csinv_independent_<corner>.sp (own stimulus, windows and .meas lines, not
+/// written by the characteriser; each stage fed by an instance of the header of its own at code 1)
+/// on netlists RC-extracted here: every Liberty entry type of csinv_p1 and csinv_p7 at a grid
+/// point (delays, transitions, internal power, input and VSTARVE capacitance, leakage) and the
+/// header's code-pin capacitance, at every Liberty corner; and at the lab corners the levels and
+/// delays of reports/<stage>_sim.md, the levels of reports/<stage>_swing_<corner>.md, and the
+/// stages' rows of reports/vs_kit.md.
+///
+/// Tolerance as the inv_x1 test's: 2 % (floors 0.5 ps, 0.05 fJ, 0.01 fF); levels within 10 uV
+/// (both decks solve the same circuit at the operating point). What makes each slip visible: a
+/// starved stage's rising delay is several times its falling one (asserted), so a swapped edge
+/// shows; the header's code pins differ by a factor near 2 each (asserted), so a factor of 2 or
+/// two pins swapped show; the high and low levels lie a supply apart. VSTARVE's capacitance is the
+/// same over both edges (the whole swing's charge), so a swap of its rise and fall is not visible
+/// to a simulation (as for the input pins, tests/checks.rs judges the greatest on unequal inputs).
+#[test]
+fn the_starved_stages_and_the_header_agree_with_an_independent_simulation() {
+    let dir = run_dir("char-indep-starved");
+    let reg = lucil_geom::spec::Registry::builtin();
+    let t = lucil_cells::Template::builtin().unwrap();
+    let mut nets = Vec::new();
+    for n in ["csinv_p1", "csinv_p7", "header"] {
+        let c = lucil_cells::build(n).unwrap();
+        lucil_cells::write_views(&c, &t, &dir.join("cells")).unwrap();
+        let ports = reg.cell(n).unwrap().ports.clone();
+        let x = lucil_signoff::extract::extract(&dir.join(format!("cells/{n}.gds")), n, &dir.join(format!("ext-{n}")), Some(&ports), lucil_signoff::extract::Mode::Rc).unwrap();
+        nets.push((format!("{n}.spice"), x.netlist_path));
+    }
+    let spec = Spec::builtin().unwrap();
+    let corners = spec.liberty_corners.clone();
+    let runs: Vec<Run> = std::thread::scope(|s| {
+        let hs: Vec<_> = corners
+            .iter()
+            .map(|corner| {
+                let (dir, nets, spec) = (&dir, &nets, &spec);
+                s.spawn(move || {
+                    let d = dir.join(format!("run-{corner}"));
+                    std::fs::create_dir_all(&d).unwrap();
+                    std::os::unix::fs::symlink(lucil_char::models::combined_lib().unwrap().parent().unwrap(), d.join("models")).unwrap();
+                    for (f, p) in nets {
+                        std::fs::copy(p, d.join(f)).unwrap();
+                    }
+                    let deck = format!("csinv_independent_{corner}.sp");
+                    std::fs::copy(root().join("tests/cases/char").join(&deck), d.join(&deck)).unwrap();
+                    let out = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&d).env("OMP_NUM_THREADS", "1").output().expect("ngspice runs");
+                    let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+                    assert!(out.status.success() && !text.contains("could not find a valid modelname"), "{corner}: {text}");
+                    Run { corner: corner.clone(), vdd: spec.corner(corner).unwrap().supply, m: lucil_char::resim::parse_meas(&text) }
+                })
+            })
+            .collect();
+        hs.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    let vs = std::fs::read_to_string(root().join("reports/vs_kit.md")).expect("reports/vs_kit.md");
+    // energy over a 20 ns window, the leakage of the state after the edge taken off, fJ
+    let energy = |r: &Run, q: &str, leak: &str| (-r.g(q) * r.vdd - r.g(leak) * 20e-9) * 1e15;
+    for r in &runs {
+        let c = r.corner.as_str();
+        let lib = liberty::read(&root().join(format!("views/lib/lucil_{c}.lib"))).unwrap();
+        let (s, l) = (0.05, 0.005);
+        let half_cv2 = 0.5 * 5e-15 * r.vdd * r.vdd * 1e15;
+        for (p, cell) in [("a", "csinv_p1"), ("b", "csinv_p7")] {
+            let g = |k: &str| r.g(&format!("{k}{p}1"));
+            assert!(g("tplh") > 2.0 * g("tphl"), "{c} {cell}: the starved rise is not clearly slower than the fall");
+            assert!(g("yend") > 0.99 * r.vdd && g("ylo") < 0.01 * r.vdd, "{c} {cell}: the deck's windows did not settle");
+            let cl = lib.cell(cell).unwrap();
+            let y = cl.group("pin", "Y").unwrap();
+            let tm = y.groups_named("timing").next().unwrap();
+            close(&format!("{c} {cell} cell_rise"), tab(tm, "cell_rise").lookup(s, l).unwrap(), g("tplh") * 1e9, 0.0005);
+            close(&format!("{c} {cell} cell_fall"), tab(tm, "cell_fall").lookup(s, l).unwrap(), g("tphl") * 1e9, 0.0005);
+            close(&format!("{c} {cell} rise_transition"), tab(tm, "rise_transition").lookup(s, l).unwrap(), g("trr") * 1e9, 0.0005);
+            close(&format!("{c} {cell} fall_transition"), tab(tm, "fall_transition").lookup(s, l).unwrap(), g("trf") * 1e9, 0.0005);
+            let ip = y.groups_named("internal_power").next().unwrap();
+            let (lk0, lk1) = (format!("leak{p}l0"), format!("leak{p}l1"));
+            close(&format!("{c} {cell} rise_power"), tab(ip, "rise_power").lookup(s, l).unwrap() * 1e3, energy(r, &format!("qpr{p}1"), &lk0) - half_cv2, 0.05);
+            close(&format!("{c} {cell} fall_power"), tab(ip, "fall_power").lookup(s, l).unwrap() * 1e3, energy(r, &format!("qpf{p}1"), &lk1) - half_cv2, 0.05);
+            let a = cl.group("pin", "A").unwrap();
+            close(&format!("{c} {cell} A rise_capacitance"), a.num("rise_capacitance").unwrap() * 1e3, -g("qar") / r.vdd * 1e15, 0.01);
+            close(&format!("{c} {cell} A fall_capacitance"), a.num("fall_capacitance").unwrap() * 1e3, g("qaf") / r.vdd * 1e15, 0.01);
+            let v = cl.group("pin", "VSTARVE").unwrap();
+            let (vr, vf) = (-r.g(&format!("qvr{p}")) / r.vdd * 1e15, r.g(&format!("qvf{p}")) / r.vdd * 1e15);
+            close(&format!("{c} {cell} VSTARVE rise_capacitance"), v.num("rise_capacitance").unwrap() * 1e3, vr, 0.01);
+            close(&format!("{c} {cell} VSTARVE fall_capacitance"), v.num("fall_capacitance").unwrap() * 1e3, vf, 0.01);
+            close(&format!("{c} {cell} VSTARVE capacitance"), v.num("capacitance").unwrap() * 1e3, (vr + vf) / 2.0, 0.01);
+            let lk = |when: &str| cl.groups_named("leakage_power").find(|x| x.attr("when") == Some(when)).unwrap().num("value").unwrap();
+            close(&format!("{c} {cell} leakage A"), lk("A"), r.leak(&lk1), 1e-6);
+            close(&format!("{c} {cell} leakage !A"), lk("!A"), r.leak(&lk0), 1e-6);
+            close(&format!("{c} {cell} cell_leakage_power"), cl.num("cell_leakage_power").unwrap(), (r.leak(&lk0) + r.leak(&lk1)) / 2.0, 1e-6);
+            if !spec.grade_corners.contains(&r.corner) {
+                continue;
+            }
+            // reports/<cell>_sim.md: the delays at x2's point, the levels
+            let sim = std::fs::read_to_string(root().join(format!("reports/{cell}_sim.md"))).unwrap_or_else(|e| panic!("reports/{cell}_sim.md: {e}"));
+            let sr = report_rows(&sim, c);
+            close(&format!("{c} {cell} sim A rise -> Y fall"), num(&sr, "A rise", 1), r.g(&format!("tphl{p}2")) * 1e12, 0.5);
+            close(&format!("{c} {cell} sim A fall -> Y rise"), num(&sr, "A fall", 1), r.g(&format!("tplh{p}2")) * 1e12, 0.5);
+            assert!((num(&sr, "A=1", 1) - r.g(&format!("ylo{p}2"))).abs() < 0.01, "{c} {cell}: sim level at A=1");
+            assert!((num(&sr, "A=0", 1) - r.g(&format!("yhi{p}2"))).abs() < 0.01, "{c} {cell}: sim level at A=0");
+            // reports/<cell>_swing_<corner>.md: the settled levels and VSTARVE's
+            let sw = std::fs::read_to_string(root().join(format!("reports/{cell}_swing_{c}.md"))).unwrap_or_else(|e| panic!("reports/{cell}_swing_{c}.md: {e}"));
+            let rows: BTreeMap<String, Vec<String>> = sw
+                .lines()
+                .filter(|x| x.starts_with("| 0 |") || x.starts_with("| 1 |"))
+                .map(|x| {
+                    let cells: Vec<String> = x.trim_matches('|').split('|').map(|s| s.trim().to_string()).collect();
+                    (cells[0].clone(), cells[1..].to_vec())
+                })
+                .collect();
+            let lvl = |got: f64, want: f64, what: &str| assert!((got - want).abs() <= 1e-5, "{c} {cell} swing {what}: reported {got} V, independent {want} V");
+            lvl(num(&rows, "0", 0), r.vdd - r.g(&format!("dhi{p}")), "high level");
+            lvl(num(&rows, "1", 0), r.g(&format!("ylo{p}")), "low level");
+            lvl(num(&rows, "0", 2), r.vdd - r.g(&format!("dvshi{p}")), "VSTARVE, A = 0");
+            lvl(num(&rows, "1", 2), r.vdd - r.g(&format!("dvslo{p}")), "VSTARVE, A = 1");
+            // reports/vs_kit.md: the stage's column beside inv_x1 at x2's and the FO4 point
+            let kr = report_rows(&vs, &format!("{cell} beside inv_x1 (no kit counterpart) at {c}"));
+            assert!(!kr.is_empty(), "{c}: reports/vs_kit.md has no table of {cell}");
+            let w = |n: &str| format!("{c} vs-kit {cell} {n}");
+            let k2 = format!("{p}2");
+            close(&w("delay rising"), num(&kr, "delay, Y rising (ps)", 0), r.g(&format!("tplh{k2}")) * 1e12, 0.5);
+            close(&w("delay falling"), num(&kr, "delay, Y falling (ps)", 0), r.g(&format!("tphl{k2}")) * 1e12, 0.5);
+            close(&w("transition rising"), num(&kr, "transition, Y rising (ps)", 0), r.g(&format!("trr{k2}")) * 1e12, 0.5);
+            close(&w("transition falling"), num(&kr, "transition, Y falling (ps)", 0), r.g(&format!("trf{k2}")) * 1e12, 0.5);
+            let er = energy(r, &format!("qpr{k2}"), &lk0);
+            let ef = energy(r, &format!("qpf{k2}"), &lk1);
+            close(&w("switching energy rising"), num(&kr, "switching energy, Y rising (fJ)", 0), er, 0.05);
+            close(&w("switching energy falling"), num(&kr, "switching energy, Y falling (fJ)", 0), ef, 0.05);
+            close(&w("switching energy cycle"), num(&kr, "switching energy, one cycle (fJ)", 0), er + ef, 0.05);
+            close(&w("internal energy rising"), num(&kr, "internal energy, Y rising (fJ)", 0), er - half_cv2, 0.05);
+            close(&w("internal energy falling"), num(&kr, "internal energy, Y falling (fJ)", 0), ef - half_cv2, 0.05);
+            close(&w("cap rising"), num(&kr, "input capacitance, A rising (fF)", 0), -r.g(&format!("qar{k2}")) / r.vdd * 1e15, 0.01);
+            close(&w("cap falling"), num(&kr, "input capacitance, A falling (fF)", 0), r.g(&format!("qaf{k2}")) / r.vdd * 1e15, 0.01);
+            close(&w("leakage A=0"), num(&kr, "leakage, A = 0 (nW)", 0), r.leak(&lk0), 1e-6);
+            close(&w("leakage A=1"), num(&kr, "leakage, A = 1 (nW)", 0), r.leak(&lk1), 1e-6);
+            close(&w("leakage worst"), num(&kr, "leakage, worst state (nW)", 0), r.leak(&lk0).max(r.leak(&lk1)), 1e-6);
+            close(&w("FO4 load"), num(&kr, "FO4 load (fF)", 0), r.g(&format!("cl{p}4")) * 1e15, 0.01);
+            close(&w("FO4 delay rising"), num(&kr, "FO4 delay, Y rising (ps)", 0), r.g(&format!("tplh{p}4")) * 1e12, 0.5);
+            close(&w("FO4 delay falling"), num(&kr, "FO4 delay, Y falling (ps)", 0), r.g(&format!("tphl{p}4")) * 1e12, 0.5);
+        }
+        // the header's code pins: each about twice the one before, each against its Liberty entry
+        let h = lib.cell("header").unwrap();
+        let mut prev = 0.0;
+        for b in 0..3 {
+            let (cr, cf) = (-r.g(&format!("qhr{b}")) / r.vdd * 1e15, r.g(&format!("qhf{b}")) / r.vdd * 1e15);
+            if b > 0 {
+                assert!(cr > 1.6 * prev, "{c}: C{b}_B's capacitance is not clearly above C{}_B's", b - 1);
+            }
+            prev = cr;
+            let pin = h.group("pin", &format!("C{b}_B")).unwrap();
+            close(&format!("{c} header C{b}_B rise_capacitance"), pin.num("rise_capacitance").unwrap() * 1e3, cr, 0.01);
+            close(&format!("{c} header C{b}_B fall_capacitance"), pin.num("fall_capacitance").unwrap() * 1e3, cf, 0.01);
+            close(&format!("{c} header C{b}_B capacitance"), pin.num("capacitance").unwrap() * 1e3, (cr + cf) / 2.0, 0.01);
+        }
+        close(&format!("{c} header area"), h.num("area").unwrap(), lucil_char::characterise::area_um2("header").unwrap(), 0.0);
+    }
+    let _ = std::fs::remove_dir_all(&dir);
+}

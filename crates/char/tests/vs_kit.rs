@@ -56,6 +56,7 @@ fn comparison(cases: &[Case]) -> Comparison {
         deck: format!("{name}.sp").into(),
         arcs: cases.iter().map(|c| (side(c.fo4.0, c.energy.0), side(c.fo4.1, c.energy.1))).collect(),
         ties: vec![],
+        beside: vec![],
     };
     Comparison {
         pairs,
@@ -66,6 +67,9 @@ fn comparison(cases: &[Case]) -> Comparison {
         counts: vec![],
         sizes: cases.iter().map(|c| (c.lucil, c.kit)).collect(),
         kit_other_ports: vec![],
+        beside: vec![],
+        beside_sizes: vec![],
+        header: None,
     }
 }
 
@@ -248,6 +252,19 @@ fn the_committed_report_covers_the_registrys_cells_as_they_stand() {
             Kind::NoDevices => format!("| {} | {} | ", p.name(), p.kit),
         };
         assert!(text.contains(&heading), "reports/vs_kit.md lacks '{heading}'");
+    }
+    // the cells without a kit counterpart: said so, and each beside its registry's `beside` cell
+    // at both lab corners, outside the verdicts
+    let beside = vskit::beside_cells(Registry::builtin());
+    assert!(!beside.is_empty(), "the starved stages have the vs_kit gate and no kit counterpart");
+    assert!(text.contains("have no kit counterpart"), "reports/vs_kit.md does not say the stages have no kit counterpart");
+    for d in &beside {
+        for c in [TT, SS] {
+            let heading = format!("### {} beside {} (no kit counterpart) at {c}", d.name, d.beside);
+            assert!(text.contains(&heading), "reports/vs_kit.md lacks '{heading}'");
+        }
+        let verdicts = text.split("## Verdicts").nth(1).and_then(|s| s.split("\n## ").next()).unwrap_or("");
+        assert!(!verdicts.contains(&d.name), "{} appears in the verdicts", d.name);
     }
 }
 

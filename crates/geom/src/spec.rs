@@ -252,6 +252,7 @@ pub struct Project {
     pub levels: Levels,
     pub tie: Tie,
     pub header: HeaderChoice,
+    pub stage: StageSwing,
     pub rubric: BTreeMap<String, u32>,
     /// Device sizes of each cell: cell -> key (wn, wp, l, ...) -> um.
     pub cells: BTreeMap<String, BTreeMap<String, f64>>,
@@ -298,6 +299,17 @@ impl HeaderChoice {
     }
 }
 
+/// `[stage]`: the stated swing of a current-starved stage (the Lucil specification, section 9,
+/// item 4: reduced-swing cells reach a stated swing), as fractions of the corner's supply: with
+/// the header at `[header] stage_code`, the settled output reaches at least `swing_high_min_fraction`
+/// (input low) and at most `swing_low_max_fraction` (input high).
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct StageSwing {
+    pub swing_high_min_fraction: f64,
+    pub swing_low_max_fraction: f64,
+}
+
 /// `[levels]`: what reads as a logic level, as fractions of the corner's supply.
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -331,6 +343,10 @@ impl Project {
         }
         if !(p.tie.output_current_ua.is_finite() && p.tie.output_current_ua > 0.0) {
             bail!("lucil-project.toml: [tie] output_current_ua must be a positive number");
+        }
+        let s = &p.stage;
+        if !(0.0 < s.swing_low_max_fraction && s.swing_low_max_fraction < s.swing_high_min_fraction && s.swing_high_min_fraction < 1.0) {
+            bail!("lucil-project.toml: [stage] needs 0 < swing_low_max_fraction < swing_high_min_fraction < 1");
         }
         let h = &p.header;
         if !(1..=8).contains(&h.bits) || h.stage_code == 0 || h.stage_code >= 1 << h.bits {

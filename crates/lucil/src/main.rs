@@ -47,7 +47,8 @@ fn main() {
 /// {FUNCTION}`, see `lucil_cells::listing`), `--gate G` the names of the cells through gate G on
 /// one line, `--make` the make fragment that flow/*.mk read: CELLS_ALL, CELLS_<GATE> for each gate, and for each cell PORTS_<cell> (the interface's
 /// order), KIT_<cell> and, for a logic cell, EXPECT_<cell> (its ports' levels with every input
-/// at 0, for `lucil extract --sim-check --expect`); and the specification's corners:
+/// at 0, for `lucil extract --sim-check --expect`); CELLS_STARVED (the current-starved stages)
+/// and CELL_HEADER (the header that feeds them); and the specification's corners:
 /// CORNERS_LAB (`[lab_corners] grade`) and CORNERS_LIBERTY (every corner of section 5).
 fn cli_cells(args: &[String]) -> anyhow::Result<i32> {
     use lucil_geom::spec::{Gate, Registry};
@@ -69,6 +70,10 @@ fn cli_cells(args: &[String]) -> anyhow::Result<i32> {
                 let n: Vec<&str> = reg.with(g).iter().map(|c| c.name.as_str()).collect();
                 println!("CELLS_{} := {}", g.name().to_ascii_uppercase(), n.join(" "));
             }
+            // The current-starved stages and the header that feeds their VSTARVE in the char gates.
+            let kind = |k: lucil_geom::spec::CellKind| reg.cells.iter().filter(|c| c.kind == k).map(|c| c.name.as_str()).collect::<Vec<_>>().join(" ");
+            println!("CELLS_STARVED := {}", kind(lucil_geom::spec::CellKind::Starved));
+            println!("CELL_HEADER := {}", kind(lucil_geom::spec::CellKind::Header));
             for c in &reg.cells {
                 println!("PORTS_{} := {}", c.name, c.ports.join(","));
                 println!("KIT_{} := {}", c.name, c.kit);

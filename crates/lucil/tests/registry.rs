@@ -60,10 +60,12 @@ fn lab_folders_agree_with_the_registry() {
 }
 
 /// The Verilog models written from the Liberty (`make char-update`): a lab's in its folder (above),
-/// every other cell with the liberty gate's in views/verilog, and nothing else there.
+/// every other cell with the liberty gate and a function in views/verilog, and nothing else there.
+/// A cell with no function (the header) has no model written from the Liberty: its model is
+/// hand-written in its lab.
 #[test]
 fn verilog_models_outside_the_labs_agree_with_the_registry() {
-    let want: BTreeSet<String> = reg().with(Gate::Liberty).iter().filter(|c| !c.has(Gate::Lab)).map(|c| format!("{}.v", c.name)).collect();
+    let want: BTreeSet<String> = reg().with(Gate::Liberty).iter().filter(|c| !c.has(Gate::Lab) && !c.function.is_empty()).map(|c| format!("{}.v", c.name)).collect();
     let dir = repo_root().join("views/verilog");
     let have: BTreeSet<String> = match std::fs::read_dir(&dir) {
         Ok(rd) => rd.map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect(),

@@ -269,14 +269,25 @@ pub fn xor_layers(a: &Path, b: &Path, top: &str, out: &Path) -> Result<Vec<Layer
     Ok(layers)
 }
 
-/// Supply of a port by its name: VPWR/VPB take the corner's supply, VGND/VNB ground; others
-/// are signals.
-fn port_level(p: &str, vdd: f64) -> Option<f64> {
+/// Supply of a port by its name: VPWR/VPB take the corner's supply, VGND/VNB ground, and a port
+/// of `held` (a starved stage's VSTARVE, `held_at_supply`) the supply too; others are signals.
+fn port_level(p: &str, vdd: f64, held: &[String]) -> Option<f64> {
     match p {
         "VPWR" | "VPB" => Some(vdd),
         "VGND" | "VNB" => Some(0.0),
+        _ if held.iter().any(|h| h == p) => Some(vdd),
         _ => None,
     }
+}
+
+/// The ports that the operating-point check holds at the supply beside VPWR and VPB: a
+/// current-starved stage's starved-supply port (VSTARVE), which has no supply by its name. In a
+/// block the header's output feeds it; alone, this check has no header, so it holds VSTARVE at
+/// the supply (the level the header at `[header] stage_code` holds it at, within 1 uV at
+/// tt_027C_1v80 and ss_125C_1v60: `lucil char swing`) and judges it as a supply port. Empty
+/// for any other cell, or a cell the registry does not hold.
+pub fn held_at_supply(top: &str) -> Vec<String> {
+    lucil_geom::spec::Registry::builtin().cells.iter().find(|c| c.name == top).and_then(|c| c.starved_pin()).map(|p| vec![p.to_string()]).unwrap_or_default()
 }
 
 /// One grading corner's solved port voltages: (corner, [(port, volts)]).
@@ -286,6 +297,11 @@ pub type CornerOp = (String, Vec<(String, f64)>);
 /// one operating point (rails at the corner's supply, signal ports through 1 Mohm to ground).
 /// Returns, per corner, the solved port voltages. ngspice runs with one thread.
 pub fn sim_check(x: &Extracted, out: &Path) -> Result<Vec<CornerOp>> {
+    sim_check_held(x, out, &held_at_supply(&x.top))
+}
+
+/// `sim_check` with the ports of `held` held at the supply as VPWR is.
+pub fn sim_check_held(x: &Extracted, out: &Path, held: &[String]) -> Result<Vec<CornerOp>> {
     let out = out_dir(out)?;
     let lib = tools::spice_lib()?;
     let s = x.subckt();
@@ -300,7 +316,7 @@ pub fn sim_check(x: &Extracted, out: &Path) -> Result<Vec<CornerOp>> {
         let mut conns = Vec::new();
         for (k, p) in s.ports.iter().enumerate() {
             let node = format!("p_{}", p.to_ascii_lowercase());
-            match port_level(p, vdd) {
+            match port_level(p, vdd, held) {
                 Some(v) => b.push_str(&format!("V{k} {node} 0 {v}\n")),
                 None => b.push_str(&format!("R{k} {node} 0 1meg\n")),
             }
@@ -363,6 +379,11 @@ pub fn parse_expect(s: &str) -> Result<Vec<(String, bool)>> {
 /// within the low fraction of its level; each port of `expect` at its level; every other signal
 /// port at a decided level (`[levels]` of spec/lucil-project.toml). The list of faults.
 pub fn judge_op(corner: &str, vdd: f64, vals: &[(String, f64)], expect: &[(String, bool)], levels: &lucil_geom::spec::Levels) -> Vec<String> {
+    judge_op_held(corner, vdd, vals, expect, levels, &[])
+}
+
+/// `judge_op` with the ports of `held` judged as supply ports at the supply.
+pub fn judge_op_held(corner: &str, vdd: f64, vals: &[(String, f64)], expect: &[(String, bool)], levels: &lucil_geom::spec::Levels, held: &[String]) -> Vec<String> {
     let mut f = Vec::new();
     for (p, _) in expect {
         if !vals.iter().any(|(q, _)| q == p) {
@@ -371,7 +392,7 @@ pub fn judge_op(corner: &str, vdd: f64, vals: &[(String, f64)], expect: &[(Strin
     }
     for (p, v) in vals {
         let got = levels.decide(*v, vdd);
-        let want = match port_level(p, vdd) {
+        let want = match port_level(p, vdd, held) {
             Some(rail) => Some(rail > 0.0),
             None => expect.iter().find(|(q, _)| q == p).map(|(_, w)| *w),
         };
@@ -421,6 +442,36 @@ mod tests {
         assert_eq!(judge_op("tt", 1.8, &op(0.0, 1.8), &parse_expect("Z=1").unwrap(), &L).len(), 1);
         assert_eq!(judge_op("tt", 1.8, &op(0.0, f64::NAN), &e, &L).len(), 1);
         assert!(parse_expect("A=2").is_err() && parse_expect("A").is_err() && parse_expect("A=0,A=1").is_err());
+    }
+
+    /// A starved stage's VSTARVE has no supply by its name: the check holds it at the supply and
+    /// judges it as a supply port (just past the high limit fails); the registry names it for the
+    /// starved stages only; without the holding it would be a signal, and a VSTARVE left low fails.
+    #[test]
+    fn a_starved_stages_vstarve_is_held_at_the_supply_and_judged_so() {
+        for c in lucil_geom::spec::Registry::builtin().cells.iter() {
+            let want: Vec<String> = c.starved_pin().map(|p| vec![p.to_string()]).unwrap_or_default();
+            assert_eq!(held_at_supply(&c.name), want, "{}", c.name);
+        }
+        assert_eq!(held_at_supply("csinv_p1"), ["VSTARVE"]);
+        assert!(held_at_supply("inv_x1").is_empty() && held_at_supply("nokit_cell").is_empty());
+        let held = vec!["VSTARVE".to_string()];
+        let e = parse_expect("A=0,Y=1").unwrap();
+        let op_vs = |vs: f64| {
+            let mut v = op(0.0, 1.8);
+            v.push(("VSTARVE".into(), vs));
+            v
+        };
+        assert!(judge_op_held("tt", 1.8, &op_vs(1.8), &e, &L, &held).is_empty());
+        assert!(judge_op_held("tt", 1.8, &op_vs(0.9 * 1.8), &e, &L, &held).is_empty(), "at the high limit");
+        let f = judge_op_held("tt", 1.8, &op_vs(0.9 * 1.8 - 1e-4), &e, &L, &held);
+        assert!(f.len() == 1 && f[0].contains("VSTARVE"), "{f:?}");
+        let f = judge_op_held("tt", 1.8, &op_vs(0.0), &e, &L, &held);
+        assert!(f.len() == 1 && f[0].contains("VSTARVE = 0.0000 V reads 0, expected 1"), "{f:?}");
+        // not held: VSTARVE at 0 V is a decided signal, so the plain judge lets it pass
+        assert!(judge_op("tt", 1.8, &op_vs(0.0), &e, &L).is_empty());
+        assert_eq!(port_level("VSTARVE", 1.6, &held), Some(1.6));
+        assert_eq!(port_level("VSTARVE", 1.6, &[]), None);
     }
 
     #[test]

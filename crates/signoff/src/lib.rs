@@ -163,14 +163,18 @@ fn cli_extract(a: &Args) -> Result<i32> {
         let expect = a.expect.as_deref().map(extract::parse_expect).transpose()?.unwrap_or_default();
         let levels = &lucil_geom::spec::Project::builtin().levels;
         let spec = lucil_geom::spec::Spec::builtin();
-        match extract::sim_check(&x, &out.join("simcheck")) {
+        let held = extract::held_at_supply(top);
+        for h in &held {
+            println!("  {h}: a current-starved stage's starved supply, with no supply by its name and no header in this check: held at the supply, as VPWR is, and judged as a supply port");
+        }
+        match extract::sim_check_held(&x, &out.join("simcheck"), &held) {
             Ok(rs) => {
                 let mut faults = Vec::new();
                 for (corner, vals) in rs {
                     let v: Vec<String> = vals.iter().map(|(p, v)| format!("{p}={v:.4}")).collect();
                     println!("  ngspice op at {corner}: {}", v.join(" "));
                     let vdd = spec.corner(&corner)?.supply;
-                    faults.extend(extract::judge_op(&corner, vdd, &vals, &expect, levels));
+                    faults.extend(extract::judge_op_held(&corner, vdd, &vals, &expect, levels, &held));
                 }
                 if !faults.is_empty() {
                     for f in &faults {
