@@ -508,6 +508,248 @@ library ("lucil_ff_n40C_1v95") {
         }
     }
 
+    cell ("csinv_p1") {
+        leakage_power () {
+            value : 0.0040039700;
+            when : "A";
+        }
+        leakage_power () {
+            value : -0.0000132061;
+            when : "!A";
+        }
+        area : 3.2844000000;
+        cell_footprint : "lucil_csinv";
+        cell_leakage_power : 0.0019953820;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0026904590;
+            direction : "input";
+            fall_capacitance : 0.0026841487;
+            max_transition : 1.5000000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0026967692;
+        }
+        pin ("VSTARVE") {
+            capacitance : 0.0003869918;
+            direction : "input";
+            fall_capacitance : 0.0003869600;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0003870236;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("-0.0027058805, -0.0054673613, -0.0111376961, -0.0301284751, -0.0776514902", \
+                        "-0.0029112721, -0.0055841156, -0.0111570304, -0.0300746609, -0.0775670611", \
+                        "-0.0031545931, -0.0058029466, -0.0112748084, -0.0300369538, -0.0774437879", \
+                        "-0.0031970836, -0.0059360146, -0.0114454276, -0.0301263184, -0.0774297947", \
+                        "-0.0028121087, -0.0056968178, -0.0113718053, -0.0301819850, -0.0774582530");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0096756468, 0.0127740798, 0.0186533103, 0.0378058203, 0.0853957653", \
+                        "0.0092594583, 0.0122696148, 0.0181779003, 0.0375051303, 0.0852477603", \
+                        "0.0091209303, 0.0120409383, 0.0178464003, 0.0370790553, 0.0849043653", \
+                        "0.0091929438, 0.0120466323, 0.0177723003, 0.0368748903, 0.0845833953", \
+                        "0.0095613378, 0.0123450408, 0.0179830953, 0.0369324153, 0.0844825803");
+                }
+            }
+            max_capacitance : 0.0400000000;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0140172000, 0.0193832000, 0.0298583000, 0.0645150000, 0.1509780000", \
+                        "0.0224927000, 0.0307716000, 0.0429835000, 0.0775989000, 0.1640480000", \
+                        "0.0240137000, 0.0417281000, 0.0670116000, 0.1221310000, 0.2132900000", \
+                        "-0.0097358900, 0.0230077000, 0.0692609000, 0.1677540000, 0.3191240000", \
+                        "-0.1308340000, -0.0744057000, 0.0038754000, 0.1671750000, 0.4121320000");
+                }
+                cell_rise ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.1083540000, 0.1967690000, 0.3745880000, 0.9574680000, 2.4048500000", \
+                        "0.1176790000, 0.2016030000, 0.3796080000, 0.9676330000, 2.4195500000", \
+                        "0.1898370000, 0.2671690000, 0.4405640000, 1.0256700000, 2.4800300000", \
+                        "0.3633200000, 0.4625900000, 0.6262550000, 1.2064200000, 2.6572300000", \
+                        "0.6425480000, 0.8042080000, 1.0415200000, 1.6256700000, 3.0713200000");
+                }
+                fall_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0090475100, 0.0159043000, 0.0296862000, 0.0765767000, 0.1938280000", \
+                        "0.0156932000, 0.0217673000, 0.0326619000, 0.0765482000, 0.1938410000", \
+                        "0.0348622000, 0.0464581000, 0.0637296000, 0.1036440000, 0.2000760000", \
+                        "0.0723998000, 0.0925259000, 0.1215350000, 0.1860550000, 0.2908170000", \
+                        "0.1404990000, 0.1735150000, 0.2192190000, 0.3185710000, 0.4763100000");
+                }
+                related_pin : "A";
+                rise_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.1456400000, 0.2730830000, 0.5128480000, 1.2788900000, 3.1771600000", \
+                        "0.1404690000, 0.2692170000, 0.5115820000, 1.2788700000, 3.1771600000", \
+                        "0.1387270000, 0.2613430000, 0.5082490000, 1.2788100000, 3.1771600000", \
+                        "0.2019480000, 0.2956930000, 0.5065520000, 1.2781000000, 3.1771500000", \
+                        "0.3055140000, 0.4304750000, 0.6245560000, 1.2855400000, 3.1771300000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+
+    cell ("csinv_p7") {
+        leakage_power () {
+            value : 0.1047210000;
+            when : "A";
+        }
+        leakage_power () {
+            value : -0.0000113338;
+            when : "!A";
+        }
+        area : 3.2844000000;
+        cell_footprint : "lucil_csinv";
+        cell_leakage_power : 0.0523548331;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0032755641;
+            direction : "input";
+            fall_capacitance : 0.0032698821;
+            max_transition : 1.5000000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0032812462;
+        }
+        pin ("VSTARVE") {
+            capacitance : 0.0012528179;
+            direction : "input";
+            fall_capacitance : 0.0012525128;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0012531231;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("-0.0040435926, -0.0065772276, -0.0120805176, -0.0309579801, -0.0784385886", \
+                        "-0.0039820506, -0.0066318081, -0.0120176886, -0.0306173541, -0.0779218990", \
+                        "-0.0029191641, -0.0059115561, -0.0115866996, -0.0303022497, -0.0775270357", \
+                        "-0.0007675233, -0.0040197285, -0.0102027768, -0.0296239792, -0.0771136728", \
+                        "0.0048851844, 0.0013326159, -0.0053919591, -0.0263691231, -0.0754995798");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0111636137, 0.0143014367, 0.0202238402, 0.0394110602, 0.0870150452", \
+                        "0.0109557242, 0.0138790472, 0.0197521352, 0.0390881402, 0.0868555352", \
+                        "0.0120008072, 0.0146797172, 0.0202057052, 0.0390737102, 0.0866868602", \
+                        "0.0149339192, 0.0173914652, 0.0226276052, 0.0408263702, 0.0875879552", \
+                        "0.0212706002, 0.0233313602, 0.0281523452, 0.0456711452, 0.0913576952");
+                }
+            }
+            max_capacitance : 0.0400000000;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0146276000, 0.0203275000, 0.0310121000, 0.0655750000, 0.1513520000", \
+                        "0.0238756000, 0.0321402000, 0.0442691000, 0.0791004000, 0.1651190000", \
+                        "0.0320008000, 0.0473496000, 0.0708108000, 0.1245120000, 0.2147540000", \
+                        "0.0149740000, 0.0416429000, 0.0820279000, 0.1741810000, 0.3220120000", \
+                        "-0.0656529000, -0.0223009000, 0.0429447000, 0.1896920000, 0.4222040000");
+                }
+                cell_rise ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0203576000, 0.0403794000, 0.1236510000, 0.4701890000, 1.3268500000", \
+                        "0.0365757000, 0.0538343000, 0.1268590000, 0.4748620000, 1.3343900000", \
+                        "0.0773288000, 0.1138600000, 0.1782880000, 0.5054010000, 1.3616300000", \
+                        "0.1570240000, 0.2143950000, 0.3150470000, 0.6109350000, 1.4486400000", \
+                        "0.2978540000, 0.3713940000, 0.5031170000, 0.8745790000, 1.6757000000");
+                }
+                fall_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0089371400, 0.0156827000, 0.0294090000, 0.0756845000, 0.1916900000", \
+                        "0.0152820000, 0.0210313000, 0.0318804000, 0.0757068000, 0.1917180000", \
+                        "0.0324450000, 0.0436101000, 0.0609469000, 0.1009050000, 0.1972930000", \
+                        "0.0673053000, 0.0865889000, 0.1151090000, 0.1799030000, 0.2855860000", \
+                        "0.1346520000, 0.1660450000, 0.2112770000, 0.3090810000, 0.4655610000");
+                }
+                related_pin : "A";
+                rise_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.1069080000, 0.2039860000, 0.3789640000, 0.8898200000, 2.0477200000", \
+                        "0.1028540000, 0.1934290000, 0.3658920000, 0.8887680000, 2.0477200000", \
+                        "0.1342750000, 0.2108770000, 0.3620710000, 0.8734060000, 2.0477200000", \
+                        "0.1437830000, 0.2335200000, 0.4045750000, 0.8568900000, 2.0472300000", \
+                        "0.2245220000, 0.3006030000, 0.4619500000, 0.9488240000, 2.0371200000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+
     cell ("tiehi") {
         area : 3.2844000000;
         cell_footprint : "lucil_tiehi";
@@ -569,6 +811,61 @@ library ("lucil_ff_n40C_1v95") {
             direction : "output";
             function : "0";
             power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
+
+    cell ("header") {
+        area : 14.2324000000;
+        cell_footprint : "lucil_header";
+        dont_use : true;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("C0_B") {
+            capacitance : 0.0018536513;
+            direction : "input";
+            fall_capacitance : 0.0018538205;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0018534821;
+        }
+        pin ("C1_B") {
+            capacitance : 0.0035390462;
+            direction : "input";
+            fall_capacitance : 0.0035391590;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0035389333;
+        }
+        pin ("C2_B") {
+            capacitance : 0.0067256154;
+            direction : "input";
+            fall_capacitance : 0.0067252308;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0067260000;
+        }
+        pin ("VSTARVE") {
+            direction : "output";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

@@ -508,6 +508,248 @@ library ("lucil_ss_125C_1v60") {
         }
     }
 
+    cell ("csinv_p1") {
+        leakage_power () {
+            value : 0.0180146000;
+            when : "A";
+        }
+        leakage_power () {
+            value : 0.0171827000;
+            when : "!A";
+        }
+        area : 3.2844000000;
+        cell_footprint : "lucil_csinv";
+        cell_leakage_power : 0.0175986500;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0026390781;
+            direction : "input";
+            fall_capacitance : 0.0026384125;
+            max_transition : 1.5000000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0026397437;
+        }
+        pin ("VSTARVE") {
+            capacitance : 0.0004364103;
+            direction : "input";
+            fall_capacitance : 0.0004363950;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0004364256;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("-0.0016056153, -0.0034903305, -0.0073116217, -0.0201012121, -0.0520976569", \
+                        "-0.0017668761, -0.0035666729, -0.0073281977, -0.0200759401, -0.0520554857", \
+                        "-0.0019548537, -0.0037094841, -0.0073890361, -0.0200383705, -0.0519688025", \
+                        "-0.0020487129, -0.0038452393, -0.0075109577, -0.0200687161, -0.0519251417", \
+                        "-0.0019364249, -0.0038236777, -0.0075716313, -0.0201471993, -0.0519481129");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0069734889, 0.0089867529, 0.0128809449, 0.0257177449, 0.0576139049", \
+                        "0.0066725449, 0.0087268969, 0.0126999849, 0.0256319849, 0.0575735849", \
+                        "0.0065035689, 0.0084963369, 0.0124403049, 0.0254284649, 0.0574529449", \
+                        "0.0065059209, 0.0084453929, 0.0123262249, 0.0252377449, 0.0572444649", \
+                        "0.0067051209, 0.0085948489, 0.0124092649, 0.0252076649, 0.0570183849");
+                }
+            }
+            max_capacitance : 0.0400000000;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0294830000, 0.0415301000, 0.0651094000, 0.1431170000, 0.3378080000", \
+                        "0.0459822000, 0.0584287000, 0.0823191000, 0.1605550000, 0.3553400000", \
+                        "0.0867583000, 0.1106850000, 0.1445040000, 0.2251600000, 0.4200740000", \
+                        "0.1331910000, 0.1800870000, 0.2453790000, 0.3810890000, 0.5922870000", \
+                        "0.1609080000, 0.2447210000, 0.3603610000, 0.5954750000, 0.9362970000");
+                }
+                cell_rise ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.1878860000, 0.3279160000, 0.6194970000, 1.5919800000, 4.0153300000", \
+                        "0.1878900000, 0.3274960000, 0.6237910000, 1.6032700000, 4.0301900000", \
+                        "0.2474460000, 0.3776230000, 0.6693200000, 1.6527700000, 4.0865700000", \
+                        "0.4273970000, 0.5538360000, 0.8307400000, 1.8075600000, 4.2422700000", \
+                        "0.7013170000, 0.9112550000, 1.2246100000, 2.1783600000, 4.6056700000");
+                }
+                fall_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0203969000, 0.0361606000, 0.0676044000, 0.1726190000, 0.4351440000", \
+                        "0.0216325000, 0.0361717000, 0.0675960000, 0.1726210000, 0.4351430000", \
+                        "0.0454302000, 0.0607820000, 0.0845115000, 0.1747540000, 0.4351420000", \
+                        "0.0956017000, 0.1214090000, 0.1591900000, 0.2458580000, 0.4532280000", \
+                        "0.1884220000, 0.2312360000, 0.2905110000, 0.4199550000, 0.6307120000");
+                }
+                related_pin : "A";
+                rise_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.2776980000, 0.4964680000, 0.9078690000, 2.2112400000, 5.4291700000", \
+                        "0.2684280000, 0.4908180000, 0.9061370000, 2.2112100000, 5.4291700000", \
+                        "0.2547360000, 0.4796100000, 0.9010610000, 2.2110900000, 5.4291700000", \
+                        "0.3014250000, 0.4843640000, 0.8824030000, 2.2103400000, 5.4291600000", \
+                        "0.4452560000, 0.6363110000, 0.9566230000, 2.1956700000, 5.4291400000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+
+    cell ("csinv_p7") {
+        leakage_power () {
+            value : 10.5695000000;
+            when : "A";
+        }
+        leakage_power () {
+            value : 0.0141398000;
+            when : "!A";
+        }
+        area : 3.2844000000;
+        cell_footprint : "lucil_csinv";
+        cell_leakage_power : 5.2918199000;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0032244438;
+            direction : "input";
+            fall_capacitance : 0.0032249125;
+            max_transition : 1.5000000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0032239750;
+        }
+        pin ("VSTARVE") {
+            capacitance : 0.0014389937;
+            direction : "input";
+            fall_capacitance : 0.0013989187;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0014790687;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("-0.0023463069, -0.0040882077, -0.0078133597, -0.0205429197, -0.0525205133", \
+                        "-0.0026086813, -0.0042852413, -0.0078527069, -0.0203731021, -0.0522397533", \
+                        "-0.0023751117, -0.0041810029, -0.0078098365, -0.0202278861, -0.0519489997", \
+                        "-0.0017206077, -0.0036808349, -0.0074910637, -0.0200799164, -0.0518142909", \
+                        "-0.0002149581, -0.0023439149, -0.0064201085, -0.0194458115, -0.0514502053");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0079603483, 0.0100023803, 0.0139118843, 0.0267578043, 0.0587694843", \
+                        "0.0076810043, 0.0097284763, 0.0137117243, 0.0266619643, 0.0587285243", \
+                        "0.0078103323, 0.0097213883, 0.0135882043, 0.0265088443, 0.0586354043", \
+                        "0.0086669243, 0.0104509723, 0.0141331643, 0.0267358843, 0.0586659643", \
+                        "0.0106705723, 0.0123267643, 0.0158307643, 0.0280275643, 0.0594174843");
+                }
+            }
+            max_capacitance : 0.0400000000;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0312929000, 0.0441578000, 0.0682230000, 0.1462680000, 0.3401600000", \
+                        "0.0472371000, 0.0603875000, 0.0852999000, 0.1645230000, 0.3590400000", \
+                        "0.0934640000, 0.1157200000, 0.1487160000, 0.2297480000, 0.4249490000", \
+                        "0.1585200000, 0.1983450000, 0.2577690000, 0.3885640000, 0.5977310000", \
+                        "0.2334440000, 0.2998530000, 0.3987530000, 0.6159590000, 0.9468590000");
+                }
+                cell_rise ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0343072000, 0.0685833000, 0.2106780000, 0.8270460000, 2.3595700000", \
+                        "0.0489652000, 0.0789466000, 0.2137160000, 0.8338530000, 2.3689900000", \
+                        "0.0939335000, 0.1412150000, 0.2490790000, 0.8596650000, 2.3974700000", \
+                        "0.1561910000, 0.2432360000, 0.3911050000, 0.9402470000, 2.4674500000", \
+                        "0.2366990000, 0.3639500000, 0.5804110000, 1.1609000000, 2.6414700000");
+                }
+                fall_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0205204000, 0.0360041000, 0.0672250000, 0.1715710000, 0.4325780000", \
+                        "0.0211822000, 0.0359417000, 0.0672220000, 0.1715460000, 0.4325610000", \
+                        "0.0428336000, 0.0581159000, 0.0818141000, 0.1728990000, 0.4325550000", \
+                        "0.0850298000, 0.1117650000, 0.1509140000, 0.2390300000, 0.4484600000", \
+                        "0.1614140000, 0.2063380000, 0.2694290000, 0.4042610000, 0.6188380000");
+                }
+                related_pin : "A";
+                rise_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.2236130000, 0.3947410000, 0.7068980000, 1.6310200000, 3.7108300000", \
+                        "0.2055620000, 0.3766750000, 0.6944360000, 1.6299600000, 3.7108200000", \
+                        "0.2246010000, 0.3779240000, 0.6695000000, 1.6203800000, 3.7108200000", \
+                        "0.2334770000, 0.4393890000, 0.6984100000, 1.5648400000, 3.7107800000", \
+                        "0.3161840000, 0.4720760000, 0.7910600000, 1.6097100000, 3.6796100000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+
     cell ("tiehi") {
         area : 3.2844000000;
         cell_footprint : "lucil_tiehi";
@@ -569,6 +811,61 @@ library ("lucil_ss_125C_1v60") {
             direction : "output";
             function : "0";
             power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
+
+    cell ("header") {
+        area : 14.2324000000;
+        cell_footprint : "lucil_header";
+        dont_use : true;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("C0_B") {
+            capacitance : 0.0018496219;
+            direction : "input";
+            fall_capacitance : 0.0018497875;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0018494562;
+        }
+        pin ("C1_B") {
+            capacitance : 0.0035309906;
+            direction : "input";
+            fall_capacitance : 0.0035310437;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0035309375;
+        }
+        pin ("C2_B") {
+            capacitance : 0.0067094687;
+            direction : "input";
+            fall_capacitance : 0.0067090000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0067099375;
+        }
+        pin ("VSTARVE") {
+            direction : "output";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

@@ -508,6 +508,248 @@ library ("lucil_tt_027C_1v80") {
         }
     }
 
+    cell ("csinv_p1") {
+        leakage_power () {
+            value : 0.0019989500;
+            when : "A";
+        }
+        leakage_power () {
+            value : 0.0001038370;
+            when : "!A";
+        }
+        area : 3.2844000000;
+        cell_footprint : "lucil_csinv";
+        cell_leakage_power : 0.0010513935;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0026553528;
+            direction : "input";
+            fall_capacitance : 0.0026548333;
+            max_transition : 1.5000000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0026558722;
+        }
+        pin ("VSTARVE") {
+            capacitance : 0.0004100914;
+            direction : "input";
+            fall_capacitance : 0.0004100561;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0004101267;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("-0.0021542214, -0.0045350544, -0.0093684486, -0.0255536310, -0.0660481500", \
+                        "-0.0023617020, -0.0046411356, -0.0093970146, -0.0255166554, -0.0659862210", \
+                        "-0.0025923270, -0.0048241992, -0.0094800306, -0.0254760096, -0.0658790436", \
+                        "-0.0026875830, -0.0049874106, -0.0096482802, -0.0255443124, -0.0658517988", \
+                        "-0.0025049478, -0.0049208628, -0.0097006908, -0.0256535058, -0.0659020854");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0085004620, 0.0111026860, 0.0160738180, 0.0323564380, 0.0728818180", \
+                        "0.0081132820, 0.0106964440, 0.0157397380, 0.0321726580, 0.0727966780", \
+                        "0.0079536400, 0.0104560000, 0.0154207780, 0.0318378580, 0.0725711380", \
+                        "0.0079801360, 0.0104236720, 0.0153185380, 0.0316241980, 0.0722960980", \
+                        "0.0082361680, 0.0106243000, 0.0154447180, 0.0316229380, 0.0721542580");
+                }
+            }
+            max_capacitance : 0.0400000000;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0192337000, 0.0267956000, 0.0415645000, 0.0904181000, 0.2123180000", \
+                        "0.0326158000, 0.0418577000, 0.0567986000, 0.1057610000, 0.2277120000", \
+                        "0.0512013000, 0.0717290000, 0.1006820000, 0.1631110000, 0.2849380000", \
+                        "0.0516648000, 0.0911156000, 0.1461200000, 0.2609060000, 0.4338490000", \
+                        "-0.0069635900, 0.0625151000, 0.1583650000, 0.3545420000, 0.6412890000");
+                }
+                cell_rise ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.1421180000, 0.2534610000, 0.4799060000, 1.2273800000, 3.0868200000", \
+                        "0.1469070000, 0.2548460000, 0.4836470000, 1.2378400000, 3.1017200000", \
+                        "0.2147360000, 0.3149340000, 0.5384460000, 1.2917800000, 3.1606100000", \
+                        "0.3966790000, 0.5065890000, 0.7165110000, 1.4639900000, 3.3301300000", \
+                        "0.6828840000, 0.8654360000, 1.1345200000, 1.8685800000, 3.7285900000");
+                }
+                fall_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0124571000, 0.0222995000, 0.0417930000, 0.1071260000, 0.2706330000", \
+                        "0.0172243000, 0.0246757000, 0.0422197000, 0.1071290000, 0.2706240000", \
+                        "0.0388570000, 0.0515942000, 0.0708255000, 0.1208210000, 0.2708290000", \
+                        "0.0818944000, 0.1040420000, 0.1358700000, 0.2072690000, 0.3298090000", \
+                        "0.1604540000, 0.1975540000, 0.2483400000, 0.3575800000, 0.5314600000");
+                }
+                related_pin : "A";
+                rise_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.1969280000, 0.3615290000, 0.6712860000, 1.6579500000, 4.0999100000", \
+                        "0.1899210000, 0.3567170000, 0.6697840000, 1.6579300000, 4.0999000000", \
+                        "0.1819260000, 0.3478650000, 0.6659010000, 1.6578500000, 4.0999000000", \
+                        "0.2408350000, 0.3665680000, 0.6545020000, 1.6572300000, 4.0999000000", \
+                        "0.3611820000, 0.5097280000, 0.7500060000, 1.6491900000, 4.0998800000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+
+    cell ("csinv_p7") {
+        leakage_power () {
+            value : 0.6201680000;
+            when : "A";
+        }
+        leakage_power () {
+            value : 0.0001038830;
+            when : "!A";
+        }
+        area : 3.2844000000;
+        cell_footprint : "lucil_csinv";
+        cell_leakage_power : 0.3101359415;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0032359028;
+            direction : "input";
+            fall_capacitance : 0.0032357333;
+            max_transition : 1.5000000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0032360722;
+        }
+        pin ("VSTARVE") {
+            capacitance : 0.0013213028;
+            direction : "input";
+            fall_capacitance : 0.0013193667;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0013232389;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("-0.0032085693, -0.0053945793, -0.0100919313, -0.0261893853, -0.0666522693", \
+                        "-0.0034145793, -0.0055755873, -0.0101069613, -0.0259425315, -0.0662592393", \
+                        "-0.0029262213, -0.0052988553, -0.0099699273, -0.0257615001, -0.0659295549", \
+                        "-0.0018738621, -0.0044738001, -0.0094326147, -0.0255143241, -0.0657534159", \
+                        "0.0007891587, -0.0020521521, -0.0074466063, -0.0243633170, -0.0651264291");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0097385020, 0.0123812080, 0.0173815180, 0.0336839380, 0.0742240780", \
+                        "0.0094168600, 0.0119731120, 0.0170173780, 0.0334778380, 0.0741304780", \
+                        "0.0098159920, 0.0121815880, 0.0170033380, 0.0332702980, 0.0739501180", \
+                        "0.0113373160, 0.0135454120, 0.0181342780, 0.0339152380, 0.0741454180", \
+                        "0.0146484880, 0.0166643980, 0.0210248980, 0.0363101380, 0.0757630780");
+                }
+            }
+            max_capacitance : 0.0400000000;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0201619000, 0.0282724000, 0.0433424000, 0.0921184000, 0.2132800000", \
+                        "0.0337892000, 0.0431402000, 0.0585661000, 0.1080310000, 0.2295930000", \
+                        "0.0579840000, 0.0765146000, 0.1042830000, 0.1658070000, 0.2874180000", \
+                        "0.0752037000, 0.1080720000, 0.1573210000, 0.2669850000, 0.4371390000", \
+                        "0.0586110000, 0.1130190000, 0.1940490000, 0.3732130000, 0.6499070000");
+                }
+                cell_rise ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0260614000, 0.0529972000, 0.1631170000, 0.6229770000, 1.7633100000", \
+                        "0.0427563000, 0.0646410000, 0.1655860000, 0.6287500000, 1.7721900000", \
+                        "0.0865258000, 0.1281710000, 0.2089420000, 0.6575840000, 1.8014500000", \
+                        "0.1618650000, 0.2340210000, 0.3566580000, 0.7557780000, 1.8850400000", \
+                        "0.2828620000, 0.3828510000, 0.5555780000, 1.0197100000, 2.0996700000");
+                }
+                fall_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.0125955000, 0.0219786000, 0.0413054000, 0.1061810000, 0.2683280000", \
+                        "0.0168865000, 0.0241836000, 0.0416827000, 0.1061820000, 0.2683280000", \
+                        "0.0359801000, 0.0488582000, 0.0682376000, 0.1182520000, 0.2684030000", \
+                        "0.0728760000, 0.0953214000, 0.1281530000, 0.2011770000, 0.3246110000", \
+                        "0.1409950000, 0.1785900000, 0.2313400000, 0.3436990000, 0.5207390000");
+                }
+                related_pin : "A";
+                rise_transition ("del_1_5_5") {
+                    index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
+                    values("0.1504530000, 0.2780590000, 0.5090210000, 1.1853600000, 2.7203000000", \
+                        "0.1389750000, 0.2624660000, 0.4956190000, 1.1844700000, 2.7203000000", \
+                        "0.1634280000, 0.2722600000, 0.4803240000, 1.1743500000, 2.7202900000", \
+                        "0.1742300000, 0.3118500000, 0.5169490000, 1.1358300000, 2.7202500000", \
+                        "0.2549320000, 0.3641760000, 0.5877880000, 1.2072600000, 2.6925300000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+
     cell ("tiehi") {
         area : 3.2844000000;
         cell_footprint : "lucil_tiehi";
@@ -569,6 +811,61 @@ library ("lucil_tt_027C_1v80") {
             direction : "output";
             function : "0";
             power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
+
+    cell ("header") {
+        area : 14.2324000000;
+        cell_footprint : "lucil_header";
+        dont_use : true;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("C0_B") {
+            capacitance : 0.0018433472;
+            direction : "input";
+            fall_capacitance : 0.0018435056;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0018431889;
+        }
+        pin ("C1_B") {
+            capacitance : 0.0035184333;
+            direction : "input";
+            fall_capacitance : 0.0035185000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0035183667;
+        }
+        pin ("C2_B") {
+            capacitance : 0.0066842778;
+            direction : "input";
+            fall_capacitance : 0.0066838889;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0066846667;
+        }
+        pin ("VSTARVE") {
+            direction : "output";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

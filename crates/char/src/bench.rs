@@ -59,15 +59,24 @@ pub const T1: f64 = 1e-9;
 pub const SETTLE: f64 = 5e-9;
 /// Settling window of a bench that holds a current-starved stage, s. A starved stage's rising
 /// output is fed through the header at `[header] stage_code` (one unit branch: W 0.42 um, L 0.50
-/// um), a current source far weaker than inv_x1's pfet: on the RC-extracted netlists with the
+/// um), a current source far weaker than inv_x1's pfet. On the RC-extracted netlists with the
 /// RC-extracted header at code 1, 1.5 ns input into 40 fF, csinv_p1's output reached 1 % of its
 /// rail 10.1 ns (tt_027C_1v80), 13.6 ns (ss_125C_1v60) and 7.7 ns (ff_n40C_1v95) after the ramp
-/// ended (csinv_p7 sooner), so `SETTLE` (5 ns) is too short there and the window's end check fails.
-/// 20 ns holds the slowest with about 6 ns to spare. Only decks that hold a starved stage take it
-/// (the Liberty bench puts the stages in decks of their own), since every window is simulated at
-/// the 1 ps step.
-pub const SETTLE_STARVED: f64 = 20e-9;
-/// Transient step and upper bound of ngspice's step, s.
+/// ended, csinv_p7's 6.3, 8.9 and 4.6 ns (ngspice-45 at the 1 ps step, 2026-12-17), so `SETTLE`
+/// (5 ns) is too short there and the window's end check fails. 17 ns holds the slowest with
+/// 3.4 ns (a quarter) to spare. Only decks that hold a starved stage take it (the Liberty bench
+/// puts the stages in decks of their own).
+pub const SETTLE_STARVED: f64 = 17e-9;
+/// Upper bound of ngspice's step in a deck that holds a starved stage, s: its windows are more
+/// than three times as long as the others', and ngspice's own step control (its local truncation
+/// error, the ramps' corners as breakpoints) keeps the edges fine. The fixed deck
+/// tests/cases/char/csinv_independent_ss_125C_1v60.sp run with the bound at 1 ps and at 5 ps
+/// (ngspice-45, 2026-12-17): every delay, transition and charge within 0.22 % of the 1 ps run's
+/// (the fall transitions, the largest gap), a quarter of the run time; at 10 ps the gap grew to
+/// 0.75 %, too near the 1 % of `lucil libcheck`.
+pub const TSTEP_STARVED: f64 = 5e-12;
+/// Transient step and upper bound of ngspice's step, s (`TSTEP_STARVED` bounds the step of a deck
+/// that holds a starved stage).
 pub const TSTEP: f64 = 1e-12;
 
 /// Pins of a single-input cell, by name, and the sense of its one arc.
@@ -440,6 +449,8 @@ pub struct Bench<'a> {
     /// The settling window after each ramp, s: `SETTLE`, or `SETTLE_STARVED` for a bench that
     /// holds a starved stage.
     pub settle: f64,
+    /// The upper bound of ngspice's step, s: `TSTEP`, or `TSTEP_STARVED` with a starved stage.
+    pub tmax: f64,
     /// Measure the starved stages' VSTARVE capacitance and the headers' code-pin capacitance
     /// (the Liberty bench), with ramps of `pin_slew_ns` (20-80).
     pub pin_caps: bool,
@@ -472,6 +483,7 @@ impl<'a> Bench<'a> {
             slew_hi: l.slew_upper_pct / 100.0,
             delay_th: l.delay_threshold_pct / 100.0,
             settle: if duts.iter().any(|d| d.header.is_some()) { SETTLE_STARVED } else { SETTLE },
+            tmax: if duts.iter().any(|d| d.header.is_some()) { TSTEP_STARVED } else { TSTEP },
             pin_caps: false,
             pin_slew_ns: spec.sdc_input_transition,
             pin_load_pf: spec.sdc_output_load,
@@ -622,7 +634,7 @@ impl<'a> Bench<'a> {
             }
         }
         if !self.points.is_empty() {
-            writeln!(d, "tran {} {} 0 {}", f(TSTEP), f(tend), f(TSTEP))?;
+            writeln!(d, "tran {} {} 0 {}", f(TSTEP), f(tend), f(self.tmax))?;
             for (i, p) in self.points.iter().enumerate() {
                 if p.fo4_of.is_none() {
                     self.measures(&mut d, i, t2, tend)?;
@@ -661,7 +673,7 @@ impl<'a> Bench<'a> {
                     writeln!(d, "echo \"LUCIL cfo4_{i} $&cfo4_{i}\"")?;
                     writeln!(d, "alter c_{i} = cfo4_{i}")?;
                 }
-                writeln!(d, "tran {} {} 0 {}", f(TSTEP), f(tend), f(TSTEP))?;
+                writeln!(d, "tran {} {} 0 {}", f(TSTEP), f(tend), f(self.tmax))?;
                 for (i, _) in &fo4 {
                     self.measures(&mut d, *i, t2, tend)?;
                 }

@@ -203,6 +203,10 @@ pub fn characterise(spec: &Spec, corners: &[&Corner], netlists: &Path, run_base:
     let defs = logic_cells();
     let hdefs = header_cells();
     let (sdefs, pdefs): (Vec<&CellDef>, Vec<&CellDef>) = defs.iter().partition(|d| d.kind == CellKind::Starved);
+    let mut duts = Vec::new();
+    for d in &pdefs {
+        duts.push(Dut::load(&netlist_in(netlists, &d.name), &d.name, pins_of(d)?)?);
+    }
     let feed = if sdefs.is_empty() && hdefs.is_empty() {
         None
     } else {
@@ -216,10 +220,6 @@ pub fn characterise(spec: &Spec, corners: &[&Corner], netlists: &Path, run_base:
         }
         Some(f)
     };
-    let mut duts = Vec::new();
-    for d in &pdefs {
-        duts.push(Dut::load(&netlist_in(netlists, &d.name), &d.name, pins_of(d)?)?);
-    }
     let mut sduts = Vec::new();
     for d in &sdefs {
         sduts.push(Dut::load_fed(&netlist_in(netlists, &d.name), &d.name, pins_of(d)?, feed.clone())?);

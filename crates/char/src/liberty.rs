@@ -950,6 +950,101 @@ mod tests {
         assert!(greatest(&[1.0, f64::NAN]).is_err());
     }
 
+    /// A library with a starved stage (its VSTARVE pin) and the header, as `lucil liberty`
+    /// writes them.
+    fn starved_lib(vs_cap: f64, c2_cap: f64) -> String {
+        let spec = Spec::builtin().unwrap();
+        let mut ls = spec.liberty.clone();
+        ls.input_transition = vec![0.01, 0.05];
+        ls.output_load = vec![0.001, 0.003];
+        let stage = LogicCell {
+            name: "csinv_p1".into(),
+            footprint: "lucil_csinv".into(),
+            area: 3.2844,
+            input: "A".into(),
+            output: "Y".into(),
+            function: "(!A)".into(),
+            negative_unate: true,
+            cap_rise: 0.0019,
+            cap_fall: 0.0019,
+            max_transition: 1.5,
+            max_capacitance: 0.04,
+            leak_low: 0.01,
+            leak_high: 0.02,
+            cell_rise: t(0.3),
+            cell_fall: t(0.03),
+            rise_transition: t(0.5),
+            fall_transition: t(0.05),
+            rise_power: t(0.001),
+            fall_power: t(-0.001),
+            starved: Some(PinCap { name: "VSTARVE".into(), cap_rise: vs_cap, cap_fall: vs_cap * 1.01 }),
+        };
+        let header = HeaderCell {
+            name: "header".into(),
+            footprint: "lucil_header".into(),
+            area: 14.2324,
+            inputs: vec![
+                PinCap { name: "C0_B".into(), cap_rise: 0.0018, cap_fall: 0.0018 },
+                PinCap { name: "C1_B".into(), cap_rise: 0.0035, cap_fall: 0.0035 },
+                PinCap { name: "C2_B".into(), cap_rise: c2_cap, cap_fall: c2_cap },
+            ],
+            output: "VSTARVE".into(),
+        };
+        Library {
+            name: "lucil_tt_027C_1v80".into(),
+            corner: spec.corner("tt_027C_1v80").unwrap().clone(),
+            spec: ls,
+            default_max_transition: 1.5,
+            logic: vec![stage],
+            ties: vec![],
+            headers: vec![header],
+            physical: vec![],
+        }
+        .to_text()
+        .unwrap()
+    }
+
+    #[test]
+    fn a_starved_stage_and_the_header_read_back_and_a_changed_pin_capacitance_is_a_miss() {
+        let text = starved_lib(0.0007, 0.0068);
+        let g = parse(&text).unwrap();
+        let c = g.cell("csinv_p1").unwrap();
+        let vs = c.group("pin", "VSTARVE").unwrap();
+        assert_eq!(vs.attr("direction"), Some("input"));
+        assert!(vs.groups_named("timing").next().is_none());
+        assert_eq!(vs.num("rise_capacitance").unwrap(), 0.0007);
+        assert_eq!(vs.num("fall_capacitance").unwrap(), 0.000707);
+        assert_eq!(vs.num("capacitance").unwrap(), 0.0007035);
+        let y = c.group("pin", "Y").unwrap();
+        assert_eq!(y.groups_named("timing").next().unwrap().attr("related_pin"), Some("A"));
+        let h = g.cell("header").unwrap();
+        assert_eq!(h.attr("dont_use"), Some("true"));
+        assert_eq!(h.num("area").unwrap(), 14.2324);
+        let ins: Vec<&str> = h.groups_named("pin").filter(|p| p.attr("direction") == Some("input")).map(|p| p.args[0].as_str()).collect();
+        assert_eq!(ins, ["C0_B", "C1_B", "C2_B"]);
+        let out = h.group("pin", "VSTARVE").unwrap();
+        assert_eq!(out.attr("direction"), Some("output"));
+        assert!(out.attr("function").is_none() && out.groups.is_empty());
+        let pg: Vec<&str> = h.groups_named("pg_pin").map(|x| x.args[0].as_str()).collect();
+        assert_eq!(pg, ["VGND", "VNB", "VPB", "VPWR"]);
+        let cmp = |a: &str, b: &str| {
+            let mut s = Spec::builtin().unwrap().liberty;
+            s.input_transition = vec![0.01, 0.05];
+            s.output_load = vec![0.001, 0.003];
+            compare(&parse(a).unwrap(), &parse(b).unwrap(), &s).unwrap()
+        };
+        assert!(cmp(&text, &text).pass());
+        // each new entry type: 1 % is the limit
+        assert!(cmp(&starved_lib(0.0007 * 1.0099, 0.0068), &text).pass());
+        assert!(!cmp(&starved_lib(0.0007 * 1.0101, 0.0068), &text).pass());
+        assert!(!cmp(&starved_lib(0.0007 * 0.9899, 0.0068), &text).pass());
+        assert!(!cmp(&starved_lib(0.0007, 0.0068 * 1.0101), &text).pass());
+        assert!(!cmp(&starved_lib(0.0007, 0.0068 * 0.9899), &text).pass());
+        // dont_use removed, or the header's output given a function: misses
+        assert!(!cmp(&text.replacen("        dont_use : true;\n", "", 1), &text).pass());
+        assert!(!cmp(&text, &text.replacen("        dont_use : true;\n", "", 1)).pass());
+    }
+
     #[test]
     fn off_grid_tables_fail_the_grid_check() {
         let spec = Spec::builtin().unwrap();

@@ -398,7 +398,7 @@ pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], 
     if let Some((p, h)) = &cell.starved {
         let _ = writeln!(
             o,
-            "{} is a current-starved stage: its {p} is fed by the header of `{}` ({} subcircuit {}: {}), one instance,\nits code pins held at code {} ({}; `spec/lucil-project.toml`, `[header] stage_code`), VPWR and VPB at the supply,\nVGND and VNB at 0. {p}'s level where each output level is read is given under each corner's tables.\n",
+            "{} is a current-starved stage: its {p} is fed by the header of `{}` ({} devices in subcircuit {}; {}), one instance,\nits code pins held at code {} ({}; `spec/lucil-project.toml`, `[header] stage_code`), VPWR and VPB at the supply,\nVGND and VNB at 0. {p}'s level where each output level is read is given under each corner's tables.\n",
             cell.name,
             shown(&h.netlist),
             h.sub.devices.len(),

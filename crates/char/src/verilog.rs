@@ -338,3 +338,35 @@ pub fn check_model(model_text_: &str, cell: &str, libs: &[(String, Group)]) -> R
     }
     Ok(lines)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const HEADER_V: &str = "module header (C0_B, C1_B, C2_B, VSTARVE, VPWR, VGND, VPB, VNB);\n    input C0_B, C1_B, C2_B;\n    output VSTARVE;\n    inout VPWR;\n    inout VGND;\n    inout VPB;\n    inout VNB;\nendmodule\n";
+
+    #[test]
+    fn the_headers_model_is_checked_by_its_ports_only() {
+        let l = check_ports_only(HEADER_V, "header").unwrap();
+        assert!(l[0].contains("ports only"), "{l:?}");
+        for (from, to) in [
+            ("(C0_B, C1_B, C2_B,", "(C1_B, C0_B, C2_B,"),
+            ("input C0_B, C1_B, C2_B;", "input C0_B, C1_B;"),
+            ("output VSTARVE;", "inout VSTARVE;"),
+            ("    inout VNB;\n", ""),
+            ("module header", "module headerx"),
+        ] {
+            let bad = HEADER_V.replacen(from, to, 1);
+            assert_ne!(bad, HEADER_V, "{from}");
+            assert!(check_ports_only(&bad, "header").is_err(), "{to}");
+        }
+        assert!(parse_model(HEADER_V).is_err(), "a model with no assign is no model of a logic cell");
+    }
+
+    #[test]
+    fn a_starved_stages_model_has_its_vstarve_as_an_inout_after_the_output() {
+        assert_eq!(starved_pin_of("csinv_p1").as_deref(), Some("VSTARVE"));
+        assert_eq!(starved_pin_of("inv_x1"), None);
+        assert_eq!(starved_pin_of("nokit_cell"), None);
+    }
+}

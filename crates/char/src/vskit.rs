@@ -687,7 +687,7 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
         };
         writeln!(
             o,
-            "{} have no kit counterpart: the kit holds no current-starved inverter stage. Each is measured in the same\ndeck as the cell it stands beside (the registry's `beside`), at the same input ramp and loads, and reported beside\nthat cell's figures below (the ratios are the cell / the cell beside, not targets).{hdr} These rows take no\npart in the verdicts above. A deck that holds a starved stage has the longer settling window of the bench (20 ns\nafter each ramp, where the other cells' decks have 5 ns): every cell of this run has it.\n",
+            "{} have no kit counterpart: the kit holds no current-starved inverter stage. Each is measured in the same\ndeck as the cell it stands beside (the registry's `beside`), at the same input ramp and loads, and reported beside\nthat cell's figures below (the ratios are the cell / the cell beside, not targets).{hdr} These rows take no\npart in the verdicts above. A deck that holds a starved stage has the bench's longer settling window (17 ns after\neach ramp, where the other cells' decks have 5 ns) and a 5 ps bound on ngspice's step (1 ps elsewhere): every\ncell of this run has them.\n",
             c.beside.iter().map(|d| d.name.as_str()).collect::<Vec<_>>().join(", ")
         )?;
         writeln!(o, "| cell | beside | cell w x h (um) | beside w x h (um) | cell area (um^2) | beside area (um^2) | ratio |")?;

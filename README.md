@@ -81,8 +81,9 @@ unparsed line, a crash) fails too.
 | extraction, with the operating point judged at each port's logic level | `lucil extract GDS\|MAG TOP --out DIR --ports ... [--rc] [--sim-check --expect P=0\|1,...]` | `make extract` |
 | LVS, by name and by port position | `lucil lvs LAYOUT SCHEMATIC CELL --ports ... --out DIR` | `make lvs` |
 | DC tests of the tap and the fillers | `lucil signoff dc GDS --top CELL --out DIR` | `make dc` |
-| extracted netlist against the Verilog model (a tie cell: its level sourcing and sinking a stated current) | `lucil char sim CELL NETLIST` | `make sim` |
-| Liberty of every corner regenerated against `views/lib`, Verilog delays | `lucil liberty --netlists DIR`, `lucil libcheck` | `make liberty` |
+| extracted netlist against the Verilog model (a tie cell: its level sourcing and sinking a stated current; a current-starved stage fed by the header's netlist at `[header] stage_code`) | `lucil char sim CELL NETLIST [--header HNET]` | `make sim` |
+| a current-starved stage's stated swing (`[stage]` of `spec/lucil-project.toml`) with the header at `[header] stage_code` | `lucil char swing CELL NETLIST --corner C --header HNET` | `make swing` |
+| Liberty of every corner regenerated against `views/lib` (the stages' arcs with the header of `DIR` at `[header] stage_code`; the header's pins, `dont_use`), Verilog delays (the header, with no function: its hand-written model's ports) | `lucil liberty --netlists DIR`, `lucil libcheck` | `make liberty` |
 | one arc a cell re-simulated by fixed decks | `lucil resim --netlists DIR` | `make resim` |
 | every cell beside its kit counterpart, one bench, one run; the targets of section 10 judged, the list of unmet figures checked against them | `lucil vs-kit --all ...`, `lucil vs-kit --check-status REPORT --status FILE` | `make vs-kit` |
 | LEF committed = regenerated, pins on their shapes | `lucil lef --check`, `lucil lefcheck` | `make lef-check` |
@@ -104,7 +105,7 @@ edges; nothing else). Each lab text states these; `crates/grade/tests/refusals.r
 case of each (`tests/cases/grade/refusals.toml`). The tools read a copy of each submission in
 the run folder; grading a folder never writes beside it.
 
-The characterisation gates (`make sim`, `liberty`, `resim`, `vs-kit`) run on RC extractions:
+The characterisation gates (`make sim`, `swing`, `liberty`, `resim`, `vs-kit`) run on RC extractions:
 `lucil extract --rc` runs Magic's extresist on the capacitance extraction (`extract all`,
 `ext2sim labels on`, `ext2sim`, `extresist threshold 0` so that no resistor is left out for
 being small, `extresist tolerance 1` (Magic's default), `extresist all`, then `ext2spice
@@ -144,11 +145,17 @@ Each report names the command and date of the run that made its figures.
   level while it sources and while it sinks the DC current of `spec/lucil-project.toml`
   (`[tie] output_current_ua`, where the choice is explained), and the current at which the
   level reaches its `[levels]` limit (`make sim`; written to reports/ by `make char-update`).
+- `reports/CELL_swing_CORNER.md`, for each current-starved stage at tt_027C_1v80 and
+  ss_125C_1v60: its output's settled high and low levels and VSTARVE's, with the RC-extracted
+  header at `[header] stage_code`, against the stated swing (`make swing`; written to reports/ by
+  `make char-update`). The stages' reports of `make sim` name the header netlist that fed them.
 - `reports/vs_kit.md`: every cell with the `vs_kit` gate beside its kit counterpart (area,
   delay, transition, energy, input capacitance, leakage, FO4 delay; tie cells' output levels),
   one ngspice deck a corner holding all RC-extracted netlists, at tt_027C_1v80 and
   ss_125C_1v60, with the verdicts on the area, FO4 and energy targets that
-  `spec/inventory-status.toml` must agree with (`make vs-kit`).
+  `spec/inventory-status.toml` must agree with (`make vs-kit`). The current-starved stages have
+  no kit counterpart: they stand beside inv_x1 in the same decks (their own header instance at
+  `[header] stage_code` in the bench), outside the verdicts.
 - `reports/rc_effect.md`: each Liberty cell's capacitance-only and RC netlists (and the RC one
   with its resistors shorted) in one bench at both corners, at the block SDC's point and the
   four corners of the Liberty grid: what the resistance adds to delay and transition (`make
@@ -159,7 +166,12 @@ Each report names the command and date of the run that made its figures.
   (the Lucil specification, section 5). At ff a slow input into a light load gives a negative
   cell_fall (the output crosses 50 % before the input does), as in the kit's own ff Liberty.
   A tie cell's entry is its output pin with the constant function, no input pin, no timing arc,
-  and its leakage (OpenROAD's `insert_tiecells` takes it: crates/char/tests/tie.rs).
+  and its leakage (OpenROAD's `insert_tiecells` takes it: crates/char/tests/tie.rs). A
+  current-starved stage's arc is measured with its own instance of the RC-extracted header at
+  `[header] stage_code` on its VSTARVE, which is an input pin with no timing (its capacitance
+  measured with a ramp on it, the stage's input at the supply); the header is a cell with its
+  code pins (capacitance measured with one pin ramped, the others at the code, VSTARVE held at
+  the supply), its output VSTARVE with no function and no arc, and `dont_use : true`.
 - `views/verilog/*.v` and `labs/*/*.v`: Verilog models written from that Liberty.
 
 ## Corners

@@ -26,6 +26,10 @@ Points: the block SDC's input transition and output load (0.1 ns, 0.005 pF: the 
 and `lucil vs-kit`), and the four corners of the Liberty grid. Delay: input 50 % to output 50 %;
 transition: output 20-80 %.
 
+csinv_p1: a current-starved stage, whose pull-up draws through the header on its VSTARVE; this bench holds no header, so csinv_p1 is not measured here (its timing on the RC extraction, fed by the RC-extracted header, is in the Liberty views).
+
+csinv_p7: a current-starved stage, whose pull-up draws through the header on its VSTARVE; this bench holds no header, so csinv_p7 is not measured here (its timing on the RC extraction, fed by the RC-extracted header, is in the Liberty views).
+
 ## inv_x1
 
 Netlists: `build/char/extract-c/inv_x1.spice` (15 capacitors) and `build/char/extract/inv_x1.spice` (24 capacitors, 10 resistors).
@@ -37,7 +41,7 @@ Netlists: `build/char/extract-c/inv_x1.spice` (15 capacitors) and `build/char/ex
 | A | 0.3511 | 0.5483 | +0.1971 |
 | VGND | 0.3692 | 0.5153 | +0.1460 |
 | VNB | 0.9104 | 1.7731 | +0.8628 |
-| VPB | 0.3676 | 0.4868 | +0.1191 |
+| VPB | 0.3676 | 0.4867 | +0.1191 |
 | VPWR | 0.4069 | 0.6063 | +0.1994 |
 | Y | 0.2782 | 0.4793 | +0.2010 |
 

@@ -22,8 +22,24 @@ must agree with this table (`lucil vs-kit --check-status`, run by `make vs-kit` 
 | target | limit | cells judged | worst | verdict | misses |
 |---|---|---|---|---|---|
 | figure.area_target | 0.875 | 10 | buf_x2 1.0937 | unmet | buf_x2 1.0937 |
-| figure.fo4_target | 1.05 | 4 | inv_x1 0.9325 | met |  |
-| figure.energy_target | 1 | 4 | inv_x1 0.9279 | met |  |
+| figure.fo4_target | 1.05 | 4 | inv_x1 0.9327 | met |  |
+| figure.energy_target | 1 | 4 | inv_x1 0.9280 | met |  |
+
+## Cells without a kit counterpart
+
+csinv_p1, csinv_p7 have no kit counterpart: the kit holds no current-starved inverter stage. Each is measured in the same
+deck as the cell it stands beside (the registry's `beside`), at the same input ramp and loads, and reported beside
+that cell's figures below (the ratios are the cell / the cell beside, not targets). A current-starved stage's VSTARVE is fed by its own instance of the RC-extracted header `build/char/extract/header.spice`, its code pins at
+code 1 (`spec/lucil-project.toml`, `[header] stage_code`); the header is part of the stage's bench, so the
+stage's energy and leakage are those drawn from the supply through the header. These rows take no
+part in the verdicts above. A deck that holds a starved stage has the bench's longer settling window (17 ns after
+each ramp, where the other cells' decks have 5 ns) and a 5 ps bound on ngspice's step (1 ps elsewhere): every
+cell of this run has them.
+
+| cell | beside | cell w x h (um) | beside w x h (um) | cell area (um^2) | beside area (um^2) | ratio |
+|---|---|---|---|---|---|---|
+| csinv_p1 | inv_x1 | 1.38 x 2.38 | 1.38 x 2.38 | 3.2844 | 3.2844 | 1.0000 |
+| csinv_p7 | inv_x1 | 1.38 x 2.38 | 1.38 x 2.38 | 3.2844 | 3.2844 | 1.0000 |
 
 ## Area
 
@@ -83,21 +99,21 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 
 | figure | inv_x1 | sky130_fd_sc_hd__inv_1 | inv_x1 / inv_1 |
 |---|---|---|---|
-| delay, Y rising (ps) | 96.557 | 105.643 | 0.91 |
-| delay, Y falling (ps) | 72.067 | 62.845 | 1.15 |
-| transition, Y rising (ps) | 81.630 | 77.354 | 1.06 |
-| transition, Y falling (ps) | 50.191 | 43.597 | 1.15 |
-| switching energy, Y rising (fJ) | 22.179 | 23.794 | 0.93 |
-| switching energy, Y falling (fJ) | -0.844 | -0.801 | 1.05 |
-| switching energy, one cycle (fJ) | 21.335 | 22.993 | 0.93 |
-| internal energy, Y rising (fJ) | 14.079 | 15.694 | 0.90 |
-| internal energy, Y falling (fJ) | -8.944 | -8.901 | 1.00 |
-| input capacitance, A rising (fF) | 2.171 | 2.611 | 0.83 |
+| delay, Y rising (ps) | 96.564 | 105.630 | 0.91 |
+| delay, Y falling (ps) | 72.028 | 62.805 | 1.15 |
+| transition, Y rising (ps) | 81.732 | 77.489 | 1.05 |
+| transition, Y falling (ps) | 50.315 | 43.741 | 1.15 |
+| switching energy, Y rising (fJ) | 22.174 | 23.788 | 0.93 |
+| switching energy, Y falling (fJ) | -0.844 | -0.805 | 1.05 |
+| switching energy, one cycle (fJ) | 21.330 | 22.983 | 0.93 |
+| internal energy, Y rising (fJ) | 14.074 | 15.688 | 0.90 |
+| internal energy, Y falling (fJ) | -8.944 | -8.905 | 1.00 |
+| input capacitance, A rising (fF) | 2.170 | 2.609 | 0.83 |
 | input capacitance, A falling (fF) | 2.171 | 2.611 | 0.83 |
-| FO4 load (fF) | 8.682 | 10.443 | 0.83 |
-| FO4 delay, Y rising (ps) | 126.724 | 148.811 | 0.85 |
-| FO4 delay, Y falling (ps) | 91.118 | 84.811 | 1.07 |
-| FO4 delay, mean (ps) | 108.921 | 116.811 | 0.93 |
+| FO4 load (fF) | 8.682 | 10.438 | 0.83 |
+| FO4 delay, Y rising (ps) | 126.713 | 148.758 | 0.85 |
+| FO4 delay, Y falling (ps) | 91.103 | 84.782 | 1.07 |
+| FO4 delay, mean (ps) | 108.908 | 116.770 | 0.93 |
 | leakage, A = 0 (nW) | 0.000113 | 0.000240 | 0.47 |
 | leakage, A = 1 (nW) | 0.310152 | 0.002714 | 114.30 |
 | leakage, worst state (nW) | 0.310152 | 0.002714 | 114.30 |
@@ -106,21 +122,21 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 
 | figure | inv_x2 | sky130_fd_sc_hd__inv_2 | inv_x2 / inv_2 |
 |---|---|---|---|
-| delay, Y rising (ps) | 71.870 | 82.409 | 0.87 |
-| delay, Y falling (ps) | 52.858 | 46.832 | 1.13 |
-| transition, Y rising (ps) | 54.391 | 49.484 | 1.10 |
-| transition, Y falling (ps) | 36.819 | 32.735 | 1.12 |
-| switching energy, Y rising (fJ) | 26.363 | 29.206 | 0.90 |
-| switching energy, Y falling (fJ) | -2.843 | -3.197 | 0.89 |
-| switching energy, one cycle (fJ) | 23.520 | 26.008 | 0.90 |
-| internal energy, Y rising (fJ) | 18.263 | 21.106 | 0.87 |
-| internal energy, Y falling (fJ) | -10.943 | -11.297 | 0.97 |
-| input capacitance, A rising (fF) | 4.032 | 5.007 | 0.81 |
-| input capacitance, A falling (fF) | 4.032 | 5.007 | 0.81 |
-| FO4 load (fF) | 16.128 | 20.027 | 0.81 |
-| FO4 delay, Y rising (ps) | 119.494 | 142.488 | 0.84 |
-| FO4 delay, Y falling (ps) | 86.618 | 82.067 | 1.06 |
-| FO4 delay, mean (ps) | 103.056 | 112.278 | 0.92 |
+| delay, Y rising (ps) | 71.862 | 82.396 | 0.87 |
+| delay, Y falling (ps) | 52.815 | 46.773 | 1.13 |
+| transition, Y rising (ps) | 54.550 | 49.671 | 1.10 |
+| transition, Y falling (ps) | 37.060 | 33.035 | 1.12 |
+| switching energy, Y rising (fJ) | 26.353 | 29.190 | 0.90 |
+| switching energy, Y falling (fJ) | -2.840 | -3.198 | 0.89 |
+| switching energy, one cycle (fJ) | 23.512 | 25.991 | 0.90 |
+| internal energy, Y rising (fJ) | 18.253 | 21.090 | 0.87 |
+| internal energy, Y falling (fJ) | -10.940 | -11.298 | 0.97 |
+| input capacitance, A rising (fF) | 4.031 | 5.010 | 0.80 |
+| input capacitance, A falling (fF) | 4.032 | 5.005 | 0.81 |
+| FO4 load (fF) | 16.126 | 20.030 | 0.81 |
+| FO4 delay, Y rising (ps) | 119.487 | 142.488 | 0.84 |
+| FO4 delay, Y falling (ps) | 86.603 | 82.046 | 1.06 |
+| FO4 delay, mean (ps) | 103.045 | 112.267 | 0.92 |
 | leakage, A = 0 (nW) | 0.000223 | 0.000478 | 0.47 |
 | leakage, A = 1 (nW) | 0.620302 | 0.005424 | 114.36 |
 | leakage, worst state (nW) | 0.620302 | 0.005424 | 114.36 |
@@ -129,21 +145,21 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 
 | figure | inv_x4 | sky130_fd_sc_hd__inv_4 | inv_x4 / inv_4 |
 |---|---|---|---|
-| delay, Y rising (ps) | 59.102 | 72.671 | 0.81 |
-| delay, Y falling (ps) | 43.373 | 39.538 | 1.10 |
-| transition, Y rising (ps) | 44.180 | 41.233 | 1.07 |
-| transition, Y falling (ps) | 29.937 | 28.280 | 1.06 |
-| switching energy, Y rising (fJ) | 36.495 | 42.953 | 0.85 |
-| switching energy, Y falling (fJ) | -5.828 | -6.998 | 0.83 |
-| switching energy, one cycle (fJ) | 30.667 | 35.955 | 0.85 |
-| internal energy, Y rising (fJ) | 28.395 | 34.853 | 0.81 |
-| internal energy, Y falling (fJ) | -13.928 | -15.098 | 0.92 |
-| input capacitance, A rising (fF) | 7.851 | 10.306 | 0.76 |
-| input capacitance, A falling (fF) | 7.851 | 10.306 | 0.76 |
-| FO4 load (fF) | 31.403 | 41.223 | 0.76 |
-| FO4 delay, Y rising (ps) | 120.553 | 152.304 | 0.79 |
-| FO4 delay, Y falling (ps) | 87.888 | 86.703 | 1.01 |
-| FO4 delay, mean (ps) | 104.220 | 119.504 | 0.87 |
+| delay, Y rising (ps) | 59.099 | 72.647 | 0.81 |
+| delay, Y falling (ps) | 43.335 | 39.513 | 1.10 |
+| transition, Y rising (ps) | 44.416 | 41.514 | 1.07 |
+| transition, Y falling (ps) | 30.327 | 28.587 | 1.06 |
+| switching energy, Y rising (fJ) | 36.502 | 42.921 | 0.85 |
+| switching energy, Y falling (fJ) | -5.826 | -6.989 | 0.83 |
+| switching energy, one cycle (fJ) | 30.676 | 35.932 | 0.85 |
+| internal energy, Y rising (fJ) | 28.402 | 34.821 | 0.82 |
+| internal energy, Y falling (fJ) | -13.926 | -15.089 | 0.92 |
+| input capacitance, A rising (fF) | 7.844 | 10.314 | 0.76 |
+| input capacitance, A falling (fF) | 7.846 | 10.302 | 0.76 |
+| FO4 load (fF) | 31.381 | 41.232 | 0.76 |
+| FO4 delay, Y rising (ps) | 120.500 | 152.310 | 0.79 |
+| FO4 delay, Y falling (ps) | 87.857 | 86.701 | 1.01 |
+| FO4 delay, mean (ps) | 104.178 | 119.505 | 0.87 |
 | leakage, A = 0 (nW) | 0.000445 | 0.000930 | 0.48 |
 | leakage, A = 1 (nW) | 1.240600 | 0.010816 | 114.70 |
 | leakage, worst state (nW) | 1.240600 | 0.010816 | 114.70 |
@@ -152,21 +168,21 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 
 | figure | buf_x2 | sky130_fd_sc_hd__buf_2 | buf_x2 / buf_2 |
 |---|---|---|---|
-| delay, X rising (ps) | 105.920 | 124.733 | 0.85 |
-| delay, X falling (ps) | 120.707 | 160.848 | 0.75 |
-| transition, X rising (ps) | 45.563 | 47.112 | 0.97 |
-| transition, X falling (ps) | 32.282 | 34.711 | 0.93 |
-| switching energy, X rising (fJ) | 24.254 | 27.261 | 0.89 |
-| switching energy, X falling (fJ) | 14.274 | 16.584 | 0.86 |
-| switching energy, one cycle (fJ) | 38.528 | 43.845 | 0.88 |
-| internal energy, X rising (fJ) | 16.154 | 19.161 | 0.84 |
-| internal energy, X falling (fJ) | 6.174 | 8.484 | 0.73 |
-| input capacitance, A rising (fF) | 2.130 | 1.875 | 1.14 |
-| input capacitance, A falling (fF) | 2.130 | 1.875 | 1.14 |
-| FO4 load (fF) | 8.519 | 7.501 | 1.14 |
-| FO4 delay, X rising (ps) | 120.996 | 135.494 | 0.89 |
-| FO4 delay, X falling (ps) | 131.916 | 168.403 | 0.78 |
-| FO4 delay, mean (ps) | 126.456 | 151.948 | 0.83 |
+| delay, X rising (ps) | 105.975 | 124.767 | 0.85 |
+| delay, X falling (ps) | 120.728 | 160.839 | 0.75 |
+| transition, X rising (ps) | 45.683 | 47.188 | 0.97 |
+| transition, X falling (ps) | 32.553 | 35.008 | 0.93 |
+| switching energy, X rising (fJ) | 24.239 | 27.252 | 0.89 |
+| switching energy, X falling (fJ) | 14.270 | 16.590 | 0.86 |
+| switching energy, one cycle (fJ) | 38.509 | 43.842 | 0.88 |
+| internal energy, X rising (fJ) | 16.139 | 19.152 | 0.84 |
+| internal energy, X falling (fJ) | 6.170 | 8.490 | 0.73 |
+| input capacitance, A rising (fF) | 2.128 | 1.874 | 1.14 |
+| input capacitance, A falling (fF) | 2.130 | 1.876 | 1.14 |
+| FO4 load (fF) | 8.517 | 7.500 | 1.14 |
+| FO4 delay, X rising (ps) | 121.028 | 135.505 | 0.89 |
+| FO4 delay, X falling (ps) | 131.924 | 168.371 | 0.78 |
+| FO4 delay, mean (ps) | 126.476 | 151.938 | 0.83 |
 | leakage, A = 0 (nW) | 0.620416 | 0.005460 | 113.62 |
 | leakage, A = 1 (nW) | 0.310376 | 0.003041 | 102.06 |
 | leakage, worst state (nW) | 0.620416 | 0.005460 | 113.62 |
@@ -178,7 +194,7 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 | HI level, sourcing 1 uA (V) | 1.7937 | 1.7997 | 1.00 |
 | HI level, sinking 1 uA (V) | 1.8062 | 1.8003 | 1.00 |
 | HI current at the high limit (uA) | 26.814 | 532.386 | 0.05 |
-| leakage, output open (nW) | -1.874e-8 | -2.186e-8 | 0.86 |
+| leakage, output open (nW) | -3.591e-8 | -2.186e-8 | 1.64 |
 
 ### tielo beside sky130_fd_sc_hd__conb_1 (its LO) at tt_027C_1v80
 
@@ -187,7 +203,53 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 | LO level, sourcing 1 uA (V) | -0.0025 | -0.0003 | 7.38 |
 | LO level, sinking 1 uA (V) | 0.0025 | 0.0003 | 7.39 |
 | LO current at the low limit (uA) | 65.325 | 530.042 | 0.12 |
-| leakage, output open (nW) | -3.123e-9 | -2.186e-8 | 0.14 |
+| leakage, output open (nW) | 2.498e-8 | -2.186e-8 | -1.14 |
+
+### csinv_p1 beside inv_x1 (no kit counterpart) at tt_027C_1v80
+
+| figure | csinv_p1 | inv_x1 | csinv_p1 / inv_x1 |
+|---|---|---|---|
+| delay, Y rising (ps) | 498.740 | 96.564 | 5.16 |
+| delay, Y falling (ps) | 75.271 | 72.028 | 1.05 |
+| transition, Y rising (ps) | 668.429 | 81.732 | 8.18 |
+| transition, Y falling (ps) | 49.675 | 50.315 | 0.99 |
+| switching energy, Y rising (fJ) | 23.662 | 22.174 | 1.07 |
+| switching energy, Y falling (fJ) | -1.322 | -0.844 | 1.57 |
+| switching energy, one cycle (fJ) | 22.340 | 21.330 | 1.05 |
+| internal energy, Y rising (fJ) | 15.562 | 14.074 | 1.11 |
+| internal energy, Y falling (fJ) | -9.422 | -8.944 | 1.05 |
+| input capacitance, A rising (fF) | 2.654 | 2.170 | 1.22 |
+| input capacitance, A falling (fF) | 2.654 | 2.171 | 1.22 |
+| FO4 load (fF) | 10.616 | 8.682 | 1.22 |
+| FO4 delay, Y rising (ps) | 924.218 | 126.713 | 7.29 |
+| FO4 delay, Y falling (ps) | 103.444 | 91.103 | 1.14 |
+| FO4 delay, mean (ps) | 513.831 | 108.908 | 4.72 |
+| leakage, A = 0 (nW) | 0.000104 | 0.000113 | 0.92 |
+| leakage, A = 1 (nW) | 0.001999 | 0.310152 | 0.01 |
+| leakage, worst state (nW) | 0.001999 | 0.310152 | 0.01 |
+
+### csinv_p7 beside inv_x1 (no kit counterpart) at tt_027C_1v80
+
+| figure | csinv_p7 | inv_x1 | csinv_p7 / inv_x1 |
+|---|---|---|---|
+| delay, Y rising (ps) | 176.762 | 96.564 | 1.83 |
+| delay, Y falling (ps) | 77.410 | 72.028 | 1.07 |
+| transition, Y rising (ps) | 484.221 | 81.732 | 5.92 |
+| transition, Y falling (ps) | 48.184 | 50.315 | 0.96 |
+| switching energy, Y rising (fJ) | 25.006 | 22.174 | 1.13 |
+| switching energy, Y falling (fJ) | -1.976 | -0.844 | 2.34 |
+| switching energy, one cycle (fJ) | 23.030 | 21.330 | 1.08 |
+| internal energy, Y rising (fJ) | 16.906 | 14.074 | 1.20 |
+| internal energy, Y falling (fJ) | -10.076 | -8.944 | 1.13 |
+| input capacitance, A rising (fF) | 3.235 | 2.170 | 1.49 |
+| input capacitance, A falling (fF) | 3.235 | 2.171 | 1.49 |
+| FO4 load (fF) | 12.940 | 8.682 | 1.49 |
+| FO4 delay, Y rising (ps) | 542.155 | 126.713 | 4.28 |
+| FO4 delay, Y falling (ps) | 117.213 | 91.103 | 1.29 |
+| FO4 delay, mean (ps) | 329.684 | 108.908 | 3.03 |
+| leakage, A = 0 (nW) | 0.000098 | 0.000113 | 0.86 |
+| leakage, A = 1 (nW) | 0.620168 | 0.310152 | 2.00 |
+| leakage, worst state (nW) | 0.620168 | 0.310152 | 2.00 |
 
 ## ss_125C_1v60 (run: `lucil vs-kit --all --netlists build/char/extract --kit-netlists build/char/vs-kit/kit`, deck `ss_125C_1v60.sp`, 2026-12-17)
 
@@ -195,21 +257,21 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 
 | figure | inv_x1 | sky130_fd_sc_hd__inv_1 | inv_x1 / inv_1 |
 |---|---|---|---|
-| delay, Y rising (ps) | 111.933 | 127.371 | 0.88 |
-| delay, Y falling (ps) | 99.285 | 84.817 | 1.17 |
-| transition, Y rising (ps) | 99.850 | 99.743 | 1.00 |
-| transition, Y falling (ps) | 68.439 | 54.173 | 1.26 |
-| switching energy, Y rising (fJ) | 17.724 | 19.061 | 0.93 |
-| switching energy, Y falling (fJ) | -0.544 | -0.444 | 1.22 |
-| switching energy, one cycle (fJ) | 17.181 | 18.617 | 0.92 |
-| internal energy, Y rising (fJ) | 11.324 | 12.661 | 0.89 |
-| internal energy, Y falling (fJ) | -6.944 | -6.844 | 1.01 |
-| input capacitance, A rising (fF) | 2.152 | 2.581 | 0.83 |
+| delay, Y rising (ps) | 111.936 | 127.357 | 0.88 |
+| delay, Y falling (ps) | 99.279 | 84.806 | 1.17 |
+| transition, Y rising (ps) | 99.916 | 99.799 | 1.00 |
+| transition, Y falling (ps) | 68.548 | 54.325 | 1.26 |
+| switching energy, Y rising (fJ) | 17.721 | 19.057 | 0.93 |
+| switching energy, Y falling (fJ) | -0.543 | -0.445 | 1.22 |
+| switching energy, one cycle (fJ) | 17.178 | 18.612 | 0.92 |
+| internal energy, Y rising (fJ) | 11.321 | 12.657 | 0.89 |
+| internal energy, Y falling (fJ) | -6.943 | -6.845 | 1.01 |
+| input capacitance, A rising (fF) | 2.152 | 2.579 | 0.83 |
 | input capacitance, A falling (fF) | 2.152 | 2.581 | 0.83 |
-| FO4 load (fF) | 8.608 | 10.324 | 0.83 |
-| FO4 delay, Y rising (ps) | 149.216 | 182.879 | 0.82 |
-| FO4 delay, Y falling (ps) | 127.694 | 113.400 | 1.13 |
-| FO4 delay, mean (ps) | 138.455 | 148.139 | 0.93 |
+| FO4 load (fF) | 8.608 | 10.319 | 0.83 |
+| FO4 delay, Y rising (ps) | 149.213 | 182.811 | 0.82 |
+| FO4 delay, Y falling (ps) | 127.684 | 113.366 | 1.13 |
+| FO4 delay, mean (ps) | 138.448 | 148.089 | 0.93 |
 | leakage, A = 0 (nW) | 0.014150 | 0.028124 | 0.50 |
 | leakage, A = 1 (nW) | 5.317300 | 0.024690 | 215.36 |
 | leakage, worst state (nW) | 5.317300 | 0.028124 | 189.07 |
@@ -221,21 +283,21 @@ Leakage budget: inv_x1's worst-state leakage at ss_125C_1v60 is 5.3173 nW beside
 
 | figure | inv_x2 | sky130_fd_sc_hd__inv_2 | inv_x2 / inv_2 |
 |---|---|---|---|
-| delay, Y rising (ps) | 81.901 | 96.142 | 0.85 |
-| delay, Y falling (ps) | 75.480 | 65.973 | 1.14 |
-| transition, Y rising (ps) | 62.742 | 59.361 | 1.06 |
-| transition, Y falling (ps) | 43.940 | 38.436 | 1.14 |
-| switching energy, Y rising (fJ) | 21.070 | 23.417 | 0.90 |
-| switching energy, Y falling (fJ) | -2.108 | -2.258 | 0.93 |
-| switching energy, one cycle (fJ) | 18.962 | 21.159 | 0.90 |
-| internal energy, Y rising (fJ) | 14.670 | 17.017 | 0.86 |
-| internal energy, Y falling (fJ) | -8.508 | -8.658 | 0.98 |
-| input capacitance, A rising (fF) | 3.995 | 4.947 | 0.81 |
-| input capacitance, A falling (fF) | 3.995 | 4.947 | 0.81 |
-| FO4 load (fF) | 15.979 | 19.788 | 0.81 |
-| FO4 delay, Y rising (ps) | 139.434 | 173.816 | 0.80 |
-| FO4 delay, Y falling (ps) | 119.897 | 108.782 | 1.10 |
-| FO4 delay, mean (ps) | 129.665 | 141.299 | 0.92 |
+| delay, Y rising (ps) | 81.903 | 96.129 | 0.85 |
+| delay, Y falling (ps) | 75.448 | 65.928 | 1.14 |
+| transition, Y rising (ps) | 62.888 | 59.476 | 1.06 |
+| transition, Y falling (ps) | 44.080 | 38.586 | 1.14 |
+| switching energy, Y rising (fJ) | 21.062 | 23.408 | 0.90 |
+| switching energy, Y falling (fJ) | -2.109 | -2.259 | 0.93 |
+| switching energy, one cycle (fJ) | 18.952 | 21.149 | 0.90 |
+| internal energy, Y rising (fJ) | 14.662 | 17.008 | 0.86 |
+| internal energy, Y falling (fJ) | -8.509 | -8.659 | 0.98 |
+| input capacitance, A rising (fF) | 3.993 | 4.945 | 0.81 |
+| input capacitance, A falling (fF) | 3.994 | 4.948 | 0.81 |
+| FO4 load (fF) | 15.974 | 19.786 | 0.81 |
+| FO4 delay, Y rising (ps) | 139.406 | 173.787 | 0.80 |
+| FO4 delay, Y falling (ps) | 119.865 | 108.769 | 1.10 |
+| FO4 delay, mean (ps) | 129.636 | 141.278 | 0.92 |
 | leakage, A = 0 (nW) | 0.013729 | 0.037802 | 0.36 |
 | leakage, A = 1 (nW) | 10.612000 | 0.017026 | 623.28 |
 | leakage, worst state (nW) | 10.612000 | 0.037802 | 280.73 |
@@ -247,21 +309,21 @@ Leakage budget: inv_x2's worst-state leakage at ss_125C_1v60 is 10.6120 nW besid
 
 | figure | inv_x4 | sky130_fd_sc_hd__inv_4 | inv_x4 / inv_4 |
 |---|---|---|---|
-| delay, Y rising (ps) | 67.261 | 85.158 | 0.79 |
-| delay, Y falling (ps) | 63.883 | 57.286 | 1.12 |
-| transition, Y rising (ps) | 49.589 | 46.848 | 1.06 |
-| transition, Y falling (ps) | 35.393 | 32.831 | 1.08 |
-| switching energy, Y rising (fJ) | 29.202 | 34.559 | 0.84 |
-| switching energy, Y falling (fJ) | -4.409 | -5.063 | 0.87 |
-| switching energy, one cycle (fJ) | 24.792 | 29.496 | 0.84 |
-| internal energy, Y rising (fJ) | 22.802 | 28.159 | 0.81 |
-| internal energy, Y falling (fJ) | -10.809 | -11.463 | 0.94 |
-| input capacitance, A rising (fF) | 7.776 | 10.187 | 0.76 |
-| input capacitance, A falling (fF) | 7.776 | 10.186 | 0.76 |
-| FO4 load (fF) | 31.103 | 40.746 | 0.76 |
-| FO4 delay, Y rising (ps) | 140.149 | 185.584 | 0.76 |
-| FO4 delay, Y falling (ps) | 120.885 | 114.682 | 1.05 |
-| FO4 delay, mean (ps) | 130.517 | 150.133 | 0.87 |
+| delay, Y rising (ps) | 67.244 | 85.149 | 0.79 |
+| delay, Y falling (ps) | 63.862 | 57.233 | 1.12 |
+| transition, Y rising (ps) | 49.808 | 47.059 | 1.06 |
+| transition, Y falling (ps) | 35.640 | 33.118 | 1.08 |
+| switching energy, Y rising (fJ) | 29.194 | 34.541 | 0.85 |
+| switching energy, Y falling (fJ) | -4.410 | -5.057 | 0.87 |
+| switching energy, one cycle (fJ) | 24.784 | 29.484 | 0.84 |
+| internal energy, Y rising (fJ) | 22.794 | 28.141 | 0.81 |
+| internal energy, Y falling (fJ) | -10.810 | -11.457 | 0.94 |
+| input capacitance, A rising (fF) | 7.770 | 10.191 | 0.76 |
+| input capacitance, A falling (fF) | 7.774 | 10.188 | 0.76 |
+| FO4 load (fF) | 31.088 | 40.757 | 0.76 |
+| FO4 delay, Y rising (ps) | 140.101 | 185.589 | 0.75 |
+| FO4 delay, Y falling (ps) | 120.838 | 114.687 | 1.05 |
+| FO4 delay, mean (ps) | 130.470 | 150.138 | 0.87 |
 | leakage, A = 0 (nW) | 0.027460 | 0.075576 | 0.36 |
 | leakage, A = 1 (nW) | 21.223800 | 0.034032 | 623.65 |
 | leakage, worst state (nW) | 21.223800 | 0.075576 | 280.83 |
@@ -273,21 +335,21 @@ Leakage budget: inv_x4's worst-state leakage at ss_125C_1v60 is 21.2238 nW besid
 
 | figure | buf_x2 | sky130_fd_sc_hd__buf_2 | buf_x2 / buf_2 |
 |---|---|---|---|
-| delay, X rising (ps) | 143.758 | 178.471 | 0.81 |
-| delay, X falling (ps) | 156.369 | 216.683 | 0.72 |
-| transition, X rising (ps) | 59.216 | 64.801 | 0.91 |
-| transition, X falling (ps) | 48.338 | 50.559 | 0.96 |
-| switching energy, X rising (fJ) | 19.580 | 22.001 | 0.89 |
-| switching energy, X falling (fJ) | 11.508 | 13.298 | 0.87 |
-| switching energy, one cycle (fJ) | 31.088 | 35.298 | 0.88 |
-| internal energy, X rising (fJ) | 13.180 | 15.601 | 0.84 |
-| internal energy, X falling (fJ) | 5.108 | 6.898 | 0.74 |
-| input capacitance, A rising (fF) | 2.111 | 1.846 | 1.14 |
+| delay, X rising (ps) | 143.815 | 178.486 | 0.81 |
+| delay, X falling (ps) | 156.379 | 216.659 | 0.72 |
+| transition, X rising (ps) | 59.344 | 64.940 | 0.91 |
+| transition, X falling (ps) | 48.449 | 50.664 | 0.96 |
+| switching energy, X rising (fJ) | 19.588 | 22.001 | 0.89 |
+| switching energy, X falling (fJ) | 11.508 | 13.295 | 0.87 |
+| switching energy, one cycle (fJ) | 31.096 | 35.297 | 0.88 |
+| internal energy, X rising (fJ) | 13.188 | 15.601 | 0.85 |
+| internal energy, X falling (fJ) | 5.108 | 6.895 | 0.74 |
+| input capacitance, A rising (fF) | 2.110 | 1.845 | 1.14 |
 | input capacitance, A falling (fF) | 2.111 | 1.845 | 1.14 |
-| FO4 load (fF) | 8.444 | 7.382 | 1.14 |
-| FO4 delay, X rising (ps) | 162.655 | 192.357 | 0.85 |
-| FO4 delay, X falling (ps) | 172.941 | 227.254 | 0.76 |
-| FO4 delay, mean (ps) | 167.798 | 209.805 | 0.80 |
+| FO4 load (fF) | 8.442 | 7.381 | 1.14 |
+| FO4 delay, X rising (ps) | 162.684 | 192.363 | 0.85 |
+| FO4 delay, X falling (ps) | 172.939 | 227.225 | 0.76 |
+| FO4 delay, mean (ps) | 167.811 | 209.794 | 0.80 |
 | leakage, A = 0 (nW) | 10.626300 | 0.028094 | 378.25 |
 | leakage, A = 1 (nW) | 5.331040 | 0.057428 | 92.83 |
 | leakage, worst state (nW) | 10.626300 | 0.057428 | 185.04 |
@@ -302,7 +364,7 @@ Leakage budget: buf_x2's worst-state leakage at ss_125C_1v60 is 10.6263 nW besid
 | HI level, sourcing 1 uA (V) | 1.5923 | 1.5997 | 1.00 |
 | HI level, sinking 1 uA (V) | 1.6077 | 1.6003 | 1.00 |
 | HI current at the high limit (uA) | 19.251 | 472.122 | 0.04 |
-| leakage, output open (nW) | -4.163e-9 | 2.776e-8 | -0.15 |
+| leakage, output open (nW) | -2.637e-8 | 2.776e-8 | -0.95 |
 
 Leakage budget: tiehi's worst-state leakage at ss_125C_1v60 is -0.0000 nW beside the project's budget of 50 nW
 (`spec/lucil-project.toml`, `[leakage] budget_125c_nw_x1`, written for an x1 cell and applied to every cell): within the budget, so the standard-Vt pfet stays (no sky130_fd_pr__pfet_01v8_hvt).
@@ -314,8 +376,60 @@ Leakage budget: tiehi's worst-state leakage at ss_125C_1v60 is -0.0000 nW beside
 | LO level, sourcing 1 uA (V) | -0.0040 | -0.0003 | 11.64 |
 | LO level, sinking 1 uA (V) | 0.0040 | 0.0003 | 11.68 |
 | LO current at the low limit (uA) | 36.126 | 470.048 | 0.08 |
-| leakage, output open (nW) | 1.110e-8 | 2.776e-8 | 0.40 |
+| leakage, output open (nW) | 3.053e-8 | 2.776e-8 | 1.10 |
 
 Leakage budget: tielo's worst-state leakage at ss_125C_1v60 is 0.0000 nW beside the project's budget of 50 nW
+(`spec/lucil-project.toml`, `[leakage] budget_125c_nw_x1`, written for an x1 cell and applied to every cell): within the budget, so the standard-Vt pfet stays (no sky130_fd_pr__pfet_01v8_hvt).
+
+### csinv_p1 beside inv_x1 (no kit counterpart) at ss_125C_1v60
+
+| figure | csinv_p1 | inv_x1 | csinv_p1 / inv_x1 |
+|---|---|---|---|
+| delay, Y rising (ps) | 635.781 | 111.936 | 5.68 |
+| delay, Y falling (ps) | 103.709 | 99.279 | 1.04 |
+| transition, Y rising (ps) | 904.337 | 99.916 | 9.05 |
+| transition, Y falling (ps) | 69.096 | 68.548 | 1.01 |
+| switching energy, Y rising (fJ) | 18.969 | 17.721 | 1.07 |
+| switching energy, Y falling (fJ) | -0.949 | -0.543 | 1.75 |
+| switching energy, one cycle (fJ) | 18.020 | 17.178 | 1.05 |
+| internal energy, Y rising (fJ) | 12.569 | 11.321 | 1.11 |
+| internal energy, Y falling (fJ) | -7.349 | -6.943 | 1.06 |
+| input capacitance, A rising (fF) | 2.638 | 2.152 | 1.23 |
+| input capacitance, A falling (fF) | 2.638 | 2.152 | 1.23 |
+| FO4 load (fF) | 10.552 | 8.608 | 1.23 |
+| FO4 delay, Y rising (ps) | 1183.440 | 149.213 | 7.93 |
+| FO4 delay, Y falling (ps) | 147.334 | 127.684 | 1.15 |
+| FO4 delay, mean (ps) | 665.387 | 138.448 | 4.81 |
+| leakage, A = 0 (nW) | 0.017183 | 0.014150 | 1.21 |
+| leakage, A = 1 (nW) | 0.018015 | 5.317300 | 0.00 |
+| leakage, worst state (nW) | 0.018015 | 5.317300 | 0.00 |
+
+Leakage budget: csinv_p1's worst-state leakage at ss_125C_1v60 is 0.0180 nW beside the project's budget of 50 nW
+(`spec/lucil-project.toml`, `[leakage] budget_125c_nw_x1`, written for an x1 cell and applied to every cell): within the budget, so the standard-Vt pfet stays (no sky130_fd_pr__pfet_01v8_hvt).
+
+### csinv_p7 beside inv_x1 (no kit counterpart) at ss_125C_1v60
+
+| figure | csinv_p7 | inv_x1 | csinv_p7 / inv_x1 |
+|---|---|---|---|
+| delay, Y rising (ps) | 222.704 | 111.936 | 1.99 |
+| delay, Y falling (ps) | 106.802 | 99.279 | 1.08 |
+| transition, Y rising (ps) | 680.015 | 99.916 | 6.81 |
+| transition, Y falling (ps) | 68.129 | 68.548 | 0.99 |
+| switching energy, Y rising (fJ) | 20.006 | 17.721 | 1.13 |
+| switching energy, Y falling (fJ) | -1.456 | -0.543 | 2.68 |
+| switching energy, one cycle (fJ) | 18.550 | 17.178 | 1.08 |
+| internal energy, Y rising (fJ) | 13.606 | 11.321 | 1.20 |
+| internal energy, Y falling (fJ) | -7.856 | -6.943 | 1.13 |
+| input capacitance, A rising (fF) | 3.224 | 2.152 | 1.50 |
+| input capacitance, A falling (fF) | 3.224 | 2.152 | 1.50 |
+| FO4 load (fF) | 12.895 | 8.608 | 1.50 |
+| FO4 delay, Y rising (ps) | 711.706 | 149.213 | 4.77 |
+| FO4 delay, Y falling (ps) | 169.865 | 127.684 | 1.33 |
+| FO4 delay, mean (ps) | 440.786 | 138.448 | 3.18 |
+| leakage, A = 0 (nW) | 0.014145 | 0.014150 | 1.00 |
+| leakage, A = 1 (nW) | 10.569500 | 5.317300 | 1.99 |
+| leakage, worst state (nW) | 10.569500 | 5.317300 | 1.99 |
+
+Leakage budget: csinv_p7's worst-state leakage at ss_125C_1v60 is 10.5695 nW beside the project's budget of 50 nW
 (`spec/lucil-project.toml`, `[leakage] budget_125c_nw_x1`, written for an x1 cell and applied to every cell): within the budget, so the standard-Vt pfet stays (no sky130_fd_pr__pfet_01v8_hvt).
 

@@ -1,0 +1,20 @@
+# csinv_p7: stated swing at tt_027C_1v80
+
+Made by `lucil char swing csinv_p7 build/char/extract/csinv_p7.spice --corner tt_027C_1v80 --header build/char/extract/header.spice` on 2026-12-17 with ngspice-45, on `build/char/extract/csinv_p7.spice` (Magic-extracted with resistance and
+capacitance, `lucil extract --rc`: 3 devices, 37 capacitors, 18 resistors). Process tt, 27 C, supply 1.8 V;
+models: the kit's combined `sky130.lib.spice`, the corner's section.
+
+csinv_p7's VSTARVE is fed by the header of `build/char/extract/header.spice` (7 devices; an RC extraction (it passes the check of `lucil extract --rc` netlists)), its code pins at code 1 (C0_B=0 C1_B=1 C2_B=1), `[header] stage_code`, VPWR
+and VPB at the supply, VGND and VNB at 0: one header a stage instance. Levels at the operating point (`op`: what
+the output settles to), Y open.
+
+The stated swing (`spec/lucil-project.toml`, `[stage]`): Y high at least 0.95 of the supply (1.7100 V), low at most 0.05 (0.0900 V).
+
+| A | Y (V) | Y / supply | VSTARVE (V) | VSTARVE / supply | limit | verdict |
+|---|---|---|---|---|---|---|
+| 0 | 1.799999998394 | 0.999999999108 | 1.799999998611 | 0.999999999228 | at least 0.95 | pass |
+| 1 | 0.000000859930 | 0.000000477739 | 1.799992434370 | 0.999995796872 | at most 0.05 | pass |
+
+Swing: 1.799999 V, 1.000000 of the supply.
+
+Verdict: pass
