@@ -6,7 +6,6 @@
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 /// At most this many ngspice processes run at once: the machine's cores (never a fixed count).
 pub fn max_parallel() -> usize {
@@ -84,7 +83,7 @@ pub fn run_one(job: &Job) -> Result<RunOut> {
     // The tools' safety stop (lucil_signoff::tools::TOOL_TIMEOUT): a run that hangs is killed and
     // is a failure; convergence itself is bounded by ngspice's iteration counts.
     let code = lucil_signoff::tools::run_logged(
-        Command::new("ngspice").arg("-b").arg(&job.file).current_dir(&job.dir).env("OMP_NUM_THREADS", "1"),
+        &mut lucil_signoff::tools::ngspice_batch(&job.dir, &job.file)?,
         &log,
     )
     .context("running ngspice")?;

@@ -152,7 +152,7 @@ pub fn run_deck_fed(deck_path: &Path, netlist: &Path, header: Option<&Path>, run
     std::fs::write(dir.join(&name), &text)?;
     let log = dir.join("ngspice.out");
     let code = lucil_signoff::tools::run_logged(
-        std::process::Command::new("ngspice").arg("-b").arg(&name).current_dir(&dir).env("OMP_NUM_THREADS", "1"),
+        &mut lucil_signoff::tools::ngspice_batch(&dir, &name)?,
         &log,
     )
     .context("running ngspice")?;

@@ -97,7 +97,7 @@ fn independent(netlist: &Path, dir: &Path) -> BTreeMap<String, f64> {
     std::os::unix::fs::symlink(lib, dir.join("models")).unwrap();
     let deck = format!("header_dc_{TT}.sp");
     std::fs::copy(root().join("tests/cases/char").join(&deck), dir.join(&deck)).unwrap();
-    let out = Command::new("ngspice").arg("-b").arg(&deck).current_dir(dir).env("OMP_NUM_THREADS", "1").output().expect("ngspice runs");
+    let out = lucil_signoff::tools::ngspice_batch(dir, &deck).expect("run folder").output().expect("ngspice runs");
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
     assert!(out.status.success(), "ngspice failed on the independent deck:\n{text}");
     let mut m = BTreeMap::new();

@@ -68,7 +68,7 @@ fn run_corner(dir: &Path, corner: &str, ours: &Path, kit: &Path) -> Run {
     std::fs::copy(kit, d.join(format!("{KIT}.spice"))).unwrap();
     let deck = format!("inv_x1_independent_{corner}.sp");
     std::fs::copy(root().join("tests/cases/char").join(&deck), d.join(&deck)).unwrap();
-    let out = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&d).env("OMP_NUM_THREADS", "1").output().expect("ngspice runs");
+    let out = lucil_signoff::tools::ngspice_batch(&d, &deck).expect("run folder").output().expect("ngspice runs");
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
     assert!(out.status.success(), "{corner}: ngspice failed:\n{text}");
     assert!(!text.contains("could not find a valid modelname"), "{corner}: {text}");
@@ -258,7 +258,7 @@ fn tie_cells_in_the_liberty_and_reports_agree_with_an_independent_simulation() {
         }
         let deck = format!("tie_independent_{corner}.sp");
         std::fs::copy(root().join("tests/cases/char").join(&deck), d.join(&deck)).unwrap();
-        let out = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&d).env("OMP_NUM_THREADS", "1").output().expect("ngspice runs");
+        let out = lucil_signoff::tools::ngspice_batch(&d, &deck).expect("run folder").output().expect("ngspice runs");
         let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
         assert!(out.status.success(), "{corner}: {text}");
         let r = Run { corner: corner.into(), vdd: c.supply, m: lucil_char::resim::parse_meas(&text) };
@@ -333,7 +333,7 @@ fn the_rc_effect_report_agrees_with_an_independent_simulation() {
                     }
                     let deck = format!("inv_x1_rc_effect_{corner}.sp");
                     std::fs::copy(root().join("tests/cases/char").join(&deck), d.join(&deck)).unwrap();
-                    let out = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&d).env("OMP_NUM_THREADS", "1").output().expect("ngspice runs");
+                    let out = lucil_signoff::tools::ngspice_batch(&d, &deck).expect("run folder").output().expect("ngspice runs");
                     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
                     assert!(out.status.success() && !text.contains("could not find a valid modelname"), "{corner}: {text}");
                     lucil_char::resim::parse_meas(&text)
@@ -442,7 +442,7 @@ fn the_starved_stages_and_the_header_agree_with_an_independent_simulation() {
                     }
                     let deck = format!("csinv_independent_{corner}.sp");
                     std::fs::copy(root().join("tests/cases/char").join(&deck), d.join(&deck)).unwrap();
-                    let out = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&d).env("OMP_NUM_THREADS", "1").output().expect("ngspice runs");
+                    let out = lucil_signoff::tools::ngspice_batch(&d, &deck).expect("run folder").output().expect("ngspice runs");
                     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
                     assert!(out.status.success() && !text.contains("could not find a valid modelname"), "{corner}: {text}");
                     Run { corner: corner.clone(), vdd: spec.corner(corner).unwrap().supply, m: lucil_char::resim::parse_meas(&text) }

@@ -331,7 +331,7 @@ pub fn sim_check_held(x: &Extracted, out: &Path, held: &[String]) -> Result<Vec<
         let bench = out.join(format!("{}.simcheck_{corner}.spice", x.top));
         std::fs::write(&bench, b)?;
         let log = out.join(format!("{}.simcheck_{corner}.log", x.top));
-        let code = run_logged(Command::new("ngspice").current_dir(&out).arg("-b").arg(&bench), &log)?;
+        let code = run_logged(&mut crate::tools::ngspice_batch(&out, &bench.to_string_lossy())?, &log)?;
         let text = tools::read_log(&log)?;
         if code != 0 {
             bail!("ngspice exited with {code} at {corner} (log {})", log.display());

@@ -100,6 +100,23 @@ pub fn magic_script(dir: &Path, name: &str) -> Result<PathBuf> {
     Ok(p)
 }
 
+/// An ngspice batch run of `deck` in folder `dir`, on one thread. This ngspice is built with
+/// OpenMP, and when no `set num_threads` reaches it, it runs two threads whatever
+/// OMP_NUM_THREADS says (its spinit: "default (if compiled with --enable-openmp) is: 2"); two
+/// such runs on a 2-core machine spin against each other (run here on 2026-12-17: a 200 ns
+/// inv_x1 transient showed 2 threads at 160-170 % CPU without it, 1 thread at 100 % with it). A
+/// deck that Lucil keeps as text (resim, the independent benches) may not set it, so the run
+/// folder gets a `.spiceinit`, which ngspice reads from its working folder before the deck.
+pub fn ngspice_batch(dir: &Path, deck: &str) -> Result<Command> {
+    std::fs::write(dir.join(".spiceinit"), NGSPICE_INIT).with_context(|| format!("writing {}/.spiceinit", dir.display()))?;
+    let mut c = Command::new("ngspice");
+    c.arg("-b").arg(deck).current_dir(dir).env("OMP_NUM_THREADS", "1");
+    Ok(c)
+}
+
+/// What [`ngspice_batch`] writes into `.spiceinit`.
+pub const NGSPICE_INIT: &str = "* written by lucil: one thread a run\nset num_threads=1\n";
+
 /// Run `cmd` with no standard input, its output (both streams) into `log`, and wait for it.
 /// Returns the exit code; a missing program, a signal or the time-out ([`TOOL_TIMEOUT`]) is an
 /// error.
@@ -230,6 +247,21 @@ impl MagicResult {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The run folder gets the one-thread `.spiceinit`; the command runs the deck there in batch.
+    #[test]
+    fn ngspice_batch_sets_one_thread_in_the_run_folder() {
+        let d = std::env::temp_dir().join(format!("lucil-ngspice-batch-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let c = ngspice_batch(&d, "x.sp").unwrap();
+        let init = std::fs::read_to_string(d.join(".spiceinit")).unwrap();
+        assert!(init.lines().any(|l| l.trim() == "set num_threads=1"), "{init}");
+        assert_eq!(c.get_program(), "ngspice");
+        assert_eq!(c.get_args().collect::<Vec<_>>(), ["-b", "x.sp"]);
+        assert_eq!(c.get_current_dir(), Some(d.as_path()));
+        std::fs::remove_dir_all(&d).unwrap();
+        assert!(ngspice_batch(&d, "x.sp").is_err(), "a missing run folder is an error");
+    }
 
     #[test]
     fn a_run_past_its_safety_stop_is_an_error() {
