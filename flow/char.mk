@@ -55,8 +55,12 @@ CHAR_RUN = cd $(ROOT) && flock $(CHAR)/ngspice.lock
 # A cell's Verilog model (written from the Liberty by `lucil verilog`): a lab's in its folder,
 # any other cell's in views/verilog.
 CHAR_MODEL = $(if $(filter $(1),$(CELLS_LAB)),labs/$(1)/$(1).v,views/verilog/$(1).v)
-# CELL:MODEL of every cell of the Liberty views with logic (its model written from the Liberty).
+# CELL:MODEL of every cell of the Liberty views (each model checked against the Liberty by
+# `libcheck --verilog`: delays, or a tie cell's constant, or the header's ports only).
 CHAR_MODELS := $(foreach c,$(CELLS_LIBERTY),$(c):$(call CHAR_MODEL,$(c)))
+# The models written from the Liberty by `lucil verilog`: every one but the header's, whose
+# output has no function (its model is hand-written in its lab: labs/header/header.v).
+CHAR_MODELS_WRITTEN := $(foreach c,$(filter-out $(CELL_HEADER),$(CELLS_LIBERTY)),$(c):$(call CHAR_MODEL,$(c)))
 
 .PHONY: sim swing liberty resim vs-kit rc-effect char-netlists char-update header-dc
 .PHONY: $(addprefix sim-,$(CELLS_SIM)) $(addprefix swing-,$(CELLS_STARVED))
@@ -158,5 +162,5 @@ header-dc: $(foreach c,$(CELLS_HEADER_DC),$(CHAR_NETLISTS)/$(c).spice)
 char-update: char-netlists
 	$(CHAR_RUN) $(LUCIL) liberty --netlists $(CHAR_NETLISTS) --out views/lib --run-dir $(CHAR)/update
 	mkdir -p $(ROOT)/views/verilog
-	for cm in $(CHAR_MODELS); do (cd $(ROOT) && $(LUCIL) verilog --cell $${cm%%:*} --out $${cm#*:} $(CHAR_LIBS)) || exit 1; done
+	for cm in $(CHAR_MODELS_WRITTEN); do (cd $(ROOT) && $(LUCIL) verilog --cell $${cm%%:*} --out $${cm#*:} $(CHAR_LIBS)) || exit 1; done
 	$(MAKE) sim swing vs-kit rc-effect header-dc CHAR_REPORTS=$(ROOT)/reports
