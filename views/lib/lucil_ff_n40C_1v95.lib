@@ -510,16 +510,16 @@ library ("lucil_ff_n40C_1v95") {
 
     cell ("csinv_p1") {
         leakage_power () {
-            value : 0.0040039700;
+            value : 0.0040118600;
             when : "A";
         }
         leakage_power () {
-            value : -0.0000132061;
+            value : -0.0000053176;
             when : "!A";
         }
         area : 3.2844000000;
         cell_footprint : "lucil_csinv";
-        cell_leakage_power : 0.0019953820;
+        cell_leakage_power : 0.0020032712;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -541,13 +541,13 @@ library ("lucil_ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0026904590;
+            capacitance : 0.0026904795;
             direction : "input";
             fall_capacitance : 0.0026841487;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0026967692;
+            rise_capacitance : 0.0026968103;
         }
         pin ("VSTARVE") {
             capacitance : 0.0003869918;
@@ -564,21 +564,21 @@ library ("lucil_ff_n40C_1v95") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("-0.0027058805, -0.0054673613, -0.0111376961, -0.0301284751, -0.0776514902", \
-                        "-0.0029112721, -0.0055841156, -0.0111570304, -0.0300746609, -0.0775670611", \
-                        "-0.0031545931, -0.0058029466, -0.0112748084, -0.0300369538, -0.0774437879", \
-                        "-0.0031970836, -0.0059360146, -0.0114454276, -0.0301263184, -0.0774297947", \
-                        "-0.0028121087, -0.0056968178, -0.0113718053, -0.0301819850, -0.0774582530");
+                    values("-0.0027058085, -0.0054672893, -0.0111376280, -0.0301284050, -0.0776514182", \
+                        "-0.0029125007, -0.0055852331, -0.0111579002, -0.0300754684, -0.0775678568", \
+                        "-0.0031634072, -0.0058106882, -0.0112818403, -0.0300434806, -0.0774499774", \
+                        "-0.0032114357, -0.0059515952, -0.0114615932, -0.0301414252, -0.0774434195", \
+                        "-0.0028171867, -0.0057053063, -0.0113850908, -0.0302002781, -0.0774767977");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0096756468, 0.0127740798, 0.0186533103, 0.0378058203, 0.0853957653", \
-                        "0.0092594583, 0.0122696148, 0.0181779003, 0.0375051303, 0.0852477603", \
-                        "0.0091209303, 0.0120409383, 0.0178464003, 0.0370790553, 0.0849043653", \
-                        "0.0091929438, 0.0120466323, 0.0177723003, 0.0368748903, 0.0845833953", \
-                        "0.0095613378, 0.0123450408, 0.0179830953, 0.0369324153, 0.0844825803");
+                    values("0.0096754906, 0.0127739236, 0.0186531151, 0.0378056251, 0.0853957651", \
+                        "0.0092592826, 0.0122694976, 0.0181777051, 0.0375049351, 0.0852477601", \
+                        "0.0091209106, 0.0120408601, 0.0178462051, 0.0370790551, 0.0849043651", \
+                        "0.0091937236, 0.0120472171, 0.0177726901, 0.0368750851, 0.0845835901", \
+                        "0.0095647891, 0.0123477901, 0.0179850451, 0.0369335851, 0.0844839451");
                 }
             }
             max_capacitance : 0.0400000000;
@@ -589,39 +589,39 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0140172000, 0.0193832000, 0.0298583000, 0.0645150000, 0.1509780000", \
-                        "0.0224927000, 0.0307716000, 0.0429835000, 0.0775989000, 0.1640480000", \
-                        "0.0240137000, 0.0417281000, 0.0670116000, 0.1221310000, 0.2132900000", \
-                        "-0.0097358900, 0.0230077000, 0.0692609000, 0.1677540000, 0.3191240000", \
-                        "-0.1308340000, -0.0744057000, 0.0038754000, 0.1671750000, 0.4121320000");
+                    values("0.0140172000, 0.0193832000, 0.0298582000, 0.0645149000, 0.1509770000", \
+                        "0.0224897000, 0.0307692000, 0.0429819000, 0.0775973000, 0.1640470000", \
+                        "0.0239752000, 0.0416973000, 0.0669886000, 0.1221170000, 0.2132790000", \
+                        "-0.0098738800, 0.0228950000, 0.0691740000, 0.1677010000, 0.3190930000", \
+                        "-0.1309500000, -0.0745222000, 0.0037572500, 0.1670750000, 0.4120680000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1083540000, 0.1967690000, 0.3745880000, 0.9574680000, 2.4048500000", \
-                        "0.1176790000, 0.2016030000, 0.3796080000, 0.9676330000, 2.4195500000", \
-                        "0.1898370000, 0.2671690000, 0.4405640000, 1.0256700000, 2.4800300000", \
-                        "0.3633200000, 0.4625900000, 0.6262550000, 1.2064200000, 2.6572300000", \
-                        "0.6425480000, 0.8042080000, 1.0415200000, 1.6256700000, 3.0713200000");
+                    values("0.1073290000, 0.1931740000, 0.3646340000, 0.9260940000, 2.3203100000", \
+                        "0.1168610000, 0.1984920000, 0.3701950000, 0.9366090000, 2.3352000000", \
+                        "0.1889580000, 0.2643270000, 0.4316900000, 0.9952970000, 2.3962300000", \
+                        "0.3612740000, 0.4592170000, 0.6181550000, 1.1770100000, 2.5745100000", \
+                        "0.6385750000, 0.7980910000, 1.0317000000, 1.5982200000, 2.9907300000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0090475100, 0.0159043000, 0.0296862000, 0.0765767000, 0.1938280000", \
-                        "0.0156932000, 0.0217673000, 0.0326619000, 0.0765482000, 0.1938410000", \
-                        "0.0348622000, 0.0464581000, 0.0637296000, 0.1036440000, 0.2000760000", \
-                        "0.0723998000, 0.0925259000, 0.1215350000, 0.1860550000, 0.2908170000", \
-                        "0.1404990000, 0.1735150000, 0.2192190000, 0.3185710000, 0.4763100000");
+                    values("0.0090474500, 0.0159043000, 0.0296861000, 0.0765766000, 0.1938280000", \
+                        "0.0156918000, 0.0217677000, 0.0326623000, 0.0765481000, 0.1938410000", \
+                        "0.0348821000, 0.0464745000, 0.0637448000, 0.1036550000, 0.2000800000", \
+                        "0.0724976000, 0.0926225000, 0.1216140000, 0.1861030000, 0.2908440000", \
+                        "0.1406710000, 0.1736830000, 0.2193700000, 0.3186820000, 0.4763740000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1456400000, 0.2730830000, 0.5128480000, 1.2788900000, 3.1771600000", \
-                        "0.1404690000, 0.2692170000, 0.5115820000, 1.2788700000, 3.1771600000", \
-                        "0.1387270000, 0.2613430000, 0.5082490000, 1.2788100000, 3.1771600000", \
-                        "0.2019480000, 0.2956930000, 0.5065520000, 1.2781000000, 3.1771500000", \
-                        "0.3055140000, 0.4304750000, 0.6245560000, 1.2855400000, 3.1771300000");
+                    values("0.1408970000, 0.2628780000, 0.4931690000, 1.2314700000, 3.0623300000", \
+                        "0.1361720000, 0.2594320000, 0.4920760000, 1.2314600000, 3.0623300000", \
+                        "0.1350130000, 0.2520860000, 0.4890580000, 1.2314000000, 3.0623300000", \
+                        "0.1983780000, 0.2882700000, 0.4891720000, 1.2307300000, 3.0623200000", \
+                        "0.3016920000, 0.4234110000, 0.6110410000, 1.2416300000, 3.0623000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -631,16 +631,16 @@ library ("lucil_ff_n40C_1v95") {
 
     cell ("csinv_p7") {
         leakage_power () {
-            value : 0.1047210000;
+            value : 0.1047360000;
             when : "A";
         }
         leakage_power () {
-            value : -0.0000113338;
+            value : -0.0000034453;
             when : "!A";
         }
         area : 3.2844000000;
         cell_footprint : "lucil_csinv";
-        cell_leakage_power : 0.0523548331;
+        cell_leakage_power : 0.0523662774;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -662,13 +662,13 @@ library ("lucil_ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0032755641;
+            capacitance : 0.0032756051;
             direction : "input";
-            fall_capacitance : 0.0032698821;
+            fall_capacitance : 0.0032699077;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0032812462;
+            rise_capacitance : 0.0032813026;
         }
         pin ("VSTARVE") {
             capacitance : 0.0012528179;
@@ -685,21 +685,21 @@ library ("lucil_ff_n40C_1v95") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("-0.0040435926, -0.0065772276, -0.0120805176, -0.0309579801, -0.0784385886", \
-                        "-0.0039820506, -0.0066318081, -0.0120176886, -0.0306173541, -0.0779218990", \
-                        "-0.0029191641, -0.0059115561, -0.0115866996, -0.0303022497, -0.0775270357", \
-                        "-0.0007675233, -0.0040197285, -0.0102027768, -0.0296239792, -0.0771136728", \
-                        "0.0048851844, 0.0013326159, -0.0053919591, -0.0263691231, -0.0754995798");
+                    values("-0.0040434954, -0.0065770134, -0.0120803424, -0.0309577464, -0.0784383549", \
+                        "-0.0039914304, -0.0066395694, -0.0120242994, -0.0306229509, -0.0779270590", \
+                        "-0.0029564874, -0.0059477094, -0.0116190309, -0.0303280387, -0.0775475461", \
+                        "-0.0007528099, -0.0040191808, -0.0102210876, -0.0296604406, -0.0771480672", \
+                        "0.0051447486, 0.0015586011, -0.0052171419, -0.0262921179, -0.0754963275");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0111636137, 0.0143014367, 0.0202238402, 0.0394110602, 0.0870150452", \
-                        "0.0109557242, 0.0138790472, 0.0197521352, 0.0390881402, 0.0868555352", \
-                        "0.0120008072, 0.0146797172, 0.0202057052, 0.0390737102, 0.0866868602", \
-                        "0.0149339192, 0.0173914652, 0.0226276052, 0.0408263702, 0.0875879552", \
-                        "0.0212706002, 0.0233313602, 0.0281523452, 0.0456711452, 0.0913576952");
+                    values("0.0111631456, 0.0143010466, 0.0202234501, 0.0394106701, 0.0870148501", \
+                        "0.0109558996, 0.0138790276, 0.0197521351, 0.0390881401, 0.0868553401", \
+                        "0.0120090166, 0.0146864251, 0.0202109701, 0.0390768301, 0.0866884201", \
+                        "0.0149969626, 0.0174452851, 0.0226722601, 0.0408583501, 0.0876082351", \
+                        "0.0215303401, 0.0235634101, 0.0283528051, 0.0458275351, 0.0914698201");
                 }
             }
             max_capacitance : 0.0400000000;
@@ -710,39 +710,39 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0146276000, 0.0203275000, 0.0310121000, 0.0655750000, 0.1513520000", \
-                        "0.0238756000, 0.0321402000, 0.0442691000, 0.0791004000, 0.1651190000", \
-                        "0.0320008000, 0.0473496000, 0.0708108000, 0.1245120000, 0.2147540000", \
-                        "0.0149740000, 0.0416429000, 0.0820279000, 0.1741810000, 0.3220120000", \
-                        "-0.0656529000, -0.0223009000, 0.0429447000, 0.1896920000, 0.4222040000");
+                    values("0.0146277000, 0.0203276000, 0.0310119000, 0.0655746000, 0.1513520000", \
+                        "0.0238571000, 0.0321251000, 0.0442582000, 0.0790908000, 0.1651100000", \
+                        "0.0318376000, 0.0472164000, 0.0707162000, 0.1244600000, 0.2147200000", \
+                        "0.0147737000, 0.0414689000, 0.0818752000, 0.1740580000, 0.3219360000", \
+                        "-0.0649941000, -0.0217051000, 0.0434251000, 0.1899320000, 0.4222280000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0203576000, 0.0403794000, 0.1236510000, 0.4701890000, 1.3268500000", \
-                        "0.0365757000, 0.0538343000, 0.1268590000, 0.4748620000, 1.3343900000", \
-                        "0.0773288000, 0.1138600000, 0.1782880000, 0.5054010000, 1.3616300000", \
-                        "0.1570240000, 0.2143950000, 0.3150470000, 0.6109350000, 1.4486400000", \
-                        "0.2978540000, 0.3713940000, 0.5031170000, 0.8745790000, 1.6757000000");
+                    values("0.0203507000, 0.0401509000, 0.1190780000, 0.4442370000, 1.2481000000", \
+                        "0.0364886000, 0.0535874000, 0.1229200000, 0.4493730000, 1.2559200000", \
+                        "0.0765370000, 0.1124540000, 0.1750280000, 0.4807420000, 1.2841400000", \
+                        "0.1540710000, 0.2099380000, 0.3077210000, 0.5877250000, 1.3731900000", \
+                        "0.2912700000, 0.3627420000, 0.4902210000, 0.8488220000, 1.6045100000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0089371400, 0.0156827000, 0.0294090000, 0.0756845000, 0.1916900000", \
-                        "0.0152820000, 0.0210313000, 0.0318804000, 0.0757068000, 0.1917180000", \
-                        "0.0324450000, 0.0436101000, 0.0609469000, 0.1009050000, 0.1972930000", \
-                        "0.0673053000, 0.0865889000, 0.1151090000, 0.1799030000, 0.2855860000", \
-                        "0.1346520000, 0.1660450000, 0.2112770000, 0.3090810000, 0.4655610000");
+                    values("0.0089376100, 0.0156831000, 0.0294091000, 0.0756844000, 0.1916900000", \
+                        "0.0152905000, 0.0210369000, 0.0318821000, 0.0757065000, 0.1917190000", \
+                        "0.0324959000, 0.0436690000, 0.0610010000, 0.1009420000, 0.1973040000", \
+                        "0.0675792000, 0.0868545000, 0.1153290000, 0.1800300000, 0.2856530000", \
+                        "0.1356220000, 0.1668660000, 0.2119260000, 0.3094160000, 0.4656370000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1069080000, 0.2039860000, 0.3789640000, 0.8898200000, 2.0477200000", \
-                        "0.1028540000, 0.1934290000, 0.3658920000, 0.8887680000, 2.0477200000", \
-                        "0.1342750000, 0.2108770000, 0.3620710000, 0.8734060000, 2.0477200000", \
-                        "0.1437830000, 0.2335200000, 0.4045750000, 0.8568900000, 2.0472300000", \
-                        "0.2245220000, 0.3006030000, 0.4619500000, 0.9488240000, 2.0371200000");
+                    values("0.1008150000, 0.1920220000, 0.3561730000, 0.8358770000, 1.9266200000", \
+                        "0.0971717000, 0.1820800000, 0.3437820000, 0.8348220000, 1.9266200000", \
+                        "0.1298140000, 0.1997800000, 0.3410960000, 0.8191760000, 1.9266200000", \
+                        "0.1399710000, 0.2224080000, 0.3859460000, 0.8081850000, 1.9257100000", \
+                        "0.2211350000, 0.2934440000, 0.4454450000, 0.9074860000, 1.9232900000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -841,28 +841,28 @@ library ("lucil_ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("C0_B") {
-            capacitance : 0.0018536513;
+            capacitance : 0.0017234128;
             direction : "input";
-            fall_capacitance : 0.0018538205;
+            fall_capacitance : 0.0017235897;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018534821;
+            rise_capacitance : 0.0017232359;
         }
         pin ("C1_B") {
-            capacitance : 0.0035390462;
+            capacitance : 0.0032837821;
             direction : "input";
-            fall_capacitance : 0.0035391590;
+            fall_capacitance : 0.0032839385;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0035389333;
+            rise_capacitance : 0.0032836256;
         }
         pin ("C2_B") {
-            capacitance : 0.0067256154;
+            capacitance : 0.0062772051;
             direction : "input";
-            fall_capacitance : 0.0067252308;
+            fall_capacitance : 0.0062770256;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0067260000;
+            rise_capacitance : 0.0062773846;
         }
         pin ("VSTARVE") {
             direction : "output";

@@ -510,16 +510,16 @@ library ("lucil_ss_125C_1v60") {
 
     cell ("csinv_p1") {
         leakage_power () {
-            value : 0.0180146000;
+            value : 0.0180248000;
             when : "A";
         }
         leakage_power () {
-            value : 0.0171827000;
+            value : 0.0171928000;
             when : "!A";
         }
         area : 3.2844000000;
         cell_footprint : "lucil_csinv";
-        cell_leakage_power : 0.0175986500;
+        cell_leakage_power : 0.0176088000;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -564,21 +564,21 @@ library ("lucil_ss_125C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("-0.0016056153, -0.0034903305, -0.0073116217, -0.0201012121, -0.0520976569", \
-                        "-0.0017668761, -0.0035666729, -0.0073281977, -0.0200759401, -0.0520554857", \
-                        "-0.0019548537, -0.0037094841, -0.0073890361, -0.0200383705, -0.0519688025", \
-                        "-0.0020487129, -0.0038452393, -0.0075109577, -0.0200687161, -0.0519251417", \
-                        "-0.0019364249, -0.0038236777, -0.0075716313, -0.0201471993, -0.0519481129");
+                    values("-0.0016055483, -0.0034902283, -0.0073116203, -0.0201011771, -0.0520976187", \
+                        "-0.0017674619, -0.0035673099, -0.0073288379, -0.0200764347, -0.0520559803", \
+                        "-0.0019599771, -0.0037143531, -0.0073935915, -0.0200425819, -0.0519729115", \
+                        "-0.0020613147, -0.0038584891, -0.0075242027, -0.0200808491, -0.0519363547", \
+                        "-0.0019475067, -0.0038375483, -0.0075886587, -0.0201661019, -0.0519655643");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0069734889, 0.0089867529, 0.0128809449, 0.0257177449, 0.0576139049", \
-                        "0.0066725449, 0.0087268969, 0.0126999849, 0.0256319849, 0.0575735849", \
-                        "0.0065035689, 0.0084963369, 0.0124403049, 0.0254284649, 0.0574529449", \
-                        "0.0065059209, 0.0084453929, 0.0123262249, 0.0252377449, 0.0572444649", \
-                        "0.0067051209, 0.0085948489, 0.0124092649, 0.0252076649, 0.0570183849");
+                    values("0.0069733767, 0.0089866407, 0.0128807847, 0.0257177447, 0.0576585447", \
+                        "0.0066724647, 0.0087268327, 0.0126999847, 0.0256318247, 0.0576191847", \
+                        "0.0065035207, 0.0084962727, 0.0124401447, 0.0254284647, 0.0575019047", \
+                        "0.0065063847, 0.0084457127, 0.0123263847, 0.0252377447, 0.0573036647", \
+                        "0.0067072487, 0.0085966247, 0.0124105447, 0.0252084647, 0.0571099047");
                 }
             }
             max_capacitance : 0.0400000000;
@@ -589,39 +589,39 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0294830000, 0.0415301000, 0.0651094000, 0.1431170000, 0.3378080000", \
-                        "0.0459822000, 0.0584287000, 0.0823191000, 0.1605550000, 0.3553400000", \
-                        "0.0867583000, 0.1106850000, 0.1445040000, 0.2251600000, 0.4200740000", \
-                        "0.1331910000, 0.1800870000, 0.2453790000, 0.3810890000, 0.5922870000", \
-                        "0.1609080000, 0.2447210000, 0.3603610000, 0.5954750000, 0.9362970000");
+                    values("0.0294832000, 0.0415303000, 0.0651096000, 0.1431170000, 0.3378080000", \
+                        "0.0459791000, 0.0584259000, 0.0823164000, 0.1605520000, 0.3553370000", \
+                        "0.0867072000, 0.1106450000, 0.1444740000, 0.2251360000, 0.4200500000", \
+                        "0.1329220000, 0.1798710000, 0.2452200000, 0.3809980000, 0.5922240000", \
+                        "0.1604410000, 0.2443010000, 0.3600010000, 0.5952380000, 0.9361630000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1878860000, 0.3279160000, 0.6194970000, 1.5919800000, 4.0153300000", \
-                        "0.1878900000, 0.3274960000, 0.6237910000, 1.6032700000, 4.0301900000", \
-                        "0.2474460000, 0.3776230000, 0.6693200000, 1.6527700000, 4.0865700000", \
-                        "0.4273970000, 0.5538360000, 0.8307400000, 1.8075600000, 4.2422700000", \
-                        "0.7013170000, 0.9112550000, 1.2246100000, 2.1783600000, 4.6056700000");
+                    values("0.1850010000, 0.3190520000, 0.5952870000, 1.5147300000, 3.8058900000", \
+                        "0.1855780000, 0.3195110000, 0.6003300000, 1.5263800000, 3.8209200000", \
+                        "0.2452600000, 0.3704750000, 0.6471420000, 1.5769600000, 3.8779900000", \
+                        "0.4237110000, 0.5471640000, 0.8100980000, 1.7336600000, 4.0355400000", \
+                        "0.6938010000, 0.8996730000, 1.2054500000, 2.1080900000, 4.4029500000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
                     values("0.0203969000, 0.0361606000, 0.0676044000, 0.1726190000, 0.4351440000", \
-                        "0.0216325000, 0.0361717000, 0.0675960000, 0.1726210000, 0.4351430000", \
-                        "0.0454302000, 0.0607820000, 0.0845115000, 0.1747540000, 0.4351420000", \
-                        "0.0956017000, 0.1214090000, 0.1591900000, 0.2458580000, 0.4532280000", \
-                        "0.1884220000, 0.2312360000, 0.2905110000, 0.4199550000, 0.6307120000");
+                        "0.0216329000, 0.0361717000, 0.0675957000, 0.1726210000, 0.4351430000", \
+                        "0.0454515000, 0.0607998000, 0.0845292000, 0.1747580000, 0.4351420000", \
+                        "0.0958092000, 0.1215800000, 0.1593230000, 0.2459370000, 0.4532520000", \
+                        "0.1888690000, 0.2316810000, 0.2908890000, 0.4201990000, 0.6308400000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.2776980000, 0.4964680000, 0.9078690000, 2.2112400000, 5.4291700000", \
-                        "0.2684280000, 0.4908180000, 0.9061370000, 2.2112100000, 5.4291700000", \
-                        "0.2547360000, 0.4796100000, 0.9010610000, 2.2110900000, 5.4291700000", \
-                        "0.3014250000, 0.4843640000, 0.8824030000, 2.2103400000, 5.4291600000", \
-                        "0.4452560000, 0.6363110000, 0.9566230000, 2.1956700000, 5.4291400000");
+                    values("0.2631500000, 0.4682700000, 0.8555890000, 2.0884000000, 5.1359300000", \
+                        "0.2550390000, 0.4633930000, 0.8541280000, 2.0883800000, 5.1359300000", \
+                        "0.2425180000, 0.4533590000, 0.8497200000, 2.0882700000, 5.1359300000", \
+                        "0.2919210000, 0.4611430000, 0.8332120000, 2.0875900000, 5.1359200000", \
+                        "0.4353580000, 0.6157600000, 0.9150980000, 2.0743800000, 5.1359100000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -631,16 +631,16 @@ library ("lucil_ss_125C_1v60") {
 
     cell ("csinv_p7") {
         leakage_power () {
-            value : 10.5695000000;
+            value : 10.5730000000;
             when : "A";
         }
         leakage_power () {
-            value : 0.0141398000;
+            value : 0.0141442000;
             when : "!A";
         }
         area : 3.2844000000;
         cell_footprint : "lucil_csinv";
-        cell_leakage_power : 5.2918199000;
+        cell_leakage_power : 5.2935721000;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -664,11 +664,11 @@ library ("lucil_ss_125C_1v60") {
         pin ("A") {
             capacitance : 0.0032244438;
             direction : "input";
-            fall_capacitance : 0.0032249125;
+            fall_capacitance : 0.0032249187;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0032239750;
+            rise_capacitance : 0.0032239687;
         }
         pin ("VSTARVE") {
             capacitance : 0.0014389937;
@@ -685,21 +685,21 @@ library ("lucil_ss_125C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("-0.0023463069, -0.0040882077, -0.0078133597, -0.0205429197, -0.0525205133", \
-                        "-0.0026086813, -0.0042852413, -0.0078527069, -0.0203731021, -0.0522397533", \
-                        "-0.0023751117, -0.0041810029, -0.0078098365, -0.0202278861, -0.0519489997", \
-                        "-0.0017206077, -0.0036808349, -0.0074910637, -0.0200799164, -0.0518142909", \
-                        "-0.0002149581, -0.0023439149, -0.0064201085, -0.0194458115, -0.0514502053");
+                    values("-0.0023477191, -0.0040893063, -0.0078142295, -0.0205435287, -0.0525208615", \
+                        "-0.0026146695, -0.0042905255, -0.0078572327, -0.0203768871, -0.0522431751", \
+                        "-0.0023998647, -0.0042044791, -0.0078314199, -0.0202457815, -0.0519639575", \
+                        "-0.0017566887, -0.0037198791, -0.0075324631, -0.0201194103, -0.0518463447", \
+                        "-0.0001891831, -0.0023321095, -0.0064262983, -0.0194770964, -0.0514889453");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0079603483, 0.0100023803, 0.0139118843, 0.0267578043, 0.0587694843", \
-                        "0.0076810043, 0.0097284763, 0.0137117243, 0.0266619643, 0.0587285243", \
-                        "0.0078103323, 0.0097213883, 0.0135882043, 0.0265088443, 0.0586354043", \
-                        "0.0086669243, 0.0104509723, 0.0141331643, 0.0267358843, 0.0586659643", \
-                        "0.0106705723, 0.0123267643, 0.0158307643, 0.0280275643, 0.0594174843");
+                    values("0.0079600442, 0.0100021082, 0.0139115642, 0.0267576442, 0.0587718842", \
+                        "0.0076808282, 0.0097282842, 0.0137115642, 0.0266618042, 0.0587310842", \
+                        "0.0078116442, 0.0097223802, 0.0135890042, 0.0265091642, 0.0586386042", \
+                        "0.0086796282, 0.0104618042, 0.0141419642, 0.0267416442, 0.0586730042", \
+                        "0.0107326362, 0.0123816922, 0.0158778042, 0.0280622842, 0.0594462842");
                 }
             }
             max_capacitance : 0.0400000000;
@@ -710,39 +710,39 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0312929000, 0.0441578000, 0.0682230000, 0.1462680000, 0.3401600000", \
-                        "0.0472371000, 0.0603875000, 0.0852999000, 0.1645230000, 0.3590400000", \
-                        "0.0934640000, 0.1157200000, 0.1487160000, 0.2297480000, 0.4249490000", \
-                        "0.1585200000, 0.1983450000, 0.2577690000, 0.3885640000, 0.5977310000", \
-                        "0.2334440000, 0.2998530000, 0.3987530000, 0.6159590000, 0.9468590000");
+                    values("0.0312957000, 0.0441605000, 0.0682257000, 0.1462700000, 0.3401590000", \
+                        "0.0472188000, 0.0603696000, 0.0852829000, 0.1645060000, 0.3590220000", \
+                        "0.0932343000, 0.1155360000, 0.1485850000, 0.2296490000, 0.4248640000", \
+                        "0.1578260000, 0.1977480000, 0.2572940000, 0.3882730000, 0.5975520000", \
+                        "0.2332150000, 0.2995900000, 0.3984180000, 0.6155640000, 0.9465660000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0343072000, 0.0685833000, 0.2106780000, 0.8270460000, 2.3595700000", \
-                        "0.0489652000, 0.0789466000, 0.2137160000, 0.8338530000, 2.3689900000", \
-                        "0.0939335000, 0.1412150000, 0.2490790000, 0.8596650000, 2.3974700000", \
-                        "0.1561910000, 0.2432360000, 0.3911050000, 0.9402470000, 2.4674500000", \
-                        "0.2366990000, 0.3639500000, 0.5804110000, 1.1609000000, 2.6414700000");
+                    values("0.0342186000, 0.0676583000, 0.1993800000, 0.7637940000, 2.1676300000", \
+                        "0.0488405000, 0.0781842000, 0.2032700000, 0.7710710000, 2.1773000000", \
+                        "0.0929690000, 0.1393850000, 0.2400820000, 0.7982280000, 2.2068800000", \
+                        "0.1521960000, 0.2368400000, 0.3793840000, 0.8812330000, 2.2799500000", \
+                        "0.2260530000, 0.3490750000, 0.5573240000, 1.1087700000, 2.4605000000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0205204000, 0.0360041000, 0.0672250000, 0.1715710000, 0.4325780000", \
-                        "0.0211822000, 0.0359417000, 0.0672220000, 0.1715460000, 0.4325610000", \
-                        "0.0428336000, 0.0581159000, 0.0818141000, 0.1728990000, 0.4325550000", \
-                        "0.0850298000, 0.1117650000, 0.1509140000, 0.2390300000, 0.4484600000", \
-                        "0.1614140000, 0.2063380000, 0.2694290000, 0.4042610000, 0.6188380000");
+                    values("0.0205227000, 0.0360057000, 0.0672258000, 0.1715690000, 0.4325750000", \
+                        "0.0211916000, 0.0359416000, 0.0672226000, 0.1715450000, 0.4325590000", \
+                        "0.0429102000, 0.0582222000, 0.0818918000, 0.1729140000, 0.4325530000", \
+                        "0.0854255000, 0.1121670000, 0.1512780000, 0.2392630000, 0.4485240000", \
+                        "0.1622350000, 0.2071190000, 0.2701250000, 0.4047600000, 0.6191210000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.2236130000, 0.3947410000, 0.7068980000, 1.6310200000, 3.7108300000", \
-                        "0.2055620000, 0.3766750000, 0.6944360000, 1.6299600000, 3.7108200000", \
-                        "0.2246010000, 0.3779240000, 0.6695000000, 1.6203800000, 3.7108200000", \
-                        "0.2334770000, 0.4393890000, 0.6984100000, 1.5648400000, 3.7107800000", \
-                        "0.3161840000, 0.4720760000, 0.7910600000, 1.6097100000, 3.6796100000");
+                    values("0.2050990000, 0.3619500000, 0.6475950000, 1.4938700000, 3.4060300000", \
+                        "0.1884730000, 0.3451500000, 0.6360940000, 1.4928400000, 3.4060300000", \
+                        "0.2079180000, 0.3476420000, 0.6132980000, 1.4832100000, 3.4060200000", \
+                        "0.2193500000, 0.4120980000, 0.6461320000, 1.4331800000, 3.4059700000", \
+                        "0.3057850000, 0.4488360000, 0.7374560000, 1.4930600000, 3.3738000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -841,28 +841,28 @@ library ("lucil_ss_125C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("C0_B") {
-            capacitance : 0.0018496219;
+            capacitance : 0.0017205344;
             direction : "input";
-            fall_capacitance : 0.0018497875;
+            fall_capacitance : 0.0017207188;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018494562;
+            rise_capacitance : 0.0017203500;
         }
         pin ("C1_B") {
-            capacitance : 0.0035309906;
+            capacitance : 0.0032780281;
             direction : "input";
-            fall_capacitance : 0.0035310437;
+            fall_capacitance : 0.0032781437;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0035309375;
+            rise_capacitance : 0.0032779125;
         }
         pin ("C2_B") {
-            capacitance : 0.0067094687;
+            capacitance : 0.0062657187;
             direction : "input";
-            fall_capacitance : 0.0067090000;
+            fall_capacitance : 0.0062654375;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0067099375;
+            rise_capacitance : 0.0062660000;
         }
         pin ("VSTARVE") {
             direction : "output";

@@ -510,16 +510,16 @@ library ("lucil_tt_027C_1v80") {
 
     cell ("csinv_p1") {
         leakage_power () {
-            value : 0.0019989500;
+            value : 0.0020201500;
             when : "A";
         }
         leakage_power () {
-            value : 0.0001038370;
+            value : 0.0001186500;
             when : "!A";
         }
         area : 3.2844000000;
         cell_footprint : "lucil_csinv";
-        cell_leakage_power : 0.0010513935;
+        cell_leakage_power : 0.0010694000;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -564,21 +564,21 @@ library ("lucil_tt_027C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("-0.0021542214, -0.0045350544, -0.0093684486, -0.0255536310, -0.0660481500", \
-                        "-0.0023617020, -0.0046411356, -0.0093970146, -0.0255166554, -0.0659862210", \
-                        "-0.0025923270, -0.0048241992, -0.0094800306, -0.0254760096, -0.0658790436", \
-                        "-0.0026875830, -0.0049874106, -0.0096482802, -0.0255443124, -0.0658517988", \
-                        "-0.0025049478, -0.0049208628, -0.0097006908, -0.0256535058, -0.0659020854");
+                    values("-0.0021541282, -0.0045350098, -0.0093683968, -0.0255535792, -0.0660480964", \
+                        "-0.0023622784, -0.0046415788, -0.0093978394, -0.0255173596, -0.0659869144", \
+                        "-0.0025992772, -0.0048309748, -0.0094860556, -0.0254816710, -0.0658844980", \
+                        "-0.0027021454, -0.0050028784, -0.0096640144, -0.0255590836, -0.0658650814", \
+                        "-0.0025144792, -0.0049335388, -0.0097175140, -0.0256738786, -0.0659214790");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0085004620, 0.0111026860, 0.0160738180, 0.0323564380, 0.0728818180", \
-                        "0.0081132820, 0.0106964440, 0.0157397380, 0.0321726580, 0.0727966780", \
-                        "0.0079536400, 0.0104560000, 0.0154207780, 0.0318378580, 0.0725711380", \
-                        "0.0079801360, 0.0104236720, 0.0153185380, 0.0316241980, 0.0722960980", \
-                        "0.0082361680, 0.0106243000, 0.0154447180, 0.0316229380, 0.0721542580");
+                    values("0.0085003177, 0.0111025417, 0.0160738177, 0.0323562577, 0.0728848777", \
+                        "0.0081131737, 0.0106963537, 0.0157395577, 0.0321726577, 0.0727999177", \
+                        "0.0079535857, 0.0104559097, 0.0154207777, 0.0318378577, 0.0725749177", \
+                        "0.0079807837, 0.0104241217, 0.0153188977, 0.0316243777, 0.0723011377", \
+                        "0.0082387597, 0.0106264597, 0.0154465177, 0.0316240177, 0.0721639777");
                 }
             }
             max_capacitance : 0.0400000000;
@@ -589,39 +589,39 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0192337000, 0.0267956000, 0.0415645000, 0.0904181000, 0.2123180000", \
-                        "0.0326158000, 0.0418577000, 0.0567986000, 0.1057610000, 0.2277120000", \
-                        "0.0512013000, 0.0717290000, 0.1006820000, 0.1631110000, 0.2849380000", \
-                        "0.0516648000, 0.0911156000, 0.1461200000, 0.2609060000, 0.4338490000", \
-                        "-0.0069635900, 0.0625151000, 0.1583650000, 0.3545420000, 0.6412890000");
+                    values("0.0192336000, 0.0267955000, 0.0415644000, 0.0904179000, 0.2123180000", \
+                        "0.0326127000, 0.0418552000, 0.0567963000, 0.1057590000, 0.2277100000", \
+                        "0.0511541000, 0.0716915000, 0.1006550000, 0.1630950000, 0.2849230000", \
+                        "0.0514640000, 0.0909533000, 0.1459980000, 0.2608340000, 0.4338070000", \
+                        "-0.0072249400, 0.0622672000, 0.1581400000, 0.3543790000, 0.6411920000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1421180000, 0.2534610000, 0.4799060000, 1.2273800000, 3.0868200000", \
-                        "0.1469070000, 0.2548460000, 0.4836470000, 1.2378400000, 3.1017200000", \
-                        "0.2147360000, 0.3149340000, 0.5384460000, 1.2917800000, 3.1606100000", \
-                        "0.3966790000, 0.5065890000, 0.7165110000, 1.4639900000, 3.3301300000", \
-                        "0.6828840000, 0.8654360000, 1.1345200000, 1.8685800000, 3.7285900000");
+                    values("0.1402750000, 0.2474560000, 0.4636490000, 1.1763100000, 2.9491700000", \
+                        "0.1454420000, 0.2495840000, 0.4681140000, 1.1871700000, 2.9642600000", \
+                        "0.2132860000, 0.3101780000, 0.5237940000, 1.2420500000, 3.0238500000", \
+                        "0.3938220000, 0.5021540000, 0.7029680000, 1.4156400000, 3.1948800000", \
+                        "0.6772310000, 0.8567300000, 1.1203700000, 1.8229400000, 3.5962900000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0124571000, 0.0222995000, 0.0417930000, 0.1071260000, 0.2706330000", \
-                        "0.0172243000, 0.0246757000, 0.0422197000, 0.1071290000, 0.2706240000", \
-                        "0.0388570000, 0.0515942000, 0.0708255000, 0.1208210000, 0.2708290000", \
-                        "0.0818944000, 0.1040420000, 0.1358700000, 0.2072690000, 0.3298090000", \
-                        "0.1604540000, 0.1975540000, 0.2483400000, 0.3575800000, 0.5314600000");
+                    values("0.0124570000, 0.0223001000, 0.0417929000, 0.1071260000, 0.2706330000", \
+                        "0.0172240000, 0.0246766000, 0.0422199000, 0.1071290000, 0.2706250000", \
+                        "0.0388788000, 0.0516132000, 0.0708420000, 0.1208310000, 0.2708300000", \
+                        "0.0820438000, 0.1041810000, 0.1359820000, 0.2073340000, 0.3298420000", \
+                        "0.1607340000, 0.1978360000, 0.2485970000, 0.3577540000, 0.5315550000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1969280000, 0.3615290000, 0.6712860000, 1.6579500000, 4.0999100000", \
-                        "0.1899210000, 0.3567170000, 0.6697840000, 1.6579300000, 4.0999000000", \
-                        "0.1819260000, 0.3478650000, 0.6659010000, 1.6578500000, 4.0999000000", \
-                        "0.2408350000, 0.3665680000, 0.6545020000, 1.6572300000, 4.0999000000", \
-                        "0.3611820000, 0.5097280000, 0.7500060000, 1.6491900000, 4.0998800000");
+                    values("0.1884810000, 0.3442490000, 0.6385250000, 1.5797600000, 3.9114500000", \
+                        "0.1822410000, 0.3400440000, 0.6372520000, 1.5797400000, 3.9114500000", \
+                        "0.1750890000, 0.3319400000, 0.6338290000, 1.5796700000, 3.9114500000", \
+                        "0.2359860000, 0.3531000000, 0.6244660000, 1.5791100000, 3.9114400000", \
+                        "0.3550490000, 0.4978020000, 0.7256170000, 1.5739600000, 3.9114200000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -631,16 +631,16 @@ library ("lucil_tt_027C_1v80") {
 
     cell ("csinv_p7") {
         leakage_power () {
-            value : 0.6201680000;
+            value : 0.6201950000;
             when : "A";
         }
         leakage_power () {
-            value : 0.0001038830;
+            value : 0.0001122980;
             when : "!A";
         }
         area : 3.2844000000;
         cell_footprint : "lucil_csinv";
-        cell_leakage_power : 0.3101359415;
+        cell_leakage_power : 0.3101536490;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -662,13 +662,13 @@ library ("lucil_tt_027C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0032359028;
+            capacitance : 0.0032359306;
             direction : "input";
-            fall_capacitance : 0.0032357333;
+            fall_capacitance : 0.0032357167;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0032360722;
+            rise_capacitance : 0.0032361444;
         }
         pin ("VSTARVE") {
             capacitance : 0.0013213028;
@@ -685,21 +685,21 @@ library ("lucil_tt_027C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("-0.0032085693, -0.0053945793, -0.0100919313, -0.0261893853, -0.0666522693", \
-                        "-0.0034145793, -0.0055755873, -0.0101069613, -0.0259425315, -0.0662592393", \
-                        "-0.0029262213, -0.0052988553, -0.0099699273, -0.0257615001, -0.0659295549", \
-                        "-0.0018738621, -0.0044738001, -0.0094326147, -0.0255143241, -0.0657534159", \
-                        "0.0007891587, -0.0020521521, -0.0074466063, -0.0243633170, -0.0651264291");
+                    values("-0.0032086598, -0.0053945798, -0.0100919138, -0.0261893138, -0.0666521798", \
+                        "-0.0034210598, -0.0055812938, -0.0101122718, -0.0259471562, -0.0662636030", \
+                        "-0.0029597558, -0.0053300318, -0.0099981158, -0.0257844434, -0.0659482682", \
+                        "-0.0019035374, -0.0045104072, -0.0094751384, -0.0255586874, -0.0657904748", \
+                        "0.0008843548, -0.0019801850, -0.0074070104, -0.0243739890, -0.0651600032");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0097385020, 0.0123812080, 0.0173815180, 0.0336839380, 0.0742240780", \
-                        "0.0094168600, 0.0119731120, 0.0170173780, 0.0334778380, 0.0741304780", \
-                        "0.0098159920, 0.0121815880, 0.0170033380, 0.0332702980, 0.0739501180", \
-                        "0.0113373160, 0.0135454120, 0.0181342780, 0.0339152380, 0.0741454180", \
-                        "0.0146484880, 0.0166643980, 0.0210248980, 0.0363101380, 0.0757630780");
+                    values("0.0097382318, 0.0123809378, 0.0173813378, 0.0336837578, 0.0742240778", \
+                        "0.0094168778, 0.0119730398, 0.0170173778, 0.0334776578, 0.0741304778", \
+                        "0.0098195918, 0.0121845038, 0.0170054978, 0.0332715578, 0.0739508378", \
+                        "0.0113646398, 0.0135689018, 0.0181537178, 0.0339287378, 0.0741535178", \
+                        "0.0147706538, 0.0167725778, 0.0211179578, 0.0363814178, 0.0758118578");
                 }
             }
             max_capacitance : 0.0400000000;
@@ -710,39 +710,39 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0201619000, 0.0282724000, 0.0433424000, 0.0921184000, 0.2132800000", \
-                        "0.0337892000, 0.0431402000, 0.0585661000, 0.1080310000, 0.2295930000", \
-                        "0.0579840000, 0.0765146000, 0.1042830000, 0.1658070000, 0.2874180000", \
-                        "0.0752037000, 0.1080720000, 0.1573210000, 0.2669850000, 0.4371390000", \
-                        "0.0586110000, 0.1130190000, 0.1940490000, 0.3732130000, 0.6499070000");
+                    values("0.0201623000, 0.0282728000, 0.0433426000, 0.0921181000, 0.2132790000", \
+                        "0.0337701000, 0.0431247000, 0.0585521000, 0.1080180000, 0.2295800000", \
+                        "0.0577788000, 0.0763490000, 0.1041680000, 0.1657430000, 0.2873660000", \
+                        "0.0747562000, 0.1076840000, 0.1569980000, 0.2667730000, 0.4370250000", \
+                        "0.0589008000, 0.1132430000, 0.1941480000, 0.3731070000, 0.6497460000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0260614000, 0.0529972000, 0.1631170000, 0.6229770000, 1.7633100000", \
-                        "0.0427563000, 0.0646410000, 0.1655860000, 0.6287500000, 1.7721900000", \
-                        "0.0865258000, 0.1281710000, 0.2089420000, 0.6575840000, 1.8014500000", \
-                        "0.1618650000, 0.2340210000, 0.3566580000, 0.7557780000, 1.8850400000", \
-                        "0.2828620000, 0.3828510000, 0.5555780000, 1.0197100000, 2.0996700000");
+                    values("0.0260139000, 0.0524265000, 0.1554440000, 0.5810710000, 1.6366800000", \
+                        "0.0426561000, 0.0641043000, 0.1587450000, 0.5873700000, 1.6458500000", \
+                        "0.0856377000, 0.1265380000, 0.2032190000, 0.6173980000, 1.6762400000", \
+                        "0.1583280000, 0.2285050000, 0.3471470000, 0.7174460000, 1.7624500000", \
+                        "0.2741930000, 0.3710200000, 0.5376030000, 0.9825700000, 1.9822300000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0125955000, 0.0219786000, 0.0413054000, 0.1061810000, 0.2683280000", \
-                        "0.0168865000, 0.0241836000, 0.0416827000, 0.1061820000, 0.2683280000", \
-                        "0.0359801000, 0.0488582000, 0.0682376000, 0.1182520000, 0.2684030000", \
-                        "0.0728760000, 0.0953214000, 0.1281530000, 0.2011770000, 0.3246110000", \
-                        "0.1409950000, 0.1785900000, 0.2313400000, 0.3436990000, 0.5207390000");
+                    values("0.0125966000, 0.0219812000, 0.0413057000, 0.1061810000, 0.2683280000", \
+                        "0.0168925000, 0.0241867000, 0.0416840000, 0.1061820000, 0.2683290000", \
+                        "0.0360446000, 0.0489394000, 0.0683180000, 0.1182890000, 0.2684050000", \
+                        "0.0731912000, 0.0956365000, 0.1284300000, 0.2013590000, 0.3246970000", \
+                        "0.1417610000, 0.1792660000, 0.2318870000, 0.3440180000, 0.5209140000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1504530000, 0.2780590000, 0.5090210000, 1.1853600000, 2.7203000000", \
-                        "0.1389750000, 0.2624660000, 0.4956190000, 1.1844700000, 2.7203000000", \
-                        "0.1634280000, 0.2722600000, 0.4803240000, 1.1743500000, 2.7202900000", \
-                        "0.1742300000, 0.3118500000, 0.5169490000, 1.1358300000, 2.7202500000", \
-                        "0.2549320000, 0.3641760000, 0.5877880000, 1.2072600000, 2.6925300000");
+                    values("0.1397110000, 0.2579040000, 0.4715230000, 1.0978500000, 2.5240500000", \
+                        "0.1291160000, 0.2433470000, 0.4590200000, 1.0969600000, 2.5240500000", \
+                        "0.1537730000, 0.2538430000, 0.4454280000, 1.0865800000, 2.5240500000", \
+                        "0.1676970000, 0.2893280000, 0.4851690000, 1.0537500000, 2.5239700000", \
+                        "0.2488150000, 0.3514230000, 0.5578920000, 1.1362400000, 2.5005800000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -841,28 +841,28 @@ library ("lucil_tt_027C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("C0_B") {
-            capacitance : 0.0018433472;
+            capacitance : 0.0017144361;
             direction : "input";
-            fall_capacitance : 0.0018435056;
+            fall_capacitance : 0.0017146111;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018431889;
+            rise_capacitance : 0.0017142611;
         }
         pin ("C1_B") {
-            capacitance : 0.0035184333;
+            capacitance : 0.0032658278;
             direction : "input";
-            fall_capacitance : 0.0035185000;
+            fall_capacitance : 0.0032659500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0035183667;
+            rise_capacitance : 0.0032657056;
         }
         pin ("C2_B") {
-            capacitance : 0.0066842778;
+            capacitance : 0.0062412500;
             direction : "input";
-            fall_capacitance : 0.0066838889;
+            fall_capacitance : 0.0062410000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0066846667;
+            rise_capacitance : 0.0062415000;
         }
         pin ("VSTARVE") {
             direction : "output";

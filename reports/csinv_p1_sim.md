@@ -1,7 +1,7 @@
 # csinv_p1: functional check on the extracted netlist
 
 Made by `lucil char sim csinv_p1 build/char/extract/csinv_p1.spice --header build/char/extract/header.spice` on 2026-12-17 with ngspice-45, on `build/char/extract/csinv_p1.spice` (Magic-extracted with resistance
-and capacitance, `lucil extract --rc`: 2 devices, 30 capacitors, 10 resistors), against the Verilog model `views/verilog/csinv_p1.v`.
+and capacitance, `lucil extract --rc`: 2 devices, 30 capacitors, 10 resistors), against the Verilog model `labs/csinv_p1/csinv_p1.v`.
 Models: the kit's combined `sky130.lib.spice`, the corner's section. Every figure below comes
 from that run, at the corner named in its row.
 
@@ -26,8 +26,8 @@ Process tt, 27 C, supply 1.8 V.
 
 | input edge | output edge | delay (ps) | verdict |
 |---|---|---|---|
-| A rise | Y fall | 75.30 | pass |
-| A fall | Y rise | 498.77 | pass |
+| A rise | Y fall | 75.29 | pass |
+| A fall | Y rise | 483.67 | pass |
 
 VSTARVE at the read of A=0: 1.8000 V (100.00 % of the supply)
 
@@ -43,17 +43,17 @@ Process ss, 125 C, supply 1.6 V.
 |---|---|---|---|
 | A=0 | 1 | 1.6000 | pass |
 | A=1 | 0 | 0.0000 | pass |
-| A=0 | 1 | 1.5997 | pass |
+| A=0 | 1 | 1.5998 | pass |
 
 | input edge | output edge | delay (ps) | verdict |
 |---|---|---|---|
-| A rise | Y fall | 103.72 | pass |
-| A fall | Y rise | 635.80 | pass |
+| A rise | Y fall | 103.71 | pass |
+| A fall | Y rise | 612.93 | pass |
 
 VSTARVE at the read of A=0: 1.6000 V (100.00 % of the supply)
 
 VSTARVE at the read of A=1: 1.6000 V (100.00 % of the supply)
 
-VSTARVE at the read of A=0: 1.5998 V (99.98 % of the supply)
+VSTARVE at the read of A=0: 1.5999 V (99.99 % of the supply)
 
 Verdict: pass at every corner

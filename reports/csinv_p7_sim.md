@@ -1,7 +1,7 @@
 # csinv_p7: functional check on the extracted netlist
 
 Made by `lucil char sim csinv_p7 build/char/extract/csinv_p7.spice --header build/char/extract/header.spice` on 2026-12-17 with ngspice-45, on `build/char/extract/csinv_p7.spice` (Magic-extracted with resistance
-and capacitance, `lucil extract --rc`: 3 devices, 37 capacitors, 18 resistors), against the Verilog model `views/verilog/csinv_p7.v`.
+and capacitance, `lucil extract --rc`: 3 devices, 37 capacitors, 18 resistors), against the Verilog model `labs/csinv_p7/csinv_p7.v`.
 Models: the kit's combined `sky130.lib.spice`, the corner's section. Every figure below comes
 from that run, at the corner named in its row.
 
@@ -26,8 +26,8 @@ Process tt, 27 C, supply 1.8 V.
 
 | input edge | output edge | delay (ps) | verdict |
 |---|---|---|---|
-| A rise | Y fall | 77.44 | pass |
-| A fall | Y rise | 176.76 | pass |
+| A rise | Y fall | 77.40 | pass |
+| A fall | Y rise | 170.39 | pass |
 
 VSTARVE at the read of A=0: 1.8000 V (100.00 % of the supply)
 
@@ -47,13 +47,13 @@ Process ss, 125 C, supply 1.6 V.
 
 | input edge | output edge | delay (ps) | verdict |
 |---|---|---|---|
-| A rise | Y fall | 106.81 | pass |
-| A fall | Y rise | 222.70 | pass |
+| A rise | Y fall | 106.76 | pass |
+| A fall | Y rise | 212.88 | pass |
 
 VSTARVE at the read of A=0: 1.6000 V (100.00 % of the supply)
 
 VSTARVE at the read of A=1: 1.5998 V (99.99 % of the supply)
 
-VSTARVE at the read of A=0: 1.5999 V (99.99 % of the supply)
+VSTARVE at the read of A=0: 1.5999 V (100.00 % of the supply)
 
 Verdict: pass at every corner

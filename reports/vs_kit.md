@@ -145,7 +145,7 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 
 | figure | inv_x4 | sky130_fd_sc_hd__inv_4 | inv_x4 / inv_4 |
 |---|---|---|---|
-| delay, Y rising (ps) | 59.099 | 72.647 | 0.81 |
+| delay, Y rising (ps) | 59.100 | 72.647 | 0.81 |
 | delay, Y falling (ps) | 43.335 | 39.513 | 1.10 |
 | transition, Y rising (ps) | 44.416 | 41.514 | 1.07 |
 | transition, Y falling (ps) | 30.327 | 28.587 | 1.06 |
@@ -209,47 +209,47 @@ it (`spec/lucil-project.toml`, `[tie] output_current_ua`), the current it carrie
 
 | figure | csinv_p1 | inv_x1 | csinv_p1 / inv_x1 |
 |---|---|---|---|
-| delay, Y rising (ps) | 498.740 | 96.564 | 5.16 |
-| delay, Y falling (ps) | 75.271 | 72.028 | 1.05 |
-| transition, Y rising (ps) | 668.429 | 81.732 | 8.18 |
-| transition, Y falling (ps) | 49.675 | 50.315 | 0.99 |
+| delay, Y rising (ps) | 483.636 | 96.564 | 5.01 |
+| delay, Y falling (ps) | 75.263 | 72.028 | 1.04 |
+| transition, Y rising (ps) | 636.075 | 81.732 | 7.78 |
+| transition, Y falling (ps) | 49.680 | 50.315 | 0.99 |
 | switching energy, Y rising (fJ) | 23.662 | 22.174 | 1.07 |
-| switching energy, Y falling (fJ) | -1.322 | -0.844 | 1.57 |
-| switching energy, one cycle (fJ) | 22.340 | 21.330 | 1.05 |
+| switching energy, Y falling (fJ) | -1.324 | -0.844 | 1.57 |
+| switching energy, one cycle (fJ) | 22.337 | 21.330 | 1.05 |
 | internal energy, Y rising (fJ) | 15.562 | 14.074 | 1.11 |
-| internal energy, Y falling (fJ) | -9.422 | -8.944 | 1.05 |
+| internal energy, Y falling (fJ) | -9.424 | -8.944 | 1.05 |
 | input capacitance, A rising (fF) | 2.654 | 2.170 | 1.22 |
 | input capacitance, A falling (fF) | 2.654 | 2.171 | 1.22 |
 | FO4 load (fF) | 10.616 | 8.682 | 1.22 |
-| FO4 delay, Y rising (ps) | 924.218 | 126.713 | 7.29 |
-| FO4 delay, Y falling (ps) | 103.444 | 91.103 | 1.14 |
-| FO4 delay, mean (ps) | 513.831 | 108.908 | 4.72 |
-| leakage, A = 0 (nW) | 0.000104 | 0.000113 | 0.92 |
-| leakage, A = 1 (nW) | 0.001999 | 0.310152 | 0.01 |
-| leakage, worst state (nW) | 0.001999 | 0.310152 | 0.01 |
+| FO4 delay, Y rising (ps) | 889.302 | 126.713 | 7.02 |
+| FO4 delay, Y falling (ps) | 103.437 | 91.103 | 1.14 |
+| FO4 delay, mean (ps) | 496.370 | 108.908 | 4.56 |
+| leakage, A = 0 (nW) | 0.000119 | 0.000113 | 1.05 |
+| leakage, A = 1 (nW) | 0.002020 | 0.310152 | 0.01 |
+| leakage, worst state (nW) | 0.002020 | 0.310152 | 0.01 |
 
 ### csinv_p7 beside inv_x1 (no kit counterpart) at tt_027C_1v80
 
 | figure | csinv_p7 | inv_x1 | csinv_p7 / inv_x1 |
 |---|---|---|---|
-| delay, Y rising (ps) | 176.762 | 96.564 | 1.83 |
-| delay, Y falling (ps) | 77.410 | 72.028 | 1.07 |
-| transition, Y rising (ps) | 484.221 | 81.732 | 5.92 |
-| transition, Y falling (ps) | 48.184 | 50.315 | 0.96 |
-| switching energy, Y rising (fJ) | 25.006 | 22.174 | 1.13 |
-| switching energy, Y falling (fJ) | -1.976 | -0.844 | 2.34 |
-| switching energy, one cycle (fJ) | 23.030 | 21.330 | 1.08 |
-| internal energy, Y rising (fJ) | 16.906 | 14.074 | 1.20 |
-| internal energy, Y falling (fJ) | -10.076 | -8.944 | 1.13 |
+| delay, Y rising (ps) | 170.382 | 96.564 | 1.76 |
+| delay, Y falling (ps) | 77.369 | 72.028 | 1.07 |
+| transition, Y rising (ps) | 448.305 | 81.732 | 5.49 |
+| transition, Y falling (ps) | 48.206 | 50.315 | 0.96 |
+| switching energy, Y rising (fJ) | 25.007 | 22.174 | 1.13 |
+| switching energy, Y falling (fJ) | -1.990 | -0.844 | 2.36 |
+| switching energy, one cycle (fJ) | 23.017 | 21.330 | 1.08 |
+| internal energy, Y rising (fJ) | 16.907 | 14.074 | 1.20 |
+| internal energy, Y falling (fJ) | -10.090 | -8.944 | 1.13 |
 | input capacitance, A rising (fF) | 3.235 | 2.170 | 1.49 |
 | input capacitance, A falling (fF) | 3.235 | 2.171 | 1.49 |
 | FO4 load (fF) | 12.940 | 8.682 | 1.49 |
-| FO4 delay, Y rising (ps) | 542.155 | 126.713 | 4.28 |
-| FO4 delay, Y falling (ps) | 117.213 | 91.103 | 1.29 |
-| FO4 delay, mean (ps) | 329.684 | 108.908 | 3.03 |
-| leakage, A = 0 (nW) | 0.000098 | 0.000113 | 0.86 |
-| leakage, A = 1 (nW) | 0.620168 | 0.310152 | 2.00 |
-| leakage, worst state (nW) | 0.620168 | 0.310152 | 2.00 |
+| FO4 delay, Y rising (ps) | 508.331 | 126.713 | 4.01 |
+| FO4 delay, Y falling (ps) | 117.180 | 91.103 | 1.29 |
+| FO4 delay, mean (ps) | 312.756 | 108.908 | 2.87 |
+| leakage, A = 0 (nW) | 0.000112 | 0.000113 | 1.00 |
+| leakage, A = 1 (nW) | 0.620195 | 0.310152 | 2.00 |
+| leakage, worst state (nW) | 0.620195 | 0.310152 | 2.00 |
 
 ## ss_125C_1v60 (run: `lucil vs-kit --all --netlists build/char/extract --kit-netlists build/char/vs-kit/kit`, deck `ss_125C_1v60.sp`, 2026-12-17)
 
@@ -385,24 +385,24 @@ Leakage budget: tielo's worst-state leakage at ss_125C_1v60 is 0.0000 nW beside 
 
 | figure | csinv_p1 | inv_x1 | csinv_p1 / inv_x1 |
 |---|---|---|---|
-| delay, Y rising (ps) | 635.781 | 111.936 | 5.68 |
-| delay, Y falling (ps) | 103.709 | 99.279 | 1.04 |
-| transition, Y rising (ps) | 904.337 | 99.916 | 9.05 |
-| transition, Y falling (ps) | 69.096 | 68.548 | 1.01 |
+| delay, Y rising (ps) | 612.910 | 111.936 | 5.48 |
+| delay, Y falling (ps) | 103.700 | 99.279 | 1.04 |
+| transition, Y rising (ps) | 852.593 | 99.916 | 8.53 |
+| transition, Y falling (ps) | 69.098 | 68.548 | 1.01 |
 | switching energy, Y rising (fJ) | 18.969 | 17.721 | 1.07 |
-| switching energy, Y falling (fJ) | -0.949 | -0.543 | 1.75 |
-| switching energy, one cycle (fJ) | 18.020 | 17.178 | 1.05 |
+| switching energy, Y falling (fJ) | -0.951 | -0.543 | 1.75 |
+| switching energy, one cycle (fJ) | 18.018 | 17.178 | 1.05 |
 | internal energy, Y rising (fJ) | 12.569 | 11.321 | 1.11 |
-| internal energy, Y falling (fJ) | -7.349 | -6.943 | 1.06 |
+| internal energy, Y falling (fJ) | -7.351 | -6.943 | 1.06 |
 | input capacitance, A rising (fF) | 2.638 | 2.152 | 1.23 |
 | input capacitance, A falling (fF) | 2.638 | 2.152 | 1.23 |
 | FO4 load (fF) | 10.552 | 8.608 | 1.23 |
-| FO4 delay, Y rising (ps) | 1183.440 | 149.213 | 7.93 |
-| FO4 delay, Y falling (ps) | 147.334 | 127.684 | 1.15 |
-| FO4 delay, mean (ps) | 665.387 | 138.448 | 4.81 |
-| leakage, A = 0 (nW) | 0.017183 | 0.014150 | 1.21 |
-| leakage, A = 1 (nW) | 0.018015 | 5.317300 | 0.00 |
-| leakage, worst state (nW) | 0.018015 | 5.317300 | 0.00 |
+| FO4 delay, Y rising (ps) | 1130.700 | 149.213 | 7.58 |
+| FO4 delay, Y falling (ps) | 147.324 | 127.684 | 1.15 |
+| FO4 delay, mean (ps) | 639.012 | 138.448 | 4.62 |
+| leakage, A = 0 (nW) | 0.017193 | 0.014150 | 1.22 |
+| leakage, A = 1 (nW) | 0.018025 | 5.317300 | 0.00 |
+| leakage, worst state (nW) | 0.018025 | 5.317300 | 0.00 |
 
 Leakage budget: csinv_p1's worst-state leakage at ss_125C_1v60 is 0.0180 nW beside the project's budget of 50 nW
 (`spec/lucil-project.toml`, `[leakage] budget_125c_nw_x1`, written for an x1 cell and applied to every cell): within the budget, so the standard-Vt pfet stays (no sky130_fd_pr__pfet_01v8_hvt).
@@ -411,25 +411,25 @@ Leakage budget: csinv_p1's worst-state leakage at ss_125C_1v60 is 0.0180 nW besi
 
 | figure | csinv_p7 | inv_x1 | csinv_p7 / inv_x1 |
 |---|---|---|---|
-| delay, Y rising (ps) | 222.704 | 111.936 | 1.99 |
-| delay, Y falling (ps) | 106.802 | 99.279 | 1.08 |
-| transition, Y rising (ps) | 680.015 | 99.916 | 6.81 |
-| transition, Y falling (ps) | 68.129 | 68.548 | 0.99 |
+| delay, Y rising (ps) | 212.887 | 111.936 | 1.90 |
+| delay, Y falling (ps) | 106.751 | 99.279 | 1.08 |
+| transition, Y rising (ps) | 622.455 | 99.916 | 6.23 |
+| transition, Y falling (ps) | 68.136 | 68.548 | 0.99 |
 | switching energy, Y rising (fJ) | 20.006 | 17.721 | 1.13 |
-| switching energy, Y falling (fJ) | -1.456 | -0.543 | 2.68 |
-| switching energy, one cycle (fJ) | 18.550 | 17.178 | 1.08 |
+| switching energy, Y falling (fJ) | -1.466 | -0.543 | 2.70 |
+| switching energy, one cycle (fJ) | 18.539 | 17.178 | 1.08 |
 | internal energy, Y rising (fJ) | 13.606 | 11.321 | 1.20 |
-| internal energy, Y falling (fJ) | -7.856 | -6.943 | 1.13 |
+| internal energy, Y falling (fJ) | -7.866 | -6.943 | 1.13 |
 | input capacitance, A rising (fF) | 3.224 | 2.152 | 1.50 |
 | input capacitance, A falling (fF) | 3.224 | 2.152 | 1.50 |
 | FO4 load (fF) | 12.895 | 8.608 | 1.50 |
-| FO4 delay, Y rising (ps) | 711.706 | 149.213 | 4.77 |
-| FO4 delay, Y falling (ps) | 169.865 | 127.684 | 1.33 |
-| FO4 delay, mean (ps) | 440.786 | 138.448 | 3.18 |
-| leakage, A = 0 (nW) | 0.014145 | 0.014150 | 1.00 |
-| leakage, A = 1 (nW) | 10.569500 | 5.317300 | 1.99 |
-| leakage, worst state (nW) | 10.569500 | 5.317300 | 1.99 |
+| FO4 delay, Y rising (ps) | 660.377 | 149.213 | 4.43 |
+| FO4 delay, Y falling (ps) | 169.817 | 127.684 | 1.33 |
+| FO4 delay, mean (ps) | 415.097 | 138.448 | 3.00 |
+| leakage, A = 0 (nW) | 0.014144 | 0.014150 | 1.00 |
+| leakage, A = 1 (nW) | 10.573000 | 5.317300 | 1.99 |
+| leakage, worst state (nW) | 10.573000 | 5.317300 | 1.99 |
 
-Leakage budget: csinv_p7's worst-state leakage at ss_125C_1v60 is 10.5695 nW beside the project's budget of 50 nW
+Leakage budget: csinv_p7's worst-state leakage at ss_125C_1v60 is 10.5730 nW beside the project's budget of 50 nW
 (`spec/lucil-project.toml`, `[leakage] budget_125c_nw_x1`, written for an x1 cell and applied to every cell): within the budget, so the standard-Vt pfet stays (no sky130_fd_pr__pfet_01v8_hvt).
 
