@@ -257,3 +257,35 @@ fn opensta_reads_the_liberty_and_links_the_header_and_both_stages() {
     }
     let _ = std::fs::remove_dir_all(&d);
 }
+
+/// The settling window: csinv_p1 fed at code 1, 1.5 ns into 40 fF at ss_125C_1v60 (the slowest
+/// point of its Liberty grid) does not settle within the 5 ns window of the other cells' decks,
+/// and the bench says so (an error, never a figure); with the starved decks' window it settles.
+#[test]
+fn a_settling_window_too_short_for_a_starved_stage_fails_loudly() {
+    use lucil_char::bench::{Bench, Dut, HeaderFeed, Point, SETTLE, SETTLE_STARVED};
+    let spec = lucil_char::spec::Spec::builtin().unwrap();
+    let corner = spec.corner(SS).unwrap();
+    let def = Registry::builtin().cell("csinv_p1").unwrap();
+    let pins = lucil_char::characterise::pins_of(def).unwrap();
+    let feed = HeaderFeed::at_stage_code(&net("header")).unwrap();
+    let duts = vec![Dut::load_fed(&net("csinv_p1"), "csinv_p1", pins.clone(), Some(feed)).unwrap()];
+    // no header, or a header for a cell that is no stage: refused
+    assert!(Dut::load_fed(&net("csinv_p1"), "csinv_p1", pins, None).is_err());
+    let points = vec![Point { dut: 0, slew_ns: 1.5, load_pf: 0.04, fo4_of: None }];
+    let d = run_dir("char-settle");
+    for (settle, ok) in [(SETTLE, false), (SETTLE_STARVED, true)] {
+        let mut b = Bench::new(corner, &duts, &points, &[], &spec);
+        assert_eq!(b.settle, SETTLE_STARVED, "a bench with a starved stage takes the starved window");
+        b.settle = settle;
+        let job = b.job(&d.join(format!("w{}", (settle * 1e9) as u32)), "settle case").unwrap();
+        let out = lucil_char::ngspice::run_one(&job).unwrap();
+        let r = b.figures(&out);
+        match (ok, r) {
+            (true, Ok(f)) => assert!(f[0].cell_rise > 1.0, "{:?}", f[0]),
+            (false, Err(e)) => assert!(format!("{e:#}").contains("did not settle"), "{e:#}"),
+            (ok, r) => panic!("window {settle}: expected {}, got {r:?}", if ok { "figures" } else { "an error" }),
+        }
+    }
+    let _ = std::fs::remove_dir_all(&d);
+}
