@@ -15,20 +15,16 @@ starved supply and the header's code in the Verilog, and timing, judged by `luci
 (`crates/block`); DRC and LVS of the merged GDS by the cells' sign-off gates `lucil drc both`
 and `lucil lvs` (`crates/signoff`).
 
-Every figure below comes from one run on 2026-12-17 (16:06 UTC) on branch h-block at bd140cb:
+Every figure below comes from one run on 2026-12-17 (18:13 UTC) on the integration branch of
+issue 7 at f600c42 (the stages' and the header's characterised Liberty in `views/lib`):
 
-    make JOBS=2 BLOCK_LIB_DIR=build/provisional_lib block-taps block-sta block-drc block-lvs
+    make JOBS=4 block-check
 
-from an empty `build/block` (the cells built into `build/cells` by the same make), 11.5 s of
-wall time. `BLOCK_LIB_DIR` named a provisional Liberty folder, not `views/lib`: the committed
-`views/lib` holds no cell for csinv_p1, csinv_p7 or header yet (their characterisation is
-another branch's), and `make block-sta` on it stops, as it must (see Timing). The provisional
-files are each corner's committed `views/lib` file with three cells added by a script in the
-build folder (neither committed): csinv_p1 and csinv_p7 with inv_x1's tables of that corner and
-an input pin `VSTARVE` with no arc, header with its three code inputs and an output `VSTARVE`
-with no function and no arc. The stages' delays in the timing below are therefore inv_x1's, not
-theirs. Place and route, the tap check, DRC and LVS do not read those tables (place and route
-reads the first corner's Liberty for the tie cells' functions).
+(`block-taps block-sta block-drc block-lvs`), from an empty `build/block`, the cells built into
+`build/cells` by an earlier make of the same tree; 8.1 s of wall time. The floorplan, the cells
+placed, the tap spacing, DRC and LVS below were first read off a run on branch h-block at bd140cb
+(16:06 UTC, with a provisional Liberty for the three new cells); this run gave the same
+verdicts, and its timing replaces that run's.
 
 ## Floorplan and cells
 | item | value |
@@ -109,25 +105,24 @@ nom, ss with max, ff with min), one SPEF each from `extract_parasitics` on the r
 each corner's Liberty is read with its RC corner's SPEF. `lucil block constraints` compared
 these with spec/lucil-spec.toml: equal.
 
-Liberty: each corner's provisional file (see the top of this report), in place of
-`views/lib/lucil_CORNER.lib`.
+Liberty: `views/lib/lucil_CORNER.lib`, the characterised views (the stages' arcs measured with
+the header at the stated code feeding `VSTARVE`; `make char-update`, 2026-12-17).
 
 | corner | RC | Liberty | setup slack (ns) | hold slack (ns) | limit violators |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | nom | `lucil_tt_027C_1v80.lib` (provisional) | 5.4803 | 4.2566 | 0 |
-| ss_125C_1v60 | max | `lucil_ss_125C_1v60.lib` (provisional) | 5.2736 | 4.3753 | 0 |
-| ff_n40C_1v95 | min | `lucil_ff_n40C_1v95.lib` (provisional) | not judged (hold corner) | 4.1856 | 0 |
+| tt_027C_1v80 | nom | `lucil_tt_027C_1v80.lib` | 4.8245 | 4.4380 | 0 |
+| ss_125C_1v60 | max | `lucil_ss_125C_1v60.lib` | 4.3163 | 4.6200 | 0 |
+| ff_n40C_1v95 | min | `lucil_ff_n40C_1v95.lib` | not judged (hold corner) | 4.3126 | 0 |
 
-Worst setup slack at ss_125C_1v60 (the path `a` to `y`), worst hold slack at ff_n40C_1v95 (the
-path `sa` to `sy`, through the four stages with inv_x1's tables: not a figure of the stages)
-(`lucil block sta`, PASS). These slacks stand for the flow only; the stages' own figures come
-with their characterised Liberty, and the block is to be rerun with it.
+Worst setup slack at ss_125C_1v60, on the path `sa` to `sy` through the four starved stages (the
+stages' rising outputs, through the unit branch at the stated code, are the slow edges); worst
+hold slack at ff_n40C_1v95, on the same path (`lucil block sta`, PASS). The worst transition is
+`s3/Y` rising (a csinv_p1 output): 0.4971 ns at tt_027C_1v80, 0.6720 ns at ss_125C_1v60 and
+0.3840 ns at ff_n40C_1v95, against the specification's max transition of 1.5 ns.
 
 OpenSTA reads every corner's Liberty and links every instance to a Liberty cell: `sta.tcl`
 links with `-no_black_boxes` and stops when the link fails (a cell that no Liberty holds;
-OpenSTA's error 1112 stops it when one corner's Liberty alone lacks a cell). Run on the
-committed `views/lib` of this branch, `make block-sta` stops so: "lucil_block_routed.v does not
-link: a cell of it is in no Liberty of views/lib" (header, csinv_p1, csinv_p7 not found).
+OpenSTA's error 1112 stops it when one corner's Liberty alone lacks a cell).
 `crates/block/tests/flow_inputs.rs::sta_stops_on_a_cell_without_liberty` plants a cell in no
 Liberty and one missing from the last corner's Liberty alone; both stop before any SPEF is read.
 
@@ -136,8 +131,9 @@ fillers), so that the tie cells and their nets are those of the SPEF; the output
 are constants and carry no timed path. The starved supply carries no timed path either: the
 header's `VSTARVE` has no arc from its code inputs, and the stages' `VSTARVE` has no arc to `Y`,
 so `report_checks -unconstrained` through `vstarve` shows the unconstrained path
-`h0/VSTARVE` to each stage's `VSTARVE` (run by hand on this run's netlist and the provisional
-tt Liberty, not a gate). The block has no sequential cell: its paths run from input port to
+`h0/VSTARVE` to each stage's `VSTARVE` (run by hand on the h-block run's netlist with a
+provisional tt Liberty, not a gate, and not rerun on this one; the characterised Liberty keeps
+the header's `VSTARVE` an output pin with no arc and the stages' an input pin with no arc). The block has no sequential cell: its paths run from input port to
 output port under the SDC's input and output delays, so hold here is the chain's least delay
 against those delays. The report kept as `tests/cases/block/sta_report.rpt` is from the earlier
 run on ca60c94 (the chain of twelve inv_x1), not from this one.
@@ -172,13 +168,7 @@ and one logic cell moved by 0.05 um (Magic DRC). That test places and routes wit
 `views/lib`, which OpenROAD reads only for the tie cells' functions: the new cells link from
 their LEF there.
 
-## Not yet run or not built
-- The block's STA has not run with the characterised Liberty of csinv_p1, csinv_p7 and header:
-  `views/lib` on this branch lacks them, and `make block-sta` on it fails (above). The run above
-  read provisional files (inv_x1's tables for the stages), so its slacks say nothing of the
-  stages. How the characterised Liberty writes the stages' `VSTARVE` matters to the link: the
-  Verilog connects it as a pin, so a Liberty that holds it as a `pg_pin`, or leaves it out,
-  would need the link checked again. The stages' real rise transitions at the stated code are
-  also to be read against the specification's max transition of 1.5 ns (in the limits section).
-- The header's and the stages' labs hold only their schematics so far (`labs/header`,
-  `labs/csinv_p1`, `labs/csinv_p7`).
+## Not run
+- `report_checks -unconstrained` through `vstarve` was not rerun on the characterised Liberty.
+- The placement's independence of the thread count (1, 2 and 8 threads) was last checked on
+  9facb3d, not on this block.
