@@ -15,7 +15,7 @@ starved supply and the header's code in the Verilog, and timing, judged by `luci
 (`crates/block`); DRC and LVS of the merged GDS by the cells' sign-off gates `lucil drc both`
 and `lucil lvs` (`crates/signoff`).
 
-Every figure below comes from one run on 2026-12-17 (18:13 UTC) on the integration branch of
+Every figure below comes from one run on 2026-12-17 (18:09 UTC) on the integration branch of
 issue 7 at f600c42 (the stages' and the header's characterised Liberty in `views/lib`):
 
     make JOBS=4 block-check
