@@ -167,7 +167,7 @@ fn swing_fails_a_garbled_or_missing_netlist_a_missing_header_and_a_cell_that_is_
 #[test]
 fn sim_takes_the_header_for_a_stage_only() {
     let d = run_dir("char-sim-header");
-    let model = root().join("views/verilog/csinv_p1.v");
+    let model = root().join("labs/csinv_p1/csinv_p1.v");
     let n = net("csinv_p1");
     let h = net("header");
     let (c, o) = lucil(&["char", "sim", "csinv_p1", s(&n), "--verilog", s(&model), "--run-dir", s(&d), "--corner", SS]);
