@@ -3,13 +3,26 @@
 //! `lucil lvs` as the block runs them) on an empty run folder and must fail.
 //! The tools are required here: a tool that cannot be started fails the test.
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 use lucil_testsupport::{repo_root as root, run_dir};
 
 
 fn empty_dir(tag: &str) -> PathBuf {
     run_dir(&format!("block-inputs-{tag}"))
+}
+
+/// flow/block/sta.tcl run by OpenSTA with every input folder (corners listing, Liberty, routed
+/// netlist and SPEF, output) the one folder `d`.
+fn sta_in(d: &Path) -> (bool, String) {
+    run(Command::new("sta")
+        .args(["-no_init", "-exit"])
+        .arg(root().join("flow/block/sta.tcl"))
+        .env("BLOCK_CORNERS", corner_listing(d))
+        .env("BLOCK_LIB_DIR", d)
+        .env("BLOCK_PNR", d)
+        .env("BLOCK_OUT", d)
+        .stdin(std::process::Stdio::null()))
 }
 
 fn run(cmd: &mut Command) -> (bool, String) {
@@ -38,14 +51,7 @@ fn corner_listing(dir: &std::path::Path) -> PathBuf {
 #[test]
 fn sta_stops_without_liberty() {
     let d = empty_dir("sta");
-    let (ok, out) = run(Command::new("sta")
-        .args(["-no_init", "-exit"])
-        .arg(root().join("flow/block/sta.tcl"))
-        .env("BLOCK_CORNERS", corner_listing(&d))
-        .env("BLOCK_LIB_DIR", &d)
-        .env("BLOCK_PNR", &d)
-        .env("BLOCK_OUT", &d)
-        .stdin(std::process::Stdio::null()));
+    let (ok, out) = sta_in(&d);
     assert!(!ok, "{out}");
     assert!(out.contains("Liberty") && out.contains("missing"), "{out}");
     assert!(!d.join("sta.rpt").exists());
@@ -60,14 +66,7 @@ fn sta_stops_without_the_ff_liberty() {
         let f = format!("lucil_{c}.lib");
         std::fs::copy(root().join("views/lib").join(&f), d.join(&f)).unwrap();
     }
-    let (ok, out) = run(Command::new("sta")
-        .args(["-no_init", "-exit"])
-        .arg(root().join("flow/block/sta.tcl"))
-        .env("BLOCK_CORNERS", corner_listing(&d))
-        .env("BLOCK_LIB_DIR", &d)
-        .env("BLOCK_PNR", &d)
-        .env("BLOCK_OUT", &d)
-        .stdin(std::process::Stdio::null()));
+    let (ok, out) = sta_in(&d);
     assert!(!ok, "{out}");
     assert!(out.contains("lucil_ff_n40C_1v95.lib missing"), "{out}");
     assert!(!d.join("sta.rpt").exists());
@@ -448,14 +447,7 @@ fn sta_stops_on_a_cell_without_liberty() {
             format!("module lucil_block (a, y);\n input a;\n output y;\n wire n1;\n inv_x1 u0 (.A(a), .Y(n1));\n {cell} u1 (.A(n1), .Y(y));\nendmodule\n"),
         )
         .unwrap();
-        let (ok, out) = run(Command::new("sta")
-            .args(["-no_init", "-exit"])
-            .arg(root().join("flow/block/sta.tcl"))
-            .env("BLOCK_CORNERS", corner_listing(&d))
-            .env("BLOCK_LIB_DIR", &d)
-            .env("BLOCK_PNR", &d)
-            .env("BLOCK_OUT", &d)
-            .stdin(std::process::Stdio::null()));
+        let (ok, out) = sta_in(&d);
         if want.is_empty() {
             // every corner holds both cells: the link passes and the script goes on to the
             // SPEF, which this folder lacks

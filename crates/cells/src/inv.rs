@@ -25,7 +25,8 @@ fn sizes(t: &Template, name: &str) -> Result<(i64, i64, i64)> {
     Ok((t.size(name, "wn")?, t.size(name, "wp")?, t.size(name, "l")?))
 }
 
-fn start(def: &CellDef, r: &RuleTable, t: &Template, sites: i64) -> Result<Cell> {
+/// A logic cell of the registry's row `def`, `sites` wide (the registry must agree), in the frame.
+pub(crate) fn start(def: &CellDef, r: &RuleTable, t: &Template, sites: i64) -> Result<Cell> {
     ensure!(sites == def.sites as i64, "{}: the drawing needs {sites} sites, the registry says {}", def.name, def.sites);
     let mut c = Cell::new(&def.name, sites * t.site_w, t.row_h);
     c.lef_class = LefClass::Core;
@@ -40,6 +41,11 @@ fn pins(c: &mut Cell, t: &Template, input: Option<(&str, Vec<Rect>)>, output: (&
         c.add_pin(n, PinDir::Input, PinUse::Signal, Layer::Li1, rects);
     }
     c.add_pin(output.0, PinDir::Output, PinUse::Signal, Layer::Li1, output.1);
+    bulk_pins(c, t);
+}
+
+/// The bulk pins: VPB on the nwell (upper half), VNB on the p-well (lower half).
+pub(crate) fn bulk_pins(c: &mut Cell, t: &Template) {
     let (w, h) = (c.width, c.height);
     c.add_pin("VPB", PinDir::Inout, PinUse::Power, Layer::Nwell, vec![Rect::new(0, t.well_y, w, h)]);
     c.add_pin("VNB", PinDir::Inout, PinUse::Ground, Layer::Pwell, vec![Rect::new(0, 0, w, t.well_y)]);

@@ -18,26 +18,11 @@
 //! that each finger's diffusion edge can move alone.
 
 use crate::parts::{contact_rows, contacts, li_apart, npc, poly_apart, poly_contact, track, Bands, DeviceRow, Side, Span};
-use crate::tap::{frame, Implants};
+use crate::inv::{bulk_pins, start};
 use crate::Template;
 use anyhow::{ensure, Result};
 use lucil_geom::spec::{CellDef, CellKind};
-use lucil_geom::{Cell, LefClass, Layer, PinDir, PinUse, Rect, RuleTable};
-
-fn start(def: &CellDef, r: &RuleTable, t: &Template, sites: i64) -> Result<Cell> {
-    ensure!(sites == def.sites as i64, "{}: the drawing needs {sites} sites, the registry says {}", def.name, def.sites);
-    let mut c = Cell::new(&def.name, sites * t.site_w, t.row_h);
-    c.lef_class = LefClass::Core;
-    c.port_order = def.ports.clone();
-    frame(&mut c, r, t, Implants::Logic, true);
-    Ok(c)
-}
-
-fn bulk_pins(c: &mut Cell, t: &Template) {
-    let (w, h) = (c.width, c.height);
-    c.add_pin("VPB", PinDir::Inout, PinUse::Power, Layer::Nwell, vec![Rect::new(0, t.well_y, w, h)]);
-    c.add_pin("VNB", PinDir::Inout, PinUse::Ground, Layer::Pwell, vec![Rect::new(0, 0, w, t.well_y)]);
-}
+use lucil_geom::{Cell, Layer, PinDir, PinUse, Rect, RuleTable};
 
 /// The current-starved stage: `fingers` pfet fingers (project key), one nfet finger.
 pub fn csinv(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {

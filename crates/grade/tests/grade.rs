@@ -45,15 +45,7 @@ fn reference(dir: &Path) -> (PathBuf, PathBuf) {
 }
 
 fn claimed(patch: &Path) -> BTreeMap<String, u32> {
-    let text = std::fs::read_to_string(patch).unwrap();
-    let line = text.lines().find(|l| l.starts_with("costs:")).expect("the patch states what it costs");
-    line["costs:".len()..]
-        .split_whitespace()
-        .map(|kv| {
-            let (k, v) = kv.split_once('=').unwrap();
-            (k.to_string(), v.parse().unwrap())
-        })
-        .collect()
+    lucil_testsupport::patch_costs(patch)
 }
 
 fn note<'a>(card: &'a Scorecard, id: &str) -> &'a str {

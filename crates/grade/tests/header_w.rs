@@ -52,14 +52,7 @@ fn claimed(patch: &Path) -> BTreeMap<String, u32> {
         "{}: the first line says it is a deliberate test bug or edit",
         patch.display()
     );
-    let line = text.lines().find(|l| l.starts_with("costs:")).expect("the patch states what it costs");
-    line["costs:".len()..]
-        .split_whitespace()
-        .map(|kv| {
-            let (k, v) = kv.split_once('=').unwrap();
-            (k.to_string(), v.parse().unwrap())
-        })
-        .collect()
+    lucil_testsupport::patch_costs(patch)
 }
 
 fn note<'a>(card: &'a Scorecard, id: &str) -> &'a str {

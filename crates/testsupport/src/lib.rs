@@ -101,3 +101,16 @@ pub fn rules_text_with(name: &str, value_um: f64) -> String {
     assert_eq!(hits, 1, "rule {name} appears {hits} times in the rule table");
     out.join("\n") + "\n"
 }
+
+/// The marks a grader patch states that it costs: its `costs: check=marks ...` line, as a map.
+pub fn patch_costs(patch: &Path) -> std::collections::BTreeMap<String, u32> {
+    let text = std::fs::read_to_string(patch).unwrap_or_else(|e| panic!("reading {}: {e}", patch.display()));
+    let line = text.lines().find(|l| l.starts_with("costs:")).expect("the patch states what it costs");
+    line["costs:".len()..]
+        .split_whitespace()
+        .map(|kv| {
+            let (k, v) = kv.split_once('=').expect("costs are check=marks");
+            (k.to_string(), v.parse().expect("marks are a whole number"))
+        })
+        .collect()
+}
