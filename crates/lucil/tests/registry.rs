@@ -181,6 +181,11 @@ fn the_make_fragment_follows_the_registry() {
     for c in &reg().cells {
         assert_eq!(line(&format!("PORTS_{}", c.name)), vec![c.ports.join(",").as_str()]);
     }
+    // the current-starved stages and the header that feeds them in the char gates
+    let kind = |k: lucil_geom::spec::CellKind| reg().cells.iter().filter(|c| c.kind == k).map(|c| c.name.as_str()).collect::<Vec<_>>();
+    assert_eq!(line("CELLS_STARVED"), kind(lucil_geom::spec::CellKind::Starved));
+    assert_eq!(line("CELL_HEADER"), kind(lucil_geom::spec::CellKind::Header));
+    assert_eq!(line("CELL_HEADER").len(), 1);
     // The corners: the lab corners and every corner of the specification for the Liberty views.
     let spec = lucil_geom::spec::Spec::builtin();
     let names = |v: Vec<&lucil_geom::spec::Corner>| v.iter().map(|c| c.name.clone()).collect::<Vec<_>>();
