@@ -407,7 +407,12 @@ fn the_rc_effect_report_agrees_with_an_independent_simulation() {
 /// stages' rows of reports/vs_kit.md.
 ///
 /// Tolerance as the inv_x1 test's: 2 % (floors 0.5 ps, 0.05 fJ, 0.01 fF); levels within 10 uV
-/// (both decks solve the same circuit at the operating point). What makes each slip visible: a
+/// (both decks solve the same circuit at the operating point). Leakage: 2 %, with a floor of
+/// ngspice's current resolution times the supply (its default abstol, 1 pA: 1.8e-3 nW at
+/// tt_027C_1v80). A stage with its input low draws about 1e-13 A through the header, below that
+/// resolution (csinv_p7 at tt_027C_1v80: 1.04e-4 nW in the Liberty, 0.97e-4 nW in the fixed deck,
+/// run here on 2026-12-17), so that state's leakage is held to the floor only and a factor of 2
+/// there is not visible; the other state's is, where it lies above the floor. What makes each slip visible: a
 /// starved stage's rising delay is several times its falling one (asserted), so a swapped edge
 /// shows; the header's code pins differ by a factor near 2 each (asserted), so a factor of 2 or
 /// two pins swapped show; the high and low levels lie a supply apart. VSTARVE's capacitance is the
@@ -454,6 +459,8 @@ fn the_starved_stages_and_the_header_agree_with_an_independent_simulation() {
     let vs = std::fs::read_to_string(root().join("reports/vs_kit.md")).expect("reports/vs_kit.md");
     // energy over a 20 ns window, the leakage of the state after the edge taken off, fJ
     let energy = |r: &Run, q: &str, leak: &str| (-r.g(q) * r.vdd - r.g(leak) * 20e-9) * 1e15;
+    // ngspice's default abstol (1 pA) times the supply, nW
+    let leak_floor = |r: &Run| 1e-12 * r.vdd * 1e9;
     for r in &runs {
         let c = r.corner.as_str();
         let lib = liberty::read(&root().join(format!("views/lib/lucil_{c}.lib"))).unwrap();
@@ -483,9 +490,9 @@ fn the_starved_stages_and_the_header_agree_with_an_independent_simulation() {
             close(&format!("{c} {cell} VSTARVE fall_capacitance"), v.num("fall_capacitance").unwrap() * 1e3, vf, 0.01);
             close(&format!("{c} {cell} VSTARVE capacitance"), v.num("capacitance").unwrap() * 1e3, (vr + vf) / 2.0, 0.01);
             let lk = |when: &str| cl.groups_named("leakage_power").find(|x| x.attr("when") == Some(when)).unwrap().num("value").unwrap();
-            close(&format!("{c} {cell} leakage A"), lk("A"), r.leak(&lk1), 1e-6);
-            close(&format!("{c} {cell} leakage !A"), lk("!A"), r.leak(&lk0), 1e-6);
-            close(&format!("{c} {cell} cell_leakage_power"), cl.num("cell_leakage_power").unwrap(), (r.leak(&lk0) + r.leak(&lk1)) / 2.0, 1e-6);
+            close(&format!("{c} {cell} leakage A"), lk("A"), r.leak(&lk1), leak_floor(r));
+            close(&format!("{c} {cell} leakage !A"), lk("!A"), r.leak(&lk0), leak_floor(r));
+            close(&format!("{c} {cell} cell_leakage_power"), cl.num("cell_leakage_power").unwrap(), (r.leak(&lk0) + r.leak(&lk1)) / 2.0, leak_floor(r));
             if !spec.grade_corners.contains(&r.corner) {
                 continue;
             }
@@ -529,9 +536,9 @@ fn the_starved_stages_and_the_header_agree_with_an_independent_simulation() {
             close(&w("internal energy falling"), num(&kr, "internal energy, Y falling (fJ)", 0), ef - half_cv2, 0.05);
             close(&w("cap rising"), num(&kr, "input capacitance, A rising (fF)", 0), -r.g(&format!("qar{k2}")) / r.vdd * 1e15, 0.01);
             close(&w("cap falling"), num(&kr, "input capacitance, A falling (fF)", 0), r.g(&format!("qaf{k2}")) / r.vdd * 1e15, 0.01);
-            close(&w("leakage A=0"), num(&kr, "leakage, A = 0 (nW)", 0), r.leak(&lk0), 1e-6);
-            close(&w("leakage A=1"), num(&kr, "leakage, A = 1 (nW)", 0), r.leak(&lk1), 1e-6);
-            close(&w("leakage worst"), num(&kr, "leakage, worst state (nW)", 0), r.leak(&lk0).max(r.leak(&lk1)), 1e-6);
+            close(&w("leakage A=0"), num(&kr, "leakage, A = 0 (nW)", 0), r.leak(&lk0), leak_floor(r));
+            close(&w("leakage A=1"), num(&kr, "leakage, A = 1 (nW)", 0), r.leak(&lk1), leak_floor(r));
+            close(&w("leakage worst"), num(&kr, "leakage, worst state (nW)", 0), r.leak(&lk0).max(r.leak(&lk1)), leak_floor(r));
             close(&w("FO4 load"), num(&kr, "FO4 load (fF)", 0), r.g(&format!("cl{p}4")) * 1e15, 0.01);
             close(&w("FO4 delay rising"), num(&kr, "FO4 delay, Y rising (ps)", 0), r.g(&format!("tplh{p}4")) * 1e12, 0.5);
             close(&w("FO4 delay falling"), num(&kr, "FO4 delay, Y falling (ps)", 0), r.g(&format!("tphl{p}4")) * 1e12, 0.5);
