@@ -110,7 +110,9 @@ pub fn magic_script(dir: &Path, name: &str) -> Result<PathBuf> {
 pub fn ngspice_batch(dir: &Path, deck: &str) -> Result<Command> {
     std::fs::write(dir.join(".spiceinit"), NGSPICE_INIT).with_context(|| format!("writing {}/.spiceinit", dir.display()))?;
     let mut c = Command::new("ngspice");
-    c.arg("-b").arg(deck).current_dir(dir).env("OMP_NUM_THREADS", "1");
+    // With one thread nothing waits at an OpenMP barrier; a passive wait policy keeps any thread
+    // that the runtime still starts from spinning on a shared core.
+    c.arg("-b").arg(deck).current_dir(dir).env("OMP_NUM_THREADS", "1").env("OMP_WAIT_POLICY", "passive");
     Ok(c)
 }
 
