@@ -192,7 +192,7 @@ fn strip_comments(t: &str) -> String {
 
 /// Read a model: module header, directions, one `assign` per output, specify paths.
 pub fn parse_model(text: &str) -> Result<Model> {
-    let m = parse_module(text)?;
+    let m = parse_module(text, true)?;
     if m.outputs.is_empty() || m.assigns.is_empty() {
         bail!("module {} has no output or no assign", m.module);
     }
@@ -204,7 +204,9 @@ pub fn parse_model(text: &str) -> Result<Model> {
 /// nothing else of the model is checked. Returns one line per finding; an error on a miss.
 pub fn check_ports_only(model_text_: &str, cell: &str) -> Result<Vec<String>> {
     let def = lucil_geom::spec::Registry::builtin().cell(cell)?;
-    let m = parse_module(model_text_)?;
+    // The body (wires, assigns) is the model's own: a hand-written model may use what the
+    // logic reader of the written models does not (the header's `? :`); it is not read.
+    let m = parse_module(model_text_, false)?;
     let mut miss = Vec::new();
     if m.module != cell {
         miss.push(format!("the module is {}, not {cell}", m.module));
@@ -230,8 +232,9 @@ pub fn check_ports_only(model_text_: &str, cell: &str) -> Result<Vec<String>> {
     Ok(vec![format!("{cell}: module ports {} in the registry's order; inputs {}; output {}; the rest inout (ports only: the cell has no function, no delay to check)", m.ports.join(" "), m.inputs.join(" "), m.outputs.join(" "))])
 }
 
-/// The module line, directions, assigns and specify paths of a model, as written.
-fn parse_module(text: &str) -> Result<Model> {
+/// The module line, directions, assigns and specify paths of a model, as written; with
+/// `assigns` false, the assigns are left unread (none is returned).
+fn parse_module(text: &str, assigns: bool) -> Result<Model> {
     let t = strip_comments(text);
     let start = t.find("module ").ok_or_else(|| anyhow!("no module"))?;
     let rest = &t[start + 7..];
@@ -259,6 +262,7 @@ fn parse_module(text: &str) -> Result<Model> {
                     }
                 }
             }
+            "assign" if !assigns => {}
             "assign" => {
                 let body = l["assign".len()..].trim().trim_end_matches(';');
                 let (lhs, rhs) = body.split_once('=').ok_or_else(|| anyhow!("assign without '=': {l}"))?;
@@ -344,6 +348,13 @@ mod tests {
     use super::*;
 
     const HEADER_V: &str = "module header (C0_B, C1_B, C2_B, VSTARVE, VPWR, VGND, VPB, VNB);\n    input C0_B, C1_B, C2_B;\n    output VSTARVE;\n    inout VPWR;\n    inout VGND;\n    inout VPB;\n    inout VNB;\nendmodule\n";
+
+    #[test]
+    fn the_labs_header_model_is_read_by_its_ports() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../labs/header/header.v")).unwrap();
+        assert!(check_ports_only(&text, "header").is_ok());
+        assert!(check_ports_only(&text.replace("input C2_B;", "inout C2_B;"), "header").is_err());
+    }
 
     #[test]
     fn the_headers_model_is_checked_by_its_ports_only() {
