@@ -46,9 +46,16 @@ cells: $(CELLS_DIR)/cells.txt
 
 -include flow/*.mk
 
-# The main job: build every cell and grade each lab's reference, printing its scorecard.
+# The main job: build every cell and grade each lab's reference, printing its scorecard. The
+# labs are graded at once, $(JOBS) at a time (each grading runs its tools one after another, in
+# a run folder of its own), each scorecard printed whole (-O); any lab below full marks fails it.
+GRADE_LABS := $(addprefix grade-,$(CELLS_LAB))
+.PHONY: $(GRADE_LABS)
 all: cells
-	@for c in $(CELLS_LAB); do $(LUCIL) grade $$c $(CELLS_DIR)/$$c.gds || exit 1; done
+	@$(MAKE) --no-print-directory -o $(LUCIL) -o $(BUILD)/cells.mk -o $(CELLS_DIR)/cells.txt -j$(JOBS) -O $(GRADE_LABS)
+
+$(GRADE_LABS): grade-%: cells
+	@$(LUCIL) grade $* $(CELLS_DIR)/$*.gds
 
 # The stages of `make test`, each a list of make targets, timed by flow/stage.sh. The gate
 # stages are independent: they run at once (make -j$(JOBS)), as do the targets inside each;
