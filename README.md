@@ -22,7 +22,7 @@ printing the wall time of each stage.
 | path | what |
 |---|---|
 | `crates/geom` | SKY130 layers with the kit's names and GDS numbers, the text rule table, rectangles and polygons, GDS (gds21), Magic `.mag` (written here) and LEF (lef21); the one reader of `spec/` (`spec`), of SPICE netlists (`spice`) and of LEF (`lef`) |
-| `crates/cells` | the row template, the parts the logic cells are drawn from (`parts.rs`: the row's bands, device rows of contact columns and gates, contact stacks, rail straps, poly contacts and npc, pin tracks), the generators (`tap`, `fill`, `inv`, `buf`, `tie`) that the cell registry names, test arrays, the LEF view and its pin check |
+| `crates/cells` | the row template, the parts the logic cells are drawn from (`parts.rs`: the row's bands, device rows of contact columns and gates, contact stacks, rail straps, poly contacts and npc, pin tracks), the generators (`tap`, `fill`, `inv`, `buf`, `tie`, `csinv`, `header`) that the cell registry names, test arrays, the LEF view and its pin check |
 | `crates/signoff` | Magic and KLayout DRC, Magic extraction, netgen LVS |
 | `crates/char` | ngspice benches on extracted netlists, Liberty, Verilog models, the comparison with the kit |
 | `crates/block` | checks on the OpenROAD block (timing, tap spacing, SDC against the specification) |
@@ -62,6 +62,8 @@ disagrees.
 | `buf_x2` | 5 | one device row D1 gA S g X g S: a one-finger first stage driving a two-finger second stage through a poly contact beside its first gate; A's contact left of D1, reached by a poly arm under D1's li1 |
 | `tiehi`, `tielo` | 3 | a pfet (left) and an nfet (right) whose gates are each other's drains; the output is a drain, never a rail (HI the pfet's, LO the nfet's) |
 | `fill1`, `fill2`, `fill4` | 1, 2, 4 | rails, nwell and the logic cells' implants, so that all three run on unbroken |
+| `header` | 13 | the first document's digitally controlled header (Section III-A, Fig. 10): seven pfet fingers W 0.42 / L 0.45 from VPWR to the output VSTARVE, in branches of 1, 2 and 4 fingers whose gates are the code pins C0_B, C1_B, C2_B (active low: `[header]` of `spec/lucil-project.toml`); the columns between gates are poly.7 + poly.4 wide so that any finger's W can move alone; no nfet |
+| `csinv_p1`, `csinv_p7` | 3, 3 | the current-starved stages (Section III-A, Fig. 9; Section II-D): one nfet as inv_x1's, the pfets' sources on the starved supply VSTARVE (the header's output), their body VPB; csinv_p1 one pfet W 0.48 / L 0.35, csinv_p7 two fingers W 0.72 / L 0.15 (W/L seven times), the second gate over the p diffusion only; VPWR reaches no device of the stage |
 
 The nfet W of 0.48 um is the most the row takes beside a poly contact (licon.14 above the n
 diffusion, licon.9 below the psdm edge, in a 2.38 um row); drive grows by fingers. Every npc
