@@ -128,12 +128,7 @@ pub struct HeaderFeed {
 
 /// The header cell of the registry (the one cell of kind `header`).
 pub fn header_def() -> Result<&'static lucil_geom::spec::CellDef> {
-    let reg = lucil_geom::spec::Registry::builtin();
-    let h: Vec<&lucil_geom::spec::CellDef> = reg.cells.iter().filter(|c| c.kind == lucil_geom::spec::CellKind::Header).collect();
-    match h.as_slice() {
-        [one] => Ok(one),
-        _ => bail!("spec/lucil-cells.toml holds {} header cells, not one", h.len()),
-    }
+    lucil_geom::spec::Registry::builtin().header()
 }
 
 impl HeaderFeed {
@@ -679,9 +674,7 @@ impl<'a> Bench<'a> {
                 }
             }
         }
-        writeln!(d, "echo \"LUCIL end\"")?;
-        writeln!(d, ".endc")?;
-        writeln!(d, ".end")?;
+        d.push_str(crate::ngspice::deck_end());
         Ok(d)
     }
 

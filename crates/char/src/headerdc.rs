@@ -72,11 +72,7 @@ impl Conditions {
 
 /// The registry's one cell of kind header.
 pub fn header_cell(reg: &Registry) -> Result<&CellDef> {
-    let h: Vec<&CellDef> = reg.cells.iter().filter(|c| c.kind == CellKind::Header).collect();
-    match h.as_slice() {
-        [one] => Ok(one),
-        _ => bail!("spec/lucil-cells.toml holds {} cells of kind header, not one", h.len()),
-    }
+    reg.header()
 }
 
 /// The header under test: its registry row and its extracted subcircuit.
@@ -168,12 +164,9 @@ pub fn deck(cond: &Conditions, corner: &Corner, dut: &HeaderDut) -> Result<Strin
     writeln!(d, "op")?;
     for code in 0..cond.codes() {
         // the current out of VSTARVE flows into the holding source's + node
-        writeln!(d, "let i{code} = i(vo_{code})")?;
-        writeln!(d, "echo \"LUCIL i{code} $&i{code}\"")?;
+        d.push_str(&ngspice::let_and_echo(&format!("i{code}"), &format!("i(vo_{code})")));
     }
-    writeln!(d, "echo \"LUCIL end\"")?;
-    writeln!(d, ".endc")?;
-    writeln!(d, ".end")?;
+    d.push_str(ngspice::deck_end());
     Ok(d)
 }
 

@@ -767,12 +767,9 @@ mod tests {
         Table { index_1: vec![0.01, 0.05], index_2: vec![0.001, 0.003], values: vec![vec![v, v + 0.01], vec![v + 0.02, v + 0.04]] }
     }
 
-    fn lib(delay: f64, energy: f64) -> String {
-        let spec = Spec::builtin().unwrap();
-        let mut ls = spec.liberty.clone();
-        ls.input_transition = vec![0.01, 0.05];
-        ls.output_load = vec![0.001, 0.003];
-        let cell = LogicCell {
+    /// inv_x1 as a test library holds it, with a rising delay and a rising energy of its own.
+    fn inv_cell(delay: f64, energy: f64) -> LogicCell {
+        LogicCell {
             name: "inv_x1".into(),
             footprint: "lucil_inv".into(),
             area: 3.2844,
@@ -793,19 +790,36 @@ mod tests {
             rise_power: t(energy),
             fall_power: t(-0.009),
             starved: None,
-        };
+        }
+    }
+
+    /// The text of a tt library of these cells on the tests' 2 x 2 grid.
+    fn library(logic: Vec<LogicCell>, ties: Vec<TieCell>, headers: Vec<HeaderCell>, physical: Vec<PhysicalCell>) -> String {
+        let spec = Spec::builtin().unwrap();
+        let mut ls = spec.liberty.clone();
+        ls.input_transition = vec![0.01, 0.05];
+        ls.output_load = vec![0.001, 0.003];
         Library {
             name: "lucil_tt_027C_1v80".into(),
             corner: spec.corner("tt_027C_1v80").unwrap().clone(),
             spec: ls,
             default_max_transition: 1.5,
-            logic: vec![cell],
-            ties: vec![TieCell { name: "tiecase".into(), footprint: "lucil_tiecase".into(), area: 2.1896, output: "HI".into(), function: "1".into(), leakage: 0.0123 }],
-            headers: vec![],
-            physical: vec![PhysicalCell { name: "tap".into(), footprint: "lucil_tap".into(), area: 1.0948 }],
+            logic,
+            ties,
+            headers,
+            physical,
         }
         .to_text()
         .unwrap()
+    }
+
+    fn lib(delay: f64, energy: f64) -> String {
+        library(
+            vec![inv_cell(delay, energy)],
+            vec![TieCell { name: "tiecase".into(), footprint: "lucil_tiecase".into(), area: 2.1896, output: "HI".into(), function: "1".into(), leakage: 0.0123 }],
+            vec![],
+            vec![PhysicalCell { name: "tap".into(), footprint: "lucil_tap".into(), area: 1.0948 }],
+        )
     }
 
     fn cmp(committed: &str, regen: &str) -> Verdict {
@@ -953,31 +967,17 @@ mod tests {
     /// A library with a starved stage (its VSTARVE pin) and the header, as `lucil liberty`
     /// writes them.
     fn starved_lib(vs_cap: f64, c2_cap: f64) -> String {
-        let spec = Spec::builtin().unwrap();
-        let mut ls = spec.liberty.clone();
-        ls.input_transition = vec![0.01, 0.05];
-        ls.output_load = vec![0.001, 0.003];
         let stage = LogicCell {
             name: "csinv_p1".into(),
             footprint: "lucil_csinv".into(),
-            area: 3.2844,
-            input: "A".into(),
-            output: "Y".into(),
-            function: "(!A)".into(),
-            negative_unate: true,
             cap_rise: 0.0019,
             cap_fall: 0.0019,
-            max_transition: 1.5,
-            max_capacitance: 0.04,
             leak_low: 0.01,
             leak_high: 0.02,
-            cell_rise: t(0.3),
-            cell_fall: t(0.03),
             rise_transition: t(0.5),
-            fall_transition: t(0.05),
-            rise_power: t(0.001),
             fall_power: t(-0.001),
             starved: Some(PinCap { name: "VSTARVE".into(), cap_rise: vs_cap, cap_fall: vs_cap * 1.01 }),
+            ..inv_cell(0.3, 0.001)
         };
         let header = HeaderCell {
             name: "header".into(),
@@ -990,18 +990,7 @@ mod tests {
             ],
             output: "VSTARVE".into(),
         };
-        Library {
-            name: "lucil_tt_027C_1v80".into(),
-            corner: spec.corner("tt_027C_1v80").unwrap().clone(),
-            spec: ls,
-            default_max_transition: 1.5,
-            logic: vec![stage],
-            ties: vec![],
-            headers: vec![header],
-            physical: vec![],
-        }
-        .to_text()
-        .unwrap()
+        library(vec![stage], vec![], vec![header], vec![])
     }
 
     #[test]

@@ -124,6 +124,17 @@ pub fn control_head() -> &'static str {
     "set num_threads=1\nset noaskquit\n"
 }
 
+/// The end of a deck's control section: the `LUCIL end` line that [`parse_output`] requires,
+/// `.endc` and `.end`.
+pub fn deck_end() -> &'static str {
+    "echo \"LUCIL end\"\n.endc\n.end\n"
+}
+
+/// A control-section figure: `let NAME = EXPR` and its `LUCIL NAME value` line.
+pub fn let_and_echo(name: &str, expr: &str) -> String {
+    format!("let {name} = {expr}\necho \"LUCIL {name} $&{name}\"\n")
+}
+
 /// A fresh run folder under `base`: `base/NAME` made empty.
 pub fn fresh_dir(base: &Path, name: &str) -> Result<PathBuf> {
     let d = base.join(name);
@@ -148,6 +159,8 @@ mod tests {
         assert_eq!(o.errors.len(), 1);
         let o = parse_output("LUCIL d1 3.5E-11\n");
         assert!(!o.finished);
+        assert_eq!(let_and_echo("d2", "v(y)"), "let d2 = v(y)\necho \"LUCIL d2 $&d2\"\n");
+        assert_eq!(deck_end(), "echo \"LUCIL end\"\n.endc\n.end\n");
         let o = parse_output("LUCIL d1 nan\nLUCIL end\n");
         assert!(o.get("d1").is_err());
     }

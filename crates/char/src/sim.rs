@@ -242,9 +242,7 @@ pub fn deck(spec: &Spec, corner: &Corner, cell: &Cell, steps: &[Step]) -> Result
             }
         }
     }
-    writeln!(d, "echo \"LUCIL end\"")?;
-    writeln!(d, ".endc")?;
-    writeln!(d, ".end")?;
+    d.push_str(ngspice::deck_end());
     Ok(d)
 }
 

@@ -71,12 +71,9 @@ pub fn deck(corner: &Corner, cell: &str, sub: &lucil_geom::spice::Subckt, input:
     // levels near the supply as their drop below it (echo prints six digits: a level of 1.79999
     // and the supply would read alike)
     for (name, expr) in [("drop_high", "v(vdd) - v(y_lo)"), ("drop_vstarve_high", "v(vdd) - v(vs_lo)"), ("low", "v(y_hi)"), ("drop_vstarve_low", "v(vdd) - v(vs_hi)")] {
-        writeln!(d, "let {name} = {expr}")?;
-        writeln!(d, "echo \"LUCIL {name} $&{name}\"")?;
+        d.push_str(&ngspice::let_and_echo(name, expr));
     }
-    writeln!(d, "echo \"LUCIL end\"")?;
-    writeln!(d, ".endc")?;
-    writeln!(d, ".end")?;
+    d.push_str(ngspice::deck_end());
     Ok(d)
 }
 

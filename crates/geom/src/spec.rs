@@ -597,10 +597,7 @@ impl Registry {
                     }
                 }
                 CellKind::Starved => {
-                    let header: Vec<&CellDef> = r.cells.iter().filter(|h| h.kind == CellKind::Header).collect();
-                    let [h] = header.as_slice() else {
-                        bail!("lucil-cells.toml: {}: a starved cell needs one header cell in the registry, not {}", c.name, header.len());
-                    };
+                    let h = r.header().with_context(|| format!("lucil-cells.toml: {}: a starved cell is fed by the header", c.name))?;
                     let s = h.outputs.first().map(String::as_str).unwrap_or("");
                     let mut sup = vec![s];
                     sup.extend(SUPPLIES);
@@ -683,6 +680,15 @@ impl Registry {
     /// The cells that go through gate `g`, in the registry's order.
     pub fn with(&self, g: Gate) -> Vec<&CellDef> {
         self.cells.iter().filter(|c| c.has(g)).collect()
+    }
+
+    /// The cell of kind header (exactly one).
+    pub fn header(&self) -> Result<&CellDef> {
+        let h: Vec<&CellDef> = self.cells.iter().filter(|c| c.kind == CellKind::Header).collect();
+        match h.as_slice() {
+            [one] => Ok(one),
+            _ => bail!("spec/lucil-cells.toml holds {} cells of kind header, not one", h.len()),
+        }
     }
 
     /// The cell of class welltap (exactly one).
