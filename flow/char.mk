@@ -19,7 +19,7 @@
 #                 $(CHAR)/liberty/lib, compare each figure with views/lib (1 % or 0.5 ps), check
 #                 each Liberty cell's Verilog model (its delays, or a tie cell's constant) against
 #                 views/lib at every corner (the header, with no function, has a hand-written model:
-#                 its ports only, or a printed skip while its lab has none), and check that a copy with a Liberty delay halved is
+#                 its ports only; a missing model fails), and check that a copy with a Liberty delay halved is
 #                 caught
 #   make resim    tests/cases/char/CELL_resim_*.sp of each cell of CELLS_RESIM against views/lib
 #                 (5 % or 2 ps); each such cell has a deck at every corner of CORNERS_LIBERTY

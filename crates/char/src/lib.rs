@@ -251,8 +251,7 @@ fn cli_libcheck(args: &[String]) -> Result<i32> {
             libs.push((c, g));
         }
         // A cell with no function (the header): `lucil verilog` writes no model of it; its model
-        // is hand-written in its lab. Its ports alone are checked when the model is in the tree;
-        // without it the check is skipped, and the reason printed.
+        // is hand-written in its lab. Its ports alone are checked; a missing model fails.
         let nofn = libs.iter().map(|(c, g)| verilog::has_no_function(g, cell).with_context(|| format!("corner {c}"))).collect::<Result<Vec<_>>>()?;
         if nofn.iter().any(|x| *x) {
             if !nofn.iter().all(|x| *x) {
@@ -260,8 +259,8 @@ fn cli_libcheck(args: &[String]) -> Result<i32> {
                 return Ok(1);
             }
             if !Path::new(v).is_file() {
-                println!("libcheck verilog: SKIP {cell}: its output has no function in the Liberty files, so `lucil verilog` writes no model of it and no delay is there to check; its hand-written model {v} is not in the tree, so not even its ports are checked");
-                return Ok(0);
+                println!("libcheck verilog: FAIL {cell}: its output has no function in the Liberty files, so its model is hand-written, and {v} is missing: its ports cannot be checked");
+                return Ok(1);
             }
             let text = std::fs::read_to_string(v).with_context(|| format!("reading {v}"))?;
             return match verilog::check_ports_only(&text, cell) {

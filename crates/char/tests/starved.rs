@@ -289,3 +289,28 @@ fn a_settling_window_too_short_for_a_starved_stage_fails_loudly() {
     }
     let _ = std::fs::remove_dir_all(&d);
 }
+
+/// The header's hand-written model against the committed Liberty: its ports pass; a missing
+/// model fails (never a skip), and so does one with a code pin's direction changed.
+#[test]
+fn the_headers_model_is_checked_by_its_ports_and_a_missing_one_fails() {
+    let d = run_dir("char-libcheck-header");
+    let libs: Vec<PathBuf> = lucil_geom::spec::Spec::builtin().liberty_corners().iter().map(|c| root().join(format!("views/lib/lucil_{}.lib", c.name))).collect();
+    let check = |model: &Path| {
+        let mut a = vec!["libcheck", "--verilog", s(model), "--cell", "header"];
+        a.extend(libs.iter().map(|p| s(p)));
+        lucil(&a)
+    };
+    let model = root().join("labs/header/header.v");
+    let (c, o) = check(&model);
+    assert_eq!(c, 0, "{o}");
+    assert!(o.contains("ports only"), "{o}");
+    let (c, o) = check(&d.join("missing.v"));
+    assert_eq!(c, 1, "{o}");
+    assert!(o.contains("FAIL") && o.contains("missing"), "{o}");
+    let bad = d.join("header.v");
+    std::fs::write(&bad, std::fs::read_to_string(&model).unwrap().replace("input C2_B;", "inout C2_B;")).unwrap();
+    let (c, o) = check(&bad);
+    assert_ne!(c, 0, "{o}");
+    let _ = std::fs::remove_dir_all(&d);
+}
