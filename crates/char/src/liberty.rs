@@ -348,7 +348,7 @@ pub struct PinCap {
 
 /// The header (no logic): area, its code pins (inputs, capacitance measured), its output (the
 /// starved supply: no function, no arc), its power pins, and `dont_use : true` so that synthesis
-/// never picks it (it is placed by hand, tied at its code, beside the stages it feeds).
+/// never picks it (the block's Verilog instantiates it, tied at its code, beside the stages it feeds).
 #[derive(Clone, Debug, PartialEq)]
 pub struct HeaderCell {
     pub name: String,

@@ -131,7 +131,7 @@ fillers), so that the tie cells and their nets are those of the SPEF; the output
 are constants and carry no timed path. The starved supply carries no timed path either: the
 header's `VSTARVE` has no arc from its code inputs, and the stages' `VSTARVE` has no arc to `Y`,
 so `report_checks -unconstrained` through `vstarve` shows the unconstrained path
-`h0/VSTARVE` to each stage's `VSTARVE` (run by hand on the h-block run's netlist with a
+`h0/VSTARVE` to each stage's `VSTARVE` (run once outside the gates, on the h-block run's netlist with a
 provisional tt Liberty, not a gate, and not rerun on this one; the characterised Liberty keeps
 the header's `VSTARVE` an output pin with no arc and the stages' an input pin with no arc). The block has no sequential cell: its paths run from input port to
 output port under the SDC's input and output delays, so hold here is the chain's least delay

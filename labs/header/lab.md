@@ -77,7 +77,7 @@ bit is x or z. A digital simulator carries no current, so the model cannot say h
 each code gives, where VSTARVE settles under a stage's load, or how the code slows the stages:
 those are the DC test's (below) and the analogue simulations'. The header is no logic gate for
 synthesis: Lucil's Liberty views mark it `dont_use`, so that synthesis never picks it; the block
-places it by hand, beside the stages it feeds.
+instantiates it in its Verilog, beside the stages it feeds.
 
 ## How it is graded
 `lucil grade header YOUR_FILE` (a GDS whose top cell is `header`, or a Magic `.mag`) places your
