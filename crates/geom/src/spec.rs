@@ -805,6 +805,48 @@ mod tests {
     }
 
     /// `[header_dc]`: each value just inside and just past its bounds, a missing and an unknown key.
+    /// The registry's kinds and `beside`: the committed file parses; each rule broken once, in a
+    /// copy, is refused.
+    #[test]
+    fn starved_and_header_rows_are_checked() {
+        let r = Registry::parse(CELLS_TOML).unwrap();
+        assert_eq!(r.header().unwrap().name, "header");
+        assert_eq!(r.cell("csinv_p1").unwrap().starved_pin(), Some("VSTARVE"));
+        assert_eq!(r.cell("inv_x1").unwrap().starved_pin(), None);
+        let p1_ports = "ports = [\"A\", \"Y\", \"VSTARVE\", \"VPWR\", \"VGND\", \"VPB\", \"VNB\"]";
+        let hdr_gates = "gates = [\"drc\", \"lvs\", \"liberty\", \"kit_xor\", \"block\", \"lab\", \"header_dc\"]";
+        assert!(CELLS_TOML.contains(p1_ports) && CELLS_TOML.contains(hdr_gates) && CELLS_TOML.contains("kind = \"header\""));
+        for (what, bad) in [
+            ("a stage without its starved pin", CELLS_TOML.replacen(p1_ports, "ports = [\"A\", \"Y\", \"VPWR\", \"VGND\", \"VPB\", \"VNB\"]", 1)),
+            ("a stage with its starved pin out of place", CELLS_TOML.replacen(p1_ports, "ports = [\"A\", \"Y\", \"VPWR\", \"VGND\", \"VPB\", \"VNB\", \"VSTARVE\"]", 1)),
+            ("no header for the stages", CELLS_TOML.replacen("kind = \"header\"", "kind = \"plain\"", 1)),
+            ("a header with a simulation gate", CELLS_TOML.replacen(hdr_gates, "gates = [\"drc\", \"lvs\", \"sim\", \"header_dc\"]", 1)),
+            ("the DC test on a stage", CELLS_TOML.replacen("gates = [\"drc\", \"lvs\", \"sim\", \"liberty\", \"resim\", \"vs_kit\", \"kit_xor\", \"block\", \"lab\"]\nbeside", "gates = [\"drc\", \"lvs\", \"sim\", \"header_dc\", \"vs_kit\"]\nbeside", 1)),
+            ("vs_kit with neither kit nor beside", CELLS_TOML.replacen("beside = \"inv_x1\"\n", "", 1)),
+            ("beside a cell outside the kit comparison", CELLS_TOML.replacen("beside = \"inv_x1\"", "beside = \"fill9\"", 1)),
+            ("beside on a cell with a kit counterpart", CELLS_TOML.replacen("kit = \"\"\ngates = [\"drc\", \"lvs\", \"sim\"", "kit = \"sky130_fd_sc_hd__inv_1\"\ngates = [\"drc\", \"lvs\", \"sim\"", 1)),
+        ] {
+            assert_ne!(bad, CELLS_TOML, "{what}: the copy is unchanged");
+            assert!(Registry::parse(&bad).is_err(), "{what}");
+        }
+    }
+
+    /// `[header]`: the stated code lies in 1 ..= 2^bits - 1 (just inside passes, just past on
+    /// each side fails), and the code's levels follow the bits' sense.
+    #[test]
+    fn header_code_is_bounded_and_its_levels_follow_the_sense() {
+        let with = |code: &str, bits: &str| PROJECT_TOML.replacen("stage_code = 1", code, 1).replacen("bits = 3", bits, 1);
+        assert!(Project::parse(&with("stage_code = 7", "bits = 3")).is_ok());
+        for (code, bits) in [("stage_code = 0", "bits = 3"), ("stage_code = 8", "bits = 3"), ("stage_code = 1", "bits = 0"), ("stage_code = 1", "bits = 9")] {
+            assert!(Project::parse(&with(code, bits)).is_err(), "{code} {bits}");
+        }
+        let h = Project::parse(PROJECT_TOML).unwrap().header;
+        assert_eq!(h.bit_levels(1), [false, true, true]);
+        assert_eq!(h.bit_levels(6), [true, false, false]);
+        let high = HeaderChoice { active_low: false, ..h };
+        assert_eq!(high.bit_levels(1), [true, false, false]);
+    }
+
     #[test]
     fn header_dc_conditions_are_read_and_bounded() {
         let p = Project::parse(PROJECT_TOML).unwrap();
