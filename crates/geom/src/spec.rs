@@ -550,6 +550,11 @@ pub enum CellKind {
     /// The header: pfet branches from VPWR to its one output (the starved supply), each switched
     /// by one code bit (its inputs, the least significant first). No Liberty function.
     Header,
+    /// A level-sensitive D latch: its output's function is the latch's state `IQ`; `enable`
+    /// names the Liberty enable expression (the gate pin, inverted for a latch transparent while
+    /// its gate is low) and `clear`, when given, the Liberty clear expression (an active-low
+    /// reset pin, inverted).
+    Latch,
 }
 
 /// One row of the registry.
@@ -580,6 +585,13 @@ pub struct CellDef {
     /// the kit comparison, at the same bench and load (empty otherwise).
     #[serde(default)]
     pub beside: String,
+    /// A latch's Liberty enable expression (`GATE`, or `!GATE_N` for a latch transparent while
+    /// its gate is low); empty for every other kind.
+    #[serde(default)]
+    pub enable: String,
+    /// A latch's Liberty clear expression (`!RESET_B`), when it has a reset; empty otherwise.
+    #[serde(default)]
+    pub clear: String,
 }
 
 impl CellDef {
@@ -650,6 +662,7 @@ impl Registry {
                         bail!("lucil-cells.toml: {}: a starved cell is a logic cell", c.name);
                     }
                 }
+                CellKind::Latch => {}
                 CellKind::Header => {
                     if !ok(&SUPPLIES) || logic || c.outputs.len() != 1 || c.inputs.is_empty() {
                         bail!("lucil-cells.toml: {}: a header has code inputs, one output, no function, then {:?}", c.name, SUPPLIES);
@@ -660,6 +673,17 @@ impl Registry {
                         }
                     }
                 }
+            }
+            if c.kind == CellKind::Latch {
+                if !ok(&SUPPLIES) || c.function != "IQ" || c.outputs.len() != 1 || c.enable.is_empty() {
+                    bail!("lucil-cells.toml: {}: a latch has its inputs, one output of function \"IQ\", an enable expression, then {:?}", c.name, SUPPLIES);
+                }
+                let pin = |e: &str| e.trim_start_matches('!').to_string();
+                if !c.inputs.contains(&pin(&c.enable)) || (!c.clear.is_empty() && !c.inputs.contains(&pin(&c.clear))) {
+                    bail!("lucil-cells.toml: {}: enable {:?} and clear {:?} name an input pin each (an optional leading !)", c.name, c.enable, c.clear);
+                }
+            } else if !c.enable.is_empty() || !c.clear.is_empty() {
+                bail!("lucil-cells.toml: {}: enable and clear are for a latch", c.name);
             }
             if c.has(Gate::HeaderDc) && c.kind != CellKind::Header {
                 bail!("lucil-cells.toml: {}: gate header_dc is for the header", c.name);
@@ -735,6 +759,7 @@ impl Registry {
         let kind = |k: CellKind| self.cells.iter().filter(|c| c.kind == k).map(|c| c.name.as_str()).collect();
         out.push(("CELLS_STARVED".to_string(), kind(CellKind::Starved)));
         out.push(("CELL_HEADER".to_string(), kind(CellKind::Header)));
+        out.push(("CELLS_LATCH".to_string(), kind(CellKind::Latch)));
         out
     }
 
