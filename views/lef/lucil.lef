@@ -746,5 +746,188 @@ MACRO csinv_p7
             RECT 0.175 0 0.345 0.585 ;
     END
 END csinv_p7
+MACRO dlat_p
+    CLASS CORE  ;
+    FOREIGN dlat_p 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.52 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE lucil7t ;
+    PIN D
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.995 0.37 1.165 1.16 ;
+        END
+    END D
+    PIN GATE
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.515 0.83 0.685 1.5 ;
+                RECT 0.515 1.33 1.645 1.5 ;
+                RECT 1.475 0.83 1.645 1.625 ;
+                RECT 2.675 0.83 2.845 1.625 ;
+        END
+    END GATE
+    PIN Q
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 4.91 0.255 5.08 2.125 ;
+        END
+    END Q
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.18 5.52 2.58 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.2 5.52 0.2 ;
+        END
+    END VGND
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0 1.19 5.52 2.38 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 5.52 1.19 ;
+        END
+    END VNB
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 5.52 0.085 ;
+            RECT 0 2.295 5.52 2.465 ;
+            RECT 0.605 0 0.775 0.585 ;
+            RECT 0.605 1.795 0.775 2.38 ;
+            RECT 3.37 0 3.54 0.585 ;
+            RECT 3.37 1.795 3.54 2.38 ;
+            RECT 4.48 0 4.65 0.585 ;
+            RECT 4.48 1.795 4.65 2.38 ;
+            RECT 0.175 0.255 0.345 2.125 ;
+            RECT 1.815 0.255 1.985 2.125 ;
+            RECT 4.05 0.255 4.22 2.125 ;
+            RECT 2.155 0.755 2.325 1.16 ;
+            RECT 3.155 0.755 3.325 1.16 ;
+            RECT 3.71 0.37 3.88 1.16 ;
+        LAYER met1 ;
+            RECT 0.115 0.725 2.385 0.955 ;
+            RECT 1.415 1.425 2.905 1.655 ;
+            RECT 3.095 0.725 4.28 0.955 ;
+            RECT 1.755 0.34 3.94 0.57 ;
+    END
+END dlat_p
+MACRO dlat_n
+    CLASS CORE  ;
+    FOREIGN dlat_n 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.52 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE lucil7t ;
+    PIN D
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.995 0.37 1.165 1.16 ;
+        END
+    END D
+    PIN GATE_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.515 0.83 0.685 1.5 ;
+                RECT 0.515 1.33 1.645 1.5 ;
+                RECT 1.475 1.33 1.645 1.625 ;
+                RECT 2.155 0.83 2.325 1.625 ;
+        END
+    END GATE_N
+    PIN Q
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 4.91 0.255 5.08 2.125 ;
+        END
+    END Q
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.18 5.52 2.58 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.2 5.52 0.2 ;
+        END
+    END VGND
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0 1.19 5.52 2.38 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 5.52 1.19 ;
+        END
+    END VNB
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 5.52 0.085 ;
+            RECT 0 2.295 5.52 2.465 ;
+            RECT 0.605 0 0.775 0.585 ;
+            RECT 0.605 1.795 0.775 2.38 ;
+            RECT 3.37 0 3.54 0.585 ;
+            RECT 3.37 1.795 3.54 2.38 ;
+            RECT 4.48 0 4.65 0.585 ;
+            RECT 4.48 1.795 4.65 2.38 ;
+            RECT 0.175 0.255 0.345 2.125 ;
+            RECT 1.815 0.255 1.985 2.125 ;
+            RECT 4.05 0.255 4.22 2.125 ;
+            RECT 1.475 0.755 1.645 1.16 ;
+            RECT 2.675 0.755 2.845 1.16 ;
+            RECT 3.155 0.755 3.325 1.16 ;
+            RECT 3.71 0.37 3.88 1.16 ;
+        LAYER met1 ;
+            RECT 0.115 0.725 2.905 0.955 ;
+            RECT 1.415 1.425 2.385 1.655 ;
+            RECT 3.095 0.725 4.28 0.955 ;
+            RECT 1.755 0.34 3.94 0.57 ;
+    END
+END dlat_n
 END LIBRARY
 
