@@ -93,7 +93,10 @@ struct Clocks<'a> {
 /// A latch of the registry's row `def` (kind latch, function IQ): dlat_p or dlat_n.
 pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let name = def.name.as_str();
-    ensure!(def.kind == CellKind::Latch && def.clear.is_empty(), "{name}: the latch generator draws a latch without reset");
+    ensure!(def.kind == CellKind::Latch, "{name}: the latch generator draws a latch");
+    if !def.clear.is_empty() {
+        return latch_r(r, t, def);
+    }
     let (d_pin, q_pin) = (def.inputs[0].as_str(), def.outputs[0].as_str());
     let clocks = match def.enable.as_str() {
         e if !e.starts_with('!') && def.inputs.get(1).map(String::as_str) == Some(e) => Clocks { pin: &def.inputs[1], inv: "K", pin_on_split_ends: true },
@@ -367,4 +370,267 @@ pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
 
 fn round5(x: i64) -> i64 {
     (x + 4) / 5 * 5
+}
+
+/// The latch with reset, `dlat_r` (labs/dlat_r/dlat_r.spice): dlat_p's stages with the tail T
+/// shared by both clocked inverters' nfet stacks, MNR (T to VGND) and MPR (VPWR to X), both
+/// gated by RESET_B.
+///
+/// ```text
+///   [V] g0 [K]   [T|V] c1 . c2 [X] c3 . c4 [T|V] gR [G|X]   [Y] g5 [V] g6 [Q]
+/// ```
+/// - I0 on its own diffusion: its rail column left, K right (K's mcon on an li1 branch into the
+///   break, so that met1 A stays clear of the clock pin's li1).
+/// - group A's end columns hold T in the nfet diffusion (li1 and met1 L over the n diffusion
+///   join them) and VPWR in the pfet diffusion; gR is MNR (T to VGND) over MPR (VPWR to X).
+///   Its last column holds VGND (n) and X (p); X's li1 runs down from there into the band to the
+///   contact of the g5/g6 bar, and met1 H over the p diffusion joins it to X's column.
+/// - the clock pin: g0's contact up to met1 B, B to c2's nfet half and c3's pfet half.
+/// - D: li1 from its contact up over c1's series node to the p diffusion's height (met1 H is
+///   right of it, L and B pass over it at other heights).
+/// - RESET_B: its contact's li1 up to U's height, where met1 is free above it.
+fn latch_r(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
+    let name = def.name.as_str();
+    ensure!(def.enable == def.inputs[1] && def.clear == format!("!{}", def.inputs[2]), "{name}: the reset latch is transparent while its second input is high and cleared while its third is low");
+    let (d_pin, ck, rb, q_pin) = (def.inputs[0].as_str(), def.inputs[1].as_str(), def.inputs[2].as_str(), def.outputs[0].as_str());
+    let ckn = "K";
+    let (wn, wp, l) = (t.size(name, "wn")?, t.size(name, "wp")?, t.size(name, "l")?);
+    ensure!(l >= r.nm("poly.1a"), "{name}: L below poly.1a");
+    let b = Bands::new(r, t, wn, wp, name)?;
+    let lc = r.nm("licon.1");
+    let gs = r.nm("licon.11");
+    let p2 = r.nm("poly.2");
+    let l8 = r.nm("licon.8");
+    let l8a = r.nm("licon.8a");
+    let li3 = r.nm("li.3");
+    let li5 = r.nm("li.5");
+    let d5a = r.nm("licon.5a");
+    let dt3 = r.nm("difftap.3");
+    let ct = r.nm("ct.1");
+    let (m12, m14, m15) = (r.nm("m1.2"), r.nm("m1.4"), r.nm("m1.5"));
+    let h = t.row_h;
+
+    let jog = (b.pad.1 + p2, b.pad.1 + p2 + l);
+    ensure!(b.pd.0 - jog.1 >= r.nm("poly.4"), "{name}: pfet W {wp} nm leaves no room for the clock's poly jog (poly.4)");
+    let band_li = (b.pc.0 - li5, b.pc.1 + li5);
+    let (gap_lo, gap_hi) = b.gap_li(r);
+    let u = (band_li.1 + li3, band_li.1 + li3 + r.nm("li.1"));
+    ensure!(u.1 + li3 <= b.p_bot(r), "{name}: no room for the li1 track above the band");
+    let a_mc = (gap_lo, gap_lo + ct);
+    let b_mc = (gap_hi - ct, gap_hi);
+    let l_mc = (t.rail_w / 2 + m12 + m14, t.rail_w / 2 + m12 + m14 + ct);
+    let h_mc = (h - t.rail_w / 2 - m12 - m14 - ct, h - t.rail_w / 2 - m12 - m14);
+    ensure!(l_mc.0 >= b.n_rows[0] - li5 && l_mc.1 <= b.n_top(r), "{name}: met1 track L's mcon off the n contacts' li1");
+    ensure!(h_mc.0 >= b.p_bot(r) && h_mc.1 <= b.p_rows[0] + lc + li5, "{name}: met1 track H's mcon off the p contacts' li1");
+    let m1_of = |mc: (i64, i64)| (mc.0 - m14, mc.1 + m14);
+    for (x, y) in [(l_mc, a_mc), (a_mc, b_mc), (b_mc, h_mc)] {
+        ensure!(m1_of(y).0 - m1_of(x).1 >= m12, "{name}: met1 tracks closer than m1.2");
+    }
+
+    let col = |x: i64| Span { x0: x, x1: x + lc };
+    let gate = |x: i64| Span { x0: x, x1: x + l };
+    let centred = |g: Span| g.mid() - lc / 2;
+    // I0: rail column, g0, K.
+    let i0_x0 = dt3 / 2;
+    let r0 = col(i0_x0 + d5a);
+    let g0 = gate(r0.x1 + gs);
+    let k_col = col(g0.x1 + gs);
+    let i0_end = k_col.x1 + d5a;
+    // g0's contact li.3 left of K's strip, its pad over g0.
+    let g0_pc = k_col.x0 - li3 - lc;
+    ensure!(g0_pc + lc + l8 >= g0.x0 && g0_pc - l8 >= r.nm("poly.2") / 2, "{name}: g0's pad");
+    // Group A.
+    let a_x0 = i0_end + dt3;
+    let t1 = col(a_x0 + d5a);
+    let c1 = gate(t1.x1 + gs);
+    let d_pc = centred(c1);
+    ensure!(d_pc - l8 - (g0_pc + lc + l8) >= p2, "{name}: D's pad closer than poly.2 to g0's");
+    // D's li1 goes up over c1's series node, li.3 right of T1's p contact li1.
+    let d_up_x0 = (t1.x1 + li3).max(d_pc);
+    let d_up = Span { x0: d_up_x0, x1: d_up_x0 + lc };
+    let c2 = gate(round5((d_up.x1 + li3 + lc / 2 - l / 2).max(d_pc + lc + l8 + p2 + l8 + lc / 2 - l / 2)));
+    let c2_pc = centred(c2);
+    let x_col = col(c2_pc + lc + li3);
+    ensure!(x_col.x0 >= c2.x1 + gs, "{name}: X's contacts closer to c2 than licon.11");
+    let riser = Span { x0: c2_pc + lc + l8 + p2, x1: c2_pc + lc + l8 + p2 + l };
+    let sh_pc = (x_col.x1 + li3).max(riser.x0 + l8);
+    let c3 = gate(round5((riser.x1 + p2).max(x_col.x1 + gs)));
+    let sh_pad = Rect::new(riser.x0, b.pad.0, (sh_pc + lc + l8).max(c3.x1), b.pad.1);
+    let c3p_pc = sh_pad.x1 + p2 + l8;
+    let c4 = gate(round5(c3p_pc + lc + l8 + p2 + l8 + lc / 2 - l / 2).max(c3p_pc + lc + l8 + p2));
+    let c4_pc = centred(c4);
+    let t2 = col(c4.x1 + gs);
+    // gR: its contact over T2's column (no li1 there in the band), pad poly.2 right of c4's pad
+    // and of c4; the last column (VGND below, X above) licon.11 right of gR.
+    let rb_pc = (c4_pc + lc + l8 + p2 + l8).max(c4.x1 + p2 + l8);
+    let g_r = gate((t2.x1 + gs).max(rb_pc + lc + li3 - l));
+    let last = col(g_r.x1 + gs);
+    ensure!(last.x0 - (rb_pc + lc) >= li3, "{name}: RESET_B's li1 closer than li.3 to X's");
+    ensure!(rb_pc + lc + l8 >= g_r.x0, "{name}: RESET_B's pad does not reach gR");
+    let a_end = last.x1 + d5a;
+    // The g5/g6 bar's contact: poly.2 right of gR, under X's li1 that comes down from the last
+    // column's p contact.
+    let x1_pc = g_r.x1 + p2 + l8;
+    // Group B.
+    let y_col = col((x1_pc + lc + li3).max(a_end + dt3 + d5a));
+    let g5 = gate(y_col.x1 + gs);
+    let r3 = col(g5.x1 + gs);
+    let g6 = gate(r3.x1 + gs);
+    let q_col = col(g6.x1 + gs);
+    let b_end = q_col.x1 + d5a;
+    let sites = (b_end + dt3 / 2 + t.site_w - 1) / t.site_w;
+    let mut c = start(def, r, t, sites)?;
+    let w = c.width;
+
+    let mut p = Plan { shapes: Vec::new() };
+    for (xa, xb) in [(i0_x0, i0_end), (a_x0, a_end), (y_col.x0 - d5a, b_end)] {
+        c.rect(Layer::Diff, Rect::new(xa, b.nd.0, xb, b.nd.1));
+        c.rect(Layer::Diff, Rect::new(xa, b.pd.0, xb, b.pd.1));
+    }
+    let (top, bot) = (h - b.poly_y0, b.poly_y0);
+    for (g, net) in [(g0, ck), (c1, d_pin), (c4, "Y"), (g_r, rb), (g5, "X"), (g6, "X")] {
+        p.add(Layer::Poly, net, Rect::new(g.x0, bot, g.x1, top));
+    }
+    let mut pcs = Vec::new();
+    let mut pc = |p: &mut Plan, net: &str, x: i64| {
+        let lic = Rect::new(x, b.pc.0, x + lc, b.pc.1);
+        p.add(Layer::Licon1, net, lic);
+        p.add(Layer::Poly, net, Rect::new(x - l8, b.pad.0, x + lc + l8, b.pad.1));
+        pcs.push(lic);
+        lic
+    };
+    let g0_lic = pc(&mut p, ck, g0_pc);
+    let d_lic = pc(&mut p, d_pin, d_pc);
+    // c2 and c3 as in dlat_p: the clock pin on c2's nfet half and c3's pfet half, K on the
+    // shared pad.
+    p.add(Layer::Poly, ck, Rect::new(c2.x0, bot, c2.x1, b.pad.1));
+    let c2_lic = pc(&mut p, ck, c2_pc);
+    p.add(Layer::Poly, ckn, Rect::new(c2.x0, jog.0, c2.x1, top));
+    p.add(Layer::Poly, ckn, Rect::new(c2.x0, jog.0, riser.x1, jog.1));
+    p.add(Layer::Poly, ckn, Rect::new(riser.x0, b.pad.1 - l8a, riser.x1, jog.1));
+    let sh_lic = pc(&mut p, ckn, sh_pc);
+    p.add(Layer::Poly, ckn, sh_pad);
+    ensure!(sh_pad.x0 - (c2_pc + lc + l8) >= p2, "{name}: the shared pad closer than poly.2 to c2's nfet pad");
+    p.add(Layer::Poly, ckn, Rect::new(c3.x0, bot, c3.x1, b.pad.1));
+    p.add(Layer::Poly, ck, Rect::new(c3.x0, jog.0, c3.x1, top));
+    let c3_riser = Span { x0: c3p_pc + lc / 2 - l / 2, x1: c3p_pc + lc / 2 - l / 2 + l };
+    p.add(Layer::Poly, ck, Rect::new(c3.x0, jog.0, c3_riser.x1, jog.1));
+    p.add(Layer::Poly, ck, Rect::new(c3_riser.x0, b.pad.1 - l8a, c3_riser.x1, jog.1));
+    let c3p_lic = pc(&mut p, ck, c3p_pc);
+    let c4_lic = pc(&mut p, "Y", c4_pc);
+    let rb_lic = pc(&mut p, rb, rb_pc);
+    p.add(Layer::Poly, rb, Rect::new(rb_pc + lc, b.pad.0, g_r.x1, b.pad.1));
+    let x_lic = pc(&mut p, "X", x1_pc);
+    p.add(Layer::Poly, "X", Rect::new(x1_pc, b.pad.0, g6.x1, b.pad.1));
+    crate::parts::npc(&mut c, r, &pcs)?;
+
+    // Diffusion contacts.
+    let rows = |side_n: bool| if side_n { b.n_rows.clone() } else { b.p_rows.clone() };
+    let dcon = |p: &mut Plan, net: &str, s: Span, side_n: bool| -> Rect {
+        let rs = rows(side_n);
+        for &y in &rs {
+            p.add(Layer::Licon1, net, Rect::new(s.x0, y, s.x1, y + lc));
+        }
+        Rect::new(s.x0, rs.iter().min().unwrap() - li5, s.x1, rs.iter().max().unwrap() + lc + li5)
+    };
+    // Rail columns.
+    for s in [r0, r3] {
+        let n = dcon(&mut p, "VGND", s, true);
+        let q = dcon(&mut p, "VPWR", s, false);
+        p.add(Layer::Li1, "VGND", Rect::new(s.x0, 0, s.x1, n.y1));
+        p.add(Layer::Li1, "VPWR", Rect::new(s.x0, q.y0, s.x1, h));
+    }
+    // T over VPWR at both ends of C1 and C2; VGND under X at the last column.
+    for s in [t1, t2] {
+        let n = dcon(&mut p, "T", s, true);
+        let q = dcon(&mut p, "VPWR", s, false);
+        p.add(Layer::Li1, "T", n);
+        p.add(Layer::Li1, "VPWR", Rect::new(s.x0, q.y0, s.x1, h));
+    }
+    let n_last = dcon(&mut p, "VGND", last, true);
+    p.add(Layer::Li1, "VGND", Rect::new(last.x0, 0, last.x1, n_last.y1));
+    let p_last = dcon(&mut p, "X", last, false);
+    // X from the last column's p contact down into the band, over to the bar's contact.
+    p.add(Layer::Li1, "X", Rect::new(last.x0, band_li.0, last.x1, p_last.y1));
+    p.add(Layer::Li1, "X", Rect::new(last.x0, band_li.0, x_lic.x1, band_li.1));
+    // Drain strips.
+    for (net, s) in [(ckn, k_col), ("X", x_col), ("Y", y_col), (q_pin, q_col)] {
+        let n = dcon(&mut p, net, s, true);
+        let q = dcon(&mut p, net, s, false);
+        p.add(Layer::Li1, net, Rect::new(s.x0, n.y0, s.x1, q.y1));
+    }
+
+    let up = |lic: Rect, y1: i64| Rect::new(lic.x0, band_li.0, lic.x1, y1);
+    let down = |lic: Rect, y0: i64| Rect::new(lic.x0, y0, lic.x1, band_li.1);
+    let mcon = |p: &mut Plan, net: &str, x0: i64, y: (i64, i64)| {
+        p.add(Layer::Mcon, net, Rect::new(x0, y.0, x0 + ct, y.1));
+    };
+    let m1 = |p: &mut Plan, net: &str, xa: i64, xb: i64, y: (i64, i64)| {
+        p.add(Layer::Met1, net, Rect::new(xa - m15, y.0 - m14, xb + ct + m15, y.1 + m14));
+    };
+    // D: its contact's li1 and the riser over c1's series node up to H's height.
+    p.add(Layer::Li1, d_pin, Rect::new(d_lic.x0.min(d_up.x0), band_li.0, d_lic.x1.max(d_up.x1), band_li.1));
+    p.add(Layer::Li1, d_pin, Rect::new(d_up.x0, band_li.0, d_up.x1, h_mc.1));
+    // The clock pin: g0 up to B; B to c2's nfet half and c3's pfet half.
+    for lic in [g0_lic, c2_lic, c3p_lic] {
+        p.add(Layer::Li1, ck, up(lic, b_mc.1));
+        mcon(&mut p, ck, lic.x0, b_mc);
+    }
+    m1(&mut p, ck, g0_lic.x0, c3p_lic.x0, b_mc);
+    // K: a branch from K's strip into the break at A's height, met1 A to the shared pad.
+    let k_mc_x0 = k_col.x1.max(a_x0 - ct);
+    p.add(Layer::Li1, ckn, Rect::new(k_col.x0, a_mc.0, k_mc_x0 + ct, a_mc.1));
+    mcon(&mut p, ckn, k_mc_x0, a_mc);
+    p.add(Layer::Li1, ckn, down(sh_lic, a_mc.0));
+    mcon(&mut p, ckn, sh_lic.x0, a_mc);
+    m1(&mut p, ckn, k_mc_x0, sh_lic.x0, a_mc);
+    // Y: c4 down to A, A to Y's strip.
+    p.add(Layer::Li1, "Y", down(c4_lic, a_mc.0));
+    mcon(&mut p, "Y", c4_lic.x0, a_mc);
+    mcon(&mut p, "Y", y_col.x0, a_mc);
+    m1(&mut p, "Y", c4_lic.x0, y_col.x0, a_mc);
+    // T: met1 L between the two T columns.
+    mcon(&mut p, "T", t1.x0, l_mc);
+    mcon(&mut p, "T", t2.x0, l_mc);
+    m1(&mut p, "T", t1.x0, t2.x0, l_mc);
+    // X: met1 H from X's strip to the last column.
+    mcon(&mut p, "X", x_col.x0, h_mc);
+    mcon(&mut p, "X", last.x0, h_mc);
+    m1(&mut p, "X", x_col.x0, last.x0, h_mc);
+    // RESET_B: its contact's li1 up to U's height.
+    p.add(Layer::Li1, rb, up(rb_lic, u.1));
+
+    let lw = r.nm("li.1");
+    p.add(Layer::Li1, "VGND", Rect::new(0, -lw / 2, w, lw / 2));
+    p.add(Layer::Li1, "VPWR", Rect::new(0, h - lw / 2, w, h + lw / 2));
+    p.add(Layer::Met1, "VGND", Rect::new(0, -t.rail_w / 2, w, t.rail_w / 2));
+    p.add(Layer::Met1, "VPWR", Rect::new(0, h - t.rail_w / 2, w, h + t.rail_w / 2));
+    p.check(r, name)?;
+    for d in &p.shapes {
+        let rule = match d.layer {
+            Layer::Poly => "poly.2",
+            Layer::Li1 => "li.3",
+            Layer::Met1 => "m1.2",
+            _ => continue,
+        };
+        if d.net == "VGND" || d.net == "VPWR" {
+            continue;
+        }
+        ensure!(d.r.x0 >= r.nm(rule) / 2 && w - d.r.x1 >= r.nm(rule) / 2, "{name}: {} of {} nearer a side edge than half {rule}", d.layer.name(), d.net);
+    }
+    let pin_nets = [d_pin, ck, rb, q_pin];
+    for d in &p.shapes {
+        let frame_drawn = (d.layer == Layer::Li1 || d.layer == Layer::Met1) && (d.net == "VGND" || d.net == "VPWR") && (d.r.y0 < 0 || d.r.y1 > h);
+        if frame_drawn || (d.layer == Layer::Li1 && pin_nets.contains(&d.net.as_str())) {
+            continue;
+        }
+        c.rect(d.layer, d.r);
+    }
+    let li_of = |net: &str| -> Vec<Rect> { p.shapes.iter().filter(|d| d.layer == Layer::Li1 && d.net == net).map(|d| d.r).collect() };
+    c.add_pin(d_pin, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(d_pin));
+    c.add_pin(ck, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(ck));
+    c.add_pin(rb, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(rb));
+    c.add_pin(q_pin, PinDir::Output, PinUse::Signal, Layer::Li1, li_of(q_pin));
+    bulk_pins(&mut c, t);
+    Ok(c)
 }
