@@ -746,5 +746,293 @@ MACRO csinv_p7
             RECT 0.175 0 0.345 0.585 ;
     END
 END csinv_p7
+MACRO dlat_p
+    CLASS CORE  ;
+    FOREIGN dlat_p 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.52 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE lucil7t ;
+    PIN D
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.995 0.37 1.165 1.16 ;
+        END
+    END D
+    PIN GATE
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.515 0.83 0.685 1.5 ;
+                RECT 0.515 1.33 1.645 1.5 ;
+                RECT 1.475 0.83 1.645 1.625 ;
+                RECT 2.675 0.83 2.845 1.625 ;
+        END
+    END GATE
+    PIN Q
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 4.91 0.255 5.08 2.125 ;
+        END
+    END Q
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.18 5.52 2.58 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.2 5.52 0.2 ;
+        END
+    END VGND
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0 1.19 5.52 2.38 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 5.52 1.19 ;
+        END
+    END VNB
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 5.52 0.085 ;
+            RECT 0 2.295 5.52 2.465 ;
+            RECT 0.605 0 0.775 0.585 ;
+            RECT 0.605 1.795 0.775 2.38 ;
+            RECT 3.37 0 3.54 0.585 ;
+            RECT 3.37 1.795 3.54 2.38 ;
+            RECT 4.48 0 4.65 0.585 ;
+            RECT 4.48 1.795 4.65 2.38 ;
+            RECT 0.175 0.255 0.345 2.125 ;
+            RECT 1.815 0.255 1.985 2.125 ;
+            RECT 4.05 0.255 4.22 2.125 ;
+            RECT 2.155 0.755 2.325 1.16 ;
+            RECT 3.155 0.755 3.325 1.16 ;
+            RECT 3.71 0.37 3.88 1.16 ;
+        LAYER met1 ;
+            RECT 0.115 0.725 2.385 0.955 ;
+            RECT 1.415 1.425 2.905 1.655 ;
+            RECT 3.095 0.725 4.28 0.955 ;
+            RECT 1.755 0.34 3.94 0.57 ;
+    END
+END dlat_p
+MACRO dlat_n
+    CLASS CORE  ;
+    FOREIGN dlat_n 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.52 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE lucil7t ;
+    PIN D
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.995 0.37 1.165 1.16 ;
+        END
+    END D
+    PIN GATE_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.515 0.83 0.685 1.5 ;
+                RECT 0.515 1.33 1.645 1.5 ;
+                RECT 1.475 1.33 1.645 1.625 ;
+                RECT 2.155 0.83 2.325 1.625 ;
+        END
+    END GATE_N
+    PIN Q
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 4.91 0.255 5.08 2.125 ;
+        END
+    END Q
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.18 5.52 2.58 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.2 5.52 0.2 ;
+        END
+    END VGND
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0 1.19 5.52 2.38 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 5.52 1.19 ;
+        END
+    END VNB
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 5.52 0.085 ;
+            RECT 0 2.295 5.52 2.465 ;
+            RECT 0.605 0 0.775 0.585 ;
+            RECT 0.605 1.795 0.775 2.38 ;
+            RECT 3.37 0 3.54 0.585 ;
+            RECT 3.37 1.795 3.54 2.38 ;
+            RECT 4.48 0 4.65 0.585 ;
+            RECT 4.48 1.795 4.65 2.38 ;
+            RECT 0.175 0.255 0.345 2.125 ;
+            RECT 1.815 0.255 1.985 2.125 ;
+            RECT 4.05 0.255 4.22 2.125 ;
+            RECT 1.475 0.755 1.645 1.16 ;
+            RECT 2.675 0.755 2.845 1.16 ;
+            RECT 3.155 0.755 3.325 1.16 ;
+            RECT 3.71 0.37 3.88 1.16 ;
+        LAYER met1 ;
+            RECT 0.115 0.725 2.905 0.955 ;
+            RECT 1.415 1.425 2.385 1.655 ;
+            RECT 3.095 0.725 4.28 0.955 ;
+            RECT 1.755 0.34 3.94 0.57 ;
+    END
+END dlat_n
+MACRO dlat_r
+    CLASS CORE  ;
+    FOREIGN dlat_r 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 6.44 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE lucil7t ;
+    PIN D
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 1.34 0.83 1.635 1.16 ;
+                RECT 1.465 0.83 1.635 2.01 ;
+        END
+    END D
+    PIN GATE
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.265 0.83 0.435 1.625 ;
+                RECT 1.82 0.83 1.99 1.625 ;
+                RECT 3.02 0.83 3.19 1.625 ;
+        END
+    END GATE
+    PIN RESET_B
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 3.98 0.83 4.15 1.5 ;
+        END
+    END RESET_B
+    PIN Q
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 5.78 0.255 5.95 2.125 ;
+        END
+    END Q
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.18 6.44 2.58 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.2 6.44 0.2 ;
+        END
+    END VGND
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0 1.19 6.44 2.38 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 6.44 1.19 ;
+        END
+    END VNB
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 6.44 0.085 ;
+            RECT 0 2.295 6.44 2.465 ;
+            RECT 0.175 0 0.345 0.585 ;
+            RECT 0.175 1.795 0.345 2.38 ;
+            RECT 5.35 0 5.52 0.585 ;
+            RECT 5.35 1.795 5.52 2.38 ;
+            RECT 1.125 0.255 1.295 0.585 ;
+            RECT 1.125 1.795 1.295 2.38 ;
+            RECT 3.715 0.255 3.885 0.585 ;
+            RECT 3.715 1.795 3.885 2.38 ;
+            RECT 4.375 0 4.545 0.585 ;
+            RECT 4.375 0.83 4.545 2.125 ;
+            RECT 4.375 0.83 4.75 1.16 ;
+            RECT 0.605 0.255 0.775 2.125 ;
+            RECT 2.16 0.255 2.33 2.125 ;
+            RECT 4.92 0.255 5.09 2.125 ;
+            RECT 0.605 0.755 1.085 0.925 ;
+            RECT 2.5 0.755 2.67 1.16 ;
+            RECT 3.5 0.755 3.67 1.16 ;
+        LAYER met1 ;
+            RECT 0.205 1.425 3.25 1.655 ;
+            RECT 0.855 0.725 2.73 0.955 ;
+            RECT 3.44 0.725 5.15 0.955 ;
+            RECT 1.065 0.34 3.945 0.57 ;
+            RECT 2.1 1.81 4.605 2.04 ;
+    END
+END dlat_r
 END LIBRARY
 

@@ -7,6 +7,7 @@ pub mod arrays;
 pub mod lefcheck;
 pub mod template;
 mod inv;
+mod latch;
 pub mod parts;
 mod starved;
 mod tap;
@@ -34,6 +35,7 @@ pub fn build_with(name: &str, rules: &RuleTable, t: &Template) -> Result<Cell> {
         "tie" => inv::tie(rules, t, def)?,
         "csinv" => starved::csinv(rules, t, def)?,
         "header" => starved::header(rules, t, def)?,
+        "latch" => latch::latch(rules, t, def)?,
         other => bail!("{name}: spec/lucil-cells.toml names generator '{other}', which crates/cells does not have"),
     };
     c.validate()?;

@@ -79,6 +79,12 @@ pub fn macro_of(c: &Cell, site_name: &str) -> Result<LefMacro> {
     if !obs.is_empty() {
         m.obs.push(LefLayerGeometries { layer_name: "li1".into(), geometries: obs, ..Default::default() });
     }
+    // Obstructions on met1: a cell's own met1 wiring (the rails are pins).
+    let pin_m1: Vec<Rect> = c.pins.iter().filter(|p| p.layer == Layer::Met1).flat_map(|p| p.rects.clone()).collect();
+    let obs1: Vec<LefGeometry> = c.rects(Layer::Met1).iter().filter(|r| !pin_m1.iter().any(|p| p == *r)).map(rect_geom).collect();
+    if !obs1.is_empty() {
+        m.obs.push(LefLayerGeometries { layer_name: "met1".into(), geometries: obs1, ..Default::default() });
+    }
     Ok(m)
 }
 

@@ -76,7 +76,10 @@ fn cli_cells(args: &[String]) -> anyhow::Result<i32> {
             for c in &reg.cells {
                 println!("PORTS_{} := {}", c.name, c.ports.join(","));
                 println!("KIT_{} := {}", c.name, c.kit);
-                if !c.function.is_empty() {
+                // A latch's output with every input at 0 is its stored state (dlat_p holds), no
+                // level a DC solution can be judged against: its functional check is its
+                // sequences (`lucil char sim`).
+                if !c.function.is_empty() && c.kind != lucil_geom::spec::CellKind::Latch {
                     let f = lucil_char::logic::parse(&c.function)?;
                     let zeros: std::collections::BTreeMap<String, bool> = c.inputs.iter().map(|i| (i.clone(), false)).collect();
                     let y = f.eval(&zeros)?;
