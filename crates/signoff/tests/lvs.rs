@@ -3,8 +3,9 @@
 //! clean; W just past the set-up's 1 % fails while DRC stays clean, and W just inside passes; one
 //! finger of inv_x4, buf_x2 and the header just past the 1 % on each side fails while the other
 //! fingers are exact, and one just inside passes; two ports swapped on the schematic's .subckt
-//! line fail through the positional wrapper while the by-name comparison alone would pass;
-//! missing or garbled inputs fail.
+//! line fail through the positional wrapper while the by-name comparison alone would pass, for
+//! inv_x1 and for each latch; a latch's D and GATE texts swapped in its layout fail LVS with both
+//! DRC decks clean; missing or garbled inputs fail.
 
 mod common;
 use common::*;
@@ -310,4 +311,54 @@ fn missing_or_garbled_inputs_fail() {
         assert!(!r.pass(), "{tag}: {}", r.text());
         assert!(r.verdict_line().contains("FAIL"), "{tag}");
     }
+}
+
+/// The registry's latches (kind latch): each matches its hand-written schematic, by name and
+/// through the positional wrapper; with two of its ports swapped on the schematic's .subckt line
+/// (patches/signoff-CELL-ports-swapped.patch: dlat_p D and GATE, dlat_n D and GATE_N, dlat_r
+/// GATE and RESET_B) the comparison by name still matches and the positional wrapper fails, so
+/// LVS by port position alone catches the swap for each latch.
+// Proves (spec/inventory-status.toml): fault.lvs_ports_swapped.
+#[test]
+fn each_latch_matches_and_two_ports_swapped_on_its_subckt_line_fail_by_position_alone() {
+    let _g = lock();
+    let d = run_dir("lvs-latch-swap");
+    let cells = cells(&d);
+    let reg = lucil_geom::spec::Registry::builtin();
+    let latches: Vec<_> = reg.cells.iter().filter(|c| c.kind == lucil_geom::spec::CellKind::Latch).collect();
+    assert_eq!(latches.len(), 3, "dlat_p, dlat_n and dlat_r");
+    for def in latches {
+        let n = def.name.as_str();
+        let sch = repo().join(format!("labs/{n}/{n}.spice"));
+        let r = lvs::lvs(&cells.join(format!("{n}.gds")), &sch, n, &def.ports, &d.join(n).join("clean")).unwrap();
+        assert!(r.pass(), "{n}: {}", r.text());
+        let swapped = patched(&sch, &format!("signoff-{n}-ports-swapped.patch"), &d.join(n).join("case"));
+        let r = lvs::lvs(&cells.join(format!("{n}.gds")), &swapped, n, &def.ports, &d.join(n).join("lvs")).unwrap();
+        assert!(!r.pass(), "{n}: {}", r.text());
+        assert!(r.cell_level.as_ref().unwrap().pass(), "{n}: by name it still matches: {}", r.text());
+        assert!(!r.wrapper.as_ref().unwrap().pass(), "{n}: {}", r.text());
+    }
+}
+
+/// fault.inputs_swapped: dlat_p, an asymmetric cell, with the texts of its inputs D and GATE
+/// swapped in a copy of its layout (patches/dlat_p-d-gate-swapped.patch): LVS fails and names
+/// both pins, while both DRC decks stay clean between taps, so the LVS gate catches it.
+// Proves (spec/inventory-status.toml): fault.inputs_swapped.
+#[test]
+fn latch_inputs_swapped_in_the_layout_fail_lvs_with_drc_clean() {
+    let _g = lock();
+    let d = run_dir("lvs-latch-inputs-swapped");
+    let cells = cells(&d);
+    let ports: Vec<String> = ["D", "GATE", "Q", "VPWR", "VGND", "VPB", "VNB"].iter().map(|s| s.to_string()).collect();
+    let sch = repo().join("labs/dlat_p/dlat_p.spice");
+    let gds = patched_gds(&cells, "dlat_p", "dlat_p-d-gate-swapped.patch", &d.join("case"));
+    let r = lvs::lvs(&gds, &sch, "dlat_p", &ports, &d.join("lvs")).unwrap();
+    assert!(!r.pass(), "{}", r.text());
+    assert!(r.problem.is_none(), "a judged mismatch, not a run that could not judge: {}", r.text());
+    let text = r.text();
+    assert!(text.contains("layout pin D stands where the schematic has GATE") && text.contains("layout pin GATE stands where the schematic has D"), "{text}");
+    drc_clean_cell(&gds, "dlat_p", &d.join("case"));
+    // The unswapped copy matches (the patch is the only difference).
+    let r = lvs::lvs(&cells.join("dlat_p.mag"), &sch, "dlat_p", &ports, &d.join("lvs_clean")).unwrap();
+    assert!(r.pass(), "{}", r.text());
 }
