@@ -76,10 +76,14 @@ fn cli_cells(args: &[String]) -> anyhow::Result<i32> {
             for c in &reg.cells {
                 println!("PORTS_{} := {}", c.name, c.ports.join(","));
                 println!("KIT_{} := {}", c.name, c.kit);
-                // A latch's output with every input at 0 is its stored state (dlat_p holds), no
-                // level a DC solution can be judged against: its functional check is its
-                // sequences (`lucil char sim`).
-                if !c.function.is_empty() && c.kind != lucil_geom::spec::CellKind::Latch {
+                // A latch: its enable held at its transparent level (the operating-point check
+                // holds a plain enable pin at the supply, `held_at_supply`), every other input
+                // low, so Q is D's level (low), or low by the reset where there is one.
+                if c.kind == lucil_geom::spec::CellKind::Latch {
+                    let mut e: Vec<String> = c.inputs.iter().map(|i| format!("{i}={}", (*i == c.enable) as u8)).collect();
+                    e.push(format!("{}=0", c.outputs[0]));
+                    println!("EXPECT_{} := {}", c.name, e.join(","));
+                } else if !c.function.is_empty() {
                     let f = lucil_char::logic::parse(&c.function)?;
                     let zeros: std::collections::BTreeMap<String, bool> = c.inputs.iter().map(|i| (i.clone(), false)).collect();
                     let y = f.eval(&zeros)?;

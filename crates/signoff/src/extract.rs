@@ -333,9 +333,18 @@ fn port_level(p: &str, vdd: f64, held: &[String]) -> Option<f64> {
 /// block the header's output feeds it; alone, this check has no header, so it holds VSTARVE at
 /// the supply (the level the header at `[header] stage_code` holds it at, within 1 uV at
 /// tt_027C_1v80 and ss_125C_1v60: `lucil char swing`) and judges it as a supply port. Empty
-/// for any other cell, or a cell the registry does not hold.
+/// for any other cell, or a cell the registry does not hold. A latch whose enable is its gate
+/// pin high (dlat_p, dlat_r) has that pin held at the supply too, so that the latch is
+/// transparent and its output a level, not a stored state (with every input low, dlat_p holds
+/// whatever it holds, and a DC solution may even find the loop's balance point).
 pub fn held_at_supply(top: &str) -> Vec<String> {
-    lucil_geom::spec::Registry::builtin().cells.iter().find(|c| c.name == top).and_then(|c| c.starved_pin()).map(|p| vec![p.to_string()]).unwrap_or_default()
+    let Some(c) = lucil_geom::spec::Registry::builtin().cells.iter().find(|c| c.name == top) else {
+        return Vec::new();
+    };
+    if c.kind == lucil_geom::spec::CellKind::Latch {
+        return if c.enable.starts_with('!') { Vec::new() } else { vec![c.enable.clone()] };
+    }
+    c.starved_pin().map(|p| vec![p.to_string()]).unwrap_or_default()
 }
 
 /// One grading corner's solved port voltages: (corner, [(port, volts)]).
@@ -463,6 +472,18 @@ mod tests {
 
     fn op(a: f64, y: f64) -> Vec<(String, f64)> {
         [("A", a), ("Y", y), ("VPWR", 1.8), ("VGND", 0.0), ("VPB", 1.8), ("VNB", 0.0)].iter().map(|(p, v)| (p.to_string(), *v)).collect()
+    }
+
+    /// A latch's operating point: a plain enable (dlat_p, dlat_r: GATE) is held at the supply so
+    /// that the latch is transparent; an inverted one (dlat_n: GATE_N) stays low, which is its
+    /// transparent level; a cell of no kind that holds anything holds nothing.
+    #[test]
+    fn a_latch_is_held_transparent_for_the_operating_point() {
+        assert_eq!(held_at_supply("dlat_p"), vec!["GATE".to_string()]);
+        assert_eq!(held_at_supply("dlat_r"), vec!["GATE".to_string()]);
+        assert!(held_at_supply("dlat_n").is_empty());
+        assert!(held_at_supply("inv_x1").is_empty());
+        assert!(held_at_supply("nokit_cell").is_empty());
     }
 
     /// The operating-point check judges in the product: each expected level at its limit passes
