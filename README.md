@@ -22,7 +22,7 @@ printing the wall time of each stage.
 | path | what |
 |---|---|
 | `crates/geom` | SKY130 layers with the kit's names and GDS numbers, the text rule table, rectangles and polygons, GDS (gds21), Magic `.mag` (written here) and LEF (lef21); the one reader of `spec/` (`spec`), of SPICE netlists (`spice`) and of LEF (`lef`) |
-| `crates/cells` | the row template, the parts the logic cells are drawn from (`parts.rs`: the row's bands, device rows of contact columns and gates, contact stacks, rail straps, poly contacts and npc, pin tracks), the generators (`tap`, `fill`, `inv`, `buf`, `tie`, `csinv`, `header`) that the cell registry names, test arrays, the LEF view and its pin check |
+| `crates/cells` | the row template, the parts the logic cells are drawn from (`parts.rs`: the row's bands, device rows of contact columns and gates, contact stacks, rail straps, poly contacts and npc, pin tracks), the generators (`tap`, `fill`, `inv`, `buf`, `tie`, `csinv`, `header`, `latch`) that the cell registry names, test arrays, the LEF view and its pin check |
 | `crates/signoff` | Magic and KLayout DRC, Magic extraction, netgen LVS |
 | `crates/char` | ngspice benches on extracted netlists, Liberty, Verilog models, the comparison with the kit |
 | `crates/block` | checks on the OpenROAD blocks (timing, every line of OpenSTA's report read; tap spacing; SDC against the specification; the merged GDS's cells as drawn) |
@@ -64,6 +64,8 @@ disagrees.
 | `fill1`, `fill2`, `fill4` | 1, 2, 4 | rails, nwell and the logic cells' implants, so that all three run on unbroken |
 | `header` | 13 | the first document's digitally controlled header (Section III-A, Fig. 10): seven pfet fingers W 0.42 / L 0.45 from VPWR to the output VSTARVE, in branches of 1, 2 and 4 fingers whose gates are the code pins C0_B, C1_B, C2_B (active low: `[header]` of `spec/lucil-project.toml`); the columns between gates are poly.7 + poly.4 wide so that any finger's W can move alone; no nfet |
 | `csinv_p1`, `csinv_p7` | 3, 3 | the current-starved stages (Section III-A, Fig. 9; Section II-D): one nfet as inv_x1's, the pfets' sources on the starved supply VSTARVE (the header's output), their body VPB; csinv_p1 one pfet W 0.48 / L 0.35, csinv_p7 two fingers W 0.72 / L 0.15 (W/L seven times), the second gate over the p diffusion only; VPWR reaches no device of the stage |
+| `dlat_p`, `dlat_n` | 12, 12 | the D latches (transparent while GATE is high; while GATE_N is low): the clock's inverter, a clocked-inverter input stage and keeper sharing the stored node X, and two inverters on X (the keeper's input Y, the output Q), nfet W 0.42 / pfet W 0.55; the clocked pairs' gates are split, each pfet half carried sideways on a poly jog above the band to a contact of its own; nets without a pin on met1 between the rails (LEF OBS), every pin on li1 with met1 free above it somewhere |
+| `dlat_r` | 14 | dlat_p with an active-low reset: one nfet tail (MNR) under both clocked inverters' nfet stacks and a pfet (MPR) from VPWR to X, both gated by RESET_B |
 
 The nfet W of 0.48 um is the most the row takes beside a poly contact (licon.14 above the n
 diffusion, licon.9 below the psdm edge, in a 2.38 um row); drive grows by fingers. Every npc
