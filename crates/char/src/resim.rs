@@ -8,7 +8,8 @@
 //! (instantiated by position in the interface's port order of the cell registry, which is
 //! checked) and the kit's models as `models/sky130.lib.spice` (the run folder links `models` to
 //! the kit's `libs.tech/combined`), and measures `slew_in` (the input's 20-80 % time), `tplh` and
-//! `tphl`. The Liberty value at the point is the table's bilinear interpolation between the four
+//! `tphl`. Where the output has more than one delay arc (a latch: D->Q and GATE->Q) the line
+//! names the arc's input with `related_pin=PIN`. The Liberty value at the point is the table's bilinear interpolation between the four
 //! grid points around it (linear in one index where the other lies on the grid).
 //!
 //! A current-starved stage's deck also includes the header's RC-extracted netlist as
@@ -28,6 +29,9 @@ pub struct DeckPoint {
     pub corner: String,
     pub slew_ns: f64,
     pub load_pf: f64,
+    /// The arc's input (`related_pin=`), required where the output has more than one delay arc
+    /// (a latch: D->Q and GATE->Q); None takes the output's one arc.
+    pub related_pin: Option<String>,
 }
 
 pub fn read_point(deck: &str) -> Result<DeckPoint> {
@@ -38,7 +42,13 @@ pub fn read_point(deck: &str) -> Result<DeckPoint> {
     let kv: BTreeMap<&str, &str> = line.split_whitespace().filter_map(|t| t.split_once('=')).collect();
     let g = |k: &str| kv.get(k).copied().ok_or_else(|| anyhow!("the lucil-resim line has no {k}="));
     let num = |k: &str| -> Result<f64> { g(k)?.parse().map_err(|_| anyhow!("{k} is not a number")) };
-    Ok(DeckPoint { cell: g("cell")?.into(), corner: g("corner")?.into(), slew_ns: num("input_transition_ns")?, load_pf: num("output_load_pf")? })
+    Ok(DeckPoint {
+        cell: g("cell")?.into(),
+        corner: g("corner")?.into(),
+        slew_ns: num("input_transition_ns")?,
+        load_pf: num("output_load_pf")?,
+        related_pin: kv.get("related_pin").map(|s| s.to_string()),
+    })
 }
 
 /// `.meas` results of a batch run: `name = value` lines.
@@ -81,11 +91,17 @@ pub fn compare(spec: &Spec, p: &DeckPoint, meas: &BTreeMap<String, f64>, lib: &l
         bail!("{}: the deck's input has a 20-80 % time of {slew} ns, its point says {} ns", p.corner, p.slew_ns);
     }
     let cell = lib.cell(&p.cell)?;
-    let timing = cell
-        .groups_named("pin")
-        .find(|g| g.attr("direction") == Some("output"))
-        .and_then(|y| y.groups_named("timing").next())
-        .ok_or_else(|| anyhow!("{}: no timing group in the Liberty", p.cell))?;
+    let out_pin = cell.groups_named("pin").find(|g| g.attr("direction") == Some("output")).ok_or_else(|| anyhow!("{}: no output pin in the Liberty", p.cell))?;
+    // The delay arcs of the output: timing groups with a cell_rise table.
+    let arcs: Vec<&liberty::Group> = out_pin.groups_named("timing").filter(|t| t.groups_named("cell_rise").next().is_some()).collect();
+    let timing = match &p.related_pin {
+        Some(rp) => arcs.iter().copied().find(|t| t.attr("related_pin") == Some(rp.as_str())).ok_or_else(|| anyhow!("{}: no delay arc from {rp} in the Liberty", p.cell))?,
+        None => match arcs.as_slice() {
+            [one] => *one,
+            [] => bail!("{}: no timing group in the Liberty", p.cell),
+            _ => bail!("{}: the output has {} delay arcs; the deck's lucil-resim line names its arc with related_pin=", p.cell, arcs.len()),
+        },
+    };
     let mut out = Vec::new();
     for (m, table) in [("tplh", "cell_rise"), ("tphl", "cell_fall")] {
         let sim = meas.get(m).ok_or_else(|| anyhow!("{}: the deck's {m} measurement failed or is missing", p.corner))? * 1e9;
@@ -262,4 +278,50 @@ pub fn cli(args: &[String]) -> Result<i32> {
         if pass { "pass" } else { "FAIL" }
     );
     Ok(if pass { 0 } else { 1 })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A Liberty cell whose output has two delay arcs (a latch's D->Q and GATE->Q), D's twice
+    /// GATE's, on a 2 x 2 grid.
+    fn two_arc_lib() -> liberty::Group {
+        let arc = |pin: &str, v: f64| {
+            format!(
+                "timing () {{ related_pin : \"{pin}\"; cell_rise (t) {{ index_1 (\"0.01, 0.1\"); index_2 (\"0.001, 0.01\"); values (\"{v}, {v}\", \"{v}, {v}\"); }} cell_fall (t) {{ index_1 (\"0.01, 0.1\"); index_2 (\"0.001, 0.01\"); values (\"{v}, {v}\", \"{v}, {v}\"); }} }}"
+            )
+        };
+        let text = format!(
+            "library (l) {{ cell (\"lat\") {{ pin (\"D\") {{ direction : \"input\"; }} pin (\"Q\") {{ direction : \"output\"; {} {} timing () {{ related_pin : \"GATE\"; timing_type : \"setup_falling\"; }} }} }} }}",
+            arc("D", 0.2),
+            arc("GATE", 0.1)
+        );
+        liberty::parse(&text).unwrap()
+    }
+
+    fn meas(ns: f64) -> BTreeMap<String, f64> {
+        BTreeMap::from([("slew_in".to_string(), 0.05e-9), ("tplh".to_string(), ns * 1e-9), ("tphl".to_string(), ns * 1e-9)])
+    }
+
+    /// A deck names the arc it re-simulates where the output has more than one: related_pin=D
+    /// compares with D's tables, related_pin=GATE with GATE's, so that a deck of one arc judged
+    /// against the other's tables fails; a deck that names none, or an input with no arc, is
+    /// refused.
+    #[test]
+    fn a_latch_deck_is_judged_against_the_arc_it_names() {
+        let spec = Spec::builtin().unwrap();
+        let lib = two_arc_lib();
+        let pt = |rp: Option<&str>| DeckPoint { cell: "lat".into(), corner: "tt_027C_1v80".into(), slew_ns: 0.05, load_pf: 0.005, related_pin: rp.map(String::from) };
+        let ok = |r: Vec<Compared>| r.iter().all(|c| c.pass);
+        assert!(ok(compare(&spec, &pt(Some("D")), &meas(0.2), &lib).unwrap()));
+        assert!(!ok(compare(&spec, &pt(Some("GATE")), &meas(0.2), &lib).unwrap()));
+        assert!(ok(compare(&spec, &pt(Some("GATE")), &meas(0.1), &lib).unwrap()));
+        assert!(!ok(compare(&spec, &pt(Some("D")), &meas(0.1), &lib).unwrap()));
+        let e = compare(&spec, &pt(None), &meas(0.2), &lib).unwrap_err().to_string();
+        assert!(e.contains("related_pin="), "{e}");
+        assert!(compare(&spec, &pt(Some("RESET_B")), &meas(0.2), &lib).unwrap_err().to_string().contains("no delay arc from RESET_B"));
+        let d = read_point("* lucil-resim: cell=lat corner=tt_027C_1v80 input_transition_ns=0.2 output_load_pf=0.01 related_pin=D\n").unwrap();
+        assert_eq!(d.related_pin.as_deref(), Some("D"));
+    }
 }
