@@ -301,6 +301,7 @@ pub fn characterise(spec: &Spec, corners: &[&Corner], netlists: &Path, run_base:
             logic: cells,
             ties: tcells,
             headers: hcells,
+            latches: vec![],
             physical: physical.clone(),
         });
     }

@@ -380,6 +380,62 @@ pub struct PhysicalCell {
     pub area: f64,
 }
 
+/// A timing arc of a latch's output: its related pin, `timing_type` and `timing_sense`, and its
+/// tables (name, table) in the order written (the kit's: cell_fall, cell_rise, fall_transition,
+/// rise_transition; a clear arc has the falling ones only).
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchArc {
+    pub related: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub tables: Vec<(String, Table)>,
+}
+
+/// A timing check of a latch's input against its gate: `timing_type` (setup_falling, ...), and
+/// the constrained pin's rising and falling edge's tables (rows: the related pin's transition,
+/// columns: the constrained pin's, as the kit's `vio_3_3_1` template orders them).
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchCheck {
+    pub related: String,
+    pub timing_type: String,
+    pub rise: Option<Table>,
+    pub fall: Option<Table>,
+}
+
+/// An input pin of a latch: its capacitance, whether it is the gate (`clock : "true"`), its
+/// `max_transition` and its timing checks.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchInput {
+    pub cap: PinCap,
+    pub clock: bool,
+    pub max_transition: f64,
+    pub checks: Vec<LatchCheck>,
+}
+
+/// A level-sensitive latch: the `latch ("IQ","IQ_N")` group (enable, data_in, clear), its input
+/// pins with their checks, its output (function `IQ`) with its arcs, and its leakage states
+/// (`when`, nW).
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchCell {
+    pub name: String,
+    pub footprint: String,
+    pub area: f64,
+    pub enable: String,
+    pub data_in: String,
+    pub clear: Option<String>,
+    pub inputs: Vec<LatchInput>,
+    pub output: String,
+    pub function: String,
+    pub max_capacitance: f64,
+    pub arcs: Vec<LatchArc>,
+    pub leakage: Vec<(String, f64)>,
+}
+
+/// The constraint tables' template: both indexes the specification's input transitions.
+pub fn constraint_template(n: usize) -> String {
+    format!("vio_{n}_{n}")
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Library {
     pub name: String,
@@ -389,6 +445,8 @@ pub struct Library {
     pub logic: Vec<LogicCell>,
     pub ties: Vec<TieCell>,
     pub headers: Vec<HeaderCell>,
+    /// The latches (registry kind `latch`), after the logic cells.
+    pub latches: Vec<LatchCell>,
     pub physical: Vec<PhysicalCell>,
 }
 
@@ -496,6 +554,83 @@ pub fn check_leakage(lib: &Group) -> Result<usize> {
     Ok(k)
 }
 
+/// A latch's cell group, in the kit's order of its latches' entries (sky130_fd_sc_hd, cells
+/// dlxtp_1 and dlrtp_1): leakage states, area, footprint, mean leakage, the `latch` group, power
+/// pins, input pins (each with its checks against the gate), the output (function, arcs).
+fn write_latch(o: &mut String, cell: &LatchCell, tmpl: &str, vio: &str) -> Result<()> {
+    writeln!(o)?;
+    writeln!(o, "    cell (\"{}\") {{", cell.name)?;
+    for (when, v) in &cell.leakage {
+        writeln!(o, "        leakage_power () {{")?;
+        writeln!(o, "            value : {};", n(*v))?;
+        writeln!(o, "            when : \"{when}\";")?;
+        writeln!(o, "        }}")?;
+    }
+    writeln!(o, "        area : {};", n(cell.area))?;
+    writeln!(o, "        cell_footprint : \"{}\";", cell.footprint)?;
+    let mean = cell.leakage.iter().map(|x| x.1).sum::<f64>() / cell.leakage.len().max(1) as f64;
+    writeln!(o, "        cell_leakage_power : {};", n(mean))?;
+    writeln!(o, "        latch (\"IQ\",\"IQ_N\") {{")?;
+    if let Some(c) = &cell.clear {
+        writeln!(o, "            clear : \"{c}\";")?;
+    }
+    writeln!(o, "            data_in : \"{}\";", cell.data_in)?;
+    writeln!(o, "            enable : \"{}\";", cell.enable)?;
+    writeln!(o, "        }}")?;
+    pg_pins(o)?;
+    for p in &cell.inputs {
+        writeln!(o, "        pin (\"{}\") {{", p.cap.name)?;
+        writeln!(o, "            capacitance : {};", n((p.cap.cap_rise + p.cap.cap_fall) / 2.0))?;
+        writeln!(o, "            clock : \"{}\";", p.clock)?;
+        writeln!(o, "            direction : \"input\";")?;
+        writeln!(o, "            fall_capacitance : {};", n(p.cap.cap_fall))?;
+        writeln!(o, "            max_transition : {};", n(p.max_transition))?;
+        writeln!(o, "            related_ground_pin : \"VGND\";")?;
+        writeln!(o, "            related_power_pin : \"VPWR\";")?;
+        writeln!(o, "            rise_capacitance : {};", n(p.cap.cap_rise))?;
+        for c in &p.checks {
+            writeln!(o, "            timing () {{")?;
+            if let Some(t) = &c.fall {
+                write_table(o, "fall_constraint", vio, t, "                ")?;
+            }
+            writeln!(o, "                related_pin : \"{}\";", c.related)?;
+            if let Some(t) = &c.rise {
+                write_table(o, "rise_constraint", vio, t, "                ")?;
+            }
+            writeln!(o, "                timing_type : \"{}\";", c.timing_type)?;
+            writeln!(o, "            }}")?;
+        }
+        writeln!(o, "        }}")?;
+    }
+    writeln!(o, "        pin (\"{}\") {{", cell.output)?;
+    writeln!(o, "            direction : \"output\";")?;
+    writeln!(o, "            function : \"{}\";", cell.function)?;
+    writeln!(o, "            max_capacitance : {};", n(cell.max_capacitance))?;
+    writeln!(o, "            power_down_function : \"(!VPWR + VGND)\";")?;
+    writeln!(o, "            related_ground_pin : \"VGND\";")?;
+    writeln!(o, "            related_power_pin : \"VPWR\";")?;
+    for a in &cell.arcs {
+        writeln!(o, "            timing () {{")?;
+        let mut related_written = false;
+        for (name, t) in &a.tables {
+            if name.starts_with("rise_transition") && !related_written {
+                writeln!(o, "                related_pin : \"{}\";", a.related)?;
+                related_written = true;
+            }
+            write_table(o, name, tmpl, t, "                ")?;
+        }
+        if !related_written {
+            writeln!(o, "                related_pin : \"{}\";", a.related)?;
+        }
+        writeln!(o, "                timing_sense : \"{}\";", a.timing_sense)?;
+        writeln!(o, "                timing_type : \"{}\";", a.timing_type)?;
+        writeln!(o, "            }}")?;
+    }
+    writeln!(o, "        }}")?;
+    writeln!(o, "    }}")?;
+    Ok(())
+}
+
 impl Library {
     pub fn to_text(&self) -> Result<String> {
         for cell in &self.logic {
@@ -505,6 +640,14 @@ impl Library {
         }
         for cell in &self.ties {
             positive_leakage(&format!("{} cell_leakage_power", cell.name), cell.leakage)?;
+        }
+        for cell in &self.latches {
+            if cell.leakage.is_empty() {
+                bail!("{}: no leakage state", cell.name);
+            }
+            for (when, v) in &cell.leakage {
+                positive_leakage(&format!("{} when {when}", cell.name), *v)?;
+            }
         }
         let c = &self.corner;
         let s = &self.spec;
@@ -553,6 +696,14 @@ impl Library {
         writeln!(o, "        index_1(\"{}\");", list(&s.input_transition))?;
         writeln!(o, "        index_2(\"{}\");", list(&s.output_load))?;
         writeln!(o, "    }}")?;
+        if !self.latches.is_empty() {
+            writeln!(o, "    lu_table_template (\"{}\") {{", constraint_template(ni))?;
+            writeln!(o, "        variable_1 : \"related_pin_transition\";")?;
+            writeln!(o, "        variable_2 : \"constrained_pin_transition\";")?;
+            writeln!(o, "        index_1(\"{}\");", list(&s.input_transition))?;
+            writeln!(o, "        index_2(\"{}\");", list(&s.input_transition))?;
+            writeln!(o, "    }}")?;
+        }
         for (p, x) in [("VGND", 0.0), ("VNB", 0.0), ("VPB", v), ("VPWR", v)] {
             writeln!(o, "    voltage_map(\"{p}\", {});", n(x))?;
         }
@@ -618,6 +769,9 @@ impl Library {
             writeln!(o, "        }}")?;
             writeln!(o, "    }}")?;
         }
+        for cell in &self.latches {
+            write_latch(&mut o, cell, &tmpl, &constraint_template(ni))?;
+        }
         for cell in &self.ties {
             writeln!(o)?;
             writeln!(o, "    cell (\"{}\") {{", cell.name)?;
@@ -676,6 +830,10 @@ pub fn within(committed: f64, regenerated: f64, rel: f64, abs: f64) -> bool {
 /// The groups whose `values` are times (ns).
 pub const TIME_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
+/// The groups whose `values` are timing checks (ns), over related-pin transition x
+/// constrained-pin transition.
+pub const CONSTRAINT_TABLES: [&str; 2] = ["rise_constraint", "fall_constraint"];
+
 /// One entry of a flattened Liberty: its path and value.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Entry {
@@ -720,7 +878,14 @@ fn flatten_into(g: &Group, prefix: &str, out: &mut BTreeMap<String, Entry>) -> R
     }
     let mut seen: BTreeMap<String, usize> = BTreeMap::new();
     for sub in &g.groups {
-        let tag = sub.attr("when").or(sub.attr("related_pin")).map(|s| s.to_string());
+        // a timing group is told apart by its related pin and its timing type (a latch's D has
+        // a setup and a hold group against the same gate)
+        let tag = sub.attr("when").map(|s| s.to_string()).or_else(|| {
+            sub.attr("related_pin").map(|r| match sub.attr("timing_type") {
+                Some(t) => format!("{r},{t}"),
+                None => r.to_string(),
+            })
+        });
         let key = format!("{}({})", sub.name, sub.args.join(","));
         let nth = seen.entry(key.clone()).or_insert(0);
         *nth += 1;
@@ -761,7 +926,7 @@ pub fn compare(committed: &Group, regenerated: &Group, spec: &crate::spec::Liber
         match (ea, eb) {
             (Entry::Num(x), Entry::Num(y)) => {
                 let is_index = k.contains("/index_");
-                let is_time = TIME_TABLES.iter().any(|t| k.contains(&format!("/{t}("))) && k.contains("/values[");
+                let is_time = TIME_TABLES.iter().chain(CONSTRAINT_TABLES.iter()).any(|t| k.contains(&format!("/{t}("))) && k.contains("/values[");
                 let ok = if is_index {
                     (x - y).abs() <= 1e-9
                 } else if is_time {
@@ -792,6 +957,12 @@ pub fn check_grid(lib: &Group, spec: &crate::spec::LibertySpec) -> Result<()> {
             let t = g.table()?;
             if t.index_1 != spec.input_transition || t.index_2 != spec.output_load {
                 bail!("table {} (line {}) is not on the specification's grid", g.name, g.line);
+            }
+        }
+        if CONSTRAINT_TABLES.contains(&g.name.as_str()) {
+            let t = g.table()?;
+            if t.index_1 != spec.input_transition || t.index_2 != spec.input_transition {
+                bail!("table {} (line {}) is not on the specification's transition grid (both indexes)", g.name, g.line);
             }
         }
         for s in &g.groups {
@@ -851,6 +1022,7 @@ mod tests {
             logic,
             ties,
             headers,
+            latches: vec![],
             physical,
         }
     }

@@ -186,6 +186,7 @@ fn tie_library(corner: &str, function: &str) -> String {
         logic: vec![],
         headers: vec![],
         ties: vec![TieCell { name: "tie_case_hi".into(), footprint: "lucil_tie".into(), area: 2.1896, output: "HI".into(), function: function.into(), leakage: 0.0123 }],
+        latches: vec![],
         physical: vec![PhysicalCell { name: "fillcase".into(), footprint: "lucil_fill".into(), area: 0.5 }],
     }
     .to_text()

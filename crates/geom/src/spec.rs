@@ -257,6 +257,47 @@ pub struct Project {
     /// Device sizes of each cell: cell -> key (wn, wp, l, ...) -> um.
     pub cells: BTreeMap<String, BTreeMap<String, f64>>,
     pub header_dc: HeaderDcChoice,
+    pub latch_search: LatchSearch,
+}
+
+/// `[latch_search]`: the criterion that defines a latch's setup, hold, recovery and removal, and
+/// the search that finds them (`lucil_char::seq`; spec/lucil-project.toml states why each number).
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LatchSearch {
+    /// Setup and recovery: the new value's delay to Q (its 50 % to Q's 50 %) may grow by at most
+    /// this many per cent over its value with the edge at the far early end of the bracket.
+    pub delay_pushout_pct: f64,
+    /// Hold and removal: Q may move from the value it holds by at most this fraction of the
+    /// supply at any time of the run.
+    pub glitch_fraction: f64,
+    /// The search's bracket reaches this far past the two ramps (ns) on each side.
+    pub bracket_margin_ns: f64,
+    /// The bisection halves the bracket until it is at most this wide (ps): a fixed count of
+    /// steps for each bracket, never a time limit.
+    pub resolution_ps: f64,
+    /// Each run ends this long after its last ramp ends (ns).
+    pub settle_ns: f64,
+    /// ngspice's print step and the upper bound of its time step (ps), and its reltol: the same
+    /// in every run.
+    pub tstep_ps: f64,
+    pub tmax_ps: f64,
+    pub reltol: f64,
+}
+
+impl LatchSearch {
+    /// The bisection steps that bring a bracket `width_ns` wide to the resolution: the least n
+    /// with width / 2^n <= resolution.
+    pub fn steps(&self, width_ns: f64) -> u32 {
+        let r = self.resolution_ps * 1e-3;
+        let mut n = 0;
+        let mut w = width_ns;
+        while w > r * (1.0 + 1e-9) {
+            w /= 2.0;
+            n += 1;
+        }
+        n
+    }
 }
 
 /// `[tap]`: tap spacing in a row (spec/lucil-project.toml states where the numbers come from).
@@ -427,6 +468,20 @@ impl Project {
         let r = p.leakage.current_resolution_a;
         if !(r.is_finite() && r > 0.0) {
             bail!("lucil-project.toml: [leakage] current_resolution_a must be a positive number of amperes");
+        }
+        let q = &p.latch_search;
+        let pos = |x: f64| x.is_finite() && x > 0.0;
+        if !(pos(q.delay_pushout_pct) && q.delay_pushout_pct < 100.0) {
+            bail!("lucil-project.toml: [latch_search] delay_pushout_pct must lie between 0 and 100");
+        }
+        if !(pos(q.glitch_fraction) && q.glitch_fraction < 0.5) {
+            bail!("lucil-project.toml: [latch_search] glitch_fraction must lie between 0 and 0.5 (at 0.5 Q may cross the delay threshold)");
+        }
+        if !(pos(q.bracket_margin_ns) && pos(q.resolution_ps) && pos(q.settle_ns) && pos(q.tstep_ps) && pos(q.tmax_ps) && pos(q.reltol)) {
+            bail!("lucil-project.toml: [latch_search] bracket_margin_ns, resolution_ps, settle_ns, tstep_ps, tmax_ps and reltol must be positive numbers");
+        }
+        if q.tmax_ps < q.tstep_ps || q.resolution_ps * 1e-3 >= q.bracket_margin_ns {
+            bail!("lucil-project.toml: [latch_search] needs tmax_ps >= tstep_ps and a resolution finer than the bracket's margin");
         }
         Ok(p)
     }
@@ -785,6 +840,38 @@ impl Registry {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_latch_search_section_is_read_and_each_limit_just_past_fails() {
+        let q = Project::parse(PROJECT_TOML).unwrap().latch_search;
+        assert_eq!((q.delay_pushout_pct, q.glitch_fraction, q.resolution_ps), (10.0, 0.1, 0.25));
+        // 0.25 ps: a 2 ns bracket needs 13 halvings (2000 / 2^13 = 0.244 ps), 2.0481 ns 14
+        assert_eq!(q.steps(2.0), 13);
+        assert_eq!(q.steps(2.0481), 14);
+        let sec = |t: &str| {
+            let a = PROJECT_TOML.find("[latch_search]").unwrap();
+            format!("{}{}", &PROJECT_TOML[..a], t)
+        };
+        let body = &PROJECT_TOML[PROJECT_TOML.find("[latch_search]").unwrap()..];
+        assert!(Project::parse(&sec("")).is_err(), "a missing section fails");
+        for (from, to, ok) in [
+            ("glitch_fraction = 0.1", "glitch_fraction = 0.4999", true),
+            ("glitch_fraction = 0.1", "glitch_fraction = 0.5", false),
+            ("glitch_fraction = 0.1", "glitch_fraction = 0.0", false),
+            ("delay_pushout_pct = 10.0", "delay_pushout_pct = 99.9", true),
+            ("delay_pushout_pct = 10.0", "delay_pushout_pct = 100.0", false),
+            ("delay_pushout_pct = 10.0", "delay_pushout_pct = -1.0", false),
+            ("tmax_ps = 10.0", "tmax_ps = 1.0", true),
+            ("tmax_ps = 10.0", "tmax_ps = 0.999", false),
+            ("resolution_ps = 0.25", "resolution_ps = 0.0", false),
+            ("reltol = 0.001", "reltol = x", false),
+            ("settle_ns = 1.0\n", "", false),
+        ] {
+            assert!(body.contains(from), "{from}");
+            let t = sec(&body.replacen(from, to, 1));
+            assert_eq!(Project::parse(&t).is_ok(), ok, "{to}");
+        }
+    }
 
     #[test]
     fn the_three_files_parse() {
