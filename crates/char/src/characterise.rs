@@ -14,7 +14,13 @@ use std::path::{Path, PathBuf};
 /// cells: no inputs, a constant output), and the cells with no logic, written as physical-only
 /// cells (area and power pins).
 pub fn logic_cells() -> Vec<&'static CellDef> {
-    Registry::builtin().with(Gate::Liberty).into_iter().filter(|c| !c.function.is_empty() && !is_tie(c)).collect()
+    Registry::builtin().with(Gate::Liberty).into_iter().filter(|c| !c.function.is_empty() && !is_tie(c) && c.kind != CellKind::Latch).collect()
+}
+
+/// The latches of the Liberty views (kind `latch`, the `liberty` gate), characterised by
+/// `crate::seq` from their RC-extracted netlists.
+pub fn latch_cells() -> Vec<&'static CellDef> {
+    Registry::builtin().with(Gate::Liberty).into_iter().filter(|c| c.kind == CellKind::Latch).collect()
 }
 
 /// The header cells of the Liberty views (kind `header`, the `liberty` gate): pins only (its code
@@ -224,6 +230,9 @@ pub fn characterise(spec: &Spec, corners: &[&Corner], netlists: &Path, run_base:
     for d in &sdefs {
         sduts.push(Dut::load_fed(&netlist_in(netlists, &d.name), &d.name, pins_of(d)?, feed.clone())?);
     }
+    // the latches: RC extractions, each refused if capacitance-only (`LatchDut::load`)
+    let ldefs = latch_cells();
+    let lduts = ldefs.iter().map(|d| crate::seq::LatchDut::load(&netlist_in(netlists, &d.name), d)).collect::<Result<Vec<_>>>()?;
     let tdefs = tie_cells();
     let ties = tdefs.iter().map(|d| tie_dut(d, &netlist_in(netlists, &d.name))).collect::<Result<Vec<_>>>()?;
     let grid = grid_points(spec);
@@ -304,6 +313,21 @@ pub fn characterise(spec: &Spec, corners: &[&Corner], netlists: &Path, run_base:
             latches: vec![],
             physical: physical.clone(),
         });
+    }
+    if !lduts.is_empty() {
+        let (cells, cost) = crate::seq::characterise(spec, corners, &lduts, &run_base.join("latches"), &area_um2)?;
+        println!(
+            "liberty: latch tables of {} at {} corners: {} ngspice runs in {} processes, {} workers at once, {:.1} s",
+            ldefs.iter().map(|d| d.name.as_str()).collect::<Vec<_>>().join(" "),
+            corners.len(),
+            cost.runs,
+            cost.processes,
+            cost.workers,
+            cost.seconds
+        );
+        for (lib, c) in libs.iter_mut().zip(cells) {
+            lib.latches = c;
+        }
     }
     Ok(libs)
 }

@@ -35,6 +35,7 @@
 pub mod bench;
 pub mod characterise;
 pub mod headerdc;
+pub mod latchsim;
 pub mod liberty;
 pub mod logic;
 pub mod models;
@@ -197,6 +198,10 @@ pub fn libcheck_files(committed: &Path, regenerated: &Path) -> Result<liberty::V
     // every leakage a positive figure, in both files
     liberty::check_leakage(&a).with_context(|| format!("in {}", committed.display()))?;
     liberty::check_leakage(&b).with_context(|| format!("in {}", regenerated.display()))?;
+    // every latch of the registry with its latch group, arcs and timing checks, in both files
+    let latches = characterise::latch_cells();
+    liberty::check_latches(&a, &latches).with_context(|| format!("in {}", committed.display()))?;
+    liberty::check_latches(&b, &latches).with_context(|| format!("in {}", regenerated.display()))?;
     liberty::compare(&a, &b, &spec.liberty)
 }
 
@@ -284,7 +289,13 @@ fn cli_libcheck(args: &[String]) -> Result<i32> {
             };
         }
         let text = std::fs::read_to_string(v).with_context(|| format!("reading {v}"))?;
-        match verilog::check_model(&text, cell, &libs) {
+        let latch = libs.iter().map(|(c, g)| verilog::is_latch(g, cell).with_context(|| format!("corner {c}"))).collect::<Result<Vec<_>>>()?;
+        if latch.iter().any(|x| *x) && !latch.iter().all(|x| *x) {
+            println!("libcheck verilog: FAIL: {cell} is a latch at some corners and not at others");
+            return Ok(1);
+        }
+        let checked = if latch.iter().all(|x| *x) { verilog::check_latch_model(&text, cell, &libs) } else { verilog::check_model(&text, cell, &libs) };
+        match checked {
             Ok(lines) => {
                 for l in lines {
                     println!("libcheck verilog: {l}");

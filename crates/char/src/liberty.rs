@@ -950,6 +950,102 @@ pub fn compare(committed: &Group, regenerated: &Group, spec: &crate::spec::Liber
     Ok(v)
 }
 
+/// Check each latch of `defs` (registry rows of kind `latch`) in a Liberty library: its
+/// `latch ("IQ","IQ_N")` group with the row's enable, data_in (its data pin) and clear (when the
+/// row has one); its output of function `IQ` with an arc from each input (the data pin
+/// `combinational` positive_unate, the gate `rising_edge` or `falling_edge` on its opening edge,
+/// the reset `clear` with cell_fall and fall_transition); its data pin's setup and hold against
+/// the gate's closing edge, each with a rise_constraint and a fall_constraint table; its reset's
+/// recovery and removal with the release edge's table; each input's capacitance. A missing or
+/// garbled entry is an error naming the cell. Returns how many latches were checked.
+pub fn check_latches(lib: &Group, defs: &[&lucil_geom::spec::CellDef]) -> Result<usize> {
+    for def in defs {
+        let name = &def.name;
+        let pins = crate::seq::LatchPins::of(def)?;
+        let c = lib.cell(name)?;
+        let l: Vec<&Group> = c.groups_named("latch").collect();
+        if l.len() != 1 || l[0].args != ["IQ", "IQ_N"] {
+            bail!("cell {name}: no latch (\"IQ\",\"IQ_N\") group (found {})", l.len());
+        }
+        let l = l[0];
+        let want_clear = if def.clear.is_empty() { None } else { Some(def.clear.as_str()) };
+        if l.attr("enable") != Some(def.enable.as_str()) || l.attr("data_in") != Some(pins.data.as_str()) || l.attr("clear") != want_clear {
+            bail!("cell {name}: latch group enable {:?} data_in {:?} clear {:?}, the registry's are {:?} {:?} {:?}", l.attr("enable"), l.attr("data_in"), l.attr("clear"), def.enable, pins.data, want_clear);
+        }
+        let q = c.group("pin", &pins.output).ok_or_else(|| anyhow!("cell {name}: no pin {}", pins.output))?;
+        if q.attr("direction") != Some("output") || q.attr("function") != Some(def.function.as_str()) {
+            bail!("cell {name}: pin {} is not an output of function {}", pins.output, def.function);
+        }
+        let arc = |rel: &str, ty: &str, sense: &str, tables: &[&str]| -> Result<()> {
+            let t: Vec<&Group> = q.groups_named("timing").filter(|t| t.attr("related_pin") == Some(rel)).collect();
+            if t.len() != 1 || t[0].attr("timing_type") != Some(ty) || t[0].attr("timing_sense") != Some(sense) {
+                bail!("cell {name}: the arc {rel} -> {} is not one {ty} {sense} timing group", pins.output);
+            }
+            for n in tables {
+                let g: Vec<&Group> = t[0].groups_named(n).collect();
+                if g.len() != 1 {
+                    bail!("cell {name}: the arc {rel} -> {} has {} {n} tables", pins.output, g.len());
+                }
+                g[0].table().with_context(|| format!("cell {name}: {rel} -> {} {n}", pins.output))?;
+            }
+            Ok(())
+        };
+        let all = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"];
+        arc(&pins.data, "combinational", "positive_unate", &all)?;
+        arc(&pins.gate, pins.gate_arc_type(), "non_unate", &all)?;
+        let n_arcs = q.groups_named("timing").count();
+        if let Some((r, _)) = &pins.reset {
+            arc(r, "clear", "positive_unate", &["cell_fall", "fall_transition"])?;
+        }
+        if n_arcs != 2 + pins.reset.is_some() as usize {
+            bail!("cell {name}: pin {} has {n_arcs} timing groups", pins.output);
+        }
+        let check = |pin: &str, kind: crate::seq::CheckKind, tables: &[&str]| -> Result<()> {
+            let p = c.group("pin", pin).ok_or_else(|| anyhow!("cell {name}: no pin {pin}"))?;
+            let ty = pins.check_type(kind);
+            let t: Vec<&Group> = p.groups_named("timing").filter(|t| t.attr("timing_type") == Some(ty.as_str())).collect();
+            if t.len() != 1 || t[0].attr("related_pin") != Some(pins.gate.as_str()) {
+                bail!("cell {name}: pin {pin} has no one {ty} check against {}", pins.gate);
+            }
+            for n in tables {
+                let g: Vec<&Group> = t[0].groups_named(n).collect();
+                if g.len() != 1 {
+                    bail!("cell {name}: pin {pin}'s {ty} check has {} {n} tables", g.len());
+                }
+                g[0].table().with_context(|| format!("cell {name}: {pin} {ty} {n}"))?;
+            }
+            Ok(())
+        };
+        check(&pins.data, crate::seq::CheckKind::Setup, &["rise_constraint", "fall_constraint"])?;
+        check(&pins.data, crate::seq::CheckKind::Hold, &["rise_constraint", "fall_constraint"])?;
+        let want_checks = |pin: &str| c.group("pin", pin).map(|p| p.groups_named("timing").count()).unwrap_or(0);
+        if want_checks(&pins.data) != 2 || want_checks(&pins.gate) != 0 {
+            bail!("cell {name}: pin {} has {} timing groups and pin {} {} (2 and 0 expected)", pins.data, want_checks(&pins.data), pins.gate, want_checks(&pins.gate));
+        }
+        if let Some((r, _)) = &pins.reset {
+            let release = if pins.reset_level(false) == Some(true) { "rise_constraint" } else { "fall_constraint" };
+            check(r, crate::seq::CheckKind::Recovery, &[release])?;
+            check(r, crate::seq::CheckKind::Removal, &[release])?;
+            if want_checks(r) != 2 {
+                bail!("cell {name}: pin {r} has {} timing groups (2 expected)", want_checks(r));
+            }
+        }
+        for i in &def.inputs {
+            let p = c.group("pin", i).ok_or_else(|| anyhow!("cell {name}: no pin {i}"))?;
+            for a in ["capacitance", "rise_capacitance", "fall_capacitance"] {
+                let v = p.num(a).with_context(|| format!("cell {name}"))?;
+                if !(v > 0.0) {
+                    bail!("cell {name}: pin {i} {a} {v} is not positive");
+                }
+            }
+            if p.attr("clock") != Some(if *i == pins.gate { "true" } else { "false" }) {
+                bail!("cell {name}: pin {i}'s clock attribute is {:?}", p.attr("clock"));
+            }
+        }
+    }
+    Ok(defs.len())
+}
+
 /// Check that a Liberty's timing and power tables use the specification's grid.
 pub fn check_grid(lib: &Group, spec: &crate::spec::LibertySpec) -> Result<()> {
     fn walk(g: &Group, spec: &crate::spec::LibertySpec) -> Result<()> {

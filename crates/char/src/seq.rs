@@ -963,27 +963,39 @@ pub fn run_jobs(duts: &[LatchDut], corners: &[&Corner], spec: &Spec, crit: Latch
     let tasks: Vec<Vec<Task>> = duts.iter().map(|d| tasks_of(&d.pins, spec)).collect();
     let pairs = duts.len() * corners.len();
     let workers = workers.max(1);
-    // enough jobs that every worker has two, so that no worker idles long at the end
+    // enough jobs that every worker has two, so that no worker idles long at the end; a job is
+    // a run of consecutive tasks of about equal weight (a search weighs its runs, 15, an arc
+    // point one run)
     let parts = if pairs == 0 { 1 } else { (2 * workers).div_ceil(pairs).max(1) };
+    let weight = |t: &Task| match t {
+        Task::Arc { .. } => 1usize,
+        Task::Check(_) => 15,
+    };
     struct Job {
         dut: usize,
         corner: usize,
         from: usize,
         to: usize,
+        weight: usize,
     }
     let mut jobs = Vec::new();
     for c in 0..corners.len() {
         for (d, t) in tasks.iter().enumerate() {
-            let per = t.len().div_ceil(parts);
-            let mut from = 0;
-            while from < t.len() {
-                jobs.push(Job { dut: d, corner: c, from, to: (from + per).min(t.len()) });
-                from += per;
+            let total: usize = t.iter().map(weight).sum();
+            let per = total.div_ceil(parts);
+            let (mut from, mut w) = (0, 0);
+            for (i, x) in t.iter().enumerate() {
+                w += weight(x);
+                if w >= per || i + 1 == t.len() {
+                    jobs.push(Job { dut: d, corner: c, from, to: i + 1, weight: w });
+                    from = i + 1;
+                    w = 0;
+                }
             }
         }
     }
     // the largest jobs first
-    jobs.sort_by_key(|j| std::cmp::Reverse(j.to - j.from));
+    jobs.sort_by_key(|j| std::cmp::Reverse(j.weight));
     let next = Mutex::new(0usize);
     let results: Mutex<BTreeMap<(usize, usize, usize), Result<(Outcome, u64)>>> = Mutex::new(BTreeMap::new());
     let runs = Mutex::new(0u64);
@@ -1240,15 +1252,15 @@ mod tests {
             Ok(d <= edge)
         })
         .unwrap();
-        assert_eq!(crit().steps(2.0), 13);
-        assert_eq!(r.runs, 14);
-        assert_eq!(n, 14);
-        assert!(r.pass <= edge && edge < r.fail && r.fail - r.pass <= 0.25e-12 * (1.0 + 1e-9), "{r:?}");
+        assert_eq!(crit().steps(2.0), 12);
+        assert_eq!(r.runs, 13);
+        assert_eq!(n, 13);
+        assert!(r.pass <= edge && edge < r.fail && r.fail - r.pass <= 0.5e-12 * (1.0 + 1e-9), "{r:?}");
         // hold-like: passes at or after 12.1 ps, bracket given pass end first
         let edge = 12.1e-12;
         let r = bisect(1e-9, -1e-9, crit().steps(2.0), true, |d| Ok(d >= edge)).unwrap();
-        assert_eq!(r.runs, 15);
-        assert!(r.pass >= edge && edge > r.fail && r.pass - r.fail <= 0.25e-12 * (1.0 + 1e-9), "{r:?}");
+        assert_eq!(r.runs, 14);
+        assert!(r.pass >= edge && edge > r.fail && r.pass - r.fail <= 0.5e-12 * (1.0 + 1e-9), "{r:?}");
     }
 
     #[test]
@@ -1269,10 +1281,10 @@ mod tests {
     #[test]
     fn steps_reach_the_resolution_and_no_further() {
         let c = crit();
-        // 0.25 ps: a 1 ps bracket needs 2 halvings, just over 1 ps needs 3
-        assert_eq!(c.steps(0.001), 2);
-        assert_eq!(c.steps(0.001001), 3);
-        assert_eq!(c.steps(0.00025), 0);
+        // 0.5 ps: a 1 ps bracket needs 1 halving, just over 1 ps needs 2
+        assert_eq!(c.steps(0.001), 1);
+        assert_eq!(c.steps(0.001001), 2);
+        assert_eq!(c.steps(0.0005), 0);
     }
 
     fn levels() -> crate::spec::Levels {
@@ -1380,7 +1392,7 @@ mod tests {
                 assert!((first - T1).abs() < 1e-18, "{first}");
                 assert!(tstop >= tg50 + fr.rg / 2.0 + fr.settle - 1e-18 && tstop >= tc50 + fr.rc / 2.0 + fr.settle - 1e-18);
             }
-            assert!(fr.steps >= 12 && fr.steps <= 15, "{fr:?}");
+            assert!(fr.steps >= 12 && fr.steps <= 14, "{fr:?}");
         }
     }
 }

@@ -480,6 +480,33 @@ pub fn cli(args: &[String]) -> Result<i32> {
         None => spec.grade(),
     };
     let base = crate::bench::run_base(a.opt("run-dir").map(PathBuf::from).as_ref(), "sim")?;
+    // a latch model (as `lucil verilog` writes it from a Liberty latch group): the latch check
+    if std::fs::read_to_string(&model).map(|t| crate::latchsim::is_latch_model(&t)).unwrap_or(false) {
+        if a.opt("header").is_some() {
+            bail!("{cell}: a latch takes no header");
+        }
+        let c = crate::latchsim::load(&cell, &netlist, &model)?;
+        let results = crate::latchsim::check(&spec, &corners, &c, &base)?;
+        let command = format!("lucil char sim {cell} {}", shown(&netlist));
+        let rep = crate::latchsim::report(&spec, &c, &model, &results, &command, &crate::ngspice_version(&base));
+        if let Some(p) = a.opt("report") {
+            std::fs::write(p, &rep).with_context(|| format!("writing {p}"))?;
+            println!("sim: wrote {p}");
+        }
+        for r in &results {
+            for (v, e, x, ok) in &r.levels {
+                println!("sim {}: {v}: {} = {x:.4} V (model {}) {}", r.corner, c.output, *e as u8, if *ok { "pass" } else { "FAIL" });
+            }
+            for (ie, oe, d, ok) in &r.delays {
+                println!("sim {}: {ie} -> {oe}: {} {}", r.corner, d.map(|x| format!("{x:.2} ps")).unwrap_or("not measured".into()), if *ok { "pass" } else { "FAIL" });
+            }
+            for e in &r.errors {
+                println!("sim {}: error: {e}", r.corner);
+            }
+            println!("sim {}: {}", r.corner, if r.pass() { "pass" } else { "FAIL" });
+        }
+        return Ok(if !results.is_empty() && results.iter().all(|r| r.pass()) { 0 } else { 1 });
+    }
     let c = feed(load_cell(&cell, &netlist, &model)?, a.opt("header").map(Path::new))?;
     let results = check(&spec, &corners, &c, &base)?;
     let command = format!("lucil char sim {cell} {}{}", shown(&netlist), a.opt("header").map(|h| format!(" --header {}", shown(Path::new(h)))).unwrap_or_default());

@@ -60,6 +60,9 @@ pub fn has_no_function(lib: &Group, cell: &str) -> Result<bool> {
 pub fn model_text(cell: &str, libs: &[(String, String, Group)]) -> Result<String> {
     let (first_corner, first_file, first) = libs.first().ok_or_else(|| anyhow!("no Liberty file given"))?;
     let c = first.cell(cell)?;
+    if c.groups_named("latch").next().is_some() {
+        return latch_model_text(cell, libs);
+    }
     let starved = starved_pin_of(cell);
     let inputs: Vec<String> = c
         .groups_named("pin")
@@ -341,6 +344,312 @@ pub fn check_model(model_text_: &str, cell: &str, libs: &[(String, Group)]) -> R
         bail!("model delays differ from the Liberty files: {}\n{}", misses.join(", "), lines.join("\n"));
     }
     Ok(lines)
+}
+
+// ---------------------------------------------------------------------------------------------
+// Latches
+
+/// A latch's function as its Liberty `latch` group gives it: enable, data_in, clear (None when
+/// it has none).
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchFn {
+    pub enable: String,
+    pub data_in: String,
+    pub clear: Option<String>,
+}
+
+/// The `latch` group of a Liberty cell, with its output of function `IQ`.
+pub fn latch_fn(lib: &Group, cell: &str) -> Result<(LatchFn, String)> {
+    let c = lib.cell(cell)?;
+    let l = c.groups_named("latch").next().ok_or_else(|| anyhow!("cell {cell} has no latch group"))?;
+    let get = |a: &str| l.attr(a).map(str::to_string).ok_or_else(|| anyhow!("cell {cell}: the latch group has no {a}"));
+    let out = c.groups_named("pin").find(|p| p.attr("direction") == Some("output")).ok_or_else(|| anyhow!("cell {cell} has no output pin"))?;
+    if out.attr("function") != Some("IQ") {
+        bail!("cell {cell}: the output {} has function {:?}, not IQ", out.args[0], out.attr("function"));
+    }
+    Ok((LatchFn { enable: get("enable")?, data_in: get("data_in")?, clear: l.attr("clear").map(str::to_string) }, out.args[0].clone()))
+}
+
+/// A pin name and whether its Liberty expression inverts it (`!GATE_N`).
+fn pin_sense(e: &str) -> (String, bool) {
+    match e.trim().strip_prefix('!') {
+        Some(p) => (p.trim().to_string(), true),
+        None => (e.trim().to_string(), false),
+    }
+}
+
+/// The specify entries of a latch at one corner, from its Liberty: (the entry as written up to
+/// its `=` or its limits, the figures, ns). Paths at input transition `POINT_SLEW` and load
+/// `POINT_LOAD`; the timing checks at `POINT_SLEW` on both pins (related and constrained).
+pub fn latch_specify(lib: &Group, cell: &str) -> Result<Vec<(String, Vec<f64>)>> {
+    let (lf, q) = latch_fn(lib, cell)?;
+    let c = lib.cell(cell)?;
+    let out = c.group("pin", &q).ok_or_else(|| anyhow!("cell {cell}: no pin {q}"))?;
+    let (gate, gate_inv) = pin_sense(&lf.enable);
+    let arc = |rel: &str| -> Result<&Group> {
+        out.groups_named("timing").find(|t| t.attr("related_pin") == Some(rel)).ok_or_else(|| anyhow!("cell {cell}: no arc {rel} -> {q}"))
+    };
+    let at = |g: &Group, t: &str| -> Result<f64> {
+        g.groups_named(t).next().ok_or_else(|| anyhow!("cell {cell}: no {t} table"))?.table()?.lookup(POINT_SLEW, POINT_LOAD)
+    };
+    let mut v = Vec::new();
+    let d = arc(&lf.data_in)?;
+    v.push((format!("({} => {q})", lf.data_in), vec![at(d, "cell_rise")?, at(d, "cell_fall")?]));
+    let g = arc(&gate)?;
+    let open = if gate_inv { "negedge" } else { "posedge" };
+    let close = if gate_inv { "posedge" } else { "negedge" };
+    v.push((format!("({open} {gate} => ({q} +: {}))", lf.data_in), vec![at(g, "cell_rise")?, at(g, "cell_fall")?]));
+    let reset = lf.clear.as_ref().map(|c| pin_sense(c));
+    if let Some((r, inv)) = &reset {
+        let t = arc(r)?;
+        let f = at(t, "cell_fall")?;
+        let act = if *inv { "negedge" } else { "posedge" };
+        v.push((format!("({act} {r} => ({q} +: 1'b0))"), vec![f, f]));
+    }
+    let check = |pin: &str, kind: &str, table: &str| -> Result<f64> {
+        let p = c.group("pin", pin).ok_or_else(|| anyhow!("cell {cell}: no pin {pin}"))?;
+        let ty = format!("{kind}_{}", if gate_inv { "rising" } else { "falling" });
+        let t = p.groups_named("timing").find(|t| t.attr("timing_type") == Some(ty.as_str()) && t.attr("related_pin") == Some(gate.as_str())).ok_or_else(|| anyhow!("cell {cell}: pin {pin} has no {ty} check against {gate}"))?;
+        t.groups_named(table).next().ok_or_else(|| anyhow!("cell {cell}: {pin} {ty} has no {table}"))?.table()?.lookup(POINT_SLEW, POINT_SLEW)
+    };
+    for (edge, table) in [("posedge", "rise_constraint"), ("negedge", "fall_constraint")] {
+        v.push((
+            format!("$setuphold({close} {gate}, {edge} {}", lf.data_in),
+            vec![check(&lf.data_in, "setup", table)?, check(&lf.data_in, "hold", table)?],
+        ));
+    }
+    if let Some((r, inv)) = &reset {
+        let (edge, table) = if *inv { ("posedge", "rise_constraint") } else { ("negedge", "fall_constraint") };
+        v.push((format!("$recrem({edge} {r}, {close} {gate}"), vec![check(r, "recovery", table)?, check(r, "removal", table)?]));
+    }
+    Ok(v)
+}
+
+fn specify_line(key: &str, x: &[f64]) -> String {
+    let nums = x.iter().map(|v| d6(*v)).collect::<Vec<_>>().join(", ");
+    if key.starts_with('$') {
+        format!("        {key}, {nums});")
+    } else {
+        format!("        {key} = ({nums});")
+    }
+}
+
+/// A latch's model: `IQ` follows the data pin while the enable expression holds and keeps its
+/// value otherwise, the clear expression (when there is one) forcing it to 0 first; the path
+/// delays and the timing checks of `latch_specify`, a branch a corner as the other models'.
+/// The checks are `$setuphold` and `$recrem` (setup and hold, recovery and removal, in one
+/// check each): the standard's separate `$hold` and `$removal` take no negative limit, and a
+/// latch's hold is often negative.
+pub fn latch_model_text(cell: &str, libs: &[(String, String, Group)]) -> Result<String> {
+    let (first_corner, first_file, first) = libs.first().ok_or_else(|| anyhow!("no Liberty file given"))?;
+    let (lf, q) = latch_fn(first, cell)?;
+    for (corner, _, g) in &libs[1..] {
+        if latch_fn(g, cell).with_context(|| format!("corner {corner}"))? != (lf.clone(), q.clone()) {
+            bail!("{corner}: cell {cell}'s latch group differs from {first_corner}'s");
+        }
+    }
+    let c = first.cell(cell)?;
+    let inputs: Vec<String> = c.groups_named("pin").filter(|p| p.attr("direction") == Some("input")).map(|p| p.args[0].clone()).collect();
+    let en = logic::parse(&lf.enable)?;
+    let clear = lf.clear.as_ref().map(|x| logic::parse(x)).transpose()?;
+    let mut o = String::new();
+    writeln!(o, "// {cell}: Verilog model of Lucil's cell, written by `lucil verilog` from the Liberty files.")?;
+    write!(o, "// A latch (Liberty latch group: enable \"{}\", data_in \"{}\"", lf.enable, lf.data_in)?;
+    match &lf.clear {
+        Some(x) => writeln!(o, ", clear \"{x}\"): {q} follows {} while the enable holds and keeps its value\n// otherwise; while the clear holds, {q} is 0.", lf.data_in)?,
+        None => writeln!(o, "): {q} follows {} while the enable holds and keeps its\n// value otherwise.", lf.data_in)?,
+    }
+    writeln!(o, "// Path delays (ns) are the Liberty tables' cell_rise and cell_fall at input transition {POINT_SLEW} ns")?;
+    writeln!(o, "// and output load {POINT_LOAD} pF; the timing checks (ns) are the constraint tables at {POINT_SLEW} ns on both")?;
+    writeln!(o, "// pins, setup and hold of each edge of {} in one $setuphold, recovery and removal in one $recrem", lf.data_in)?;
+    writeln!(o, "// (the standard's $hold and $removal take no negative limit). {first_file} ({first_corner}) by default,")?;
+    for (k, (corner, file, _)) in libs.iter().enumerate().skip(1) {
+        writeln!(o, "// {file} ({corner}) with `define {}{}", define_of(corner), if k + 1 == libs.len() { "." } else { "," })?;
+    }
+    writeln!(o, "// Port order is the cell's interface order: inputs, output, VPWR, VGND, VPB, VNB.")?;
+    writeln!(o, "`timescale 1ns / 1fs")?;
+    writeln!(o, "`celldefine")?;
+    let mut ports = inputs.clone();
+    ports.push(q.clone());
+    ports.extend(POWER_PINS.iter().map(|s| s.to_string()));
+    writeln!(o, "module {cell} ({});", ports.join(", "))?;
+    for i in &inputs {
+        writeln!(o, "    input {i};")?;
+    }
+    writeln!(o, "    output {q};")?;
+    for p in POWER_PINS {
+        writeln!(o, "    inout {p};")?;
+    }
+    writeln!(o)?;
+    writeln!(o, "    reg IQ;")?;
+    writeln!(o, "    always @(*) begin")?;
+    match &clear {
+        Some(cl) => {
+            writeln!(o, "        if ({}) IQ = 1'b0;", cl.verilog())?;
+            writeln!(o, "        else if ({}) IQ = {};", en.verilog(), lf.data_in)?;
+        }
+        None => writeln!(o, "        if ({}) IQ = {};", en.verilog(), lf.data_in)?,
+    }
+    writeln!(o, "    end")?;
+    writeln!(o, "    assign {q} = IQ;")?;
+    writeln!(o)?;
+    writeln!(o, "    specify")?;
+    let mut first_block = true;
+    for (k, (corner, _, lib)) in libs.iter().enumerate().rev() {
+        if k == 0 {
+            if libs.len() > 1 {
+                writeln!(o, "`else")?;
+            }
+        } else if first_block {
+            writeln!(o, "`ifdef {}", define_of(corner))?;
+            first_block = false;
+        } else {
+            writeln!(o, "`elsif {}", define_of(corner))?;
+        }
+        for (key, x) in latch_specify(lib, cell).with_context(|| format!("corner {corner}"))? {
+            writeln!(o, "{}", specify_line(&key, &x))?;
+        }
+    }
+    if libs.len() > 1 {
+        writeln!(o, "`endif")?;
+    }
+    writeln!(o, "    endspecify")?;
+    writeln!(o, "endmodule")?;
+    writeln!(o, "`endcelldefine")?;
+    Ok(o)
+}
+
+/// What a latch model holds: its branches' specify entries (branch: "" or the define; the entry
+/// up to its `=` or its limits; the figures), and its always block's clear and enable
+/// expressions and data pin.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchModel {
+    pub model: Model,
+    pub clear: Option<logic::Expr>,
+    pub enable: logic::Expr,
+    pub data: String,
+    pub entries: Vec<(String, String, Vec<f64>)>,
+}
+
+/// Read a latch model as `latch_model_text` writes it.
+pub fn parse_latch_model(text: &str) -> Result<LatchModel> {
+    let model = parse_module(text, false)?;
+    let t = strip_comments(text);
+    let mut clear = None;
+    let mut enable = None;
+    let mut data = None;
+    let mut entries = Vec::new();
+    let mut branch = String::new();
+    let mut in_specify = false;
+    let mut reg = false;
+    for raw in t.lines() {
+        let l = raw.trim();
+        let word = l.split_whitespace().next().unwrap_or("");
+        let assign_of = |s: &str| -> Result<(logic::Expr, String)> {
+            // "(EXPR) IQ = VALUE;"
+            let close = s.rfind(')').ok_or_else(|| anyhow!("no condition in '{l}'"))?;
+            let cond = s[..close].trim().trim_start_matches('(');
+            let rhs = s[close + 1..].trim().strip_prefix("IQ").ok_or_else(|| anyhow!("'{l}' does not set IQ"))?.trim().strip_prefix('=').ok_or_else(|| anyhow!("'{l}' without '='"))?;
+            Ok((logic::parse(cond).with_context(|| format!("in '{l}'"))?, rhs.trim().trim_end_matches(';').trim().to_string()))
+        };
+        match word {
+            "reg" => reg = l == "reg IQ;",
+            "if" => {
+                let (e, v) = assign_of(l["if".len()..].trim())?;
+                if v == "1'b0" && clear.is_none() && enable.is_none() && t.contains("else if") {
+                    clear = Some(e);
+                } else {
+                    enable = Some(e);
+                    data = Some(v);
+                }
+            }
+            "else" => {
+                let rest = l["else".len()..].trim().strip_prefix("if").ok_or_else(|| anyhow!("'{l}' is not an else if"))?;
+                let (e, v) = assign_of(rest.trim())?;
+                enable = Some(e);
+                data = Some(v);
+            }
+            "specify" => in_specify = true,
+            "endspecify" => in_specify = false,
+            "`ifdef" | "`elsif" => branch = l.split_whitespace().nth(1).unwrap_or("").to_string(),
+            "`else" | "`endif" => branch = String::new(),
+            _ if in_specify && (l.starts_with('(') || l.starts_with('$')) => {
+                let (key, nums) = if l.starts_with('$') {
+                    // $setuphold(ref, data, a, b);
+                    let body = l.trim_end_matches(';').trim_end_matches(')');
+                    let parts: Vec<&str> = body.splitn(2, '(').nth(1).ok_or_else(|| anyhow!("bad check {l}"))?.split(',').collect();
+                    if parts.len() != 4 {
+                        bail!("a timing check needs two events and two limits: {l}");
+                    }
+                    let head = &body[..body.find('(').unwrap()];
+                    (format!("{head}({}, {}", parts[0].trim(), parts[1].trim()), vec![parts[2], parts[3]])
+                } else {
+                    let eq = l.rfind('=').ok_or_else(|| anyhow!("a path without delays: {l}"))?;
+                    let key = l[..eq].trim().to_string();
+                    let ds: Vec<&str> = l[eq + 1..].trim().trim_end_matches(';').trim().trim_start_matches('(').trim_end_matches(')').split(',').collect();
+                    if ds.len() != 2 {
+                        bail!("a path needs a rise and a fall delay: {l}");
+                    }
+                    (key, ds)
+                };
+                let nums = nums.iter().map(|s| s.trim().parse::<f64>().map_err(|_| anyhow!("'{}' is not a figure in '{l}'", s.trim()))).collect::<Result<Vec<_>>>()?;
+                entries.push((branch.clone(), key, nums));
+            }
+            _ => {}
+        }
+    }
+    if !reg {
+        bail!("module {}: no `reg IQ;`", model.module);
+    }
+    let enable = enable.ok_or_else(|| anyhow!("module {}: no enable condition", model.module))?;
+    let data = data.ok_or_else(|| anyhow!("module {}: IQ never takes a data pin", model.module))?;
+    Ok(LatchModel { model, clear, enable, data, entries })
+}
+
+/// Check a latch model against the Liberty files: its function (enable, data, clear) equals
+/// each file's latch group, and each specify entry of each corner's branch equals the Liberty's
+/// figure to the model's six decimals. Returns one line a corner and entry.
+pub fn check_latch_model(text: &str, cell: &str, libs: &[(String, Group)]) -> Result<Vec<String>> {
+    let m = parse_latch_model(text)?;
+    if m.model.module != cell {
+        bail!("the model's module is {}, not {cell}", m.model.module);
+    }
+    let mut lines = Vec::new();
+    let mut misses = Vec::new();
+    for (k, (corner, lib)) in libs.iter().enumerate() {
+        let (lf, _) = latch_fn(lib, cell).with_context(|| format!("corner {corner}"))?;
+        let want_clear = lf.clear.as_ref().map(|x| logic::parse(x)).transpose()?;
+        if logic::parse(&lf.enable)? != m.enable || lf.data_in != m.data || want_clear != m.clear {
+            bail!("{corner}: the model's latch (enable {:?}, data {}, clear {:?}) is not the Liberty's (enable {}, data_in {}, clear {:?})", m.enable, m.data, m.clear, lf.enable, lf.data_in, lf.clear);
+        }
+        let want_branch = if k == 0 { String::new() } else { define_of(corner) };
+        let want = latch_specify(lib, cell).with_context(|| format!("corner {corner}"))?;
+        let got: Vec<&(String, String, Vec<f64>)> = m.entries.iter().filter(|e| e.0 == want_branch).collect();
+        if got.len() != want.len() {
+            misses.push(format!("{corner}: {} entries, the Liberty gives {}", got.len(), want.len()));
+        }
+        for (key, x) in &want {
+            match got.iter().find(|e| &e.1 == key) {
+                None => misses.push(format!("{corner}: no entry {key}")),
+                Some(e) => {
+                    let ok = e.2.len() == x.len() && e.2.iter().zip(x).all(|(a, b)| d6(*a) == d6(*b));
+                    lines.push(format!("{corner} {key}: model {:?}, Liberty {:?}{}", e.2.iter().map(|v| d6(*v)).collect::<Vec<_>>(), x.iter().map(|v| d6(*v)).collect::<Vec<_>>(), if ok { "" } else { "  MISS" }));
+                    if !ok {
+                        misses.push(format!("{corner} {key}"));
+                    }
+                }
+            }
+        }
+    }
+    if !misses.is_empty() {
+        bail!("the latch model differs from the Liberty files: {}\n{}", misses.join(", "), lines.join("\n"));
+    }
+    Ok(lines)
+}
+
+/// True when the Liberty cell is a latch (it has a `latch` group).
+pub fn is_latch(lib: &Group, cell: &str) -> Result<bool> {
+    Ok(lib.cell(cell)?.groups_named("latch").next().is_some())
 }
 
 #[cfg(test)]

@@ -844,10 +844,10 @@ mod tests {
     #[test]
     fn the_latch_search_section_is_read_and_each_limit_just_past_fails() {
         let q = Project::parse(PROJECT_TOML).unwrap().latch_search;
-        assert_eq!((q.delay_pushout_pct, q.glitch_fraction, q.resolution_ps), (10.0, 0.1, 0.25));
-        // 0.25 ps: a 2 ns bracket needs 13 halvings (2000 / 2^13 = 0.244 ps), 2.0481 ns 14
-        assert_eq!(q.steps(2.0), 13);
-        assert_eq!(q.steps(2.0481), 14);
+        assert_eq!((q.delay_pushout_pct, q.glitch_fraction, q.resolution_ps), (10.0, 0.1, 0.5));
+        // 0.5 ps: a 2 ns bracket needs 12 halvings (2000 / 2^12 = 0.488 ps), 2.0481 ns 13
+        assert_eq!(q.steps(2.0), 12);
+        assert_eq!(q.steps(2.0481), 13);
         let sec = |t: &str| {
             let a = PROJECT_TOML.find("[latch_search]").unwrap();
             format!("{}{}", &PROJECT_TOML[..a], t)
@@ -863,7 +863,7 @@ mod tests {
             ("delay_pushout_pct = 10.0", "delay_pushout_pct = -1.0", false),
             ("tmax_ps = 10.0", "tmax_ps = 1.0", true),
             ("tmax_ps = 10.0", "tmax_ps = 0.999", false),
-            ("resolution_ps = 0.25", "resolution_ps = 0.0", false),
+            ("resolution_ps = 0.5", "resolution_ps = 0.0", false),
             ("reltol = 0.001", "reltol = x", false),
             ("settle_ns = 1.0\n", "", false),
         ] {
