@@ -9,6 +9,10 @@
 #   make sim      ngspice on each extracted cell of CELLS_SIM at tt_027C_1v80 and ss_125C_1v60
 #                 against its Verilog model (CHAR_MODEL: labs/CELL/CELL.v for a lab,
 #                 views/verilog/CELL.v for another cell); report $(CHAR_REPORTS)/CELL_sim.md
+#                 A latch (CELLS_LATCH: its model is a latch model, written from its Liberty latch
+#                 group) walks a fixed sequence instead: transparent both ways, closing with each
+#                 value, holding each value while D toggles, and for a reset, the reset and its
+#                 release while transparent and while holding (crates/char/src/latchsim.rs)
 #                 A current-starved stage (CELLS_STARVED) is fed by the RC-extracted header
 #                 ($(CHAR_NETLISTS)/<CELL_HEADER>.spice, `--header`) at [header] stage_code
 #   make swing    each starved stage's stated swing (spec/lucil-project.toml, [stage]) at tt_027C_1v80
@@ -20,7 +24,11 @@
 #                 each Liberty cell's Verilog model (its delays, or a tie cell's constant) against
 #                 views/lib at every corner (the header, with no function, has a hand-written model:
 #                 its ports only; a missing model fails), and check that a copy with a Liberty delay halved is
-#                 caught
+#                 caught. The latches of CELLS_LATCH get their delay arcs, input capacitances,
+#                 leakage states and timing checks (setup and hold of D, recovery and removal of a
+#                 reset, found by bisection under the criterion of spec/lucil-project.toml,
+#                 [latch_search]) from ngspice in pipe mode, one process a worker, workers as many
+#                 as the cores (crates/char/src/seq.rs); `lucil liberty` prints what they took
 #   make resim    tests/cases/char/CELL_resim_*.sp of each cell of CELLS_RESIM against views/lib
 #                 (5 % or 2 ps); each such cell has a deck at every corner of CORNERS_LIBERTY
 #   make vs-kit   every cell of CELLS_VS_KIT beside its kit counterpart (KIT_<cell>), one bench, one

@@ -5,7 +5,12 @@
 //! Liberty of the latches alone a corner into OUT_DIR, areas from the rows' sites (no layout).
 //! The product (`lucil liberty`) reads RC extractions only and refuses these netlists.
 //!
-//! cargo run --release --locked -p lucil-char --example latch_schematics -- OUT_DIR [CELL...]
+//! With `--rc`, it reads the RC cases of tests/cases/char/latch_rc/ instead (the schematics with
+//! every device terminal split off by a resistor, written by a script: not extractions) through
+//! the product's loader (`LatchDut::load`, which refuses a netlist without resistance), to
+//! measure what resistors on every terminal add to the cost.
+//!
+//! cargo run --release --locked -p lucil-char --example latch_schematics -- OUT_DIR [--rc] [CELL...]
 
 use anyhow::{Context, Result};
 use lucil_char::liberty::Library;
@@ -14,8 +19,10 @@ use lucil_char::spec::Spec;
 use std::path::{Path, PathBuf};
 
 fn main() -> Result<()> {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let out = PathBuf::from(args.first().context("usage: latch_schematics OUT_DIR [CELL...]")?);
+    let mut args: Vec<String> = std::env::args().skip(1).collect();
+    let rc = args.iter().any(|a| a == "--rc");
+    args.retain(|a| a != "--rc");
+    let out = PathBuf::from(args.first().context("usage: latch_schematics OUT_DIR [--rc] [CELL...]")?);
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
     let rows = lucil_geom::spec::Registry::parse(&std::fs::read_to_string(root.join("tests/cases/char/latch_rows.toml"))?)?;
     let want: Vec<String> = if args.len() > 1 { args[1..].to_vec() } else { rows.cells.iter().map(|c| c.name.clone()).collect() };
@@ -24,9 +31,13 @@ fn main() -> Result<()> {
     let mut duts = Vec::new();
     for name in &want {
         let def = rows.cells.iter().find(|c| &c.name == name).with_context(|| format!("no row {name}"))?;
-        let p = root.join(format!("labs/{name}/{name}.spice"));
-        let sub = lucil_geom::spice::read_mos_subckt(&p, Some(name))?;
-        duts.push(LatchDut::from_subckt(sub, &p, def)?);
+        if rc {
+            duts.push(LatchDut::load(&root.join(format!("tests/cases/char/latch_rc/{name}.spice")), def)?);
+        } else {
+            let p = root.join(format!("labs/{name}/{name}.spice"));
+            let sub = lucil_geom::spice::read_mos_subckt(&p, Some(name))?;
+            duts.push(LatchDut::from_subckt(sub, &p, def)?);
+        }
     }
     let corners = spec.liberty();
     let base = out.join("runs");

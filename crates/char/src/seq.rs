@@ -36,7 +36,7 @@ use std::sync::Mutex;
 
 /// Start of the first ramp of every run, s (the run starts from the operating point of its
 /// first input levels).
-pub const T1: f64 = 0.2e-9;
+pub const T1: f64 = 0.05e-9;
 
 /// The pins of a latch, from its registry row.
 #[derive(Clone, Debug, PartialEq)]
@@ -220,7 +220,8 @@ pub fn circuit_deck(dut: &LatchDut, corner: &Corner, crit: &LatchSearch) -> Resu
     writeln!(d, ".lib \"{}\" {}", lib.display(), corner.process)?;
     writeln!(d, ".include \"{}\"", dut.netlist_file())?;
     writeln!(d, ".temp {}", corner.temperature)?;
-    writeln!(d, ".option gmin=1e-15 reltol={}", crit.reltol)?;
+    // noinit: no initial transient solution printed a run
+    writeln!(d, ".option gmin=1e-15 reltol={} noinit", crit.reltol)?;
     writeln!(d, "vdd vdd 0 {v}")?;
     writeln!(d, "vd nd 0 pwl(0 0 1e-9 0)")?;
     writeln!(d, "vg ng 0 pwl(0 0 1e-9 0)")?;
@@ -605,8 +606,13 @@ pub enum ArcKind {
     Reset,
 }
 
-/// The settling window after each ramp of a delay run, s (as the single-input bench's).
-pub const SETTLE: f64 = crate::bench::SETTLE;
+/// The settling window after each ramp of a delay run, s. The slowest edge of the latches' grid
+/// (ss_125C_1v60, 1.5 ns input into 40 fF on the labs' schematics, the Liberty of
+/// tests/cases/char/latch_schematics): D to Q 0.94 ns after the input's 50 %, 0.66 ns from 20 %
+/// to 80 %, so Q is within 1 % of its rail about 1.6 ns after the ramp ends. Each window's end
+/// is checked (Q within 1 % of its rail), so a window too short for an extracted cell is an
+/// error, never a figure.
+pub const SETTLE: f64 = 3e-9;
 
 /// Run one grid point of an arc: related-pin transition `slew` (ns), load `load_pf` (pF). Each
 /// window's end is checked: Q within 1 % of the rail it must hold there.

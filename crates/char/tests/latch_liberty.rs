@@ -106,45 +106,96 @@ fn the_latch_liberty_holds_each_group_and_compares_equal_to_itself() {
     }
 }
 
-/// libcheck against the unedited file (as the regenerated one) catches: setup and hold swapped,
-/// the rising and falling checks swapped, a check on the wrong gate edge, a constraint halved,
-/// and a constraint just past 1 % or 0.5 ps on each side (just inside passes).
+/// The planted faults of a latch's checks in a Liberty text: setup and hold swapped, the rising
+/// and falling tables of its setup swapped, every check moved to the other gate edge, and the
+/// first figure of its setup's rise table halved (and of its recovery's, for a latch with a
+/// reset). Each: (name, edited text, a word the misses must hold).
+fn planted(t: &str, cell: &str) -> Vec<(String, String, String)> {
+    let (a, b) = cell_span(t, cell);
+    let c = &t[a..b];
+    let edge = if c.contains("\"setup_rising\"") { "rising" } else { "falling" };
+    let other = if edge == "rising" { "falling" } else { "rising" };
+    let (setup, hold) = (format!("setup_{edge}"), format!("hold_{edge}"));
+    let halve = |ty: &str, table: &str| {
+        let ty = ty.to_string();
+        let table = table.to_string();
+        edit_cell(t, cell, &move |c| {
+            let (a, b) = timing_span(c, &ty);
+            let g = &c[a..b];
+            let v0 = g.find(&format!("{table} (")).unwrap();
+            let v0 = v0 + g[v0..].find("values(\"").unwrap() + 8;
+            let end = v0 + g[v0..].find(',').unwrap();
+            let x: f64 = g[v0..end].parse().unwrap();
+            format!("{}{}{}{}", &c[..a + v0], liberty::n(x / 2.0), &c[a + end..b], &c[b..])
+        })
+    };
+    let mut v = vec![
+        (
+            format!("{cell}: setup and hold swapped"),
+            edit_cell(t, cell, &|c| c.replacen(&format!("\"{setup}\""), "\"@@\"", 1).replacen(&format!("\"{hold}\""), &format!("\"{setup}\""), 1).replacen("\"@@\"", &format!("\"{hold}\""), 1)),
+            setup.clone(),
+        ),
+        (
+            format!("{cell}: the setup's rising and falling tables swapped"),
+            edit_cell(t, cell, &|c| {
+                let (a, b) = timing_span(c, &setup);
+                let g = c[a..b].replace("fall_constraint", "@@").replace("rise_constraint", "fall_constraint").replace("@@", "rise_constraint");
+                format!("{}{}{}", &c[..a], g, &c[b..])
+            }),
+            "_constraint".to_string(),
+        ),
+        (format!("{cell}: every check on the other gate edge"), edit_cell(t, cell, &|c| c.replace(&format!("_{edge}\""), &format!("_{other}\""))), other.to_string()),
+        (format!("{cell}: the setup's first rise figure halved"), halve(&setup, "rise_constraint"), setup.clone()),
+    ];
+    if c.contains("\"recovery_") {
+        v.push((format!("{cell}: the recovery's first figure halved"), halve(&format!("recovery_{edge}"), "rise_constraint"), format!("recovery_{edge}")));
+    }
+    v
+}
+
+/// libcheck against the unedited file (as the regenerated one, and the other way round)
+/// catches each planted fault of `planted`, naming the check; the latch check refuses a check on
+/// the wrong gate edge.
+fn planted_faults_are_caught(t: &str, cells: &[&CellDef]) {
+    for def in cells {
+        for (name, bad, want) in planted(t, &def.name) {
+            let v = verdict(&bad, t);
+            assert!(!v.pass(), "{name}: not caught");
+            assert!(v.misses.iter().any(|m| m.contains(&want)), "{name}: {:?}", v.misses);
+            assert!(!verdict(t, &bad).pass(), "{name}: not caught as the regenerated file");
+            if name.contains("other gate edge") {
+                assert!(liberty::check_latches(&liberty::parse(&bad).unwrap(), &[def]).is_err(), "{name}");
+            }
+        }
+    }
+}
+
 #[test]
 fn libcheck_catches_swapped_checks_a_wrong_edge_and_a_halved_constraint() {
-    let t = case_text(TT);
     let r = rows();
-    let swapped_types = edit_cell(&t, "dlat_p", &|c| c.replacen("\"setup_falling\"", "\"@@\"", 1).replacen("\"hold_falling\"", "\"setup_falling\"", 1).replacen("\"@@\"", "\"hold_falling\"", 1));
-    let swapped_edges = edit_cell(&t, "dlat_p", &|c| {
-        let (a, b) = timing_span(c, "setup_falling");
-        let g = c[a..b].replace("fall_constraint", "@@").replace("rise_constraint", "fall_constraint").replace("@@", "rise_constraint");
-        format!("{}{}{}", &c[..a], g, &c[b..])
-    });
-    let wrong_edge = edit_cell(&t, "dlat_p", &|c| c.replace("_falling\"", "_rising\""));
-    let halved = edit_cell(&t, "dlat_r", &|c| {
-        let (a, b) = timing_span(c, "recovery_falling");
-        let g = &c[a..b];
-        let v0 = g.find("values(\"").unwrap() + 8;
-        let end = v0 + g[v0..].find(',').unwrap();
-        let x: f64 = g[v0..end].parse().unwrap();
-        format!("{}{}{}{}", &c[..a + v0], liberty::n(x / 2.0), &c[a + end..b], &c[b..])
-    });
-    for (name, bad, want) in [
-        ("setup and hold swapped", &swapped_types, "setup_falling"),
-        ("rising and falling swapped", &swapped_edges, "_constraint"),
-        ("the wrong gate edge", &wrong_edge, "_rising"),
-        ("a recovery halved", &halved, "recovery_falling"),
-    ] {
-        let v = verdict(bad, &t);
-        assert!(!v.pass(), "{name}: not caught");
-        assert!(v.misses.iter().any(|m| m.contains(want)), "{name}: {:?}", v.misses);
-        // and the other way round
-        assert!(!verdict(&t, bad).pass(), "{name}: not caught as the regenerated file");
+    for c in corners() {
+        planted_faults_are_caught(&case_text(&c), &defs(&r));
     }
-    // the structural check names the wrong edge and the swapped types' tables stay whole
-    let g = liberty::parse(&wrong_edge).unwrap();
-    assert!(liberty::check_latches(&g, &defs(&r)).is_err());
-    // swapped rise and fall tables: the structure holds (the values differ)
-    assert!(liberty::check_latches(&liberty::parse(&swapped_edges).unwrap(), &defs(&r)).is_ok());
+}
+
+/// The committed views (views/lib) of every corner hold each latch of the registry with its
+/// groups, and the planted faults of each are caught there as in the case files. (While the
+/// registry holds no latch, this checks that the views hold none it would miss: the latch
+/// check passes on zero cells.)
+#[test]
+fn the_committed_views_hold_each_registry_latch_and_its_planted_faults_are_caught() {
+    let latches = lucil_char::characterise::latch_cells();
+    for c in corners() {
+        let p = root().join(format!("views/lib/lucil_{c}.lib"));
+        let t = std::fs::read_to_string(&p).unwrap();
+        let g = liberty::parse(&t).unwrap();
+        assert_eq!(liberty::check_latches(&g, &latches).unwrap(), latches.len());
+        // a latch group in the views is a registry latch's
+        for cell in g.groups_named("cell").filter(|x| x.groups_named("latch").next().is_some()) {
+            assert!(latches.iter().any(|d| cell.args.first() == Some(&d.name)), "{c}: {:?} is no registry latch", cell.args);
+        }
+        planted_faults_are_caught(&t, &latches);
+    }
 }
 
 /// One constraint figure: 1 % or 0.5 ps, whichever is larger, just past on each side fails and

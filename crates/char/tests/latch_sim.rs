@@ -164,3 +164,43 @@ fn refusals() {
     assert!(latchsim::from_subckt("dlat_p", renamed, &n, &m).is_err(), "GATE_N is no port of the model");
     let _ = std::fs::remove_dir_all(&d);
 }
+
+/// `lucil char sim` on a latch's RC case (tests/cases/char/latch_rc/dlat_r.spice: the schematic
+/// with every terminal split off by a resistor, written by a script) and its model: the product
+/// path passes at both lab corners and writes the report; the same command on the schematic
+/// (no resistance) is refused.
+#[test]
+fn lucil_char_sim_runs_a_latch_through_the_product_path() {
+    let d = run_dir("latch-sim-cli");
+    let m = model("dlat_r", &d);
+    let rc = root().join("tests/cases/char/latch_rc/dlat_r.spice");
+    let rep = d.join("dlat_r_sim.md");
+    let out = std::process::Command::new(lucil_testsupport::lucil_exe())
+        .current_dir(root())
+        .args(["char", "sim", "dlat_r"])
+        .arg(&rc)
+        .arg("--verilog")
+        .arg(&m)
+        .arg("--report")
+        .arg(&rep)
+        .arg("--run-dir")
+        .arg(d.join("runs"))
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+    assert!(out.status.success(), "{text}");
+    let r = std::fs::read_to_string(&rep).unwrap();
+    assert!(r.contains("reset while holding 1") && r.contains("Verdict: pass at every corner"), "{r}");
+    let out = std::process::Command::new(lucil_testsupport::lucil_exe())
+        .current_dir(root())
+        .args(["char", "sim", "dlat_r"])
+        .arg(lab("dlat_r"))
+        .arg("--verilog")
+        .arg(&m)
+        .arg("--run-dir")
+        .arg(d.join("runs2"))
+        .output()
+        .unwrap();
+    assert!(!out.status.success(), "a schematic passed the product's check");
+    let _ = std::fs::remove_dir_all(&d);
+}
