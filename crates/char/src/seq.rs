@@ -1401,4 +1401,60 @@ mod tests {
             assert!(fr.steps >= 12 && fr.steps <= 14, "{fr:?}");
         }
     }
+
+    /// The Liberty entry takes each input's greatest capacitance over the grid (unequal figures
+    /// at two points, in both orders) and each check point's own figure at its place in the
+    /// table (rows the gate's transition, columns the constrained pin's).
+    #[test]
+    fn the_entry_takes_the_greatest_capacitance_in_both_orders_and_places_each_check() {
+        let spec = Spec::builtin().unwrap();
+        let d = def("dlat_p", &["D", "GATE"], "GATE", "");
+        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../labs/dlat_p/dlat_p.spice");
+        let sub = lucil_geom::spice::read_mos_subckt(&p, Some("dlat_p")).unwrap();
+        let dut = LatchDut::from_subckt(sub, &p, &d).unwrap();
+        let tasks = tasks_of(&dut.pins, &spec);
+        let leak = vec![(leak_states(&d, &dut.pins)[0].clone(), 0.5)];
+        for (a, b) in [(0.0011, 0.0013), (0.0013, 0.0011)] {
+            let mut n_data = 0;
+            let outcomes: Vec<Outcome> = tasks
+                .iter()
+                .map(|t| match t {
+                    Task::Arc { kind, .. } => {
+                        // the first two points of D's arc hold a and b, every other point less
+                        let c: f64 = if *kind == ArcKind::Data {
+                            n_data += 1;
+                            match n_data {
+                                1 => a,
+                                2 => b,
+                                _ => 0.001,
+                            }
+                        } else {
+                            0.002
+                        };
+                        Outcome::Arc(ArcFigures { cell_rise: Some(0.1), cell_fall: Some(0.1), rise_transition: Some(0.05), fall_transition: Some(0.05), cap_rise: c, cap_fall: c })
+                    }
+                    Task::Check(p) => Outcome::Check(CheckResult {
+                        point: *p,
+                        value_ns: p.slew_g * 10.0 + p.slew_c + if p.kind == CheckKind::Hold { -5.0 } else { 0.0 },
+                        found: Found { pass: 0.0, fail: 0.0, runs: 1 },
+                        reference_delay: None,
+                    }),
+                })
+                .collect();
+            let cell = latch_cell(&spec, &dut, 1.0, &outcomes, &leak).unwrap();
+            let dpin = &cell.inputs[0];
+            assert_eq!(dpin.cap.name, "D");
+            assert_eq!(dpin.cap.cap_rise, 0.0013, "{a} {b}");
+            let setup = dpin.checks.iter().find(|c| c.timing_type == "setup_falling").unwrap();
+            let t = setup.rise.as_ref().unwrap();
+            // row 3 (gate 0.6 ns), column 1 (D 0.05 ns)
+            assert_eq!(t.values[3][1], 0.6 * 10.0 + 0.05);
+            let hold = dpin.checks.iter().find(|c| c.timing_type == "hold_falling").unwrap();
+            assert_eq!(hold.fall.as_ref().unwrap().values[4][0], 1.5 * 10.0 + 0.01 - 5.0);
+            assert!(cell.inputs[1].clock && !dpin.clock);
+        }
+        // outcomes that do not match the tasks are refused
+        assert!(latch_cell(&spec, &dut, 1.0, &[], &leak).is_err());
+    }
+
 }

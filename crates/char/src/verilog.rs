@@ -454,15 +454,21 @@ pub fn latch_model_text(cell: &str, libs: &[(String, String, Group)]) -> Result<
     let clear = lf.clear.as_ref().map(|x| logic::parse(x)).transpose()?;
     let mut o = String::new();
     writeln!(o, "// {cell}: Verilog model of Lucil's cell, written by `lucil verilog` from the Liberty files.")?;
-    write!(o, "// A latch (Liberty latch group: enable \"{}\", data_in \"{}\"", lf.enable, lf.data_in)?;
     match &lf.clear {
-        Some(x) => writeln!(o, ", clear \"{x}\"): {q} follows {} while the enable holds and keeps its value\n// otherwise; while the clear holds, {q} is 0.", lf.data_in)?,
-        None => writeln!(o, "): {q} follows {} while the enable holds and keeps its\n// value otherwise.", lf.data_in)?,
+        Some(x) => {
+            writeln!(o, "// A latch (Liberty latch group: enable \"{}\", data_in \"{}\", clear \"{x}\"):", lf.enable, lf.data_in)?;
+            writeln!(o, "// {q} follows {} while the enable holds and keeps its value otherwise; while the clear holds, {q} is 0.", lf.data_in)?;
+        }
+        None => {
+            writeln!(o, "// A latch (Liberty latch group: enable \"{}\", data_in \"{}\"):", lf.enable, lf.data_in)?;
+            writeln!(o, "// {q} follows {} while the enable holds and keeps its value otherwise.", lf.data_in)?;
+        }
     }
     writeln!(o, "// Path delays (ns) are the Liberty tables' cell_rise and cell_fall at input transition {POINT_SLEW} ns")?;
     writeln!(o, "// and output load {POINT_LOAD} pF; the timing checks (ns) are the constraint tables at {POINT_SLEW} ns on both")?;
     writeln!(o, "// pins, setup and hold of each edge of {} in one $setuphold, recovery and removal in one $recrem", lf.data_in)?;
-    writeln!(o, "// (the standard's $hold and $removal take no negative limit). {first_file} ({first_corner}) by default,")?;
+    writeln!(o, "// (the standard's $hold and $removal take no negative limit).")?;
+    writeln!(o, "// {first_file} ({first_corner}) by default,")?;
     for (k, (corner, file, _)) in libs.iter().enumerate().skip(1) {
         writeln!(o, "// {file} ({corner}) with `define {}{}", define_of(corner), if k + 1 == libs.len() { "." } else { "," })?;
     }
