@@ -48,7 +48,7 @@ BLOCK_DIR := $(ROOT)/flow/block
 BLOCK_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The block's ports in the order of its reference netlist's .subckt line: the Verilog's, then
 # the power nets.
-BLOCK_PORTS := a,y,hi,lo,sa,sy,VPWR,VGND
+BLOCK_PORTS := a,y,hi,lo,sa,sy,clk,d,rn,q,qr,VPWR,VGND
 BLOCK_PNR := $(BLOCK_RUN)/pnr
 BLOCK_GDS := $(BLOCK_RUN)/merge/lucil_block.gds
 BLOCK_CORNERS := $(BLOCK_RUN)/corners.txt

@@ -1,4 +1,4 @@
-// lucil_block: the library block (issue 6, item 7; issue 7, item 7). It places
+// lucil_block: the library block (issue 6, item 7; issue 7, item 7; issue 8, item 7). It places
 // every row cell of the registry with the block gate: the logic cells below; the tie cells,
 // which OpenROAD's insert_tiecells puts on the constant inputs (1'b0, 1'b1); the taps and the
 // fillers, which pnr.tcl adds. The supply and bulk pins (VPWR, VGND, VPB, VNB) are connected
@@ -14,11 +14,23 @@
 //   h0       the header, its code pins tied to the stated code of spec/lucil-project.toml
 //            ([header] stage_code = 1, active low): C0_B low (branch 0 on), C1_B and C2_B high
 //            (branches 1 and 2 off)
-module lucil_block (a, y, hi, lo, sa, sy);
-  input a, sa;
-  output y, hi, lo, sy;
+//   clk, d -> q, rn -> qr   the latches on the block's clock clk (the SDC's real clock, named
+//            and timed as [block_sdc] of the specification): d -> l1 (dlat_n, transparent
+//            while clk is low) -> l2 (dlat_p, transparent while clk is high) -> q, a
+//            master-slave pair; l1's output also feeds l3 (dlat_r, transparent while clk is
+//            high, cleared while rn is low) -> qr. Chosen so that each latch's data pin is the
+//            end of a timed path of its own kind: l1's D from an input port under the SDC's input
+//            delay; l2's and l3's D from l1, latch to latch, where l1 opens on the falling edge
+//            on which l2 and l3 close (the pair's hold race, the tight hold check at ff_n40C_1v95);
+//            l3's RESET_B from an input port (recovery and removal against l3's closing edge);
+//            and l2's and l3's outputs to ports under the SDC's output delay. No logic between
+//            the latches: the hold checks read the latches' own arcs and the routed wire alone.
+module lucil_block (a, y, hi, lo, sa, sy, clk, d, rn, q, qr);
+  input a, sa, clk, d, rn;
+  output y, hi, lo, sy, q, qr;
   wire n1, n2, n3, n4, n5, n6, n7;
   wire m1, m2, m3, m4, vstarve;
+  wire l1q;
   inv_x1 u0 (.A(a), .Y(n1));
   inv_x2 u1 (.A(n1), .Y(n2));
   inv_x4 u2 (.A(n2), .Y(n3));
@@ -35,4 +47,7 @@ module lucil_block (a, y, hi, lo, sa, sy);
   csinv_p1 s3 (.A(m2), .Y(m3), .VSTARVE(vstarve));
   csinv_p7 s4 (.A(m3), .Y(m4), .VSTARVE(vstarve));
   inv_x1 r0 (.A(m4), .Y(sy));
+  dlat_n l1 (.D(d), .GATE_N(clk), .Q(l1q));
+  dlat_p l2 (.D(l1q), .GATE(clk), .Q(q));
+  dlat_r l3 (.D(l1q), .GATE(clk), .RESET_B(rn), .Q(qr));
 endmodule
