@@ -1,6 +1,6 @@
-// lucil_stress: the dense block of the merged-DRC gate (issue 13, item 10): 20 rows of 79
+// lucil_stress: the dense block of the merged-DRC gate (issue 13, item 10): 20 rows of 81
 // sites (flow/block/lucil_stress.floorplan.tcl), alternate rows mirrored (FS); its logic, tie
-// cells and taps take 1375 of the 1580 sites (87 %), and the taps of neighbouring rows stand at
+// cells and taps take 1413 of the 1620 sites (87 %), and the taps of neighbouring rows stand at
 // different x, so that the implants of cells meet beside taps on every row boundary. Its logic:
 //   a0..a15 -> y0..y15  16 chains of 20 cells each, the pattern inv_x1, inv_x2, inv_x4,
 //                     buf_x2, inv_x4, inv_x2, buf_x2, inv_x1 in turn, chain i starting i places
@@ -9,11 +9,14 @@
 //                     cells are placed), the header at the stated code ([header] stage_code = 1:
 //                     C0_B low, C1_B and C2_B high) feeding the net vstarve of the four
 //                     current-starved stages, and inv_x1 restoring the swing
+//   clk, d -> q, rn -> qr  the three latches as in lucil_block.v: d -> l1 (dlat_n) -> l2
+//                     (dlat_p) -> q, l1 -> l3 (dlat_r, cleared by rn) -> qr, on the clock clk
 // so that every block cell of the registry is placed (the tap check requires it); the taps and
 // fillers come from pnr.tcl. The chains' lines were written by a short loop over that pattern.
-module lucil_stress (a0, a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11, a12, a13, a14, a15, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15, hi, lo, sa, sy);
-  input a0, a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11, a12, a13, a14, a15, sa;
-  output y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15, hi, lo, sy;
+module lucil_stress (a0, a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11, a12, a13, a14, a15, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15, hi, lo, sa, sy, clk, d, rn, q, qr);
+  input a0, a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11, a12, a13, a14, a15, sa, clk, d, rn;
+  output y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15, hi, lo, sy, q, qr;
+  wire l1q;
   wire n0_0, n0_1, n0_2, n0_3, n0_4, n0_5, n0_6, n0_7, n0_8, n0_9, n0_10, n0_11;
   wire n0_12, n0_13, n0_14, n0_15, n0_16, n0_17, n0_18, n1_0, n1_1, n1_2, n1_3, n1_4;
   wire n1_5, n1_6, n1_7, n1_8, n1_9, n1_10, n1_11, n1_12, n1_13, n1_14, n1_15, n1_16;
@@ -369,4 +372,7 @@ module lucil_stress (a0, a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11, a12, a13,
   csinv_p1 s3 (.A(m2), .Y(m3), .VSTARVE(vstarve));
   csinv_p7 s4 (.A(m3), .Y(m4), .VSTARVE(vstarve));
   inv_x1 r0 (.A(m4), .Y(sy));
+  dlat_n l1 (.D(d), .GATE_N(clk), .Q(l1q));
+  dlat_p l2 (.D(l1q), .GATE(clk), .Q(q));
+  dlat_r l3 (.D(l1q), .GATE(clk), .RESET_B(rn), .Q(qr));
 endmodule
