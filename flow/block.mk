@@ -77,11 +77,11 @@ block-taps: block
 block-sta: block
 	rm -rf $(BLOCK_RUN)/sta && mkdir -p $(BLOCK_RUN)/sta
 	set -o pipefail; $(LUCIL) block constraints --sta-tcl $(BLOCK_DIR)/sta.tcl --corners $(BLOCK_CORNERS) \
-	  --spec $(ROOT)/spec/lucil-spec.toml | tee $(BLOCK_RUN)/sta/constraints.rpt
+	  --verilog $(BLOCK_DIR)/lucil_block.v --spec $(ROOT)/spec/lucil-spec.toml | tee $(BLOCK_RUN)/sta/constraints.rpt
 	BLOCK_CORNERS=$(BLOCK_CORNERS) BLOCK_LIB_DIR=$(BLOCK_LIB_DIR) BLOCK_PNR=$(BLOCK_PNR) BLOCK_OUT=$(BLOCK_RUN)/sta \
 	  $(BLOCK_TIMEOUT) sta -no_init -exit $(BLOCK_DIR)/sta.tcl > $(BLOCK_RUN)/sta/sta.log 2>&1 \
 	  || { tail -n 30 $(BLOCK_RUN)/sta/sta.log; exit 1; }
-	set -o pipefail; $(LUCIL) block sta $(BLOCK_RUN)/sta/sta.rpt --spec $(ROOT)/spec/lucil-spec.toml \
+	set -o pipefail; $(LUCIL) block sta $(BLOCK_RUN)/sta/sta.rpt --verilog $(BLOCK_DIR)/lucil_block.v --spec $(ROOT)/spec/lucil-spec.toml \
 	  | tee $(BLOCK_RUN)/sta/sta_summary.rpt
 
 block-gds: block

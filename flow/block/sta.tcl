@@ -43,6 +43,10 @@ foreach c $block_corners {
 }
 read_sdc $here/lucil_block.sdc
 
+# Each setup and hold section holds the worst path to every endpoint (one a endpoint, up to
+# $paths a path group, the least slack first): the latches' data and reset pins each have a
+# check of their own there, which `lucil block sta` requires by name.
+set paths 1000
 set rpt $out/sta.rpt
 set fh [open $rpt w]
 puts $fh "# lucil-block sta report"
@@ -54,11 +58,11 @@ foreach c $block_corners {
   close $fh
   if {[lsearch -exact $checks setup] >= 0} {
     set fh [open $rpt a]; puts $fh "section setup"; close $fh
-    report_checks -path_delay max -scenes $name -digits 4 -fields {slew capacitance fanout} >> $rpt
+    report_checks -path_delay max -scenes $name -group_path_count $paths -endpoint_path_count 1 -sort_by_slack -digits 4 -fields {slew capacitance fanout} >> $rpt
   }
   if {[lsearch -exact $checks hold] >= 0} {
     set fh [open $rpt a]; puts $fh "section hold"; close $fh
-    report_checks -path_delay min -scenes $name -digits 4 >> $rpt
+    report_checks -path_delay min -scenes $name -group_path_count $paths -endpoint_path_count 1 -sort_by_slack -digits 4 >> $rpt
   }
   set fh [open $rpt a]; puts $fh "section limits"; close $fh
   report_check_types -max_slew -max_capacitance -max_fanout -scenes $name -verbose -digits 4 >> $rpt

@@ -7,6 +7,13 @@
 //! not a copy of them. Every value must equal the specification's (exactly, to 1e-9): a moved
 //! value, a missing command, a command this reader does not know, a corner missing or added, or
 //! a corner whose RC corner or checks differ, fails.
+//!
+//! The clock is real: `create_clock -name NAME -period P [get_ports PORT]` with the
+//! specification's name and period on the block's clock port, the input port of the block's
+//! Verilog that drives its latches' gates (`crate::latches`), and propagated
+//! (`set_propagated_clock [all_clocks]`) through the routed clock net. A virtual clock, a clock
+//! on another port or on more than one, or one that is not propagated, fails. The input delay
+//! is on `[all_inputs -no_clocks]` (every input but the clock port).
 
 use crate::corners::BlockCorner;
 use anyhow::{anyhow, bail, Context, Result};
@@ -17,6 +24,10 @@ pub struct Flow {
     pub clock_name: Option<String>,
     pub clock_period: Option<f64>,
     pub clock_is_virtual: bool,
+    /// The clock's source objects as written (`[get_ports clk]` is one), empty for a virtual one.
+    pub clock_sources: Vec<String>,
+    /// `set_propagated_clock [all_clocks]` was given.
+    pub clock_propagated: bool,
     pub input_delay: Option<(f64, String)>,
     pub output_delay: Option<(f64, String)>,
     pub input_transition: Option<f64>,
@@ -103,20 +114,41 @@ pub fn parse_sdc(text: &str, f: &mut Flow) -> Result<()> {
                     opt("-period").ok_or_else(|| anyhow!("create_clock without -period"))?,
                     "create_clock -period",
                 )?;
-                // a virtual clock has no source objects: every word is an option or its value
+                // The source objects: what is not an option or its value. A virtual clock has
+                // none; `[get_ports clk]` is one (a bracketed command is one object list).
                 let mut k = 0;
-                let mut sources = 0;
+                let mut sources: Vec<String> = Vec::new();
                 while k < rest.len() {
                     if rest[k] == "-name" || rest[k] == "-period" || rest[k] == "-waveform" {
                         k += 2;
+                    } else if rest[k].starts_with('[') {
+                        let mut s = rest[k].to_string();
+                        while !s.ends_with(']') {
+                            k += 1;
+                            let w = rest.get(k).ok_or_else(|| anyhow!("create_clock: unclosed '['"))?;
+                            s.push(' ');
+                            s.push_str(w);
+                        }
+                        sources.push(s);
+                        k += 1;
                     } else {
-                        sources += 1;
+                        sources.push(rest[k].to_string());
                         k += 1;
                     }
                 }
                 set_once(&mut f.clock_name, n.to_string(), "the clock")?;
                 f.clock_period = Some(p);
-                f.clock_is_virtual = sources == 0;
+                f.clock_is_virtual = sources.is_empty();
+                f.clock_sources = sources;
+            }
+            "set_propagated_clock" => {
+                if rest != ["[all_clocks]"] {
+                    bail!("set_propagated_clock '{c}': expected [all_clocks]");
+                }
+                if f.clock_propagated {
+                    bail!("SDC sets set_propagated_clock twice");
+                }
+                f.clock_propagated = true;
             }
             "set_input_delay" | "set_output_delay" => {
                 let clk = opt("-clock").ok_or_else(|| anyhow!("{} without -clock", w[0]))?;
@@ -126,7 +158,7 @@ pub fn parse_sdc(text: &str, f: &mut Flow) -> Result<()> {
                     w[0],
                 )?;
                 let want = if w[0] == "set_input_delay" {
-                    "[all_inputs]"
+                    "[all_inputs -no_clocks]"
                 } else {
                     "[all_outputs]"
                 };
@@ -277,8 +309,17 @@ pub fn read_flow(sta_tcl: &Path, listing: &Path) -> Result<Flow> {
     Ok(f)
 }
 
-/// Compare the flow with the specification; the list of differences (empty when they agree).
-pub fn compare(f: &Flow, spec_toml: &str) -> Result<Vec<String>> {
+/// The block's clock port: the input port of the Verilog `verilog` that drives its latches'
+/// gates. A block without a latch, or latches on different ports, is an error.
+pub fn block_clock_port(verilog: &str) -> Result<String> {
+    let m = crate::netlist::parse_verilog(verilog)?;
+    let l = crate::latches::of_module(&m, lucil_geom::spec::Registry::builtin())?;
+    l.first().map(|x| x.clock_port.clone()).ok_or_else(|| anyhow!("the block {} has no latch, so no clock port", m.name))
+}
+
+/// Compare the flow with the specification and with the block's clock port `clock_port`; the
+/// list of differences (empty when they agree).
+pub fn compare(f: &Flow, spec_toml: &str, clock_port: &str) -> Result<Vec<String>> {
     let s = lucil_geom::spec::Spec::parse(spec_toml)?;
     let mut d = Vec::new();
     let mut eq = |what: &str, got: Option<f64>, want: f64| match got {
@@ -319,8 +360,14 @@ pub fn compare(f: &Flow, spec_toml: &str) -> Result<Vec<String>> {
     if f.clock_name.as_deref() != Some(clk) {
         d.push(format!("clock name: flow {:?}, spec {clk}", f.clock_name));
     }
-    if !f.clock_is_virtual {
-        d.push("the clock is not virtual (it has source objects)".into());
+    let want_src = format!("[get_ports {clock_port}]");
+    if f.clock_is_virtual {
+        d.push(format!("the clock is virtual (no source object), the block's clock is on its port {clock_port}"));
+    } else if f.clock_sources != [want_src.clone()] {
+        d.push(format!("the clock's sources are {:?}, the block's clock port is {want_src}", f.clock_sources));
+    }
+    if !f.clock_propagated {
+        d.push("the clock is not propagated (no set_propagated_clock [all_clocks])".into());
     }
     for (what, x) in [
         ("input delay", &f.input_delay),

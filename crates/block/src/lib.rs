@@ -4,13 +4,16 @@
 //! (`lucil drc both`, `lucil lvs`, crates/signoff), run on the block by flow/block.mk.
 //!
 //! `lucil block taps DEF --cells DIR [--project FILE]`   tap spacing and row closure
-//! `lucil block sta REPORT [--spec FILE]`                timing at the specification's corners
+//! `lucil block sta REPORT --verilog FILE [--spec FILE]` timing at the specification's corners,
+//!                                                       every latch of the Verilog checked
 //! `lucil block netlist VERILOG --cell-spice FILE... --out FILE`   reference SPICE for LVS, after
 //!                                                       the starved supply and the header's code
 //!                                                       of the Verilog are judged (exit 1 on a fault)
 //! `lucil block corners [--spec FILE]`                   the corner listing the flow's Tcl reads
-//! `lucil block constraints --corners LISTING [--sta-tcl FILE] [--spec FILE]`   flow SDC,
-//!                                                       derates, limits, corners against the spec
+//! `lucil block constraints --corners LISTING --verilog FILE [--sta-tcl FILE] [--spec FILE]`
+//!                                                       flow SDC (its real clock on the Verilog's
+//!                                                       clock port), derates, limits, corners
+//!                                                       against the spec
 //! `lucil block merged GDS --top NAME --cells DIR`       the merged GDS holds every cell as drawn
 //!                                                       and nothing generated in its top cell
 //! Each prints its findings and ends with `<check>: PASS` (exit 0) or `<check>: FAIL` (exit 1).
@@ -18,6 +21,7 @@
 pub mod constraints;
 pub mod corners;
 pub mod def;
+pub mod latches;
 pub mod merged;
 pub mod netlist;
 pub mod sta;
@@ -28,10 +32,10 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage: lucil block taps DEF --cells DIR [--project FILE]
-       lucil block sta REPORT [--spec FILE]
+       lucil block sta REPORT --verilog FILE [--spec FILE]
        lucil block netlist VERILOG --cell-spice FILE [--cell-spice FILE...] --out FILE
        lucil block corners [--spec FILE]
-       lucil block constraints --corners LISTING [--sta-tcl FILE] [--spec FILE]
+       lucil block constraints --corners LISTING --verilog FILE [--sta-tcl FILE] [--spec FILE]
        lucil block merged GDS --top NAME --cells DIR";
 
 struct Args {
@@ -133,9 +137,12 @@ pub fn cli(a: &[String]) -> Result<i32> {
             verdict(r.text(&lim), r.faults.is_empty())
         }
         "sta" => {
-            x.check(&["spec"], 1)?;
-            let lim =
-                sta::SpecTiming::from_spec_toml(&read(&x.or("spec", "spec/lucil-spec.toml")?)?)?;
+            x.check(&["spec", "verilog"], 1)?;
+            // The block's Verilog names its latches, whose checks the report must hold.
+            let v = x.one("verilog")?;
+            let lim = sta::SpecTiming::from_spec_toml(&read(&x.or("spec", "spec/lucil-spec.toml")?)?)?
+                .with_block(&read(v)?)
+                .with_context(|| format!("reading the latches of {v}"))?;
             // A report that cannot be read whole is a failure, with the line that stopped it.
             let c = match sta::parse(&read(&x.pos[0])?) {
                 Ok(c) => c,
@@ -184,13 +191,22 @@ pub fn cli(a: &[String]) -> Result<i32> {
             Ok(0)
         }
         "constraints" => {
-            x.check(&["sta-tcl", "spec", "corners"], 0)?;
+            x.check(&["sta-tcl", "spec", "corners", "verilog"], 0)?;
+            let v = x.one("verilog")?;
+            let port = constraints::block_clock_port(&read(v)?).with_context(|| format!("the clock port of {v}"))?;
             let f = constraints::read_flow(
                 Path::new(&x.or("sta-tcl", "flow/block/sta.tcl")?),
                 Path::new(x.one("corners")?),
             )?;
-            let d = constraints::compare(&f, &read(&x.or("spec", "spec/lucil-spec.toml")?)?)?;
+            let d = constraints::compare(&f, &read(&x.or("spec", "spec/lucil-spec.toml")?)?, &port)?;
             let mut s = String::new();
+            s.push_str(&format!(
+                "clock {} period {} sources {} propagated {} (the block's clock port: {port})\n",
+                f.clock_name.as_deref().unwrap_or("-"),
+                f.clock_period.map_or("-".to_string(), |p| p.to_string()),
+                if f.clock_sources.is_empty() { "-".to_string() } else { f.clock_sources.join(" ") },
+                if f.clock_propagated { "yes" } else { "no" }
+            ));
             for c in &f.corners {
                 s.push_str(&format!("corner {} rc {} checks {}\n", c.name, c.rc, c.checks.names().join(",")));
             }

@@ -39,6 +39,8 @@ pub struct Instance {
 pub struct Module {
     pub name: String,
     pub ports: Vec<String>,
+    /// The ports declared `input`, in the header's order.
+    pub inputs: Vec<String>,
     pub instances: Vec<Instance>,
 }
 
@@ -266,9 +268,11 @@ pub fn parse_verilog(text: &str) -> Result<Module> {
     if instances.is_empty() {
         bail!("verilog: module {name} has no instances");
     }
+    let inputs = ports.iter().filter(|p| decl.get(*p) == Some(&"input")).cloned().collect();
     Ok(Module {
         name,
         ports,
+        inputs,
         instances,
     })
 }

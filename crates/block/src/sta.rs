@@ -19,6 +19,7 @@
 //! `Warning` (OpenSTA's messages) fails it wherever it stands, quoted; so does `No paths found`.
 
 use crate::corners::{BlockChecks, BlockCorner};
+use crate::latches::Required;
 use anyhow::{anyhow, bail, Context, Result};
 
 #[derive(Debug, Clone, PartialEq)]
@@ -38,6 +39,23 @@ pub struct PathCheck {
     pub arrival: f64,
 }
 
+/// One path of a setup or hold section: the worst path to one endpoint.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Path {
+    /// `setup` or `hold`: the section it stands in.
+    pub kind: String,
+    /// What follows `Startpoint:`, `Endpoint:` and `Path Group:`.
+    pub start: String,
+    pub end: String,
+    pub group: String,
+    /// The checked pin: the pin of the last table row before the data arrival time (`INST/PIN`,
+    /// or a port's name).
+    pub pin: String,
+    pub check: PathCheck,
+    /// A latch's time borrowing as OpenSTA printed it below the path: (max, actual), ns.
+    pub borrow: Option<(f64, f64)>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Corner {
     pub name: String,
@@ -45,17 +63,45 @@ pub struct Corner {
     /// The Liberty and SPEF files the report says were read at this corner.
     pub liberty: String,
     pub spef: String,
-    /// None where the corner's header names no such check (and the report has no section).
-    pub setup: Option<PathCheck>,
-    pub hold: Option<PathCheck>,
+    /// The checks the corner's header names (each with its section).
+    pub checks: BlockChecks,
+    /// Every path of its setup and hold sections, in the report's order.
+    pub paths: Vec<Path>,
     pub limits: Vec<LimitCheck>,
     pub violators: usize,
+}
+
+/// The path of least slack among `paths` (a slack that is not a finite number counts as the
+/// least; the first on ties).
+pub fn worst_path<'a>(paths: impl IntoIterator<Item = &'a Path>) -> Option<&'a Path> {
+    paths.into_iter().fold(None, |b: Option<&Path>, x| match b {
+        Some(b) if !worse(x.check.slack, b.check.slack) => Some(b),
+        _ => Some(x),
+    })
 }
 
 impl Corner {
     /// The checks the report holds at this corner.
     pub fn checks(&self) -> BlockChecks {
-        BlockChecks { setup: self.setup.is_some(), hold: self.hold.is_some() }
+        self.checks
+    }
+    /// The paths of one section (`setup` or `hold`).
+    pub fn section<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Path> + 'a {
+        self.paths.iter().filter(move |p| p.kind == kind)
+    }
+    /// The worst setup path's check; None where the corner has no setup check.
+    pub fn setup(&self) -> Option<PathCheck> {
+        if !self.checks.setup {
+            return None;
+        }
+        worst_path(self.section("setup")).map(|p| p.check)
+    }
+    /// The worst hold path's check; None where the corner has no hold check.
+    pub fn hold(&self) -> Option<PathCheck> {
+        if !self.checks.hold {
+            return None;
+        }
+        worst_path(self.section("hold")).map(|p| p.check)
     }
 }
 
@@ -65,6 +111,11 @@ pub struct SpecTiming {
     pub max_transition: f64,
     pub max_fanout: f64,
     pub corners: Vec<BlockCorner>,
+    /// `[block_sdc] clock_name`.
+    pub clock: String,
+    /// The checks the report must hold for the block's latches (`crate::latches::required`);
+    /// empty until [`SpecTiming::with_block`] reads the block's Verilog.
+    pub required: Vec<Required>,
 }
 
 impl SpecTiming {
@@ -75,7 +126,18 @@ impl SpecTiming {
             max_transition: s.block_limits.max_transition,
             max_fanout: s.block_limits.max_fanout,
             corners: crate::corners::of_spec(&s),
+            clock: s.block_sdc.clock_name.clone(),
+            required: Vec::new(),
         })
+    }
+    /// The checks required for the latches of the block whose Verilog is `verilog` (registry rows
+    /// of kind latch), under the specification's clock. A Verilog that does not parse, or a latch
+    /// whose pins or clock port cannot be told, is an error.
+    pub fn with_block(mut self, verilog: &str) -> Result<SpecTiming> {
+        let m = crate::netlist::parse_verilog(verilog)?;
+        let l = crate::latches::of_module(&m, lucil_geom::spec::Registry::builtin())?;
+        self.required = crate::latches::required(&l, &self.clock);
+        Ok(self)
     }
 }
 
@@ -115,7 +177,13 @@ fn pin_name(w: &str) -> bool {
 /// (`NAME (in)`, `NAME (out)`) or an instance pin (`INST/PIN (CELL)`). Anything else is not a
 /// line of the path report.
 fn path_description(d: &str) -> bool {
-    const FIXED: [&str; 9] = [
+    const FIXED: [&str; 15] = [
+        "library setup time",
+        "library hold time",
+        "library recovery time",
+        "library removal time",
+        "time borrowed from endpoint",
+        "time given to startpoint",
         "clock network delay (ideal)",
         "clock network delay (propagated)",
         "clock reconvergence pessimism",
@@ -159,7 +227,7 @@ fn path_header(t: &str) -> Option<usize> {
 /// A row of a path table: its numbers (each finite), an optional edge mark, and a known
 /// description. Returns the numbers, or an error naming what is wrong; None when the line does
 /// not begin with a number.
-fn path_row(t: &str, ncols: usize) -> Option<Result<Vec<f64>>> {
+fn path_row(t: &str, ncols: usize) -> Option<Result<(Vec<f64>, String)>> {
     let w: Vec<&str> = t.split_whitespace().collect();
     let mut nums = Vec::new();
     let mut k = 0;
@@ -184,7 +252,7 @@ fn path_row(t: &str, ncols: usize) -> Option<Result<Vec<f64>>> {
     if !path_description(&d) {
         return Some(Err(anyhow!("'{d}' is not a description that a path report holds")));
     }
-    Some(Ok(nums))
+    Some(Ok((nums, d)))
 }
 
 /// Lines of any section that fail the gate whatever else they say: OpenSTA's errors and
@@ -201,16 +269,74 @@ fn refused_line(t: &str) -> Option<&'static str> {
     }
 }
 
-/// Every line of a setup or hold section is one of: blank, the path's heading lines
-/// (`Startpoint:`, `Endpoint:`, `Path Group:`, `Path Type:`, `Corner:`, each once), the table's
-/// column header, a line of dashes, or a table row (see [`path_row`]). Any other line fails,
-/// named with its number in the report (`first` is the number of the section's first line).
-fn path_section(lines: &[&str], first: usize, corner: &str, kind: &str) -> Result<PathCheck> {
+/// The lines of OpenSTA's time borrowing block below a latch's setup path (its
+/// `reportBorrowing`), after `Time Borrowing Information`: a label and one finite number each.
+/// `CLOCK pulse width` and `CLOCK nominal pulse width` name the path's clock.
+fn borrow_label(label: &str) -> bool {
+    const FIXED: [&str; 10] = [
+        "clock latency difference",
+        "library setup time",
+        "CRPR difference",
+        "max time borrow",
+        "user max time borrow",
+        "actual time borrow",
+        "open edge uncertainty",
+        "open edge CRPR",
+        "time given to startpoint",
+        "",
+    ];
+    if !label.is_empty() && FIXED.contains(&label) {
+        return true;
+    }
+    for suffix in [" nominal pulse width", " pulse width"] {
+        if let Some(clk) = label.strip_suffix(suffix) {
+            return pin_name(clk) && !clk.contains(' ');
+        }
+    }
+    false
+}
+
+/// A setup or hold section: one path or more, each beginning with its `Startpoint:` line (the
+/// worst path to each endpoint, as sta.tcl asks). Lines before the first path must be blank; a
+/// section without a path fails.
+fn path_section(lines: &[&str], first: usize, corner: &str, kind: &str) -> Result<Vec<Path>> {
+    let starts: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.trim().starts_with("Startpoint:")).map(|(j, _)| j).collect();
+    let Some(&s0) = starts.first() else {
+        bail!("corner {corner} {kind}: no path in the section");
+    };
+    for (j, l) in lines[..s0].iter().enumerate() {
+        let t = l.trim();
+        if let Some(why) = refused_line(t) {
+            bail!("corner {corner} {kind}: line {} '{t}': {why}", first + j);
+        }
+        if !t.is_empty() {
+            bail!("corner {corner} {kind}: line {} '{t}': unparsed line (before the first path)", first + j);
+        }
+    }
+    let mut out = Vec::new();
+    for (k, &s) in starts.iter().enumerate() {
+        let e = starts.get(k + 1).copied().unwrap_or(lines.len());
+        out.push(one_path(&lines[s..e], first + s, corner, kind)?);
+    }
+    Ok(out)
+}
+
+/// Every line of one path is one of: blank, the path's heading lines (`Startpoint:`,
+/// `Endpoint:`, `Path Group:`, `Path Type:`, `Corner:`, each once), the table's column header,
+/// a line of dashes, a table row (see [`path_row`]), and after the slack line a latch's time
+/// borrowing block (`Time Borrowing Information`, then lines of [`borrow_label`]). Any other
+/// line fails, named with its number in the report (`first` is the number of the path's first
+/// line).
+fn one_path(lines: &[&str], first: usize, corner: &str, kind: &str) -> Result<Path> {
     let want_type = if kind == "setup" { "max" } else { "min" };
-    let mut heads: Vec<&str> = Vec::new();
+    let mut heads: Vec<(&str, String)> = Vec::new();
     let mut ncols: Option<usize> = None;
     let mut slacks: Vec<(f64, bool)> = Vec::new();
     let mut arrivals: Vec<f64> = Vec::new();
+    let mut last_pin: Option<String> = None;
+    let mut pin: Option<String> = None;
+    let mut borrow_block = false;
+    let mut borrow_lines: Vec<(String, f64)> = Vec::new();
     for (j, l) in lines.iter().enumerate() {
         let n = first + j;
         let t = l.trim();
@@ -221,14 +347,35 @@ fn path_section(lines: &[&str], first: usize, corner: &str, kind: &str) -> Resul
         if t.is_empty() || dashes(t) {
             continue;
         }
+        if borrow_block {
+            let (label, value) = t.rsplit_once(char::is_whitespace).unwrap_or(("", t));
+            let label = label.trim();
+            if !borrow_label(label) {
+                bail!("{}: unparsed line (not a line of the time borrowing block)", at());
+            }
+            if borrow_lines.iter().any(|(l, _)| l == label) {
+                bail!("{}: '{label}' twice", at());
+            }
+            borrow_lines.push((label.to_string(), finite(value).with_context(at)?));
+            continue;
+        }
+        if t == "Time Borrowing Information" {
+            if slacks.is_empty() {
+                bail!("{}: a time borrowing block before the path's slack", at());
+            }
+            borrow_block = true;
+            continue;
+        }
+        if !slacks.is_empty() {
+            bail!("{}: unparsed line (after the path's slack)", at());
+        }
         if let Some((key, val)) = t.split_once(':') {
             let key = key.trim();
             let val = val.trim();
             if ["Startpoint", "Endpoint", "Path Group", "Path Type", "Corner"].contains(&key) {
-                if heads.contains(&key) {
+                if heads.iter().any(|(k, _)| *k == key) {
                     bail!("{}: '{key}' twice", at());
                 }
-                heads.push(key);
                 if val.is_empty() {
                     bail!("{}: '{key}' names nothing", at());
                 }
@@ -238,6 +385,7 @@ fn path_section(lines: &[&str], first: usize, corner: &str, kind: &str) -> Resul
                 if key == "Corner" && val != corner {
                     bail!("corner {corner} {kind}: the path is not reported at corner {corner} (line {n} '{t}')");
                 }
+                heads.push((key, val.to_string()));
                 continue;
             }
         }
@@ -254,36 +402,62 @@ fn path_section(lines: &[&str], first: usize, corner: &str, kind: &str) -> Resul
         match path_row(t, c) {
             None => bail!("{}: unparsed line", at()),
             Some(Err(e)) => return Err(e).with_context(at),
-            Some(Ok(nums)) => {
+            Some(Ok((nums, desc))) => {
                 if let Some(s) = slack_line(t) {
                     slacks.push(s.with_context(at)?);
                 } else if t.ends_with("data arrival time") {
+                    if arrivals.is_empty() {
+                        pin = last_pin.clone();
+                    }
                     arrivals.push(*nums.last().unwrap());
+                } else if desc.split_whitespace().count() == 2 && !desc.starts_with("clock ") {
+                    last_pin = desc.split_whitespace().next().map(String::from);
                 }
             }
         }
     }
+    let head = |key: &str| heads.iter().find(|(k, _)| *k == key).map(|(_, v)| v.clone());
     for key in ["Startpoint", "Endpoint", "Path Group", "Path Type", "Corner"] {
-        if !heads.contains(&key) {
+        if head(key).is_none() {
             if key == "Path Type" {
-                bail!("corner {corner} {kind}: no 'Path Type: {want_type}' line");
+                bail!("corner {corner} {kind}: no 'Path Type: {want_type}' line (path at line {first})");
             }
             if key == "Corner" {
-                bail!("corner {corner} {kind}: the path is not reported at corner {corner} (no 'Corner:' line)");
+                bail!("corner {corner} {kind}: the path is not reported at corner {corner} (no 'Corner:' line; path at line {first})");
             }
-            bail!("corner {corner} {kind}: no '{key}:' line");
+            bail!("corner {corner} {kind}: no '{key}:' line (path at line {first})");
         }
     }
+    let end = head("Endpoint").unwrap();
     if slacks.len() != 1 {
-        bail!("corner {corner} {kind}: {} slack lines, expected 1", slacks.len());
+        bail!("corner {corner} {kind}: {} slack lines, expected 1 (path to {end} at line {first})", slacks.len());
     }
     let (s, met) = slacks[0];
     if met != (s >= 0.0) {
-        bail!("corner {corner} {kind}: slack {s} marked {}", if met { "MET" } else { "VIOLATED" });
+        bail!("corner {corner} {kind}: slack {s} marked {} (path to {end})", if met { "MET" } else { "VIOLATED" });
     }
     // The first arrival line is the path's arrival (the second repeats it, negated, above the slack).
-    let arrival = *arrivals.first().ok_or_else(|| anyhow!("corner {corner} {kind}: no data arrival time"))?;
-    Ok(PathCheck { slack: s, met, arrival: arrival.abs() })
+    let arrival = *arrivals.first().ok_or_else(|| anyhow!("corner {corner} {kind}: no data arrival time (path to {end})"))?;
+    let pin = pin.ok_or_else(|| anyhow!("corner {corner} {kind}: no pin before the data arrival time (path to {end})"))?;
+    let borrow = if borrow_block {
+        let get = |l: &str| borrow_lines.iter().find(|(x, _)| x == l).map(|(_, v)| *v);
+        let max = get("max time borrow").or_else(|| get("user max time borrow"));
+        match (max, get("actual time borrow")) {
+            (Some(m), Some(a)) => Some((m, a)),
+            _ => bail!("corner {corner} {kind}: the time borrowing block of the path to {end} lacks its max or actual time borrow"),
+        }
+    } else {
+        None
+    };
+    Ok(Path {
+        kind: kind.to_string(),
+        start: head("Startpoint").unwrap(),
+        end,
+        group: head("Path Group").unwrap(),
+        pin,
+        check: PathCheck { slack: s, met, arrival: arrival.abs() },
+        borrow,
+    })
 }
 
 /// The limit checks that sta.tcl asks for, each with the word OpenSTA prints for its value and
@@ -512,12 +686,11 @@ pub fn parse(text: &str) -> Result<Vec<Corner>> {
             let k = order.iter().position(|x| *x == s).unwrap();
             (&body[idx[k] + 1..if k + 1 < idx.len() { idx[k + 1] } else { body.len() }], i + idx[k] + 3)
         };
-        let path = |s: &str| -> Result<Option<PathCheck>> {
+        let mut paths = Vec::new();
+        for s in checks.names() {
             let (ls, first) = sec(s);
-            path_section(ls, first, &name, s).map(Some)
-        };
-        let setup = if checks.setup { path("setup")? } else { None };
-        let hold = if checks.hold { path("hold")? } else { None };
+            paths.extend(path_section(ls, first, &name, s)?);
+        }
         let (ls, first) = sec("limits");
         let limits = limits_section(ls, first, &name)?;
         let (ls, first) = sec("violators");
@@ -530,8 +703,8 @@ pub fn parse(text: &str) -> Result<Vec<Corner>> {
             rc: w[3].to_string(),
             liberty: w[7].to_string(),
             spef: w[9].to_string(),
-            setup,
-            hold,
+            checks,
+            paths,
             limits,
             violators,
         });
@@ -560,13 +733,13 @@ fn worst_by(c: &[Corner], slack: impl Fn(&Corner) -> Option<f64>) -> Option<&Cor
 /// The corner with the least setup slack among those with a setup check (a non-finite slack
 /// counts as the least; first on ties).
 pub fn worst_setup(c: &[Corner]) -> Option<&Corner> {
-    worst_by(c, |x| x.setup.map(|p| p.slack))
+    worst_by(c, |x| x.setup().map(|p| p.slack))
 }
 
 /// The corner with the least hold slack among those with a hold check (a non-finite slack
 /// counts as the least; first on ties).
 pub fn worst_hold(c: &[Corner]) -> Option<&Corner> {
-    worst_by(c, |x| x.hold.map(|p| p.slack))
+    worst_by(c, |x| x.hold().map(|p| p.slack))
 }
 
 /// Judge the parsed report against the specification: the list of faults (empty when timing
@@ -603,15 +776,30 @@ pub fn judge(corners: &[Corner], spec: &SpecTiming) -> Vec<String> {
                 want.checks.names().join(",")
             ));
         }
-        for (kind, p) in [("setup", c.setup), ("hold", c.hold)] {
-            let Some(p) = p else { continue };
-            let s = p.slack;
+        // Every path of every section is judged, each named by its endpoint.
+        for p in &c.paths {
+            let (kind, s) = (&p.kind, p.check.slack);
             if !s.is_finite() {
-                f.push(format!("corner {}: {kind} slack {s} is not a finite number", c.name));
+                f.push(format!("corner {}: {kind} slack {s} is not a finite number at {}", c.name, p.end));
             } else if s < 0.0 {
-                f.push(format!("corner {}: {kind} slack {s:.4} < 0", c.name));
-            } else if !p.met {
-                f.push(format!("corner {}: {kind} slack {s:.4} marked VIOLATED", c.name));
+                f.push(format!("corner {}: {kind} slack {s:.4} < 0 at {}", c.name, p.end));
+            } else if !p.check.met {
+                f.push(format!("corner {}: {kind} slack {s:.4} marked VIOLATED at {}", c.name, p.end));
+            }
+            if let Some((max, actual)) = p.borrow {
+                if !(actual <= max) {
+                    f.push(format!("corner {}: {kind} at {} borrows {actual:.4} ns, more than its max time borrow {max:.4} ns", c.name, p.end));
+                }
+            }
+        }
+        // The latches' checks: each at every corner with its kind of check, by pin and endpoint.
+        for r in &spec.required {
+            let judged = match r.kind {
+                "setup" => c.checks.setup,
+                _ => c.checks.hold,
+            };
+            if judged && !c.section(r.kind).any(|p| p.pin == r.pin && p.end == r.endpoint) {
+                f.push(format!("corner {}: no {} check of {} as '{}' in the report", c.name, r.kind, r.pin, r.endpoint));
             }
         }
         for l in &c.limits {
@@ -660,11 +848,21 @@ pub fn summary(corners: &[Corner], faults: &[String]) -> String {
             c.rc,
             c.liberty,
             c.spef,
-            ns(c.setup, |p| p.slack),
-            ns(c.hold, |p| p.slack),
-            ns(c.setup, |p| p.arrival),
+            ns(c.setup(), |p| p.slack),
+            ns(c.hold(), |p| p.slack),
+            ns(c.setup(), |p| p.arrival),
             c.violators
         ));
+        for p in &c.paths {
+            s.push_str(&format!(
+                "  {} {} slack_ns {:.4} endpoint {}{}\n",
+                p.kind,
+                p.pin,
+                p.check.slack,
+                p.end,
+                p.borrow.map_or(String::new(), |(m, a)| format!(" borrow_ns {a:.4} of {m:.4}"))
+            ));
+        }
         for l in &c.limits {
             s.push_str(&format!(
                 "  {} limit {} slack {:.4}\n",
@@ -673,10 +871,10 @@ pub fn summary(corners: &[Corner], faults: &[String]) -> String {
         }
     }
     if let Some(w) = worst_setup(corners) {
-        s.push_str(&format!("worst_setup_slack_ns {} corner {}\n", ns(w.setup, |p| p.slack), w.name));
+        s.push_str(&format!("worst_setup_slack_ns {} corner {}\n", ns(w.setup(), |p| p.slack), w.name));
     }
     if let Some(w) = worst_hold(corners) {
-        s.push_str(&format!("worst_hold_slack_ns {} corner {}\n", ns(w.hold, |p| p.slack), w.name));
+        s.push_str(&format!("worst_hold_slack_ns {} corner {}\n", ns(w.hold(), |p| p.slack), w.name));
     }
     for f in faults {
         s.push_str(&format!("FAULT {f}\n"));

@@ -2,8 +2,10 @@
 //! The files are the ones flow/block/sta.tcl reads (its `read_sdc` and `source` lines) and the
 //! corner listing the flow is given (written by `lucil block corners`, as `make block` writes
 //! it), parsed as they are; the failing cases change one value in a copy of those files.
+//! The clock is real: the specification's name and period on the block's clock port, the port
+//! of flow/block/lucil_block.v that drives the latches' gates (`block_clock_port`).
 
-use lucil_block::constraints::{compare, read_flow};
+use lucil_block::constraints::{block_clock_port, compare, read_flow};
 use lucil_testsupport::{repo_root as root, run_dir};
 
 /// The corner listing as `make block` writes it: `lucil block corners` on the specification.
@@ -20,6 +22,16 @@ fn listing() -> String {
 
 fn spec() -> String {
     std::fs::read_to_string(root().join("spec/lucil-spec.toml")).unwrap()
+}
+
+/// The block's Verilog.
+fn verilog() -> String {
+    std::fs::read_to_string(root().join("flow/block/lucil_block.v")).unwrap()
+}
+
+/// The block's clock port, read from its Verilog.
+fn port() -> String {
+    block_clock_port(&verilog()).unwrap()
 }
 
 /// Copy flow/block's sta.tcl, SDC and corner file into a fresh folder, apply `edit` to the file
@@ -40,7 +52,7 @@ fn diffs_after(tag: &str, file: &str, from: &str, to: &str) -> anyhow::Result<Ve
         );
         std::fs::write(&p, t.replace(from, to)).unwrap();
     }
-    let r = read_flow(&dir.join("sta.tcl"), &dir.join("corners.txt")).and_then(|f| compare(&f, &spec()));
+    let r = read_flow(&dir.join("sta.tcl"), &dir.join("corners.txt")).and_then(|f| compare(&f, &spec(), &port()));
     let _ = std::fs::remove_dir_all(&dir);
     r
 }
@@ -55,8 +67,9 @@ fn the_flow_agrees_with_the_specification() {
     let dir = run_dir("block-spec-agree");
     std::fs::write(dir.join("corners.txt"), listing()).unwrap();
     let f = read_flow(&root().join("flow/block/sta.tcl"), &dir.join("corners.txt")).unwrap();
-    let d = compare(&f, &spec()).unwrap();
+    let d = compare(&f, &spec(), &port()).unwrap();
     assert!(d.is_empty(), "{d:?}");
+    assert_eq!(port(), "clk");
     // Each corner with its RC corner and its checks: the ff corner's Liberty goes with the min
     // RC corner's SPEF, for hold alone (the Lucil specification, section 5).
     let pairs: Vec<(&str, &str, String)> =
@@ -71,7 +84,9 @@ fn the_flow_agrees_with_the_specification() {
     );
     assert_eq!((f.corners[2].liberty(), f.corners[2].spef()), ("lucil_ff_n40C_1v95.lib".to_string(), "lucil_block_min.spef".to_string()));
     assert_eq!(f.clock_period, Some(10.0));
-    assert!(f.clock_is_virtual);
+    assert_eq!(f.clock_name.as_deref(), Some("vclk"));
+    assert!(!f.clock_is_virtual && f.clock_propagated);
+    assert_eq!(f.clock_sources, ["[get_ports clk]"]);
     assert_eq!(
         diffs_after("copy", "", "", "").unwrap(),
         Vec::<String>::new()
@@ -132,12 +147,43 @@ fn each_sdc_value_moved_just_past_the_specification_fails() {
         "relative to clock",
     );
     must_differ(
-        "real-clock",
+        "output-delay-clock",
         sdc,
-        "-period 10.0",
-        "-period 10.0 [get_ports a]",
-        "not virtual",
+        "set_output_delay 2.0 -clock vclk",
+        "set_output_delay 2.0 -clock vclk2",
+        "relative to clock",
     );
+}
+
+/// The real clock, one step off at a time: made virtual, moved to another port of the block (an
+/// input, an output), given a second source, not propagated; each alone fails, naming the clock.
+/// The clock's name and period one step off are in `each_sdc_value_moved_just_past_the_specification_fails`.
+#[test]
+fn the_clock_off_the_block_clock_port_or_not_propagated_fails() {
+    let sdc = "lucil_block.sdc";
+    let clk = "-period 10.0 [get_ports clk]";
+    must_differ("virtual", sdc, clk, "-period 10.0", "the clock is virtual");
+    must_differ("on-d", sdc, clk, "-period 10.0 [get_ports d]", "the block's clock port is [get_ports clk]");
+    must_differ("on-q", sdc, clk, "-period 10.0 [get_ports q]", "the block's clock port is [get_ports clk]");
+    must_differ("two", sdc, clk, "-period 10.0 [get_ports clk] [get_ports d]", "the clock's sources");
+    must_differ("not-propagated", sdc, "set_propagated_clock [all_clocks]\n", "", "not propagated");
+    // The input delay on every input, the clock port among them, is not the flow's command.
+    assert!(diffs_after("delay-on-clock", sdc, "[all_inputs -no_clocks]", "[all_inputs]").is_err());
+    assert!(diffs_after("propagated-one", sdc, "set_propagated_clock [all_clocks]", "set_propagated_clock [get_clocks vclk]").is_err());
+    // The block's clock port is read from the Verilog: a block whose latches sit on another
+    // port than the SDC's clock fails; a block with no latch has no clock port.
+    let f = {
+        let dir = run_dir("block-spec-port");
+        std::fs::write(dir.join("corners.txt"), listing()).unwrap();
+        read_flow(&root().join("flow/block/sta.tcl"), &dir.join("corners.txt")).unwrap()
+    };
+    let v = verilog();
+    let moved = v.replace(".GATE_N(clk)", ".GATE_N(d)").replace(".GATE(clk)", ".GATE(d)");
+    assert_ne!(moved, v);
+    let d = compare(&f, &spec(), &block_clock_port(&moved).unwrap()).unwrap();
+    assert!(d.len() == 1 && d[0].contains("[get_ports d]"), "{d:?}");
+    let none = "module t (a, y);\n  input a;\n  output y;\n  inv_x1 u0 (.A(a), .Y(y));\nendmodule\n";
+    assert!(block_clock_port(none).is_err());
 }
 
 #[test]

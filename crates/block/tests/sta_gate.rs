@@ -1,7 +1,8 @@
 //! The timing gate (`lucil block sta`) on a report written by flow/block/sta.tcl
 //! (tests/cases/block/sta_report.rpt) and on copies of it with one thing changed.
 
-use lucil_block::sta::{judge, parse, worst_hold, worst_setup, Corner, PathCheck, SpecTiming};
+use lucil_block::corners::BlockChecks;
+use lucil_block::sta::{judge, parse, worst_hold, worst_setup, Corner, Path, PathCheck, SpecTiming};
 use lucil_testsupport::{repo_root as root};
 
 
@@ -51,10 +52,10 @@ fn the_case_report_passes_at_every_corner() {
             (FF, "min", "lucil_ff_n40C_1v95.lib", "lucil_block_min.spef"),
         ]
     );
-    assert!((c[1].setup.unwrap().slack - 5.2512).abs() < 1e-9);
+    assert!((c[1].setup().unwrap().slack - 5.2512).abs() < 1e-9);
     // ff: hold alone
-    assert!(c[2].setup.is_none());
-    assert!((c[2].hold.unwrap().slack - 4.3390).abs() < 1e-9);
+    assert!(c[2].setup().is_none());
+    assert!((c[2].hold().unwrap().slack - 4.3390).abs() < 1e-9);
 }
 
 #[test]
@@ -92,7 +93,7 @@ fn ff_hold_just_past_the_limit_fails_while_tt_and_ss_pass() {
     let r = report().replace(FF_HOLD, "-0.0001   slack (VIOLATED)");
     let c = parse(&r).unwrap();
     let f = judge(&c, &limits());
-    assert_eq!(f, vec![format!("corner {FF}: hold slack -0.0001 < 0")]);
+    assert_eq!(f, vec![format!("corner {FF}: hold slack -0.0001 < 0 at y (output port clocked by vclk)")]);
     assert!(judge(&c[..2], &limits()).iter().all(|x| x.contains(FF) && x.contains("not in the report")));
     assert_eq!(worst_hold(&c).unwrap().name, FF);
 }
@@ -228,8 +229,16 @@ fn garbled_or_cut_reports_fail_to_parse() {
     assert!(parse(&nopath).is_err());
 }
 
-fn check(slack: f64) -> Option<PathCheck> {
-    Some(PathCheck { slack, met: true, arrival: 0.0 })
+fn path(kind: &str, end: &str, slack: f64) -> Path {
+    Path {
+        kind: kind.into(),
+        start: "a (input port clocked by vclk)".into(),
+        end: end.into(),
+        group: "vclk".into(),
+        pin: end.into(),
+        check: PathCheck { slack, met: slack >= 0.0 || !slack.is_finite(), arrival: 0.0 },
+        borrow: None,
+    }
 }
 
 fn corner(name: &str, setup: f64, hold: f64) -> Corner {
@@ -238,8 +247,8 @@ fn corner(name: &str, setup: f64, hold: f64) -> Corner {
         rc: "nom".into(),
         liberty: format!("lucil_{name}.lib"),
         spef: "lucil_block_nom.spef".into(),
-        setup: check(setup),
-        hold: check(hold),
+        checks: BlockChecks { setup: true, hold: true },
+        paths: vec![path("setup", "y", setup), path("hold", "y", hold)],
         limits: vec![],
         violators: 0,
     }
@@ -247,7 +256,7 @@ fn corner(name: &str, setup: f64, hold: f64) -> Corner {
 
 /// A corner with hold alone (as ff_n40C_1v95).
 fn hold_only(name: &str, hold: f64) -> Corner {
-    Corner { setup: None, ..corner(name, 0.0, hold) }
+    Corner { checks: BlockChecks { setup: false, hold: true }, paths: vec![path("hold", "y", hold)], ..corner(name, 0.0, hold) }
 }
 
 #[test]
@@ -307,15 +316,15 @@ fn nan_slacks_violated_marks_and_unreadable_arrivals_fail_at_a_single_corner() {
     let good = parse(&r).unwrap();
     for k in 0..good.len() {
         let mut c = good.clone();
-        let p = if c[k].setup.is_some() { c[k].setup.as_mut() } else { c[k].hold.as_mut() };
-        let p = p.unwrap();
+        let p = &mut c[k].paths[0].check;
         p.slack = f64::NAN;
         p.met = false;
         let f = judge(&c, &limits());
         assert_eq!(f.len(), 1, "{f:?}");
         assert!(f[0].contains(&good[k].name) && f[0].contains("not a finite number"), "{f:?}");
         let mut c = good.clone();
-        c[k].hold.as_mut().unwrap().met = false;
+        let last = c[k].paths.len() - 1;
+        c[k].paths[last].check.met = false;
         let f = judge(&c, &limits());
         assert_eq!(f.len(), 1, "{f:?}");
         assert!(f[0].contains(&good[k].name) && f[0].contains("VIOLATED"), "{f:?}");
@@ -355,6 +364,9 @@ fn plant_after(text: &str, line: &str, planted: &str) -> String {
 fn a_planted_error_line_or_a_garbled_limit_line_fails_alone() {
     let spec = root().join("spec/lucil-spec.toml").display().to_string();
     let d = lucil_testsupport::run_dir("sta-planted");
+    // These reports come from blocks without latches: the Verilog given names none.
+    let bare_verilog = d.join("bare.v").display().to_string();
+    std::fs::write(&bare_verilog, "module lucil_block (a, y);\n  input a;\n  output y;\n  inv_x1 u0 (.A(a), .Y(y));\nendmodule\n").unwrap();
     for (tag, r, slew) in [
         ("case", report(), "slew        0.1142"),
         ("block", block_report(), "slew        0.4971\n------------------\nSlack       1.0029"),
@@ -386,7 +398,7 @@ fn a_planted_error_line_or_a_garbled_limit_line_fails_alone() {
         for (name, text, code) in [("good", &r, 0), ("error", &error, 1), ("mid", &mid, 1), ("garbage", &garbage, 1)] {
             let p = d.join(format!("{tag}-{name}.rpt"));
             std::fs::write(&p, text).unwrap();
-            let args: Vec<String> = ["block", "sta", &p.display().to_string(), "--spec", &spec].iter().map(|x| x.to_string()).collect();
+            let args: Vec<String> = ["block", "sta", &p.display().to_string(), "--spec", &spec, "--verilog", &bare_verilog].iter().map(|x| x.to_string()).collect();
             assert_eq!(lucil_block::cli(&args).unwrap(), code, "{tag} {name}");
         }
     }
@@ -396,7 +408,8 @@ fn a_planted_error_line_or_a_garbled_limit_line_fails_alone() {
 /// fails, and so does each number of each line replaced by a word.
 #[test]
 fn every_line_and_every_number_of_the_report_is_read() {
-    for (tag, r) in [("case", report()), ("block", block_report())] {
+    let latches = std::fs::read_to_string(root().join("tests/cases/block/sta_report_latches.rpt")).unwrap();
+    for (tag, r) in [("case", report()), ("block", block_report()), ("latches", latches)] {
         let lines: Vec<&str> = r.lines().collect();
         for k in 1..lines.len() {
             let mut l = lines.clone();

@@ -15,6 +15,15 @@
   run folder) with three lines added after its `read_sdc` (`set_max_transition 0.3`,
   `set_max_fanout 2`, `set_max_capacitance 0.005` on the design), so that OpenSTA writes its
   violators tables; `sta_gate.rs` counts their rows at each corner (14, 16 and 11).
+- `sta_report_latches.rpt`: the report written by `flow/block/sta.tcl` (OpenSTA 3.1.0, the worst
+  path to every endpoint in each setup and hold section) in a run of `make JOBS=2
+  BLOCK_LIB_DIR=build/provlib block-sta` on branch h-block (2026-12-18), on the block of
+  `flow/block/lucil_block.v` with its three latches on the real clock. PROVISIONAL: the latches'
+  Liberty groups in that run were written by hand for this test input (scalar tables, numbers
+  made up, not characterised), appended to the committed `views/lib`; the report's slacks are no
+  figure of the block. `sta_latches.rs` uses its lines and layout (latch endpoints, recovery and
+  removal, time borrowing blocks): it passes whole, then one latch check at a time is moved just
+  past its limit, cut out, or given another sense or clock, and must fail alone.
 - `lvs_chain_layout.spice`, `lvs_chain_ref.spice`: a two-inverter chain, written for
   `lvs_netgen.rs`, in the shapes of the block's extraction by `lucil lvs` (Magic, by cell, the
   top's ports in the interface's order) and of `lucil block netlist`'s output; the cells' LVS
