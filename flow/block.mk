@@ -7,8 +7,12 @@
 #   make block-sta    OpenSTA at every corner of the specification ($(BLOCK_RUN)/sta): setup and
 #                     hold at tt_027C_1v80 (nom RC) and ss_125C_1v60 (max), hold at ff_n40C_1v95
 #                     (min), each with its corner's Liberty, every instance linked to a Liberty
-#                     cell (no black box); and the flow's SDC, derates, limits
-#                     and corner-RC pairs against spec/lucil-spec.toml
+#                     cell (no black box), the worst path to every endpoint judged; each latch of
+#                     the Verilog must have its data pin's setup and hold checks (and a reset's
+#                     recovery and removal) in the report at those corners (`lucil block sta
+#                     --verilog`); and the flow's SDC (its real clock on the block's clock port,
+#                     the port of the latches' gates), derates, limits and corner-RC pairs
+#                     against spec/lucil-spec.toml
 # The corners come from the specification through the listing $(BLOCK_CORNERS) that `lucil block
 # corners` writes; the block's Tcl reads it (flow/block/corners.tcl).
 #   make block-gds    the routed DEF merged with the cells' GDS in Magic ($(BLOCK_RUN)/merge),
@@ -29,8 +33,9 @@
 #   make block-check  all of the above
 # The dense block lucil_stress (flow/block/lucil_stress.v, lucil_stress.floorplan.tcl: 20 rows,
 # alternate rows mirrored, about 87 % of the core's sites in logic and taps, taps at different x
-# in neighbouring rows) goes through the same place and route, tap check, merge and check, DRC
-# (both decks) and LVS, under $(STRESS_RUN); each step prints its wall time:
+# in neighbouring rows, every block cell, the latches among them) goes through the same place and
+# route, tap check, merge and check, DRC (both decks) and LVS, under $(STRESS_RUN); each step
+# prints its wall time:
 #   make block-stress, block-stress-taps, block-stress-gds, block-stress-drc, block-stress-lvs
 #   make block-stress-planted  patches/block-merge-readonly-false.patch applied to a copy of
 #                     merge.tcl (the merge that let Magic regenerate the cells' layers and paint
