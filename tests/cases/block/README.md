@@ -17,10 +17,11 @@
   violators tables; `sta_gate.rs` counts their rows at each corner (14, 16 and 11).
 - `sta_report_latches.rpt`: the report written by `flow/block/sta.tcl` (OpenSTA 3.1.0, the worst
   path to every endpoint in each setup and hold section) in a run of `make JOBS=2
-  BLOCK_LIB_DIR=build/provlib block-sta` on branch h-block (2026-12-18), on the block of
-  `flow/block/lucil_block.v` with its three latches on the real clock. PROVISIONAL: the latches'
-  Liberty groups in that run were written by hand for this test input (scalar tables, numbers
-  made up, not characterised), appended to the committed `views/lib`; the report's slacks are no
+  BLOCK_LIB_DIR=build/provlib2 block-sta` on branch h-block (2026-12-18), on the block of
+  `flow/block/lucil_block.v` with its three latches on the real clock. PROVISIONAL Liberty: the
+  committed `views/lib` with the latches' cells (and their constraint template) appended from
+  branch h-latchlib's case Liberty `tests/cases/char/latch_schematics` at d23b5a6 (characterised
+  on the labs' hand-written schematics, not on the extracted layouts); its latch slacks are no
   figure of the block. `sta_latches.rs` uses its lines and layout (latch endpoints, recovery and
   removal, time borrowing blocks): it passes whole, then one latch check at a time is moved just
   past its limit, cut out, or given another sense or clock, and must fail alone.
