@@ -7,8 +7,12 @@
 #   make block-sta    OpenSTA at every corner of the specification ($(BLOCK_RUN)/sta): setup and
 #                     hold at tt_027C_1v80 (nom RC) and ss_125C_1v60 (max), hold at ff_n40C_1v95
 #                     (min), each with its corner's Liberty, every instance linked to a Liberty
-#                     cell (no black box); and the flow's SDC, derates, limits
-#                     and corner-RC pairs against spec/lucil-spec.toml
+#                     cell (no black box), the worst path to every endpoint judged; each latch of
+#                     the Verilog must have its data pin's setup and hold checks (and a reset's
+#                     recovery and removal) in the report at those corners (`lucil block sta
+#                     --verilog`); and the flow's SDC (its real clock on the block's clock port,
+#                     the port of the latches' gates), derates, limits and corner-RC pairs
+#                     against spec/lucil-spec.toml
 # The corners come from the specification through the listing $(BLOCK_CORNERS) that `lucil block
 # corners` writes; the block's Tcl reads it (flow/block/corners.tcl).
 #   make block-gds    the routed DEF merged with the cells' GDS in Magic ($(BLOCK_RUN)/merge),
@@ -29,8 +33,9 @@
 #   make block-check  all of the above
 # The dense block lucil_stress (flow/block/lucil_stress.v, lucil_stress.floorplan.tcl: 20 rows,
 # alternate rows mirrored, about 87 % of the core's sites in logic and taps, taps at different x
-# in neighbouring rows) goes through the same place and route, tap check, merge and check, DRC
-# (both decks) and LVS, under $(STRESS_RUN); each step prints its wall time:
+# in neighbouring rows, every block cell, the latches among them) goes through the same place and
+# route, tap check, merge and check, DRC (both decks) and LVS, under $(STRESS_RUN); each step
+# prints its wall time:
 #   make block-stress, block-stress-taps, block-stress-gds, block-stress-drc, block-stress-lvs
 #   make block-stress-planted  patches/block-merge-readonly-false.patch applied to a copy of
 #                     merge.tcl (the merge that let Magic regenerate the cells' layers and paint
@@ -48,7 +53,7 @@ BLOCK_DIR := $(ROOT)/flow/block
 BLOCK_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The block's ports in the order of its reference netlist's .subckt line: the Verilog's, then
 # the power nets.
-BLOCK_PORTS := a,y,hi,lo,sa,sy,VPWR,VGND
+BLOCK_PORTS := a,y,hi,lo,sa,sy,clk,d,rn,q,qr,VPWR,VGND
 BLOCK_PNR := $(BLOCK_RUN)/pnr
 BLOCK_GDS := $(BLOCK_RUN)/merge/lucil_block.gds
 BLOCK_CORNERS := $(BLOCK_RUN)/corners.txt
@@ -77,11 +82,11 @@ block-taps: block
 block-sta: block
 	rm -rf $(BLOCK_RUN)/sta && mkdir -p $(BLOCK_RUN)/sta
 	set -o pipefail; $(LUCIL) block constraints --sta-tcl $(BLOCK_DIR)/sta.tcl --corners $(BLOCK_CORNERS) \
-	  --spec $(ROOT)/spec/lucil-spec.toml | tee $(BLOCK_RUN)/sta/constraints.rpt
+	  --verilog $(BLOCK_DIR)/lucil_block.v --spec $(ROOT)/spec/lucil-spec.toml | tee $(BLOCK_RUN)/sta/constraints.rpt
 	BLOCK_CORNERS=$(BLOCK_CORNERS) BLOCK_LIB_DIR=$(BLOCK_LIB_DIR) BLOCK_PNR=$(BLOCK_PNR) BLOCK_OUT=$(BLOCK_RUN)/sta \
 	  $(BLOCK_TIMEOUT) sta -no_init -exit $(BLOCK_DIR)/sta.tcl > $(BLOCK_RUN)/sta/sta.log 2>&1 \
 	  || { tail -n 30 $(BLOCK_RUN)/sta/sta.log; exit 1; }
-	set -o pipefail; $(LUCIL) block sta $(BLOCK_RUN)/sta/sta.rpt --spec $(ROOT)/spec/lucil-spec.toml \
+	set -o pipefail; $(LUCIL) block sta $(BLOCK_RUN)/sta/sta.rpt --verilog $(BLOCK_DIR)/lucil_block.v --spec $(ROOT)/spec/lucil-spec.toml \
 	  | tee $(BLOCK_RUN)/sta/sta_summary.rpt
 
 block-gds: block

@@ -15,6 +15,16 @@
   run folder) with three lines added after its `read_sdc` (`set_max_transition 0.3`,
   `set_max_fanout 2`, `set_max_capacitance 0.005` on the design), so that OpenSTA writes its
   violators tables; `sta_gate.rs` counts their rows at each corner (14, 16 and 11).
+- `sta_report_latches.rpt`: the report written by `flow/block/sta.tcl` (OpenSTA 3.1.0, the worst
+  path to every endpoint in each setup and hold section) in a run of `make JOBS=2
+  BLOCK_LIB_DIR=build/provlib2 block-sta` on branch h-block (2026-12-18), on the block of
+  `flow/block/lucil_block.v` with its three latches on the real clock. PROVISIONAL Liberty: the
+  committed `views/lib` with the latches' cells (and their constraint template) appended from
+  branch h-latchlib's case Liberty `tests/cases/char/latch_schematics` at d23b5a6 (characterised
+  on the labs' hand-written schematics, not on the extracted layouts); its latch slacks are no
+  figure of the block. `sta_latches.rs` uses its lines and layout (latch endpoints, recovery and
+  removal, time borrowing blocks): it passes whole, then one latch check at a time is moved just
+  past its limit, cut out, or given another sense or clock, and must fail alone.
 - `lvs_chain_layout.spice`, `lvs_chain_ref.spice`: a two-inverter chain, written for
   `lvs_netgen.rs`, in the shapes of the block's extraction by `lucil lvs` (Magic, by cell, the
   top's ports in the interface's order) and of `lucil block netlist`'s output; the cells' LVS
