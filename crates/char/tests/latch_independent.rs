@@ -807,7 +807,26 @@ fn not_visible(cs: &[Check]) -> Vec<String> {
 /// The planted patches (patches/, each a deliberate test bug applied to a copy of a committed
 /// Liberty), the corner of the file each damages, and the checks the bench must fail on that
 /// copy (by the start of their names as `Check::name` writes them).
-const PLANTED: [(&str, &str, &[&str]); 0] = [];
+const PLANTED: [(&str, &str, &[&str]); 10] = [
+    // half and twice, on each kind of check
+    ("latch-dlat_p-setup-halved.patch", "tt_027C_1v80", &["dlat_p D setup_falling (rise_constraint"]),
+    ("latch-dlat_n-hold-doubled.patch", "tt_027C_1v80", &["dlat_n D hold_rising (fall_constraint"]),
+    ("latch-dlat_r-recovery-halved.patch", "tt_027C_1v80", &["dlat_r RESET_B recovery_falling (rise_constraint"]),
+    ("latch-dlat_p-hold-halved-ff.patch", "ff_n40C_1v95", &["dlat_p D hold_falling (rise_constraint"]),
+    ("latch-dlat_n-setup-doubled-ff.patch", "ff_n40C_1v95", &["dlat_n D setup_rising (rise_constraint"]),
+    ("latch-dlat_r-removal-doubled-ff.patch", "ff_n40C_1v95", &["dlat_r RESET_B removal_falling (rise_constraint"]),
+    // setup and hold swapped: each of the four tables now judged as the other check
+    (
+        "latch-dlat_p-setup-hold-swapped.patch",
+        "tt_027C_1v80",
+        &["dlat_p D hold_falling (rise_constraint", "dlat_p D hold_falling (fall_constraint", "dlat_p D setup_falling (rise_constraint", "dlat_p D setup_falling (fall_constraint"],
+    ),
+    // D's rise and fall tables swapped
+    ("latch-dlat_n-rise-fall-swapped.patch", "tt_027C_1v80", &["dlat_n D setup_rising (rise_constraint", "dlat_n D setup_rising (fall_constraint"]),
+    // a check written on the wrong gate edge (the opening one)
+    ("latch-dlat_r-setup-wrong-gate-edge.patch", "tt_027C_1v80", &["dlat_r D setup_rising (rise_constraint", "dlat_r D setup_rising (fall_constraint"]),
+    ("latch-dlat_n-hold-wrong-gate-edge.patch", "tt_027C_1v80", &["dlat_n D hold_falling (rise_constraint", "dlat_n D hold_falling (fall_constraint"]),
+];
 
 fn lib_path(corner: &str) -> PathBuf {
     root().join(format!("views/lib/lucil_{corner}.lib"))
