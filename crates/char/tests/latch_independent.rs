@@ -55,13 +55,16 @@ const POINT_GATE_NS: f64 = 0.05;
 const POINT_PIN_NS: f64 = 0.05;
 
 /// The margin on each side of a constraint, ns. It must be larger than what can move the
-/// boundary between the characteriser's runs and these (the search's resolution, 0.25 ps, with
-/// its answer on the safe side of the boundary; the two benches' time step controls; the
-/// reference delay of each bench), and smaller than each slip the bench must catch at its
-/// point: half or twice a value moves it by half or all of its size, setup and hold swapped by
-/// the width between them, D's rise and fall tables swapped by their difference. The test
-/// asserts the last two gaps (and each value's size) at every checked point against this
-/// margin, so that a slip too small to see is named, never passed over.
+/// boundary between the characteriser's runs and these: the search's resolution (0.25 ps, its
+/// answer on the safe side of the boundary) and the two benches' time step bounds (a scratch
+/// bisection of every check of the three latches on the labs' schematics, run here on 2026-12-18
+/// with ngspice-45 at tt_027C_1v80 and ff_n40C_1v95, found every boundary within 0.22 ps, its
+/// resolution, at a step bound of 1 ps and of 5 ps); and smaller than each slip the bench must
+/// catch at its point: half or twice a value moves it by half or all of its size (the
+/// smallest setup or hold there was 39 ps), setup and hold swapped by the width between them
+/// (over 100 ps), D's rise and fall tables swapped by their difference (the least there was
+/// 3.7 ps, dlat_p's setup at ff_n40C_1v95). The test prints each slip of the committed values
+/// that this margin cannot see, and plants one value 1.5 margins off on each side.
 const MARGIN_NS: f64 = 0.002;
 
 /// The start of every run's gate: this long in its transparent level (the operating point
@@ -807,7 +810,7 @@ fn not_visible(cs: &[Check]) -> Vec<String> {
 /// The planted patches (patches/, each a deliberate test bug applied to a copy of a committed
 /// Liberty), the corner of the file each damages, and the checks the bench must fail on that
 /// copy (by the start of their names as `Check::name` writes them).
-const PLANTED: [(&str, &str, &[&str]); 10] = [
+const PLANTED: [(&str, &str, &[&str]); 14] = [
     // half and twice, on each kind of check
     ("latch-dlat_p-setup-halved.patch", "tt_027C_1v80", &["dlat_p D setup_falling (rise_constraint"]),
     ("latch-dlat_n-hold-doubled.patch", "tt_027C_1v80", &["dlat_n D hold_rising (fall_constraint"]),
@@ -826,6 +829,11 @@ const PLANTED: [(&str, &str, &[&str]); 10] = [
     // a check written on the wrong gate edge (the opening one)
     ("latch-dlat_r-setup-wrong-gate-edge.patch", "tt_027C_1v80", &["dlat_r D setup_rising (rise_constraint", "dlat_r D setup_rising (fall_constraint"]),
     ("latch-dlat_n-hold-wrong-gate-edge.patch", "tt_027C_1v80", &["dlat_n D hold_falling (rise_constraint", "dlat_n D hold_falling (fall_constraint"]),
+    // the margin: a value 1.5 margins off its true one, on each side, for a setup and a hold
+    ("latch-dlat_p-setup-3ps-early.patch", "tt_027C_1v80", &["dlat_p D setup_falling (fall_constraint"]),
+    ("latch-dlat_p-setup-3ps-late.patch", "tt_027C_1v80", &["dlat_p D setup_falling (fall_constraint"]),
+    ("latch-dlat_p-hold-3ps-early.patch", "ff_n40C_1v95", &["dlat_p D hold_falling (fall_constraint"]),
+    ("latch-dlat_p-hold-3ps-late.patch", "ff_n40C_1v95", &["dlat_p D hold_falling (fall_constraint"]),
 ];
 
 fn lib_path(corner: &str) -> PathBuf {
