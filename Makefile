@@ -72,8 +72,12 @@ TEST_TARGETS := $(foreach s,$(STAGES_GATES) main-job unmet,$(STAGE_$(s)))
 # The stages' sub-makes take lucil, the registry fragment and the cells as made (make -o):
 # no worker remakes them while another reads them.
 KEEP_BUILT := -o $(LUCIL) -o $(BUILD)/cells.mk -o $(CELLS_DIR)/cells.txt
+# The RC-extracted netlists of the char gates are made first (at once, $(JOBS) workers): the
+# latches' independent bench (crates/char/tests/latch_independent.rs) reads them there and fails
+# without them; the char stage then finds them made.
 test: $(LUCIL) cells
-	@flow/stage.sh rust-tests env LUCIL_EXE=$(LUCIL) cargo test --release --workspace --locked
+	@flow/stage.sh char-netlists $(MAKE) --no-print-directory $(KEEP_BUILT) -j$(JOBS) char-netlists
+	@flow/stage.sh rust-tests env LUCIL_EXE=$(LUCIL) LUCIL_CHAR_NETLISTS=$(CHAR_NETLISTS) cargo test --release --workspace --locked
 	@flow/stage.sh gates $(MAKE) --no-print-directory $(KEEP_BUILT) -j$(JOBS) -O $(addprefix stage-,$(STAGES_GATES))
 	@flow/stage.sh main-job $(MAKE) --no-print-directory $(KEEP_BUILT) $(STAGE_main-job)
 	@flow/stage.sh unmet $(MAKE) --no-print-directory $(KEEP_BUILT) $(STAGE_unmet)
