@@ -191,6 +191,26 @@ pub fn area_within(lucil: Size, kit: Size, max: f64) -> Result<bool> {
     Ok(lucil.area_nm2() * 1_000_000 <= n * kit.area_nm2())
 }
 
+/// A cell's area target (section 10): `area_ratio_max_sequential` for a latch (the registry's
+/// kind `latch`), `area_ratio_max` for every other cell.
+pub fn area_limit(t: &lucil_geom::spec::Targets, def: &CellDef) -> f64 {
+    if def.kind == lucil_geom::spec::CellKind::Latch {
+        t.area_ratio_max_sequential
+    } else {
+        t.area_ratio_max
+    }
+}
+
+/// The area verdict's limit as the report writes it: area_ratio_max, and the sequential limit
+/// after it where a latch is judged.
+pub fn area_limit_text(t: &lucil_geom::spec::Targets, defs: &[&CellDef]) -> String {
+    if defs.iter().any(|d| area_limit(t, d) != t.area_ratio_max) {
+        format!("{}, {} sequential", t.area_ratio_max, t.area_ratio_max_sequential)
+    } else {
+        format!("{}", t.area_ratio_max)
+    }
+}
+
 /// `a` at most `max` times `b` (b positive, both finite): the FO4 and energy targets.
 pub fn ratio_within(a: f64, b: f64, max: f64) -> Result<bool> {
     if !(a.is_finite() && b.is_finite() && b > 0.0 && a > 0.0) {
@@ -459,8 +479,9 @@ pub fn verdicts(spec: &Spec, c: &Comparison) -> Result<Vec<Verdict>> {
         .pairs
         .iter()
         .zip(&c.sizes)
-        .map(|(p, (l, k))| Ok((p.name().to_string(), l.area_um2() / k.area_um2(), area_within(*l, *k, t.area_ratio_max)?)))
+        .map(|(p, (l, k))| Ok((p.name().to_string(), l.area_um2() / k.area_um2(), area_within(*l, *k, area_limit(t, p.def))?)))
         .collect::<Result<_>>()?;
+    let judged_defs: Vec<&CellDef> = c.pairs.iter().map(|p| p.def).chain(c.not_compared.iter().copied()).collect();
     let tt = c.corner(TARGET_CORNER)?;
     let arcs = c.of_kind(Kind::Arc);
     if tt.arcs.len() != arcs.len() {
@@ -476,7 +497,7 @@ pub fn verdicts(spec: &Spec, c: &Comparison) -> Result<Vec<Verdict>> {
     }
     let uncompared_arcs: Vec<&CellDef> = c.not_compared.iter().copied().filter(|d| kind_of(d) == Kind::Arc).collect();
     Ok(vec![
-        verdict_of(AREA_ID, t.area_ratio_max, &area, &c.not_compared)?,
+        Verdict { limit: area_limit_text(t, &judged_defs), ..verdict_of(AREA_ID, t.area_ratio_max, &area, &c.not_compared)? },
         verdict_of(FO4_ID, t.fo4_delay_ratio_max, &fo4, &uncompared_arcs)?,
         verdict_of(ENERGY_ID, t.energy_ratio_max, &energy, &uncompared_arcs)?,
     ])
@@ -652,6 +673,17 @@ fn fmt_um(nm: i64) -> String {
 }
 
 /// The report in Markdown, and whether every cell's leakage is within the budget.
+/// What the report says of the sequential area target: which cells it judges, or that none is
+/// a latch.
+fn sequential_words(t: &lucil_geom::spec::Targets, c: &Comparison) -> String {
+    let seq: Vec<&str> = c.pairs.iter().map(|p| p.def).chain(c.not_compared.iter().copied()).filter(|d| area_limit(t, d) != t.area_ratio_max).map(|d| d.name.as_str()).collect();
+    if seq.is_empty() {
+        format!("No cell of the\nregistry is a latch or clock gate, so area_ratio_max_sequential ({}) judges none.", t.area_ratio_max_sequential)
+    } else {
+        format!("The latches\n({}) are judged against area_ratio_max_sequential ({}), every other cell against area_ratio_max.", seq.join(", "), t.area_ratio_max_sequential)
+    }
+}
+
 pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Result<(String, bool)> {
     let date = today();
     let t = &spec.targets;
@@ -670,8 +702,8 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
     writeln!(o, "## Verdicts\n")?;
     writeln!(
         o,
-        "The targets of the Lucil specification, section 10 (`lucil-spec.toml`, `[targets]`): area at most {} x the\ncounterpart's (every cell; judged exactly on whole nm^2, so a ratio equal to the limit passes), FO4 delay at\nmost {} x at {TARGET_CORNER}, switching energy per cycle at the block SDC's output load ({} pF) at most {} x at\n{TARGET_CORNER} (every cell with an arc). A cell with a kit counterpart but no `vs_kit` gate misses every target that\napplies to it (`not compared`). Ratios are Lucil / kit, four decimals; a miss gives its ratio. No cell of the\nregistry is a latch or clock gate, so area_ratio_max_sequential ({}) judges none. `spec/inventory-status.toml`\nmust agree with this table (`lucil vs-kit --check-status`, run by `make vs-kit` and by a test).\n",
-        t.area_ratio_max, t.fo4_delay_ratio_max, spec.sdc_output_load, t.energy_ratio_max, t.area_ratio_max_sequential
+        "The targets of the Lucil specification, section 10 (`lucil-spec.toml`, `[targets]`): area at most {} x the\ncounterpart's (every cell; judged exactly on whole nm^2, so a ratio equal to the limit passes), FO4 delay at\nmost {} x at {TARGET_CORNER}, switching energy per cycle at the block SDC's output load ({} pF) at most {} x at\n{TARGET_CORNER} (every cell with an arc). A cell with a kit counterpart but no `vs_kit` gate misses every target that\napplies to it (`not compared`). Ratios are Lucil / kit, four decimals; a miss gives its ratio. {} `spec/inventory-status.toml`\nmust agree with this table (`lucil vs-kit --check-status`, run by `make vs-kit` and by a test).\n",
+        t.area_ratio_max, t.fo4_delay_ratio_max, spec.sdc_output_load, t.energy_ratio_max, sequential_words(t, c)
     )?;
     writeln!(o, "| target | limit | cells judged | worst | verdict | misses |")?;
     writeln!(o, "|---|---|---|---|---|---|")?;
@@ -706,7 +738,8 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
         writeln!(o)?;
     }
     writeln!(o, "## Area\n")?;
-    writeln!(o, "| cell | kit cell | cell w x h (um) | kit w x h (um) | cell area (um^2) | kit area (um^2) | ratio | within {} |", t.area_ratio_max)?;
+    let defs: Vec<&CellDef> = c.pairs.iter().map(|p| p.def).collect();
+    writeln!(o, "| cell | kit cell | cell w x h (um) | kit w x h (um) | cell area (um^2) | kit area (um^2) | ratio | within {} |", area_limit_text(t, &defs))?;
     writeln!(o, "|---|---|---|---|---|---|---|---|")?;
     for (p, (l, k)) in c.pairs.iter().zip(&c.sizes) {
         writeln!(
@@ -721,7 +754,7 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
             l.area_um2(),
             k.area_um2(),
             ratio_text(l.area_um2() / k.area_um2()),
-            if area_within(*l, *k, t.area_ratio_max)? { "yes" } else { "NO" }
+            if area_within(*l, *k, area_limit(t, p.def))? { "yes" } else { "NO" }
         )?;
     }
     writeln!(o)?;

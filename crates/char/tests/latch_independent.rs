@@ -34,6 +34,12 @@
 //! Liberty within the specification's resim tolerance (`[liberty]` resim_tolerance_rel, or
 //! resim_tolerance_abs_ns, whichever is larger).
 //!
+//! Each slip the bench must catch is planted by a patch (patches/latch-*.patch, `PLANTED`) on a
+//! copy of the committed Liberty, and the test requires the bench to fail the check it damages:
+//! half and twice a setup, hold, recovery and removal, setup and hold swapped, D's rise and fall
+//! tables swapped, a setup and a hold written on the opening gate edge, and a setup and a hold
+//! 1.5 margins off on each side. The copies' runs share the deck of their corner.
+//!
 //! The netlists are the RC extractions that `make char-netlists` writes
 //! (`$LUCIL_CHAR_NETLISTS`, else build/char/extract under the repository): a missing one, or one
 //! without resistors, fails the test. One ngspice process a corner (two, run at once), every

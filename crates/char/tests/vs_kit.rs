@@ -9,7 +9,7 @@
 use lucil_char::bench::{Figures, Leakage};
 use lucil_char::spec::Spec;
 use lucil_char::vskit::{self, ArcSide, Comparison, CornerFigures, Kind, Miss, Pair, Size, Verdict};
-use lucil_geom::spec::{CellDef, Registry};
+use lucil_geom::spec::{CellDef, CellKind, Registry};
 use lucil_testsupport::{repo_root as root, run_dir};
 
 const TT: &str = "tt_027C_1v80";
@@ -103,6 +103,53 @@ fn an_area_ratio_at_the_limit_passes_and_one_grid_step_past_fails() {
     assert!(!v[0].met());
     assert_eq!(v[0].misses, [Miss { cell: "a".into(), ratio: Some(vskit::ratio_text(1385.0 * 2380.0 / (1380.0 * 2720.0))) }]);
     assert_eq!(met(&v), [false, true, true], "only the area target is missed");
+}
+
+/// A latch of the registry's kind `latch` for the synthetic comparisons.
+fn latch_cell(name: &str) -> &'static CellDef {
+    let mut d = arc_cell(name).clone();
+    d.kind = CellKind::Latch;
+    Box::leak(Box::new(d))
+}
+
+/// A comparison of the cases, the named ones latches.
+fn verdicts_with_latches(cases: &[Case], latches: &[&str]) -> Vec<Verdict> {
+    let mut c = comparison(cases);
+    for p in &mut c.pairs {
+        if latches.contains(&p.name()) {
+            p.def = latch_cell(p.name());
+        }
+    }
+    vskit::verdicts(&Spec::builtin().unwrap(), &c).unwrap()
+}
+
+#[test]
+fn a_latch_is_judged_against_the_sequential_area_target_and_one_grid_step_past_fails() {
+    let t = Spec::builtin().unwrap().targets;
+    assert_eq!(t.area_ratio_max_sequential, 0.8, "the case below is 32/35 of the width at 2.38 / 2.72 of the height");
+    assert_eq!(vskit::area_limit(&t, latch_cell("l")), 0.8);
+    assert_eq!(vskit::area_limit(&t, arc_cell("a")), 0.875);
+    // 3.20 x 2.38 against 3.50 x 2.72 is 0.80 exactly on the grid
+    let (at, kit) = (Size { w: 3200, h: 2380 }, Size { w: 3500, h: 2720 });
+    let l = |w: i64| Case { lucil: Size { w, h: 2380 }, kit, ..case("l") };
+    let v = verdicts_with_latches(&[l(at.w)], &["l"]);
+    assert!(v[0].met(), "a latch at 0.80: {:?}", v[0]);
+    assert_eq!(v[0].limit, "0.875, 0.8 sequential");
+    let v = verdicts_with_latches(&[l(3205)], &["l"]);
+    assert_eq!(v[0].misses, [Miss { cell: "l".into(), ratio: Some(vskit::ratio_text(Size { w: 3205, h: 2380 }.area_um2() / kit.area_um2())) }], "one grid step wider");
+    assert_eq!(met(&v), [false, true, true], "only the area target is missed");
+    assert!(verdicts_with_latches(&[l(3195)], &["l"])[0].met(), "one grid step narrower");
+    // the same sizes as a cell of another kind: within its 0.875
+    let v = verdicts_with_latches(&[l(3205)], &[]);
+    assert!(v[0].met());
+    assert_eq!(v[0].limit, "0.875", "no latch judged: the limit as the committed report writes it");
+    // a latch at the combinational limit fails while a logic cell at the same sizes passes,
+    // in both orders
+    for names in [["a", "l"], ["l", "a"]] {
+        let v = verdicts_with_latches(&[case(names[0]), case(names[1])], &["l"]);
+        assert_eq!(v[0].misses, [Miss { cell: "l".into(), ratio: Some(vskit::ratio_text(0.875)) }], "{names:?}");
+        assert_eq!(v[0].judged, 2);
+    }
 }
 
 #[test]
