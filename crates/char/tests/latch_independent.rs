@@ -38,7 +38,10 @@
 //! copy of the committed Liberty, and the test requires the bench to fail the check it damages:
 //! half and twice a setup, hold, recovery and removal, setup and hold swapped, D's rise and fall
 //! tables swapped, a setup and a hold written on the opening gate edge, and a setup and a hold
-//! 1.5 margins off on each side. The copies' runs share the deck of their corner.
+//! twice the margin off on each side. The planted copies are of the case Liberty that the
+//! characteriser wrote from the labs' schematics (tests/cases/char/latch_schematics), run on
+//! those schematics; the committed views are run on the RC extractions. The copies' runs share
+//! the deck of their corner.
 //!
 //! The netlists are the RC extractions that `make char-netlists` writes
 //! (`$LUCIL_CHAR_NETLISTS`, else build/char/extract under the repository): a missing one, or one
@@ -60,17 +63,26 @@ use std::time::Instant;
 const POINT_GATE_NS: f64 = 0.05;
 const POINT_PIN_NS: f64 = 0.05;
 
-/// The margin on each side of a constraint, ns. It must be larger than what can move the
-/// boundary between the characteriser's runs and these: the search's resolution (0.25 ps, its
-/// answer on the safe side of the boundary) and the two benches' time step bounds (a scratch
-/// bisection of every check of the three latches on the labs' schematics, run here on 2026-12-18
-/// with ngspice-45 at tt_027C_1v80 and ff_n40C_1v95, found every boundary within 0.22 ps, its
-/// resolution, at a step bound of 1 ps and of 5 ps); and smaller than each slip the bench must
-/// catch at its point: half or twice a value moves it by half or all of its size (the
-/// smallest setup or hold there was 39 ps), setup and hold swapped by the width between them
-/// (over 100 ps), D's rise and fall tables swapped by their difference (the least there was
-/// 3.7 ps, dlat_p's setup at ff_n40C_1v95). The test prints each slip of the committed values
-/// that this margin cannot see, and plants one value 1.5 margins off on each side.
+/// The margin on each side of a constraint, ns. It must be larger than the distance between the
+/// characteriser's value and this bench's own boundary, and smaller than each slip the bench
+/// must catch at its point.
+/// - The distance: the characteriser's search stops within its resolution (0.5 ps, on the safe
+///   side) and runs at a step bound of 10 ps ([latch_search]: within 1.5 ps of a 1 ps bound on
+///   dlat_p's schematic); this bench runs at 1 ps. Run here on 2026-12-18 (ngspice-45, the labs'
+///   schematics): the 28 checks of the characteriser's case Liberty at this point
+///   (tests/cases/char/latch_schematics, tt_027C_1v80 and ff_n40C_1v95) lay between 1.3 ps on
+///   the unsafe side (holds and removals: a coarser step bound samples the glitch's peak less
+///   often) and 1.2 ps on the safe side (setups) of the boundaries of a scratch bisection (not
+///   committed) with this bench's criterion and runs, to its 0.22 ps resolution; that
+///   bisection's boundaries moved by no more than that resolution between step bounds of 1 ps
+///   and 5 ps.
+/// - The slips: half or twice a value moves it by half or all of its size (the least setup or
+///   hold there was 39.6 ps), setup and hold swapped by the width between them (over 100 ps),
+///   D's rise and fall tables swapped by their difference (the least there 3.7 ps, dlat_p's
+///   setup at ff_n40C_1v95).
+/// A value off by more than the margin plus that distance is caught on either side: the test
+/// plants one twice the margin (4 ps) off on each side of a setup and of a hold, and prints each
+/// slip of the values it reads that this margin cannot see.
 const MARGIN_NS: f64 = 0.002;
 
 /// The start of every run's gate: this long in its transparent level (the operating point
@@ -581,18 +593,25 @@ fn netlists_in(dir: &Path) -> Result<BTreeMap<String, PathBuf>, String> {
     Ok(m)
 }
 
-/// The netlists the bench runs: `$LUCIL_CHAR_NETLISTS`, else build/char/extract under the
-/// repository (where `make char-netlists` writes them). A development path, for the time before
-/// the latches are extracted: `LUCIL_LATCH_BENCH_SCHEMATICS=1` takes the labs' hand-written
-/// schematics instead (no resistance, no capacitance), says so on every run, and is never set
-/// by `make test` or CI.
-fn netlists() -> BTreeMap<String, PathBuf> {
-    if std::env::var("LUCIL_LATCH_BENCH_SCHEMATICS").as_deref() == Ok("1") {
-        println!("latch bench: DEVELOPMENT PATH: the labs' schematics, not the RC extractions");
-        return LATCHES.iter().map(|l| (l.name.to_string(), root().join(format!("labs/{0}/{0}.spice", l.name)))).collect();
-    }
+/// The netlists of the committed Liberty's test: `$LUCIL_CHAR_NETLISTS` (as `make test` sets
+/// it), else build/char/extract under the repository (where `make char-netlists` writes them).
+fn extracted_netlists() -> BTreeMap<String, PathBuf> {
     let dir = std::env::var_os("LUCIL_CHAR_NETLISTS").map(PathBuf::from).unwrap_or_else(|| root().join("build/char/extract"));
     netlists_in(&dir).unwrap_or_else(|e| panic!("{e}"))
+}
+
+/// The labs' hand-written schematics (no resistance or capacitance), each with its ports in the
+/// interface's order: the netlists the case Liberty of tests/cases/char/latch_schematics was
+/// written from.
+fn schematic_netlists() -> BTreeMap<String, PathBuf> {
+    let mut m = BTreeMap::new();
+    for l in &LATCHES {
+        let p = root().join(format!("labs/{0}/{0}.spice", l.name));
+        let s = lucil_geom::spice::read_mos_subckt(&p, Some(l.name)).unwrap_or_else(|e| panic!("{}: {e:#}", p.display()));
+        s.check_port_order(l.ports).unwrap_or_else(|e| panic!("{}: {e:#}", p.display()));
+        m.insert(l.name.to_string(), p);
+    }
+    m
 }
 
 /// Run every run of one corner in one ngspice process; the measurements by run key.
@@ -813,9 +832,10 @@ fn not_visible(cs: &[Check]) -> Vec<String> {
 // ---------------------------------------------------------------------------------------------
 // The tests
 
-/// The planted patches (patches/, each a deliberate test bug applied to a copy of a committed
-/// Liberty), the corner of the file each damages, and the checks the bench must fail on that
-/// copy (by the start of their names as `Check::name` writes them).
+/// The planted patches (patches/, each a deliberate test bug applied to a copy of the case
+/// Liberty of tests/cases/char/latch_schematics), the corner of the file each damages, and the
+/// checks the bench must fail on that copy (by the start of their names as `Check::name` writes
+/// them).
 const PLANTED: [(&str, &str, &[&str]); 14] = [
     // half and twice, on each kind of check
     ("latch-dlat_p-setup-halved.patch", "tt_027C_1v80", &["dlat_p D setup_falling (rise_constraint"]),
@@ -835,32 +855,39 @@ const PLANTED: [(&str, &str, &[&str]); 14] = [
     // a check written on the wrong gate edge (the opening one)
     ("latch-dlat_r-setup-wrong-gate-edge.patch", "tt_027C_1v80", &["dlat_r D setup_rising (rise_constraint", "dlat_r D setup_rising (fall_constraint"]),
     ("latch-dlat_n-hold-wrong-gate-edge.patch", "tt_027C_1v80", &["dlat_n D hold_falling (rise_constraint", "dlat_n D hold_falling (fall_constraint"]),
-    // the margin: a value 1.5 margins off its true one, on each side, for a setup and a hold
-    ("latch-dlat_p-setup-3ps-early.patch", "tt_027C_1v80", &["dlat_p D setup_falling (fall_constraint"]),
-    ("latch-dlat_p-setup-3ps-late.patch", "tt_027C_1v80", &["dlat_p D setup_falling (fall_constraint"]),
-    ("latch-dlat_p-hold-3ps-early.patch", "ff_n40C_1v95", &["dlat_p D hold_falling (fall_constraint"]),
-    ("latch-dlat_p-hold-3ps-late.patch", "ff_n40C_1v95", &["dlat_p D hold_falling (fall_constraint"]),
+    // the margin: a value twice the margin off, on each side, for a setup and a hold
+    ("latch-dlat_p-setup-4ps-early.patch", "tt_027C_1v80", &["dlat_p D setup_falling (fall_constraint"]),
+    ("latch-dlat_p-setup-4ps-late.patch", "tt_027C_1v80", &["dlat_p D setup_falling (fall_constraint"]),
+    ("latch-dlat_p-hold-4ps-early.patch", "ff_n40C_1v95", &["dlat_p D hold_falling (fall_constraint"]),
+    ("latch-dlat_p-hold-4ps-late.patch", "ff_n40C_1v95", &["dlat_p D hold_falling (fall_constraint"]),
 ];
 
-fn lib_path(corner: &str) -> PathBuf {
+/// The case Liberty that lucil's characteriser wrote from the labs' schematics (h-latchlib's
+/// `latch_schematics` example; tests/cases/char/latch_schematics).
+fn case_lib(corner: &str) -> PathBuf {
+    root().join(format!("tests/cases/char/latch_schematics/lucil_{corner}.lib"))
+}
+
+fn committed_lib(corner: &str) -> PathBuf {
     root().join(format!("views/lib/lucil_{corner}.lib"))
 }
 
-// Proves (spec/inventory-status.toml): view.setup_hold_arcs.
-#[test]
-fn latch_checks_and_arcs_agree_with_an_independent_bench_and_each_planted_slip_is_caught() {
+/// The bench at both corners (two ngspice processes at once) on `nets`: the Liberty of
+/// `lib(corner)` and, at each corner, copies of it with the planted patches of that corner; the
+/// verdicts printed; the misses (a check or arc of the unpatched file that fails, a planted slip
+/// that passes) returned.
+fn prove(tag: &str, lib: fn(&str) -> PathBuf, nets: &BTreeMap<String, PathBuf>, planted: &[(&str, &str, &[&str])]) -> Vec<String> {
     let t0 = Instant::now();
-    let nets = netlists();
-    let dir = run_dir("latch-indep");
+    let dir = run_dir(tag);
     let results: Vec<(String, BTreeMap<String, Vec<(String, bool, String)>>)> = std::thread::scope(|s| {
         let hs: Vec<_> = CORNERS
             .iter()
             .map(|corner| {
-                let (dir, nets) = (&dir, &nets);
+                let dir = &dir;
                 s.spawn(move || {
-                    let mut libs = vec![("committed".to_string(), lib_path(corner))];
-                    for (patch, c, _) in PLANTED.iter().filter(|(_, c, _)| c == corner) {
-                        let copy = lucil_testsupport::patched_copy(&lib_path(c), patch, &dir.join(format!("damaged-{patch}")));
+                    let mut libs = vec![("unpatched".to_string(), lib(corner))];
+                    for (patch, c, _) in planted.iter().filter(|(_, c, _)| c == corner) {
+                        let copy = lucil_testsupport::patched_copy(&lib(c), patch, &dir.join(format!("damaged-{patch}")));
                         libs.push((patch.to_string(), copy));
                     }
                     (corner.to_string(), bench(dir, corner, &libs, nets))
@@ -871,30 +898,52 @@ fn latch_checks_and_arcs_agree_with_an_independent_bench_and_each_planted_slip_i
     });
     let mut misses = Vec::new();
     for (corner, per_lib) in &results {
-        let committed = &per_lib["committed"];
-        print_verdicts(&format!("{corner} committed"), committed);
-        let lib = liberty::read(&lib_path(corner)).unwrap();
-        for l in &LATCHES {
-            for w in not_visible(&checks(&lib, l.name).unwrap_or_default()) {
+        let base = &per_lib["unpatched"];
+        print_verdicts(&format!("{corner} {}", lib(corner).display()), base);
+        misses.extend(base.iter().filter(|(_, p, _)| !p).map(|(n, _, w)| format!("{n}: {w}")));
+        if base.len() < 3 * 8 {
+            misses.push(format!("{corner}: only {} verdicts", base.len()));
+        }
+        let l = liberty::read(&lib(corner)).unwrap();
+        for x in &LATCHES {
+            for w in not_visible(&checks(&l, x.name).unwrap_or_default()) {
                 println!("{corner}: not visible at the bench's point with a margin of {} ps: {w}", MARGIN_NS * 1e3);
             }
         }
-        misses.extend(committed.iter().filter(|(_, p, _)| !p).map(|(n, _, w)| format!("{n}: {w}")));
-        assert!(committed.len() >= 3 * 8, "{corner}: {} verdicts on the committed Liberty", committed.len());
-        for (patch, c, names) in PLANTED.iter().filter(|(_, c, _)| c == corner) {
+        for (patch, c, names) in planted.iter().filter(|(_, c, _)| c == corner) {
             let v = &per_lib[*patch];
-            print_verdicts(&format!("{c} {patch}"), v);
+            // the planted checks' verdicts, and any other that failed on the copy
+            let shown: Vec<(String, bool, String)> = v.iter().filter(|(n, p, _)| !p || names.iter().any(|w| n.starts_with(&format!("{c} {w}")))).cloned().collect();
+            print_verdicts(&format!("{c} {patch}"), &shown);
             for want in *names {
-                let hit = v.iter().find(|(n, _, _)| n.starts_with(&format!("{c} {want}"))).unwrap_or_else(|| panic!("{patch}: the bench judged no check {want}"));
-                if hit.1 {
-                    misses.push(format!("{patch}: the planted slip in {want} was not caught ({})", hit.2));
+                match v.iter().find(|(n, _, _)| n.starts_with(&format!("{c} {want}"))) {
+                    None => misses.push(format!("{patch}: the bench judged no check {want}")),
+                    Some(hit) if hit.1 => misses.push(format!("{patch}: the planted slip in {want} was not caught ({})", hit.2)),
+                    Some(_) => {}
                 }
             }
         }
     }
-    println!("latch bench: {:.1} s in all", t0.elapsed().as_secs_f64());
-    assert!(misses.is_empty(), "{} miss(es):\n{}", misses.len(), misses.join("\n"));
+    println!("latch bench ({tag}): {:.1} s in all", t0.elapsed().as_secs_f64());
     let _ = std::fs::remove_dir_all(&dir);
+    misses
+}
+
+/// The committed Liberty's latches on the RC-extracted netlists of `make char-netlists`: every
+/// check at both sides of its margin, every arc within the resim tolerance.
+// Proves (spec/inventory-status.toml): view.setup_hold_arcs.
+#[test]
+fn the_committed_latch_checks_and_arcs_agree_with_an_independent_bench() {
+    let misses = prove("latch-indep", committed_lib, &extracted_netlists(), &[]);
+    assert!(misses.is_empty(), "{} miss(es):\n{}", misses.len(), misses.join("\n"));
+}
+
+/// The bench's power, on the netlists the characteriser's case Liberty was written from (the
+/// labs' schematics): that Liberty passes, and each planted slip on a copy of it is caught.
+#[test]
+fn the_bench_passes_the_characterisers_case_liberty_and_catches_each_planted_slip() {
+    let misses = prove("latch-indep-case", case_lib, &schematic_netlists(), &PLANTED);
+    assert!(misses.is_empty(), "{} miss(es):\n{}", misses.len(), misses.join("\n"));
 }
 
 /// A small Liberty of dlat_r alone, written here (its values are no figure of any run): the
