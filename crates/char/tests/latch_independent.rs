@@ -39,8 +39,8 @@
 //! half and twice a setup, hold, recovery and removal, setup and hold swapped, D's rise and fall
 //! tables swapped, a setup and a hold written on the opening gate edge, and a setup and a hold
 //! twice the margin off on each side. The planted copies are of the case Liberty that the
-//! characteriser wrote from the labs' schematics (tests/cases/char/latch_schematics), run on
-//! those schematics; the committed views are run on the RC extractions. The copies' runs share
+//! characteriser wrote from the labs' schematics, run on those schematics (the pair kept in
+//! tests/cases/char/latch_independent); the committed views are run on the RC extractions. The copies' runs share
 //! the deck of their corner.
 //!
 //! The netlists are the RC extractions that `make char-netlists` writes
@@ -70,7 +70,7 @@ const POINT_PIN_NS: f64 = 0.05;
 ///   side) and runs at a step bound of 10 ps ([latch_search]: within 1.5 ps of a 1 ps bound on
 ///   dlat_p's schematic); this bench runs at 1 ps. Run here on 2026-12-18 (ngspice-45, the labs'
 ///   schematics): the 28 checks of the characteriser's case Liberty at this point
-///   (tests/cases/char/latch_schematics, tt_027C_1v80 and ff_n40C_1v95) lay between 1.3 ps on
+///   (tests/cases/char/latch_independent, tt_027C_1v80 and ff_n40C_1v95) lay between 1.3 ps on
 ///   the unsafe side (holds and removals: a coarser step bound samples the glitch's peak less
 ///   often) and 1.2 ps on the safe side (setups) of the boundaries of a scratch bisection (not
 ///   committed) with this bench's criterion and runs, to its 0.22 ps resolution; that
@@ -600,13 +600,13 @@ fn extracted_netlists() -> BTreeMap<String, PathBuf> {
     netlists_in(&dir).unwrap_or_else(|e| panic!("{e}"))
 }
 
-/// The labs' hand-written schematics (no resistance or capacitance), each with its ports in the
-/// interface's order: the netlists the case Liberty of tests/cases/char/latch_schematics was
-/// written from.
+/// The labs' hand-written schematics as the case Liberty was written from them (no resistance or
+/// capacitance; tests/cases/char/latch_independent, README there), each with its ports in the
+/// interface's order.
 fn schematic_netlists() -> BTreeMap<String, PathBuf> {
     let mut m = BTreeMap::new();
     for l in &LATCHES {
-        let p = root().join(format!("labs/{0}/{0}.spice", l.name));
+        let p = root().join(format!("tests/cases/char/latch_independent/{}.spice", l.name));
         let s = lucil_geom::spice::read_mos_subckt(&p, Some(l.name)).unwrap_or_else(|e| panic!("{}: {e:#}", p.display()));
         s.check_port_order(l.ports).unwrap_or_else(|e| panic!("{}: {e:#}", p.display()));
         m.insert(l.name.to_string(), p);
@@ -833,7 +833,7 @@ fn not_visible(cs: &[Check]) -> Vec<String> {
 // The tests
 
 /// The planted patches (patches/, each a deliberate test bug applied to a copy of the case
-/// Liberty of tests/cases/char/latch_schematics), the corner of the file each damages, and the
+/// Liberty of tests/cases/char/latch_independent), the corner of the file each damages, and the
 /// checks the bench must fail on that copy (by the start of their names as `Check::name` writes
 /// them).
 const PLANTED: [(&str, &str, &[&str]); 14] = [
@@ -862,10 +862,10 @@ const PLANTED: [(&str, &str, &[&str]); 14] = [
     ("latch-dlat_p-hold-4ps-late.patch", "ff_n40C_1v95", &["dlat_p D hold_falling (fall_constraint"]),
 ];
 
-/// The case Liberty that lucil's characteriser wrote from the labs' schematics (h-latchlib's
-/// `latch_schematics` example; tests/cases/char/latch_schematics).
+/// The case Liberty that lucil's characteriser wrote from the labs' schematics (its
+/// `latch_schematics` example), kept with those schematics in tests/cases/char/latch_independent.
 fn case_lib(corner: &str) -> PathBuf {
-    root().join(format!("tests/cases/char/latch_schematics/lucil_{corner}.lib"))
+    root().join(format!("tests/cases/char/latch_independent/lucil_{corner}.lib"))
 }
 
 fn committed_lib(corner: &str) -> PathBuf {
