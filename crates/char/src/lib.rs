@@ -49,6 +49,7 @@ pub mod spec;
 pub mod swing;
 pub mod verilog;
 pub mod vskit;
+pub mod vskit_latch;
 
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::{Path, PathBuf};
@@ -150,6 +151,7 @@ pub fn cli(args: &[String]) -> Result<i32> {
         "verilog" => cli_verilog(rest),
         "resim" => resim::cli(rest),
         "vs-kit" => vskit::cli(rest),
+        "vs-kit-latch" => vskit_latch::cli(rest),
         other => bail!("lucil-char does not serve '{other}'"),
     }
 }

@@ -169,7 +169,7 @@ impl LatchDut {
     }
 
     /// The file name under which a run folder holds the netlist.
-    fn netlist_file(&self) -> String {
+    pub(crate) fn netlist_file(&self) -> String {
         format!("dut_{}.spice", self.name)
     }
 }

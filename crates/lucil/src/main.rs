@@ -22,7 +22,7 @@ fn main() {
         "lefcheck" => lucil_cells::lefcheck::cli(&args),
         "lef" => lucil_cells::cli_lef(&args),
         "drc" | "lvs" | "extract" | "sim" | "signoff" => lucil_signoff::cli(&args),
-        "char" | "liberty" | "verilog" | "resim" | "vs-kit" | "libcheck" => lucil_char::cli(&args),
+        "char" | "liberty" | "verilog" | "resim" | "vs-kit" | "vs-kit-latch" | "libcheck" => lucil_char::cli(&args),
         "block" => lucil_block::cli(&args),
         "grade" | "unmet" | "kitxor" => lucil_grade::cli(&args),
         "" | "-h" | "--help" | "help" => {
