@@ -62,7 +62,7 @@ CHAR_MODELS := $(foreach c,$(CELLS_LIBERTY),$(c):$(call CHAR_MODEL,$(c)))
 # output has no function (its model is hand-written in its lab: labs/header/header.v).
 CHAR_MODELS_WRITTEN := $(foreach c,$(filter-out $(CELL_HEADER),$(CELLS_LIBERTY)),$(c):$(call CHAR_MODEL,$(c)))
 
-.PHONY: sim swing liberty resim vs-kit rc-effect char-netlists char-update header-dc
+.PHONY: sim swing liberty resim vs-kit vs-kit-latch rc-effect char-netlists char-update header-dc
 .PHONY: $(addprefix sim-,$(CELLS_SIM)) $(addprefix swing-,$(CELLS_STARVED))
 .SECONDARY:
 
@@ -150,6 +150,17 @@ vs-kit: $(foreach c,$(CELLS_VS_KIT),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(C
 	  --report $(CHAR_REPORTS)/vs_kit.md --run-dir $(CHAR)/vs-kit/runs
 	cd $(ROOT) && $(LUCIL) vs-kit --check-status reports/vs_kit.md --status spec/inventory-status.toml \
 	  --regenerated $(CHAR_REPORTS)/vs_kit.md
+
+# The latches beside their kit counterparts (`lucil vs-kit-latch`, issue 8, item 6): every latch
+# of the registry (CELLS_LATCH) with its counterpart (KIT_<cell>), both RC-extracted, one run;
+# report $(CHAR_REPORTS)/vs_kit_latch.md. Not yet a stage of `make test` (its cost on 2 cores is
+# not measured here); the latches' rows must carry a kit counterpart.
+CHAR_KIT_LATCH := $(sort $(foreach c,$(CELLS_LATCH),$(KIT_$(c))))
+CHAR_KIT_RC += $(CHAR_KIT_LATCH)
+vs-kit-latch: $(foreach c,$(CELLS_LATCH),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(CHAR_KIT_LATCH),$(CHAR_KIT)/$(k).spice)
+	rm -rf $(CHAR)/vs-kit-latch && mkdir -p $(CHAR)/vs-kit-latch $(CHAR_REPORTS)
+	$(CHAR_RUN) $(LUCIL) vs-kit-latch --netlists $(CHAR_NETLISTS) --kit-netlists $(CHAR_KIT) \
+	  --report $(CHAR_REPORTS)/vs_kit_latch.md --run-dir $(CHAR)/vs-kit-latch
 
 rc-effect: char-netlists $(foreach c,$(CELLS_LIBERTY),$(CHAR_NETLISTS_C)/$(c).spice)
 	rm -rf $(CHAR)/rc-effect && mkdir -p $(CHAR)/rc-effect
