@@ -150,7 +150,7 @@ $(CHAR_KIT)/%.spice: $(LUCIL)
 # One run of every cell and counterpart; the report's verdicts against the committed report's
 # and the list of unmet figures (a target met here but listed, or listed with other misses,
 # fails).
-# Inventory ids this target proves (spec/inventory-status.toml): figure.vs_kit_comb, figure.fo4_target, figure.energy_target.
+# Inventory ids this target proves (spec/inventory-status.toml): figure.vs_kit_comb, figure.vs_kit_latch, figure.fo4_target, figure.energy_target.
 vs-kit: $(foreach c,$(CELLS_VS_KIT),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(CHAR_KIT_CELLS),$(CHAR_KIT)/$(k).spice) \
   $(if $(filter $(CELLS_STARVED),$(CELLS_VS_KIT)),$(CHAR_HEADER))
 	rm -rf $(CHAR)/vs-kit/runs && mkdir -p $(CHAR)/vs-kit/runs $(CHAR_REPORTS)
@@ -158,14 +158,15 @@ vs-kit: $(foreach c,$(CELLS_VS_KIT),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(C
 	  --report $(CHAR_REPORTS)/vs_kit.md --run-dir $(CHAR)/vs-kit/runs
 	cd $(ROOT) && $(LUCIL) vs-kit --check-status reports/vs_kit.md --status spec/inventory-status.toml \
 	  --regenerated $(CHAR_REPORTS)/vs_kit.md
+	$(if $(CELLS_VS_KIT_LATCH),$(MAKE) --no-print-directory vs-kit-latch && cd $(ROOT) && $(LUCIL) vs-kit --check-status reports/vs_kit_latch.md \
+	  --status spec/inventory-status.toml --regenerated $(CHAR_REPORTS)/vs_kit_latch.md)
 
 # The latches beside their kit counterparts (`lucil vs-kit-latch`, issue 8, item 6): every latch
-# of the registry (CELLS_LATCH) with its counterpart (KIT_<cell>), both RC-extracted, one run;
-# report $(CHAR_REPORTS)/vs_kit_latch.md. Not yet a stage of `make test` (its cost on 2 cores is
-# not measured here); the latches' rows must carry a kit counterpart.
-CHAR_KIT_LATCH := $(sort $(foreach c,$(CELLS_LATCH),$(KIT_$(c))))
-CHAR_KIT_RC += $(CHAR_KIT_LATCH)
-vs-kit-latch: $(foreach c,$(CELLS_LATCH),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(CHAR_KIT_LATCH),$(CHAR_KIT)/$(k).spice)
+# of CELLS_VS_KIT (the combinational `lucil vs-kit` leaves them to this bench) with its counterpart
+# (KIT_<cell>), both RC-extracted, one run; report $(CHAR_REPORTS)/vs_kit_latch.md, with its own
+# verdicts on the targets of section 10 over the latches. Run by `make vs-kit`, which judges them.
+CELLS_VS_KIT_LATCH := $(filter $(CELLS_LATCH),$(CELLS_VS_KIT))
+vs-kit-latch: $(foreach c,$(CELLS_VS_KIT_LATCH),$(CHAR_NETLISTS)/$(c).spice) $(foreach c,$(CELLS_VS_KIT_LATCH),$(CHAR_KIT)/$(KIT_$(c)).spice)
 	rm -rf $(CHAR)/vs-kit-latch && mkdir -p $(CHAR)/vs-kit-latch $(CHAR_REPORTS)
 	$(CHAR_RUN) $(LUCIL) vs-kit-latch --netlists $(CHAR_NETLISTS) --kit-netlists $(CHAR_KIT) \
 	  --report $(CHAR_REPORTS)/vs_kit_latch.md --run-dir $(CHAR)/vs-kit-latch

@@ -78,9 +78,7 @@ fn a_starved_supply_that_is_not_its_own_net_fails() {
         // a plain pin on the starved supply
         ("plain-pin", v.replacen("inv_x1 r0 (.A(m4)", "inv_x1 r0 (.A(vstarve)", 1), "only the header's output"),
         // the starved supply a port of the block
-        ("port", v.replace("module lucil_block (a, y, hi, lo, sa, sy);", "module lucil_block (a, y, hi, lo, sa, sy, vstarve);")
-            .replace("  output y, hi, lo, sy;", "  output y, hi, lo, sy, vstarve;")
-            .replace(", m4, vstarve;", ", m4;"), "not a net of its own"),
+        ("port", as_port(&v, "vstarve"), "not a net of its own"),
         // no header: the stages' supply is driven by nothing
         ("no-header", v.lines().filter(|l| !l.trim_start().starts_with("header ")).collect::<Vec<_>>().join("\n"), "no header's output"),
     ];
@@ -89,6 +87,32 @@ fn a_starved_supply_that_is_not_its_own_net_fails() {
         let f = faults(&bad);
         assert!(f.iter().any(|e| e.contains(want)), "{tag}: {f:?}");
     }
+}
+
+/// The block's Verilog with `net` moved from its wires to its ports and outputs (each of the three
+/// lines must change).
+fn as_port(v: &str, net: &str) -> String {
+    let mut changed = 0;
+    let out: Vec<String> = v
+        .lines()
+        .map(|l| {
+            let t = l.trim_start();
+            if t.starts_with("module lucil_block (") && t.ends_with(");") {
+                changed += 1;
+                format!("{}, {net});", &l[..l.len() - 2])
+            } else if t.starts_with("output ") && t.ends_with(';') {
+                changed += 1;
+                format!("{}, {net};", &l[..l.len() - 1])
+            } else if t.starts_with("wire ") && t.contains(&format!(", {net};")) {
+                changed += 1;
+                l.replace(&format!(", {net};"), ";")
+            } else {
+                l.to_string()
+            }
+        })
+        .collect();
+    assert_eq!(changed, 3, "the module line, the outputs and the wire of {net}");
+    out.join("\n")
 }
 
 /// `lucil block netlist` runs the judgement: a Verilog with the header's code one step off exits

@@ -96,7 +96,8 @@ pub fn kind_of(def: &CellDef) -> Kind {
 
 /// The cells of the comparison: every registry cell with the `vs_kit` gate, in its order.
 pub fn pairs_of(reg: &'static Registry) -> Result<Vec<Pair>> {
-    let v: Vec<Pair> = reg.with(Gate::VsKit).into_iter().filter(|d| !d.kit.trim().is_empty()).map(|d| Pair { def: d, kit: d.kit.clone(), kind: kind_of(d) }).collect();
+    // A latch goes through its own bench (`lucil vs-kit-latch`).
+    let v: Vec<Pair> = reg.with(Gate::VsKit).into_iter().filter(|d| !d.kit.trim().is_empty() && d.kind != lucil_geom::spec::CellKind::Latch).map(|d| Pair { def: d, kit: d.kit.clone(), kind: kind_of(d) }).collect();
     if v.is_empty() {
         bail!("no cell of spec/lucil-cells.toml has the vs_kit gate");
     }
@@ -113,9 +114,11 @@ pub fn beside_cells(reg: &'static Registry) -> Vec<&'static CellDef> {
     reg.with(Gate::VsKit).into_iter().filter(|d| d.kit.trim().is_empty() && !d.beside.is_empty()).collect()
 }
 
-/// Cells with a kit counterpart that are not in the comparison (no `vs_kit` gate).
+/// Cells with a kit counterpart that are not in the comparison (no `vs_kit` gate). A latch is
+/// compared by its own bench in its own report (`lucil vs-kit-latch`, reports/vs_kit_latch.md,
+/// with its own verdicts on the same targets), so it is never one of these.
 pub fn not_compared(reg: &'static Registry) -> Vec<&'static CellDef> {
-    reg.cells.iter().filter(|c| !c.kit.trim().is_empty() && !c.has(Gate::VsKit)).collect()
+    reg.cells.iter().filter(|c| !c.kit.trim().is_empty() && !c.has(Gate::VsKit) && c.kind != lucil_geom::spec::CellKind::Latch).collect()
 }
 
 /// The kit's LEF of sky130_fd_sc_hd.
@@ -464,7 +467,7 @@ pub fn ratio_text(r: f64) -> String {
     format!("{r:.4}")
 }
 
-fn verdict_of(id: &str, limit: f64, judged: &[(String, f64, bool)], uncompared: &[&CellDef]) -> Result<Verdict> {
+pub fn verdict_of(id: &str, limit: f64, judged: &[(String, f64, bool)], uncompared: &[&CellDef]) -> Result<Verdict> {
     let ratios: Vec<(String, f64)> = judged.iter().map(|(c, r, _)| (c.clone(), *r)).collect();
     let worst = if ratios.is_empty() { "none".to_string() } else { worst(&ratios).map(|(c, r)| format!("{c} {}", ratio_text(r)))? };
     let mut misses: Vec<Miss> = judged.iter().filter(|(_, _, ok)| !ok).map(|(c, r, _)| Miss { cell: c.clone(), ratio: Some(ratio_text(*r)) }).collect();

@@ -62,9 +62,10 @@ pub struct Pair {
     pub kit: String,
 }
 
-/// The registry's latches with a kit counterpart, in its order; none is an error.
+/// The registry's latches with a kit counterpart and the `vs_kit` gate, in its order; none is an
+/// error. (The combinational comparison, `lucil vs-kit`, leaves every latch to this one.)
 pub fn pairs_of(reg: &Registry) -> Result<Vec<Pair>> {
-    let v: Vec<Pair> = reg.cells.iter().filter(|c| c.kind == CellKind::Latch && !c.kit.trim().is_empty()).map(|c| Pair { def: c.clone(), kit: c.kit.trim().to_string() }).collect();
+    let v: Vec<Pair> = reg.cells.iter().filter(|c| c.kind == CellKind::Latch && !c.kit.trim().is_empty() && c.has(lucil_geom::spec::Gate::VsKit)).map(|c| Pair { def: c.clone(), kit: c.kit.trim().to_string() }).collect();
     if v.is_empty() {
         bail!("no cell of the registry is a latch with a kit counterpart");
     }
@@ -205,6 +206,11 @@ pub struct Side {
     pub checks: Vec<(CheckKind, bool, f64)>,
     /// Supply energy over a D rise and a D fall (the latch transparent), fJ.
     pub energy: (f64, f64),
+    /// D -> Q (the latch transparent) at the block SDC's input transition into four times D's own
+    /// capacitance (the mean of its rising and falling capacitance in `dq`'s run): the FO4 load of
+    /// the Lucil specification, section 10, pF, and the arc there.
+    pub fo4_load_pf: f64,
+    pub fo4: ArcFigures,
     /// Leakage by state (`when`), nW.
     pub leak: Vec<(String, f64)>,
 }
@@ -265,6 +271,8 @@ fn measure(dut: &LatchDut, corner: &Corner, spec: &Spec, dir: &Path) -> Result<S
     let (slew, load) = (spec.sdc_input_transition, spec.sdc_output_load);
     let mut s = Session::start(dir, dut, corner, spec, crit)?;
     let mut side = Side { dq: seq::arc_point(&mut s, ArcKind::Data, slew, load, spec)?, gq: seq::arc_point(&mut s, ArcKind::Gate, slew, load, spec)?, ..Default::default() };
+    side.fo4_load_pf = 4.0 * (side.dq.cap_rise + side.dq.cap_fall) / 2.0;
+    side.fo4 = seq::arc_point(&mut s, ArcKind::Data, slew, side.fo4_load_pf, spec)?;
     if dut.pins.reset.is_some() {
         side.rq = Some(seq::arc_point(&mut s, ArcKind::Reset, slew, load, spec)?);
     }
@@ -419,6 +427,41 @@ fn opt_ps(x: Option<f64>) -> Option<f64> {
     x.map(|v| v * 1e3)
 }
 
+/// The targets' verdicts over the latches (the Lucil specification, section 10): area against
+/// `area_ratio_max_sequential`; FO4 delay (`Side::fo4`, the mean of its two edges) and energy per
+/// cycle (`Side::energy`, both edges) at `vskit::TARGET_CORNER`, each Lucil / kit.
+pub fn verdicts(spec: &Spec, c: &Comparison) -> Result<Vec<vskit::Verdict>> {
+    let t = &spec.targets;
+    let area: Vec<(String, f64, bool)> = c
+        .pairs
+        .iter()
+        .zip(&c.sizes)
+        .map(|(p, (l, k))| Ok((p.def.name.clone(), l.area_um2() / k.area_um2(), vskit::area_within(*l, *k, vskit::area_limit(t, &p.def))?)))
+        .collect::<Result<_>>()?;
+    let (_, per) = c.corners.iter().find(|(n, _)| n == vskit::TARGET_CORNER).ok_or_else(|| anyhow!("no run at {}", vskit::TARGET_CORNER))?;
+    let mean = |f: &ArcFigures, who: &str| -> Result<f64> {
+        match (f.cell_rise, f.cell_fall) {
+            (Some(r), Some(fl)) => Ok((r + fl) / 2.0),
+            _ => bail!("{who}: the FO4 run has no delay of each edge"),
+        }
+    };
+    let mut fo4 = Vec::new();
+    let mut energy = Vec::new();
+    for (p, (a, b, _)) in c.pairs.iter().zip(per) {
+        let n = p.def.name.clone();
+        let (x, y) = (mean(&a.fo4, &n)?, mean(&b.fo4, &p.kit)?);
+        fo4.push((n.clone(), x / y, vskit::ratio_within(x, y, t.fo4_delay_ratio_max).with_context(|| format!("{n} FO4 delay"))?));
+        let (x, y) = (a.energy.0 + a.energy.1, b.energy.0 + b.energy.1);
+        energy.push((n.clone(), x / y, vskit::ratio_within(x, y, t.energy_ratio_max).with_context(|| format!("{n} energy per cycle"))?));
+    }
+    let defs: Vec<&CellDef> = c.pairs.iter().map(|p| &p.def).collect();
+    Ok(vec![
+        vskit::Verdict { limit: vskit::area_limit_text(t, &defs), ..vskit::verdict_of(vskit::AREA_ID, t.area_ratio_max_sequential, &area, &[])? },
+        vskit::verdict_of(vskit::FO4_ID, t.fo4_delay_ratio_max, &fo4, &[])?,
+        vskit::verdict_of(vskit::ENERGY_ID, t.energy_ratio_max, &energy, &[])?,
+    ])
+}
+
 /// The rows of one pair at one corner.
 pub fn rows(ours: &Side, kit: &Side, lib: &KitLiberty, pins: &seq::LatchPins, load_pf: f64, vdd: f64) -> Vec<Row> {
     let mut v = Vec::new();
@@ -444,6 +487,9 @@ pub fn rows(ours: &Side, kit: &Side, lib: &KitLiberty, pins: &seq::LatchPins, lo
             }
         }
     }
+    let mean = |f: &ArcFigures| f.cell_rise.zip(f.cell_fall).map(|(r, f)| (r + f) / 2.0);
+    push("FO4 load, four times D's capacitance (fF)".into(), Class::Capacitance, Some(ours.fo4_load_pf * 1e3), Some(kit.fo4_load_pf * 1e3), None);
+    push("FO4 delay, D -> Q, mean of both edges (ps)".into(), Class::Delay, opt_ps(mean(&ours.fo4)), opt_ps(mean(&kit.fo4)), None);
     let half_cv2 = 0.5 * load_pf * 1e-12 * vdd * vdd * 1e15;
     push("switching energy, D rising, Q rising (fJ)".into(), Class::Energy, Some(ours.energy.0), Some(kit.energy.0), None);
     push("switching energy, D falling, Q falling (fJ)".into(), Class::Energy, Some(ours.energy.1), Some(kit.energy.1), None);
@@ -501,6 +547,24 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
             vskit::ratio_text(l.area_um2() / k.area_um2()),
             if vskit::area_within(*l, *k, vskit::area_limit(t, &p.def))? { "yes" } else { "NO" }
         )?;
+    }
+    writeln!(o)?;
+    let v = verdicts(spec, c)?;
+    writeln!(o, "## Verdicts\n")?;
+    writeln!(
+        o,
+        "The targets of the Lucil specification, section 10 (`lucil-spec.toml`, `[targets]`), over the latches: area at\nmost {} x the counterpart's (`area_ratio_max_sequential`; judged exactly on whole nm^2), FO4 delay (D -> Q with the\nlatch transparent, the mean of both edges, at the block SDC's input transition into four times D's own\ncapacitance, each cell's own) at most {} x at {}, switching energy per cycle (the supply's over a D rise and a D\nfall with the latch transparent, at the block SDC's output load, {} pF) at most {} x at {}. Ratios are Lucil /\nkit, four decimals; a miss gives its ratio. `spec/inventory-status.toml` must agree with this table as with\nreports/vs_kit.md (`lucil vs-kit --check-status`, run by `make vs-kit` and by a test).\n",
+        t.area_ratio_max_sequential,
+        t.fo4_delay_ratio_max,
+        vskit::TARGET_CORNER,
+        spec.sdc_output_load,
+        t.energy_ratio_max,
+        vskit::TARGET_CORNER
+    )?;
+    writeln!(o, "| target | limit | cells judged | worst | verdict | misses |")?;
+    writeln!(o, "|---|---|---|---|---|---|")?;
+    for x in &v {
+        writeln!(o, "| {} | {} | {} | {} | {} | {} |", x.id, x.limit, x.judged, x.worst, if x.met() { "met" } else { "unmet" }, x.misses.iter().map(vskit::Miss::text).collect::<Vec<_>>().join("; "))?;
     }
     writeln!(o)?;
     for (corner, per) in &c.corners {

@@ -120,7 +120,7 @@ fn a_pairs_rows_carry_each_figure_and_mark_only_what_is_past_25_percent() {
     let p = &vk::pairs_of(&reg).unwrap()[0];
     let pins = LatchPins::of(&p.def).unwrap();
     let checks = vec![(CheckKind::Setup, true, 0.10), (CheckKind::Setup, false, 0.12), (CheckKind::Hold, true, -0.08), (CheckKind::Hold, false, -0.09)];
-    let side = |d: f64| Side { dq: arc(d, 0.002), gq: arc(d, 0.003), rq: None, checks: checks.clone(), energy: (20.0, 5.0), leak: vec![("a".into(), 1.0), ("b".into(), 3.0)] };
+    let side = |d: f64| Side { dq: arc(d, 0.002), gq: arc(d, 0.003), rq: None, checks: checks.clone(), energy: (20.0, 5.0), leak: vec![("a".into(), 1.0), ("b".into(), 3.0)], fo4_load_pf: 0.008, fo4: arc(d * 1.2, 0.002) };
     let (ours, kit) = (side(0.2), side(0.3));
     // the kit's Liberty: D -> Q 0.3 ns rising as the bench (0 %), 0.2 ns rising for GATE (+50 %)
     let lib = KitLiberty {
@@ -154,4 +154,80 @@ fn a_pairs_rows_carry_each_figure_and_mark_only_what_is_past_25_percent() {
     assert_eq!(get("leakage, worst state (nW)").lucil, Some(3.0));
     assert_eq!(get("leakage, mean of the states (nW)").lucil, Some(2.0));
     assert_eq!(rows.iter().filter(|r| r.class == Class::Constraint).count(), 4);
+}
+
+/// reports/vs_kit_latch.md (made by `make vs-kit`, which regenerates it and compares the
+/// regenerated verdicts with these): its verdicts on the targets of section 10 over the latches
+/// agree with spec/inventory-status.toml (each latch that misses a target named there with its
+/// ratio; a target met there is met here), its pairs are the registry's latches with the `vs_kit`
+/// gate, and the combinational report leaves every latch to it (no latch among its pairs or its
+/// cells not compared).
+// Proves (spec/inventory-status.toml): figure.vs_kit_latch.
+#[test]
+fn the_committed_latch_report_agrees_with_the_list_of_unmet_figures() {
+    let rep = root().join("reports/vs_kit_latch.md");
+    let status = root().join("spec/inventory-status.toml");
+    assert!(lucil_char::vskit::check_status(&rep, &status, None).unwrap());
+    let text = std::fs::read_to_string(&rep).unwrap();
+    let reg = lucil_geom::spec::Registry::builtin();
+    for p in vk::pairs_of(reg).unwrap() {
+        assert!(text.contains(&format!("## {} beside {} at tt_027C_1v80", p.def.name, p.kit)), "{}", p.def.name);
+        assert!(text.contains(&format!("## {} beside {} at ss_125C_1v60", p.def.name, p.kit)), "{}", p.def.name);
+    }
+    let comb = std::fs::read_to_string(root().join("reports/vs_kit.md")).unwrap();
+    for c in reg.cells.iter().filter(|c| c.kind == lucil_geom::spec::CellKind::Latch) {
+        assert!(!comb.contains(&c.name), "{} in reports/vs_kit.md", c.name);
+    }
+    // A miss the status does not name is caught: the report's area misses without the latches'.
+    let st = std::fs::read_to_string(&status).unwrap().replace("dlat_r 0.9423", "dlat_r 0.9");
+    let d = lucil_testsupport::run_dir("vs-kit-latch-status");
+    std::fs::write(d.join("status.toml"), st).unwrap();
+    assert!(!lucil_char::vskit::check_status(&rep, &d.join("status.toml"), None).unwrap());
+}
+
+/// The FO4 and energy verdicts over the latches: a ratio just inside its limit passes and one just past
+/// fails, each alone among latches that pass, and the worst is the greatest in both orders.
+#[test]
+fn fo4_and_energy_verdicts_of_the_latches_just_past_their_limits() {
+    let spec = lucil_char::spec::Spec::builtin().unwrap();
+    let reg = rows_registry();
+    let pairs = vk::pairs_of(&reg).unwrap();
+    let size = |w: i64| lucil_char::vskit::Size { w, h: 2380 };
+    let kit = |w: i64| lucil_char::vskit::Size { w, h: 2720 };
+    let side = |fo4: f64, e: f64| Side { fo4: arc(fo4, 0.002), energy: (e / 2.0, e / 2.0), ..Default::default() };
+    let (f, e) = (spec.targets.fo4_delay_ratio_max, spec.targets.energy_ratio_max);
+    for (i_bad, which) in [(0usize, "fo4"), (2, "fo4"), (1, "energy")] {
+        for past in [false, true] {
+            let mut per = Vec::new();
+            for i in 0..pairs.len() {
+                let k = 1.0 + 0.01 * i as f64;
+                let (mut a, mut b) = (0.5 * k, 0.5 * k);
+                if i == i_bad && which == "energy" {
+                    b = e * k * if past { 1.0001 } else { 0.9999 };
+                }
+                if i == i_bad && which == "fo4" {
+                    a = f * k * if past { 1.0001 } else { 0.9999 };
+                }
+                per.push((side(a, b), side(k, k), KitLiberty::default()));
+            }
+            let c = vk::Comparison {
+                pairs: pairs.clone(),
+                sizes: pairs.iter().map(|_| (size(4600), kit(5520))).collect(),
+                corners: vec![("tt_027C_1v80".to_string(), per)],
+                lucil_netlists: root(),
+                kit_netlists: root(),
+            };
+            let v = vk::verdicts(&spec, &c).unwrap();
+            let id = if which == "fo4" { "figure.fo4_target" } else { "figure.energy_target" };
+            let x = v.iter().find(|x| x.id == id).unwrap();
+            assert_eq!(x.met(), !past, "{which} of {} past={past}: {x:?}", pairs[i_bad].def.name);
+            assert!(x.worst.starts_with(&pairs[i_bad].def.name), "the worst is the greatest: {x:?}");
+            if past {
+                assert_eq!(x.misses.len(), 1, "{x:?}");
+                assert_eq!(x.misses[0].cell, pairs[i_bad].def.name);
+            }
+            // area: 10 sites beside 12 of the kit's row is within 0.80 for every latch here
+            assert!(v.iter().find(|x| x.id == "figure.area_target").unwrap().met());
+        }
+    }
 }
