@@ -113,7 +113,7 @@ swing: $(addprefix swing-,$(CELLS_STARVED))
 
 # The Liberty of every corner regenerated against views/lib, and a copy with a delay halved
 # that libcheck must catch.
-# Inventory ids this target proves (spec/inventory-status.toml): view.liberty_ff, fault.liberty_halved.
+# Inventory ids this target proves (spec/inventory-status.toml): view.liberty_ff, fault.liberty_halved, view.setup_hold_arcs.
 liberty: char-netlists
 	rm -rf $(CHAR)/liberty && mkdir -p $(CHAR)/liberty
 	$(CHAR_RUN) $(LUCIL) liberty --netlists $(CHAR_NETLISTS) --out $(CHAR)/liberty/lib --run-dir $(CHAR)/liberty/runs

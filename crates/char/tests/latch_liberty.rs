@@ -170,6 +170,7 @@ fn planted_faults_are_caught(t: &str, cells: &[&CellDef]) {
     }
 }
 
+// Proves (spec/inventory-status.toml): view.setup_hold_arcs.
 #[test]
 fn libcheck_catches_swapped_checks_a_wrong_edge_and_a_halved_constraint() {
     let r = rows();
@@ -182,6 +183,7 @@ fn libcheck_catches_swapped_checks_a_wrong_edge_and_a_halved_constraint() {
 /// groups, and the planted faults of each are caught there as in the case files. (While the
 /// registry holds no latch, this checks that the views hold none it would miss: the latch
 /// check passes on zero cells.)
+// Proves (spec/inventory-status.toml): view.setup_hold_arcs.
 #[test]
 fn the_committed_views_hold_each_registry_latch_and_its_planted_faults_are_caught() {
     let latches = lucil_char::characterise::latch_cells();
@@ -285,6 +287,7 @@ fn named_libs() -> Vec<(String, String, Group)> {
 
 /// The models written from the Liberty files pass their check; a figure 1 fs off at one corner,
 /// setup and hold swapped, an entry removed, or the enable inverted fails.
+// Proves (spec/inventory-status.toml): view.setup_hold_arcs.
 #[test]
 fn latch_models_carry_the_liberty_checks_and_a_changed_one_fails() {
     let named = named_libs();
@@ -330,6 +333,7 @@ fn latch_models_carry_the_liberty_checks_and_a_changed_one_fails() {
 
 /// OpenSTA reads the latch Liberty of every corner with no error or warning, links a netlist of
 /// the three latches on a clock, and reports a setup check at a latch's D.
+// Proves (spec/inventory-status.toml): view.setup_hold_arcs.
 #[test]
 fn opensta_reads_the_latch_liberty_and_checks_setup_at_d() {
     let d = run_dir("char-sta-latches");
