@@ -78,8 +78,8 @@ fn a_starved_supply_that_is_not_its_own_net_fails() {
         // a plain pin on the starved supply
         ("plain-pin", v.replacen("inv_x1 r0 (.A(m4)", "inv_x1 r0 (.A(vstarve)", 1), "only the header's output"),
         // the starved supply a port of the block
-        ("port", v.replace("module lucil_block (a, y, hi, lo, sa, sy);", "module lucil_block (a, y, hi, lo, sa, sy, vstarve);")
-            .replace("  output y, hi, lo, sy;", "  output y, hi, lo, sy, vstarve;")
+        ("port", v.replacen("module lucil_block (", "module lucil_block (vstarve, ", 1)
+            .replacen("\n  output ", "\n  output vstarve, ", 1)
             .replace(", m4, vstarve;", ", m4;"), "not a net of its own"),
         // no header: the stages' supply is driven by nothing
         ("no-header", v.lines().filter(|l| !l.trim_start().starts_with("header ")).collect::<Vec<_>>().join("\n"), "no header's output"),
