@@ -1,19 +1,23 @@
 //! The timing gate: reads the report that flow/block/sta.tcl writes with OpenSTA and judges it.
 //!
 //! The report holds, for each corner, a header line `corner NAME rc RC checks CHECKS liberty
-//! FILE spef FILE`, then the sections `setup` (report_checks -path_delay max) where CHECKS names
-//! setup, `hold` (-path_delay min) where it names hold, `limits` (report_check_types -verbose
-//! for max slew, capacitance and fanout) and `violators` (the same with -violators). The
-//! corners, their RC corners and their checks are the specification's (section 5, through
-//! `crate::corners::of_spec`): setup and hold at the lab corners, hold alone at ff_n40C_1v95.
-//! Timing is met at a corner when each of its checks' slack is >= 0, every limit check's slack
-//! is >= 0, no pin is listed as a violator, and the limits in force are the specification's
-//! (block_limits). A corner missing or added, a RC corner, Liberty or SPEF other than the
-//! corner's, a check missing or added, or a section that is missing fails the gate.
+//! FILE spef FILE`, then the sections `setup` (report_checks -path_delay max, the worst path to
+//! every endpoint) where CHECKS names setup, `hold` (-path_delay min, likewise) where it names
+//! hold, `limits` (report_check_types -verbose for max slew, capacitance and fanout) and
+//! `violators` (the same with -violators). The corners, their RC corners and their checks are
+//! the specification's (section 5, through `crate::corners::of_spec`): setup and hold at the lab
+//! corners, hold alone at ff_n40C_1v95. Timing is met at a corner when every path's slack is
+//! >= 0 (and no latch borrows more than its max time borrow), every limit check's slack is >= 0,
+//! no pin is listed as a violator, the limits in force are the specification's (block_limits),
+//! and each check required of the block's latches (`crate::latches`, from its Verilog) stands in
+//! the report by pin and endpoint. A corner missing or added, a RC corner, Liberty or SPEF other
+//! than the corner's, a check missing or added, a section that is missing or holds no path, or a
+//! latch check missing, fails the gate.
 //!
 //! Every line of the report is read: each is blank, a corner's header or end, a section's
 //! name, or a line of the kinds its section holds (a path's heading lines, its table's header,
-//! dashes and rows with finite numbers and a known description; a limit check's name, pin,
+//! dashes and rows with finite numbers and a known description, and below a latch's setup path
+//! OpenSTA's time borrowing block; a limit check's name, pin,
 //! limit, value, dashes and slack, in that order; a violators table's header and rows). Any
 //! other line fails the gate, named by its number. A line that begins with `Error` or
 //! `Warning` (OpenSTA's messages) fails it wherever it stands, quoted; so does `No paths found`.
