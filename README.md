@@ -93,7 +93,7 @@ unparsed line, a crash) fails too.
 | every cell beside its kit counterpart, one bench, one run; the targets of section 10 judged, the list of unmet figures checked against them | `lucil vs-kit --all ...`, `lucil vs-kit --check-status REPORT --status FILE` | `make vs-kit` |
 | LEF committed = regenerated, pins on their shapes | `lucil lef --check`, `lucil lefcheck` | `make lef-check` |
 | no cell equal to a kit cell (XOR of diffusion, poly, met1) | `lucil kitxor` | `make kitxor` |
-| the block (every cell with the `block` gate: the logic of `flow/block/lucil_block.v`, tie cells on its constant inputs by `insert_tiecells`, taps, fillers by `filler_placement`): place and route, taps, STA (setup and hold at tt and ss, hold at ff; every line of the report read, an `Error` or `Warning` line failing), SDC, the merge with the cells as drawn (`lucil block merged`: each cell equal to its own GDS, nothing off the routing stack in the top cell), DRC, LVS | `lucil block ...` | `make block-check` |
+| the block (every cell with the `block` gate: the logic of `flow/block/lucil_block.v`, the latches on its clock port `clk` among it, tie cells on its constant inputs by `insert_tiecells`, taps, fillers by `filler_placement`): place and route, taps, STA (the worst path to every endpoint, setup and hold at tt and ss, hold at ff, each latch's setup and hold, and dlat_r's recovery and removal, required by pin; every line of the report read, an `Error` or `Warning` line failing), SDC (a real clock on the block's clock port), the merge with the cells as drawn (`lucil block merged`: each cell equal to its own GDS, nothing off the routing stack in the top cell), DRC, LVS | `lucil block ...` | `make block-check` |
 | the dense block `lucil_stress` (`flow/block/lucil_stress.v`: 20 mirrored rows, 87 % of the sites in logic and taps, taps at different x in neighbouring rows): place and route, taps, the merge as drawn, DRC (both decks), LVS; and a merge planted back to `gds readonly false` (a patch on a copy of merge.tcl) that the merged check and the KLayout deck must each fail | `lucil block ...`, `lucil drc`, `lucil lvs` | `make block-stress-check` |
 | a lab | `lucil grade LAB FILE\|DIR` | `make all` |
 | CI's wall time within the specification's limit | `lucil ci-time SECONDS` | the last stage of `.ci/run` |
