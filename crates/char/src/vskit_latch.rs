@@ -125,6 +125,12 @@ pub struct KitLiberty {
     pub checks: Vec<(CheckKind, bool, f64)>,
     /// Q's internal energy related to D, rising and falling, pJ.
     pub internal_dq: (Option<f64>, Option<f64>),
+    /// D's own internal power (the kit's input pin power), D rising and falling, pJ.
+    pub internal_d: (Option<f64>, Option<f64>),
+    /// The checks at the kit table's first grid point (both transitions at its least index).
+    pub checks_grid: Vec<(CheckKind, bool, f64)>,
+    /// That grid point, ns.
+    pub grid_point: f64,
     pub leak_mean: f64,
     pub leak_states: Vec<(String, f64)>,
 }
@@ -188,9 +194,42 @@ pub fn kit_liberty(lib: &Group, file: &str, kit: &str, pins: &seq::LatchPins, sl
             }
         }
     }
+    let mut internal_d = (None, None);
+    for ip in pin(&pins.data)?.groups_named("internal_power") {
+        for (n, slot) in [("rise_power", &mut internal_d.0), ("fall_power", &mut internal_d.1)] {
+            if let Some(g) = ip.groups_named(n).next() {
+                *slot = Some(table_value_1d(g, slew).with_context(|| format!("{kit} {} internal_power {n}", pins.data))?);
+            }
+        }
+    }
+    // the checks again at the constraint tables' first grid point, where no interpolation stands
+    let mut grid_point = f64::NAN;
+    let mut checks_grid = Vec::new();
+    for p in &constrained {
+        for t in pin(p)?.groups_named("timing") {
+            let tt = t.attr("timing_type").unwrap_or("");
+            let kind = match tt.split('_').next().unwrap_or("") {
+                "setup" => CheckKind::Setup,
+                "hold" => CheckKind::Hold,
+                "recovery" => CheckKind::Recovery,
+                "removal" => CheckKind::Removal,
+                _ => continue,
+            };
+            for (tn, rising) in [("rise_constraint", true), ("fall_constraint", false)] {
+                if let Some(g) = t.groups_named(tn).next() {
+                    let tab = g.table()?;
+                    let (i, j) = (tab.index_1[0], tab.index_2[0]);
+                    if (i - j).abs() > 1e-12 || (grid_point.is_finite() && (grid_point - i).abs() > 1e-12) {
+                        bail!("{kit} {p} {tt} {tn}: its first grid point ({i}, {j}) is not that of the other checks");
+                    }
+                    grid_point = i;
+                    checks_grid.push((kind, rising, tab.values[0][0]));
+                }
+            }
+        }
+    }
     let leak_states = c.groups_named("leakage_power").map(|g| Ok((g.attr("when").unwrap_or("").to_string(), g.num("value")?))).collect::<Result<Vec<_>>>()?;
-    let _ = table_value_1d;
-    Ok(KitLiberty { file: file.into(), dq, gq, rq, checks, internal_dq, leak_mean: c.num("cell_leakage_power")?, leak_states })
+    Ok(KitLiberty { file: file.into(), dq, gq, rq, checks, internal_dq, internal_d, checks_grid, grid_point, leak_mean: c.num("cell_leakage_power")?, leak_states })
 }
 
 // ---------------------------------------------------------------------------------------------
@@ -207,6 +246,10 @@ pub struct Side {
     pub energy: (f64, f64),
     /// Leakage by state (`when`), nW.
     pub leak: Vec<(String, f64)>,
+    /// The checks at the kit tables' first grid point (both transitions there).
+    pub checks_grid: Vec<(CheckKind, bool, f64)>,
+    /// The netlist's MOS devices, and how many of them are high-Vt (`_hvt`) devices.
+    pub devices: (usize, usize),
 }
 
 impl Side {
@@ -260,7 +303,7 @@ pub fn check_points(pins: &seq::LatchPins, slew: f64) -> Vec<CheckPoint> {
 }
 
 /// One cell at one corner in one ngspice process (pipe mode): arcs, checks, energy.
-fn measure(dut: &LatchDut, corner: &Corner, spec: &Spec, dir: &Path) -> Result<Side> {
+fn measure(dut: &LatchDut, corner: &Corner, spec: &Spec, dir: &Path, grid_point: f64) -> Result<Side> {
     let crit = lucil_geom::spec::Project::builtin().latch_search;
     let (slew, load) = (spec.sdc_input_transition, spec.sdc_output_load);
     let mut s = Session::start(dir, dut, corner, spec, crit)?;
@@ -272,7 +315,12 @@ fn measure(dut: &LatchDut, corner: &Corner, spec: &Spec, dir: &Path) -> Result<S
         let r = seq::search_point(&mut s, &p, spec, load)?;
         side.checks.push((p.kind, p.rising, r.value_ns));
     }
+    for p in check_points(&dut.pins, grid_point) {
+        let r = seq::search_point(&mut s, &p, spec, load)?;
+        side.checks_grid.push((p.kind, p.rising, r.value_ns));
+    }
     side.energy = energy(&mut s, spec)?;
+    side.devices = (dut.sub.devices.len(), dut.sub.devices.iter().filter(|d| d.model.contains("_hvt")).count());
     let _ = s.pipe.quit();
     Ok(side)
 }
@@ -299,6 +347,14 @@ pub fn run(spec: &Spec, pairs: Vec<Pair>, lucil: &Path, kit: &Path, base: &Path)
         duts.push((ours, theirs));
     }
     let corners: Vec<&Corner> = spec.grade();
+    // the kit's constraint tables' first grid point (every corner's file and cell shares it;
+    // kit_liberty checks that for each)
+    let grid_point = {
+        let c0 = corners.first().ok_or_else(|| anyhow!("no lab corner"))?;
+        let lib = liberty::read(&kit_liberty_path(&c0.name)?)?;
+        let p = pairs.first().ok_or_else(|| anyhow!("no pair"))?;
+        kit_liberty(&lib, "kit", &p.kit, &seq::LatchPins::of(&kit_def(p))?, spec.sdc_input_transition, spec.sdc_output_load)?.grid_point
+    };
     // every cell at every corner, each in a process of its own, as many at once as cores
     let mut jobs: Vec<(usize, usize, bool)> = Vec::new();
     for c in 0..corners.len() {
@@ -320,7 +376,7 @@ pub fn run(spec: &Spec, pairs: Vec<Pair>, lucil: &Path, kit: &Path, base: &Path)
                 let Some(&(c, i, is_kit)) = jobs.get(j) else { break };
                 let dut = if is_kit { &duts[i].1 } else { &duts[i].0 };
                 let dir = base.join(format!("{}-{}", dut.name, corners[c].name));
-                let r = measure(dut, corners[c], spec, &dir).with_context(|| format!("{} at {}", dut.name, corners[c].name));
+                let r = measure(dut, corners[c], spec, &dir, grid_point).with_context(|| format!("{} at {}", dut.name, corners[c].name));
                 results.lock().unwrap().insert((c, i, is_kit), r);
             });
         }
@@ -347,6 +403,9 @@ pub fn run(spec: &Spec, pairs: Vec<Pair>, lucil: &Path, kit: &Path, base: &Path)
             a.leak = named(&leaks[2 * i], &duts[i].0.pins.output);
             b.leak = named(&leaks[2 * i + 1], &duts[i].1.pins.output);
             let k = kit_liberty(&kit_lib, &shown(&kit_file), &p.kit, &duts[i].1.pins, spec.sdc_input_transition, spec.sdc_output_load)?;
+            if (k.grid_point - grid_point).abs() > 1e-12 {
+                bail!("{} at {}: the kit's check tables start at {} ns, not {grid_point} ns", p.kit, corner.name, k.grid_point);
+            }
             per.push((a, b, k));
         }
         out.push((corner.name.clone(), per));
@@ -366,6 +425,9 @@ pub struct Row {
     pub kit_lib: Option<f64>,
     /// Which kind of figure (for the words of `why_apart`).
     pub class: Class,
+    /// A measured fact that bears on a difference of this row (a check's figures at the kit
+    /// table's grid point), for `why_apart`.
+    pub note: Option<String>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -393,24 +455,33 @@ pub fn is_apart(d: Option<f64>) -> bool {
 }
 
 /// What is known to differ between this bench's run of the kit cell and the kit's Liberty, for a
-/// figure of `class` at `corner`: said where the two are more than 25 % apart.
-pub fn why_apart(class: Class, corner: &str, kit_lib: f64) -> String {
+/// figure of `class` at `corner` (`bench` and `kit_lib` the two figures, in the row's unit; `note`
+/// a measured fact of the row): said where the two are more than 25 % apart.
+pub fn why_apart(class: Class, corner: &str, bench: f64, kit_lib: f64, note: Option<&str>) -> String {
     let mut w = Vec::new();
-    if corner.starts_with("ss") {
-        w.push("the kit's Liberty is at 100 C, this bench at 125 C".to_string());
-    }
+    let hot = corner.starts_with("ss");
     match class {
         Class::Constraint => {
-            w.push("the kit's check tables have a 3 x 3 grid (0.01, 0.5, 1.5 ns), read here linearly at 0.1 ns between 0.01 and 0.5 ns".into());
-            w.push("the kit's Liberty states its setup criterion (10 % delay push-out, as Lucil's) but not its hold criterion; Lucil's hold allows Q a glitch of 0.1 of the supply".into());
-            if kit_lib.abs() < 0.05 {
-                w.push(format!("the kit's figure is {:.1} ps, so a few ps are over 25 % of it", kit_lib * 1e3));
+            if let Some(n) = note {
+                w.push(n.to_string());
+            }
+            w.push("the kit's check tables have a 3 x 3 grid (0.01, 0.5, 1.5 ns), read here linearly at 0.1 ns, and the checks move by over 100 ps between 0.01 and 0.5 ns".into());
+            if kit_lib.abs() < 50.0 {
+                w.push(format!("the kit's figure is {kit_lib:.1} ps, so a few ps are 25 % of it"));
             }
         }
-        Class::Leakage => w.push("leakage is exponential in temperature and in the extraction's diffusion areas; the kit's Liberty gives its own netlist's states".into()),
-        Class::Energy => w.push("the kit's internal_power is internal energy by its own convention (Q's load charge taken off, its input pins' power apart); this bench's is the supply's charge less half C V^2 of the load".into()),
-        Class::Capacitance => w.push("the kit's pin capacitance is its characteriser's figure over its own window; this bench's is the charge through the source over the edge's window".into()),
-        Class::Delay | Class::Transition => w.push("this bench runs the kit cell's own RC extraction by Magic (extresist), the kit's Liberty its characteriser's netlist".into()),
+        Class::Leakage if hot && bench < 0.1 * kit_lib => w.push(
+            "the kit's ss_100C_1v60 Liberty gives leakage a hundredfold and more above what the kit's ss models give the kit's extracted cell here at 125 C (the same gap stands for inv_1: reports/vs_kit.md's bench figure against that Liberty file); its cause was not found here"
+                .into(),
+        ),
+        Class::Leakage => w.push(format!("both figures are below {:.2} nW, where 25 % is a few pW; the kit's Liberty is at {}, this bench at {}", kit_lib.max(bench) * 1.01, if hot { "100 C" } else { "25 C" }, if hot { "125 C" } else { "27 C" })),
+        Class::Energy => w.push("(not expected: the kit's Liberty figure here is Q's internal power and D's input power added)".into()),
+        Class::Capacitance | Class::Delay | Class::Transition => {
+            w.push("this bench runs the kit cell's own Magic RC extraction (extresist); the kit's Liberty is its own characterisation, whose netlist and windows are not in the kit; the cause was not measured apart here".into())
+        }
+    }
+    if hot && !matches!(class, Class::Leakage) {
+        w.push("the kit's Liberty is at 100 C, this bench at 125 C".into());
     }
     w.join("; ")
 }
@@ -421,8 +492,8 @@ fn opt_ps(x: Option<f64>) -> Option<f64> {
 
 /// The rows of one pair at one corner.
 pub fn rows(ours: &Side, kit: &Side, lib: &KitLiberty, pins: &seq::LatchPins, load_pf: f64, vdd: f64) -> Vec<Row> {
-    let mut v = Vec::new();
-    let mut push = |what: String, class: Class, a: Option<f64>, b: Option<f64>, c: Option<f64>| v.push(Row { what, lucil: a, kit: b, kit_lib: c, class });
+    let mut rows_out: Vec<Row> = Vec::new();
+    let push = |v: &mut Vec<Row>, what: String, class: Class, a: Option<f64>, b: Option<f64>, c: Option<f64>| v.push(Row { what, lucil: a, kit: b, kit_lib: c, class, note: None });
     let arcs: Vec<(&str, &ArcFigures, &ArcFigures, &ArcFigures)> = {
         let mut x = vec![("D", &ours.dq, &kit.dq, &lib.dq), (pins.gate.as_str(), &ours.gq, &kit.gq, &lib.gq)];
         if let (Some(a), Some(b), Some(c), Some((r, _))) = (&ours.rq, &kit.rq, &lib.rq, &pins.reset) {
@@ -434,35 +505,50 @@ pub fn rows(ours: &Side, kit: &Side, lib: &KitLiberty, pins: &seq::LatchPins, lo
         let delays: [(&str, fn(&ArcFigures) -> Option<f64>); 2] = [("rising", |x| x.cell_rise), ("falling", |x| x.cell_fall)];
         for (edge, f) in delays {
             if f(a).is_some() {
-                push(format!("delay, {pin} -> Q, Q {edge} (ps)"), Class::Delay, opt_ps(f(a)), opt_ps(f(b)), opt_ps(f(c)));
+                push(&mut rows_out, format!("delay, {pin} -> Q, Q {edge} (ps)"), Class::Delay, opt_ps(f(a)), opt_ps(f(b)), opt_ps(f(c)));
             }
         }
         let trans: [(&str, fn(&ArcFigures) -> Option<f64>); 2] = [("rising", |x| x.rise_transition), ("falling", |x| x.fall_transition)];
         for (edge, f) in trans {
             if f(a).is_some() {
-                push(format!("transition, {pin} -> Q, Q {edge} (ps)"), Class::Transition, opt_ps(f(a)), opt_ps(f(b)), opt_ps(f(c)));
+                push(&mut rows_out, format!("transition, {pin} -> Q, Q {edge} (ps)"), Class::Transition, opt_ps(f(a)), opt_ps(f(b)), opt_ps(f(c)));
             }
         }
     }
     let half_cv2 = 0.5 * load_pf * 1e-12 * vdd * vdd * 1e15;
-    push("switching energy, D rising, Q rising (fJ)".into(), Class::Energy, Some(ours.energy.0), Some(kit.energy.0), None);
-    push("switching energy, D falling, Q falling (fJ)".into(), Class::Energy, Some(ours.energy.1), Some(kit.energy.1), None);
-    push("internal energy, Q rising from D (fJ)".into(), Class::Energy, Some(ours.energy.0 - half_cv2), Some(kit.energy.0 - half_cv2), lib.internal_dq.0.map(|x| x * 1e3));
-    push("internal energy, Q falling from D (fJ)".into(), Class::Energy, Some(ours.energy.1 - half_cv2), Some(kit.energy.1 - half_cv2), lib.internal_dq.1.map(|x| x * 1e3));
+    push(&mut rows_out, "switching energy, D rising, Q rising (fJ)".into(), Class::Energy, Some(ours.energy.0), Some(kit.energy.0), None);
+    push(&mut rows_out, "switching energy, D falling, Q falling (fJ)".into(), Class::Energy, Some(ours.energy.1), Some(kit.energy.1), None);
+    let add = |a: Option<f64>, b: Option<f64>| match (a, b) {
+        (Some(x), Some(y)) => Some((x + y) * 1e3),
+        _ => None,
+    };
+    push(&mut rows_out, "internal energy, D rising, Q rising (fJ; kit's Liberty: Q's internal and D's input power)".into(), Class::Energy, Some(ours.energy.0 - half_cv2), Some(kit.energy.0 - half_cv2), add(lib.internal_dq.0, lib.internal_d.0));
+    push(&mut rows_out, "internal energy, D falling, Q falling (fJ; kit's Liberty: Q's internal and D's input power)".into(), Class::Energy, Some(ours.energy.1 - half_cv2), Some(kit.energy.1 - half_cv2), add(lib.internal_dq.1, lib.internal_d.1));
     for (pin, a, b, c) in &arcs {
-        push(format!("input capacitance, {pin} rising (fF)"), Class::Capacitance, Some(a.cap_rise * 1e3), Some(b.cap_rise * 1e3), Some(c.cap_rise * 1e3));
-        push(format!("input capacitance, {pin} falling (fF)"), Class::Capacitance, Some(a.cap_fall * 1e3), Some(b.cap_fall * 1e3), Some(c.cap_fall * 1e3));
+        push(&mut rows_out, format!("input capacitance, {pin} rising (fF)"), Class::Capacitance, Some(a.cap_rise * 1e3), Some(b.cap_rise * 1e3), Some(c.cap_rise * 1e3));
+        push(&mut rows_out, format!("input capacitance, {pin} falling (fF)"), Class::Capacitance, Some(a.cap_fall * 1e3), Some(b.cap_fall * 1e3), Some(c.cap_fall * 1e3));
     }
     let worst = |s: &Side| s.leak_worst().ok();
     let lib_worst = liberty::greatest(&lib.leak_states.iter().map(|x| x.1).collect::<Vec<_>>()).ok();
-    push("leakage, worst state (nW)".into(), Class::Leakage, worst(ours), worst(kit), lib_worst);
-    push("leakage, mean of the states (nW)".into(), Class::Leakage, Some(ours.leak_mean()), Some(kit.leak_mean()), Some(lib.leak_mean));
-    for (kind, rising, a) in &ours.checks {
-        let find = |s: &[(CheckKind, bool, f64)]| s.iter().find(|x| x.0 == *kind && x.1 == *rising).map(|x| x.2 * 1e3);
-        let pin = if kind.on_reset() { pins.reset.as_ref().map(|r| r.0.as_str()).unwrap_or("") } else { pins.data.as_str() };
-        push(format!("{}, {pin} {} (ps)", kind.name(), if *rising { "rising" } else { "falling" }), Class::Constraint, Some(a * 1e3), find(&kit.checks), find(&lib.checks));
+    push(&mut rows_out, "leakage, worst state (nW)".into(), Class::Leakage, worst(ours), worst(kit), lib_worst);
+    push(&mut rows_out, "leakage, mean of the states (nW)".into(), Class::Leakage, Some(ours.leak_mean()), Some(kit.leak_mean()), Some(lib.leak_mean));
+    for grid in [false, true] {
+        let (mine, theirs, libs) = if grid { (&ours.checks_grid, &kit.checks_grid, &lib.checks_grid) } else { (&ours.checks, &kit.checks, &lib.checks) };
+        for (kind, rising, a) in mine {
+            let find = |s: &[(CheckKind, bool, f64)]| s.iter().find(|x| x.0 == *kind && x.1 == *rising).map(|x| x.2 * 1e3);
+            let pin = if kind.on_reset() { pins.reset.as_ref().map(|r| r.0.as_str()).unwrap_or("") } else { pins.data.as_str() };
+            let at = if grid { format!(", both transitions {} ns, the kit table's grid point", lib.grid_point) } else { String::new() };
+            push(&mut rows_out, format!("{}, {pin} {}{at} (ps)", kind.name(), if *rising { "rising" } else { "falling" }), Class::Constraint, Some(a * 1e3), find(theirs), find(libs));
+            if !grid {
+                // the same check at the grid point, where no interpolation stands
+                let (b, c) = (find(&kit.checks_grid), find(&lib.checks_grid));
+                if let (Some(b), Some(c)) = (b, c) {
+                    rows_out.last_mut().unwrap().note = Some(format!("at the kit table's grid point ({} ns on both pins) this bench gives the kit cell {b:.1} ps and its Liberty {c:.1} ps", lib.grid_point));
+                }
+            }
+        }
     }
-    v
+    rows_out
 }
 
 fn cell(x: Option<f64>) -> String {
@@ -509,13 +595,13 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
         for (p, (a, b, k)) in c.pairs.iter().zip(per) {
             let pins = seq::LatchPins::of(&p.def)?;
             writeln!(o, "## {} beside {} at {corner}\n", p.def.name, p.kit)?;
-            writeln!(o, "The kit's Liberty: `{}` ({why}).\n", k.file)?;
+            writeln!(o, "The kit's Liberty: `{}` ({why}). MOS devices of the extractions: {} {} ({} high-Vt), {} {} ({} high-Vt).\n", k.file, p.def.name, a.devices.0, a.devices.1, vskit::kit_short(&p.kit), b.devices.0, b.devices.1)?;
             let _ = kc;
             writeln!(o, "| figure | {} | {} | {} (kit's Liberty) | kit: bench / Liberty - 1 | what differs, where more than {} % apart |", p.def.name, vskit::kit_short(&p.kit), vskit::kit_short(&p.kit), APART * 100.0)?;
             writeln!(o, "|---|---|---|---|---|---|")?;
             for r in rows(a, b, k, &pins, spec.sdc_output_load, vdd) {
                 let d = apart(r.kit, r.kit_lib);
-                let words = if is_apart(d) { why_apart(r.class, corner, r.kit_lib.unwrap_or(0.0) / 1e3) } else { String::new() };
+                let words = if is_apart(d) { why_apart(r.class, corner, r.kit.unwrap_or(0.0), r.kit_lib.unwrap_or(0.0), r.note.as_deref()) } else { String::new() };
                 writeln!(o, "| {} | {} | {} | {} | {} | {words} |", r.what, cell(r.lucil), cell(r.kit), cell(r.kit_lib), d.map_or("-".into(), |x| format!("{:+.1} %", x * 100.0)))?;
             }
             writeln!(o)?;

@@ -40,6 +40,13 @@ fn the_kits_liberty_is_read_at_the_point_as_worked_by_hand() {
     assert!(dq > 0.2 && dq < 0.5, "D -> Q rising {dq} ns");
     assert!(k.dq.cap_rise > 0.001 && k.dq.cap_rise < 0.003, "D's capacitance {} pF", k.dq.cap_rise);
     assert!(k.internal_dq.0.is_some() && k.internal_dq.1.is_some());
+    // D's own input power at 0.1 ns: the 1-index table read between 0.0531329 and 0.122474
+    let fall = 0.0077045 + (0.0077816 - 0.0077045) * (0.1 - 0.0531329) / (0.122474 - 0.0531329);
+    assert!((k.internal_d.1.unwrap() - fall).abs() < 1e-9, "{:?} against {fall}", k.internal_d);
+    // the checks at the kit table's first grid point: its own numbers, no interpolation
+    assert_eq!(k.grid_point, 0.01);
+    assert_eq!(k.checks_grid.iter().find(|c| c.0 == CheckKind::Setup && c.1).unwrap().2, 0.1948711);
+    assert_eq!(k.checks_grid.iter().find(|c| c.0 == CheckKind::Setup && !c.1).unwrap().2, 0.0374004);
     assert!(k.leak_states.len() >= 4 && k.leak_mean > 0.0);
     // dlrtp_1: recovery and removal of RESET_B, and its clear arc (Q falling only)
     let r = pairs.iter().find(|p| p.def.name == "dlat_r").unwrap();
@@ -81,9 +88,13 @@ fn the_25_percent_mark_holds_just_inside_and_is_passed_just_past_on_each_side() 
     assert_eq!(vk::apart(Some(1.0), Some(0.0)), None);
     assert!(!vk::is_apart(None));
     // the words name the corner's temperature where it differs, and the check grid for a check
-    assert!(vk::why_apart(Class::Constraint, "ss_125C_1v60", 0.02).contains("100 C"));
-    assert!(vk::why_apart(Class::Constraint, "tt_027C_1v80", 0.02).contains("3 x 3 grid"));
-    assert!(!vk::why_apart(Class::Delay, "tt_027C_1v80", 0.2).contains("100 C"));
+    assert!(vk::why_apart(Class::Constraint, "ss_125C_1v60", 30.0, 20.0, None).contains("100 C"));
+    assert!(vk::why_apart(Class::Constraint, "tt_027C_1v80", 30.0, 20.0, Some("at the grid point x")).contains("3 x 3 grid"));
+    assert!(vk::why_apart(Class::Constraint, "tt_027C_1v80", 30.0, 20.0, Some("at the grid point x")).starts_with("at the grid point x"));
+    assert!(!vk::why_apart(Class::Delay, "tt_027C_1v80", 300.0, 200.0, None).contains("100 C"));
+    // leakage at ss: the hundredfold gap is named as such only where the bench lies below a tenth
+    assert!(vk::why_apart(Class::Leakage, "ss_125C_1v60", 0.099, 1.0, None).contains("hundredfold"));
+    assert!(!vk::why_apart(Class::Leakage, "ss_125C_1v60", 0.101, 1.0, None).contains("hundredfold"));
 }
 
 #[test]
@@ -120,7 +131,7 @@ fn a_pairs_rows_carry_each_figure_and_mark_only_what_is_past_25_percent() {
     let p = &vk::pairs_of(&reg).unwrap()[0];
     let pins = LatchPins::of(&p.def).unwrap();
     let checks = vec![(CheckKind::Setup, true, 0.10), (CheckKind::Setup, false, 0.12), (CheckKind::Hold, true, -0.08), (CheckKind::Hold, false, -0.09)];
-    let side = |d: f64| Side { dq: arc(d, 0.002), gq: arc(d, 0.003), rq: None, checks: checks.clone(), energy: (20.0, 5.0), leak: vec![("a".into(), 1.0), ("b".into(), 3.0)] };
+    let side = |d: f64| Side { dq: arc(d, 0.002), gq: arc(d, 0.003), rq: None, checks: checks.clone(), energy: (20.0, 5.0), leak: vec![("a".into(), 1.0), ("b".into(), 3.0)], checks_grid: checks.clone(), devices: (14, 0) };
     let (ours, kit) = (side(0.2), side(0.3));
     // the kit's Liberty: D -> Q 0.3 ns rising as the bench (0 %), 0.2 ns rising for GATE (+50 %)
     let lib = KitLiberty {
@@ -129,7 +140,10 @@ fn a_pairs_rows_carry_each_figure_and_mark_only_what_is_past_25_percent() {
         gq: arc(0.2, 0.003),
         rq: None,
         checks: vec![(CheckKind::Setup, true, 0.10), (CheckKind::Setup, false, 0.2), (CheckKind::Hold, true, -0.08), (CheckKind::Hold, false, -0.09)],
-        internal_dq: (Some(0.0), None),
+        internal_dq: (Some(0.010), None),
+        internal_d: (Some(0.002), Some(0.003)),
+        checks_grid: vec![(CheckKind::Setup, true, 0.10), (CheckKind::Setup, false, 0.13), (CheckKind::Hold, true, -0.08), (CheckKind::Hold, false, -0.09)],
+        grid_point: 0.01,
         leak_mean: 2.0,
         leak_states: vec![("x".into(), 3.0)],
     };
@@ -143,15 +157,19 @@ fn a_pairs_rows_carry_each_figure_and_mark_only_what_is_past_25_percent() {
     let su = get("setup, D falling (ps)");
     assert!((su.kit.unwrap() - 120.0).abs() < 1e-9 && (su.kit_lib.unwrap() - 200.0).abs() < 1e-9);
     assert!(vk::is_apart(vk::apart(su.kit, su.kit_lib)));
-    // half C V^2 of 5 fF at 1.8 V is 8.1 fJ: internal energy = switching - 8.1
-    let ie = get("internal energy, Q rising from D (fJ)");
+    // half C V^2 of 5 fF at 1.8 V is 8.1 fJ: internal energy = switching - 8.1; the kit's
+    // Liberty's: Q's internal and D's input power added, 10 + 2 fJ
+    let ie = get("internal energy, D rising, Q rising (fJ; kit's Liberty: Q's internal and D's input power)");
     assert!((ie.lucil.unwrap() - (20.0 - 8.1)).abs() < 1e-9);
-    // a figure the kit's Liberty does not give takes no mark
-    let fall = get("internal energy, Q falling from D (fJ)");
+    assert!((ie.kit_lib.unwrap() - 12.0).abs() < 1e-9);
+    // a figure the kit's Liberty does not give (Q's falling internal power here) takes no mark
+    let fall = get("internal energy, D falling, Q falling (fJ; kit's Liberty: Q's internal and D's input power)");
     assert_eq!(fall.kit_lib, None);
     assert!(!vk::is_apart(vk::apart(fall.kit, fall.kit_lib)));
+    // a check past 25 % carries the grid point's figures of the same check
+    assert!(su.note.as_deref().unwrap().contains("120.0 ps and its Liberty 130.0 ps"), "{:?}", su.note);
     // leakage: worst of the states, and the mean
     assert_eq!(get("leakage, worst state (nW)").lucil, Some(3.0));
     assert_eq!(get("leakage, mean of the states (nW)").lucil, Some(2.0));
-    assert_eq!(rows.iter().filter(|r| r.class == Class::Constraint).count(), 4);
+    assert_eq!(rows.iter().filter(|r| r.class == Class::Constraint).count(), 8, "four checks at the SDC's point and four at the grid point");
 }
