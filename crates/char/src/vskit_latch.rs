@@ -425,9 +425,9 @@ pub struct Row {
     pub kit_lib: Option<f64>,
     /// Which kind of figure (for the words of `why_apart`).
     pub class: Class,
-    /// A measured fact that bears on a difference of this row (a check's figures at the kit
-    /// table's grid point), for `why_apart`.
-    pub note: Option<String>,
+    /// For a check at the SDC's point: the same check at the kit table's grid point, this
+    /// bench's kit figure and the kit's Liberty there (ps), for `why_apart`.
+    pub grid: Option<(f64, f64)>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -455,28 +455,34 @@ pub fn is_apart(d: Option<f64>) -> bool {
 }
 
 /// What is known to differ between this bench's run of the kit cell and the kit's Liberty, for a
-/// figure of `class` at `corner` (`bench` and `kit_lib` the two figures, in the row's unit; `note`
-/// a measured fact of the row): said where the two are more than 25 % apart.
-pub fn why_apart(class: Class, corner: &str, bench: f64, kit_lib: f64, note: Option<&str>) -> String {
+/// figure of `class` at `corner` (`bench` and `kit_lib` the two figures, in the row's unit;
+/// `grid`, for a check, the same check at the kit table's grid point: this bench's figure and the
+/// Liberty's there, ps): said where the two are more than 25 % apart. Facts only; a cause that
+/// was not measured apart is said to be so.
+pub fn why_apart(class: Class, corner: &str, bench: f64, kit_lib: f64, grid: Option<(f64, f64)>) -> String {
     let mut w = Vec::new();
     let hot = corner.starts_with("ss");
     match class {
         Class::Constraint => {
-            if let Some(n) = note {
-                w.push(n.to_string());
+            match grid {
+                Some((b, l)) if !is_apart(apart(Some(b), Some(l))) => w.push(format!(
+                    "at the kit table's grid point (0.01 ns on both pins) the two lie {:+.1} % apart ({b:.1} and {l:.1} ps): the rest comes with reading the kit's 3 x 3 grid (0.01, 0.5, 1.5 ns) linearly at 0.1 ns",
+                    apart(Some(b), Some(l)).unwrap_or(0.0) * 100.0
+                )),
+                Some((b, l)) => w.push(format!("the difference stands at the kit table's grid point too (0.01 ns on both pins: {b:.1} and {l:.1} ps, {:.1} ps apart), so it is not the table's reading; its cause was not found here", (b - l).abs())),
+                None => {}
             }
-            w.push("the kit's check tables have a 3 x 3 grid (0.01, 0.5, 1.5 ns), read here linearly at 0.1 ns, and the checks move by over 100 ps between 0.01 and 0.5 ns".into());
-            if kit_lib.abs() < 50.0 {
-                w.push(format!("the kit's figure is {kit_lib:.1} ps, so a few ps are 25 % of it"));
+            w.push(format!("{:.1} ps apart on a figure of {kit_lib:.1} ps", (bench - kit_lib).abs()));
+            if matches!(grid, None) {
+                w.push("the kit's Liberty states a 10 % delay push-out for its checks, as Lucil's setup criterion; its hold criterion is not stated".into());
             }
         }
         Class::Leakage if hot && bench < 0.1 * kit_lib => w.push(
             "the kit's ss_100C_1v60 Liberty gives leakage a hundredfold and more above what the kit's ss models give the kit's extracted cell here at 125 C (the same gap stands for inv_1: reports/vs_kit.md's bench figure against that Liberty file); its cause was not found here"
                 .into(),
         ),
-        Class::Leakage => w.push(format!("both figures are below {:.2} nW, where 25 % is a few pW; the kit's Liberty is at {}, this bench at {}", kit_lib.max(bench) * 1.01, if hot { "100 C" } else { "25 C" }, if hot { "125 C" } else { "27 C" })),
-        Class::Energy => w.push("(not expected: the kit's Liberty figure here is Q's internal power and D's input power added)".into()),
-        Class::Capacitance | Class::Delay | Class::Transition => {
+        Class::Leakage => w.push(format!("both figures are below {:.3} nW; the kit's Liberty is at {}, this bench at {}; the cause was not measured apart here", kit_lib.max(bench) * 1.01, if hot { "100 C" } else { "25 C" }, if hot { "125 C" } else { "27 C" })),
+        Class::Energy | Class::Capacitance | Class::Delay | Class::Transition => {
             w.push("this bench runs the kit cell's own Magic RC extraction (extresist); the kit's Liberty is its own characterisation, whose netlist and windows are not in the kit; the cause was not measured apart here".into())
         }
     }
@@ -493,7 +499,7 @@ fn opt_ps(x: Option<f64>) -> Option<f64> {
 /// The rows of one pair at one corner.
 pub fn rows(ours: &Side, kit: &Side, lib: &KitLiberty, pins: &seq::LatchPins, load_pf: f64, vdd: f64) -> Vec<Row> {
     let mut rows_out: Vec<Row> = Vec::new();
-    let push = |v: &mut Vec<Row>, what: String, class: Class, a: Option<f64>, b: Option<f64>, c: Option<f64>| v.push(Row { what, lucil: a, kit: b, kit_lib: c, class, note: None });
+    let push = |v: &mut Vec<Row>, what: String, class: Class, a: Option<f64>, b: Option<f64>, c: Option<f64>| v.push(Row { what, lucil: a, kit: b, kit_lib: c, class, grid: None });
     let arcs: Vec<(&str, &ArcFigures, &ArcFigures, &ArcFigures)> = {
         let mut x = vec![("D", &ours.dq, &kit.dq, &lib.dq), (pins.gate.as_str(), &ours.gq, &kit.gq, &lib.gq)];
         if let (Some(a), Some(b), Some(c), Some((r, _))) = (&ours.rq, &kit.rq, &lib.rq, &pins.reset) {
@@ -543,7 +549,7 @@ pub fn rows(ours: &Side, kit: &Side, lib: &KitLiberty, pins: &seq::LatchPins, lo
                 // the same check at the grid point, where no interpolation stands
                 let (b, c) = (find(&kit.checks_grid), find(&lib.checks_grid));
                 if let (Some(b), Some(c)) = (b, c) {
-                    rows_out.last_mut().unwrap().note = Some(format!("at the kit table's grid point ({} ns on both pins) this bench gives the kit cell {b:.1} ps and its Liberty {c:.1} ps", lib.grid_point));
+                    rows_out.last_mut().unwrap().grid = Some((b, c));
                 }
             }
         }
@@ -601,7 +607,7 @@ pub fn report(spec: &Spec, c: &Comparison, command: &str, ngspice: &str) -> Resu
             writeln!(o, "|---|---|---|---|---|---|")?;
             for r in rows(a, b, k, &pins, spec.sdc_output_load, vdd) {
                 let d = apart(r.kit, r.kit_lib);
-                let words = if is_apart(d) { why_apart(r.class, corner, r.kit.unwrap_or(0.0), r.kit_lib.unwrap_or(0.0), r.note.as_deref()) } else { String::new() };
+                let words = if is_apart(d) { why_apart(r.class, corner, r.kit.unwrap_or(0.0), r.kit_lib.unwrap_or(0.0), r.grid) } else { String::new() };
                 writeln!(o, "| {} | {} | {} | {} | {} | {words} |", r.what, cell(r.lucil), cell(r.kit), cell(r.kit_lib), d.map_or("-".into(), |x| format!("{:+.1} %", x * 100.0)))?;
             }
             writeln!(o)?;

@@ -89,8 +89,10 @@ fn the_25_percent_mark_holds_just_inside_and_is_passed_just_past_on_each_side() 
     assert!(!vk::is_apart(None));
     // the words name the corner's temperature where it differs, and the check grid for a check
     assert!(vk::why_apart(Class::Constraint, "ss_125C_1v60", 30.0, 20.0, None).contains("100 C"));
-    assert!(vk::why_apart(Class::Constraint, "tt_027C_1v80", 30.0, 20.0, Some("at the grid point x")).contains("3 x 3 grid"));
-    assert!(vk::why_apart(Class::Constraint, "tt_027C_1v80", 30.0, 20.0, Some("at the grid point x")).starts_with("at the grid point x"));
+    // the grid point within 25 %: the reading of the grid is named; past it: the difference stands
+    assert!(vk::why_apart(Class::Constraint, "tt_027C_1v80", 30.0, 20.0, Some((24.99, 20.0))).contains("3 x 3 grid"));
+    let past = vk::why_apart(Class::Constraint, "tt_027C_1v80", 30.0, 20.0, Some((25.01, 20.0)));
+    assert!(past.contains("stands at the kit table's grid point") && !past.contains("3 x 3 grid"), "{past}");
     assert!(!vk::why_apart(Class::Delay, "tt_027C_1v80", 300.0, 200.0, None).contains("100 C"));
     // leakage at ss: the hundredfold gap is named as such only where the bench lies below a tenth
     assert!(vk::why_apart(Class::Leakage, "ss_125C_1v60", 0.099, 1.0, None).contains("hundredfold"));
@@ -167,7 +169,7 @@ fn a_pairs_rows_carry_each_figure_and_mark_only_what_is_past_25_percent() {
     assert_eq!(fall.kit_lib, None);
     assert!(!vk::is_apart(vk::apart(fall.kit, fall.kit_lib)));
     // a check past 25 % carries the grid point's figures of the same check
-    assert!(su.note.as_deref().unwrap().contains("120.0 ps and its Liberty 130.0 ps"), "{:?}", su.note);
+    assert_eq!(su.grid, Some((120.0, 130.0)));
     // leakage: worst of the states, and the mean
     assert_eq!(get("leakage, worst state (nW)").lucil, Some(3.0));
     assert_eq!(get("leakage, mean of the states (nW)").lucil, Some(2.0));
