@@ -8,7 +8,7 @@
 //! For each latch (dlat_p, dlat_n, dlat_r) at tt_027C_1v80 and at ff_n40C_1v95 (where hold is
 //! judged), and for each check the Liberty writes (D's setup and hold, each for D rising and for D
 //! falling, and dlat_r's RESET_B recovery and removal), the bench reads the check's value at one
-//! point of its table (`POINT`) and runs two instances of the cell: one with the constrained
+//! point of its table (`POINT_GATE_NS`, `POINT_PIN_NS`) and runs two instances of the cell: one with the constrained
 //! edge `MARGIN_NS` on the safe side of the value, one `MARGIN_NS` on the other side. The check
 //! passes only when the safe one is right and the other one is wrong or late, by the criterion
 //! of `[latch_search]` in spec/lucil-project.toml (read here from the file, not from the
@@ -34,19 +34,17 @@
 //! Liberty within the specification's resim tolerance (`[liberty]` resim_tolerance_rel, or
 //! resim_tolerance_abs_ns, whichever is larger).
 //!
-//! Each slip the bench must catch is planted by a patch (patches/latch-*.patch, `PLANTED`) on a
-//! copy of the committed Liberty, and the test requires the bench to fail the check it damages:
-//! half and twice a setup, hold, recovery and removal, setup and hold swapped, D's rise and fall
-//! tables swapped, a setup and a hold written on the opening gate edge, and a setup and a hold
-//! twice the margin off on each side. The planted copies are of the case Liberty that the
-//! characteriser wrote from the labs' schematics, run on those schematics (the pair kept in
-//! tests/cases/char/latch_independent); the committed views are run on the RC extractions. The copies' runs share
-//! the deck of their corner.
-//!
-//! The netlists are the RC extractions that `make char-netlists` writes
-//! (`$LUCIL_CHAR_NETLISTS`, else build/char/extract under the repository): a missing one, or one
-//! without resistors, fails the test. One ngspice process a corner (two, run at once), every
-//! instance in it; the wall time of each is printed.
+//! Two tests run the bench. The first, on the committed views and the RC extractions that `make
+//! char-netlists` writes (`$LUCIL_CHAR_NETLISTS`, else build/char/extract under the repository:
+//! a missing netlist, or one without resistors, fails it). The second proves the bench's power:
+//! on a case Liberty that the characteriser wrote from the labs' schematics, run on those
+//! schematics (the pair kept in tests/cases/char/latch_independent), the Liberty passes, and each
+//! slip the bench must catch is planted by a patch (patches/latch-*.patch, `PLANTED`) on a copy
+//! of it, the bench required to fail the check it damages: half and twice a setup, hold,
+//! recovery and removal, setup and hold swapped, D's rise and fall tables swapped, a setup and a
+//! hold written on the opening gate edge, and a setup and a hold twice the margin off on each
+//! side. The copies' runs share the deck of their corner. Each test: one ngspice process a
+//! corner (two, run at once), every instance in it; the wall time of each is printed.
 
 use lucil_char::liberty::{self, Group};
 use lucil_testsupport::{repo_root as root, run_dir};
