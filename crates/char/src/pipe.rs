@@ -45,7 +45,7 @@ pub struct Pipe {
     child: Child,
     stdin: ChildStdin,
     lines: Receiver<String>,
-    log: std::fs::File,
+    log: std::io::BufWriter<std::fs::File>,
     pub dir: PathBuf,
     count: u64,
     /// How many exchanges (runs) this process has answered.
@@ -89,7 +89,7 @@ impl Pipe {
                 }
             }
         });
-        let log = std::fs::File::create(dir.join("ngspice.log"))?;
+        let log = std::io::BufWriter::new(std::fs::File::create(dir.join("ngspice.log"))?);
         let mut p = Pipe { child, stdin, lines: rx, log, dir: dir.to_path_buf(), count: 0, runs: 0 };
         let a = p.ask(&format!("set num_threads=1\nset noaskquit\nsource {deck}"))?;
         if let Some(e) = a.errors.first() {
@@ -112,10 +112,12 @@ impl Pipe {
             let l = match self.lines.recv_timeout(left) {
                 Ok(l) => l,
                 Err(RecvTimeoutError::Timeout) => {
+                    let _ = self.log.flush();
                     let _ = self.child.kill();
                     bail!("ngspice in {} did not answer within {} s and was stopped (see ngspice.log there)", self.dir.display(), lucil_signoff::tools::TOOL_TIMEOUT.as_secs());
                 }
                 Err(RecvTimeoutError::Disconnected) => {
+                    let _ = self.log.flush();
                     let st = self.child.wait().ok().and_then(|s| s.code());
                     bail!("ngspice in {} ended (exit {st:?}) before answering (see ngspice.log there)", self.dir.display());
                 }
@@ -138,6 +140,8 @@ impl Pipe {
                 a.errors.push(t.to_string());
             }
         }
+        // one write of the log an exchange (the log is read when a run fails)
+        self.log.flush()?;
         self.runs += 1;
         Ok(a)
     }

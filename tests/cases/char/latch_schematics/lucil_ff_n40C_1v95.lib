@@ -115,14 +115,14 @@ library ("lucil_ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013606846;
+            capacitance : 0.0013597949;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013534256;
+            fall_capacitance : 0.0013520923;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013679436;
+            rise_capacitance : 0.0013674974;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -169,14 +169,14 @@ library ("lucil_ff_n40C_1v95") {
             }
         }
         pin ("GATE") {
-            capacitance : 0.0026049795;
+            capacitance : 0.0026051256;
             clock : "true";
             direction : "input";
             fall_capacitance : 0.0024034974;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0028064615;
+            rise_capacitance : 0.0028067538;
         }
         pin ("Q") {
             direction : "output";
@@ -189,11 +189,11 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0855183000, 0.0995319000, 0.1189570000, 0.1636430000, 0.2551070000", \
-                        "0.0980132000, 0.1119620000, 0.1313650000, 0.1760570000, 0.2675290000", \
-                        "0.1374870000, 0.1522520000, 0.1723970000, 0.2176430000, 0.3093250000", \
-                        "0.2110170000, 0.2285160000, 0.2517630000, 0.3017430000, 0.3961080000", \
-                        "0.3336330000, 0.3548820000, 0.3827760000, 0.4404550000, 0.5397980000");
+                    values("0.0854418000, 0.0994462000, 0.1188700000, 0.1635550000, 0.2550190000", \
+                        "0.0979396000, 0.1118840000, 0.1312870000, 0.1759760000, 0.2674480000", \
+                        "0.1374210000, 0.1521920000, 0.1723360000, 0.2175830000, 0.3092660000", \
+                        "0.2109850000, 0.2284840000, 0.2517300000, 0.3017110000, 0.3960760000", \
+                        "0.3336010000, 0.3548500000, 0.3827470000, 0.4404270000, 0.5397710000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -207,11 +207,11 @@ library ("lucil_ff_n40C_1v95") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0166941000, 0.0267010000, 0.0421752000, 0.0840183000, 0.1930610000", \
-                        "0.0166949000, 0.0267464000, 0.0421699000, 0.0839875000, 0.1930540000", \
-                        "0.0184814000, 0.0284308000, 0.0433966000, 0.0847925000, 0.1932580000", \
-                        "0.0244607000, 0.0354581000, 0.0511810000, 0.0917800000, 0.1971390000", \
-                        "0.0334972000, 0.0465183000, 0.0641582000, 0.1044050000, 0.2041780000");
+                    values("0.0166834000, 0.0266996000, 0.0421731000, 0.0840146000, 0.1930590000", \
+                        "0.0166931000, 0.0267456000, 0.0421639000, 0.0839812000, 0.1930520000", \
+                        "0.0185123000, 0.0284455000, 0.0433826000, 0.0847942000, 0.1932600000", \
+                        "0.0244560000, 0.0354562000, 0.0511860000, 0.0917792000, 0.1971400000", \
+                        "0.0334878000, 0.0465111000, 0.0641592000, 0.1044070000, 0.2041800000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -230,39 +230,39 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0859432000, 0.0999751000, 0.1193650000, 0.1640510000, 0.2555270000", \
-                        "0.0919713000, 0.1063280000, 0.1256920000, 0.1703180000, 0.2618020000", \
-                        "0.0977970000, 0.1114950000, 0.1306050000, 0.1750110000, 0.2665690000", \
-                        "0.0921519000, 0.1061680000, 0.1253850000, 0.1699360000, 0.2612990000", \
-                        "0.0585216000, 0.0726989000, 0.0923912000, 0.1372110000, 0.2284680000");
+                    values("0.0859562000, 0.0999895000, 0.1193800000, 0.1640650000, 0.2555410000", \
+                        "0.0919782000, 0.1063360000, 0.1256990000, 0.1703250000, 0.2618100000", \
+                        "0.0977990000, 0.1114980000, 0.1306070000, 0.1750130000, 0.2665710000", \
+                        "0.0921522000, 0.1061680000, 0.1253860000, 0.1699370000, 0.2613000000", \
+                        "0.0585217000, 0.0726994000, 0.0923920000, 0.1372110000, 0.2284670000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0419089000, 0.0555609000, 0.0774179000, 0.1443500000, 0.3087930000", \
-                        "0.0536441000, 0.0670465000, 0.0888264000, 0.1557890000, 0.3203260000", \
-                        "0.0761570000, 0.0916452000, 0.1142870000, 0.1820170000, 0.3465980000", \
-                        "0.0872751000, 0.1083520000, 0.1358000000, 0.2041630000, 0.3688800000", \
-                        "0.0630804000, 0.0907715000, 0.1274420000, 0.2005690000, 0.3640070000");
+                    values("0.0419422000, 0.0555934000, 0.0774495000, 0.1443820000, 0.3088250000", \
+                        "0.0536775000, 0.0670853000, 0.0888619000, 0.1558230000, 0.3203600000", \
+                        "0.0762326000, 0.0917097000, 0.1143500000, 0.1820800000, 0.3466600000", \
+                        "0.0873833000, 0.1084540000, 0.1358960000, 0.2042550000, 0.3689730000", \
+                        "0.0632402000, 0.0909189000, 0.1275780000, 0.2006960000, 0.3641350000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0168182000, 0.0266953000, 0.0421960000, 0.0840537000, 0.1930760000", \
-                        "0.0183263000, 0.0273583000, 0.0419291000, 0.0840734000, 0.1930970000", \
-                        "0.0162564000, 0.0262235000, 0.0412969000, 0.0839119000, 0.1931740000", \
-                        "0.0171739000, 0.0268690000, 0.0414746000, 0.0839523000, 0.1928810000", \
-                        "0.0183376000, 0.0274771000, 0.0429343000, 0.0840449000, 0.1927310000");
+                    values("0.0168341000, 0.0266952000, 0.0421956000, 0.0840535000, 0.1930760000", \
+                        "0.0183268000, 0.0273601000, 0.0419279000, 0.0840733000, 0.1930970000", \
+                        "0.0162563000, 0.0262232000, 0.0412971000, 0.0839116000, 0.1931740000", \
+                        "0.0171740000, 0.0268696000, 0.0414745000, 0.0839517000, 0.1928810000", \
+                        "0.0183381000, 0.0274781000, 0.0429342000, 0.0840440000, 0.1927310000");
                 }
                 related_pin : "GATE";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0161447000, 0.0285789000, 0.0566399000, 0.1542280000, 0.4027220000", \
-                        "0.0158994000, 0.0289815000, 0.0568327000, 0.1542200000, 0.4027090000", \
-                        "0.0206471000, 0.0324441000, 0.0592494000, 0.1553420000, 0.4027000000", \
-                        "0.0286965000, 0.0442822000, 0.0684597000, 0.1571300000, 0.4037200000", \
-                        "0.0405884000, 0.0623699000, 0.0876396000, 0.1636600000, 0.4037520000");
+                    values("0.0161473000, 0.0285683000, 0.0566399000, 0.1542290000, 0.4027220000", \
+                        "0.0158982000, 0.0289776000, 0.0568320000, 0.1542180000, 0.4027080000", \
+                        "0.0206041000, 0.0324164000, 0.0592315000, 0.1553430000, 0.4027010000", \
+                        "0.0286584000, 0.0442776000, 0.0684385000, 0.1571240000, 0.4037220000", \
+                        "0.0405362000, 0.0623468000, 0.0876167000, 0.1636480000, 0.4037510000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -323,14 +323,14 @@ library ("lucil_ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013607256;
+            capacitance : 0.0013598000;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013534667;
+            fall_capacitance : 0.0013521077;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013679846;
+            rise_capacitance : 0.0013674923;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -377,14 +377,14 @@ library ("lucil_ff_n40C_1v95") {
             }
         }
         pin ("GATE_N") {
-            capacitance : 0.0025854487;
+            capacitance : 0.0025856051;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0027953949;
+            fall_capacitance : 0.0027946718;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0023755026;
+            rise_capacitance : 0.0023765385;
         }
         pin ("Q") {
             direction : "output";
@@ -397,11 +397,11 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0847386000, 0.0988009000, 0.1182650000, 0.1629580000, 0.2543890000", \
-                        "0.0974288000, 0.1114610000, 0.1309040000, 0.1755990000, 0.2670390000", \
-                        "0.1370240000, 0.1519180000, 0.1721010000, 0.2173580000, 0.3090090000", \
-                        "0.2107330000, 0.2283130000, 0.2516100000, 0.3016290000, 0.3959630000", \
-                        "0.3334190000, 0.3547360000, 0.3827040000, 0.4404600000, 0.5397830000");
+                    values("0.0846659000, 0.0987190000, 0.1181810000, 0.1628730000, 0.2543030000", \
+                        "0.0973555000, 0.1113850000, 0.1308260000, 0.1755190000, 0.2669590000", \
+                        "0.1369610000, 0.1518600000, 0.1720420000, 0.2173000000, 0.3089520000", \
+                        "0.2107030000, 0.2282820000, 0.2515790000, 0.3015980000, 0.3959330000", \
+                        "0.3333890000, 0.3547050000, 0.3826750000, 0.4404330000, 0.5397560000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -415,11 +415,11 @@ library ("lucil_ff_n40C_1v95") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0168108000, 0.0268520000, 0.0422459000, 0.0839896000, 0.1930160000", \
-                        "0.0168513000, 0.0268885000, 0.0422235000, 0.0839514000, 0.1930080000", \
-                        "0.0188649000, 0.0286694000, 0.0434138000, 0.0847937000, 0.1932290000", \
-                        "0.0245857000, 0.0356101000, 0.0513385000, 0.0918051000, 0.1971010000", \
-                        "0.0335870000, 0.0466622000, 0.0643231000, 0.1044920000, 0.2041480000");
+                    values("0.0168050000, 0.0268515000, 0.0422405000, 0.0839837000, 0.1930150000", \
+                        "0.0168526000, 0.0268878000, 0.0422154000, 0.0839436000, 0.1930070000", \
+                        "0.0188919000, 0.0286824000, 0.0433986000, 0.0847947000, 0.1932310000", \
+                        "0.0245817000, 0.0356080000, 0.0513426000, 0.0918039000, 0.1971020000", \
+                        "0.0335784000, 0.0466547000, 0.0643231000, 0.1044930000, 0.2041490000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -438,39 +438,39 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0669264000, 0.0812614000, 0.1007450000, 0.1454010000, 0.2368160000", \
-                        "0.0784190000, 0.0925031000, 0.1119420000, 0.1566280000, 0.2480490000", \
-                        "0.1241630000, 0.1399200000, 0.1606080000, 0.2065940000, 0.2983710000", \
-                        "0.1951690000, 0.2152090000, 0.2415980000, 0.2946410000, 0.3897640000", \
-                        "0.3118760000, 0.3366150000, 0.3698440000, 0.4333320000, 0.5329640000");
+                    values("0.0669393000, 0.0812763000, 0.1007600000, 0.1454150000, 0.2368300000", \
+                        "0.0784354000, 0.0925207000, 0.1119600000, 0.1566460000, 0.2480670000", \
+                        "0.1241940000, 0.1399490000, 0.1606370000, 0.2066220000, 0.2983980000", \
+                        "0.1952190000, 0.2152580000, 0.2416490000, 0.2946890000, 0.3898090000", \
+                        "0.3119370000, 0.3366750000, 0.3699030000, 0.4333860000, 0.5330150000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0658524000, 0.0789285000, 0.1006550000, 0.1675710000, 0.3320660000", \
-                        "0.0808323000, 0.0938834000, 0.1156090000, 0.1825930000, 0.3470830000", \
-                        "0.1132220000, 0.1262940000, 0.1480030000, 0.2151130000, 0.3796520000", \
-                        "0.1671310000, 0.1804610000, 0.2022820000, 0.2693430000, 0.4338740000", \
+                    values("0.0658802000, 0.0789546000, 0.1006820000, 0.1675980000, 0.3320930000", \
+                        "0.0808557000, 0.0939074000, 0.1156330000, 0.1826180000, 0.3471080000", \
+                        "0.1132340000, 0.1263070000, 0.1480160000, 0.2151270000, 0.3796660000", \
+                        "0.1671340000, 0.1804630000, 0.2022850000, 0.2693460000, 0.4338770000", \
                         "0.2630350000, 0.2776010000, 0.2997950000, 0.3671400000, 0.5317670000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0178429000, 0.0268336000, 0.0421023000, 0.0839961000, 0.1930490000", \
-                        "0.0166498000, 0.0266878000, 0.0421560000, 0.0839802000, 0.1930080000", \
-                        "0.0217885000, 0.0312267000, 0.0451726000, 0.0858732000, 0.1934880000", \
-                        "0.0310535000, 0.0428408000, 0.0594099000, 0.0964359000, 0.1992770000", \
-                        "0.0428538000, 0.0582784000, 0.0775908000, 0.1128920000, 0.2057250000");
+                    values("0.0178524000, 0.0268412000, 0.0421010000, 0.0839950000, 0.1930490000", \
+                        "0.0166502000, 0.0266878000, 0.0421565000, 0.0839805000, 0.1930080000", \
+                        "0.0217810000, 0.0312223000, 0.0451658000, 0.0858699000, 0.1934860000", \
+                        "0.0310501000, 0.0428340000, 0.0594086000, 0.0964290000, 0.1992740000", \
+                        "0.0428512000, 0.0582667000, 0.0775858000, 0.1128820000, 0.2057230000");
                 }
                 related_pin : "GATE_N";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0158251000, 0.0286814000, 0.0566329000, 0.1543430000, 0.4027530000", \
-                        "0.0166716000, 0.0291329000, 0.0567884000, 0.1543410000, 0.4027500000", \
-                        "0.0166888000, 0.0292194000, 0.0567517000, 0.1544630000, 0.4028060000", \
-                        "0.0163998000, 0.0291242000, 0.0569631000, 0.1544510000, 0.4028000000", \
-                        "0.0182973000, 0.0308881000, 0.0582446000, 0.1549210000, 0.4027580000");
+                    values("0.0158454000, 0.0286908000, 0.0566311000, 0.1543430000, 0.4027540000", \
+                        "0.0166763000, 0.0291375000, 0.0567913000, 0.1543410000, 0.4027500000", \
+                        "0.0166878000, 0.0292210000, 0.0567508000, 0.1544630000, 0.4028060000", \
+                        "0.0163992000, 0.0291255000, 0.0569618000, 0.1544500000, 0.4028000000", \
+                        "0.0182972000, 0.0308885000, 0.0582447000, 0.1549210000, 0.4027580000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";
@@ -548,14 +548,14 @@ library ("lucil_ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013647974;
+            capacitance : 0.0013640231;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013543231;
+            fall_capacitance : 0.0013533128;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013752718;
+            rise_capacitance : 0.0013747333;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -602,24 +602,24 @@ library ("lucil_ff_n40C_1v95") {
             }
         }
         pin ("GATE") {
-            capacitance : 0.0026037897;
+            capacitance : 0.0026042385;
             clock : "true";
             direction : "input";
             fall_capacitance : 0.0024034051;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0028041744;
+            rise_capacitance : 0.0028050718;
         }
         pin ("RESET_B") {
-            capacitance : 0.0013047410;
+            capacitance : 0.0013038923;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013263538;
+            fall_capacitance : 0.0013246923;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0012831282;
+            rise_capacitance : 0.0012830923;
             timing () {
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
@@ -658,11 +658,11 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0885942000, 0.1031550000, 0.1228050000, 0.1679100000, 0.2597710000", \
-                        "0.1004340000, 0.1147910000, 0.1344670000, 0.1796360000, 0.2715000000", \
-                        "0.1398380000, 0.1547030000, 0.1750570000, 0.2207860000, 0.3128340000", \
-                        "0.2124310000, 0.2300890000, 0.2536850000, 0.3042270000, 0.3990930000", \
-                        "0.3304370000, 0.3524060000, 0.3812150000, 0.4401540000, 0.5404570000");
+                    values("0.0885133000, 0.1030610000, 0.1227130000, 0.1678210000, 0.2596810000", \
+                        "0.1003620000, 0.1147080000, 0.1343840000, 0.1795540000, 0.2714180000", \
+                        "0.1397800000, 0.1546390000, 0.1749970000, 0.2207250000, 0.3127730000", \
+                        "0.2123940000, 0.2300520000, 0.2536470000, 0.3041920000, 0.3990590000", \
+                        "0.3304040000, 0.3523720000, 0.3811840000, 0.4401250000, 0.5404290000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -676,11 +676,11 @@ library ("lucil_ff_n40C_1v95") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0185757000, 0.0278138000, 0.0424071000, 0.0847664000, 0.1935330000", \
-                        "0.0181525000, 0.0273605000, 0.0426136000, 0.0847389000, 0.1935470000", \
-                        "0.0183988000, 0.0285213000, 0.0442868000, 0.0854689000, 0.1937290000", \
-                        "0.0247242000, 0.0362433000, 0.0519934000, 0.0928046000, 0.1977260000", \
-                        "0.0353542000, 0.0482525000, 0.0662549000, 0.1064660000, 0.2054780000");
+                    values("0.0185640000, 0.0277946000, 0.0424167000, 0.0847646000, 0.1935340000", \
+                        "0.0181024000, 0.0273212000, 0.0426191000, 0.0847342000, 0.1935470000", \
+                        "0.0183865000, 0.0285118000, 0.0442842000, 0.0854649000, 0.1937290000", \
+                        "0.0247176000, 0.0362342000, 0.0519884000, 0.0928029000, 0.1977270000", \
+                        "0.0353423000, 0.0482505000, 0.0662609000, 0.1064680000, 0.2054800000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -699,39 +699,39 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0871319000, 0.1014930000, 0.1211400000, 0.1663000000, 0.2581720000", \
-                        "0.0938596000, 0.1084040000, 0.1280570000, 0.1731880000, 0.2650540000", \
-                        "0.1001790000, 0.1139670000, 0.1333650000, 0.1783090000, 0.2702370000", \
-                        "0.0946415000, 0.1085570000, 0.1280420000, 0.1731540000, 0.2648780000", \
-                        "0.0604993000, 0.0750748000, 0.0949710000, 0.1402130000, 0.2318660000");
+                    values("0.0871477000, 0.1015110000, 0.1211580000, 0.1663180000, 0.2581890000", \
+                        "0.0938719000, 0.1084160000, 0.1280680000, 0.1732000000, 0.2650650000", \
+                        "0.1001830000, 0.1139710000, 0.1333690000, 0.1783130000, 0.2702400000", \
+                        "0.0946421000, 0.1085580000, 0.1280430000, 0.1731550000, 0.2648790000", \
+                        "0.0604995000, 0.0750753000, 0.0949721000, 0.1402130000, 0.2318660000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0538624000, 0.0694274000, 0.0942838000, 0.1634150000, 0.3281300000", \
-                        "0.0646994000, 0.0804664000, 0.1051370000, 0.1742680000, 0.3390110000", \
-                        "0.0926204000, 0.1096680000, 0.1351760000, 0.2052370000, 0.3700090000", \
-                        "0.1141750000, 0.1367410000, 0.1675520000, 0.2389410000, 0.4041050000", \
-                        "0.1091980000, 0.1385220000, 0.1800000000, 0.2573510000, 0.4212610000");
+                    values("0.0539137000, 0.0694715000, 0.0943248000, 0.1634530000, 0.3281690000", \
+                        "0.0647477000, 0.0805121000, 0.1051780000, 0.1743060000, 0.3390510000", \
+                        "0.0926975000, 0.1097490000, 0.1352490000, 0.2053050000, 0.3700760000", \
+                        "0.1143060000, 0.1368540000, 0.1676500000, 0.2390340000, 0.4041970000", \
+                        "0.1093510000, 0.1386670000, 0.1801240000, 0.2574640000, 0.4213750000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0181800000, 0.0273756000, 0.0426284000, 0.0847650000, 0.1935560000", \
-                        "0.0181686000, 0.0278258000, 0.0424373000, 0.0847533000, 0.1934780000", \
-                        "0.0161612000, 0.0263907000, 0.0421413000, 0.0844895000, 0.1935370000", \
-                        "0.0165607000, 0.0267268000, 0.0423264000, 0.0845148000, 0.1932890000", \
-                        "0.0190334000, 0.0284643000, 0.0431504000, 0.0848146000, 0.1931760000");
+                    values("0.0181889000, 0.0273832000, 0.0426267000, 0.0847653000, 0.1935560000", \
+                        "0.0181635000, 0.0278246000, 0.0424378000, 0.0847525000, 0.1934770000", \
+                        "0.0161613000, 0.0263907000, 0.0421413000, 0.0844889000, 0.1935370000", \
+                        "0.0165609000, 0.0267270000, 0.0423265000, 0.0845143000, 0.1932890000", \
+                        "0.0190337000, 0.0284653000, 0.0431503000, 0.0848133000, 0.1931760000");
                 }
                 related_pin : "GATE";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0179535000, 0.0333050000, 0.0620336000, 0.1564310000, 0.4032000000", \
-                        "0.0180960000, 0.0330582000, 0.0618930000, 0.1564750000, 0.4032110000", \
-                        "0.0226135000, 0.0362455000, 0.0646267000, 0.1579540000, 0.4033140000", \
-                        "0.0304872000, 0.0489260000, 0.0748170000, 0.1609390000, 0.4048690000", \
-                        "0.0433694000, 0.0688028000, 0.0970403000, 0.1691090000, 0.4049690000");
+                    values("0.0179488000, 0.0333101000, 0.0620285000, 0.1564310000, 0.4032000000", \
+                        "0.0180684000, 0.0330600000, 0.0618904000, 0.1564720000, 0.4032110000", \
+                        "0.0226181000, 0.0362262000, 0.0646156000, 0.1579490000, 0.4033140000", \
+                        "0.0304960000, 0.0488932000, 0.0747808000, 0.1609320000, 0.4048670000", \
+                        "0.0433585000, 0.0687552000, 0.0969969000, 0.1690930000, 0.4049690000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -740,20 +740,20 @@ library ("lucil_ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0558362000, 0.0683107000, 0.0849917000, 0.1232350000, 0.2114970000", \
-                        "0.0710391000, 0.0837719000, 0.1003790000, 0.1386980000, 0.2269620000", \
-                        "0.1219590000, 0.1360610000, 0.1534370000, 0.1921470000, 0.2804680000", \
-                        "0.1970970000, 0.2156230000, 0.2362700000, 0.2765780000, 0.3651490000", \
-                        "0.3055840000, 0.3276570000, 0.3508200000, 0.3928280000, 0.4814190000");
+                    values("0.0558102000, 0.0682711000, 0.0849444000, 0.1231850000, 0.2114460000", \
+                        "0.0710101000, 0.0837293000, 0.1003320000, 0.1386480000, 0.2269120000", \
+                        "0.1219200000, 0.1360080000, 0.1533830000, 0.1920910000, 0.2804130000", \
+                        "0.1970330000, 0.2155450000, 0.2361800000, 0.2764810000, 0.3650550000", \
+                        "0.3054990000, 0.3275510000, 0.3506980000, 0.3927070000, 0.4812990000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0144480000, 0.0236408000, 0.0352052000, 0.0749448000, 0.1884600000", \
-                        "0.0151083000, 0.0234064000, 0.0349479000, 0.0748971000, 0.1884450000", \
-                        "0.0186627000, 0.0262253000, 0.0367563000, 0.0753509000, 0.1884750000", \
-                        "0.0273919000, 0.0362083000, 0.0443859000, 0.0781352000, 0.1893720000", \
-                        "0.0370346000, 0.0463942000, 0.0522759000, 0.0813243000, 0.1899780000");
+                    values("0.0144452000, 0.0236281000, 0.0351968000, 0.0749461000, 0.1884620000", \
+                        "0.0150711000, 0.0233998000, 0.0349442000, 0.0748913000, 0.1884440000", \
+                        "0.0186268000, 0.0262152000, 0.0367432000, 0.0753552000, 0.1884770000", \
+                        "0.0273757000, 0.0361972000, 0.0443773000, 0.0781194000, 0.1893680000", \
+                        "0.0370027000, 0.0463186000, 0.0522551000, 0.0813309000, 0.1899810000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";

@@ -115,14 +115,14 @@ library ("lucil_ss_125C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013210625;
+            capacitance : 0.0013223344;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013097375;
+            fall_capacitance : 0.0013130875;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013323875;
+            rise_capacitance : 0.0013315812;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -169,14 +169,14 @@ library ("lucil_ss_125C_1v60") {
             }
         }
         pin ("GATE") {
-            capacitance : 0.0025408531;
+            capacitance : 0.0025394625;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0023696375;
+            fall_capacitance : 0.0023667250;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0027120687;
+            rise_capacitance : 0.0027122000;
         }
         pin ("Q") {
             direction : "output";
@@ -189,11 +189,11 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1687890000, 0.1987080000, 0.2405730000, 0.3419310000, 0.5644050000", \
-                        "0.1826720000, 0.2125890000, 0.2544590000, 0.3558240000, 0.5783030000", \
-                        "0.2236680000, 0.2534220000, 0.2951810000, 0.3966440000, 0.6192150000", \
-                        "0.2999480000, 0.3338040000, 0.3795830000, 0.4855360000, 0.7096590000", \
-                        "0.3850680000, 0.4256640000, 0.4790420000, 0.5950370000, 0.8242720000");
+                    values("0.1685830000, 0.1984880000, 0.2403440000, 0.3416970000, 0.5640200000", \
+                        "0.1824300000, 0.2123340000, 0.2541980000, 0.3555570000, 0.5779120000", \
+                        "0.2234270000, 0.2531650000, 0.2949140000, 0.3963700000, 0.6188850000", \
+                        "0.2997320000, 0.3335700000, 0.3793570000, 0.4853110000, 0.7094300000", \
+                        "0.3849670000, 0.4255690000, 0.4789450000, 0.5949410000, 0.8241780000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -207,11 +207,11 @@ library ("lucil_ss_125C_1v60") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0311353000, 0.0541704000, 0.0894427000, 0.1964930000, 0.4799470000", \
-                        "0.0312301000, 0.0542166000, 0.0895111000, 0.1965150000, 0.4799380000", \
-                        "0.0319062000, 0.0543713000, 0.0898160000, 0.1965890000, 0.4799830000", \
-                        "0.0389107000, 0.0628364000, 0.0982302000, 0.2023700000, 0.4817060000", \
-                        "0.0510336000, 0.0782228000, 0.1154230000, 0.2167600000, 0.4890400000");
+                    values("0.0311666000, 0.0541281000, 0.0893992000, 0.1964940000, 0.4799580000", \
+                        "0.0311641000, 0.0541798000, 0.0894691000, 0.1964980000, 0.4799490000", \
+                        "0.0319183000, 0.0543667000, 0.0898183000, 0.1965920000, 0.4799860000", \
+                        "0.0388646000, 0.0628484000, 0.0982095000, 0.2023700000, 0.4817090000", \
+                        "0.0510175000, 0.0782226000, 0.1154200000, 0.2167640000, 0.4890410000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -230,39 +230,39 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1763180000, 0.2062570000, 0.2480350000, 0.3494210000, 0.5719250000", \
-                        "0.1915240000, 0.2214820000, 0.2633050000, 0.3646960000, 0.5871990000", \
-                        "0.2336080000, 0.2635710000, 0.3053980000, 0.4067800000, 0.6292570000", \
-                        "0.2996140000, 0.3295390000, 0.3713730000, 0.4727050000, 0.6954900000", \
-                        "0.4040700000, 0.4340770000, 0.4762040000, 0.5777820000, 0.8000890000");
+                    values("0.1763300000, 0.2062700000, 0.2480490000, 0.3494340000, 0.5719370000", \
+                        "0.1915370000, 0.2214950000, 0.2633180000, 0.3647100000, 0.5872120000", \
+                        "0.2336130000, 0.2635760000, 0.3054030000, 0.4067850000, 0.6292620000", \
+                        "0.2996140000, 0.3295400000, 0.3713730000, 0.4727050000, 0.6954910000", \
+                        "0.4040680000, 0.4340760000, 0.4762040000, 0.5777810000, 0.8000880000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1007800000, 0.1283150000, 0.1689250000, 0.2822200000, 0.5537770000", \
-                        "0.1149350000, 0.1424080000, 0.1829980000, 0.2963530000, 0.5679320000", \
-                        "0.1711960000, 0.1988160000, 0.2393130000, 0.3527940000, 0.6245910000", \
-                        "0.2702990000, 0.3064890000, 0.3520750000, 0.4691670000, 0.7414640000", \
-                        "0.4064960000, 0.4581000000, 0.5191370000, 0.6440870000, 0.9170720000");
+                    values("0.1010400000, 0.1285650000, 0.1691780000, 0.2824710000, 0.5540350000", \
+                        "0.1151920000, 0.1426500000, 0.1832430000, 0.2965980000, 0.5681820000", \
+                        "0.1714810000, 0.1990880000, 0.2395810000, 0.3530640000, 0.6248620000", \
+                        "0.2708030000, 0.3069370000, 0.3525030000, 0.4695800000, 0.7418730000", \
+                        "0.4071700000, 0.4587160000, 0.5196970000, 0.6446070000, 0.9175950000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0317384000, 0.0542296000, 0.0896714000, 0.1966080000, 0.4799770000", \
-                        "0.0313394000, 0.0541683000, 0.0894933000, 0.1965770000, 0.4799630000", \
-                        "0.0318784000, 0.0542501000, 0.0896765000, 0.1965840000, 0.4799860000", \
-                        "0.0311503000, 0.0539474000, 0.0894455000, 0.1965930000, 0.4804120000", \
-                        "0.0320366000, 0.0546547000, 0.0904287000, 0.1967380000, 0.4794750000");
+                    values("0.0317364000, 0.0542293000, 0.0896703000, 0.1966070000, 0.4799810000", \
+                        "0.0313367000, 0.0541708000, 0.0894923000, 0.1965760000, 0.4799630000", \
+                        "0.0318782000, 0.0542505000, 0.0896762000, 0.1965830000, 0.4799860000", \
+                        "0.0311504000, 0.0539492000, 0.0894453000, 0.1965930000, 0.4804120000", \
+                        "0.0320363000, 0.0546561000, 0.0904294000, 0.1967370000, 0.4794750000");
                 }
                 related_pin : "GATE";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0312784000, 0.0544373000, 0.0996208000, 0.2540870000, 0.6541280000", \
-                        "0.0314034000, 0.0544034000, 0.0996937000, 0.2540830000, 0.6541340000", \
-                        "0.0335884000, 0.0556992000, 0.1004080000, 0.2541590000, 0.6541350000", \
-                        "0.0481965000, 0.0702937000, 0.1110720000, 0.2586980000, 0.6547460000", \
-                        "0.0695876000, 0.1009260000, 0.1392680000, 0.2681730000, 0.6575220000");
+                    values("0.0313455000, 0.0544339000, 0.0996518000, 0.2540830000, 0.6541310000", \
+                        "0.0314481000, 0.0544354000, 0.0997202000, 0.2540820000, 0.6541370000", \
+                        "0.0335396000, 0.0556725000, 0.1004200000, 0.2541550000, 0.6541370000", \
+                        "0.0480043000, 0.0702309000, 0.1110320000, 0.2586940000, 0.6547400000", \
+                        "0.0695722000, 0.1007540000, 0.1391380000, 0.2681130000, 0.6575190000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -323,14 +323,14 @@ library ("lucil_ss_125C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013211906;
+            capacitance : 0.0013216375;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013095875;
+            fall_capacitance : 0.0013112875;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013327938;
+            rise_capacitance : 0.0013319875;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -377,14 +377,14 @@ library ("lucil_ss_125C_1v60") {
             }
         }
         pin ("GATE_N") {
-            capacitance : 0.0025168906;
+            capacitance : 0.0025174281;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0026990125;
+            fall_capacitance : 0.0026982562;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0023347688;
+            rise_capacitance : 0.0023366000;
         }
         pin ("Q") {
             direction : "output";
@@ -397,11 +397,11 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1669170000, 0.1967740000, 0.2385350000, 0.3397910000, 0.5621810000", \
-                        "0.1812580000, 0.2111210000, 0.2528920000, 0.3541590000, 0.5765530000", \
-                        "0.2228890000, 0.2525680000, 0.2942290000, 0.3955780000, 0.6180720000", \
-                        "0.2996360000, 0.3334410000, 0.3791610000, 0.4850210000, 0.7090680000", \
-                        "0.3850720000, 0.4256650000, 0.4790030000, 0.5949370000, 0.8240600000");
+                    values("0.1667240000, 0.1965650000, 0.2383170000, 0.3395660000, 0.5618060000", \
+                        "0.1810330000, 0.2108800000, 0.2526410000, 0.3539030000, 0.5761750000", \
+                        "0.2226510000, 0.2523130000, 0.2939630000, 0.3953040000, 0.6177420000", \
+                        "0.2994200000, 0.3332180000, 0.3789410000, 0.4848030000, 0.7088460000", \
+                        "0.3849730000, 0.4255730000, 0.4789080000, 0.5948420000, 0.8239670000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -415,11 +415,11 @@ library ("lucil_ss_125C_1v60") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0315676000, 0.0540153000, 0.0893883000, 0.1963700000, 0.4798540000", \
-                        "0.0313428000, 0.0539198000, 0.0892855000, 0.1963550000, 0.4798700000", \
-                        "0.0319686000, 0.0542842000, 0.0896972000, 0.1964460000, 0.4798910000", \
-                        "0.0388750000, 0.0627749000, 0.0980675000, 0.2022030000, 0.4816120000", \
-                        "0.0511113000, 0.0781980000, 0.1153690000, 0.2166230000, 0.4889130000");
+                    values("0.0315880000, 0.0540152000, 0.0893943000, 0.1963650000, 0.4798620000", \
+                        "0.0313781000, 0.0539273000, 0.0893005000, 0.1963540000, 0.4798790000", \
+                        "0.0319692000, 0.0542720000, 0.0896921000, 0.1964460000, 0.4798930000", \
+                        "0.0388285000, 0.0627838000, 0.0980731000, 0.2022020000, 0.4816140000", \
+                        "0.0510930000, 0.0781970000, 0.1153640000, 0.2166280000, 0.4889160000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -438,39 +438,39 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1398330000, 0.1698890000, 0.2117520000, 0.3129870000, 0.5353320000", \
-                        "0.1501340000, 0.1801430000, 0.2219700000, 0.3232390000, 0.5455790000", \
-                        "0.1988260000, 0.2285090000, 0.2702070000, 0.3716580000, 0.5941980000", \
-                        "0.2843730000, 0.3185320000, 0.3646760000, 0.4720990000, 0.6972570000", \
-                        "0.3660750000, 0.4095030000, 0.4661840000, 0.5840350000, 0.8136810000");
+                    values("0.1398410000, 0.1698970000, 0.2117610000, 0.3129950000, 0.5353400000", \
+                        "0.1501420000, 0.1801520000, 0.2219790000, 0.3232440000, 0.5455880000", \
+                        "0.1988400000, 0.2285230000, 0.2702210000, 0.3716710000, 0.5942110000", \
+                        "0.2844070000, 0.3185640000, 0.3647080000, 0.4721280000, 0.6972870000", \
+                        "0.3661360000, 0.4095650000, 0.4662420000, 0.5840900000, 0.8137340000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1463010000, 0.1735590000, 0.2140130000, 0.3274620000, 0.5992340000", \
-                        "0.1622550000, 0.1896120000, 0.2300830000, 0.3435100000, 0.6152710000", \
-                        "0.2042500000, 0.2315080000, 0.2720060000, 0.3854890000, 0.6572110000", \
-                        "0.2468630000, 0.2738840000, 0.3143060000, 0.4278240000, 0.6998610000", \
-                        "0.2793000000, 0.3068200000, 0.3474970000, 0.4612610000, 0.7330260000");
+                    values("0.1465240000, 0.1737930000, 0.2142500000, 0.3276950000, 0.5994660000", \
+                        "0.1624400000, 0.1898000000, 0.2302740000, 0.3437010000, 0.6154600000", \
+                        "0.2043540000, 0.2316160000, 0.2721180000, 0.3855990000, 0.6573210000", \
+                        "0.2469070000, 0.2739290000, 0.3143520000, 0.4278700000, 0.6999080000", \
+                        "0.2793060000, 0.3068270000, 0.3475050000, 0.4612680000, 0.7330330000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0313265000, 0.0540575000, 0.0893783000, 0.1963950000, 0.4798440000", \
-                        "0.0316145000, 0.0539563000, 0.0893379000, 0.1963970000, 0.4798770000", \
-                        "0.0317673000, 0.0544516000, 0.0897560000, 0.1965230000, 0.4798660000", \
-                        "0.0419748000, 0.0650099000, 0.1004600000, 0.2052320000, 0.4828420000", \
-                        "0.0594616000, 0.0868482000, 0.1235450000, 0.2201620000, 0.4916130000");
+                    values("0.0313297000, 0.0540589000, 0.0893789000, 0.1963940000, 0.4798440000", \
+                        "0.0316131000, 0.0539568000, 0.0893371000, 0.1963940000, 0.4798770000", \
+                        "0.0317713000, 0.0544527000, 0.0897571000, 0.1965230000, 0.4798660000", \
+                        "0.0419684000, 0.0650078000, 0.1004560000, 0.2052300000, 0.4828410000", \
+                        "0.0594499000, 0.0868442000, 0.1235380000, 0.2201550000, 0.4916140000");
                 }
                 related_pin : "GATE_N";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0312140000, 0.0548000000, 0.1002620000, 0.2541950000, 0.6541790000", \
-                        "0.0307858000, 0.0548340000, 0.1001310000, 0.2542330000, 0.6541620000", \
-                        "0.0312802000, 0.0547885000, 0.1002180000, 0.2541690000, 0.6541780000", \
-                        "0.0310015000, 0.0545776000, 0.1001290000, 0.2542800000, 0.6545740000", \
-                        "0.0312138000, 0.0552326000, 0.1007300000, 0.2544810000, 0.6541050000");
+                    values("0.0311433000, 0.0547780000, 0.1002580000, 0.2542000000, 0.6541790000", \
+                        "0.0308691000, 0.0548497000, 0.1001150000, 0.2542320000, 0.6541610000", \
+                        "0.0312513000, 0.0547810000, 0.1002170000, 0.2541710000, 0.6541780000", \
+                        "0.0309922000, 0.0545768000, 0.1001310000, 0.2542780000, 0.6545740000", \
+                        "0.0312111000, 0.0552344000, 0.1007300000, 0.2544800000, 0.6541050000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";
@@ -548,14 +548,14 @@ library ("lucil_ss_125C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013215812;
+            capacitance : 0.0013226937;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013105937;
+            fall_capacitance : 0.0013136562;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013325687;
+            rise_capacitance : 0.0013317312;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -602,24 +602,24 @@ library ("lucil_ss_125C_1v60") {
             }
         }
         pin ("GATE") {
-            capacitance : 0.0025407531;
+            capacitance : 0.0025390875;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0023699125;
+            fall_capacitance : 0.0023670562;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0027115938;
+            rise_capacitance : 0.0027111187;
         }
         pin ("RESET_B") {
-            capacitance : 0.0012616844;
+            capacitance : 0.0012614437;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0012826688;
+            fall_capacitance : 0.0012821937;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0012407000;
+            rise_capacitance : 0.0012406937;
             timing () {
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
@@ -658,11 +658,11 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1746960000, 0.2050600000, 0.2474910000, 0.3498190000, 0.5727800000", \
-                        "0.1886110000, 0.2189910000, 0.2614380000, 0.3637810000, 0.5867400000", \
-                        "0.2287840000, 0.2590920000, 0.3014940000, 0.4038950000, 0.6269560000", \
-                        "0.3060740000, 0.3402270000, 0.3865550000, 0.4933730000, 0.7179510000", \
-                        "0.3903190000, 0.4315310000, 0.4856970000, 0.6029610000, 0.8331060000");
+                    values("0.1744870000, 0.2048310000, 0.2472530000, 0.3495750000, 0.5723430000", \
+                        "0.1883670000, 0.2187280000, 0.2611640000, 0.3635040000, 0.5863080000", \
+                        "0.2285200000, 0.2588180000, 0.3012130000, 0.4036120000, 0.6266010000", \
+                        "0.3058420000, 0.3399850000, 0.3863130000, 0.4931370000, 0.7177060000", \
+                        "0.3902000000, 0.4314170000, 0.4855860000, 0.6028480000, 0.8329970000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -676,11 +676,11 @@ library ("lucil_ss_125C_1v60") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0325026000, 0.0551147000, 0.0907781000, 0.1977180000, 0.4805010000", \
-                        "0.0324469000, 0.0550841000, 0.0907345000, 0.1977070000, 0.4804940000", \
-                        "0.0322200000, 0.0553178000, 0.0909730000, 0.1978400000, 0.4805130000", \
-                        "0.0387485000, 0.0635624000, 0.0992732000, 0.2034480000, 0.4821760000", \
-                        "0.0517077000, 0.0793094000, 0.1170080000, 0.2186510000, 0.4900710000");
+                    values("0.0324979000, 0.0551009000, 0.0907796000, 0.1977140000, 0.4805140000", \
+                        "0.0324534000, 0.0550805000, 0.0907414000, 0.1977050000, 0.4805060000", \
+                        "0.0321264000, 0.0553094000, 0.0909493000, 0.1978340000, 0.4805130000", \
+                        "0.0387969000, 0.0635492000, 0.0992988000, 0.2034520000, 0.4821790000", \
+                        "0.0517129000, 0.0792962000, 0.1170080000, 0.2186550000, 0.4900750000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -699,39 +699,39 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1794900000, 0.2099600000, 0.2523660000, 0.3546990000, 0.5777050000", \
-                        "0.1951150000, 0.2255650000, 0.2679670000, 0.3703050000, 0.5933080000", \
-                        "0.2380740000, 0.2685900000, 0.3110570000, 0.4133810000, 0.6363550000", \
-                        "0.3046070000, 0.3349660000, 0.3773500000, 0.4796350000, 0.7029220000", \
-                        "0.4088330000, 0.4393790000, 0.4821050000, 0.5846510000, 0.8074560000");
+                    values("0.1795100000, 0.2099800000, 0.2523870000, 0.3547180000, 0.5777250000", \
+                        "0.1951350000, 0.2255850000, 0.2679870000, 0.3703240000, 0.5933270000", \
+                        "0.2380840000, 0.2686000000, 0.3110680000, 0.4133910000, 0.6363650000", \
+                        "0.3046080000, 0.3349680000, 0.3773520000, 0.4796370000, 0.7029240000", \
+                        "0.4088320000, 0.4393780000, 0.4821050000, 0.5846500000, 0.8074550000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1378120000, 0.1721500000, 0.2221780000, 0.3453560000, 0.6190060000", \
-                        "0.1497980000, 0.1841020000, 0.2341390000, 0.3573510000, 0.6310010000", \
-                        "0.2026630000, 0.2366620000, 0.2864080000, 0.4096220000, 0.6834250000", \
-                        "0.3156080000, 0.3564660000, 0.4104950000, 0.5373570000, 0.8115540000", \
-                        "0.4739980000, 0.5304550000, 0.6025870000, 0.7389340000, 1.0153300000");
+                    values("0.1381970000, 0.1725380000, 0.2225400000, 0.3456880000, 0.6193410000", \
+                        "0.1501680000, 0.1844760000, 0.2344890000, 0.3576860000, 0.6313340000", \
+                        "0.2030250000, 0.2370300000, 0.2867540000, 0.4099430000, 0.6837480000", \
+                        "0.3161700000, 0.3569960000, 0.4109820000, 0.5378030000, 0.8119930000", \
+                        "0.4747890000, 0.5311580000, 0.6031830000, 0.7394590000, 1.0158500000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0321220000, 0.0552678000, 0.0908822000, 0.1978640000, 0.4805090000", \
-                        "0.0325006000, 0.0551631000, 0.0909544000, 0.1978630000, 0.4805270000", \
-                        "0.0321291000, 0.0552252000, 0.0908444000, 0.1978440000, 0.4805150000", \
-                        "0.0323580000, 0.0550193000, 0.0908595000, 0.1978610000, 0.4809750000", \
-                        "0.0322731000, 0.0554554000, 0.0913291000, 0.1978860000, 0.4799940000");
+                    values("0.0321245000, 0.0552687000, 0.0908833000, 0.1978640000, 0.4805060000", \
+                        "0.0325035000, 0.0551647000, 0.0909544000, 0.1978620000, 0.4805270000", \
+                        "0.0321302000, 0.0552259000, 0.0908449000, 0.1978430000, 0.4805150000", \
+                        "0.0323583000, 0.0550203000, 0.0908598000, 0.1978600000, 0.4809750000", \
+                        "0.0322730000, 0.0554539000, 0.0913292000, 0.1978850000, 0.4799940000");
                 }
                 related_pin : "GATE";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0402505000, 0.0680622000, 0.1169550000, 0.2646170000, 0.6570220000", \
-                        "0.0399917000, 0.0679364000, 0.1169820000, 0.2646330000, 0.6570340000", \
-                        "0.0394123000, 0.0679448000, 0.1173480000, 0.2647860000, 0.6570480000", \
-                        "0.0543111000, 0.0809231000, 0.1271700000, 0.2696140000, 0.6576580000", \
-                        "0.0767109000, 0.1153290000, 0.1603950000, 0.2825040000, 0.6625190000");
+                    values("0.0402876000, 0.0680731000, 0.1169190000, 0.2645970000, 0.6570100000", \
+                        "0.0400798000, 0.0679708000, 0.1169420000, 0.2646130000, 0.6570380000", \
+                        "0.0394323000, 0.0679140000, 0.1172950000, 0.2647660000, 0.6570480000", \
+                        "0.0542699000, 0.0807821000, 0.1270690000, 0.2695870000, 0.6576500000", \
+                        "0.0766031000, 0.1151430000, 0.1601570000, 0.2824480000, 0.6625040000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -740,20 +740,20 @@ library ("lucil_ss_125C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1077880000, 0.1356240000, 0.1720130000, 0.2634680000, 0.4829890000", \
-                        "0.1235900000, 0.1513570000, 0.1877640000, 0.2792330000, 0.4987570000", \
-                        "0.1834650000, 0.2107030000, 0.2468250000, 0.3384580000, 0.5581700000", \
-                        "0.2858920000, 0.3192890000, 0.3584870000, 0.4515830000, 0.6716550000", \
-                        "0.3873200000, 0.4306030000, 0.4740450000, 0.5689550000, 0.7891110000");
+                    values("0.1076890000, 0.1354840000, 0.1718540000, 0.2633070000, 0.4828290000", \
+                        "0.1234770000, 0.1512150000, 0.1876080000, 0.2790730000, 0.4985980000", \
+                        "0.1833660000, 0.2105570000, 0.2466700000, 0.3383020000, 0.5580140000", \
+                        "0.2857050000, 0.3190530000, 0.3582430000, 0.4513390000, 0.6714120000", \
+                        "0.3870030000, 0.4302310000, 0.4736610000, 0.5685840000, 0.7887420000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0274691000, 0.0481646000, 0.0774649000, 0.1841220000, 0.4750430000", \
-                        "0.0272415000, 0.0479053000, 0.0773337000, 0.1840980000, 0.4750250000", \
-                        "0.0278544000, 0.0480519000, 0.0775206000, 0.1841190000, 0.4750460000", \
-                        "0.0389682000, 0.0586494000, 0.0839798000, 0.1862690000, 0.4754550000", \
-                        "0.0579098000, 0.0766964000, 0.0943919000, 0.1895040000, 0.4767420000");
+                    values("0.0274298000, 0.0481165000, 0.0774518000, 0.1841230000, 0.4750430000", \
+                        "0.0272059000, 0.0478731000, 0.0773171000, 0.1840910000, 0.4750270000", \
+                        "0.0278147000, 0.0479787000, 0.0774897000, 0.1841150000, 0.4750450000", \
+                        "0.0389365000, 0.0586037000, 0.0839577000, 0.1862750000, 0.4754550000", \
+                        "0.0578296000, 0.0766525000, 0.0944042000, 0.1894940000, 0.4767380000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";

@@ -115,14 +115,14 @@ library ("lucil_tt_027C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013354333;
+            capacitance : 0.0013348361;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013268556;
+            fall_capacitance : 0.0013262833;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013440111;
+            rise_capacitance : 0.0013433889;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -169,14 +169,14 @@ library ("lucil_tt_027C_1v80") {
             }
         }
         pin ("GATE") {
-            capacitance : 0.0025624111;
+            capacitance : 0.0025610833;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0023752778;
+            fall_capacitance : 0.0023715611;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0027495444;
+            rise_capacitance : 0.0027506056;
         }
         pin ("Q") {
             direction : "output";
@@ -189,11 +189,11 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1179280000, 0.1376260000, 0.1645910000, 0.2273830000, 0.3595790000", \
-                        "0.1315260000, 0.1512150000, 0.1781710000, 0.2409760000, 0.3731770000", \
-                        "0.1749600000, 0.1947490000, 0.2218210000, 0.2847690000, 0.4170650000", \
-                        "0.2543620000, 0.2775750000, 0.3084480000, 0.3762760000, 0.5111010000", \
-                        "0.3694860000, 0.3981550000, 0.4353790000, 0.5116630000, 0.6512900000");
+                    values("0.1178000000, 0.1374900000, 0.1644540000, 0.2272400000, 0.3594310000", \
+                        "0.1313880000, 0.1510700000, 0.1780250000, 0.2408250000, 0.3730220000", \
+                        "0.1748270000, 0.1946110000, 0.2216830000, 0.2846270000, 0.4169210000", \
+                        "0.2542710000, 0.2774900000, 0.3083620000, 0.3761920000, 0.5110180000", \
+                        "0.3694420000, 0.3981070000, 0.4353330000, 0.5116160000, 0.6512440000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -207,11 +207,11 @@ library ("lucil_tt_027C_1v80") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0222922000, 0.0356271000, 0.0568629000, 0.1184550000, 0.2795920000", \
-                        "0.0222842000, 0.0356854000, 0.0568647000, 0.1184620000, 0.2795930000", \
-                        "0.0229817000, 0.0359602000, 0.0573370000, 0.1186090000, 0.2796200000", \
-                        "0.0287152000, 0.0439113000, 0.0658479000, 0.1252470000, 0.2827940000", \
-                        "0.0387260000, 0.0564855000, 0.0802440000, 0.1379540000, 0.2894270000");
+                    values("0.0222807000, 0.0355866000, 0.0568614000, 0.1184500000, 0.2795910000", \
+                        "0.0222782000, 0.0356470000, 0.0568644000, 0.1184570000, 0.2795920000", \
+                        "0.0229694000, 0.0359657000, 0.0573562000, 0.1186010000, 0.2796180000", \
+                        "0.0286829000, 0.0439097000, 0.0658510000, 0.1252480000, 0.2827940000", \
+                        "0.0387059000, 0.0564810000, 0.0802452000, 0.1379520000, 0.2894280000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -230,39 +230,39 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1204540000, 0.1401150000, 0.1670100000, 0.2298450000, 0.3620530000", \
-                        "0.1312770000, 0.1509840000, 0.1779290000, 0.2407440000, 0.3729570000", \
-                        "0.1509640000, 0.1704670000, 0.1972930000, 0.2601760000, 0.3923990000", \
-                        "0.1724830000, 0.1919600000, 0.2187910000, 0.2815640000, 0.4136340000", \
-                        "0.1898230000, 0.2094450000, 0.2365540000, 0.2995450000, 0.4316730000");
+                    values("0.1204560000, 0.1401170000, 0.1670120000, 0.2298460000, 0.3620540000", \
+                        "0.1312790000, 0.1509870000, 0.1779320000, 0.2407460000, 0.3729600000", \
+                        "0.1509650000, 0.1704680000, 0.1972940000, 0.2601770000, 0.3924000000", \
+                        "0.1724840000, 0.1919600000, 0.2187920000, 0.2815640000, 0.4136350000", \
+                        "0.1898230000, 0.2094450000, 0.2365550000, 0.2995450000, 0.4316720000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0610301000, 0.0794479000, 0.1083880000, 0.1942650000, 0.4040560000", \
-                        "0.0745035000, 0.0927862000, 0.1216130000, 0.2075590000, 0.4174250000", \
-                        "0.1144570000, 0.1341760000, 0.1637370000, 0.2500940000, 0.4601770000", \
-                        "0.1610690000, 0.1872870000, 0.2209840000, 0.3092590000, 0.5201770000", \
-                        "0.2009070000, 0.2374170000, 0.2828260000, 0.3760030000, 0.5858280000");
+                    values("0.0611256000, 0.0795379000, 0.1084790000, 0.1943580000, 0.4041500000", \
+                        "0.0745954000, 0.0928754000, 0.1217040000, 0.2076510000, 0.4175180000", \
+                        "0.1146060000, 0.1343180000, 0.1638810000, 0.2502290000, 0.4603130000", \
+                        "0.1613250000, 0.1875160000, 0.2212020000, 0.3094710000, 0.5203890000", \
+                        "0.2012630000, 0.2377390000, 0.2831310000, 0.3762870000, 0.5861110000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0219340000, 0.0358799000, 0.0568847000, 0.1184780000, 0.2795870000", \
-                        "0.0223141000, 0.0356586000, 0.0568916000, 0.1184940000, 0.2796000000", \
-                        "0.0212157000, 0.0355080000, 0.0568090000, 0.1184040000, 0.2795930000", \
-                        "0.0213600000, 0.0354383000, 0.0567150000, 0.1183300000, 0.2794820000", \
-                        "0.0222022000, 0.0358112000, 0.0573234000, 0.1185920000, 0.2793320000");
+                    values("0.0219339000, 0.0358805000, 0.0568849000, 0.1184780000, 0.2795870000", \
+                        "0.0223144000, 0.0356596000, 0.0568914000, 0.1184940000, 0.2796000000", \
+                        "0.0212164000, 0.0355085000, 0.0568060000, 0.1184040000, 0.2795930000", \
+                        "0.0213602000, 0.0354390000, 0.0567151000, 0.1183290000, 0.2794820000", \
+                        "0.0222024000, 0.0358126000, 0.0573236000, 0.1185900000, 0.2793320000");
                 }
                 related_pin : "GATE";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0206406000, 0.0377001000, 0.0730174000, 0.1949780000, 0.5072060000", \
-                        "0.0203960000, 0.0376486000, 0.0730196000, 0.1949770000, 0.5072050000", \
-                        "0.0246666000, 0.0410030000, 0.0751331000, 0.1954390000, 0.5072460000", \
-                        "0.0347871000, 0.0523911000, 0.0834301000, 0.1985270000, 0.5083180000", \
-                        "0.0487068000, 0.0747332000, 0.1051770000, 0.2046150000, 0.5088730000");
+                    values("0.0205999000, 0.0376856000, 0.0730182000, 0.1949780000, 0.5072060000", \
+                        "0.0203568000, 0.0376348000, 0.0730209000, 0.1949770000, 0.5072050000", \
+                        "0.0246336000, 0.0409755000, 0.0751347000, 0.1954390000, 0.5072470000", \
+                        "0.0347734000, 0.0523399000, 0.0833816000, 0.1985120000, 0.5083190000", \
+                        "0.0485879000, 0.0746766000, 0.1051240000, 0.2046060000, 0.5088710000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -323,14 +323,14 @@ library ("lucil_tt_027C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013355028;
+            capacitance : 0.0013354806;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013268944;
+            fall_capacitance : 0.0013275444;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013441111;
+            rise_capacitance : 0.0013434167;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -377,14 +377,14 @@ library ("lucil_tt_027C_1v80") {
             }
         }
         pin ("GATE_N") {
-            capacitance : 0.0025392778;
+            capacitance : 0.0025395944;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0027391444;
+            fall_capacitance : 0.0027384333;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0023394111;
+            rise_capacitance : 0.0023407556;
         }
         pin ("Q") {
             direction : "output";
@@ -397,11 +397,11 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1168650000, 0.1365940000, 0.1635560000, 0.2262940000, 0.3584350000", \
-                        "0.1307770000, 0.1505050000, 0.1774560000, 0.2402160000, 0.3723630000", \
-                        "0.1744950000, 0.1943080000, 0.2213510000, 0.2842730000, 0.4165140000", \
-                        "0.2540940000, 0.2773850000, 0.3082630000, 0.3760740000, 0.5108410000", \
-                        "0.3693360000, 0.3980780000, 0.4353400000, 0.5116490000, 0.6512150000");
+                    values("0.1167430000, 0.1364630000, 0.1634230000, 0.2261560000, 0.3582910000", \
+                        "0.1306450000, 0.1503640000, 0.1773130000, 0.2400680000, 0.3722110000", \
+                        "0.1743640000, 0.1941720000, 0.2212080000, 0.2841320000, 0.4163720000", \
+                        "0.2540050000, 0.2773010000, 0.3081790000, 0.3759910000, 0.5107590000", \
+                        "0.3692930000, 0.3980320000, 0.4352940000, 0.5116030000, 0.6511690000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -415,11 +415,11 @@ library ("lucil_tt_027C_1v80") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0223274000, 0.0354844000, 0.0568657000, 0.1183530000, 0.2795160000", \
-                        "0.0223896000, 0.0355641000, 0.0568672000, 0.1183780000, 0.2795240000", \
-                        "0.0230672000, 0.0360183000, 0.0573824000, 0.1185160000, 0.2795480000", \
-                        "0.0287996000, 0.0440000000, 0.0658824000, 0.1251940000, 0.2827240000", \
-                        "0.0388810000, 0.0566124000, 0.0803438000, 0.1379480000, 0.2893470000");
+                    values("0.0222954000, 0.0354879000, 0.0568602000, 0.1183440000, 0.2795140000", \
+                        "0.0223698000, 0.0355161000, 0.0568640000, 0.1183700000, 0.2795220000", \
+                        "0.0230424000, 0.0360234000, 0.0574023000, 0.1185070000, 0.2795450000", \
+                        "0.0287648000, 0.0439969000, 0.0658841000, 0.1251950000, 0.2827250000", \
+                        "0.0388617000, 0.0566073000, 0.0803445000, 0.1379460000, 0.2893490000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -438,39 +438,39 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0953823000, 0.1152020000, 0.1421490000, 0.2049050000, 0.3370110000", \
-                        "0.1063730000, 0.1260580000, 0.1529190000, 0.2157170000, 0.3478270000", \
-                        "0.1572810000, 0.1775040000, 0.2047370000, 0.2678840000, 0.4001660000", \
-                        "0.2388170000, 0.2646630000, 0.2972270000, 0.3666120000, 0.5027510000", \
-                        "0.3453050000, 0.3782480000, 0.4217320000, 0.5030140000, 0.6426590000");
+                    values("0.0953717000, 0.1151910000, 0.1421390000, 0.2048940000, 0.3370000000", \
+                        "0.1063640000, 0.1260500000, 0.1529110000, 0.2157080000, 0.3478180000", \
+                        "0.1572770000, 0.1775010000, 0.2047340000, 0.2678810000, 0.4001630000", \
+                        "0.2388200000, 0.2646680000, 0.2972310000, 0.3666150000, 0.5027540000", \
+                        "0.3453200000, 0.3782660000, 0.4217500000, 0.5030280000, 0.6426720000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0925884000, 0.1108110000, 0.1396480000, 0.2255540000, 0.4354980000", \
-                        "0.1091150000, 0.1270610000, 0.1558620000, 0.2418360000, 0.4517630000", \
-                        "0.1473990000, 0.1655580000, 0.1944980000, 0.2805630000, 0.4905170000", \
-                        "0.1995350000, 0.2177720000, 0.2465880000, 0.3326420000, 0.5426470000", \
-                        "0.2757890000, 0.2943880000, 0.3235380000, 0.4098730000, 0.6198910000");
+                    values("0.0926712000, 0.1108860000, 0.1397240000, 0.2256310000, 0.4355750000", \
+                        "0.1091790000, 0.1271300000, 0.1559260000, 0.2419000000, 0.4518270000", \
+                        "0.1474400000, 0.1655950000, 0.1945370000, 0.2806020000, 0.4905560000", \
+                        "0.1995460000, 0.2177840000, 0.2466010000, 0.3326540000, 0.5426600000", \
+                        "0.2757900000, 0.2943890000, 0.3235390000, 0.4098740000, 0.6198920000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0218569000, 0.0355190000, 0.0569203000, 0.1182810000, 0.2794830000", \
-                        "0.0213108000, 0.0356013000, 0.0570165000, 0.1182440000, 0.2794630000", \
-                        "0.0233969000, 0.0374038000, 0.0577461000, 0.1188100000, 0.2796030000", \
-                        "0.0344525000, 0.0495016000, 0.0704133000, 0.1280820000, 0.2847720000", \
-                        "0.0488251000, 0.0692932000, 0.0942438000, 0.1444730000, 0.2908120000");
+                    values("0.0218519000, 0.0355204000, 0.0569209000, 0.1182790000, 0.2794830000", \
+                        "0.0213134000, 0.0356020000, 0.0570160000, 0.1182430000, 0.2794630000", \
+                        "0.0233978000, 0.0374054000, 0.0577454000, 0.1188090000, 0.2796030000", \
+                        "0.0344529000, 0.0495042000, 0.0704134000, 0.1280810000, 0.2847720000", \
+                        "0.0488273000, 0.0692952000, 0.0942416000, 0.1444680000, 0.2908110000");
                 }
                 related_pin : "GATE_N";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0198410000, 0.0376901000, 0.0732288000, 0.1950500000, 0.5072180000", \
-                        "0.0209480000, 0.0376525000, 0.0730542000, 0.1950180000, 0.5071880000", \
-                        "0.0198333000, 0.0376774000, 0.0733659000, 0.1951400000, 0.5072520000", \
-                        "0.0215234000, 0.0382637000, 0.0733399000, 0.1950530000, 0.5073750000", \
-                        "0.0218164000, 0.0386439000, 0.0739838000, 0.1953990000, 0.5071590000");
+                    values("0.0197823000, 0.0376875000, 0.0732257000, 0.1950500000, 0.5072170000", \
+                        "0.0209683000, 0.0376708000, 0.0730599000, 0.1950160000, 0.5071890000", \
+                        "0.0198047000, 0.0376824000, 0.0733670000, 0.1951400000, 0.5072520000", \
+                        "0.0215237000, 0.0382655000, 0.0733401000, 0.1950530000, 0.5073750000", \
+                        "0.0218167000, 0.0386444000, 0.0739840000, 0.1953990000, 0.5071590000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";
@@ -548,14 +548,14 @@ library ("lucil_tt_027C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("D") {
-            capacitance : 0.0013364528;
+            capacitance : 0.0013359972;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013276500;
+            fall_capacitance : 0.0013272000;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013452556;
+            rise_capacitance : 0.0013447944;
             timing () {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -602,24 +602,24 @@ library ("lucil_tt_027C_1v80") {
             }
         }
         pin ("GATE") {
-            capacitance : 0.0025613528;
+            capacitance : 0.0025602889;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0023754500;
+            fall_capacitance : 0.0023717889;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0027472556;
+            rise_capacitance : 0.0027487889;
         }
         pin ("RESET_B") {
-            capacitance : 0.0012801694;
+            capacitance : 0.0012798056;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013010667;
+            fall_capacitance : 0.0013003556;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0012592722;
+            rise_capacitance : 0.0012592556;
             timing () {
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
@@ -658,11 +658,11 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1224390000, 0.1423890000, 0.1696750000, 0.2332080000, 0.3658450000", \
-                        "0.1355760000, 0.1555220000, 0.1828110000, 0.2463570000, 0.3789980000", \
-                        "0.1782290000, 0.1983350000, 0.2257350000, 0.2894210000, 0.4221540000", \
-                        "0.2579590000, 0.2815060000, 0.3127710000, 0.3812770000, 0.5166210000", \
-                        "0.3709890000, 0.4001570000, 0.4379890000, 0.5155020000, 0.6560360000");
+                    values("0.1222950000, 0.1422420000, 0.1695310000, 0.2330620000, 0.3656930000", \
+                        "0.1354210000, 0.1553650000, 0.1826570000, 0.2462010000, 0.3788380000", \
+                        "0.1780900000, 0.1981910000, 0.2255930000, 0.2892760000, 0.4220080000", \
+                        "0.2578660000, 0.2814070000, 0.3126710000, 0.3811800000, 0.5165260000", \
+                        "0.3709400000, 0.4001070000, 0.4379400000, 0.5154530000, 0.6559870000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
@@ -676,11 +676,11 @@ library ("lucil_tt_027C_1v80") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0217948000, 0.0361790000, 0.0578774000, 0.1191740000, 0.2800160000", \
-                        "0.0218418000, 0.0362161000, 0.0578804000, 0.1191790000, 0.2800090000", \
-                        "0.0224363000, 0.0370012000, 0.0581294000, 0.1194730000, 0.2800810000", \
-                        "0.0289342000, 0.0444238000, 0.0664287000, 0.1261650000, 0.2832890000", \
-                        "0.0396740000, 0.0576802000, 0.0815371000, 0.1396910000, 0.2904740000");
+                    values("0.0218163000, 0.0361900000, 0.0578698000, 0.1191750000, 0.2800100000", \
+                        "0.0218663000, 0.0362395000, 0.0578714000, 0.1191790000, 0.2800030000", \
+                        "0.0224946000, 0.0369978000, 0.0581091000, 0.1194800000, 0.2800850000", \
+                        "0.0289497000, 0.0444237000, 0.0664320000, 0.1261690000, 0.2832950000", \
+                        "0.0396625000, 0.0576683000, 0.0815412000, 0.1396940000, 0.2904730000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_5_5") {
@@ -699,39 +699,39 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.1225400000, 0.1424710000, 0.1696970000, 0.2332390000, 0.3658990000", \
-                        "0.1339090000, 0.1539210000, 0.1812280000, 0.2447770000, 0.3774340000", \
-                        "0.1541330000, 0.1740320000, 0.2013300000, 0.2648460000, 0.3975210000", \
-                        "0.1759000000, 0.1956640000, 0.2228190000, 0.2862720000, 0.4187970000", \
-                        "0.1930400000, 0.2129410000, 0.2404000000, 0.3041140000, 0.4366720000");
+                    values("0.1225420000, 0.1424730000, 0.1696990000, 0.2332410000, 0.3659010000", \
+                        "0.1339120000, 0.1539250000, 0.1812320000, 0.2447800000, 0.3774370000", \
+                        "0.1541350000, 0.1740350000, 0.2013330000, 0.2648480000, 0.3975230000", \
+                        "0.1759010000, 0.1956650000, 0.2228200000, 0.2862730000, 0.4187970000", \
+                        "0.1930400000, 0.2129410000, 0.2404010000, 0.3041130000, 0.4366710000");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0804085000, 0.1023940000, 0.1363040000, 0.2263130000, 0.4366780000", \
-                        "0.0923658000, 0.1143430000, 0.1482020000, 0.2382200000, 0.4486270000", \
-                        "0.1357360000, 0.1585210000, 0.1928500000, 0.2829180000, 0.4934850000", \
-                        "0.1937090000, 0.2223400000, 0.2608420000, 0.3539150000, 0.5658250000", \
-                        "0.2519040000, 0.2911390000, 0.3438300000, 0.4431890000, 0.6540740000");
+                    values("0.0805434000, 0.1025250000, 0.1364230000, 0.2264250000, 0.4367920000", \
+                        "0.0924957000, 0.1144730000, 0.1483230000, 0.2383350000, 0.4487400000", \
+                        "0.1359190000, 0.1586960000, 0.1930080000, 0.2830650000, 0.4936330000", \
+                        "0.1940080000, 0.2226090000, 0.2610830000, 0.3541400000, 0.5660510000", \
+                        "0.2522940000, 0.2914970000, 0.3441440000, 0.4434650000, 0.6543500000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0217956000, 0.0362011000, 0.0579281000, 0.1192180000, 0.2800270000", \
-                        "0.0222710000, 0.0364740000, 0.0578148000, 0.1193320000, 0.2800480000", \
-                        "0.0216070000, 0.0357415000, 0.0576137000, 0.1194250000, 0.2801380000", \
-                        "0.0210436000, 0.0358023000, 0.0576861000, 0.1191310000, 0.2799720000", \
-                        "0.0219366000, 0.0364752000, 0.0583275000, 0.1193290000, 0.2797510000");
+                    values("0.0217956000, 0.0362018000, 0.0579280000, 0.1192170000, 0.2800270000", \
+                        "0.0222705000, 0.0364743000, 0.0578151000, 0.1193310000, 0.2800480000", \
+                        "0.0216070000, 0.0357416000, 0.0576135000, 0.1194250000, 0.2801380000", \
+                        "0.0210443000, 0.0358030000, 0.0576862000, 0.1191300000, 0.2799720000", \
+                        "0.0219369000, 0.0364762000, 0.0583275000, 0.1193280000, 0.2797510000");
                 }
                 related_pin : "GATE";
                 rise_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0248250000, 0.0448982000, 0.0817214000, 0.1991250000, 0.5081470000", \
-                        "0.0250430000, 0.0447606000, 0.0817440000, 0.1991400000, 0.5081500000", \
-                        "0.0271655000, 0.0470256000, 0.0834540000, 0.1995380000, 0.5082040000", \
-                        "0.0378603000, 0.0585937000, 0.0925010000, 0.2042730000, 0.5099070000", \
-                        "0.0527205000, 0.0838882000, 0.1186060000, 0.2122880000, 0.5110370000");
+                    values("0.0247961000, 0.0448978000, 0.0817040000, 0.1991170000, 0.5081460000", \
+                        "0.0250274000, 0.0447745000, 0.0817309000, 0.1991330000, 0.5081480000", \
+                        "0.0272349000, 0.0470229000, 0.0834284000, 0.1995300000, 0.5082020000", \
+                        "0.0377641000, 0.0585278000, 0.0924780000, 0.2042540000, 0.5099040000", \
+                        "0.0526941000, 0.0838146000, 0.1185300000, 0.2122700000, 0.5110350000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -740,20 +740,20 @@ library ("lucil_tt_027C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0758531000, 0.0937457000, 0.1168280000, 0.1717240000, 0.3006120000", \
-                        "0.0917878000, 0.1096500000, 0.1328160000, 0.1877570000, 0.3166520000", \
-                        "0.1504570000, 0.1688970000, 0.1920640000, 0.2469660000, 0.3759710000", \
-                        "0.2422640000, 0.2668090000, 0.2937390000, 0.3504560000, 0.4799310000", \
-                        "0.3545480000, 0.3863670000, 0.4171160000, 0.4757010000, 0.6050240000");
+                    values("0.0758081000, 0.0936777000, 0.1167370000, 0.1716290000, 0.3005160000", \
+                        "0.0917394000, 0.1095800000, 0.1327270000, 0.1876640000, 0.3165600000", \
+                        "0.1504020000, 0.1688180000, 0.1919740000, 0.2468730000, 0.3758780000", \
+                        "0.2421550000, 0.2666800000, 0.2935790000, 0.3503020000, 0.4797780000", \
+                        "0.3543880000, 0.3861930000, 0.4169190000, 0.4754810000, 0.6048100000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0005000000, 0.0020000000, 0.0050000000, 0.0150000000, 0.0400000000");
-                    values("0.0184502000, 0.0314856000, 0.0483665000, 0.1079190000, 0.2748210000", \
-                        "0.0193759000, 0.0312874000, 0.0481177000, 0.1077920000, 0.2748110000", \
-                        "0.0200916000, 0.0325965000, 0.0487441000, 0.1078470000, 0.2747810000", \
-                        "0.0299566000, 0.0434938000, 0.0564093000, 0.1103830000, 0.2756010000", \
-                        "0.0440904000, 0.0582787000, 0.0657317000, 0.1135590000, 0.2762070000");
+                    values("0.0183903000, 0.0314524000, 0.0483499000, 0.1079160000, 0.2748210000", \
+                        "0.0193557000, 0.0312655000, 0.0480985000, 0.1077970000, 0.2748120000", \
+                        "0.0200408000, 0.0325454000, 0.0487237000, 0.1078390000, 0.2747790000", \
+                        "0.0298572000, 0.0434569000, 0.0563766000, 0.1103700000, 0.2755990000", \
+                        "0.0440262000, 0.0582089000, 0.0657079000, 0.1135620000, 0.2762100000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
