@@ -858,8 +858,11 @@ pub fn leak_deck(duts: &[&LatchDut], corner: &Corner) -> Result<String> {
             // (level at 0..1, level at 2..3) of each input, the gate closing from 1 to 2
             let wave = |from: f64, to: f64, step: usize| -> String {
                 // step 1: changes between 1 and 2; step 2: between 2 and 3
-                let (a, b) = if step == 1 { (1.0, 2.0) } else { (2.0, 3.0) };
-                format!("pwl(v(sw), 0, {from}, {a}, {from}, {b}, {to}, 3, {to})")
+                if step == 1 {
+                    format!("pwl(v(sw), 0, {from}, 1, {from}, 2, {to}, 3, {to})")
+                } else {
+                    format!("pwl(v(sw), 0, {from}, 2, {from}, 3, {to})")
+                }
             };
             writeln!(d, "* {} state {j}: {}", dut.name, st.when(&p.output))?;
             writeln!(d, "vdd{sfx} vdd{sfx} 0 {v}")?;

@@ -70,3 +70,39 @@ fn setup_hold_recovery_and_removal_on_the_schematics_at_tt() {
     }
 }
 
+
+/// The leakage deck at tt on the three schematics: every state (6 a latch, 10 with the reset)
+/// ends its sweep with Q at the state's level and draws a positive power; a run whose Q ends at
+/// the other level, or whose sweep stopped short, is refused.
+#[test]
+fn each_leakage_state_is_reached_and_a_wrong_one_is_refused() {
+    let spec = Spec::builtin().unwrap();
+    let c = spec.corner(TT).unwrap();
+    let duts: Vec<LatchDut> = ["dlat_p", "dlat_n", "dlat_r"].iter().map(|n| schematic(n)).collect();
+    let refs: Vec<&LatchDut> = duts.iter().collect();
+    let dir = run_dir("latch-leak");
+    for d in &duts {
+        std::fs::copy(&d.netlist, dir.join(format!("dut_{}.spice", d.name))).unwrap();
+    }
+    let job = lucil_char::ngspice::Job { dir: dir.clone(), file: "leak.sp".into(), deck: seq::leak_deck(&refs, c).unwrap() };
+    let out = lucil_char::ngspice::run_one(&job).unwrap();
+    let figs = seq::leak_figures(&refs, c, &spec.levels, &out).unwrap();
+    assert_eq!(figs.iter().map(|v| v.len()).collect::<Vec<_>>(), [6, 6, 10]);
+    for v in &figs {
+        for (st, nw) in v {
+            assert!(*nw > 0.0 && nw.is_finite(), "{}: {nw}", st.when("Q"));
+        }
+    }
+    // Q at the other level in one state, a sweep that stopped short
+    let mut bad = out.clone();
+    let q = bad.values.get_mut("lq_2_9").unwrap();
+    *q = c.supply - *q;
+    assert!(seq::leak_figures(&refs, c, &spec.levels, &bad).is_err());
+    let mut short = out.clone();
+    short.values.insert("ls_0_0".into(), 2.95);
+    assert!(seq::leak_figures(&refs, c, &spec.levels, &short).is_err());
+    let mut missing = out.clone();
+    missing.values.remove("lk_1_3");
+    assert!(seq::leak_figures(&refs, c, &spec.levels, &missing).is_err());
+    let _ = std::fs::remove_dir_all(&dir);
+}
