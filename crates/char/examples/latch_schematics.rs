@@ -10,7 +10,10 @@
 //! the product's loader (`LatchDut::load`, which refuses a netlist without resistance), to
 //! measure what resistors on every terminal add to the cost.
 //!
-//! cargo run --release --locked -p lucil-char --example latch_schematics -- OUT_DIR [--rc] [CELL...]
+//! With `--netlists DIR`, it reads DIR/CELL.spice (RC extractions, `lucil extract --rc`) through
+//! the product's loader.
+//!
+//! cargo run --release --locked -p lucil-char --example latch_schematics -- OUT_DIR [--rc | --netlists DIR] [CELL...]
 
 use anyhow::{Context, Result};
 use lucil_char::liberty::Library;
@@ -22,6 +25,11 @@ fn main() -> Result<()> {
     let mut args: Vec<String> = std::env::args().skip(1).collect();
     let rc = args.iter().any(|a| a == "--rc");
     args.retain(|a| a != "--rc");
+    let netlists = args.iter().position(|a| a == "--netlists").map(|i| {
+        let d = PathBuf::from(&args[i + 1]);
+        args.drain(i..i + 2);
+        d
+    });
     let out = PathBuf::from(args.first().context("usage: latch_schematics OUT_DIR [--rc] [CELL...]")?);
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
     let rows = lucil_geom::spec::Registry::parse(&std::fs::read_to_string(root.join("tests/cases/char/latch_rows.toml"))?)?;
@@ -31,7 +39,9 @@ fn main() -> Result<()> {
     let mut duts = Vec::new();
     for name in &want {
         let def = rows.cells.iter().find(|c| &c.name == name).with_context(|| format!("no row {name}"))?;
-        if rc {
+        if let Some(dir) = &netlists {
+            duts.push(LatchDut::load(&dir.join(format!("{name}.spice")), def)?);
+        } else if rc {
             duts.push(LatchDut::load(&root.join(format!("tests/cases/char/latch_rc/{name}.spice")), def)?);
         } else {
             let p = root.join(format!("labs/{name}/{name}.spice"));
