@@ -865,7 +865,7 @@ mod tests {
             ("tmax_ps = 10.0", "tmax_ps = 0.999", false),
             ("resolution_ps = 0.5", "resolution_ps = 0.0", false),
             ("reltol = 0.001", "reltol = x", false),
-            ("settle_ns = 1.0\n", "", false),
+            ("settle_ns = 0.5\n", "", false),
         ] {
             assert!(body.contains(from), "{from}");
             let t = sec(&body.replacen(from, to, 1));
