@@ -486,12 +486,11 @@ pub fn check_stim(pins: &LatchPins, p: &CheckPoint, fr: &Frame, delta: f64, vdd:
     let (tg50, tc, tstop) = fr.times(delta);
     let g = pwl(vdd, pins.gate_level(true), &[(tg50, fr.rg, pins.gate_level(false))])?;
     if p.kind.on_reset() {
-        let (rpin_low, _) = (pins.reset.as_ref().ok_or_else(|| anyhow!("a {} check needs a reset pin", p.kind.name()))?.1, ());
+        let rpin_low = pins.reset.as_ref().ok_or_else(|| anyhow!("a {} check needs a reset pin", p.kind.name()))?.1;
         // release: the reset's level goes from acting to not acting
-        let from = pins.reset_level(true).unwrap();
-        let to = pins.reset_level(false).unwrap();
-        if p.rising != to || from == to {
-            bail!("the reset's release {} is a {} edge", if rpin_low { "(active low)" } else { "(active high)" }, if to { "rising" } else { "falling" });
+        let (from, to) = (!rpin_low, rpin_low);
+        if p.rising != to {
+            bail!("the reset's release {} is a {} edge, not the point's", if rpin_low { "(active low)" } else { "(active high)" }, if to { "rising" } else { "falling" });
         }
         let r = pwl(vdd, from, &[(tc, fr.rc, to)])?;
         let d = pwl(vdd, true, &[])?;
@@ -638,7 +637,7 @@ pub fn arc_point(s: &mut Session, kind: ArcKind, slew: f64, load_pf: f64, spec: 
     // (name of the settled check, time, level)
     let mut settled: Vec<(&'static str, f64, bool)> = Vec::new();
     let mut caps: Vec<(&'static str, &'static str, f64, f64, bool)> = Vec::new();
-    let (stim, related) = match kind {
+    let stim = match kind {
         ArcKind::Data => {
             let (a50, a0, a1) = next(r);
             let (b50, b0, b1) = next(r);
@@ -653,7 +652,7 @@ pub fn arc_point(s: &mut Session, kind: ArcKind, slew: f64, load_pf: f64, spec: 
             meas.push(("sir", format!("trig v(nd) val={lo} rise=1 targ v(nd) val={hi} rise=1")));
             meas.push(("sif", format!("trig v(nd) val={hi} fall=1 targ v(nd) val={lo} fall=1")));
             let rr = reset_off.map(|x| pwl(v, x, &[])).transpose()?;
-            (Stim { d, g, r: rr, load_pf, tstop: b1 }, "nd")
+            Stim { d, g, r: rr, load_pf, tstop: b1 }
         }
         ArcKind::Gate => {
             let (c1, c1s, c1e) = next(r); // close
@@ -676,14 +675,12 @@ pub fn arc_point(s: &mut Session, kind: ArcKind, slew: f64, load_pf: f64, spec: 
             caps.push(("qc2", "vg", c2s, c2e, closed));
             caps.push(("qo2", "vg", o2s, o2e, open));
             let od = if open { "rise" } else { "fall" };
-            let cd = if open { "fall" } else { "rise" };
             meas.push(("cr", format!("trig v(ng) val={mid} {od}=1 targ v(nq) val={mid} rise=1")));
             meas.push(("cf", format!("trig v(ng) val={mid} {od}=2 targ v(nq) val={mid} fall=1")));
             meas.push(("sir", format!("trig v(ng) val={lo} rise=1 targ v(ng) val={hi} rise=1")));
             meas.push(("sif", format!("trig v(ng) val={hi} fall=1 targ v(ng) val={lo} fall=1")));
-            let _ = cd;
             let rr = reset_off.map(|x| pwl(v, x, &[])).transpose()?;
-            (Stim { d, g, r: rr, load_pf, tstop: o2e }, "ng")
+            Stim { d, g, r: rr, load_pf, tstop: o2e }
         }
         ArcKind::Reset => {
             let on = pins.reset_level(true).ok_or_else(|| anyhow!("{} has no reset", s.dut.name))?;
@@ -703,10 +700,9 @@ pub fn arc_point(s: &mut Session, kind: ArcKind, slew: f64, load_pf: f64, spec: 
             meas.push(("cf", format!("trig v(nr) val={mid} {ad}=1 targ v(nq) val={mid} fall=1")));
             meas.push(("sir", format!("trig v(nr) val={lo} rise=1 targ v(nr) val={hi} rise=1")));
             meas.push(("sif", format!("trig v(nr) val={hi} fall=1 targ v(nr) val={lo} fall=1")));
-            (Stim { d, g, r: Some(rr), load_pf, tstop: b1 }, "nr")
+            Stim { d, g, r: Some(rr), load_pf, tstop: b1 }
         }
     };
-    let _ = related;
     if kind != ArcKind::Reset {
         meas.push(("tr", format!("trig v(nq) val={lo} rise=1 targ v(nq) val={hi} rise=1")));
     }
@@ -1169,10 +1165,8 @@ pub fn latch_cell(spec: &Spec, dut: &LatchDut, area: f64, outcomes: &[Outcome], 
         } else if *name == pins.gate {
             (ArcKind::Gate, vec![])
         } else {
-            let rel = pins.reset_level(false).unwrap();
             let rec = LatchCheck { related: pins.gate.clone(), timing_type: pins.check_type(CheckKind::Recovery), rise: check(CheckKind::Recovery, true)?, fall: check(CheckKind::Recovery, false)? };
             let rem = LatchCheck { related: pins.gate.clone(), timing_type: pins.check_type(CheckKind::Removal), rise: check(CheckKind::Removal, true)?, fall: check(CheckKind::Removal, false)? };
-            let _ = rel;
             (ArcKind::Reset, vec![rec, rem])
         };
         for c in &checks {
