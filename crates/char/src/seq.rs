@@ -221,7 +221,9 @@ pub fn circuit_deck(dut: &LatchDut, corner: &Corner, crit: &LatchSearch) -> Resu
     writeln!(d, ".include \"{}\"", dut.netlist_file())?;
     writeln!(d, ".temp {}", corner.temperature)?;
     // noinit: no initial transient solution printed a run
-    writeln!(d, ".option gmin=1e-15 reltol={} noinit", crit.reltol)?;
+    // KLU: the sparse solver that takes an RC extraction's hundred-odd nodes fastest (a run of
+    // dlat_p's extraction at tt: 21 ms with KLU, 24 ms with ngspice's default, the same Q)
+    writeln!(d, ".option gmin=1e-15 reltol={} noinit klu", crit.reltol)?;
     writeln!(d, "vdd vdd 0 {v}")?;
     writeln!(d, "vd nd 0 pwl(0 0 1e-9 0)")?;
     writeln!(d, "vg ng 0 pwl(0 0 1e-9 0)")?;
@@ -612,6 +614,11 @@ pub enum ArcKind {
 /// is checked (Q within 1 % of its rail), so a window too short for an extracted cell is an
 /// error, never a figure.
 pub const SETTLE: f64 = 3e-9;
+/// The window after an edge of a delay run that does not move Q (the gate closing, D moving
+/// while the latch is closed, the reset's release while closed), s: what that window measures
+/// is the input's charge (its capacitance) and Q's level at its end (checked as every window's
+/// end is); the input's own ramp is over, and the nodes it drives settle within it.
+pub const QUIET: f64 = 1e-9;
 
 /// Run one grid point of an arc: related-pin transition `slew` (ns), load `load_pf` (pF). Each
 /// window's end is checked: Q within 1 % of the rail it must hold there.
@@ -627,10 +634,11 @@ pub fn arc_point(s: &mut Session, kind: ArcKind, slew: f64, load_pf: f64, spec: 
     let reset_off = pins.reset_level(false);
     // windows: each event starts a window of its ramp and SETTLE
     let mut t = T1;
-    let mut next = |ramp: f64| {
+    // a window after an edge that moves Q is SETTLE long; after one that does not, QUIET
+    let mut next_w = |ramp: f64, moves_q: bool| {
         let t50 = t + ramp / 2.0;
         let start = t;
-        t += ramp + SETTLE;
+        t += ramp + if moves_q { SETTLE } else { QUIET };
         (t50, start, t)
     };
     let mut meas: Vec<(&str, String)> = Vec::new();
@@ -639,8 +647,8 @@ pub fn arc_point(s: &mut Session, kind: ArcKind, slew: f64, load_pf: f64, spec: 
     let mut caps: Vec<(&'static str, &'static str, f64, f64, bool)> = Vec::new();
     let stim = match kind {
         ArcKind::Data => {
-            let (a50, a0, a1) = next(r);
-            let (b50, b0, b1) = next(r);
+            let (a50, a0, a1) = next_w(r, true);
+            let (b50, b0, b1) = next_w(r, true);
             let d = pwl(v, false, &[(a50, r, true), (b50, r, false)])?;
             let g = pwl(v, open, &[])?;
             settled.push(("y1", a1 - 1e-12, true));
@@ -655,12 +663,12 @@ pub fn arc_point(s: &mut Session, kind: ArcKind, slew: f64, load_pf: f64, spec: 
             Stim { d, g, r: rr, load_pf, tstop: b1 }
         }
         ArcKind::Gate => {
-            let (c1, c1s, c1e) = next(r); // close
-            let (d1, _, d1e) = next(rq); // D rises
-            let (o1, o1s, o1e) = next(r); // open: Q rises
-            let (c2, c2s, c2e) = next(r); // close
-            let (d2, _, d2e) = next(rq); // D falls
-            let (o2, o2s, o2e) = next(r); // open: Q falls
+            let (c1, c1s, c1e) = next_w(r, false); // close
+            let (d1, _, d1e) = next_w(rq, false); // D rises
+            let (o1, o1s, o1e) = next_w(r, true); // open: Q rises
+            let (c2, c2s, c2e) = next_w(r, false); // close
+            let (d2, _, d2e) = next_w(rq, false); // D falls
+            let (o2, o2s, o2e) = next_w(r, true); // open: Q falls
             let g = pwl(v, open, &[(c1, r, closed), (o1, r, open), (c2, r, closed), (o2, r, open)])?;
             let d = pwl(v, false, &[(d1, rq, true), (d2, rq, false)])?;
             settled.push(("y1", c1e - 1e-12, false));
@@ -685,9 +693,9 @@ pub fn arc_point(s: &mut Session, kind: ArcKind, slew: f64, load_pf: f64, spec: 
         ArcKind::Reset => {
             let on = pins.reset_level(true).ok_or_else(|| anyhow!("{} has no reset", s.dut.name))?;
             let off = !on;
-            let (c1, _, c1e) = next(rq); // close, holding 1
-            let (a50, a0, a1) = next(r); // reset acts: Q falls
-            let (b50, b0, b1) = next(r); // reset released: Q stays 0
+            let (c1, _, c1e) = next_w(rq, false); // close, holding 1
+            let (a50, a0, a1) = next_w(r, true); // reset acts: Q falls
+            let (b50, b0, b1) = next_w(r, false); // reset released: Q stays 0
             let g = pwl(v, open, &[(c1, rq, closed)])?;
             let d = pwl(v, true, &[])?;
             let rr = pwl(v, off, &[(a50, r, on), (b50, r, off)])?;

@@ -237,12 +237,23 @@ fn the_committed_liberty_holds_the_stages_and_the_header() {
 }
 
 /// OpenSTA reads the Liberty of every corner and links a netlist that holds the header (its code
-/// tied at stage_code) feeding both stages.
+/// tied at stage_code) feeding both stages, and one instance of each latch of the registry's
+/// Liberty cells (none while the registry gives no latch the liberty gate; the latch groups
+/// themselves are read by OpenSTA in tests/latch_liberty.rs).
 // Proves (spec/inventory-status.toml): cell.csinv, cell.header.
 #[test]
 fn opensta_reads_the_liberty_and_links_the_header_and_both_stages() {
     let d = run_dir("char-sta-stages");
-    let v = "module stages (a, y);\n  input a;\n  output y;\n  wire vs, n1;\n  wire one = 1'b1;\n  wire zero = 1'b0;\n  header h0 (.C0_B(zero), .C1_B(one), .C2_B(one), .VSTARVE(vs));\n  csinv_p1 s1 (.A(a), .Y(n1), .VSTARVE(vs));\n  csinv_p7 s2 (.A(n1), .Y(y), .VSTARVE(vs));\nendmodule\n";
+    // every latch of the registry's Liberty cells too (its data and gate on a, its reset high),
+    // so that the views' latch groups and checks are read with the rest
+    let latches = lucil_char::characterise::latch_cells();
+    let mut lv = String::new();
+    for (k, l) in latches.iter().enumerate() {
+        let p = lucil_char::seq::LatchPins::of(l).unwrap();
+        let reset = p.reset.as_ref().map(|(r, low)| format!(", .{r}({})", if *low { "one" } else { "zero" })).unwrap_or_default();
+        lv.push_str(&format!("  {} l{k} (.{}(a), .{}(a){reset}, .{}());\n", l.name, p.data, p.gate, p.output));
+    }
+    let v = format!("module stages (a, y);\n  input a;\n  output y;\n  wire vs, n1;\n  wire one = 1'b1;\n  wire zero = 1'b0;\n  header h0 (.C0_B(zero), .C1_B(one), .C2_B(one), .VSTARVE(vs));\n  csinv_p1 s1 (.A(a), .Y(n1), .VSTARVE(vs));\n  csinv_p7 s2 (.A(n1), .Y(y), .VSTARVE(vs));\n{lv}endmodule\n");
     std::fs::write(d.join("stages.v"), v).unwrap();
     for c in lucil_geom::spec::Spec::builtin().liberty_corners() {
         let lib = root().join(format!("views/lib/lucil_{}.lib", c.name));
@@ -255,7 +266,7 @@ fn opensta_reads_the_liberty_and_links_the_header_and_both_stages() {
         let (code, out) = lucil_signoff::tools::run_captured(Command::new("sta").args(["-no_init", "-exit"]).arg(d.join("run.tcl")), &d, &format!("sta-{}", c.name)).expect("sta runs and stops within the safety limit");
         assert_eq!(code, 0, "{}: {out}", c.name);
         assert!(!out.contains("Error") && !out.contains("Warning"), "{}: {out}", c.name);
-        assert!(out.contains("cells: 3"), "{}: {out}", c.name);
+        assert!(out.contains(&format!("cells: {}", 3 + latches.len())), "{}: {out}", c.name);
         assert!(out.contains("dont_use: 1"), "{}: {out}", c.name);
         assert!(out.contains("s1/Y") || out.contains("s1/A"), "{}: the path runs through the stages: {out}", c.name);
     }
