@@ -1,7 +1,8 @@
-# The three latches' registry rows as issue 8 gives them (written here for the latch tests of
-# crates/char while the registry holds no latch row: the generator "latch" is not on main yet).
-# The tests read these rows, not spec/lucil-cells.toml; they run the labs' hand-written
-# schematics (labs/CELL/CELL.spice), never an extraction.
+# The three latches' registry rows as issue 8 gives them, with their characterisation gates
+# (written here for the latch tests of crates/char: the registry's own rows of the latches hold
+# the drc and kit_xor gates only until their char gates land, and other sites). The tests read
+# these rows, not spec/lucil-cells.toml; they run the labs' hand-written schematics
+# (labs/CELL/CELL.spice) and the RC cases of tests/cases/char/latch_rc, never an extraction.
 
 [[cell]]
 name = "dlat_p"
