@@ -29,17 +29,17 @@ module dlat_p (D, GATE, Q, VPWR, VGND, VPB, VNB);
     specify
 `ifdef LUCIL_FF_N40C_1V95
         (D => Q) = (0.141150, 0.200389);
-        (posedge GATE => (Q +: D)) = (0.134646, 0.200880);
+        (posedge GATE => (Q +: D)) = (0.134643, 0.200880);
         $setuphold(negedge GATE, posedge D, 0.101685, -0.080607);
         $setuphold(negedge GATE, negedge D, 0.128174, -0.101685);
 `elsif LUCIL_SS_125C_1V60
         (D => Q) = (0.302169, 0.395980);
-        (posedge GATE => (Q +: D)) = (0.276826, 0.416648);
+        (posedge GATE => (Q +: D)) = (0.277323, 0.416636);
         $setuphold(negedge GATE, posedge D, 0.235840, -0.180013);
         $setuphold(negedge GATE, negedge D, 0.264608, -0.206502);
 `else
         (D => Q) = (0.195822, 0.276856);
-        (posedge GATE => (Q +: D)) = (0.183926, 0.283447);
+        (posedge GATE => (Q +: D)) = (0.183948, 0.283443);
         $setuphold(negedge GATE, posedge D, 0.143840, -0.112223);
         $setuphold(negedge GATE, negedge D, 0.181152, -0.144124);
 `endif

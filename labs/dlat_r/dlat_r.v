@@ -30,23 +30,23 @@ module dlat_r (D, GATE, RESET_B, Q, VPWR, VGND, VPB, VNB);
 
     specify
 `ifdef LUCIL_FF_N40C_1V95
-        (D => Q) = (0.178860, 0.208595);
-        (posedge GATE => (Q +: D)) = (0.164704, 0.209291);
-        (negedge RESET_B => (Q +: 1'b0)) = (0.158776, 0.158776);
+        (D => Q) = (0.178861, 0.208595);
+        (posedge GATE => (Q +: D)) = (0.164684, 0.209287);
+        (negedge RESET_B => (Q +: 1'b0)) = (0.158592, 0.158592);
         $setuphold(negedge GATE, posedge D, 0.135010, -0.107096);
         $setuphold(negedge GATE, negedge D, 0.135010, -0.106527);
         $recrem(posedge RESET_B, negedge GATE, 0.145264, -0.117920);
 `elsif LUCIL_SS_125C_1V60
         (D => Q) = (0.408987, 0.414539);
-        (posedge GATE => (Q +: D)) = (0.363328, 0.435504);
-        (negedge RESET_B => (Q +: 1'b0)) = (0.302231, 0.302231);
+        (posedge GATE => (Q +: D)) = (0.364056, 0.435471);
+        (negedge RESET_B => (Q +: 1'b0)) = (0.301189, 0.301189);
         $setuphold(negedge GATE, posedge D, 0.331543, -0.257487);
         $setuphold(negedge GATE, negedge D, 0.278564, -0.216756);
         $recrem(posedge RESET_B, negedge GATE, 0.359172, -0.287109);
 `else
         (D => Q) = (0.254173, 0.289157);
-        (posedge GATE => (Q +: D)) = (0.231160, 0.295734);
-        (negedge RESET_B => (Q +: 1'b0)) = (0.214474, 0.214474);
+        (posedge GATE => (Q +: D)) = (0.231175, 0.295720);
+        (negedge RESET_B => (Q +: 1'b0)) = (0.214051, 0.214051);
         $setuphold(negedge GATE, posedge D, 0.195964, -0.153524);
         $setuphold(negedge GATE, negedge D, 0.190837, -0.151245);
         $recrem(posedge RESET_B, negedge GATE, 0.213338, -0.171753);

@@ -90,7 +90,7 @@ unparsed line, a crash) fails too.
 | Liberty of every corner regenerated against `views/lib` (the stages' arcs with the header of `DIR` at `[header] stage_code`; the header's pins, `dont_use`), Verilog delays (the header, with no function: its hand-written model's ports) | `lucil liberty --netlists DIR`, `lucil libcheck` | `make liberty` |
 | one arc a cell re-simulated by fixed decks | `lucil resim --netlists DIR` | `make resim` |
 | the header's DC test: the current out of VSTARVE for every code, rising with the code, code 0 (every branch off) at or below its corner's `[header_dc] code0_limit_pa`, each single-bit branch within `[header_dc] branch_tolerance` of its weight times the unit branch; the reports against the committed ones | `lucil char header-dc NETLIST --corner C`, `lucil char header-dc --compare COMMITTED REGENERATED` | `make header-dc` |
-| every cell beside its kit counterpart, one bench, one run; the targets of section 10 judged, the list of unmet figures checked against them | `lucil vs-kit --all ...`, `lucil vs-kit --check-status REPORT --status FILE` | `make vs-kit` |
+| every cell beside its kit counterpart, one bench, one run; the targets of section 10 judged, the list of unmet figures checked against them (the latches by their own bench, `reports/vs_kit_latch.md`: delays, transitions, energy, input capacitance, leakage, setup, hold, recovery and removal beside the kit's and its Liberty's) | `lucil vs-kit --all ...`, `lucil vs-kit-latch ...`, `lucil vs-kit --check-status REPORT --status FILE` | `make vs-kit` |
 | LEF committed = regenerated, pins on their shapes | `lucil lef --check`, `lucil lefcheck` | `make lef-check` |
 | no cell equal to a kit cell (XOR of diffusion, poly, met1) | `lucil kitxor` | `make kitxor` |
 | the block (every cell with the `block` gate: the logic of `flow/block/lucil_block.v`, the latches on its clock port `clk` among it, tie cells on its constant inputs by `insert_tiecells`, taps, fillers by `filler_placement`): place and route, taps, STA (the worst path to every endpoint, setup and hold at tt and ss, hold at ff, each latch's setup and hold, and dlat_r's recovery and removal, required by pin; every line of the report read, an `Error` or `Warning` line failing), SDC (a real clock on the block's clock port), the merge with the cells as drawn (`lucil block merged`: each cell equal to its own GDS, nothing off the routing stack in the top cell), DRC, LVS | `lucil block ...` | `make block-check` |
@@ -249,8 +249,18 @@ Each report names the command and date of the run that made its figures.
   measured with a ramp on it, the stage's input at the supply); the header is a cell with its
   code pins (capacitance measured with one pin ramped, the others at the code, VSTARVE held at
   the supply), its output VSTARVE with no function and no arc, and `dont_use : true`.
+  The latches (kind `latch`) carry a `latch` group (`enable`, `data_in`, and `clear` for
+  dlat_r), D -> Q (combinational) and the gate's opening edge -> Q arcs, dlat_r's RESET_B -> Q
+  `clear` arc, and D's setup and hold against the gate's closing edge (`setup_falling` and
+  `hold_falling` against GATE, `setup_rising` and `hold_rising` against GATE_N) and RESET_B's
+  recovery and removal, over the transition grid of both pins. They are found, not measured, by
+  the criterion and bisection of `[latch_search]` (`spec/lucil-project.toml`: a 10 % push-out of
+  the delay for setup, a glitch of 0.1 of the supply for hold, a fixed count of halvings to
+  0.5 ps, one ngspice process a worker in pipe mode); an independent bench
+  (`crates/char/tests/latch_independent.rs`) runs each check 4 ps on each side of its value.
 - `labs/*/*.v`: Verilog models written from that Liberty (the header's, which has no function, is
-  hand-written). A Liberty cell with a function that is not a lab would get its model in
+  hand-written); a latch's model holds its state in an `always` block, its path delays and its
+  `$setuphold` and `$recrem` from the tables at 0.05 ns on both pins. A Liberty cell with a function that is not a lab would get its model in
   `views/verilog/`; there is none today.
 
 ## Corners
