@@ -249,3 +249,30 @@ check).
 - `report_checks -unconstrained` through `vstarve` was not rerun on the characterised Liberty.
 - The placement's independence of the thread count (1, 2 and 8 threads) was last checked on
   9facb3d, not on this block.
+
+## The latches on a real clock (issue 8, item 7)
+
+Run on 2026-12-18 (03:57 UTC) on branch latch at 5b8e3b0's tree (the latches' characterised
+Liberty in `views/lib`, regenerated that day from their RC extractions):
+
+    make JOBS=4 block-check block-stress-check
+
+49 s of wall time for both blocks (cells built by an earlier make of the same tree). The library
+block now has the clock port `clk`, on which `lucil_block.sdc` puts the specification's clock
+(`vclk`, 10 ns, `[block_sdc]`), and three latches: `d -> l1` (dlat_n, transparent while clk is
+low) `-> l2` (dlat_p) `-> q`, and `l1 -> l3` (dlat_r, RESET_B from the port `rn`) `-> qr`
+(`flow/block/lucil_block.v` says why these paths). Every check passed: taps, the SDC against the
+specification (the clock on the Verilog's clock port), STA at the three corners, the merge as
+drawn, both DRC decks (0) and LVS (unique match) on both blocks.
+
+The latches' checks in OpenSTA's report (slack, ns; OpenSTA's time borrowing took none):
+
+| corner (RC) | l1/D setup | l2/D setup | l3/D setup | l3/RESET_B recovery | l1/D hold | l2/D hold | l3/D hold | l3/RESET_B removal |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 (nom) | 3.0000 | 4.6948 | 4.6948 | 2.7554 | 2.0777 | 0.4110 | 0.4189 | 7.2011 |
+| ss_125C_1v60 (max) | 3.0000 | 4.5616 | 4.5616 | 2.6054 | 2.1242 | 0.6008 | 0.6114 | 7.3216 |
+| ff_n40C_1v95 (min) | - | - | - | - | 2.0565 | 0.2913 | 0.2970 | 7.1411 |
+
+The block's worst setup slack is 2.6054 ns (l3's recovery at ss_125C_1v60), its worst hold slack
+0.2913 ns (l2/D at ff_n40C_1v95: the master-slave pair's race, l1 opening on the falling edge on
+which l2 closes, through l1's own GATE_N -> Q arc and the routed wire).
