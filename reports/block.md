@@ -252,7 +252,7 @@ check).
 
 ## The latches on a real clock (issue 8, item 7)
 
-Run on 2026-12-18 (03:57 UTC) on branch latch at 5b8e3b0's tree (the latches' characterised
+Run on 2026-12-18 (03:57 UTC) on branch latch at 4e96680 (the latches' characterised
 Liberty in `views/lib`, regenerated that day from their RC extractions):
 
     make JOBS=4 block-check block-stress-check
