@@ -281,6 +281,13 @@ pub fn run(spec: &Spec, c_dir: &Path, rc_dir: &Path, base: &Path) -> Result<(Vec
             no_arc.push(format!("{}: no input, so no delay or transition: not measured.", d.name));
             continue;
         }
+        if d.kind == lucil_geom::spec::CellKind::Latch {
+            no_arc.push(format!(
+                "{}: a latch, whose arcs need its gate held open and its timing checks a search; this bench drives one input of a combinational cell, so {} is not measured here (its timing on the RC extraction is in the Liberty views and reports/vs_kit_latch.md).",
+                d.name, d.name
+            ));
+            continue;
+        }
         if d.kind == lucil_geom::spec::CellKind::Starved {
             no_arc.push(format!(
                 "{}: a current-starved stage, whose pull-up draws through the header on its VSTARVE; this bench holds no header, so {} is not measured here (its timing on the RC extraction, fed by the RC-extracted header, is in the Liberty views).",

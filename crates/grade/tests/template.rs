@@ -153,7 +153,7 @@ fn header_and_stage_pins_are_on_li1_and_checked() {
     use lucil_geom::spec::{CellKind, Gate, Registry};
     let t = Template::builtin().unwrap();
     let root = lucil_testsupport::repo_root();
-    for def in Registry::builtin().with(Gate::Lab).into_iter().filter(|d| d.kind != CellKind::Plain) {
+    for def in Registry::builtin().with(Gate::Lab).into_iter().filter(|d| matches!(d.kind, CellKind::Starved | CellKind::Header)) {
         let r = Rubric::load(&root.join("labs").join(&def.name).join("rubric.toml")).unwrap();
         for (p, l) in &r.pins {
             let want = match p.as_str() {

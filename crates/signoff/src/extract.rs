@@ -515,10 +515,10 @@ mod tests {
 
     /// A starved stage's VSTARVE has no supply by its name: the check holds it at the supply and
     /// judges it as a supply port (just past the high limit fails); the registry names it for the
-    /// starved stages only; without the holding it would be a signal, and a VSTARVE left low fails.
+    /// starved stages only (a latch's held enable is the test below); without the holding it would be a signal, and a VSTARVE left low fails.
     #[test]
     fn a_starved_stages_vstarve_is_held_at_the_supply_and_judged_so() {
-        for c in lucil_geom::spec::Registry::builtin().cells.iter() {
+        for c in lucil_geom::spec::Registry::builtin().cells.iter().filter(|c| c.kind != lucil_geom::spec::CellKind::Latch) {
             let want: Vec<String> = c.starved_pin().map(|p| vec![p.to_string()]).unwrap_or_default();
             assert_eq!(held_at_supply(&c.name), want, "{}", c.name);
         }
