@@ -327,12 +327,15 @@ fn each_latch_matches_and_two_ports_swapped_on_its_subckt_line_fail_by_position_
     let reg = lucil_geom::spec::Registry::builtin();
     let latches: Vec<_> = reg.cells.iter().filter(|c| c.kind == lucil_geom::spec::CellKind::Latch).collect();
     assert_eq!(latches.len(), 3, "dlat_p, dlat_n and dlat_r");
+    // Each latch's patch, by name.
+    let patches = [("dlat_p", "signoff-dlat_p-ports-swapped.patch"), ("dlat_n", "signoff-dlat_n-ports-swapped.patch"), ("dlat_r", "signoff-dlat_r-ports-swapped.patch")];
     for def in latches {
         let n = def.name.as_str();
+        let patch = patches.iter().find(|p| p.0 == n).unwrap_or_else(|| panic!("no ports-swapped patch for {n}")).1;
         let sch = repo().join(format!("labs/{n}/{n}.spice"));
         let r = lvs::lvs(&cells.join(format!("{n}.gds")), &sch, n, &def.ports, &d.join(n).join("clean")).unwrap();
         assert!(r.pass(), "{n}: {}", r.text());
-        let swapped = patched(&sch, &format!("signoff-{n}-ports-swapped.patch"), &d.join(n).join("case"));
+        let swapped = patched(&sch, patch, &d.join(n).join("case"));
         let r = lvs::lvs(&cells.join(format!("{n}.gds")), &swapped, n, &def.ports, &d.join(n).join("lvs")).unwrap();
         assert!(!r.pass(), "{n}: {}", r.text());
         assert!(r.cell_level.as_ref().unwrap().pass(), "{n}: by name it still matches: {}", r.text());
