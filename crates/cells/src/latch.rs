@@ -51,11 +51,60 @@ struct Drawn {
 
 struct Plan {
     shapes: Vec<Drawn>,
+    /// The poly contacts' licons, for the one npc over them.
+    pcs: Vec<Rect>,
 }
 
 impl Plan {
     fn add(&mut self, layer: Layer, net: &str, r: Rect) {
         self.shapes.push(Drawn { layer, net: net.to_string(), r });
+    }
+
+    /// A poly contact in the band at `x0` with its pad (licon.8 to the sides, licon.8a above and
+    /// below); returns the licon.
+    fn pc(&mut self, k: &Ctx, net: &str, x0: i64) -> Rect {
+        let lic = Rect::new(x0, k.b.pc.0, x0 + k.lc, k.b.pc.1);
+        self.add(Layer::Licon1, net, lic);
+        self.add(Layer::Poly, net, Rect::new(x0 - k.l8, k.b.pad.0, x0 + k.lc + k.l8, k.b.pad.1));
+        self.pcs.push(lic);
+        lic
+    }
+
+    /// The licons of a column in the n (or p) diffusion; returns the li1 over them (li.5 above
+    /// and below), not drawn.
+    fn dcon(&mut self, k: &Ctx, net: &str, s: Span, side_n: bool) -> Rect {
+        let rs = if side_n { &k.b.n_rows } else { &k.b.p_rows };
+        for &y in rs {
+            self.add(Layer::Licon1, net, Rect::new(s.x0, y, s.x1, y + k.lc));
+        }
+        Rect::new(s.x0, rs.iter().min().unwrap() - k.li5, s.x1, rs.iter().max().unwrap() + k.lc + k.li5)
+    }
+
+    /// A drain column: contacts in both diffusions and a li1 strip between them.
+    fn strip(&mut self, k: &Ctx, net: &str, s: Span) -> Rect {
+        let n = self.dcon(k, net, s, true);
+        let q = self.dcon(k, net, s, false);
+        let r = Rect::new(s.x0, n.y0, s.x1, q.y1);
+        self.add(Layer::Li1, net, r);
+        r
+    }
+
+    /// A rail column: contacts in both diffusions and straps to both rails.
+    fn rails(&mut self, k: &Ctx, s: Span) {
+        let n = self.dcon(k, "VGND", s, true);
+        let q = self.dcon(k, "VPWR", s, false);
+        self.add(Layer::Li1, "VGND", Rect::new(s.x0, 0, s.x1, n.y1));
+        self.add(Layer::Li1, "VPWR", Rect::new(s.x0, q.y0, s.x1, k.h));
+    }
+
+    fn mcon(&mut self, k: &Ctx, net: &str, x0: i64, y: (i64, i64)) {
+        self.add(Layer::Mcon, net, Rect::new(x0, y.0, x0 + k.ct, y.1));
+    }
+
+    /// A met1 track from the mcon at `xa` to the one at `xb` (m1.5 past each end, m1.4 above
+    /// and below).
+    fn m1(&mut self, k: &Ctx, net: &str, xa: i64, xb: i64, y: (i64, i64)) {
+        self.add(Layer::Met1, net, Rect::new(xa - k.m15, y.0 - k.m14, xb + k.ct + k.m15, y.1 + k.m14));
     }
 
     /// Every pair of shapes of different nets on a layer keeps the layer's spacing rule
@@ -90,6 +139,120 @@ struct Clocks<'a> {
     pin_on_split_ends: bool,
 }
 
+/// The rule values and the vertical plan both latch drawings share.
+struct Ctx {
+    b: Bands,
+    l: i64,
+    lc: i64,
+    gs: i64,
+    p2: i64,
+    l8: i64,
+    l8a: i64,
+    li3: i64,
+    li5: i64,
+    d5a: i64,
+    dt3: i64,
+    ct: i64,
+    m14: i64,
+    m15: i64,
+    h: i64,
+    /// The poly jog that carries a clocked pfet half sideways: poly.2 above the band's pads,
+    /// poly.4 below the pfet diffusion.
+    jog: (i64, i64),
+    /// A contact's li1 in the band: the licon with li.5 above and below.
+    band_li: (i64, i64),
+    /// U: li1 li.3 above the band's li1.
+    u: (i64, i64),
+    /// The mcons of the met1 tracks: A and B at the bottom and top of the channel between the
+    /// diffusion contacts' li1 (gap_li); L and H over the n and p contacts, m1.2 from the rails.
+    a_mc: (i64, i64),
+    b_mc: (i64, i64),
+    l_mc: (i64, i64),
+    h_mc: (i64, i64),
+}
+
+impl Ctx {
+    fn new(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Ctx> {
+        let name = def.name.as_str();
+        let (wn, wp, l) = (t.size(name, "wn")?, t.size(name, "wp")?, t.size(name, "l")?);
+        ensure!(l >= r.nm("poly.1a"), "{name}: L below poly.1a");
+        let b = Bands::new(r, t, wn, wp, name)?;
+        let (lc, li3, li5, ct) = (r.nm("licon.1"), r.nm("li.3"), r.nm("li.5"), r.nm("ct.1"));
+        let (m12, m14, m15) = (r.nm("m1.2"), r.nm("m1.4"), r.nm("m1.5"));
+        let (p2, h) = (r.nm("poly.2"), t.row_h);
+        let jog = (b.pad.1 + p2, b.pad.1 + p2 + l);
+        ensure!(b.pd.0 - jog.1 >= r.nm("poly.4"), "{name}: pfet W {wp} nm leaves no room for the clock's poly jog (poly.4)");
+        let band_li = (b.pc.0 - li5, b.pc.1 + li5);
+        let (gap_lo, gap_hi) = b.gap_li(r);
+        let u = (band_li.1 + li3, band_li.1 + li3 + r.nm("li.1"));
+        ensure!(u.1 + li3 <= b.p_bot(r), "{name}: no room for the li1 track above the band");
+        let a_mc = (gap_lo, gap_lo + ct);
+        let b_mc = (gap_hi - ct, gap_hi);
+        ensure!(a_mc.1 <= band_li.1 && b_mc.0 >= band_li.0, "{name}: met1 tracks out of the band's reach");
+        let l_mc = (t.rail_w / 2 + m12 + m14, t.rail_w / 2 + m12 + m14 + ct);
+        let h_mc = (h - t.rail_w / 2 - m12 - m14 - ct, h - t.rail_w / 2 - m12 - m14);
+        ensure!(l_mc.0 >= b.n_rows[0] - li5 && l_mc.1 <= b.n_top(r), "{name}: met1 track L's mcon off the n contacts' li1");
+        ensure!(h_mc.0 >= b.p_bot(r) && h_mc.1 <= b.p_rows[0] + lc + li5, "{name}: met1 track H's mcon off the p contacts' li1");
+        let m1_of = |mc: (i64, i64)| (mc.0 - m14, mc.1 + m14);
+        for (x, y) in [(l_mc, a_mc), (a_mc, b_mc), (b_mc, h_mc)] {
+            ensure!(m1_of(y).0 - m1_of(x).1 >= m12, "{name}: met1 tracks closer than m1.2");
+        }
+        ensure!(m1_of(l_mc).0 - t.rail_w / 2 >= m12 && h - t.rail_w / 2 - m1_of(h_mc).1 >= m12, "{name}: met1 track L or H to a rail below m1.2");
+        Ok(Ctx { b, l, lc, gs: r.nm("licon.11"), p2, l8: r.nm("licon.8"), l8a: r.nm("licon.8a"), li3, li5, d5a: r.nm("licon.5a"), dt3: r.nm("difftap.3"), ct, m14, m15, h, jog, band_li, u, a_mc, b_mc, l_mc, h_mc })
+    }
+    fn up(&self, lic: Rect, y1: i64) -> Rect {
+        Rect::new(lic.x0, self.band_li.0, lic.x1, y1)
+    }
+    fn down(&self, lic: Rect, y0: i64) -> Rect {
+        Rect::new(lic.x0, y0, lic.x1, self.band_li.1)
+    }
+}
+
+/// The end of a latch's drawing: every spacing between nets checked (the rails' li1 strips and
+/// met1 that the frame draws among them), every shape half its spacing rule from the side edges,
+/// then drawn: the pins' li1 (the registry's inputs and output) through their pins, the rest as
+/// shapes; the npc over the poly contacts; the bulk pins.
+fn finish(mut c: Cell, r: &RuleTable, t: &Template, k: &Ctx, mut p: Plan, def: &CellDef) -> Result<Cell> {
+    let (name, w, h) = (def.name.as_str(), c.width, k.h);
+    crate::parts::npc(&mut c, r, &p.pcs)?;
+    let lw = r.nm("li.1");
+    p.add(Layer::Li1, "VGND", Rect::new(0, -lw / 2, w, lw / 2));
+    p.add(Layer::Li1, "VPWR", Rect::new(0, h - lw / 2, w, h + lw / 2));
+    p.add(Layer::Met1, "VGND", Rect::new(0, -t.rail_w / 2, w, t.rail_w / 2));
+    p.add(Layer::Met1, "VPWR", Rect::new(0, h - t.rail_w / 2, w, h + t.rail_w / 2));
+    p.check(r, name)?;
+    for d in &p.shapes {
+        let rule = match d.layer {
+            Layer::Poly => "poly.2",
+            Layer::Li1 => "li.3",
+            Layer::Met1 => "m1.2",
+            _ => continue,
+        };
+        if d.net == "VGND" || d.net == "VPWR" {
+            continue;
+        }
+        ensure!(d.r.x0 >= r.nm(rule) / 2 && w - d.r.x1 >= r.nm(rule) / 2, "{name}: {} of {} nearer a side edge than half {rule}", d.layer.name(), d.net);
+    }
+    let pins: Vec<&str> = def.inputs.iter().chain(&def.outputs).map(String::as_str).collect();
+    for d in &p.shapes {
+        let frame_drawn = (d.layer == Layer::Li1 || d.layer == Layer::Met1) && (d.net == "VGND" || d.net == "VPWR") && (d.r.y0 < 0 || d.r.y1 > h);
+        if frame_drawn || (d.layer == Layer::Li1 && pins.contains(&d.net.as_str())) {
+            continue;
+        }
+        c.rect(d.layer, d.r);
+    }
+    let li_of = |net: &str| -> Vec<Rect> { p.shapes.iter().filter(|d| d.layer == Layer::Li1 && d.net == net).map(|d| d.r).collect() };
+    for i in &def.inputs {
+        c.add_pin(i, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(i));
+    }
+    // The output's text at the middle of its tallest li1 (its drain strip).
+    let mut q = li_of(&def.outputs[0]);
+    q.sort_by_key(|r| std::cmp::Reverse(r.h()));
+    c.add_pin(&def.outputs[0], PinDir::Output, PinUse::Signal, Layer::Li1, q);
+    bulk_pins(&mut c, t);
+    Ok(c)
+}
+
 /// A latch of the registry's row `def` (kind latch, function IQ): dlat_p or dlat_n.
 pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let name = def.name.as_str();
@@ -103,45 +266,11 @@ pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
         e if e.starts_with('!') && def.inputs.get(1).map(String::as_str) == Some(&e[1..]) => Clocks { pin: &def.inputs[1], inv: "K", pin_on_split_ends: false },
         e => bail!("{name}: enable {e:?} is not the second input, plain or inverted"),
     };
-    let (wn, wp, l) = (t.size(name, "wn")?, t.size(name, "wp")?, t.size(name, "l")?);
-    ensure!(l >= r.nm("poly.1a"), "{name}: L below poly.1a");
-    let b = Bands::new(r, t, wn, wp, name)?;
-    let lc = r.nm("licon.1");
-    let gs = r.nm("licon.11");
-    let p2 = r.nm("poly.2");
-    let l8 = r.nm("licon.8");
-    let l8a = r.nm("licon.8a");
-    let li3 = r.nm("li.3");
-    let li5 = r.nm("li.5");
-    let d5a = r.nm("licon.5a");
-    let ct = r.nm("ct.1");
-    let (m14, m15) = (r.nm("m1.4"), r.nm("m1.5"));
-    let h = t.row_h;
-
-    // Vertical plan. The jog: poly.2 above the band's pads, poly.4 below the pfet diffusion.
-    let jog = (b.pad.1 + p2, b.pad.1 + p2 + l);
-    ensure!(b.pd.0 - jog.1 >= r.nm("poly.4"), "{name}: pfet W {wp} nm leaves no room for the clock's poly jog (poly.4)");
-    // A contact's li1 in the band: the licon with li.5 above and below.
-    let band_li = (b.pc.0 - li5, b.pc.1 + li5);
-    // U: li1 li.3 above the band's li1; B and A: met1 tracks whose mcons sit on li1 stubs within
-    // the channel between the diffusion contacts' li1 (gap_li), A at its bottom, B at its top.
-    let (gap_lo, gap_hi) = b.gap_li(r);
-    let u = (band_li.1 + li3, band_li.1 + li3 + r.nm("li.1"));
-    ensure!(u.1 + li3 <= b.p_bot(r), "{name}: no room for the li1 track above the band");
-    let a_mc = (gap_lo, gap_lo + ct);
-    let b_mc = (gap_hi - ct, gap_hi);
-    ensure!(a_mc.1 <= band_li.1 && b_mc.0 >= band_li.0, "{name}: met1 tracks out of the band's reach");
-    // L: met1 over the n diffusion's contacts, m1.2 above the VGND rail.
-    let l_mc = (t.rail_w / 2 + r.nm("m1.2") + m14, t.rail_w / 2 + r.nm("m1.2") + m14 + ct);
-    ensure!(l_mc.0 >= b.n_rows[0] - li5 && l_mc.1 <= b.n_top(r), "{name}: met1 track L's mcon off the n contacts' li1");
-    let m1_of = |mc: (i64, i64)| (mc.0 - m14, mc.1 + m14);
-    for (x, y) in [(a_mc, b_mc), (l_mc, a_mc)] {
-        ensure!(m1_of(y).0 - m1_of(x).1 >= r.nm("m1.2"), "{name}: met1 tracks closer than m1.2");
-    }
-    ensure!(h - t.rail_w / 2 - m1_of(b_mc).1 >= r.nm("m1.2"), "{name}: met1 track B to the VPWR rail below m1.2");
+    let k = Ctx::new(r, t, def)?;
+    let Ctx { ref b, l, lc, gs, p2, l8, l8a, li3, li5: _, d5a, dt3, ct: _, m14: _, m15: _, h, jog, band_li, u, a_mc, b_mc, l_mc, .. } = k;
 
     // Horizontal plan, group A, from its diffusion's left end.
-    let x0 = r.nm("difftap.3") / 2;
+    let x0 = dt3 / 2;
     let col = |x: i64| Span { x0: x, x1: x + lc };
     let gate = |x: i64| Span { x0: x, x1: x + l };
     let k_col = col(x0 + d5a);
@@ -182,17 +311,16 @@ pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let stub = col(r_r.x1 + li3);
     ensure!(stub.x0 - l8 - c4.x1 >= p2, "{name}: the X bar's pad closer than poly.2 to c4");
     // Group B: Y's column li.3 right of the stub; diffusion difftap.3 from group A's.
-    let y_col = col((stub.x1 + li3).max(a_end + r.nm("difftap.3") + d5a));
+    let y_col = col((stub.x1 + li3).max(a_end + dt3 + d5a));
     let g5 = gate(y_col.x1 + gs);
     let r3 = col(g5.x1 + gs);
     let g6 = gate(r3.x1 + gs);
     let q_col = col(g6.x1 + gs);
     let b_end = q_col.x1 + d5a;
-    let sites = (b_end + r.nm("difftap.3") / 2 + t.site_w - 1) / t.site_w;
+    let sites = (b_end + dt3 / 2 + t.site_w - 1) / t.site_w;
     let mut c = start(def, r, t, sites)?;
-    let w = c.width;
 
-    let mut p = Plan { shapes: Vec::new() };
+    let mut p = Plan { shapes: Vec::new(), pcs: Vec::new() };
     // Diffusions.
     for (xa, xb) in [(x0, a_end), (y_col.x0 - d5a, b_end)] {
         c.rect(Layer::Diff, Rect::new(xa, b.nd.0, xb, b.nd.1));
@@ -206,27 +334,18 @@ pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     for (g, net) in [(g0, ck), (c1, d_pin), (c4, "Y"), (g5, "X"), (g6, "X")] {
         p.add(Layer::Poly, net, Rect::new(g.x0, bot, g.x1, top));
     }
-    // Poly contacts with their pads.
-    let mut pcs = Vec::new();
-    let mut pc = |p: &mut Plan, net: &str, x: i64| {
-        let lic = Rect::new(x, b.pc.0, x + lc, b.pc.1);
-        p.add(Layer::Licon1, net, lic);
-        p.add(Layer::Poly, net, Rect::new(x - l8, b.pad.0, x + lc + l8, b.pad.1));
-        pcs.push(lic);
-        lic
-    };
-    let g0_lic = pc(&mut p, ck, g0_pc);
+    let g0_lic = p.pc(&k, ck, g0_pc);
     p.add(Layer::Poly, ck, Rect::new(g0.x0, b.pad.0, g0_pc, b.pad.1));
-    let d_lic = pc(&mut p, d_pin, d_pc);
+    let d_lic = p.pc(&k, d_pin, d_pc);
     // c2: nfet half up to its pad (net split_end); pfet half down to the jog, right over X, down
     // the riser onto the shared pad (net shared).
     p.add(Layer::Poly, split_end, Rect::new(c2.x0, bot, c2.x1, b.pad.1));
-    let c2_lic = pc(&mut p, split_end, c2_pc);
+    let c2_lic = p.pc(&k, split_end, c2_pc);
     p.add(Layer::Poly, shared, Rect::new(c2.x0, jog.0, c2.x1, top));
     p.add(Layer::Poly, shared, Rect::new(c2.x0, jog.0, riser.x1, jog.1));
     p.add(Layer::Poly, shared, Rect::new(riser.x0, b.pad.1 - l8a, riser.x1, jog.1));
     // The shared pad and c3's nfet half.
-    let sh_lic = pc(&mut p, shared, sh_pc);
+    let sh_lic = p.pc(&k, shared, sh_pc);
     p.add(Layer::Poly, shared, sh_pad);
     ensure!(sh_pad.x0 - (c2_pc + lc + l8) >= p2, "{name}: the shared pad closer than poly.2 to c2's nfet pad");
     p.add(Layer::Poly, shared, Rect::new(c3.x0, bot, c3.x1, b.pad.1));
@@ -235,137 +354,68 @@ pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let c3_riser = Span { x0: c3p_pc + lc / 2 - l / 2, x1: c3p_pc + lc / 2 - l / 2 + l };
     p.add(Layer::Poly, split_end, Rect::new(c3.x0, jog.0, c3_riser.x1, jog.1));
     p.add(Layer::Poly, split_end, Rect::new(c3_riser.x0, b.pad.1 - l8a, c3_riser.x1, jog.1));
-    let c3p_lic = pc(&mut p, split_end, c3p_pc);
-    let c4_lic = pc(&mut p, "Y", c4_pc);
+    let c3p_lic = p.pc(&k, split_end, c3p_pc);
+    let c4_lic = p.pc(&k, "Y", c4_pc);
     // The g5/g6 bar from the stub's contact to g6.
-    let x_lic = pc(&mut p, "X", stub.x0);
+    let x_lic = p.pc(&k, "X", stub.x0);
     p.add(Layer::Poly, "X", Rect::new(stub.x0, b.pad.0, g6.x1, b.pad.1));
-    crate::parts::npc(&mut c, r, &pcs)?;
 
-    // Diffusion contacts. A rail column: contacts in both diffusions and straps to both rails.
-    let rows = |side_n: bool| if side_n { b.n_rows.clone() } else { b.p_rows.clone() };
-    let mut dcon = |p: &mut Plan, net: &str, s: Span, side_n: bool| -> Rect {
-        let rs = rows(side_n);
-        for &y in &rs {
-            p.add(Layer::Licon1, net, Rect::new(s.x0, y, s.x1, y + lc));
-        }
-        Rect::new(s.x0, rs.iter().min().unwrap() - li5, s.x1, rs.iter().max().unwrap() + lc + li5)
-    };
+    // Diffusion contacts.
     for s in [r_l, r_r, r3] {
-        let n = dcon(&mut p, "VGND", s, true);
-        let q = dcon(&mut p, "VPWR", s, false);
-        p.add(Layer::Li1, "VGND", Rect::new(s.x0, 0, s.x1, n.y1));
-        p.add(Layer::Li1, "VPWR", Rect::new(s.x0, q.y0, s.x1, h));
+        p.rails(&k, s);
     }
-    // Drain columns: contacts in both diffusions and a strip between them.
-    let strip = |p: &mut Plan, dcon: &mut dyn FnMut(&mut Plan, &str, Span, bool) -> Rect, net: &str, s: Span| -> Rect {
-        let n = dcon(p, net, s, true);
-        let q = dcon(p, net, s, false);
-        let r = Rect::new(s.x0, n.y0, s.x1, q.y1);
-        p.add(Layer::Li1, net, r);
-        r
-    };
-    let k_strip = strip(&mut p, &mut dcon, ckn, k_col);
-    let x_strip = strip(&mut p, &mut dcon, "X", x_col);
-    let y_strip = strip(&mut p, &mut dcon, "Y", y_col);
-    let q_strip = strip(&mut p, &mut dcon, q_pin, q_col);
+    for (net, s) in [(ckn, k_col), ("X", x_col), ("Y", y_col), (q_pin, q_col)] {
+        p.strip(&k, net, s);
+    }
 
     // li1 over the poly contacts and the routes.
-    let up = |lic: Rect, y1: i64| Rect::new(lic.x0, band_li.0, lic.x1, y1);
-    let down = |lic: Rect, y0: i64| Rect::new(lic.x0, y0, lic.x1, band_li.1);
-    let mcon = |p: &mut Plan, net: &str, x0: i64, y: (i64, i64)| {
-        p.add(Layer::Mcon, net, Rect::new(x0, y.0, x0 + ct, y.1));
-    };
-    let m1 = |p: &mut Plan, net: &str, xa: i64, xb: i64, y: (i64, i64)| {
-        p.add(Layer::Met1, net, Rect::new(xa - m15, y.0 - m14, xb + ct + m15, y.1 + m14));
-    };
     // D: its contact's li1, down over c1's series node to the n diffusion's height.
     let d_li = Rect::new(d_li_x0.min(d_lic.x0), l_mc.0, d_lic.x1.max(d_li_x0 + lc), band_li.1);
     p.add(Layer::Li1, d_pin, d_li);
     // The clock pin: g0's contact up to U, along U.
-    p.add(Layer::Li1, ck, up(g0_lic, u.1));
+    p.add(Layer::Li1, ck, k.up(g0_lic, u.1));
     // K: met1 A from K's strip to its contacts (stubs down to A).
-    mcon(&mut p, ckn, k_col.x0, a_mc);
+    p.mcon(&k, ckn, k_col.x0, a_mc);
     let (pin_end, inv_end) = if clocks.pin_on_split_ends { (c3p_lic, sh_lic) } else { (sh_lic, c3p_lic) };
     if clocks.pin_on_split_ends {
         // dlat_p: U from g0 to c2's nfet half; B from c2's nfet half to c3's pfet half.
         p.add(Layer::Li1, ck, Rect::new(g0_lic.x0, u.0, c2_lic.x1, u.1));
-        p.add(Layer::Li1, ck, up(c2_lic, b_mc.1));
-        mcon(&mut p, ck, c2_lic.x0, b_mc);
+        p.add(Layer::Li1, ck, k.up(c2_lic, b_mc.1));
+        p.mcon(&k, ck, c2_lic.x0, b_mc);
         // K: down from the shared pad to A.
-        p.add(Layer::Li1, ckn, down(sh_lic, a_mc.0));
-        mcon(&mut p, ckn, sh_lic.x0, a_mc);
-        m1(&mut p, ckn, k_col.x0, sh_lic.x0, a_mc);
-        m1(&mut p, ck, c2_lic.x0, pin_end.x0, b_mc);
+        p.add(Layer::Li1, ckn, k.down(sh_lic, a_mc.0));
+        p.mcon(&k, ckn, sh_lic.x0, a_mc);
+        p.m1(&k, ckn, k_col.x0, sh_lic.x0, a_mc);
+        p.m1(&k, ck, c2_lic.x0, pin_end.x0, b_mc);
     } else {
         // dlat_n: U from g0 to a riser above c2's nfet half (which is K's), B from there to the
         // shared pad; K down from c2's nfet half and c3's pfet half to A.
         p.add(Layer::Li1, ck, Rect::new(g0_lic.x0, u.0, c2_lic.x1, u.1));
         p.add(Layer::Li1, ck, Rect::new(c2_lic.x0, u.0, c2_lic.x1, b_mc.1));
-        mcon(&mut p, ck, c2_lic.x0, b_mc);
-        p.add(Layer::Li1, ckn, down(c2_lic, a_mc.0));
-        mcon(&mut p, ckn, c2_lic.x0, a_mc);
-        p.add(Layer::Li1, ckn, down(c3p_lic, a_mc.0));
-        mcon(&mut p, ckn, c3p_lic.x0, a_mc);
-        m1(&mut p, ckn, k_col.x0, c3p_lic.x0, a_mc);
-        m1(&mut p, ck, c2_lic.x0, pin_end.x0, b_mc);
+        p.mcon(&k, ck, c2_lic.x0, b_mc);
+        p.add(Layer::Li1, ckn, k.down(c2_lic, a_mc.0));
+        p.mcon(&k, ckn, c2_lic.x0, a_mc);
+        p.add(Layer::Li1, ckn, k.down(c3p_lic, a_mc.0));
+        p.mcon(&k, ckn, c3p_lic.x0, a_mc);
+        p.m1(&k, ckn, k_col.x0, c3p_lic.x0, a_mc);
+        p.m1(&k, ck, c2_lic.x0, pin_end.x0, b_mc);
     }
-    p.add(Layer::Li1, ck, up(pin_end, b_mc.1));
-    mcon(&mut p, ck, pin_end.x0, b_mc);
+    p.add(Layer::Li1, ck, k.up(pin_end, b_mc.1));
+    p.mcon(&k, ck, pin_end.x0, b_mc);
     let _ = inv_end;
     // Y: c4's contact down to A, met1 A to Y's column.
-    p.add(Layer::Li1, "Y", down(c4_lic, a_mc.0));
-    mcon(&mut p, "Y", c4_lic.x0, a_mc);
-    mcon(&mut p, "Y", y_col.x0, a_mc);
-    m1(&mut p, "Y", c4_lic.x0, y_col.x0, a_mc);
+    p.add(Layer::Li1, "Y", k.down(c4_lic, a_mc.0));
+    p.mcon(&k, "Y", c4_lic.x0, a_mc);
+    p.mcon(&k, "Y", y_col.x0, a_mc);
+    p.m1(&k, "Y", c4_lic.x0, y_col.x0, a_mc);
     // X: its strip to the break's stub on met1 L; the stub holds the bar's contact.
     p.add(Layer::Li1, "X", Rect::new(stub.x0, l_mc.0, stub.x1, band_li.1));
     ensure!(x_lic.x0 == stub.x0, "{name}: the bar's contact off the stub");
-    mcon(&mut p, "X", x_col.x0, l_mc);
-    mcon(&mut p, "X", stub.x0, l_mc);
-    m1(&mut p, "X", x_col.x0, stub.x0, l_mc);
-    let _ = (x_strip, y_strip, k_strip);
+    p.mcon(&k, "X", x_col.x0, l_mc);
+    p.mcon(&k, "X", stub.x0, l_mc);
+    p.m1(&k, "X", x_col.x0, stub.x0, l_mc);
 
-    // The rails' li1 strips (drawn by the frame) as shapes of their nets, for the check.
-    let lw = r.nm("li.1");
-    p.add(Layer::Li1, "VGND", Rect::new(0, -lw / 2, w, lw / 2));
-    p.add(Layer::Li1, "VPWR", Rect::new(0, h - lw / 2, w, h + lw / 2));
-    p.add(Layer::Met1, "VGND", Rect::new(0, -t.rail_w / 2, w, t.rail_w / 2));
-    p.add(Layer::Met1, "VPWR", Rect::new(0, h - t.rail_w / 2, w, h + t.rail_w / 2));
-    p.check(r, name)?;
-    // Side edges: half the spacing rules, so that any neighbour keeps them.
-    for d in &p.shapes {
-        let rule = match d.layer {
-            Layer::Poly => "poly.2",
-            Layer::Li1 => "li.3",
-            Layer::Met1 => "m1.2",
-            _ => continue,
-        };
-        if d.net == "VGND" || d.net == "VPWR" {
-            continue;
-        }
-        ensure!(d.r.x0 >= r.nm(rule) / 2 && w - d.r.x1 >= r.nm(rule) / 2, "{name}: {} of {} nearer a side edge than half {rule}", d.layer.name(), d.net);
-    }
-
-    // Draw: pins' li1 through add_pin, every other shape as drawn.
-    let pin_nets = [d_pin, ck, q_pin];
-    for d in &p.shapes {
-        let frame_drawn = (d.layer == Layer::Li1 || d.layer == Layer::Met1) && (d.net == "VGND" || d.net == "VPWR") && (d.r.y0 < 0 || d.r.y1 > h);
-        if frame_drawn || (d.layer == Layer::Li1 && pin_nets.contains(&d.net.as_str())) {
-            continue;
-        }
-        c.rect(d.layer, d.r);
-    }
-    let li_of = |net: &str| -> Vec<Rect> { p.shapes.iter().filter(|d| d.layer == Layer::Li1 && d.net == net).map(|d| d.r).collect() };
-    c.add_pin(d_pin, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(d_pin));
-    c.add_pin(ck, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(ck));
-    let mut q = li_of(q_pin);
-    // The output's text at its strip's middle.
-    q.sort_by_key(|r| std::cmp::Reverse(r.h()));
-    c.add_pin(q_pin, PinDir::Output, PinUse::Signal, Layer::Li1, q);
-    let _ = q_strip;
-    bulk_pins(&mut c, t);
-    Ok(c)
+    finish(c, r, t, &k, p, def)
 }
 
 fn round5(x: i64) -> i64 {
@@ -394,38 +444,8 @@ fn latch_r(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     ensure!(def.enable == def.inputs[1] && def.clear == format!("!{}", def.inputs[2]), "{name}: the reset latch is transparent while its second input is high and cleared while its third is low");
     let (d_pin, ck, rb, q_pin) = (def.inputs[0].as_str(), def.inputs[1].as_str(), def.inputs[2].as_str(), def.outputs[0].as_str());
     let ckn = "K";
-    let (wn, wp, l) = (t.size(name, "wn")?, t.size(name, "wp")?, t.size(name, "l")?);
-    ensure!(l >= r.nm("poly.1a"), "{name}: L below poly.1a");
-    let b = Bands::new(r, t, wn, wp, name)?;
-    let lc = r.nm("licon.1");
-    let gs = r.nm("licon.11");
-    let p2 = r.nm("poly.2");
-    let l8 = r.nm("licon.8");
-    let l8a = r.nm("licon.8a");
-    let li3 = r.nm("li.3");
-    let li5 = r.nm("li.5");
-    let d5a = r.nm("licon.5a");
-    let dt3 = r.nm("difftap.3");
-    let ct = r.nm("ct.1");
-    let (m12, m14, m15) = (r.nm("m1.2"), r.nm("m1.4"), r.nm("m1.5"));
-    let h = t.row_h;
-
-    let jog = (b.pad.1 + p2, b.pad.1 + p2 + l);
-    ensure!(b.pd.0 - jog.1 >= r.nm("poly.4"), "{name}: pfet W {wp} nm leaves no room for the clock's poly jog (poly.4)");
-    let band_li = (b.pc.0 - li5, b.pc.1 + li5);
-    let (gap_lo, gap_hi) = b.gap_li(r);
-    let u = (band_li.1 + li3, band_li.1 + li3 + r.nm("li.1"));
-    ensure!(u.1 + li3 <= b.p_bot(r), "{name}: no room for the li1 track above the band");
-    let a_mc = (gap_lo, gap_lo + ct);
-    let b_mc = (gap_hi - ct, gap_hi);
-    let l_mc = (t.rail_w / 2 + m12 + m14, t.rail_w / 2 + m12 + m14 + ct);
-    let h_mc = (h - t.rail_w / 2 - m12 - m14 - ct, h - t.rail_w / 2 - m12 - m14);
-    ensure!(l_mc.0 >= b.n_rows[0] - li5 && l_mc.1 <= b.n_top(r), "{name}: met1 track L's mcon off the n contacts' li1");
-    ensure!(h_mc.0 >= b.p_bot(r) && h_mc.1 <= b.p_rows[0] + lc + li5, "{name}: met1 track H's mcon off the p contacts' li1");
-    let m1_of = |mc: (i64, i64)| (mc.0 - m14, mc.1 + m14);
-    for (x, y) in [(l_mc, a_mc), (a_mc, b_mc), (b_mc, h_mc)] {
-        ensure!(m1_of(y).0 - m1_of(x).1 >= m12, "{name}: met1 tracks closer than m1.2");
-    }
+    let k = Ctx::new(r, t, def)?;
+    let Ctx { ref b, l, lc, gs, p2, l8, l8a, li3, d5a, dt3, ct, h, jog, band_li, u, a_mc, b_mc, l_mc, h_mc, .. } = k;
 
     let col = |x: i64| Span { x0: x, x1: x + lc };
     let gate = |x: i64| Span { x0: x, x1: x + l };
@@ -480,9 +500,8 @@ fn latch_r(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let b_end = q_col.x1 + d5a;
     let sites = (b_end + dt3 / 2 + t.site_w - 1) / t.site_w;
     let mut c = start(def, r, t, sites)?;
-    let w = c.width;
 
-    let mut p = Plan { shapes: Vec::new() };
+    let mut p = Plan { shapes: Vec::new(), pcs: Vec::new() };
     for (xa, xb) in [(i0_x0, i0_end), (a_x0, a_end), (y_col.x0 - d5a, b_end)] {
         c.rect(Layer::Diff, Rect::new(xa, b.nd.0, xb, b.nd.1));
         c.rect(Layer::Diff, Rect::new(xa, b.pd.0, xb, b.pd.1));
@@ -491,24 +510,16 @@ fn latch_r(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     for (g, net) in [(g0, ck), (c1, d_pin), (c4, "Y"), (g_r, rb), (g5, "X"), (g6, "X")] {
         p.add(Layer::Poly, net, Rect::new(g.x0, bot, g.x1, top));
     }
-    let mut pcs = Vec::new();
-    let mut pc = |p: &mut Plan, net: &str, x: i64| {
-        let lic = Rect::new(x, b.pc.0, x + lc, b.pc.1);
-        p.add(Layer::Licon1, net, lic);
-        p.add(Layer::Poly, net, Rect::new(x - l8, b.pad.0, x + lc + l8, b.pad.1));
-        pcs.push(lic);
-        lic
-    };
-    let g0_lic = pc(&mut p, ck, g0_pc);
-    let d_lic = pc(&mut p, d_pin, d_pc);
+    let g0_lic = p.pc(&k, ck, g0_pc);
+    let d_lic = p.pc(&k, d_pin, d_pc);
     // c2 and c3 as in dlat_p: the clock pin on c2's nfet half and c3's pfet half, K on the
     // shared pad.
     p.add(Layer::Poly, ck, Rect::new(c2.x0, bot, c2.x1, b.pad.1));
-    let c2_lic = pc(&mut p, ck, c2_pc);
+    let c2_lic = p.pc(&k, ck, c2_pc);
     p.add(Layer::Poly, ckn, Rect::new(c2.x0, jog.0, c2.x1, top));
     p.add(Layer::Poly, ckn, Rect::new(c2.x0, jog.0, riser.x1, jog.1));
     p.add(Layer::Poly, ckn, Rect::new(riser.x0, b.pad.1 - l8a, riser.x1, jog.1));
-    let sh_lic = pc(&mut p, ckn, sh_pc);
+    let sh_lic = p.pc(&k, ckn, sh_pc);
     p.add(Layer::Poly, ckn, sh_pad);
     ensure!(sh_pad.x0 - (c2_pc + lc + l8) >= p2, "{name}: the shared pad closer than poly.2 to c2's nfet pad");
     p.add(Layer::Poly, ckn, Rect::new(c3.x0, bot, c3.x1, b.pad.1));
@@ -516,121 +527,69 @@ fn latch_r(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let c3_riser = Span { x0: c3p_pc + lc / 2 - l / 2, x1: c3p_pc + lc / 2 - l / 2 + l };
     p.add(Layer::Poly, ck, Rect::new(c3.x0, jog.0, c3_riser.x1, jog.1));
     p.add(Layer::Poly, ck, Rect::new(c3_riser.x0, b.pad.1 - l8a, c3_riser.x1, jog.1));
-    let c3p_lic = pc(&mut p, ck, c3p_pc);
-    let c4_lic = pc(&mut p, "Y", c4_pc);
-    let rb_lic = pc(&mut p, rb, rb_pc);
+    let c3p_lic = p.pc(&k, ck, c3p_pc);
+    let c4_lic = p.pc(&k, "Y", c4_pc);
+    let rb_lic = p.pc(&k, rb, rb_pc);
     p.add(Layer::Poly, rb, Rect::new(rb_pc + lc, b.pad.0, g_r.x1, b.pad.1));
-    let x_lic = pc(&mut p, "X", x1_pc);
+    let x_lic = p.pc(&k, "X", x1_pc);
     p.add(Layer::Poly, "X", Rect::new(x1_pc, b.pad.0, g6.x1, b.pad.1));
-    crate::parts::npc(&mut c, r, &pcs)?;
 
     // Diffusion contacts.
-    let rows = |side_n: bool| if side_n { b.n_rows.clone() } else { b.p_rows.clone() };
-    let dcon = |p: &mut Plan, net: &str, s: Span, side_n: bool| -> Rect {
-        let rs = rows(side_n);
-        for &y in &rs {
-            p.add(Layer::Licon1, net, Rect::new(s.x0, y, s.x1, y + lc));
-        }
-        Rect::new(s.x0, rs.iter().min().unwrap() - li5, s.x1, rs.iter().max().unwrap() + lc + li5)
-    };
     // Rail columns.
     for s in [r0, r3] {
-        let n = dcon(&mut p, "VGND", s, true);
-        let q = dcon(&mut p, "VPWR", s, false);
-        p.add(Layer::Li1, "VGND", Rect::new(s.x0, 0, s.x1, n.y1));
-        p.add(Layer::Li1, "VPWR", Rect::new(s.x0, q.y0, s.x1, h));
+        p.rails(&k, s);
     }
     // T over VPWR at both ends of C1 and C2; VGND under X at the last column.
     for s in [t1, t2] {
-        let n = dcon(&mut p, "T", s, true);
-        let q = dcon(&mut p, "VPWR", s, false);
+        let n = p.dcon(&k, "T", s, true);
+        let q = p.dcon(&k, "VPWR", s, false);
         p.add(Layer::Li1, "T", n);
         p.add(Layer::Li1, "VPWR", Rect::new(s.x0, q.y0, s.x1, h));
     }
-    let n_last = dcon(&mut p, "VGND", last, true);
+    let n_last = p.dcon(&k, "VGND", last, true);
     p.add(Layer::Li1, "VGND", Rect::new(last.x0, 0, last.x1, n_last.y1));
-    let p_last = dcon(&mut p, "X", last, false);
+    let p_last = p.dcon(&k, "X", last, false);
     // X from the last column's p contact down into the band, over to the bar's contact.
     p.add(Layer::Li1, "X", Rect::new(last.x0, band_li.0, last.x1, p_last.y1));
     p.add(Layer::Li1, "X", Rect::new(last.x0, band_li.0, x_lic.x1, band_li.1));
     // Drain strips.
     for (net, s) in [(ckn, k_col), ("X", x_col), ("Y", y_col), (q_pin, q_col)] {
-        let n = dcon(&mut p, net, s, true);
-        let q = dcon(&mut p, net, s, false);
+        let n = p.dcon(&k, net, s, true);
+        let q = p.dcon(&k, net, s, false);
         p.add(Layer::Li1, net, Rect::new(s.x0, n.y0, s.x1, q.y1));
     }
 
-    let up = |lic: Rect, y1: i64| Rect::new(lic.x0, band_li.0, lic.x1, y1);
-    let down = |lic: Rect, y0: i64| Rect::new(lic.x0, y0, lic.x1, band_li.1);
-    let mcon = |p: &mut Plan, net: &str, x0: i64, y: (i64, i64)| {
-        p.add(Layer::Mcon, net, Rect::new(x0, y.0, x0 + ct, y.1));
-    };
-    let m1 = |p: &mut Plan, net: &str, xa: i64, xb: i64, y: (i64, i64)| {
-        p.add(Layer::Met1, net, Rect::new(xa - m15, y.0 - m14, xb + ct + m15, y.1 + m14));
-    };
     // D: its contact's li1 and the riser over c1's series node up to H's height.
     p.add(Layer::Li1, d_pin, Rect::new(d_lic.x0.min(d_up.x0), band_li.0, d_lic.x1.max(d_up.x1), band_li.1));
     p.add(Layer::Li1, d_pin, Rect::new(d_up.x0, band_li.0, d_up.x1, h_mc.1));
     // The clock pin: g0 up to B; B to c2's nfet half and c3's pfet half.
     for lic in [g0_lic, c2_lic, c3p_lic] {
-        p.add(Layer::Li1, ck, up(lic, b_mc.1));
-        mcon(&mut p, ck, lic.x0, b_mc);
+        p.add(Layer::Li1, ck, k.up(lic, b_mc.1));
+        p.mcon(&k, ck, lic.x0, b_mc);
     }
-    m1(&mut p, ck, g0_lic.x0, c3p_lic.x0, b_mc);
+    p.m1(&k, ck, g0_lic.x0, c3p_lic.x0, b_mc);
     // K: a branch from K's strip into the break at A's height, met1 A to the shared pad.
     let k_mc_x0 = k_col.x1.max(a_x0 - ct);
     p.add(Layer::Li1, ckn, Rect::new(k_col.x0, a_mc.0, k_mc_x0 + ct, a_mc.1));
-    mcon(&mut p, ckn, k_mc_x0, a_mc);
-    p.add(Layer::Li1, ckn, down(sh_lic, a_mc.0));
-    mcon(&mut p, ckn, sh_lic.x0, a_mc);
-    m1(&mut p, ckn, k_mc_x0, sh_lic.x0, a_mc);
+    p.mcon(&k, ckn, k_mc_x0, a_mc);
+    p.add(Layer::Li1, ckn, k.down(sh_lic, a_mc.0));
+    p.mcon(&k, ckn, sh_lic.x0, a_mc);
+    p.m1(&k, ckn, k_mc_x0, sh_lic.x0, a_mc);
     // Y: c4 down to A, A to Y's strip.
-    p.add(Layer::Li1, "Y", down(c4_lic, a_mc.0));
-    mcon(&mut p, "Y", c4_lic.x0, a_mc);
-    mcon(&mut p, "Y", y_col.x0, a_mc);
-    m1(&mut p, "Y", c4_lic.x0, y_col.x0, a_mc);
+    p.add(Layer::Li1, "Y", k.down(c4_lic, a_mc.0));
+    p.mcon(&k, "Y", c4_lic.x0, a_mc);
+    p.mcon(&k, "Y", y_col.x0, a_mc);
+    p.m1(&k, "Y", c4_lic.x0, y_col.x0, a_mc);
     // T: met1 L between the two T columns.
-    mcon(&mut p, "T", t1.x0, l_mc);
-    mcon(&mut p, "T", t2.x0, l_mc);
-    m1(&mut p, "T", t1.x0, t2.x0, l_mc);
+    p.mcon(&k, "T", t1.x0, l_mc);
+    p.mcon(&k, "T", t2.x0, l_mc);
+    p.m1(&k, "T", t1.x0, t2.x0, l_mc);
     // X: met1 H from X's strip to the last column.
-    mcon(&mut p, "X", x_col.x0, h_mc);
-    mcon(&mut p, "X", last.x0, h_mc);
-    m1(&mut p, "X", x_col.x0, last.x0, h_mc);
+    p.mcon(&k, "X", x_col.x0, h_mc);
+    p.mcon(&k, "X", last.x0, h_mc);
+    p.m1(&k, "X", x_col.x0, last.x0, h_mc);
     // RESET_B: its contact's li1 up to U's height.
-    p.add(Layer::Li1, rb, up(rb_lic, u.1));
+    p.add(Layer::Li1, rb, k.up(rb_lic, u.1));
 
-    let lw = r.nm("li.1");
-    p.add(Layer::Li1, "VGND", Rect::new(0, -lw / 2, w, lw / 2));
-    p.add(Layer::Li1, "VPWR", Rect::new(0, h - lw / 2, w, h + lw / 2));
-    p.add(Layer::Met1, "VGND", Rect::new(0, -t.rail_w / 2, w, t.rail_w / 2));
-    p.add(Layer::Met1, "VPWR", Rect::new(0, h - t.rail_w / 2, w, h + t.rail_w / 2));
-    p.check(r, name)?;
-    for d in &p.shapes {
-        let rule = match d.layer {
-            Layer::Poly => "poly.2",
-            Layer::Li1 => "li.3",
-            Layer::Met1 => "m1.2",
-            _ => continue,
-        };
-        if d.net == "VGND" || d.net == "VPWR" {
-            continue;
-        }
-        ensure!(d.r.x0 >= r.nm(rule) / 2 && w - d.r.x1 >= r.nm(rule) / 2, "{name}: {} of {} nearer a side edge than half {rule}", d.layer.name(), d.net);
-    }
-    let pin_nets = [d_pin, ck, rb, q_pin];
-    for d in &p.shapes {
-        let frame_drawn = (d.layer == Layer::Li1 || d.layer == Layer::Met1) && (d.net == "VGND" || d.net == "VPWR") && (d.r.y0 < 0 || d.r.y1 > h);
-        if frame_drawn || (d.layer == Layer::Li1 && pin_nets.contains(&d.net.as_str())) {
-            continue;
-        }
-        c.rect(d.layer, d.r);
-    }
-    let li_of = |net: &str| -> Vec<Rect> { p.shapes.iter().filter(|d| d.layer == Layer::Li1 && d.net == net).map(|d| d.r).collect() };
-    c.add_pin(d_pin, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(d_pin));
-    c.add_pin(ck, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(ck));
-    c.add_pin(rb, PinDir::Input, PinUse::Signal, Layer::Li1, li_of(rb));
-    c.add_pin(q_pin, PinDir::Output, PinUse::Signal, Layer::Li1, li_of(q_pin));
-    bulk_pins(&mut c, t);
-    Ok(c)
+    finish(c, r, t, &k, p, def)
 }
