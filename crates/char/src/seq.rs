@@ -244,6 +244,13 @@ pub struct Session<'a> {
     pub crit: LatchSearch,
     pub levels: crate::spec::Levels,
     k: u64,
+    /// What each check run showed, by its stimulus (the pin checked, its edge, the two
+    /// transitions and delta, as bits): a setup search's bracket ends are the same two runs as
+    /// the hold search's of the same edge and transitions (the edge long before the closing
+    /// edge, and long after it), and recovery's as removal's; each is run once a process.
+    seen: std::collections::HashMap<(bool, bool, u64, u64, u64), Observed>,
+    /// How many check runs the cache answered.
+    pub reused: u64,
 }
 
 impl<'a> Session<'a> {
@@ -256,7 +263,7 @@ impl<'a> Session<'a> {
         std::fs::copy(&dut.netlist, dir.join(dut.netlist_file())).with_context(|| format!("copying {}", dut.netlist.display()))?;
         std::fs::write(dir.join("circuit.sp"), circuit_deck(dut, corner, &crit)?)?;
         let pipe = Pipe::start(dir, "circuit.sp")?;
-        Ok(Session { pipe, dut, corner, crit, levels: spec.levels, k: 0 })
+        Ok(Session { pipe, dut, corner, crit, levels: spec.levels, k: 0, seen: Default::default(), reused: 0 })
     }
 
     pub fn supply(&self) -> f64 {
@@ -514,6 +521,11 @@ pub fn search_point(s: &mut Session, p: &CheckPoint, spec: &Spec, load_pf: f64) 
     let levels = s.levels;
     let observe = |s: &mut Session, delta: f64| -> Result<(Observed, bool, bool)> {
         let (stim, old, new) = check_stim(&pins, p, &fr, delta, vdd, load_pf)?;
+        let key = (p.kind.on_reset(), p.rising, p.slew_c.to_bits(), p.slew_g.to_bits(), delta.to_bits());
+        if let Some(o) = s.seen.get(&key) {
+            s.reused += 1;
+            return Ok((*o, old, new));
+        }
         let (_, tc50, tstop) = fr.times(delta);
         let dir = if new { "rise" } else { "fall" };
         let meas: Vec<(&str, String)> = vec![
@@ -523,6 +535,7 @@ pub fn search_point(s: &mut Session, p: &CheckPoint, spec: &Spec, load_pf: f64) 
         ];
         let a = s.run(&stim, &meas)?;
         let o = Observed { q_end: a.get("qend")?, delay: a.opt("dq"), q_max: a.get("qmax")?, q_min: a.get("qmin")? };
+        s.seen.insert(key, o);
         Ok((o, old, new))
     };
     let what = |delta: f64| format!("{} {} {} edge, transitions {} ns (constrained) and {} ns (gate), delta {:.4} ps", s_name(&pins, p), p.kind.name(), if p.rising { "rising" } else { "falling" }, p.slew_c, p.slew_g, delta * 1e12);
@@ -566,15 +579,18 @@ fn s_name(pins: &LatchPins, p: &CheckPoint) -> String {
 pub fn check_points(pins: &LatchPins, spec: &Spec) -> Vec<CheckPoint> {
     let mut v = Vec::new();
     let grid = &spec.liberty.input_transition;
-    let mut kinds: Vec<(CheckKind, bool)> = vec![(CheckKind::Setup, true), (CheckKind::Setup, false), (CheckKind::Hold, true), (CheckKind::Hold, false)];
+    // each setup beside the hold of the same edge and transitions (and recovery beside
+    // removal), so that one process runs both and their shared bracket ends once
+    let mut pairs: Vec<(CheckKind, CheckKind, bool)> = vec![(CheckKind::Setup, CheckKind::Hold, true), (CheckKind::Setup, CheckKind::Hold, false)];
     if let Some(r) = pins.reset_level(false) {
-        kinds.push((CheckKind::Recovery, r));
-        kinds.push((CheckKind::Removal, r));
+        pairs.push((CheckKind::Recovery, CheckKind::Removal, r));
     }
-    for (kind, rising) in kinds {
+    for (a, b, rising) in pairs {
         for g in grid {
             for c in grid {
-                v.push(CheckPoint { kind, rising, slew_c: *c, slew_g: *g });
+                for kind in [a, b] {
+                    v.push(CheckPoint { kind, rising, slew_c: *c, slew_g: *g });
+                }
             }
         }
     }

@@ -52,6 +52,7 @@ fn setup_hold_recovery_and_removal_on_the_schematics_at_tt() {
             pairs.push((CheckKind::Recovery, CheckKind::Removal, true));
         }
         for (a, b, rising) in pairs {
+            let reused = s.reused;
             let mut v = Vec::new();
             for kind in [a, b] {
                 let p = CheckPoint { kind, rising, slew_c: 0.05, slew_g: 0.05 };
@@ -65,6 +66,9 @@ fn setup_hold_recovery_and_removal_on_the_schematics_at_tt() {
             }
             eprintln!("{name} {} {}: {:?} = {:.2} ps, {:?} = {:.2} ps", if rising { "rising" } else { "falling" }, "edge", a, v[0] * 1e3, b, v[1] * 1e3);
             assert!(v[0] + v[1] > 0.0, "{name}: {a:?} {:.2} ps and {b:?} {:.2} ps leave no window", v[0] * 1e3, v[1] * 1e3);
+            // the hold's (removal's) two bracket ends are the setup's (recovery's) runs, and so
+            // are the midpoints the two searches share before they part
+            assert!(s.reused - reused >= 2, "{name}: {} runs reused", s.reused - reused);
         }
         eprintln!("{name}: {} runs in {:.1} s", s.pipe.runs, t0.elapsed().as_secs_f64());
     }
