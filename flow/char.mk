@@ -29,13 +29,12 @@
 #                 reset, found by bisection under the criterion of spec/lucil-project.toml,
 #                 [latch_search]) from ngspice in pipe mode, one process a worker, workers as many
 #                 as the cores (crates/char/src/seq.rs); `lucil liberty` prints what they took.
-#                 Their cost, measured on the labs' schematics (no layout yet) with `taskset -c 0,1
-#                 cargo run --release -p lucil-char --example latch_schematics` on 2026-12-18, other
-#                 sessions' runs sharing the machine: dlat_p, dlat_n and dlat_r at the three
-#                 corners, 15939 transients (4226683 time points) in 12 ngspice processes, 5.1 min
-#                 wall on 2 cores (461 s user, 74 s system); dlat_p on its RC case (every device
-#                 terminal on a resistor, tests/cases/char/latch_rc) took 1.23 x the user time of
-#                 its schematic, the same time points: about 6 min for the three on 2 cores
+#                 Their cost, measured with `taskset -c 0,1 cargo run --release -p lucil-char
+#                 --example latch_schematics -- OUT --netlists DIR` on the three latches' RC
+#                 extractions (main's latch generator, `lucil build`, `lucil extract --rc`) on
+#                 2026-12-18, other sessions' runs sharing the machine: the three latches at the
+#                 three corners, 12689 transients (2321644 time points) in 12 ngspice processes,
+#                 5.4 min wall on 2 cores (504 s user, 59 s system)
 #   make resim    tests/cases/char/CELL_resim_*.sp of each cell of CELLS_RESIM against views/lib
 #                 (5 % or 2 ps); each such cell has a deck at every corner of CORNERS_LIBERTY
 #   make vs-kit   every cell of CELLS_VS_KIT beside its kit counterpart (KIT_<cell>), one bench, one
