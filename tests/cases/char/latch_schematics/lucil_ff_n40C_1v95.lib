@@ -127,21 +127,21 @@ library ("lucil_ff_n40C_1v95") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0814860026, 0.0929199219, 0.1315063477, 0.2058024089, 0.3301167806", \
-                        "0.0727783203, 0.0826009115, 0.1227823893, 0.1965840658, 0.3188781738", \
-                        "0.0540527344, 0.0664062500, 0.1049804688, 0.1774495443, 0.2938639323", \
-                        "0.0413574219, 0.0503540039, 0.0817464193, 0.1398925781, 0.2449951172", \
-                        "0.0352010091, 0.0393676758, 0.0510050456, 0.0911865234, 0.1823730469");
+                    values("0.0816080729, 0.0929687500, 0.1314331055, 0.2058308919, 0.3299825033", \
+                        "0.0730468750, 0.0826009115, 0.1225992839, 0.1967773438, 0.3190104167", \
+                        "0.0541992188, 0.0664469401, 0.1050008138, 0.1774291992, 0.2935791016", \
+                        "0.0411661784, 0.0504557292, 0.0816243490, 0.1401367188, 0.2450561523", \
+                        "0.0353027344, 0.0393778483, 0.0507812500, 0.0912475586, 0.1820983887");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0522216797, 0.0609619141, 0.0843750000, 0.1004394531, 0.0858561198", \
-                        "0.0676757813, 0.0771891276, 0.0996093750, 0.1162211100, 0.1001688639", \
-                        "0.1506225586, 0.1552937826, 0.1534016927, 0.1600748698, 0.1520792643", \
-                        "0.3938802083, 0.3807067871, 0.3298339844, 0.3266601563, 0.3507385254", \
-                        "0.9585835775, 0.8945210775, 0.7365315755, 0.7369079590, 0.8942871094");
+                    values("0.0520345052, 0.0609375000, 0.0844604492, 0.1004577637, 0.0858052572", \
+                        "0.0679687500, 0.0773111979, 0.0996704102, 0.1163635254, 0.1001892090", \
+                        "0.1508544922, 0.1558227539, 0.1531372070, 0.1601359049, 0.1518147786", \
+                        "0.3990661621, 0.3806254069, 0.3299560547, 0.3268432617, 0.3509521484", \
+                        "0.9585673014, 0.8947245280, 0.7365926107, 0.7369995117, 0.8942260742");
                 }
                 timing_type : "setup_falling";
             }
@@ -149,21 +149,21 @@ library ("lucil_ff_n40C_1v95") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0671061198, -0.0792236328, -0.1189819336, -0.1930013021, -0.3138041178", \
-                        "-0.0601562500, -0.0717773438, -0.1117146810, -0.1853942871, -0.3048807780", \
-                        "-0.0392211914, -0.0511881510, -0.0907389323, -0.1623535156, -0.2779541016", \
-                        "-0.0201863607, -0.0302632650, -0.0609537760, -0.1215820313, -0.2271423340", \
-                        "0.0236104329, 0.0135599772, -0.0116984049, -0.0648193359, -0.1618652344");
+                    values("-0.0670084635, -0.0792968750, -0.1187866211, -0.1929280599, -0.3138020833", \
+                        "-0.0601562500, -0.0716145833, -0.1118367513, -0.1851094564, -0.3045552572", \
+                        "-0.0392944336, -0.0510050456, -0.0907185872, -0.1622111003, -0.2782389323", \
+                        "-0.0199686686, -0.0302734375, -0.0608723958, -0.1217651367, -0.2270507813", \
+                        "0.0235351563, 0.0134582520, -0.0116373698, -0.0646972656, -0.1618652344");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0418782552, -0.0518310547, -0.0744873047, -0.0881306966, -0.0695434570", \
-                        "-0.0531738281, -0.0623779297, -0.0812784831, -0.0930786133, -0.0743611654", \
-                        "-0.0843750000, -0.0916544596, -0.1053873698, -0.1153564453, -0.1010742188", \
-                        "-0.1132405599, -0.1187642415, -0.1315917969, -0.1457519531, -0.1499633789", \
-                        "-0.1163350423, -0.1216023763, -0.1338297526, -0.1554565430, -0.1801757812");
+                    values("-0.0415527344, -0.0515625000, -0.0740722656, -0.0881693522, -0.0691345215", \
+                        "-0.0531250000, -0.0622558594, -0.0814208984, -0.0930277507, -0.0742696126", \
+                        "-0.0844604492, -0.0917154948, -0.1055297852, -0.1155192057, -0.1012980143", \
+                        "-0.1130533854, -0.1185709635, -0.1314290365, -0.1456909180, -0.1501464844", \
+                        "-0.1162048340, -0.1216227214, -0.1338297526, -0.1553344727, -0.1801147461");
                 }
                 timing_type : "hold_falling";
             }
@@ -335,21 +335,21 @@ library ("lucil_ff_n40C_1v95") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0925862630, 0.1041992188, 0.1423828125, 0.2151570638, 0.3382731120", \
-                        "0.1093017578, 0.1216227214, 0.1604817708, 0.2283732096, 0.3468729655", \
-                        "0.1944580078, 0.2047526042, 0.2351888021, 0.2905273438, 0.4042968750", \
-                        "0.4687174479, 0.4722595215, 0.4759521484, 0.4936523438, 0.5765075684", \
-                        "1.0955240885, 1.0852355957, 1.0332031250, 0.9824523926, 1.0268554688");
+                    values("0.0924641927, 0.1042968750, 0.1427246094, 0.2150472005, 0.3383178711", \
+                        "0.1093750000, 0.1212565104, 0.1605021159, 0.2283121745, 0.3469238281", \
+                        "0.1942138672, 0.2049560547, 0.2353922526, 0.2905273438, 0.4043986003", \
+                        "0.4691101074, 0.4723917643, 0.4759114583, 0.4934692383, 0.5764770508", \
+                        "1.0958557129, 1.0851338704, 1.0330810547, 0.9823608398, 1.0267333984");
                 }
                 related_pin : "GATE_N";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0451578776, 0.0539794922, 0.0781127930, 0.0960083008, 0.0807047526", \
-                        "0.0392089844, 0.0481363932, 0.0719401042, 0.0857035319, 0.0673624674", \
-                        "0.0507568359, 0.0591430664, 0.0773111979, 0.0888671875, 0.0645751953", \
-                        "0.0994547526, 0.1032511393, 0.1116536458, 0.1135253906, 0.0780029297", \
-                        "0.2249430339, 0.2191467285, 0.2058919271, 0.1974792480, 0.1534423828");
+                    values("0.0452962240, 0.0539062500, 0.0781372070, 0.0958496094, 0.0804117839", \
+                        "0.0394531250, 0.0484212240, 0.0720621745, 0.0857747396, 0.0672912598", \
+                        "0.0510375977, 0.0589599609, 0.0774943034, 0.0888875326, 0.0642700195", \
+                        "0.0992289225, 0.1034342448, 0.1117146810, 0.1136474609, 0.0781250000", \
+                        "0.2250549316, 0.2193196615, 0.2057698568, 0.1974487305, 0.1531372070");
                 }
                 timing_type : "setup_rising";
             }
@@ -357,21 +357,21 @@ library ("lucil_ff_n40C_1v95") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0787109375, -0.0907714844, -0.1298583984, -0.2003865560, -0.3180969238", \
-                        "-0.0910400391, -0.1025390625, -0.1418050130, -0.2103169759, -0.3276265462", \
-                        "-0.1450195312, -0.1570231120, -0.1900227865, -0.2526448568, -0.3692016602", \
-                        "-0.2432210286, -0.2540588379, -0.2839762370, -0.3493652344, -0.4743347168", \
-                        "-0.3906453451, -0.4015502930, -0.4309692383, -0.5034484863, -0.6434326172");
+                    values("-0.0786132813, -0.0906250000, -0.1296264648, -0.2003011068, -0.3182149251", \
+                        "-0.0910156250, -0.1025390625, -0.1417846680, -0.2103373210, -0.3274841309", \
+                        "-0.1449829102, -0.1572265625, -0.1899007161, -0.2524820964, -0.3694864909", \
+                        "-0.2430033366, -0.2538553874, -0.2839558919, -0.3494873047, -0.4742431641", \
+                        "-0.3902913411, -0.4012552897, -0.4308471680, -0.5032348633, -0.6434936523");
                 }
                 related_pin : "GATE_N";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0333007813, -0.0416259766, -0.0672363281, -0.0832071940, -0.0656799316", \
-                        "-0.0298095703, -0.0398763021, -0.0629475911, -0.0747680664, -0.0546773275", \
-                        "-0.0388916016, -0.0470377604, -0.0642903646, -0.0743408203, -0.0505371094", \
-                        "-0.0748372396, -0.0811258952, -0.0914306641, -0.0937500000, -0.0601501465", \
-                        "-0.1571166992, -0.1622823079, -0.1698608398, -0.1678161621, -0.1292724609");
+                    values("-0.0333170573, -0.0414062500, -0.0672973633, -0.0832539876, -0.0657023112", \
+                        "-0.0296875000, -0.0398763021, -0.0622355143, -0.0747375488, -0.0543314616", \
+                        "-0.0388427734, -0.0472615560, -0.0642700195, -0.0743611654, -0.0505167643", \
+                        "-0.0746520996, -0.0810445150, -0.0913085938, -0.0939941406, -0.0601196289", \
+                        "-0.1569010417, -0.1624959310, -0.1700642904, -0.1678466797, -0.1293334961");
                 }
                 timing_type : "hold_rising";
             }
@@ -560,21 +560,21 @@ library ("lucil_ff_n40C_1v95") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0845133464, 0.0956054688, 0.1334838867, 0.2072794596, 0.3266825358", \
-                        "0.0760009766, 0.0860188802, 0.1252034505, 0.1981099447, 0.3153788249", \
-                        "0.0580078125, 0.0695190430, 0.1082356771, 0.1800130208, 0.2905883789", \
-                        "0.0438191732, 0.0531514486, 0.0848795573, 0.1428222656, 0.2433471680", \
-                        "0.0377766927, 0.0415547689, 0.0538126628, 0.0944824219, 0.1809082031");
+                    values("0.0846028646, 0.0957031250, 0.1336914063, 0.2070597331, 0.3265502930", \
+                        "0.0761718750, 0.0862630208, 0.1254069010, 0.1983540853, 0.3155212402", \
+                        "0.0582641602, 0.0697224935, 0.1081746419, 0.1798502604, 0.2906697591", \
+                        "0.0439310710, 0.0532938639, 0.0847371419, 0.1427001953, 0.2435302734", \
+                        "0.0377543132, 0.0418701172, 0.0539550781, 0.0942993164, 0.1809082031");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0688720703, 0.0784179688, 0.1064575195, 0.1339192708, 0.1403747559", \
-                        "0.0845947266, 0.0945638021, 0.1227823893, 0.1480102539, 0.1456604004", \
-                        "0.1628173828, 0.1684366862, 0.1765950521, 0.1908365885, 0.1984049479", \
-                        "0.4071736654, 0.3967285156, 0.3511962891, 0.3350830078, 0.3543090820", \
-                        "0.9645935059, 0.9190165202, 0.7585245768, 0.6913146973, 0.8027343750");
+                    values("0.0688802083, 0.0785156250, 0.1065917969, 0.1339436849, 0.1402303060", \
+                        "0.0847656250, 0.0944010417, 0.1225992839, 0.1478983561, 0.1455485026", \
+                        "0.1630493164, 0.1684570312, 0.1764119466, 0.1909179688, 0.1986287435", \
+                        "0.4070536296, 0.3967081706, 0.3510538737, 0.3349609375, 0.3543090820", \
+                        "0.9644510905, 0.9191487630, 0.7582804362, 0.6912231445, 0.8025817871");
                 }
                 timing_type : "setup_falling";
             }
@@ -582,21 +582,21 @@ library ("lucil_ff_n40C_1v95") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0696289063, -0.0813720703, -0.1206298828, -0.1934936523, -0.3095113118", \
-                        "-0.0623046875, -0.0732014974, -0.1134440104, -0.1861572266, -0.3000691732", \
-                        "-0.0418579102, -0.0539550781, -0.0927734375, -0.1637776693, -0.2742106120", \
-                        "-0.0221557617, -0.0322977702, -0.0632324219, -0.1230468750, -0.2238464355", \
-                        "0.0210347493, 0.0109354655, -0.0135701497, -0.0664672852, -0.1582031250");
+                    values("-0.0696289063, -0.0812500000, -0.1205932617, -0.1935424805, -0.3093892415", \
+                        "-0.0621093750, -0.0728352865, -0.1137084961, -0.1860555013, -0.3000691732", \
+                        "-0.0420043945, -0.0538126628, -0.0930989583, -0.1639404297, -0.2740071615", \
+                        "-0.0224263509, -0.0321655273, -0.0632934570, -0.1230468750, -0.2239990234", \
+                        "0.0210835775, 0.0109659831, -0.0137532552, -0.0665283203, -0.1582946777");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0567626953, -0.0671386719, -0.0952514648, -0.1206258138, -0.1219156901", \
-                        "-0.0674072266, -0.0780436198, -0.1030680339, -0.1251220703, -0.1268513997", \
-                        "-0.1051391602, -0.1124064128, -0.1298014323, -0.1466878255, -0.1502075195", \
-                        "-0.1477050781, -0.1541137695, -0.1669108073, -0.1842041016, -0.2002258301", \
-                        "-0.1734293620, -0.1793416341, -0.1899820964, -0.2112121582, -0.2424316406");
+                    values("-0.0565266927, -0.0671875000, -0.0953002930, -0.1204264323, -0.1220886230", \
+                        "-0.0675781250, -0.0777180990, -0.1029459635, -0.1251932780, -0.1266072591", \
+                        "-0.1052368164, -0.1123046875, -0.1301269531, -0.1466471354, -0.1502278646", \
+                        "-0.1477681478, -0.1538899740, -0.1670532227, -0.1841430664, -0.2001953125", \
+                        "-0.1730814616, -0.1789449056, -0.1901652018, -0.2111816406, -0.2424011230");
                 }
                 timing_type : "hold_falling";
             }
@@ -625,11 +625,11 @@ library ("lucil_ff_n40C_1v95") {
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0718994141, 0.0797607422, 0.1001953125, 0.1230875651, 0.1253499349", \
-                        "0.0880859375, 0.0959879557, 0.1169026693, 0.1406351725, 0.1491597493", \
-                        "0.1657836914, 0.1708577474, 0.1798502604, 0.1902669271, 0.1988728841", \
-                        "0.4096354167, 0.4096984863, 0.3816731771, 0.3533935547, 0.3727111816", \
-                        "0.9650227865, 0.9513854980, 0.8469645182, 0.7462463379, 0.8199462891");
+                    values("0.0718750000, 0.0800781250, 0.1002685547, 0.1228841146, 0.1250305176", \
+                        "0.0882812500, 0.0960286458, 0.1169840495, 0.1406453451, 0.1490376790", \
+                        "0.1657592773, 0.1707967122, 0.1798502604, 0.1902262370, 0.1986287435", \
+                        "0.4095113118, 0.4096374512, 0.3814900716, 0.3533325195, 0.3726196289", \
+                        "0.9649414063, 0.9510498047, 0.8468831380, 0.7464599609, 0.8200378418");
                 }
                 timing_type : "recovery_falling";
             }
@@ -638,11 +638,11 @@ library ("lucil_ff_n40C_1v95") {
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0602945964, -0.0687500000, -0.0889892578, -0.1078247070, -0.1008809408", \
-                        "-0.0708984375, -0.0794677734, -0.0985717773, -0.1172383626, -0.1137288411", \
-                        "-0.1090942383, -0.1169026693, -0.1306152344, -0.1435546875, -0.1431884766", \
-                        "-0.1516438802, -0.1594543457, -0.1717529297, -0.1838378906, -0.1936340332", \
-                        "-0.1768636068, -0.1845906576, -0.1970011393, -0.2131347656, -0.2365722656");
+                    values("-0.0602701823, -0.0687500000, -0.0889770508, -0.1081380208, -0.1005147298", \
+                        "-0.0707031250, -0.0793457031, -0.0987345378, -0.1173095703, -0.1136474609", \
+                        "-0.1088500977, -0.1169840495, -0.1309204102, -0.1435343424, -0.1433512370", \
+                        "-0.1517618815, -0.1592508952, -0.1715494792, -0.1837158203, -0.1937866211", \
+                        "-0.1770039876, -0.1844278971, -0.1973063151, -0.2130126953, -0.2364501953");
                 }
                 timing_type : "removal_falling";
             }

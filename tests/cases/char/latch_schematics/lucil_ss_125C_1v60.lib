@@ -127,21 +127,21 @@ library ("lucil_ss_125C_1v60") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1647379557, 0.1769775391, 0.2148925781, 0.2895019531, 0.3739034017", \
-                        "0.1495849609, 0.1620686849, 0.2002563477, 0.2756754557, 0.3604329427", \
-                        "0.1285400391, 0.1428426107, 0.1831054688, 0.2546386719, 0.3298950195", \
-                        "0.1457356771, 0.1576741536, 0.1936848958, 0.2578125000, 0.3284912109", \
-                        "0.2369628906, 0.2440795898, 0.2583007812, 0.2993774414, 0.3438720703");
+                    values("0.1647135417, 0.1769531250, 0.2149902344, 0.2896993001, 0.3741109212", \
+                        "0.1496093750, 0.1619466146, 0.2002766927, 0.2756144206, 0.3603820801", \
+                        "0.1287231445, 0.1431884766, 0.1830240885, 0.2545572917, 0.3295491536", \
+                        "0.1459248861, 0.1576741536, 0.1936848958, 0.2576293945, 0.3283691406", \
+                        "0.2373128255, 0.2442423503, 0.2578735352, 0.2993774414, 0.3439636230");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1364827474, 0.1506591797, 0.1974243164, 0.3013183594, 0.4593302409", \
-                        "0.1541503906, 0.1686197917, 0.2168579102, 0.3206888835, 0.4680379232", \
-                        "0.2274169922, 0.2414143880, 0.2884928385, 0.3862304688, 0.5395304362", \
-                        "0.4903808594, 0.5022684733, 0.5269368490, 0.5797119141, 0.6940612793", \
-                        "1.1135538737, 1.1136678060, 1.0930989583, 1.0588073730, 1.0982666016");
+                    values("0.1366373698, 0.1507812500, 0.1973754883, 0.3010660807, 0.4594258626", \
+                        "0.1542968750, 0.1688639323, 0.2171223958, 0.3207092285, 0.4680480957", \
+                        "0.2276367188, 0.2414550781, 0.2882893880, 0.3863321940, 0.5395507813", \
+                        "0.4900004069, 0.5023498535, 0.5270996094, 0.5797729492, 0.6939697266", \
+                        "1.1135070801, 1.1140441895, 1.0931193034, 1.0589599609, 1.0981445313");
                 }
                 timing_type : "setup_falling";
             }
@@ -149,21 +149,21 @@ library ("lucil_ss_125C_1v60") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.1344645182, -0.1479736328, -0.1891845703, -0.2658691406, -0.3494344076", \
-                        "-0.1203125000, -0.1335856120, -0.1739705404, -0.2515157064, -0.3350626628", \
-                        "-0.1001953125, -0.1148274740, -0.1578776042, -0.2292887370, -0.3050944010", \
-                        "-0.1152099609, -0.1271565755, -0.1597900391, -0.2215576172, -0.2914123535", \
-                        "-0.1734293620, -0.1845906576, -0.2058919271, -0.2496643066, -0.2980957031");
+                    values("-0.1343912760, -0.1480468750, -0.1892456055, -0.2654296875, -0.3495951335", \
+                        "-0.1203125000, -0.1334635417, -0.1740722656, -0.2513326009, -0.3349609375", \
+                        "-0.1002685547, -0.1146443685, -0.1578979492, -0.2293090820, -0.3052164714", \
+                        "-0.1152038574, -0.1270853678, -0.1597900391, -0.2217407227, -0.2914428711", \
+                        "-0.1735717773, -0.1844278971, -0.2060343424, -0.2496337891, -0.2979431152");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.1082275391, -0.1235351562, -0.1736938477, -0.2776855469, -0.4322855632", \
-                        "-0.1187011719, -0.1341552734, -0.1843465169, -0.2853393555, -0.4365437826", \
-                        "-0.1769897461, -0.1916097005, -0.2384440104, -0.3301188151, -0.4726155599", \
-                        "-0.3008260091, -0.3148396810, -0.3537597656, -0.4379882812, -0.5751342773", \
-                        "-0.4812235514, -0.4947204590, -0.5306396484, -0.6135864258, -0.7587890625");
+                    values("-0.1081868490, -0.1234375000, -0.1734375000, -0.2777180990, -0.4324584961", \
+                        "-0.1187500000, -0.1338704427, -0.1843668620, -0.2853902181, -0.4366455078", \
+                        "-0.1770507813, -0.1913859049, -0.2385660807, -0.3303019206, -0.4729003906", \
+                        "-0.3007588704, -0.3150329590, -0.3538208008, -0.4379272461, -0.5752563477", \
+                        "-0.4814900716, -0.4944661458, -0.5308227539, -0.6134033203, -0.7589416504");
                 }
                 timing_type : "hold_falling";
             }
@@ -335,21 +335,21 @@ library ("lucil_ss_125C_1v60") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1740722656, 0.1869140625, 0.2264282227, 0.3008260091, 0.3829182943", \
-                        "0.1877197266, 0.2008056641, 0.2396850586, 0.3112792969, 0.3862406413", \
-                        "0.2514770508, 0.2642415365, 0.3027343750, 0.3711344401, 0.4473470052", \
-                        "0.5036743164, 0.5137125651, 0.5374755859, 0.5654296875, 0.5973815918", \
-                        "1.1191345215, 1.1219787598, 1.1104125977, 1.0643005371, 1.0213623047");
+                    values("0.1740722656, 0.1871093750, 0.2262817383, 0.3007588704, 0.3829366048", \
+                        "0.1878906250, 0.2006022135, 0.2395833333, 0.3112487793, 0.3863016764", \
+                        "0.2515747070, 0.2643839518, 0.3028361003, 0.3711140951, 0.4469807943", \
+                        "0.5035176595, 0.5140177409, 0.5374755859, 0.5656738281, 0.5975341797", \
+                        "1.1189005534, 1.1220194499, 1.1103108724, 1.0644531250, 1.0211791992");
                 }
                 related_pin : "GATE_N";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1228597005, 0.1361572266, 0.1819335938, 0.2865478516, 0.4451639811", \
-                        "0.1039306641, 0.1176350911, 0.1635945638, 0.2718607585, 0.4308573405", \
-                        "0.0800903320, 0.0954589844, 0.1436360677, 0.2469482422, 0.3977457682", \
-                        "0.0704060872, 0.0841776530, 0.1239013672, 0.2131347656, 0.3537597656", \
-                        "0.0772705078, 0.0879211426, 0.1118367513, 0.1782531738, 0.2958984375");
+                    values("0.1227864583, 0.1363281250, 0.1820190430, 0.2863199870, 0.4452067057", \
+                        "0.1042968750, 0.1175944010, 0.1637776693, 0.2718302409, 0.4306640625", \
+                        "0.0799438477, 0.0954589844, 0.1436157227, 0.2469482422, 0.3975219727", \
+                        "0.0703511556, 0.0841979980, 0.1238199870, 0.2131958008, 0.3536987305", \
+                        "0.0774698893, 0.0877278646, 0.1118774414, 0.1782226563, 0.2959594727");
                 }
                 timing_type : "setup_rising";
             }
@@ -357,21 +357,21 @@ library ("lucil_ss_125C_1v60") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.1501057943, -0.1638183594, -0.2053344727, -0.2796549479, -0.3597371419", \
-                        "-0.1552246094, -0.1689046224, -0.2102864583, -0.2822875977, -0.3586832682", \
-                        "-0.2043457031, -0.2178955078, -0.2575683594, -0.3212890625, -0.3874511719", \
-                        "-0.3155965169, -0.3288269043, -0.3603108724, -0.4130859375, -0.4688415527", \
-                        "-0.4400126139, -0.4531656901, -0.4819742839, -0.5320129395, -0.5928955078");
+                    values("-0.1501139323, -0.1636718750, -0.2050537109, -0.2795613607, -0.3594014486", \
+                        "-0.1550781250, -0.1688639323, -0.2101033529, -0.2822367350, -0.3588867188", \
+                        "-0.2041503906, -0.2180582682, -0.2576090495, -0.3213094076, -0.3874715169", \
+                        "-0.3158121745, -0.3289082845, -0.3603922526, -0.4127197266, -0.4690551758", \
+                        "-0.4403035482, -0.4530944824, -0.4818929036, -0.5319213867, -0.5931091309");
                 }
                 related_pin : "GATE_N";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0898111979, -0.1044677734, -0.1539184570, -0.2604532878, -0.4176900228", \
-                        "-0.0754638672, -0.0902913411, -0.1404215495, -0.2474466960, -0.4037373861", \
-                        "-0.0540527344, -0.0695190430, -0.1175944010, -0.2193196615, -0.3710734049", \
-                        "-0.0329874674, -0.0475565592, -0.0877278646, -0.1739501953, -0.3142089844", \
-                        "-0.0060099284, -0.0192464193, -0.0542805990, -0.1255187988, -0.2460937500");
+                    values("-0.0898437500, -0.1042968750, -0.1535644531, -0.2602071126, -0.4177490234", \
+                        "-0.0753906250, -0.0903320313, -0.1403808594, -0.2475484212, -0.4037475586", \
+                        "-0.0537475586, -0.0692545573, -0.1176961263, -0.2192789714, -0.3710734049", \
+                        "-0.0331787109, -0.0476175944, -0.0878499349, -0.1738891602, -0.3140258789", \
+                        "-0.0058837891, -0.0194396973, -0.0544840495, -0.1254272461, -0.2459716797");
                 }
                 timing_type : "hold_rising";
             }
@@ -560,21 +560,21 @@ library ("lucil_ss_125C_1v60") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1700358073, 0.1826171875, 0.2201660156, 0.2954101562, 0.3790547689", \
-                        "0.1554931641, 0.1680501302, 0.2057902018, 0.2820332845, 0.3656819661", \
-                        "0.1351318359, 0.1494140625, 0.1883951823, 0.2611897786, 0.3359781901", \
-                        "0.1516438802, 0.1635233561, 0.1996663411, 0.2658691406, 0.3367309570", \
-                        "0.2412556966, 0.2484537760, 0.2634480794, 0.3073425293, 0.3526611328");
+                    values("0.1703287760, 0.1828125000, 0.2204101563, 0.2955362956, 0.3790140788", \
+                        "0.1554687500, 0.1680501302, 0.2058919271, 0.2819213867, 0.3658650716", \
+                        "0.1354980469, 0.1497395833, 0.1883138021, 0.2611287435, 0.3358968099", \
+                        "0.1514546712, 0.1636657715, 0.1995646159, 0.2657470703, 0.3366088867", \
+                        "0.2412353516, 0.2487284342, 0.2634277344, 0.3073120117, 0.3526916504");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1929931641, 0.2059814453, 0.2524658203, 0.3672932943, 0.5494791667", \
-                        "0.2132324219, 0.2267252604, 0.2725423177, 0.3847757975, 0.5577087402", \
-                        "0.2834472656, 0.2967529297, 0.3434244792, 0.4557291667, 0.6331176758", \
-                        "0.5273071289, 0.5376180013, 0.5750732422, 0.6478271484, 0.7800292969", \
-                        "1.1431742350, 1.1477864583, 1.1450398763, 1.1258239746, 1.1700439453");
+                    values("0.1931640625, 0.2062500000, 0.2524780273, 0.3671162923, 0.5496439616", \
+                        "0.2132812500, 0.2266438802, 0.2728068034, 0.3847249349, 0.5577697754", \
+                        "0.2836425781, 0.2966715495, 0.3433024089, 0.4558512370, 0.6329142253", \
+                        "0.5271728516, 0.5376688639, 0.5751749674, 0.6481323242, 0.7800292969", \
+                        "1.1429260254, 1.1479390462, 1.1446940104, 1.1257934570, 1.1703491211");
                 }
                 timing_type : "setup_falling";
             }
@@ -582,21 +582,21 @@ library ("lucil_ss_125C_1v60") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.1382486979, -0.1520019531, -0.1928100586, -0.2698079427, -0.3532979329", \
-                        "-0.1246093750, -0.1384277344, -0.1781209310, -0.2560933431, -0.3389994303", \
-                        "-0.1054687500, -0.1203613281, -0.1619466146, -0.2347005208, -0.3097737630", \
-                        "-0.1191487630, -0.1312255859, -0.1643473307, -0.2281494141, -0.2974548340", \
-                        "-0.1781514486, -0.1894022624, -0.2101033529, -0.2559814453, -0.3043212891");
+                    values("-0.1381347656, -0.1519531250, -0.1924072266, -0.2700378418, -0.3530273438", \
+                        "-0.1246093750, -0.1383463542, -0.1782836914, -0.2560628255, -0.3389485677", \
+                        "-0.1052368164, -0.1202596029, -0.1621297201, -0.2348429362, -0.3097127279", \
+                        "-0.1191975911, -0.1311848958, -0.1642862956, -0.2281494141, -0.2972412109", \
+                        "-0.1779846191, -0.1894124349, -0.2102661133, -0.2557373047, -0.3042907715");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.1596923828, -0.1740234375, -0.2231323242, -0.3387369792, -0.5172831217", \
-                        "-0.1689208984, -0.1831461589, -0.2324218750, -0.3461201986, -0.5205281576", \
-                        "-0.2234619141, -0.2372639974, -0.2860514323, -0.3913574219, -0.5559082031", \
-                        "-0.3623697917, -0.3751118978, -0.4149983724, -0.5053710938, -0.6580810547", \
-                        "-0.5718017578, -0.5839538574, -0.6190795898, -0.7020263672, -0.8547363281");
+                    values("-0.1598470052, -0.1738281250, -0.2231201172, -0.3388529460, -0.5172831217", \
+                        "-0.1687500000, -0.1831054688, -0.2320963542, -0.3459370931, -0.5203857422", \
+                        "-0.2231201172, -0.2372436523, -0.2861735026, -0.3911743164, -0.5559488932", \
+                        "-0.3622009277, -0.3749491374, -0.4150390625, -0.5054321289, -0.6582641602", \
+                        "-0.5717081706, -0.5836893717, -0.6191609701, -0.7019042969, -0.8545532227");
                 }
                 timing_type : "hold_falling";
             }
@@ -625,11 +625,11 @@ library ("lucil_ss_125C_1v60") {
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.2020751953, 0.2159179688, 0.2570800781, 0.3530151367, 0.5151367188", \
-                        "0.2223632813, 0.2364095052, 0.2770385742, 0.3715515137, 0.5288391113", \
-                        "0.2926757812, 0.3067830404, 0.3479003906, 0.4443359375, 0.6078491211", \
-                        "0.5351847331, 0.5472819010, 0.5819091797, 0.6558837891, 0.7855224609", \
-                        "1.1487548828, 1.1547851562, 1.1675008138, 1.1829528809, 1.2337646484");
+                    values("0.2021484375, 0.2160156250, 0.2569946289, 0.3529846191, 0.5153218587", \
+                        "0.2226562500, 0.2364095052, 0.2770182292, 0.3717956543, 0.5288594564", \
+                        "0.2926757813, 0.3069661458, 0.3477986654, 0.4444376628, 0.6077880859", \
+                        "0.5351603190, 0.5474446615, 0.5817464193, 0.6562500000, 0.7855224609", \
+                        "1.1488098145, 1.1544189453, 1.1674397786, 1.1831665039, 1.2338256836");
                 }
                 timing_type : "recovery_falling";
             }
@@ -638,11 +638,11 @@ library ("lucil_ss_125C_1v60") {
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.1697835286, -0.1844970703, -0.2280761719, -0.3244588216, -0.4820821126", \
-                        "-0.1785888672, -0.1936848958, -0.2369181315, -0.3336588542, -0.4903462728", \
-                        "-0.2330200195, -0.2479858398, -0.2913411458, -0.3848063151, -0.5371907552", \
-                        "-0.3727091471, -0.3873189290, -0.4275309245, -0.5130615234, -0.6545104980", \
-                        "-0.5829630534, -0.5966389974, -0.6354573568, -0.7196044922, -0.8616943359");
+                    values("-0.1695800781, -0.1843750000, -0.2280883789, -0.3247212728, -0.4824707031", \
+                        "-0.1785156250, -0.1936848958, -0.2367757161, -0.3336385091, -0.4904785156", \
+                        "-0.2330566406, -0.2480061849, -0.2914632161, -0.3849487305, -0.5371704102", \
+                        "-0.3729532878, -0.3872477214, -0.4274902344, -0.5131225586, -0.6546020508", \
+                        "-0.5829854329, -0.5966491699, -0.6355590820, -0.7196044922, -0.8616943359");
                 }
                 timing_type : "removal_falling";
             }

@@ -127,21 +127,21 @@ library ("lucil_tt_027C_1v80") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1140299479, 0.1262207031, 0.1664428711, 0.2456827799, 0.3623128255", \
-                        "0.0996337891, 0.1116536458, 0.1539103190, 0.2326965332, 0.3481852214", \
-                        "0.0810791016, 0.0947672526, 0.1395670573, 0.2167561849, 0.3238118490", \
-                        "0.0772989909, 0.0887552897, 0.1253255208, 0.1907958984, 0.2894897461", \
-                        "0.1000223796, 0.1076049805, 0.1244710286, 0.1719360352, 0.2519531250");
+                    values("0.1141764323, 0.1261718750, 0.1666625977, 0.2457682292, 0.3623433431", \
+                        "0.0996093750, 0.1118977865, 0.1539510091, 0.2327270508, 0.3484191895", \
+                        "0.0812988281, 0.0949910482, 0.1396484375, 0.2168579102, 0.3237304688", \
+                        "0.0771097819, 0.0886128743, 0.1255493164, 0.1909790039, 0.2893066406", \
+                        "0.1000244141, 0.1076660156, 0.1245727539, 0.1718139648, 0.2519226074");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0777018229, 0.0891601563, 0.1249145508, 0.1782307943, 0.2305236816", \
-                        "0.0931884766, 0.1051025391, 0.1424967448, 0.1948038737, 0.2370808919", \
-                        "0.1733642578, 0.1822713216, 0.2054850260, 0.2443847656, 0.2933959961", \
-                        "0.4308064779, 0.4310607910, 0.4098714193, 0.4028320313, 0.4325866699", \
-                        "1.0173950195, 0.9973144531, 0.8843994141, 0.7921142578, 0.8078613281");
+                    values("0.0774902344, 0.0894531250, 0.1246582031, 0.1778747559, 0.2304484049", \
+                        "0.0933593750, 0.1049804688, 0.1427205404, 0.1948852539, 0.2372639974", \
+                        "0.1734375000, 0.1820271810, 0.2055053711, 0.2441813151, 0.2935791016", \
+                        "0.4310160319, 0.4310811361, 0.4098510742, 0.4028930664, 0.4324340820", \
+                        "1.0174051921, 0.9969075521, 0.8844401042, 0.7922363281, 0.8077392578");
                 }
                 timing_type : "setup_falling";
             }
@@ -149,21 +149,21 @@ library ("lucil_tt_027C_1v80") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0940999349, -0.1071533203, -0.1502929688, -0.2299275716, -0.3438537598", \
-                        "-0.0829833984, -0.0954182943, -0.1386922201, -0.2189636230, -0.3324381510", \
-                        "-0.0616333008, -0.0753987630, -0.1200358073, -0.1982421875, -0.3064982096", \
-                        "-0.0531738281, -0.0648498535, -0.0994059245, -0.1655273438, -0.2658691406", \
-                        "-0.0450744629, -0.0564270020, -0.0818888346, -0.1362304688, -0.2230224609");
+                    values("-0.0939615885, -0.1070312500, -0.1499511719, -0.2301005046, -0.3437113444", \
+                        "-0.0828125000, -0.0956217448, -0.1385091146, -0.2188517253, -0.3324686686", \
+                        "-0.0614257813, -0.0753377279, -0.1200764974, -0.1981811523, -0.3065388997", \
+                        "-0.0531473796, -0.0646464030, -0.0992635091, -0.1653442383, -0.2658081055", \
+                        "-0.0451090495, -0.0563252767, -0.0819905599, -0.1361083984, -0.2229614258");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0618082682, -0.0743896484, -0.1110717773, -0.1629679362, -0.2124938965", \
-                        "-0.0733154297, -0.0857340495, -0.1207071940, -0.1691182454, -0.2165222168", \
-                        "-0.1206298828, -0.1317749023, -0.1582845052, -0.1982421875, -0.2423909505", \
-                        "-0.1875854492, -0.1976013184, -0.2196044922, -0.2581787109, -0.3067932129", \
-                        "-0.2605733236, -0.2694498698, -0.2901204427, -0.3315124512, -0.3911132812");
+                    values("-0.0617675781, -0.0742187500, -0.1111083984, -0.1631286621, -0.2127970378", \
+                        "-0.0734375000, -0.0858561198, -0.1207275391, -0.1690266927, -0.2163289388", \
+                        "-0.1205932617, -0.1314900716, -0.1581624349, -0.1981811523, -0.2422688802", \
+                        "-0.1877054850, -0.1974080404, -0.2196248372, -0.2580566406, -0.3067016602", \
+                        "-0.2608479818, -0.2696634928, -0.2901407878, -0.3314208984, -0.3911743164");
                 }
                 timing_type : "hold_falling";
             }
@@ -335,21 +335,21 @@ library ("lucil_tt_027C_1v80") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1248779297, 0.1380371094, 0.1796264648, 0.2574991862, 0.3713277181", \
-                        "0.1415283203, 0.1543782552, 0.1961059570, 0.2713521322, 0.3779296875", \
-                        "0.2188476562, 0.2310384115, 0.2693684896, 0.3355305990, 0.4389241536", \
-                        "0.4849650065, 0.4959106445, 0.5112711589, 0.5375976563, 0.6015014648", \
-                        "1.1135538737, 1.1127929687, 1.0842081706, 1.0371093750, 1.0418701172");
+                    values("0.1257812500, 0.1382812500, 0.1797607422, 0.2574422201, 0.3721496582", \
+                        "0.1414062500, 0.1542154948, 0.1960652669, 0.2715148926, 0.3778279622", \
+                        "0.2190551758, 0.2311604818, 0.2692464193, 0.3354899089, 0.4390462240", \
+                        "0.4847778320, 0.4960428874, 0.5115356445, 0.5379028320, 0.6015014648", \
+                        "1.1144877116, 1.1125488281, 1.0841267904, 1.0369873047, 1.0418090820");
                 }
                 related_pin : "GATE_N";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.0683675130, 0.0792236328, 0.1146972656, 0.1703531901, 0.2232259115", \
-                        "0.0555908203, 0.0666503906, 0.1054890951, 0.1597086589, 0.2108357747", \
-                        "0.0557006836, 0.0664062500, 0.1000976562, 0.1501057943, 0.1941935221", \
-                        "0.0817301432, 0.0905354818, 0.1127929688, 0.1501464844, 0.1840209961", \
-                        "0.1626973470, 0.1653442383, 0.1651814779, 0.1862182617, 0.2061767578");
+                    values("0.0685058594, 0.0792968750, 0.1147216797, 0.1705017090, 0.2230936686", \
+                        "0.0558593750, 0.0667317708, 0.1057535807, 0.1595662435, 0.2108459473", \
+                        "0.0555541992, 0.0664469401, 0.1002400716, 0.1501057943, 0.1941324870", \
+                        "0.0817179362, 0.0905049642, 0.1127522786, 0.1503906250, 0.1840209961", \
+                        "0.1627848307, 0.1654866536, 0.1653035482, 0.1864624023, 0.2062988281");
                 }
                 timing_type : "setup_rising";
             }
@@ -357,21 +357,21 @@ library ("lucil_tt_027C_1v80") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.1082275391, -0.1216552734, -0.1644653320, -0.2417439779, -0.3520100911", \
-                        "-0.1176269531, -0.1310221354, -0.1732788086, -0.2487182617, -0.3569335938", \
-                        "-0.1723754883, -0.1853841146, -0.2242024740, -0.2910970052, -0.3930664062", \
-                        "-0.2801472982, -0.2924601237, -0.3255615234, -0.3881835938, -0.4894409180", \
-                        "-0.4245585124, -0.4365437826, -0.4674682617, -0.5328369141, -0.6448974609");
+                    values("-0.1081868490, -0.1214843750, -0.1644042969, -0.2417744954, -0.3520467122", \
+                        "-0.1175781250, -0.1310221354, -0.1731363932, -0.2484944661, -0.3568929036", \
+                        "-0.1725341797, -0.1853027344, -0.2242838542, -0.2912190755, -0.3932902018", \
+                        "-0.2804829915, -0.2923278809, -0.3254597982, -0.3879394531, -0.4895019531", \
+                        "-0.4231424967, -0.4366455078, -0.4676106771, -0.5328369141, -0.6450805664");
                 }
                 related_pin : "GATE_N";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0502034505, -0.0620361328, -0.0995361328, -0.1541056315, -0.2051961263", \
-                        "-0.0427001953, -0.0532633464, -0.0916544596, -0.1441955566, -0.1933390299", \
-                        "-0.0398803711, -0.0511881510, -0.0826009115, -0.1315917969, -0.1768798828", \
-                        "-0.0546508789, -0.0651041667, -0.0877278646, -0.1241455078, -0.1590270996", \
-                        "-0.0957295736, -0.1054178874, -0.1240030924, -0.1499633789, -0.1735839844");
+                    values("-0.0501627604, -0.0621093750, -0.0993652344, -0.1542195638, -0.2054423014", \
+                        "-0.0425781250, -0.0533040365, -0.0917154948, -0.1441141764, -0.1934000651", \
+                        "-0.0397460938, -0.0510050456, -0.0827840169, -0.1314290365, -0.1769409180", \
+                        "-0.0549906413, -0.0652770996, -0.0875040690, -0.1239013672, -0.1589965820", \
+                        "-0.0956115723, -0.1051737467, -0.1240437826, -0.1501464844, -0.1733703613");
                 }
                 timing_type : "hold_rising";
             }
@@ -560,21 +560,21 @@ library ("lucil_tt_027C_1v80") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1180664063, 0.1299804688, 0.1700683594, 0.2496215820, 0.3636006673", \
-                        "0.1039306641, 0.1159261068, 0.1573689779, 0.2365112305, 0.3499348958", \
-                        "0.0863525391, 0.0999552409, 0.1436360677, 0.2210286458, 0.3261515299", \
-                        "0.0812377930, 0.0923156738, 0.1295979818, 0.1962890625, 0.2936096191", \
-                        "0.1030273438, 0.1102294922, 0.1286824544, 0.1771545410, 0.2559814453");
+                    values("0.1179199219, 0.1300781250, 0.1707275391, 0.2494547526, 0.3633239746", \
+                        "0.1039062500, 0.1159667969, 0.1576944987, 0.2365112305, 0.3499145508", \
+                        "0.0862670898, 0.1001383464, 0.1436157227, 0.2210083008, 0.3258463542", \
+                        "0.0811035156, 0.0923970540, 0.1296997070, 0.1961059570, 0.2935791016", \
+                        "0.1029663086, 0.1101582845, 0.1285400391, 0.1773071289, 0.2558898926");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1059570313, 0.1170898438, 0.1558959961, 0.2215576172, 0.2944864909", \
-                        "0.1227294922, 0.1341552734, 0.1746622721, 0.2365112305, 0.2987569173", \
-                        "0.1947875977, 0.2054443359, 0.2384440104, 0.2893880208, 0.3565673828", \
-                        "0.4485310872, 0.4521687826, 0.4423421224, 0.4409179688, 0.4787292480", \
-                        "1.0349955241, 1.0204976400, 0.9265136719, 0.8182067871, 0.8115234375");
+                    values("0.1059407552, 0.1171875000, 0.1562744141, 0.2214986165, 0.2941894531", \
+                        "0.1230468750, 0.1342773438, 0.1745402018, 0.2365112305, 0.2990722656", \
+                        "0.1946655273, 0.2054239909, 0.2383015951, 0.2894897461, 0.3565266927", \
+                        "0.4482198079, 0.4522094727, 0.4423624674, 0.4409179688, 0.4788208008", \
+                        "1.0350565592, 1.0208333333, 0.9262288411, 0.8181762695, 0.8113098145");
                 }
                 timing_type : "setup_falling";
             }
@@ -582,21 +582,21 @@ library ("lucil_tt_027C_1v80") {
                 fall_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0971272786, -0.1101074219, -0.1529296875, -0.2328816732, -0.3447123210", \
-                        "-0.0864746094, -0.0994059245, -0.1414591471, -0.2217610677, -0.3328755697", \
-                        "-0.0655883789, -0.0792032878, -0.1232910156, -0.2016601563, -0.3074340820", \
-                        "-0.0561279297, -0.0676472982, -0.1025390625, -0.1695556641, -0.2680664062", \
-                        "-0.0485087077, -0.0599263509, -0.0851643880, -0.1400756836, -0.2248535156");
+                    values("-0.0969563802, -0.1101562500, -0.1526611328, -0.2331726074, -0.3446919759", \
+                        "-0.0863281250, -0.0992838542, -0.1417846680, -0.2216898600, -0.3329671224", \
+                        "-0.0654907227, -0.0790812174, -0.1232503255, -0.2016398112, -0.3075968424", \
+                        "-0.0562194824, -0.0674845378, -0.1027221680, -0.1696166992, -0.2682495117", \
+                        "-0.0485412598, -0.0598144531, -0.0851643880, -0.1400756836, -0.2249450684");
                 }
                 related_pin : "GATE";
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0875406901, -0.0996337891, -0.1397460937, -0.2043253581, -0.2738810221", \
-                        "-0.0980224609, -0.1099446615, -0.1497599284, -0.2105712891, -0.2768859863", \
-                        "-0.1476562500, -0.1594441732, -0.1900227865, -0.2398274740, -0.3008829753", \
-                        "-0.2299275716, -0.2393086751, -0.2628987630, -0.3057861328, -0.3661193848", \
-                        "-0.3258239746, -0.3350626628, -0.3546956380, -0.3968811035, -0.4621582031");
+                    values("-0.0875976563, -0.0996093750, -0.1400146484, -0.2046020508, -0.2735961914", \
+                        "-0.0980468750, -0.1098632813, -0.1497395833, -0.2103373210, -0.2771402995", \
+                        "-0.1476928711, -0.1590983073, -0.1901652018, -0.2396850586, -0.3009847005", \
+                        "-0.2297932943, -0.2393493652, -0.2628580729, -0.3059082031, -0.3662109375", \
+                        "-0.3255696615, -0.3349609375, -0.3549397786, -0.3967285156, -0.4621887207");
                 }
                 timing_type : "hold_falling";
             }
@@ -625,11 +625,11 @@ library ("lucil_tt_027C_1v80") {
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("0.1107503255, 0.1216552734, 0.1516113281, 0.2062947591, 0.2700174967", \
-                        "0.1278320313, 0.1389973958, 0.1698201497, 0.2237955729, 0.2856343587", \
-                        "0.1997314453, 0.2102864583, 0.2372233073, 0.2836914062, 0.3458048503", \
-                        "0.4519775391, 0.4580179850, 0.4628499349, 0.4643554688, 0.4952087402", \
-                        "1.0358540853, 1.0323079427, 0.9915568034, 0.9047241211, 0.8682861328");
+                    values("0.1108072917, 0.1218750000, 0.1517578125, 0.2061381022, 0.2701639811", \
+                        "0.1281250000, 0.1391601563, 0.1698608398, 0.2238972982, 0.2856140137", \
+                        "0.1996337891, 0.2101033529, 0.2372436523, 0.2839558919, 0.3456827799", \
+                        "0.4519063314, 0.4582010905, 0.4627685547, 0.4644165039, 0.4953002930", \
+                        "1.0360371908, 1.0322977702, 0.9915568034, 0.9048461914, 0.8684387207");
                 }
                 timing_type : "recovery_falling";
             }
@@ -638,11 +638,11 @@ library ("lucil_tt_027C_1v80") {
                 rise_constraint ("vio_5_5") {
                     index_1("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
-                    values("-0.0928385417, -0.1044677734, -0.1354614258, -0.1885701497, -0.2464070638", \
-                        "-0.1033935547, -0.1150716146, -0.1456095378, -0.1983642578, -0.2563273112", \
-                        "-0.1535888672, -0.1649780273, -0.1916503906, -0.2358398438, -0.2901204427", \
-                        "-0.2358357747, -0.2471923828, -0.2714436849, -0.3105468750, -0.3617248535", \
-                        "-0.3318339030, -0.3420613607, -0.3663940430, -0.4075927734, -0.4614257812");
+                    values("-0.0928385417, -0.1042968750, -0.1354980469, -0.1886271159, -0.2461385091", \
+                        "-0.1035156250, -0.1151529948, -0.1455281576, -0.1983540853, -0.2562052409", \
+                        "-0.1535644531, -0.1651814779, -0.1920166016, -0.2358805339, -0.2901407878", \
+                        "-0.2359375000, -0.2472330729, -0.2715047201, -0.3106079102, -0.3616333008", \
+                        "-0.3319437663, -0.3419392904, -0.3665771484, -0.4074096680, -0.4613952637");
                 }
                 timing_type : "removal_falling";
             }
