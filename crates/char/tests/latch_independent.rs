@@ -71,9 +71,13 @@ const POINT_PIN_NS: f64 = 0.05;
 ///   (tests/cases/char/latch_independent, tt_027C_1v80 and ff_n40C_1v95) lay between 1.3 ps on
 ///   the unsafe side (holds and removals: a coarser step bound samples the glitch's peak less
 ///   often) and 1.2 ps on the safe side (setups) of the boundaries of a scratch bisection (not
-///   committed) with this bench's criterion and runs, to its 0.22 ps resolution; that
-///   bisection's boundaries moved by no more than that resolution between step bounds of 1 ps
-///   and 5 ps.
+///   committed) with this bench's criterion and runs (ngspice's default gmin then), to its
+///   0.22 ps resolution; that bisection's boundaries moved by no more than that resolution
+///   between step bounds of 1 ps and 5 ps. On RC extractions of the lead's layouts (branch
+///   latch at 1e97d56, extracted in a scratch clone on 2026-12-18) the characteriser's tables at
+///   its own settings (`seq::characterise`, tt_027C_1v80 and ff_n40C_1v95, 868 s on two cores)
+///   passed this test's first half at every check and arc with gmin at 1e-15 S; with ngspice's
+///   default gmin three checks of dlat_r and dlat_n lay 2 to 2.5 ps off (see the deck's gmin).
 /// - The slips: half or twice a value moves it by half or all of its size (the least setup or
 ///   hold there was 39.6 ps), setup and hold swapped by the width between them (over 100 ps),
 ///   D's rise and fall tables swapped by their difference (the least there 3.7 ps, dlat_p's
@@ -515,7 +519,13 @@ fn deck(runs: &[(String, Run)], n: &Numbers, nets: &BTreeMap<String, PathBuf>) -
         writeln!(d, ".include {cell}.spice").unwrap();
     }
     writeln!(d, ".temp {}", n.temperature).unwrap();
-    writeln!(d, ".option reltol=1e-3").unwrap();
+    // gmin 1e-15 S, not ngspice's default 1e-12 S: dlat_r's shared tail node floats while
+    // RESET_B is low, and its level at the release is set by the devices' leakage, which a
+    // 1e-12 S gmin to ground on every junction rivals. Run here on 2026-12-18 (ngspice-45,
+    // dlat_r's RC extraction of the lead's layout at tt_027C_1v80, RESET_B released 169.8 ps
+    // before GATE's fall): Q's glitch 0.184 V at the default, 0.157 V at 1e-15 S (0.156 V with a
+    // 10 ps step bound) - a removal about 2 ps later at the default.
+    writeln!(d, ".option reltol=1e-3 gmin=1e-15").unwrap();
     writeln!(d, "vpwr vpwr 0 {}", n.vdd).unwrap();
     let half = n.vdd / 2.0;
     let mut meas = String::new();
