@@ -165,7 +165,11 @@ pub fn kit_liberty(lib: &Group, file: &str, kit: &str, pins: &seq::LatchPins, sl
         Some((r, _)) => Some(arc_of(lib, q, r, slew, load, pin(r)?)?),
         None => None,
     };
+    // each check at the bench's point (bilinear), and again at the tables' first grid point,
+    // where no interpolation stands (every table of the cell must start at the same point)
     let mut checks = Vec::new();
+    let mut grid_point = f64::NAN;
+    let mut checks_grid = Vec::new();
     let mut constrained = vec![pins.data.clone()];
     constrained.extend(pins.reset.as_ref().map(|r| r.0.clone()));
     for p in &constrained {
@@ -182,6 +186,13 @@ pub fn kit_liberty(lib: &Group, file: &str, kit: &str, pins: &seq::LatchPins, sl
                 if let Some(g) = t.groups_named(tn).next() {
                     let v = table_value(lib, g, "related_pin_transition", slew, "constrained_pin_transition", slew).with_context(|| format!("{kit} {p} {tt} {tn}"))?;
                     checks.push((kind, rising, v));
+                    let tab = g.table()?;
+                    let (i, j) = (tab.index_1[0], tab.index_2[0]);
+                    if (i - j).abs() > 1e-12 || (grid_point.is_finite() && (grid_point - i).abs() > 1e-12) {
+                        bail!("{kit} {p} {tt} {tn}: its first grid point ({i}, {j}) is not that of the other checks");
+                    }
+                    grid_point = i;
+                    checks_grid.push((kind, rising, tab.values[0][0]));
                 }
             }
         }
@@ -199,32 +210,6 @@ pub fn kit_liberty(lib: &Group, file: &str, kit: &str, pins: &seq::LatchPins, sl
         for (n, slot) in [("rise_power", &mut internal_d.0), ("fall_power", &mut internal_d.1)] {
             if let Some(g) = ip.groups_named(n).next() {
                 *slot = Some(table_value_1d(g, slew).with_context(|| format!("{kit} {} internal_power {n}", pins.data))?);
-            }
-        }
-    }
-    // the checks again at the constraint tables' first grid point, where no interpolation stands
-    let mut grid_point = f64::NAN;
-    let mut checks_grid = Vec::new();
-    for p in &constrained {
-        for t in pin(p)?.groups_named("timing") {
-            let tt = t.attr("timing_type").unwrap_or("");
-            let kind = match tt.split('_').next().unwrap_or("") {
-                "setup" => CheckKind::Setup,
-                "hold" => CheckKind::Hold,
-                "recovery" => CheckKind::Recovery,
-                "removal" => CheckKind::Removal,
-                _ => continue,
-            };
-            for (tn, rising) in [("rise_constraint", true), ("fall_constraint", false)] {
-                if let Some(g) = t.groups_named(tn).next() {
-                    let tab = g.table()?;
-                    let (i, j) = (tab.index_1[0], tab.index_2[0]);
-                    if (i - j).abs() > 1e-12 || (grid_point.is_finite() && (grid_point - i).abs() > 1e-12) {
-                        bail!("{kit} {p} {tt} {tn}: its first grid point ({i}, {j}) is not that of the other checks");
-                    }
-                    grid_point = i;
-                    checks_grid.push((kind, rising, tab.values[0][0]));
-                }
             }
         }
     }
