@@ -9,6 +9,10 @@
 #   make sim      ngspice on each extracted cell of CELLS_SIM at tt_027C_1v80 and ss_125C_1v60
 #                 against its Verilog model (CHAR_MODEL: labs/CELL/CELL.v for a lab,
 #                 views/verilog/CELL.v for another cell); report $(CHAR_REPORTS)/CELL_sim.md
+#                 A latch (CELLS_LATCH: its model is a latch model, written from its Liberty latch
+#                 group) walks a fixed sequence instead: transparent both ways, closing with each
+#                 value, holding each value while D toggles, and for a reset, the reset and its
+#                 release while transparent and while holding (crates/char/src/latchsim.rs)
 #                 A current-starved stage (CELLS_STARVED) is fed by the RC-extracted header
 #                 ($(CHAR_NETLISTS)/<CELL_HEADER>.spice, `--header`) at [header] stage_code
 #   make swing    each starved stage's stated swing (spec/lucil-project.toml, [stage]) at tt_027C_1v80
@@ -20,7 +24,18 @@
 #                 each Liberty cell's Verilog model (its delays, or a tie cell's constant) against
 #                 views/lib at every corner (the header, with no function, has a hand-written model:
 #                 its ports only; a missing model fails), and check that a copy with a Liberty delay halved is
-#                 caught
+#                 caught. The latches of CELLS_LATCH get their delay arcs, input capacitances,
+#                 leakage states and timing checks (setup and hold of D, recovery and removal of a
+#                 reset, found by bisection under the criterion of spec/lucil-project.toml,
+#                 [latch_search]) from ngspice in pipe mode, one process a worker, workers as many
+#                 as the cores (crates/char/src/seq.rs); `lucil liberty` prints what they took.
+#                 Their cost, measured on the labs' schematics (no layout yet) with `taskset -c 0,1
+#                 cargo run --release -p lucil-char --example latch_schematics` on 2026-12-18, other
+#                 sessions' runs sharing the machine: dlat_p, dlat_n and dlat_r at the three
+#                 corners, 15939 transients (4226683 time points) in 12 ngspice processes, 5.1 min
+#                 wall on 2 cores (461 s user, 74 s system); dlat_p on its RC case (every device
+#                 terminal on a resistor, tests/cases/char/latch_rc) took 1.23 x the user time of
+#                 its schematic, the same time points: about 6 min for the three on 2 cores
 #   make resim    tests/cases/char/CELL_resim_*.sp of each cell of CELLS_RESIM against views/lib
 #                 (5 % or 2 ps); each such cell has a deck at every corner of CORNERS_LIBERTY
 #   make vs-kit   every cell of CELLS_VS_KIT beside its kit counterpart (KIT_<cell>), one bench, one
@@ -105,7 +120,7 @@ swing: $(addprefix swing-,$(CELLS_STARVED))
 
 # The Liberty of every corner regenerated against views/lib, and a copy with a delay halved
 # that libcheck must catch.
-# Inventory ids this target proves (spec/inventory-status.toml): view.liberty_ff, fault.liberty_halved.
+# Inventory ids this target proves (spec/inventory-status.toml): view.liberty_ff, fault.liberty_halved, view.setup_hold_arcs.
 liberty: char-netlists
 	rm -rf $(CHAR)/liberty && mkdir -p $(CHAR)/liberty
 	$(CHAR_RUN) $(LUCIL) liberty --netlists $(CHAR_NETLISTS) --out $(CHAR)/liberty/lib --run-dir $(CHAR)/liberty/runs
@@ -142,7 +157,7 @@ $(CHAR_KIT)/%.spice: $(LUCIL)
 # One run of every cell and counterpart; the report's verdicts against the committed report's
 # and the list of unmet figures (a target met here but listed, or listed with other misses,
 # fails).
-# Inventory ids this target proves (spec/inventory-status.toml): figure.vs_kit_comb, figure.fo4_target, figure.energy_target.
+# Inventory ids this target proves (spec/inventory-status.toml): figure.vs_kit_comb, figure.vs_kit_latch, figure.fo4_target, figure.energy_target.
 vs-kit: $(foreach c,$(CELLS_VS_KIT),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(CHAR_KIT_CELLS),$(CHAR_KIT)/$(k).spice) \
   $(if $(filter $(CELLS_STARVED),$(CELLS_VS_KIT)),$(CHAR_HEADER))
 	rm -rf $(CHAR)/vs-kit/runs && mkdir -p $(CHAR)/vs-kit/runs $(CHAR_REPORTS)
@@ -150,14 +165,15 @@ vs-kit: $(foreach c,$(CELLS_VS_KIT),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(C
 	  --report $(CHAR_REPORTS)/vs_kit.md --run-dir $(CHAR)/vs-kit/runs
 	cd $(ROOT) && $(LUCIL) vs-kit --check-status reports/vs_kit.md --status spec/inventory-status.toml \
 	  --regenerated $(CHAR_REPORTS)/vs_kit.md
+	$(if $(CELLS_VS_KIT_LATCH),$(MAKE) --no-print-directory vs-kit-latch && cd $(ROOT) && $(LUCIL) vs-kit --check-status reports/vs_kit_latch.md \
+	  --status spec/inventory-status.toml --regenerated $(CHAR_REPORTS)/vs_kit_latch.md)
 
 # The latches beside their kit counterparts (`lucil vs-kit-latch`, issue 8, item 6): every latch
-# of the registry (CELLS_LATCH) with its counterpart (KIT_<cell>), both RC-extracted, one run;
-# report $(CHAR_REPORTS)/vs_kit_latch.md. Not yet a stage of `make test` (its cost on 2 cores is
-# not measured here); the latches' rows must carry a kit counterpart.
-CHAR_KIT_LATCH := $(sort $(foreach c,$(CELLS_LATCH),$(KIT_$(c))))
-CHAR_KIT_RC += $(CHAR_KIT_LATCH)
-vs-kit-latch: $(foreach c,$(CELLS_LATCH),$(CHAR_NETLISTS)/$(c).spice) $(foreach k,$(CHAR_KIT_LATCH),$(CHAR_KIT)/$(k).spice)
+# of CELLS_VS_KIT (the combinational `lucil vs-kit` leaves them to this bench) with its counterpart
+# (KIT_<cell>), both RC-extracted, one run; report $(CHAR_REPORTS)/vs_kit_latch.md, with its own
+# verdicts on the targets of section 10 over the latches. Run by `make vs-kit`, which judges them.
+CELLS_VS_KIT_LATCH := $(filter $(CELLS_LATCH),$(CELLS_VS_KIT))
+vs-kit-latch: $(foreach c,$(CELLS_VS_KIT_LATCH),$(CHAR_NETLISTS)/$(c).spice) $(foreach c,$(CELLS_VS_KIT_LATCH),$(CHAR_KIT)/$(KIT_$(c)).spice)
 	rm -rf $(CHAR)/vs-kit-latch && mkdir -p $(CHAR)/vs-kit-latch $(CHAR_REPORTS)
 	$(CHAR_RUN) $(LUCIL) vs-kit-latch --netlists $(CHAR_NETLISTS) --kit-netlists $(CHAR_KIT) \
 	  --report $(CHAR_REPORTS)/vs_kit_latch.md --run-dir $(CHAR)/vs-kit-latch

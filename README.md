@@ -22,7 +22,7 @@ printing the wall time of each stage.
 | path | what |
 |---|---|
 | `crates/geom` | SKY130 layers with the kit's names and GDS numbers, the text rule table, rectangles and polygons, GDS (gds21), Magic `.mag` (written here) and LEF (lef21); the one reader of `spec/` (`spec`), of SPICE netlists (`spice`) and of LEF (`lef`) |
-| `crates/cells` | the row template, the parts the logic cells are drawn from (`parts.rs`: the row's bands, device rows of contact columns and gates, contact stacks, rail straps, poly contacts and npc, pin tracks), the generators (`tap`, `fill`, `inv`, `buf`, `tie`, `csinv`, `header`) that the cell registry names, test arrays, the LEF view and its pin check |
+| `crates/cells` | the row template, the parts the logic cells are drawn from (`parts.rs`: the row's bands, device rows of contact columns and gates, contact stacks, rail straps, poly contacts and npc, pin tracks), the generators (`tap`, `fill`, `inv`, `buf`, `tie`, `csinv`, `header`, `latch`) that the cell registry names, test arrays, the LEF view and its pin check |
 | `crates/signoff` | Magic and KLayout DRC, Magic extraction, netgen LVS |
 | `crates/char` | ngspice benches on extracted netlists, Liberty, Verilog models, the comparison with the kit |
 | `crates/block` | checks on the OpenROAD blocks (timing, every line of OpenSTA's report read; tap spacing; SDC against the specification; the merged GDS's cells as drawn) |
@@ -64,6 +64,8 @@ disagrees.
 | `fill1`, `fill2`, `fill4` | 1, 2, 4 | rails, nwell and the logic cells' implants, so that all three run on unbroken |
 | `header` | 13 | the first document's digitally controlled header (Section III-A, Fig. 10): seven pfet fingers W 0.42 / L 0.45 from VPWR to the output VSTARVE, in branches of 1, 2 and 4 fingers whose gates are the code pins C0_B, C1_B, C2_B (active low: `[header]` of `spec/lucil-project.toml`); the columns between gates are poly.7 + poly.4 wide so that any finger's W can move alone; no nfet |
 | `csinv_p1`, `csinv_p7` | 3, 3 | the current-starved stages (Section III-A, Fig. 9; Section II-D): one nfet as inv_x1's, the pfets' sources on the starved supply VSTARVE (the header's output), their body VPB; csinv_p1 one pfet W 0.48 / L 0.35, csinv_p7 two fingers W 0.72 / L 0.15 (W/L seven times), the second gate over the p diffusion only; VPWR reaches no device of the stage |
+| `dlat_p`, `dlat_n` | 12, 12 | the D latches (transparent while GATE is high; while GATE_N is low): the clock's inverter, a clocked-inverter input stage and keeper sharing the stored node X, and two inverters on X (the keeper's input Y, the output Q), nfet W 0.42 / pfet W 0.55; the clocked pairs' gates are split, each pfet half carried sideways on a poly jog above the band to a contact of its own; nets without a pin on met1 between the rails (LEF OBS), every pin on li1 with met1 free above it somewhere |
+| `dlat_r` | 14 | dlat_p with an active-low reset: one nfet tail (MNR) under both clocked inverters' nfet stacks and a pfet (MPR) from VPWR to X, both gated by RESET_B |
 
 The nfet W of 0.48 um is the most the row takes beside a poly contact (licon.14 above the n
 diffusion, licon.9 below the psdm edge, in a 2.38 um row); drive grows by fingers. Every npc
@@ -88,10 +90,10 @@ unparsed line, a crash) fails too.
 | Liberty of every corner regenerated against `views/lib` (the stages' arcs with the header of `DIR` at `[header] stage_code`; the header's pins, `dont_use`), Verilog delays (the header, with no function: its hand-written model's ports) | `lucil liberty --netlists DIR`, `lucil libcheck` | `make liberty` |
 | one arc a cell re-simulated by fixed decks | `lucil resim --netlists DIR` | `make resim` |
 | the header's DC test: the current out of VSTARVE for every code, rising with the code, code 0 (every branch off) at or below its corner's `[header_dc] code0_limit_pa`, each single-bit branch within `[header_dc] branch_tolerance` of its weight times the unit branch; the reports against the committed ones | `lucil char header-dc NETLIST --corner C`, `lucil char header-dc --compare COMMITTED REGENERATED` | `make header-dc` |
-| every cell beside its kit counterpart, one bench, one run; the targets of section 10 judged, the list of unmet figures checked against them | `lucil vs-kit --all ...`, `lucil vs-kit --check-status REPORT --status FILE` | `make vs-kit` |
+| every cell beside its kit counterpart, one bench, one run; the targets of section 10 judged, the list of unmet figures checked against them (the latches by their own bench, `reports/vs_kit_latch.md`: delays, transitions, energy, input capacitance, leakage, setup, hold, recovery and removal beside the kit's and its Liberty's) | `lucil vs-kit --all ...`, `lucil vs-kit-latch ...`, `lucil vs-kit --check-status REPORT --status FILE` | `make vs-kit` |
 | LEF committed = regenerated, pins on their shapes | `lucil lef --check`, `lucil lefcheck` | `make lef-check` |
 | no cell equal to a kit cell (XOR of diffusion, poly, met1) | `lucil kitxor` | `make kitxor` |
-| the block (every cell with the `block` gate: the logic of `flow/block/lucil_block.v`, tie cells on its constant inputs by `insert_tiecells`, taps, fillers by `filler_placement`): place and route, taps, STA (setup and hold at tt and ss, hold at ff; every line of the report read, an `Error` or `Warning` line failing), SDC, the merge with the cells as drawn (`lucil block merged`: each cell equal to its own GDS, nothing off the routing stack in the top cell), DRC, LVS | `lucil block ...` | `make block-check` |
+| the block (every cell with the `block` gate: the logic of `flow/block/lucil_block.v`, the latches on its clock port `clk` among it, tie cells on its constant inputs by `insert_tiecells`, taps, fillers by `filler_placement`): place and route, taps, STA (the worst path to every endpoint, setup and hold at tt and ss, hold at ff, each latch's setup and hold, and dlat_r's recovery and removal, required by pin; every line of the report read, an `Error` or `Warning` line failing), SDC (a real clock on the block's clock port), the merge with the cells as drawn (`lucil block merged`: each cell equal to its own GDS, nothing off the routing stack in the top cell), DRC, LVS | `lucil block ...` | `make block-check` |
 | the dense block `lucil_stress` (`flow/block/lucil_stress.v`: 20 mirrored rows, 87 % of the sites in logic and taps, taps at different x in neighbouring rows): place and route, taps, the merge as drawn, DRC (both decks), LVS; and a merge planted back to `gds readonly false` (a patch on a copy of merge.tcl) that the merged check and the KLayout deck must each fail | `lucil block ...`, `lucil drc`, `lucil lvs` | `make block-stress-check` |
 | a lab | `lucil grade LAB FILE\|DIR` | `make all` |
 | CI's wall time within the specification's limit | `lucil ci-time SECONDS` | the last stage of `.ci/run` |
@@ -247,8 +249,18 @@ Each report names the command and date of the run that made its figures.
   measured with a ramp on it, the stage's input at the supply); the header is a cell with its
   code pins (capacitance measured with one pin ramped, the others at the code, VSTARVE held at
   the supply), its output VSTARVE with no function and no arc, and `dont_use : true`.
+  The latches (kind `latch`) carry a `latch` group (`enable`, `data_in`, and `clear` for
+  dlat_r), D -> Q (combinational) and the gate's opening edge -> Q arcs, dlat_r's RESET_B -> Q
+  `clear` arc, and D's setup and hold against the gate's closing edge (`setup_falling` and
+  `hold_falling` against GATE, `setup_rising` and `hold_rising` against GATE_N) and RESET_B's
+  recovery and removal, over the transition grid of both pins. They are found, not measured, by
+  the criterion and bisection of `[latch_search]` (`spec/lucil-project.toml`: a 10 % push-out of
+  the delay for setup, a glitch of 0.1 of the supply for hold, a fixed count of halvings to
+  0.5 ps, one ngspice process a worker in pipe mode); an independent bench
+  (`crates/char/tests/latch_independent.rs`) runs each check 4 ps on each side of its value.
 - `labs/*/*.v`: Verilog models written from that Liberty (the header's, which has no function, is
-  hand-written). A Liberty cell with a function that is not a lab would get its model in
+  hand-written); a latch's model holds its state in an `always` block, its path delays and its
+  `$setuphold` and `$recrem` from the tables at 0.05 ns on both pins. A Liberty cell with a function that is not a lab would get its model in
   `views/verilog/`; there is none today.
 
 ## Corners
