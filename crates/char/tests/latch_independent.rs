@@ -70,14 +70,19 @@ const POINT_PIN_NS: f64 = 0.05;
 ///   labs' schematics (2026-12-18, ngspice-45) the 28 checks of the characteriser's case Liberty at
 ///   this point (tests/cases/char/latch_independent) lay between 1.3 ps on the unsafe side (holds
 ///   and removals: a coarser step bound samples the glitch's peak less often) and 1.2 ps on the
-///   safe side (setups) of a scratch bisection's boundaries with this bench's criterion and runs.
+///   safe side (setups) of a scratch bisection's boundaries with this bench's criterion and runs
+///   (at ngspice's default gmin).
 ///   On the RC extractions (make char-netlists) against views/lib, run here on 2026-12-18: with a
 ///   2 ps margin three checks missed, each by a delay or a glitch within 0.3 ps or 3 mV of its
 ///   limit (dlat_n's setup of D rising and dlat_r's recovery at 2 ps on the unsafe side still met
 ///   the 10 % push-out by 0.3 ps; dlat_r's removal 2 ps on the safe side glitched 3 mV past 0.1 of
 ///   the supply): a push-out boundary moves by picoseconds for a tenth of a picosecond of delay.
 ///   With 3 ps and with 4 ps every check and arc passed; 4 ps keeps a picosecond over what was
-///   seen.
+///   seen. Those three runs had ngspice's default gmin (1e-12 S; see the deck's gmin): with
+///   gmin at 1e-15 S, as the characteriser runs, the same views and fresh RC extractions of the
+///   latch branch's layouts (c04daa6) passed every check and arc at a 2 ps margin too (run here
+///   on 2026-12-18, 124 s). The margin stays at 4 ps while the characteriser's step bound moves
+///   (15 ps on h-latchlib: within 1.43 ps of 2 ps on dlat_p's RC extraction, as it reports).
 /// - The slips: half or twice a value moves it by half or all of its size (the least setup or
 ///   hold there was 39.6 ps), setup and hold swapped by the width between them (over 100 ps),
 ///   D's rise and fall tables swapped by their difference (the planted swap, dlat_n's setup at
@@ -520,7 +525,13 @@ fn deck(runs: &[(String, Run)], n: &Numbers, nets: &BTreeMap<String, PathBuf>) -
         writeln!(d, ".include {cell}.spice").unwrap();
     }
     writeln!(d, ".temp {}", n.temperature).unwrap();
-    writeln!(d, ".option reltol=1e-3").unwrap();
+    // gmin 1e-15 S, not ngspice's default 1e-12 S: dlat_r's shared tail node floats while
+    // RESET_B is low, and its level at the release is set by the devices' leakage, which a
+    // 1e-12 S gmin to ground on every junction rivals. Run here on 2026-12-18 (ngspice-45,
+    // dlat_r's RC extraction of the lead's layout at tt_027C_1v80, RESET_B released 169.8 ps
+    // before GATE's fall): Q's glitch 0.184 V at the default, 0.157 V at 1e-15 S (0.156 V with a
+    // 10 ps step bound) - a removal about 2 ps later at the default.
+    writeln!(d, ".option reltol=1e-3 gmin=1e-15").unwrap();
     writeln!(d, "vpwr vpwr 0 {}", n.vdd).unwrap();
     let half = n.vdd / 2.0;
     let mut meas = String::new();
@@ -934,7 +945,6 @@ fn prove(tag: &str, lib: fn(&str) -> PathBuf, nets: &BTreeMap<String, PathBuf>, 
 
 /// The committed Liberty's latches on the RC-extracted netlists of `make char-netlists`: every
 /// check at both sides of its margin, every arc within the resim tolerance.
-// Proves (spec/inventory-status.toml): view.setup_hold_arcs.
 // Proves (spec/inventory-status.toml): view.setup_hold_arcs.
 #[test]
 fn the_committed_latch_checks_and_arcs_agree_with_an_independent_bench() {
