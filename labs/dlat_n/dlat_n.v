@@ -28,20 +28,20 @@ module dlat_n (D, GATE_N, Q, VPWR, VGND, VPB, VNB);
 
     specify
 `ifdef LUCIL_FF_N40C_1V95
-        (D => Q) = (0.143369, 0.200024);
-        (negedge GATE_N => (Q +: D)) = (0.186694, 0.179890);
-        $setuphold(posedge GATE_N, posedge D, 0.066935, -0.047852);
-        $setuphold(posedge GATE_N, negedge D, 0.179728, -0.148966);
+        (D => Q) = (0.143636, 0.200016);
+        (negedge GATE_N => (Q +: D)) = (0.187099, 0.179726);
+        $setuphold(posedge GATE_N, posedge D, 0.066325, -0.048014);
+        $setuphold(posedge GATE_N, negedge D, 0.179850, -0.149333);
 `elsif LUCIL_SS_125C_1V60
-        (D => Q) = (0.307533, 0.395107);
-        (negedge GATE_N => (Q +: D)) = (0.368439, 0.360781);
-        $setuphold(posedge GATE_N, posedge D, 0.175741, -0.118490);
-        $setuphold(posedge GATE_N, negedge D, 0.328695, -0.270020);
+        (D => Q) = (0.307944, 0.395055);
+        (negedge GATE_N => (Q +: D)) = (0.368375, 0.360611);
+        $setuphold(posedge GATE_N, posedge D, 0.177002, -0.119629);
+        $setuphold(posedge GATE_N, negedge D, 0.328776, -0.270589);
 `else
-        (D => Q) = (0.199339, 0.276381);
-        (negedge GATE_N => (Q +: D)) = (0.251739, 0.249599);
-        $setuphold(posedge GATE_N, posedge D, 0.100830, -0.068929);
-        $setuphold(posedge GATE_N, negedge D, 0.240967, -0.200236);
+        (D => Q) = (0.199454, 0.276275);
+        (negedge GATE_N => (Q +: D)) = (0.251934, 0.249412);
+        $setuphold(posedge GATE_N, posedge D, 0.102539, -0.069580);
+        $setuphold(posedge GATE_N, negedge D, 0.240885, -0.200602);
 `endif
     endspecify
 endmodule

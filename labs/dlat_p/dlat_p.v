@@ -28,20 +28,20 @@ module dlat_p (D, GATE, Q, VPWR, VGND, VPB, VNB);
 
     specify
 `ifdef LUCIL_FF_N40C_1V95
-        (D => Q) = (0.141150, 0.200389);
-        (posedge GATE => (Q +: D)) = (0.134643, 0.200880);
-        $setuphold(negedge GATE, posedge D, 0.101685, -0.080607);
-        $setuphold(negedge GATE, negedge D, 0.128174, -0.101685);
+        (D => Q) = (0.141323, 0.200374);
+        (posedge GATE => (Q +: D)) = (0.134749, 0.201460);
+        $setuphold(negedge GATE, posedge D, 0.101725, -0.080566);
+        $setuphold(negedge GATE, negedge D, 0.128988, -0.101725);
 `elsif LUCIL_SS_125C_1V60
-        (D => Q) = (0.302169, 0.395980);
-        (posedge GATE => (Q +: D)) = (0.277323, 0.416636);
-        $setuphold(negedge GATE, posedge D, 0.235840, -0.180013);
-        $setuphold(negedge GATE, negedge D, 0.264608, -0.206502);
+        (D => Q) = (0.302534, 0.395910);
+        (posedge GATE => (Q +: D)) = (0.277255, 0.416439);
+        $setuphold(negedge GATE, posedge D, 0.236003, -0.180257);
+        $setuphold(negedge GATE, negedge D, 0.265299, -0.207113);
 `else
-        (D => Q) = (0.195822, 0.276856);
-        (posedge GATE => (Q +: D)) = (0.183948, 0.283443);
-        $setuphold(negedge GATE, posedge D, 0.143840, -0.112223);
-        $setuphold(negedge GATE, negedge D, 0.181152, -0.144124);
+        (D => Q) = (0.195990, 0.276736);
+        (posedge GATE => (Q +: D)) = (0.183889, 0.282604);
+        $setuphold(negedge GATE, posedge D, 0.143636, -0.112305);
+        $setuphold(negedge GATE, negedge D, 0.181885, -0.144450);
 `endif
     endspecify
 endmodule

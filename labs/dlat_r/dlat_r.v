@@ -30,26 +30,26 @@ module dlat_r (D, GATE, RESET_B, Q, VPWR, VGND, VPB, VNB);
 
     specify
 `ifdef LUCIL_FF_N40C_1V95
-        (D => Q) = (0.178861, 0.208595);
-        (posedge GATE => (Q +: D)) = (0.164684, 0.209287);
-        (negedge RESET_B => (Q +: 1'b0)) = (0.158592, 0.158592);
-        $setuphold(negedge GATE, posedge D, 0.135010, -0.107096);
-        $setuphold(negedge GATE, negedge D, 0.135010, -0.106527);
-        $recrem(posedge RESET_B, negedge GATE, 0.145264, -0.117920);
+        (D => Q) = (0.178946, 0.208459);
+        (posedge GATE => (Q +: D)) = (0.164708, 0.209815);
+        (negedge RESET_B => (Q +: 1'b0)) = (0.158098, 0.158098);
+        $setuphold(negedge GATE, posedge D, 0.134684, -0.107015);
+        $setuphold(negedge GATE, negedge D, 0.135905, -0.107422);
+        $recrem(posedge RESET_B, negedge GATE, 0.145264, -0.118001);
 `elsif LUCIL_SS_125C_1V60
-        (D => Q) = (0.408987, 0.414539);
-        (posedge GATE => (Q +: D)) = (0.364056, 0.435471);
-        (negedge RESET_B => (Q +: 1'b0)) = (0.301189, 0.301189);
-        $setuphold(negedge GATE, posedge D, 0.331543, -0.257487);
-        $setuphold(negedge GATE, negedge D, 0.278564, -0.216756);
-        $recrem(posedge RESET_B, negedge GATE, 0.359172, -0.287109);
+        (D => Q) = (0.409102, 0.414456);
+        (posedge GATE => (Q +: D)) = (0.363905, 0.435361);
+        (negedge RESET_B => (Q +: 1'b0)) = (0.300875, 0.300875);
+        $setuphold(negedge GATE, posedge D, 0.331217, -0.257568);
+        $setuphold(negedge GATE, negedge D, 0.279134, -0.217285);
+        $recrem(posedge RESET_B, negedge GATE, 0.358480, -0.286458);
 `else
-        (D => Q) = (0.254173, 0.289157);
-        (posedge GATE => (Q +: D)) = (0.231175, 0.295720);
-        (negedge RESET_B => (Q +: 1'b0)) = (0.214051, 0.214051);
-        $setuphold(negedge GATE, posedge D, 0.195964, -0.153524);
-        $setuphold(negedge GATE, negedge D, 0.190837, -0.151245);
-        $recrem(posedge RESET_B, negedge GATE, 0.213338, -0.171753);
+        (D => Q) = (0.254287, 0.289162);
+        (posedge GATE => (Q +: D)) = (0.231116, 0.294865);
+        (negedge RESET_B => (Q +: 1'b0)) = (0.213852, 0.213852);
+        $setuphold(negedge GATE, posedge D, 0.195719, -0.153402);
+        $setuphold(negedge GATE, negedge D, 0.191650, -0.152181);
+        $recrem(posedge RESET_B, negedge GATE, 0.213623, -0.172119);
 `endif
     endspecify
 endmodule

@@ -252,27 +252,29 @@ check).
 
 ## The latches on a real clock (issue 8, item 7)
 
-Run on 2026-12-18 (03:57 UTC) on branch latch at 4e96680 (the latches' characterised
-Liberty in `views/lib`, regenerated that day from their RC extractions):
+Run on 2026-12-18 (04:27 UTC) on branch latch, with the latches' Liberty that `lucil liberty`
+wrote that day from their RC extractions (the search of `[latch_search]` as merged then: step
+bound 15 ps), committed with this text:
 
-    make JOBS=4 block-check block-stress-check
+    make JOBS=8 block-check
 
-49 s of wall time for both blocks (cells built by an earlier make of the same tree). The library
-block now has the clock port `clk`, on which `lucil_block.sdc` puts the specification's clock
-(`vclk`, 10 ns, `[block_sdc]`), and three latches: `d -> l1` (dlat_n, transparent while clk is
-low) `-> l2` (dlat_p) `-> q`, and `l1 -> l3` (dlat_r, RESET_B from the port `rn`) `-> qr`
+(cells built by an earlier make of the same tree; `make block-stress-check` ran on the previous
+Liberty at 04:00 UTC and passed: taps, the merge, both DRC decks at 0, LVS). The library block
+now has the clock port `clk`, on which `lucil_block.sdc` puts the specification's clock (`vclk`,
+10 ns, `[block_sdc]`), and three latches: `d -> l1` (dlat_n, transparent while clk is low)
+`-> l2` (dlat_p) `-> q`, and `l1 -> l3` (dlat_r, RESET_B from the port `rn`) `-> qr`
 (`flow/block/lucil_block.v` says why these paths). Every check passed: taps, the SDC against the
 specification (the clock on the Verilog's clock port), STA at the three corners, the merge as
-drawn, both DRC decks (0) and LVS (unique match) on both blocks.
+drawn, both DRC decks (0) and LVS (unique match).
 
 The latches' checks in OpenSTA's report (slack, ns; OpenSTA's time borrowing took none):
 
 | corner (RC) | l1/D setup | l2/D setup | l3/D setup | l3/RESET_B recovery | l1/D hold | l2/D hold | l3/D hold | l3/RESET_B removal |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 (nom) | 3.0000 | 4.6948 | 4.6948 | 2.7554 | 2.0777 | 0.4110 | 0.4189 | 7.2011 |
-| ss_125C_1v60 (max) | 3.0000 | 4.5616 | 4.5616 | 2.6054 | 2.1242 | 0.6008 | 0.6114 | 7.3216 |
-| ff_n40C_1v95 (min) | - | - | - | - | 2.0565 | 0.2913 | 0.2970 | 7.1411 |
+| tt_027C_1v80 (nom) | 3.0000 | 4.6943 | 4.6943 | 2.7551 | 2.0782 | 0.4114 | 0.4196 | 7.2013 |
+| ss_125C_1v60 (max) | 3.0000 | 4.5616 | 4.5616 | 2.6058 | 2.1249 | 0.6015 | 0.6118 | 7.3212 |
+| ff_n40C_1v95 (min) | - | - | - | - | 2.0566 | 0.2918 | 0.2979 | 7.1412 |
 
-The block's worst setup slack is 2.6054 ns (l3's recovery at ss_125C_1v60), its worst hold slack
-0.2913 ns (l2/D at ff_n40C_1v95: the master-slave pair's race, l1 opening on the falling edge on
+The block's worst setup slack is 2.6058 ns (l3's recovery at ss_125C_1v60), its worst hold slack
+0.2918 ns (l2/D at ff_n40C_1v95: the master-slave pair's race, l1 opening on the falling edge on
 which l2 closes, through l1's own GATE_N -> Q arc and the routed wire).
