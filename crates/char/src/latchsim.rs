@@ -267,7 +267,7 @@ pub fn deck(spec: &Spec, corner: &Corner, cell: &LatchSimCell, steps: &[Step]) -
 
 /// Judge one corner's run.
 pub fn judge(spec: &Spec, corner: &Corner, cell: &LatchSimCell, steps: &[Step], out: &Result<RunOut>) -> CornerResult {
-    let mut r = CornerResult { corner: corner.name.clone(), levels: vec![], delays: vec![], errors: vec![], notes: vec![], limit_current_ua: None };
+    let mut r = CornerResult { corner: corner.name.clone(), ..Default::default() };
     let out = match out {
         Ok(o) => o,
         Err(e) => {
@@ -326,25 +326,7 @@ pub fn report(spec: &Spec, cell: &LatchSimCell, model: &Path, results: &[CornerR
         spec.levels.low_max_fraction * 100.0
     );
     for r in results {
-        let _ = writeln!(o, "## {} ({})\n", r.corner, if r.pass() { "pass" } else { "FAIL" });
-        if let Ok(c) = spec.corner(&r.corner) {
-            let _ = writeln!(o, "Process {}, {} C, supply {} V.\n", c.process, c.temperature, c.supply);
-        }
-        let _ = writeln!(o, "| step (edge; inputs after it) | model {} | measured {} (V) | verdict |", cell.output, cell.output);
-        let _ = writeln!(o, "|---|---|---|---|");
-        for (v, e, x, ok) in &r.levels {
-            let _ = writeln!(o, "| {v} | {} | {x:.4} | {} |", *e as u8, if *ok { "pass" } else { "FAIL" });
-        }
-        let _ = writeln!(o, "\n| input edge | output edge | delay (ps) | verdict |");
-        let _ = writeln!(o, "|---|---|---|---|");
-        for (ie, oe, d, ok) in &r.delays {
-            let ds = d.map(|x| format!("{x:.2}")).unwrap_or_else(|| "not measured".into());
-            let _ = writeln!(o, "| {ie} | {oe} | {ds} | {} |", if *ok { "pass" } else { "FAIL" });
-        }
-        for e in &r.errors {
-            let _ = writeln!(o, "\nerror: {e}");
-        }
-        let _ = writeln!(o);
+        crate::sim::corner_section(&mut o, spec, r, "step (edge; inputs after it)", &cell.output, true);
     }
     let all = !results.is_empty() && results.iter().all(|r| r.pass());
     let _ = writeln!(o, "Verdict: {}", if all { "pass at every corner" } else { "FAIL" });

@@ -309,15 +309,10 @@ impl<'a> Session<'a> {
     }
 }
 
-/// A voltage read as a logic level ([levels] of spec/lucil-project.toml); None between.
+/// A voltage read as a logic level ([levels] of spec/lucil-project.toml, `Levels::decide`); None
+/// between the limits (or for a value that is no number).
 pub fn read_level(levels: &crate::spec::Levels, vdd: f64, v: f64) -> Option<bool> {
-    if v >= levels.high_min_fraction * vdd {
-        Some(true)
-    } else if v <= levels.low_max_fraction * vdd {
-        Some(false)
-    } else {
-        None
-    }
+    levels.decide(v, vdd)
 }
 
 // ---------------------------------------------------------------------------------------------

@@ -436,30 +436,7 @@ pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], 
         );
     }
     for r in results {
-        let _ = writeln!(o, "## {} ({})\n", r.corner, if r.pass() { "pass" } else { "FAIL" });
-        if let Ok(c) = spec.corner(&r.corner) {
-            let _ = writeln!(o, "Process {}, {} C, supply {} V.\n", c.process, c.temperature, c.supply);
-        }
-        let _ = writeln!(o, "| {} | model {} | measured {} (V) | verdict |", if tie { "case" } else { "inputs" }, cell.output, cell.output);
-        let _ = writeln!(o, "|---|---|---|---|");
-        for (v, e, x, ok) in &r.levels {
-            let _ = writeln!(o, "| {v} | {} | {x:.4} | {} |", *e as u8, if *ok { "pass" } else { "FAIL" });
-        }
-        if !tie {
-            let _ = writeln!(o, "\n| input edge | output edge | delay (ps) | verdict |");
-            let _ = writeln!(o, "|---|---|---|---|");
-            for (ie, oe, d, ok) in &r.delays {
-                let ds = d.map(|x| format!("{x:.2}")).unwrap_or_else(|| "not measured".into());
-                let _ = writeln!(o, "| {ie} | {oe} | {ds} | {} |", if *ok { "pass" } else { "FAIL" });
-            }
-        }
-        for n in &r.notes {
-            let _ = writeln!(o, "\n{n}");
-        }
-        for e in &r.errors {
-            let _ = writeln!(o, "\nerror: {e}");
-        }
-        let _ = writeln!(o);
+        corner_section(&mut o, spec, r, if tie { "case" } else { "inputs" }, &cell.output, !tie);
     }
     let all = results.iter().all(|r| r.pass());
     let _ = writeln!(o, "Verdict: {}", if all { "pass at every corner" } else { "FAIL" });
@@ -467,6 +444,54 @@ pub fn report(spec: &Spec, cell: &Cell, model: &Path, results: &[CornerResult], 
 }
 
 /// `lucil char sim CELL NETLIST [--verilog FILE] [--report FILE] [--run-dir DIR] [--corner C] [--header HNET]`
+/// A corner's section of a report: its heading and verdict, its conditions, the table of levels
+/// (first column `what`), the table of delays (with `delays`), its notes and errors.
+pub fn corner_section(o: &mut String, spec: &Spec, r: &CornerResult, what: &str, output: &str, delays: bool) {
+    let _ = writeln!(o, "## {} ({})\n", r.corner, if r.pass() { "pass" } else { "FAIL" });
+    if let Ok(c) = spec.corner(&r.corner) {
+        let _ = writeln!(o, "Process {}, {} C, supply {} V.\n", c.process, c.temperature, c.supply);
+    }
+    let _ = writeln!(o, "| {what} | model {output} | measured {output} (V) | verdict |");
+    let _ = writeln!(o, "|---|---|---|---|");
+    for (v, e, x, ok) in &r.levels {
+        let _ = writeln!(o, "| {v} | {} | {x:.4} | {} |", *e as u8, if *ok { "pass" } else { "FAIL" });
+    }
+    if delays {
+        let _ = writeln!(o, "\n| input edge | output edge | delay (ps) | verdict |");
+        let _ = writeln!(o, "|---|---|---|---|");
+        for (ie, oe, d, ok) in &r.delays {
+            let ds = d.map(|x| format!("{x:.2}")).unwrap_or_else(|| "not measured".into());
+            let _ = writeln!(o, "| {ie} | {oe} | {ds} | {} |", if *ok { "pass" } else { "FAIL" });
+        }
+    }
+    for n in &r.notes {
+        let _ = writeln!(o, "\n{n}");
+    }
+    for e in &r.errors {
+        let _ = writeln!(o, "\nerror: {e}");
+    }
+    let _ = writeln!(o);
+}
+
+/// Print each corner's levels, delays, notes and errors, and its verdict.
+pub fn print_results(results: &[CornerResult], output: &str) {
+    for r in results {
+        for (v, e, x, ok) in &r.levels {
+            println!("sim {}: {v}: {output} = {x:.4} V (model {}) {}", r.corner, *e as u8, if *ok { "pass" } else { "FAIL" });
+        }
+        for (ie, oe, d, ok) in &r.delays {
+            println!("sim {}: {ie} -> {oe}: {} {}", r.corner, d.map(|x| format!("{x:.2} ps")).unwrap_or("not measured".into()), if *ok { "pass" } else { "FAIL" });
+        }
+        for n in &r.notes {
+            println!("sim {}: {n}", r.corner);
+        }
+        for e in &r.errors {
+            println!("sim {}: error: {e}", r.corner);
+        }
+        println!("sim {}: {}", r.corner, if r.pass() { "pass" } else { "FAIL" });
+    }
+}
+
 pub fn cli(args: &[String]) -> Result<i32> {
     let a = Args::parse(args, &["verilog", "report", "run-dir", "corner", "header"])?;
     let (cell, netlist) = match a.pos.as_slice() {
@@ -493,18 +518,7 @@ pub fn cli(args: &[String]) -> Result<i32> {
             std::fs::write(p, &rep).with_context(|| format!("writing {p}"))?;
             println!("sim: wrote {p}");
         }
-        for r in &results {
-            for (v, e, x, ok) in &r.levels {
-                println!("sim {}: {v}: {} = {x:.4} V (model {}) {}", r.corner, c.output, *e as u8, if *ok { "pass" } else { "FAIL" });
-            }
-            for (ie, oe, d, ok) in &r.delays {
-                println!("sim {}: {ie} -> {oe}: {} {}", r.corner, d.map(|x| format!("{x:.2} ps")).unwrap_or("not measured".into()), if *ok { "pass" } else { "FAIL" });
-            }
-            for e in &r.errors {
-                println!("sim {}: error: {e}", r.corner);
-            }
-            println!("sim {}: {}", r.corner, if r.pass() { "pass" } else { "FAIL" });
-        }
+        print_results(&results, &c.output);
         return Ok(if !results.is_empty() && results.iter().all(|r| r.pass()) { 0 } else { 1 });
     }
     let c = feed(load_cell(&cell, &netlist, &model)?, a.opt("header").map(Path::new))?;
@@ -515,21 +529,7 @@ pub fn cli(args: &[String]) -> Result<i32> {
         std::fs::write(p, &rep).with_context(|| format!("writing {p}"))?;
         println!("sim: wrote {p}");
     }
-    for r in &results {
-        for (v, e, x, ok) in &r.levels {
-            println!("sim {}: {v}: {} = {x:.4} V (model {}) {}", r.corner, c.output, *e as u8, if *ok { "pass" } else { "FAIL" });
-        }
-        for (ie, oe, d, ok) in &r.delays {
-            println!("sim {}: {ie} -> {oe}: {} {}", r.corner, d.map(|x| format!("{x:.2} ps")).unwrap_or("not measured".into()), if *ok { "pass" } else { "FAIL" });
-        }
-        for n in &r.notes {
-            println!("sim {}: {n}", r.corner);
-        }
-        for e in &r.errors {
-            println!("sim {}: error: {e}", r.corner);
-        }
-        println!("sim {}: {}", r.corner, if r.pass() { "pass" } else { "FAIL" });
-    }
+    print_results(&results, &c.output);
     Ok(if results.iter().all(|r| r.pass()) && !results.is_empty() { 0 } else { 1 })
 }
 

@@ -36,6 +36,31 @@ pub fn liberty_delays(lib: &Group, cell: &str) -> Result<(String, String, f64, f
     Ok((rel.to_string(), out.args[0].clone(), rise.lookup(POINT_SLEW, POINT_LOAD)?, fall.lookup(POINT_SLEW, POINT_LOAD)?))
 }
 
+/// The specify block: one branch a corner, the first corner the default (`else), each further
+/// corner under its define (`ifdef, `elsif), `body` writing a corner's entries.
+fn specify_block(o: &mut String, libs: &[(String, String, Group)], mut body: impl FnMut(&mut String, &str, &Group) -> Result<()>) -> Result<()> {
+    writeln!(o, "    specify")?;
+    let mut first_block = true;
+    for (k, (corner, _, lib)) in libs.iter().enumerate().rev() {
+        if k == 0 {
+            if libs.len() > 1 {
+                writeln!(o, "`else")?;
+            }
+        } else if first_block {
+            writeln!(o, "`ifdef {}", define_of(corner))?;
+            first_block = false;
+        } else {
+            writeln!(o, "`elsif {}", define_of(corner))?;
+        }
+        body(o, corner, lib)?;
+    }
+    if libs.len() > 1 {
+        writeln!(o, "`endif")?;
+    }
+    writeln!(o, "    endspecify")?;
+    Ok(())
+}
+
 fn d6(x: f64) -> String {
     format!("{x:.6}")
 }
@@ -124,26 +149,11 @@ pub fn model_text(cell: &str, libs: &[(String, String, Group)]) -> Result<String
         return Ok(o);
     }
     writeln!(o)?;
-    writeln!(o, "    specify")?;
-    let mut first_block = true;
-    for (k, (corner, _, lib)) in libs.iter().enumerate().rev() {
+    specify_block(&mut o, libs, |o, _, lib| {
         let (rel, y, r, f) = liberty_delays(lib, cell)?;
-        if k == 0 {
-            if libs.len() > 1 {
-                writeln!(o, "`else")?;
-            }
-        } else if first_block {
-            writeln!(o, "`ifdef {}", define_of(corner))?;
-            first_block = false;
-        } else {
-            writeln!(o, "`elsif {}", define_of(corner))?;
-        }
         writeln!(o, "        ({rel} => {y}) = ({}, {});", d6(r), d6(f))?;
-    }
-    if libs.len() > 1 {
-        writeln!(o, "`endif")?;
-    }
-    writeln!(o, "    endspecify")?;
+        Ok(())
+    })?;
     writeln!(o, "endmodule")?;
     writeln!(o, "`endcelldefine")?;
     Ok(o)
@@ -499,27 +509,12 @@ pub fn latch_model_text(cell: &str, libs: &[(String, String, Group)]) -> Result<
     writeln!(o, "    end")?;
     writeln!(o, "    assign {q} = IQ;")?;
     writeln!(o)?;
-    writeln!(o, "    specify")?;
-    let mut first_block = true;
-    for (k, (corner, _, lib)) in libs.iter().enumerate().rev() {
-        if k == 0 {
-            if libs.len() > 1 {
-                writeln!(o, "`else")?;
-            }
-        } else if first_block {
-            writeln!(o, "`ifdef {}", define_of(corner))?;
-            first_block = false;
-        } else {
-            writeln!(o, "`elsif {}", define_of(corner))?;
-        }
+    specify_block(&mut o, libs, |o, corner, lib| {
         for (key, x) in latch_specify(lib, cell).with_context(|| format!("corner {corner}"))? {
             writeln!(o, "{}", specify_line(&key, &x))?;
         }
-    }
-    if libs.len() > 1 {
-        writeln!(o, "`endif")?;
-    }
-    writeln!(o, "    endspecify")?;
+        Ok(())
+    })?;
     writeln!(o, "endmodule")?;
     writeln!(o, "`endcelldefine")?;
     Ok(o)
