@@ -79,10 +79,12 @@ const POINT_PIN_NS: f64 = 0.05;
 ///   the supply): a push-out boundary moves by picoseconds for a tenth of a picosecond of delay.
 ///   With 3 ps and with 4 ps every check and arc passed; 4 ps keeps a picosecond over what was
 ///   seen. Those three runs had ngspice's default gmin (1e-12 S; see the deck's gmin): with
-///   gmin at 1e-15 S, as the characteriser runs, the same views and fresh RC extractions of the
-///   latch branch's layouts (c04daa6) passed every check and arc at a 2 ps margin too (run here
-///   on 2026-12-18, 124 s). The margin stays at 4 ps while the characteriser's step bound moves
-///   (15 ps on h-latchlib: within 1.43 ps of 2 ps on dlat_p's RC extraction, as it reports).
+///   gmin at 1e-15 S, as the characteriser runs, every check and arc passed at a 2 ps margin too:
+///   the views and RC extractions of the latch branch at c04daa6 (a scratch clone, 124 s), and
+///   the views regenerated at 4e96680 on `make char-netlists` of the merge 575bfb5 (here, 135 s;
+///   4 ps: 150 s), run on 2026-12-18. The margin stays at 4 ps while the characteriser's step
+///   bound moves (15 ps on h-latchlib: within 1.43 ps of 2 ps on dlat_p's RC extraction, as it
+///   reports).
 /// - The slips: half or twice a value moves it by half or all of its size (the least setup or
 ///   hold there was 39.6 ps), setup and hold swapped by the width between them (over 100 ps),
 ///   D's rise and fall tables swapped by their difference (the planted swap, dlat_n's setup at
