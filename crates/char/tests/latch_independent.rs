@@ -82,9 +82,10 @@ const POINT_PIN_NS: f64 = 0.05;
 ///   gmin at 1e-15 S, as the characteriser runs, every check and arc passed at a 2 ps margin too:
 ///   the views and RC extractions of the latch branch at c04daa6 (a scratch clone, 124 s), and
 ///   the views regenerated at 4e96680 on `make char-netlists` of the merge 575bfb5 (here, 135 s;
-///   4 ps: 150 s), run on 2026-12-18. The margin stays at 4 ps while the characteriser's step
-///   bound moves (15 ps on h-latchlib: within 1.43 ps of 2 ps on dlat_p's RC extraction, as it
-///   reports).
+///   4 ps: 150 s), run on 2026-12-18. With the characteriser's step bound at 15 ps (views
+///   regenerated at 8b5f620, run here on the merge cb5e1f4) 2 ps missed one check (dlat_n's setup
+///   of D rising lay more than 2 ps on the safe side: 2 ps under it Q still met the push-out, 218.3
+///   against 219.1 ps) and 4 ps passed every check and arc (114 s): the margin is 4 ps.
 /// - The slips: half or twice a value moves it by half or all of its size (the least setup or
 ///   hold there was 39.6 ps), setup and hold swapped by the width between them (over 100 ps),
 ///   D's rise and fall tables swapped by their difference (the planted swap, dlat_n's setup at
