@@ -16,11 +16,12 @@
   `set_max_fanout 2`, `set_max_capacitance 0.005` on the design), so that OpenSTA writes its
   violators tables; `sta_gate.rs` counts their rows at each corner (14, 16 and 11).
 - `sta_report_latches.rpt`: the report written by `flow/block/sta.tcl` (OpenSTA 3.1.0, the worst
-  path to every endpoint in each setup and hold section) in a run of `make JOBS=2
-  BLOCK_LIB_DIR=build/provlib2 block-sta` on branch h-block (2026-12-18), on the block of
+  path to every endpoint in each setup and hold section) in the run that `reports/block.md`
+  names (`taskset -c 0,1 make JOBS=2 BLOCK_LIB_DIR=$PWD/build/provlib2 block-check` on branch
+  h-block at 027ffdf, 2026-12-18), on the block of
   `flow/block/lucil_block.v` with its three latches on the real clock. PROVISIONAL Liberty: the
   committed `views/lib` with the latches' cells (and their constraint template) appended from
-  branch h-latchlib's case Liberty `tests/cases/char/latch_schematics` at d23b5a6 (characterised
+  branch h-latchlib's case Liberty `tests/cases/char/latch_schematics` at a940a9c (characterised
   on the labs' hand-written schematics, not on the extracted layouts); its latch slacks are no
   figure of the block. `sta_latches.rs` uses its lines and layout (latch endpoints, recovery and
   removal, time borrowing blocks): it passes whole, then one latch check at a time is moved just
