@@ -177,7 +177,8 @@ fn pin_name(w: &str) -> bool {
 }
 
 /// What OpenSTA writes after the numbers of a path table row (`report_checks`): the clock's
-/// edge, the clock network, the external delays, the arrival, required and slack totals, a port
+/// edge, the clock network, the external delays, a check's library time (setup, hold, recovery,
+/// removal), a latch's borrowed or given time, the arrival, required and slack totals, a port
 /// (`NAME (in)`, `NAME (out)`) or an instance pin (`INST/PIN (CELL)`). Anything else is not a
 /// line of the path report.
 fn path_description(d: &str) -> bool {
@@ -277,7 +278,7 @@ fn refused_line(t: &str) -> Option<&'static str> {
 /// `reportBorrowing`), after `Time Borrowing Information`: a label and one finite number each.
 /// `CLOCK pulse width` and `CLOCK nominal pulse width` name the path's clock.
 fn borrow_label(label: &str) -> bool {
-    const FIXED: [&str; 10] = [
+    const FIXED: [&str; 9] = [
         "clock latency difference",
         "library setup time",
         "CRPR difference",
@@ -287,9 +288,8 @@ fn borrow_label(label: &str) -> bool {
         "open edge uncertainty",
         "open edge CRPR",
         "time given to startpoint",
-        "",
     ];
-    if !label.is_empty() && FIXED.contains(&label) {
+    if FIXED.contains(&label) {
         return true;
     }
     for suffix in [" nominal pulse width", " pulse width"] {

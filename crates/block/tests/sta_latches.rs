@@ -98,20 +98,26 @@ fn the_case_report_passes_with_every_latch_checked_at_every_corner() {
     assert!(judge(&c, &bare).is_empty());
 }
 
+/// For each corner and each latch check of `kind` (`insts`, see [`ep`]): the check's slack at
+/// -0.0001 ns is the report's one fault, naming the corner and the endpoint; at 0.0000 it passes.
+fn each_alone_just_past_zero(kind: &str, corners: &[&str], insts: &[&str]) {
+    let r = report();
+    for corner in corners {
+        for inst in insts {
+            let end = ep(inst);
+            let f = faults(&with_slack(&r, corner, kind, &end, "-0.0001   slack (VIOLATED)"));
+            assert_eq!(f, vec![format!("corner {corner}: {kind} slack -0.0001 < 0 at {end}")], "{corner} {inst}");
+            assert!(faults(&with_slack(&r, corner, kind, &end, "0.0000   slack (MET)")).is_empty(), "{corner} {inst}");
+        }
+    }
+}
+
 /// One latch's setup just past its limit, at tt and at ss, for each latch data pin and for the
 /// reset's recovery: that one check fails, naming its corner and endpoint, while every other
 /// check passes; exactly zero is met.
 #[test]
 fn one_latch_setup_just_past_the_limit_fails_while_the_rest_pass() {
-    let r = report();
-    for corner in [TT, SS] {
-        for inst in ["l1", "l2", "l3", "recovery"] {
-            let end = ep(inst);
-            let f = faults(&with_slack(&r, corner, "setup", &end, "-0.0001   slack (VIOLATED)"));
-            assert_eq!(f, vec![format!("corner {corner}: setup slack -0.0001 < 0 at {end}")], "{corner} {inst}");
-            assert!(faults(&with_slack(&r, corner, "setup", &end, "0.0000   slack (MET)")).is_empty(), "{corner} {inst}");
-        }
-    }
+    each_alone_just_past_zero("setup", &[TT, SS], &["l1", "l2", "l3", "recovery"]);
 }
 
 /// One latch's hold just past its limit at ff_n40C_1v95 (and at tt and ss), for each latch data
@@ -119,15 +125,7 @@ fn one_latch_setup_just_past_the_limit_fails_while_the_rest_pass() {
 // Proves (spec/inventory-status.toml): block.hold_ff.
 #[test]
 fn one_latch_hold_just_past_the_limit_fails_while_the_rest_pass() {
-    let r = report();
-    for corner in [FF, TT, SS] {
-        for inst in ["l1", "l2", "l3", "removal"] {
-            let end = ep(inst);
-            let f = faults(&with_slack(&r, corner, "hold", &end, "-0.0001   slack (VIOLATED)"));
-            assert_eq!(f, vec![format!("corner {corner}: hold slack -0.0001 < 0 at {end}")], "{corner} {inst}");
-            assert!(faults(&with_slack(&r, corner, "hold", &end, "0.0000   slack (MET)")).is_empty(), "{corner} {inst}");
-        }
-    }
+    each_alone_just_past_zero("hold", &[FF, TT, SS], &["l1", "l2", "l3", "removal"]);
 }
 
 /// A latch check missing from one section at one corner fails alone, naming the pin; so does a
