@@ -26,8 +26,9 @@ of the same tree, on 2 cores (`taskset -c 0,1`):
 Both passed. `BLOCK_LIB_DIR` points at a provisional Liberty, not the committed `views/lib`: the
 latches' characterised views were not in `views/lib` on this branch when the run was made (see
 "Timing"); OpenROAD reads it only for the tie cells' functions, so place and route, taps, the
-merge, DRC and LVS below do not depend on it. With the committed `views/lib`, `make block-sta`
-stops at the link (`sta.tcl`: the latches are in no Liberty), as the gate requires.
+merge, DRC and LVS below do not depend on it. The latches' characterised views have since landed
+in `views/lib`; the block's timing on them is in the last section, "The latches on a real clock",
+from a later run of `make block-check` on branch latch.
 
 Earlier runs (issue 7, at f600c42 and 8c0d102) placed the block without the latches; their
 figures are replaced by this run's.
@@ -335,9 +336,8 @@ on a quiet machine was made. Before the latches (8c0d102, 2026-12-18 00:08 UTC) 
 35 s.
 
 ## Not run
-- The block's timing on the latches' characterised Liberty: it was not in `views/lib` on this
-  branch; the timing above is on the provisional Liberty named in "Timing". `make block-sta`
-  with the committed `views/lib` stops at the link until those views land.
+- The figures of "Timing" are on the provisional Liberty named there; the run on the
+  latches' characterised Liberty is the last section's (its latch slacks only are quoted there).
 - A measure of the block stage on a quiet machine (see "Wall time of the block stage").
 - `report_checks -unconstrained` through `vstarve` was not rerun on the characterised Liberty.
 - The placement's independence of the thread count (1, 2 and 8 threads) was last checked on
