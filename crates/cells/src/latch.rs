@@ -208,6 +208,71 @@ impl Ctx {
     }
 }
 
+/// The clocked pairs' columns, from c2 (placed by the caller) to c4: c2, X's column, the shared
+/// pad's riser, contact and pad, c3, c3's pfet half's contact, c4 and its contact (lower-left x
+/// of each licon).
+struct Core {
+    c2: Span,
+    c2_pc: i64,
+    x_col: Span,
+    riser: Span,
+    sh_pc: i64,
+    c3: Span,
+    sh_pad: Rect,
+    c3p_pc: i64,
+    c4: Span,
+    c4_pc: i64,
+}
+
+impl Core {
+    /// The plan from c2 (its gate at `c2_x0`): c2's contact centred on it; X's column li.3 right
+    /// of that contact's li1; the shared pad poly.2 right of c2's nfet pad, c2's pfet half coming
+    /// down onto it through a riser at its left end (over X's column), its contact li.3 right of
+    /// X's li1, c3 poly.2 right of the riser under the pad's right end; c3's pfet half's contact
+    /// poly.2 right of the shared pad; c4's contact's pad poly.2 right of that one's.
+    fn plan(k: &Ctx, c2_x0: i64, name: &str) -> Result<Core> {
+        let (lc, l, l8, p2, li3, gs) = (k.lc, k.l, k.l8, k.p2, k.li3, k.gs);
+        let gate = |x: i64| Span { x0: x, x1: x + l };
+        let centred = |g: Span| g.mid() - lc / 2;
+        let c2 = gate(c2_x0);
+        let c2_pc = centred(c2);
+        let x_col = Span { x0: c2_pc + lc + li3, x1: c2_pc + lc + li3 + lc };
+        ensure!(x_col.x0 >= c2.x1 + gs, "{name}: X's contacts closer to c2 than licon.11");
+        let riser = Span { x0: c2_pc + lc + l8 + p2, x1: c2_pc + lc + l8 + p2 + l };
+        let sh_pc = (x_col.x1 + li3).max(riser.x0 + l8);
+        let c3 = gate(round5((riser.x1 + p2).max(x_col.x1 + gs)));
+        let sh_pad = Rect::new(riser.x0, k.b.pad.0, (sh_pc + lc + l8).max(c3.x1), k.b.pad.1);
+        ensure!(sh_pad.x0 - (c2_pc + lc + l8) >= p2, "{name}: the shared pad closer than poly.2 to c2's nfet pad");
+        let c3p_pc = sh_pad.x1 + p2 + l8;
+        let c4 = gate(round5(c3p_pc + lc + l8 + p2 + l8 + lc / 2 - l / 2).max(c3p_pc + lc + l8 + p2));
+        let c4_pc = centred(c4);
+        Ok(Core { c2, c2_pc, x_col, riser, sh_pc, c3, sh_pad, c3p_pc, c4, c4_pc })
+    }
+
+    /// The split gates' poly: c2's nfet half up to its pad (net `split_end`), its pfet half down
+    /// to the jog, right over X, down the riser onto the shared pad (net `shared`), which c3's
+    /// nfet half joins; c3's pfet half down to the jog, right, down onto its own pad
+    /// (`split_end`). Returns the licons of c2's nfet half, the shared pad and c3's pfet half.
+    fn draw(&self, p: &mut Plan, k: &Ctx, split_end: &str, shared: &str) -> (Rect, Rect, Rect) {
+        let (b, l, lc, jog) = (&k.b, k.l, k.lc, k.jog);
+        let (top, bot) = (k.h - b.poly_y0, b.poly_y0);
+        p.add(Layer::Poly, split_end, Rect::new(self.c2.x0, bot, self.c2.x1, b.pad.1));
+        let c2_lic = p.pc(k, split_end, self.c2_pc);
+        p.add(Layer::Poly, shared, Rect::new(self.c2.x0, jog.0, self.c2.x1, top));
+        p.add(Layer::Poly, shared, Rect::new(self.c2.x0, jog.0, self.riser.x1, jog.1));
+        p.add(Layer::Poly, shared, Rect::new(self.riser.x0, b.pad.1 - k.l8a, self.riser.x1, jog.1));
+        let sh_lic = p.pc(k, shared, self.sh_pc);
+        p.add(Layer::Poly, shared, self.sh_pad);
+        p.add(Layer::Poly, shared, Rect::new(self.c3.x0, bot, self.c3.x1, b.pad.1));
+        p.add(Layer::Poly, split_end, Rect::new(self.c3.x0, jog.0, self.c3.x1, top));
+        let c3_riser = Span { x0: self.c3p_pc + lc / 2 - l / 2, x1: self.c3p_pc + lc / 2 - l / 2 + l };
+        p.add(Layer::Poly, split_end, Rect::new(self.c3.x0, jog.0, c3_riser.x1, jog.1));
+        p.add(Layer::Poly, split_end, Rect::new(c3_riser.x0, b.pad.1 - k.l8a, c3_riser.x1, jog.1));
+        let c3p_lic = p.pc(k, split_end, self.c3p_pc);
+        (c2_lic, sh_lic, c3p_lic)
+    }
+}
+
 /// The end of a latch's drawing: every spacing between nets checked (the rails' li1 strips and
 /// met1 that the frame draws among them), every shape half its spacing rule from the side edges,
 /// then drawn: the pins' li1 (the registry's inputs and output) through their pins, the rest as
@@ -267,7 +332,7 @@ pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
         e => bail!("{name}: enable {e:?} is not the second input, plain or inverted"),
     };
     let k = Ctx::new(r, t, def)?;
-    let Ctx { ref b, l, lc, gs, p2, l8, l8a, li3, li5: _, d5a, dt3, ct: _, m14: _, m15: _, h, jog, band_li, u, a_mc, b_mc, l_mc, .. } = k;
+    let Ctx { ref b, l, lc, gs, p2, l8, li3, d5a, dt3, h, band_li, u, a_mc, b_mc, l_mc, .. } = k;
 
     // Horizontal plan, group A, from its diffusion's left end.
     let x0 = dt3 / 2;
@@ -286,25 +351,9 @@ pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     // D's li1 runs down over c1's series node: li.3 right of R's column li1.
     let d_li_x0 = d_pc.max(r_l.x1 + li3);
     // c2: its contact (centred) li.3 right of D's li1 and its pad poly.2 right of D's pad.
-    let centred = |g: Span| g.mid() - lc / 2;
     let c2x = (d_li_x0 + lc + li3 + lc / 2 - l / 2).max(d_pc + lc + l8 + p2 + l8 + lc / 2 - l / 2);
-    let c2 = gate(round5(c2x));
-    let c2_pc = centred(c2);
-    // X's column li.3 right of c2's contact li1.
-    let x_col = col(c2_pc + lc + li3);
-    ensure!(x_col.x0 >= c2.x1 + gs, "{name}: X's contacts closer to c2 than licon.11");
-    // The shared pad: poly.2 right of c2's nfet pad. c2's pfet half comes down onto it through a
-    // riser at its left end (over X's column); its contact li.3 right of X's li1; c3 poly.2 right
-    // of the riser, under the pad's right end.
-    let riser = Span { x0: c2_pc + lc + l8 + p2, x1: c2_pc + lc + l8 + p2 + l };
-    let sh_pc = (x_col.x1 + li3).max(riser.x0 + l8);
-    let c3 = gate(round5((riser.x1 + p2).max(x_col.x1 + gs)));
-    let sh_pad = Rect::new(riser.x0, b.pad.0, (sh_pc + lc + l8).max(c3.x1), b.pad.1);
-    // c3's pfet half jogs right to its contact, poly.2 right of the shared pad.
-    let c3p_pc = sh_pad.x1 + p2 + l8;
-    // c4: its contact's pad poly.2 right of c3's pfet pad.
-    let c4 = gate(round5(c3p_pc + lc + l8 + p2 + l8 + lc / 2 - l / 2).max(c3p_pc + lc + l8 + p2));
-    let c4_pc = centred(c4);
+    let core = Core::plan(&k, round5(c2x), name)?;
+    let Core { x_col, c4, c4_pc, .. } = core;
     let r_r = col(c4.x1 + gs);
     let a_end = r_r.x1 + d5a;
     // The break: X's stub li.3 right of R's li1, holding the contact of the g5/g6 bar.
@@ -337,24 +386,8 @@ pub fn latch(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let g0_lic = p.pc(&k, ck, g0_pc);
     p.add(Layer::Poly, ck, Rect::new(g0.x0, b.pad.0, g0_pc, b.pad.1));
     let d_lic = p.pc(&k, d_pin, d_pc);
-    // c2: nfet half up to its pad (net split_end); pfet half down to the jog, right over X, down
-    // the riser onto the shared pad (net shared).
-    p.add(Layer::Poly, split_end, Rect::new(c2.x0, bot, c2.x1, b.pad.1));
-    let c2_lic = p.pc(&k, split_end, c2_pc);
-    p.add(Layer::Poly, shared, Rect::new(c2.x0, jog.0, c2.x1, top));
-    p.add(Layer::Poly, shared, Rect::new(c2.x0, jog.0, riser.x1, jog.1));
-    p.add(Layer::Poly, shared, Rect::new(riser.x0, b.pad.1 - l8a, riser.x1, jog.1));
-    // The shared pad and c3's nfet half.
-    let sh_lic = p.pc(&k, shared, sh_pc);
-    p.add(Layer::Poly, shared, sh_pad);
-    ensure!(sh_pad.x0 - (c2_pc + lc + l8) >= p2, "{name}: the shared pad closer than poly.2 to c2's nfet pad");
-    p.add(Layer::Poly, shared, Rect::new(c3.x0, bot, c3.x1, b.pad.1));
-    // c3's pfet half: down to the jog, right, down onto its pad.
-    p.add(Layer::Poly, split_end, Rect::new(c3.x0, jog.0, c3.x1, top));
-    let c3_riser = Span { x0: c3p_pc + lc / 2 - l / 2, x1: c3p_pc + lc / 2 - l / 2 + l };
-    p.add(Layer::Poly, split_end, Rect::new(c3.x0, jog.0, c3_riser.x1, jog.1));
-    p.add(Layer::Poly, split_end, Rect::new(c3_riser.x0, b.pad.1 - l8a, c3_riser.x1, jog.1));
-    let c3p_lic = p.pc(&k, split_end, c3p_pc);
+    // c2 and c3, the split gates.
+    let (c2_lic, sh_lic, c3p_lic) = core.draw(&mut p, &k, split_end, shared);
     let c4_lic = p.pc(&k, "Y", c4_pc);
     // The g5/g6 bar from the stub's contact to g6.
     let x_lic = p.pc(&k, "X", stub.x0);
@@ -445,7 +478,7 @@ fn latch_r(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let (d_pin, ck, rb, q_pin) = (def.inputs[0].as_str(), def.inputs[1].as_str(), def.inputs[2].as_str(), def.outputs[0].as_str());
     let ckn = "K";
     let k = Ctx::new(r, t, def)?;
-    let Ctx { ref b, l, lc, gs, p2, l8, l8a, li3, d5a, dt3, ct, h, jog, band_li, u, a_mc, b_mc, l_mc, h_mc, .. } = k;
+    let Ctx { ref b, l, lc, gs, p2, l8, li3, d5a, dt3, ct, h, band_li, u, a_mc, b_mc, l_mc, h_mc, .. } = k;
 
     let col = |x: i64| Span { x0: x, x1: x + lc };
     let gate = |x: i64| Span { x0: x, x1: x + l };
@@ -468,17 +501,8 @@ fn latch_r(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     // D's li1 goes up over c1's series node, li.3 right of T1's p contact li1.
     let d_up_x0 = (t1.x1 + li3).max(d_pc);
     let d_up = Span { x0: d_up_x0, x1: d_up_x0 + lc };
-    let c2 = gate(round5((d_up.x1 + li3 + lc / 2 - l / 2).max(d_pc + lc + l8 + p2 + l8 + lc / 2 - l / 2)));
-    let c2_pc = centred(c2);
-    let x_col = col(c2_pc + lc + li3);
-    ensure!(x_col.x0 >= c2.x1 + gs, "{name}: X's contacts closer to c2 than licon.11");
-    let riser = Span { x0: c2_pc + lc + l8 + p2, x1: c2_pc + lc + l8 + p2 + l };
-    let sh_pc = (x_col.x1 + li3).max(riser.x0 + l8);
-    let c3 = gate(round5((riser.x1 + p2).max(x_col.x1 + gs)));
-    let sh_pad = Rect::new(riser.x0, b.pad.0, (sh_pc + lc + l8).max(c3.x1), b.pad.1);
-    let c3p_pc = sh_pad.x1 + p2 + l8;
-    let c4 = gate(round5(c3p_pc + lc + l8 + p2 + l8 + lc / 2 - l / 2).max(c3p_pc + lc + l8 + p2));
-    let c4_pc = centred(c4);
+    let core = Core::plan(&k, round5((d_up.x1 + li3 + lc / 2 - l / 2).max(d_pc + lc + l8 + p2 + l8 + lc / 2 - l / 2)), name)?;
+    let Core { x_col, c4, c4_pc, .. } = core;
     let t2 = col(c4.x1 + gs);
     // gR: its contact over T2's column (no li1 there in the band), pad poly.2 right of c4's pad
     // and of c4; the last column (VGND below, X above) licon.11 right of gR.
@@ -514,20 +538,7 @@ fn latch_r(r: &RuleTable, t: &Template, def: &CellDef) -> Result<Cell> {
     let d_lic = p.pc(&k, d_pin, d_pc);
     // c2 and c3 as in dlat_p: the clock pin on c2's nfet half and c3's pfet half, K on the
     // shared pad.
-    p.add(Layer::Poly, ck, Rect::new(c2.x0, bot, c2.x1, b.pad.1));
-    let c2_lic = p.pc(&k, ck, c2_pc);
-    p.add(Layer::Poly, ckn, Rect::new(c2.x0, jog.0, c2.x1, top));
-    p.add(Layer::Poly, ckn, Rect::new(c2.x0, jog.0, riser.x1, jog.1));
-    p.add(Layer::Poly, ckn, Rect::new(riser.x0, b.pad.1 - l8a, riser.x1, jog.1));
-    let sh_lic = p.pc(&k, ckn, sh_pc);
-    p.add(Layer::Poly, ckn, sh_pad);
-    ensure!(sh_pad.x0 - (c2_pc + lc + l8) >= p2, "{name}: the shared pad closer than poly.2 to c2's nfet pad");
-    p.add(Layer::Poly, ckn, Rect::new(c3.x0, bot, c3.x1, b.pad.1));
-    p.add(Layer::Poly, ck, Rect::new(c3.x0, jog.0, c3.x1, top));
-    let c3_riser = Span { x0: c3p_pc + lc / 2 - l / 2, x1: c3p_pc + lc / 2 - l / 2 + l };
-    p.add(Layer::Poly, ck, Rect::new(c3.x0, jog.0, c3_riser.x1, jog.1));
-    p.add(Layer::Poly, ck, Rect::new(c3_riser.x0, b.pad.1 - l8a, c3_riser.x1, jog.1));
-    let c3p_lic = p.pc(&k, ck, c3p_pc);
+    let (c2_lic, sh_lic, c3p_lic) = core.draw(&mut p, &k, ck, ckn);
     let c4_lic = p.pc(&k, "Y", c4_pc);
     let rb_lic = p.pc(&k, rb, rb_pc);
     p.add(Layer::Poly, rb, Rect::new(rb_pc + lc, b.pad.0, g_r.x1, b.pad.1));
