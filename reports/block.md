@@ -320,25 +320,30 @@ Not run on lucil_stress: static timing (its gate is the merged GDS's DRC and LVS
 check).
 
 ## Wall time of the block stage
-Measured in the run named at the top, on this machine (8 cores, shared: the load average was 10 to
-16 during the run, other helpers' ngspice and rustc jobs among them), each command under `taskset
--c 0,1` (2 cores, as CI's budget) with `JOBS=2`: `make block-check` (place and route, taps,
-constraints and STA at three corners, merge, both DRC decks, LVS of the library block) 26.6 s;
-`make block-stress-check` (place and route, taps, merge, both decks, LVS and the planted merge of
-lucil_stress) 63.5 s, of which place and route 30.6 s, merge 0.4 s, both DRC decks 7.6 s, LVS 18.7
-s, the planted merge 5.9 s; 90.1 s for the block stage. An earlier run of the same two commands on
-this branch (02:39 UTC, the tree of 904f734 before its commit, load average about 6, a provisional
-Liberty with made-up latch numbers) took 11.7 s and 43.3 s (55.0 s; lucil_stress's place and route
-5.2 s), and `make JOBS=2 block-check block-stress-check` without `taskset` 55.9 s (02:38 UTC). The
-same netlist took 5.2 s and 30.6 s to place and route in the two runs, at those two loads; no run
-on a quiet machine was made. Before the latches (8c0d102, 2026-12-18 00:08 UTC) both blocks took
-35 s.
+On this machine (8 cores, shared with other helpers' jobs), each command from an empty
+`build/block` with `JOBS=2` on 2 cores (`taskset`, as CI's 2-core budget), the same provisional
+Liberty, all passing:
+
+| run (2026-12-18, UTC) | cores | load average | `make block-check` | `make block-stress-check` | of which lucil_stress's place and route, merge, both decks, LVS, planted merge | block stage |
+|---|---|---|---|---|---|---|
+| 05:00, 5c0dbf5 | `taskset -c 6,7` | about 5 | 8.7 s | 36.2 s | 4.4, 0.4, 6.7, 18.5, 6.0 s | 44.9 s |
+| 04:14, 027ffdf (the run named at the top) | `taskset -c 0,1` | 10 to 16 | 26.6 s | 63.5 s | 30.6, 0.4, 7.6, 18.7, 5.9 s | 90.1 s |
+| 04:58, 5c0dbf5 | `taskset -c 0,1` | about 4 | 15.7 s | 80.1 s | 38.7, 0.4, 10.0, 22.2, 8.5 s | 95.8 s |
+
+During the 04:58 run, `ps` showed another run of the project's flow (a clean clone's `openroad`
+and `ngspice`) on cores 0 and 1; during the 04:14 run the load average was 10 to 16. The run on
+cores 6 and 7 is the lowest of the three: 44.9 s for the block stage, against 35 s for both
+blocks before the latches (8c0d102, 2026-12-18 00:08 UTC, `make JOBS=2 block-check
+block-stress-check`, not pinned). An earlier run of this
+branch's blocks (02:39 UTC, `taskset -c 0,1`, load about 6, a provisional Liberty with made-up
+latch numbers) took 11.7 s and 43.3 s.
 
 ## Not run
 - The block's timing on the latches' characterised Liberty: it was not in `views/lib` on this
   branch; the timing above is on the provisional Liberty named in "Timing". `make block-sta`
   with the committed `views/lib` stops at the link until those views land.
-- A measure of the block stage on a quiet machine (see "Wall time of the block stage").
+- A measure of the block stage on an idle machine (see "Wall time of the block stage": every
+  run shared the machine).
 - `report_checks -unconstrained` through `vstarve` was not rerun on the characterised Liberty.
 - The placement's independence of the thread count (1, 2 and 8 threads) was last checked on
   9facb3d, not on this block.
