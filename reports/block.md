@@ -332,11 +332,10 @@ Liberty, all passing:
 
 During the 04:58 run, `ps` showed another run of the project's flow (a clean clone's `openroad`
 and `ngspice`) on cores 0 and 1; during the 04:14 run the load average was 10 to 16. The run on
-cores 6 and 7 is the lowest of the three: 44.9 s for the block stage, against 35 s for both
-blocks before the latches (8c0d102, 2026-12-18 00:08 UTC, `make JOBS=2 block-check
-block-stress-check`, not pinned). An earlier run of this
-branch's blocks (02:39 UTC, `taskset -c 0,1`, load about 6, a provisional Liberty with made-up
-latch numbers) took 11.7 s and 43.3 s.
+cores 6 and 7 is the lowest of the three: 44.9 s for the block stage, against 35 s for both blocks
+before the latches (8c0d102, 2026-12-18 00:08 UTC, `make JOBS=2 block-check block-stress-check`,
+not pinned). An earlier run of this branch's blocks (02:39 UTC, `taskset -c 0,1`, load about 6, a
+provisional Liberty with made-up latch numbers) took 11.7 s and 43.3 s.
 
 ## Not run
 - The block's timing on the latches' characterised Liberty: it was not in `views/lib` on this
