@@ -531,8 +531,8 @@ fn deck(runs: &[(String, Run)], n: &Numbers, nets: &BTreeMap<String, PathBuf>) -
     // gmin 1e-15 S, not ngspice's default 1e-12 S: dlat_r's shared tail node floats while
     // RESET_B is low, and its level at the release is set by the devices' leakage, which a
     // 1e-12 S gmin to ground on every junction rivals. Run here on 2026-12-18 (ngspice-45,
-    // dlat_r's RC extraction of the lead's layout at tt_027C_1v80, RESET_B released 169.8 ps
-    // before GATE's fall): Q's glitch 0.184 V at the default, 0.157 V at 1e-15 S (0.156 V with a
+    // dlat_r's RC extraction of the latch generator's layout at tt_027C_1v80, RESET_B released
+    // 169.8 ps before GATE's fall): Q's glitch 0.184 V at the default, 0.157 V at 1e-15 S (0.156 V with a
     // 10 ps step bound) - a removal about 2 ps later at the default.
     writeln!(d, ".option reltol=1e-3 gmin=1e-15").unwrap();
     writeln!(d, "vpwr vpwr 0 {}", n.vdd).unwrap();

@@ -28,7 +28,7 @@ latches' characterised views were not in `views/lib` on this branch when the run
 "Timing"); OpenROAD reads it only for the tie cells' functions, so place and route, taps, the
 merge, DRC and LVS below do not depend on it. The latches' characterised views have since landed
 in `views/lib`; the block's timing on them is in the last section, "The latches on a real clock",
-from a later run of `make block-check` on branch latch.
+from a later run of `make block-check` (on 8b5f620's tree).
 
 Earlier runs (issue 7, at f600c42 and 8c0d102) placed the block without the latches; their
 figures are replaced by this run's.
@@ -321,7 +321,7 @@ Not run on lucil_stress: static timing (its gate is the merged GDS's DRC and LVS
 check).
 
 ## Wall time of the block stage
-On this machine (8 cores, shared with other helpers' jobs), each command from an empty
+On this machine (8 cores, shared with other jobs), each command from an empty
 `build/block` with `JOBS=2` on 2 cores (`taskset`, as CI's 2-core budget), the same provisional
 Liberty, all passing:
 
@@ -349,9 +349,9 @@ provisional Liberty with made-up latch numbers) took 11.7 s and 43.3 s.
 
 ## The latches on a real clock (issue 8, item 7)
 
-Run on 2026-12-18 (04:27 UTC) on branch latch, with the latches' Liberty that `lucil liberty`
-wrote that day from their RC extractions (the search of `[latch_search]` as merged then: step
-bound 15 ps), committed with this text:
+Run on 2026-12-18 (04:27 UTC) on the tree of 8b5f620 (the commit that holds the latches' Liberty
+that `lucil liberty` wrote that day from their RC extractions, with the search of
+`[latch_search]` at step bound 15 ps, and this text):
 
     make JOBS=8 block-check
 
